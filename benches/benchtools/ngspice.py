@@ -1,0 +1,97 @@
+"""Running ngspice decks from bench scripts."""
+
+import os
+import subprocess
+from pathlib import Path
+
+import numpy as np
+
+OSDI_MODELS = ("psp103.osdi", "psp103_nqs.osdi", "r3_cmc.osdi", "mosvar.osdi")
+
+
+class SimulationError(RuntimeError):
+    pass
+
+
+def kit_root():
+    root = os.environ.get("PDK_ROOT")
+    if not root:
+        raise SimulationError("PDK_ROOT is not set")
+    kit = Path(root) / "ihp-sg13g2"
+    if not kit.is_dir():
+        raise SimulationError(f"no ihp-sg13g2 kit under {root}")
+    return kit
+
+
+def write_spiceinit(folder):
+    """Write a one-thread .spiceinit that loads the kit's compact models."""
+    osdi = kit_root() / "libs.tech" / "ngspice" / "osdi"
+    lines = ["set num_threads=1", "set ng_nomodcheck", "set numdgt=10"]
+    lines += [f"osdi '{osdi / name}'" for name in OSDI_MODELS]
+    Path(folder, ".spiceinit").write_text("\n".join(lines) + "\n")
+
+
+def corner_header(corner="tt"):
+    """Model and corner lines for a hand-run deck, as signoff writes them."""
+    models = kit_root() / "libs.tech" / "ngspice" / "models"
+    table = {
+        "tt": ("mos_tt", "res_typ", "cap_typ", "hbt_typ", "dio_tt", 27, 1.2),
+        "slow": ("mos_ss", "res_wcs", "cap_wcs", "hbt_wcs", "dio_ss", 125, 1.14),
+        "fast": ("mos_ff", "res_bcs", "cap_bcs", "hbt_bcs", "dio_ff", -40, 1.26),
+    }
+    mos, res, cap, hbt, dio, temp, vdd = table[corner]
+    return "\n".join([
+        f"* {corner}",
+        f".lib {models}/cornerMOSlv.lib {mos}",
+        f".lib {models}/cornerMOShv.lib {mos}",
+        f".lib {models}/cornerRES.lib {res}",
+        f".lib {models}/cornerCAP.lib {cap}",
+        f".lib {models}/cornerHBT.lib {hbt}",
+        f".lib {models}/cornerDIO.lib {dio}",
+        f".temp {temp}",
+        f".param vdd={vdd}",
+        "",
+    ])
+
+
+def run(deck_text, folder, name="run", timeout_steps=None):
+    """Run one deck in batch mode in its own folder and return its log text.
+
+    A deck that ngspice cannot finish raises SimulationError, so a bench never
+    reports a figure from a broken run.
+    """
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    write_spiceinit(folder)
+    deck = folder / f"{name}.sp"
+    deck.write_text(deck_text)
+    env = dict(os.environ, PDK="ihp-sg13g2", HOME=str(folder))
+    result = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, env=env,
+                            capture_output=True, text=True)
+    log = result.stdout + result.stderr
+    (folder / f"{name}.log").write_text(log)
+    fatal = ("Error: measure", "simulation(s) aborted", "Timestep too small",
+             "doAnalyses: TRAN:", "Unknown model type", "could not find a valid modelname",
+             "Error on line", "unknown subckt")
+    bad = [line for line in log.splitlines() if any(key in line for key in fatal)]
+    if result.returncode != 0 or bad:
+        raise SimulationError(f"ngspice failed on {deck} ({result.returncode}): "
+                              + "; ".join(bad[:5]))
+    return log
+
+
+def read_wrdata(path, columns):
+    """Read an ngspice wrdata file written with 'set wr_singlescale'.
+
+    Returns a dict of numpy arrays, with 'time' first and then the names given.
+    """
+    path = Path(path)
+    if not path.is_file():
+        raise SimulationError(f"missing waveform file {path}")
+    data = np.loadtxt(path, ndmin=2)
+    if data.shape[1] != len(columns) + 1:
+        raise SimulationError(f"{path}: {data.shape[1]} columns, expected {len(columns) + 1}")
+    out = {"time": data[:, 0]}
+    for index, column in enumerate(columns):
+        out[column] = data[:, index + 1]
+    return out

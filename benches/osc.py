@@ -1,0 +1,308 @@
+#!/usr/bin/env python3
+"""Oscillator bench"""
+
+import argparse
+import csv
+import re
+import sys
+from concurrent.futures import ThreadPoolExecutor
+from pathlib import Path
+
+import numpy as np
+
+sys.path.insert(0, str(Path(__file__).resolve().parent))
+from benchtools import bands, edges, ngspice  # noqa: E402
+from benchtools.context import Context  # noqa: E402
+
+WINDOW = (0.30, 0.85)
+BAND_COUNT = 16
+SETTLE = 3e-9
+MEASURE = 4e-9
+TIME_STEP = 2e-12
+MIN_CYCLES = 20
+BIAS_CURRENT = 50e-6
+LOW_BIAS_SCALE = 0.65
+KICK = 0.05
+ESTIMATED_LOAD_FF = 25.0
+CONVERTER_LOAD_FF = 100.0
+
+
+def log(message):
+    print(message, file=sys.stderr, flush=True)
+
+
+def cell_names(netlist_text):
+    return {name.lower() for name in re.findall(r"^\s*\.subckt\s+(\S+)", netlist_text, re.M | re.I)}
+
+
+def supply_voltage(header_text):
+    match = re.search(r"^\s*\.param\s+vdd\s*=\s*([0-9.eE+-]+)", header_text, re.M | re.I)
+    if not match:
+        raise ngspice.SimulationError("the model header sets no vdd parameter")
+    return float(match.group(1))
+
+
+def cmim_side(capacitance_ff):
+    """Side in um of a square cap_cmim (1.5 fF/um2 plus 0.04 fF/um of edge)."""
+    area, edge = 1.5, 0.16
+    return (-edge + np.sqrt(edge * edge + 4 * area * capacitance_ff)) / (2 * area)
+
+
+def load_lines(cells, loaded):
+    """Tank loads: the real prescaler and output buffer where they exist, else an estimate."""
+    if not loaded:
+        return ["* bare tank"]
+    lines = []
+    estimate = 0.0
+    if "prescaler" in cells:
+        lines.append("xprescaler vdd 0 ibias_prescaler outp outn prescaler_p prescaler_n prescaler")
+        if "cml_divider" in cells:
+            lines.append("xdivider vdd 0 ibias_divider prescaler_p prescaler_n divider_p divider_n cml_divider")
+    else:
+        estimate += ESTIMATED_LOAD_FF / 2
+    if "outbuf" in cells:
+        side = cmim_side(CONVERTER_LOAD_FF)
+        lines += ["xbuffer vdd 0 ibias_buffer enable outp outn buffer_p buffer_n outbuf",
+                  f"xconverter_p buffer_p 0 cap_cmim w={side:.3f}e-6 l={side:.3f}e-6 m=1",
+                  f"xconverter_n buffer_n 0 cap_cmim w={side:.3f}e-6 l={side:.3f}e-6 m=1",
+                  "xconverter_r buffer_p buffer_n 0 rppd w=1e-6 l=7.5e-6 m=1 b=0"]
+    else:
+        estimate += ESTIMATED_LOAD_FF / 2
+
+    # Estimate the input of a load cell that is not yet designed
+    if estimate > 0:
+        side = cmim_side(estimate)
+        lines += [f"* estimated input load of cells not yet designed, {estimate:.1f} fF a side",
+                  f"xestimate_p outp 0 cap_cmim w={side:.3f}e-6 l={side:.3f}e-6 m=1",
+                  f"xestimate_n outn 0 cap_cmim w={side:.3f}e-6 l={side:.3f}e-6 m=1"]
+    return lines
+
+
+def bias_lines(cells, bias_scale):
+    """Bias currents from the real bias cell where it exists, else from ideal sources."""
+    lines = []
+    ideal = ["ibias_prescaler", "ibias_divider", "ibias_buffer"]
+    if "bias" in cells:
+        # Sink the bias cell's own vco output when the oscillator takes a scaled ideal current
+        vco_output = "ibias_vco" if bias_scale == 1.0 else "ibias_spare"
+        lines += [f"xbias vdd 0 enable {vco_output} ibias_prescaler ibias_divider ibias_converter "
+                  "ibias_pump ibias_buffer bias",
+                  "xsink_converter ibias_converter ibias_converter 0 0 sg13_lv_nmos w=2u l=0.5u ng=1 m=1",
+                  "xsink_pump ibias_pump ibias_pump 0 0 sg13_lv_nmos w=2u l=0.5u ng=1 m=1"]
+        ideal = []
+        if bias_scale != 1.0:
+            lines.append("xsink_spare ibias_spare ibias_spare 0 0 sg13_lv_nmos w=2u l=0.5u ng=1 m=1")
+            ideal.append("ibias_vco")
+    else:
+        ideal.append("ibias_vco")
+    for net in ideal:
+        scale = bias_scale if net == "ibias_vco" else 1.0
+        lines.append(f"i_{net} vdd {net} {BIAS_CURRENT * scale:.4g}")
+    return lines
+
+
+def deck(includes, cells, cases, vdd, loaded=True, bias_scale=1.0):
+    """One deck that runs a transient for each (band, vctrl, file) case."""
+    lines = ["* oscillator bench"]
+    lines += [f'.include "{path}"' for path in includes]
+    lines += ["vsupply vdd 0 {vdd}",
+              "vtank vdd_tank 0 {vdd}",
+              "venable enable 0 {vdd}",
+              f"vtune vtune 0 {cases[0][1]}",
+              "xcoil outp outn vdd_tank 0 coil",
+              "xvco vdd_tank 0 ibias_vco enable vtune band0 band1 band2 band3 outp outn vco"]
+    lines += [f"vband{bit} band{bit} 0 0" for bit in range(4)]
+    lines += bias_lines(cells, bias_scale)
+    lines += load_lines(cells, loaded)
+
+    # Kick the tank so every run starts the same way
+    lines += [f".ic v(outp)={{vdd+{KICK}}} v(outn)={{vdd-{KICK}}}",
+              ".option method=trap",
+              ".save v(outp) v(outn) i(vtank)",
+              ".control",
+              "set wr_singlescale"]
+    stop = SETTLE + MEASURE
+    for band, vctrl, name in cases:
+        lines += [f"alter vband{bit} dc={vdd * ((band >> bit) & 1):.4f}" for bit in range(4)]
+        lines += [f"alter vtune dc={vctrl:.5f}",
+                  f"tran {TIME_STEP:.3g} {stop:.4g} 0 {TIME_STEP:.3g}",
+                  f"wrdata {name} v(outp) v(outn) i(vtank)",
+                  "destroy all"]
+    lines += [".endc", ".end"]
+    return "\n".join(lines) + "\n"
+
+
+def measure(path):
+    """Frequency, single-ended peak swing and tank supply current of one run."""
+    wave = ngspice.read_wrdata(path, ["outp", "outn", "itank"])
+    time = wave["time"]
+    keep = np.concatenate([[True], np.diff(time) > 0])
+    time, outp, outn, itank = (wave[key][keep] for key in ("time", "outp", "outn", "itank"))
+    if not all(np.all(np.isfinite(column)) for column in (time, outp, outn, itank)):
+        raise edges.MeasurementError(f"{path}: non-finite sample")
+    window = time >= SETTLE
+    if np.count_nonzero(window) < 100:
+        raise edges.MeasurementError(f"{path}: too few samples after settling")
+    time, outp, outn, itank = time[window], outp[window], outn[window], itank[window]
+
+    # Refuse a tank that is dying out
+    differential = outp - outn
+    half = time < time[0] + (time[-1] - time[0]) / 2
+    early, late = np.ptp(differential[half]), np.ptp(differential[~half])
+    if late < 0.2 or late < 0.95 * early:
+        raise edges.MeasurementError(
+            f"{path}: no sustained oscillation (differential {early:.3f} V then {late:.3f} V peak to peak)")
+
+    rising = edges.differential_crossings(time, outp, outn, "rise")
+    if rising.size - 1 < MIN_CYCLES:
+        raise edges.MeasurementError(f"{path}: {rising.size - 1} cycles measured, {MIN_CYCLES} needed")
+    frequency = edges.frequency(rising)
+    span = (time >= rising[0]) & (time <= rising[-1])
+    swing = max(np.ptp(outp[span]), np.ptp(outn[span])) / 2
+    current = -np.trapezoid(itank[span], time[span]) / (time[span][-1] - time[span][0])
+    return {"frequency": frequency, "swing": swing, "current": current}
+
+
+def sweep(includes, cells, vdd, cases, folder, name, loaded=True, bias_scale=1.0):
+    """Run a list of (band, vctrl) cases in one deck and measure each."""
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    named = [(band, vctrl, f"{name}_band{band:02d}_v{vctrl * 1000:.0f}.txt") for band, vctrl in cases]
+    for _, _, file_name in named:
+        (folder / file_name).unlink(missing_ok=True)
+    ngspice.run(deck(includes, cells, named, vdd, loaded, bias_scale), folder, name)
+    return [measure(folder / file_name) for _, _, file_name in named]
+
+
+def prepare(header_text, netlist_text, folder):
+    """Write the header and cells beside the decks and return what a sweep needs."""
+    folder = Path(folder).resolve()
+    folder.mkdir(parents=True, exist_ok=True)
+    (folder / "header.spice").write_text(header_text)
+    (folder / "cells.spice").write_text(netlist_text)
+    cells = cell_names(netlist_text)
+    if "vco" not in cells:
+        raise ngspice.SimulationError("the netlist holds no vco cell")
+    return [folder / "header.spice", folder / "cells.spice"], cells, supply_voltage(header_text)
+
+
+def oscillator_frequency(header_text, netlist_text, band, vctrl, folder, loaded=True):
+    """Oscillation frequency in Hz at one band code and control voltage."""
+    includes, cells, vdd = prepare(header_text, netlist_text, folder)
+    return sweep(includes, cells, vdd, [(band, vctrl)], folder, "point", loaded)[0]["frequency"]
+
+
+def tune(header_text, netlist_text, target_hz, folder):
+    """Band, control voltage and local gain (Hz/V) that put the oscillator on target_hz."""
+    includes, cells, vdd = prepare(header_text, netlist_text, folder)
+    known = {}
+
+    def frequency_at(band, vctrl):
+        key = (band, round(vctrl, 6))
+        if key not in known:
+            known[key] = sweep(includes, cells, vdd, [(band, vctrl)], folder, "tune")[0]["frequency"]
+            log(f"tune: band {band} at {vctrl:.4f} V gives {known[key] / 1e9:.5f} GHz")
+        return known[key]
+
+    # Find the band whose mid-window frequency is nearest
+    middle = sum(WINDOW) / 2
+    low, high = 0, BAND_COUNT - 1
+    while low < high:
+        probe = (low + high) // 2
+        if frequency_at(probe, middle) < target_hz:
+            low = probe + 1
+        else:
+            high = probe
+    band = low
+    if band > 0 and abs(frequency_at(band - 1, middle) - target_hz) < abs(frequency_at(band, middle) - target_hz):
+        band -= 1
+
+    # Fit a parabola through three points and solve for the target
+    voltages = np.array([WINDOW[0], middle, WINDOW[1]])
+    values = np.array([frequency_at(band, v) for v in voltages])
+    if not values[0] <= target_hz <= values[2]:
+        raise edges.MeasurementError(
+            f"target {target_hz / 1e9:.4f} GHz lies outside band {band} "
+            f"({values[0] / 1e9:.4f} to {values[2] / 1e9:.4f} GHz)")
+    curve = np.polyfit(voltages, values, 2)
+    roots = np.roots(curve - np.array([0, 0, target_hz]))
+    roots = [r.real for r in roots if abs(r.imag) < 1e-12 and WINDOW[0] - 0.05 <= r.real <= WINDOW[1] + 0.05]
+    if not roots:
+        raise edges.MeasurementError("no control voltage reaches the target on the fitted curve")
+    vctrl = min(roots, key=lambda r: abs(r - middle))
+    slope = np.polyval(np.polyder(curve), vctrl)
+
+    # Refine with the local slope until within 0.2 MHz
+    for _ in range(4):
+        error = frequency_at(band, vctrl) - target_hz
+        if abs(error) < 0.2e6:
+            break
+        vctrl -= error / slope
+    else:
+        raise edges.MeasurementError(f"tuning missed {target_hz / 1e9:.4f} GHz by {error / 1e6:.2f} MHz")
+    return band, float(vctrl), float(slope)
+
+
+def main():
+    parser = argparse.ArgumentParser(description="Oscillator band table over the control window")
+    context = Context("osc", parser=parser)
+    folder, header_text, netlist_text = context.folder, context.header, context.netlist
+    includes = [context.header_path.resolve(), context.netlist_path.resolve()]
+    corner = context.corner or "?"
+    cells = cell_names(netlist_text)
+    if "vco" not in cells:
+        raise ngspice.SimulationError("the netlist holds no vco cell")
+    vdd = supply_voltage(header_text)
+    loads = [name for name in ("prescaler", "cml_divider", "outbuf", "bias") if name in cells]
+    log(f"osc: corner {corner}, vdd {vdd} V, real cells beside the vco: {', '.join(loads) or 'none'}")
+
+    # Sweep every band at both ends of the window, one deck per end
+    jobs = {}
+    with ThreadPoolExecutor(max_workers=2) as pool:
+        for vctrl in WINDOW:
+            cases = [(band, vctrl) for band in range(BAND_COUNT)]
+            jobs[vctrl] = pool.submit(sweep, includes, cells, vdd, cases, folder, f"window_{vctrl * 1000:.0f}")
+        low_bias = pool.submit(sweep, includes, cells, vdd, [(0, WINDOW[0])], folder, "low_bias",
+                               True, LOW_BIAS_SCALE)
+        results = {vctrl: job.result() for vctrl, job in jobs.items()}
+        weak = low_bias.result()[0]
+    log(f"osc: band 0 at {WINDOW[0]} V with the bias {100 * (1 - LOW_BIAS_SCALE):.0f}% low "
+        f"sustains {weak['swing'] * 1000:.0f} mV")
+
+    # Write the band table
+    with open(folder / "bands.csv", "w", newline="") as handle:
+        writer = csv.writer(handle)
+        writer.writerow(["band", "vctrl", "frequency_hz"])
+        for band in range(BAND_COUNT):
+            for vctrl in WINDOW:
+                writer.writerow([band, vctrl, f"{results[vctrl][band]['frequency']:.6e}"])
+    for band in range(BAND_COUNT):
+        low, high = (results[v][band]["frequency"] for v in WINDOW)
+        log(f"osc: band {band:2d}  {low / 1e9:.4f} to {high / 1e9:.4f} GHz")
+
+    table = np.array([[results[v][band]["frequency"] for v in WINDOW] for band in range(BAND_COUNT)])
+    low_hz, high_hz = bands.coverage(table)
+    overlap = bands.overlaps(table)
+    gains = [bands.gain(table[band, 0], table[band, 1], *WINDOW) for band in range(BAND_COUNT)]
+    every = [run for vctrl in WINDOW for run in results[vctrl]]
+    if np.any(np.diff(table[:, 0]) <= 0) or np.any(np.diff(table[:, 1]) <= 0):
+        raise edges.MeasurementError("frequency does not rise with the band code")
+
+    print(f"low_ghz = {low_hz / 1e9:.4f}")
+    print(f"high_ghz = {high_hz / 1e9:.4f}")
+    print(f"overlap_min = {overlap.min():.3f}")
+    print(f"kvco_min_mhz_v = {min(gains) / 1e6:.1f}")
+    print(f"kvco_max_mhz_v = {max(gains) / 1e6:.1f}")
+    print(f"swing_se_mv = {min(run['swing'] for run in every) * 1000:.0f}")
+    print(f"swing_se_max_mv = {max(run['swing'] for run in every) * 1000:.0f}")
+    print(f"swing_low_bias_mv = {weak['swing'] * 1000:.0f}")
+    print(f"ivdd_ma = {max(run['current'] for run in every) * 1000:.3f}")
+    return 0
+
+
+if __name__ == "__main__":
+    try:
+        sys.exit(main())
+    except (ngspice.SimulationError, edges.MeasurementError, OSError, ValueError) as error:
+        print(f"osc: {error}", file=sys.stderr)
+        sys.exit(1)

@@ -1,0 +1,281 @@
+#!/usr/bin/env python3
+"""Prescaler range bench"""
+
+import argparse
+import re
+import sys
+from pathlib import Path
+
+import numpy as np
+
+sys.path.insert(0, str(Path(__file__).resolve().parent))
+from benchtools import edges, ngspice  # noqa: E402
+from benchtools.context import Context  # noqa: E402
+
+SETTLE_CYCLES = 16
+COUNT_CYCLES = 64
+SPARE_CYCLES = 4
+STEPS_PER_CYCLE = 60
+
+
+class BenchError(RuntimeError):
+    pass
+
+
+def has_cell(netlist, name):
+    text = Path(netlist).read_text()
+    return re.search(rf"^\s*\.subckt\s+{name}\s", text, re.IGNORECASE | re.MULTILINE) is not None
+
+
+def bias_lines(netlist, ports):
+    """Bias sources for the named ibias nets: the bias cell when it exists, else 50 uA each.
+
+    ports maps a bias cell output (ibias_prescaler, ...) to the bench net it feeds.
+    Outputs that the bench does not use are sunk by diode-connected devices so the
+    cell sees its usual load.
+    """
+    outputs = ["ibias_vco", "ibias_prescaler", "ibias_divider", "ibias_converter", "ibias_pump",
+               "ibias_buffer"]
+    if not has_cell(netlist, "bias"):
+        return [f"Ibias_{net} vdd {net} 50u" for net in ports.values()], "ideal 50 uA"
+    nets = [ports.get(output, f"spare_{output}") for output in outputs]
+    lines = [f"Xbias vdd 0 vdd {' '.join(nets)} bias"]
+    for output, net in zip(outputs, nets):
+        if output not in ports:
+            lines.append(f"XMspare_{output} {net} {net} 0 0 sg13_lv_nmos w=2u l=0.5u ng=2 m=1")
+    return lines, "bias cell"
+
+
+def divider_chain(netlist, dut):
+    """The prescaler, cml_divider and its loads, with the cell under test alone on vdd_dut.
+
+    The cml_divider output drives cml_to_cmos, and that drives one
+    tspc_divider, when those cells exist.
+    """
+    supply = {"prescaler": "vdd_load", "cml_divider": "vdd_load"}
+    supply[dut] = "vdd_dut"
+    lines = [f"Xprescaler {supply['prescaler']} 0 ib_pre clkp clkn pre_p pre_n prescaler",
+             f"Xdivider {supply['cml_divider']} 0 ib_div pre_p pre_n div_p div_n cml_divider"]
+    bias_ports = {"ibias_prescaler": "ib_pre", "ibias_divider": "ib_div"}
+
+    if has_cell(netlist, "cml_to_cmos"):
+        lines.append("Xconverter vdd_load 0 ib_conv div_p div_n conv_out cml_to_cmos")
+        bias_ports.update(ibias_converter="ib_conv")
+        if has_cell(netlist, "tspc_divider"):
+            lines.append("Xtspc vdd_load 0 conv_out tspc_out tspc_divider")
+        else:
+            lines.append("XCload_conv conv_out 0 cap_cmim w=5e-6 l=5e-6 m=1")
+        load = "cml_to_cmos"
+    else:
+        lines += ["XCload_p div_p 0 cap_cmim w=2.6e-6 l=2.6e-6 m=1",
+                  "XCload_n div_n 0 cap_cmim w=2.6e-6 l=2.6e-6 m=1"]
+        load = "10 fF per side"
+    bias, source = bias_lines(netlist, bias_ports)
+    return lines + bias, load, source
+
+
+def start_state():
+    """Initial conditions that tip each divider out of its balanced operating point.
+
+    The bench is exactly symmetric, so without them a latch pair can sit at its
+    metastable point for the whole run.
+    """
+    return [f".ic v({positive})={{vdd-0.05}} v({negative})={{vdd-0.3}}"
+            for positive, negative in (("pre_p", "pre_n"), ("div_p", "div_n"))]
+
+
+def transient_deck(title, header, netlist, chain, source, frequency, amplitude, common, resistance):
+    period = 1.0 / frequency
+    stop = (SETTLE_CYCLES + COUNT_CYCLES + SPARE_CYCLES) * period
+    step = period / STEPS_PER_CYCLE
+    # Size a 2 um rppd from its typical 260.5 Ohm/sq and 17.5 Ohm of contact heads
+    resistor_length = (resistance - 17.5) * 2.006 / 260.5 * 1e-6
+    return "\n".join([
+        title,
+        f".include {header}",
+        f".include {netlist}",
+        "",
+        "* supplies, the block under test alone on vdd_dut",
+        "Vdd vdd 0 {vdd}",
+        "Vdut vdd_dut 0 {vdd}",
+        "Vload vdd_load 0 {vdd}",
+        "",
+        "* differential sine through the source resistance",
+        f"Vsrc_p src_p 0 sin({common} {amplitude} {frequency:.6e} 0 0 0)",
+        f"Vsrc_n src_n 0 sin({common} {amplitude} {frequency:.6e} 0 0 180)",
+        f"XRsrc_p src_p clkp 0 rppd w=2e-6 l={resistor_length:.3e} m=1 b=0",
+        f"XRsrc_n src_n clkn 0 rppd w=2e-6 l={resistor_length:.3e} m=1 b=0",
+        "",
+        *chain,
+        "",
+        "* start the latches off balance, as noise would",
+        *start_state(),
+        "",
+        ".control",
+        "set wr_singlescale",
+        f"tran {step:.4e} {stop:.4e} 0 {step:.4e}",
+        f"wrdata {source} v(clkp) v(clkn) v(pre_p) v(pre_n) v(div_p) v(div_n) i(Vdut) i(Vload)",
+        ".endc",
+        ".end",
+        "",
+    ])
+
+
+def count_cycles(time, positive, negative, period, settle=SETTLE_CYCLES, count=COUNT_CYCLES):
+    """Rising differential crossings in a window of whole input cycles.
+
+    The window opens half an input period before the first output edge after
+    settling, so a correct output of any ratio never has an edge near either
+    end of it.
+    """
+    rising = edges.differential_crossings(time, positive, negative, "rise")
+    start = settle * period
+    after = rising[rising >= start]
+    if after.size and after[0] - period / 2 + count * period <= time[-1]:
+        start = after[0] - period / 2
+    stop = start + count * period
+    if time[-1] < stop:
+        raise edges.MeasurementError("waveform ends before the count window")
+    return int(np.count_nonzero((rising >= start) & (rising < stop)))
+
+
+def window(time, start, stop):
+    mask = (time >= start) & (time < stop)
+    if np.count_nonzero(mask) < 10:
+        raise edges.MeasurementError("too few samples in the measurement window")
+    return mask
+
+
+def mean_current(time, current, mask):
+    """Time-averaged supply current in mA, positive into the cell."""
+    return float(-np.trapezoid(current[mask], time[mask]) / (time[mask][-1] - time[mask][0]) * 1e3)
+
+
+def sweep(context, bench, dut, frequencies, amplitude, common, resistance):
+    """Run one transient per input frequency and return rows of measured figures.
+
+    Each row counts the output cycles of the cell under test over the count
+    window and marks a miscount where the count is not the exact share of
+    the input cycles.
+    """
+    header, netlist, folder = context.header_path.resolve(), context.netlist_path.resolve(), context.folder
+    chain, load, bias = divider_chain(netlist, dut)
+    print(f"{bench}: corner {context.corner or 'from sign-off'}, load {load}, bias from {bias}", file=sys.stderr)
+    columns = ["clkp", "clkn", "pre_p", "pre_n", "div_p", "div_n", "i_dut", "i_load"]
+    output, ratio = (("pre_p", "pre_n"), 2) if dut == "prescaler" else (("div_p", "div_n"), 4)
+    rows = []
+    for frequency in frequencies:
+        name = f"f{frequency / 1e9:.2f}".replace(".", "p")
+        wave = f"{name}.txt"
+        deck = transient_deck(f"* {bench} at {frequency / 1e9:.2f} GHz", header, netlist, chain, wave,
+                              frequency, amplitude, common, resistance)
+        ngspice.run(deck, folder, name=name)
+        data = ngspice.read_wrdata(Path(folder) / wave, columns)
+        period = 1.0 / frequency
+        time = data["time"]
+        mask = window(time, SETTLE_CYCLES * period, (SETTLE_CYCLES + COUNT_CYCLES) * period)
+        cycles = count_cycles(time, data[output[0]], data[output[1]], period)
+        rows.append({
+            "frequency": frequency,
+            "cycles": cycles,
+            "miscount": cycles != COUNT_CYCLES // ratio,
+            "dut_ma": mean_current(time, data["i_dut"], mask),
+            "swing": float(np.ptp(data[output[0]][mask])),
+            "common": float(np.mean(0.5 * (data[output[0]][mask] + data[output[1]][mask]))),
+            "input_swing": float(np.ptp(data["clkp"][mask])),
+        })
+        print(f"{bench}: {frequency / 1e9:.2f} GHz in, {cycles} output cycles of {dut} in {COUNT_CYCLES} "
+              f"input cycles, {rows[-1]['dut_ma']:.3f} mA", file=sys.stderr)
+    return rows, (header, netlist, folder)
+
+
+def summary(rows):
+    """Miscount total and the edges of the passing run of frequencies.
+
+    fmin and fmax are the lowest and highest swept frequencies of the longest
+    unbroken run of passing points, so they only bound the range to one step.
+    """
+    miscounts = sum(1 for row in rows if row["miscount"])
+    best = []
+    current = []
+    for row in rows:
+        if row["miscount"]:
+            current = []
+            continue
+        current.append(row)
+        if len(current) > len(best):
+            best = list(current)
+    return miscounts, best
+
+
+def input_capacitance(bench, header, netlist, folder, frequency):
+    """Capacitance per side that the prescaler inputs present to the tank, from a small-signal run."""
+    deck = "\n".join([
+        f"* {bench} input capacitance",
+        f".include {header}",
+        f".include {netlist}",
+        "Vdd vdd 0 {vdd}",
+        "Vin_p clkp vdd dc 0 ac 1",
+        "Vin_n clkn vdd dc 0 ac -1",
+        "Xprescaler vdd 0 ib_pre clkp clkn pre_p pre_n prescaler",
+        "Xdivider vdd 0 ib_div pre_p pre_n div_p div_n cml_divider",
+        *bias_lines(netlist, {"ibias_prescaler": "ib_pre", "ibias_divider": "ib_div"})[0],
+        ".control",
+        f"ac lin 1 {frequency:.4e} {frequency:.4e}",
+        "let cin = -imag(i(Vin_p)) / (2 * pi * frequency)",
+        "let gin = -real(i(Vin_p))",
+        "echo \"cin_value = $&cin\"",
+        "echo \"gin_value = $&gin\"",
+        ".endc",
+        ".end",
+        "",
+    ])
+    log = ngspice.run(deck, folder, name="input")
+    values = {}
+    for key in ("cin_value", "gin_value"):
+        match = re.search(rf"^{key} = (\S+)", log, re.MULTILINE)
+        if not match:
+            raise BenchError(f"input capacitance run printed no {key}")
+        values[key] = float(match.group(1))
+    return values["cin_value"], values["gin_value"]
+
+
+def main():
+    parser = argparse.ArgumentParser(description="Prescaler divide range at the tank's swing")
+    parser.add_argument("--amplitude", type=float, default=0.35,
+                        help="single-ended peak of the tank swing in V")
+    parser.add_argument("--start", type=float, default=5.5e9)
+    parser.add_argument("--stop", type=float, default=6.8e9)
+    parser.add_argument("--step", type=float, default=0.1e9)
+
+    try:
+        context = Context("prescaler", parser=parser)
+    except ngspice.SimulationError as error:
+        print(f"prescaler: {error}", file=sys.stderr)
+        return 1
+    args, vdd = context.args, context.vdd
+    count = int(round((args.stop - args.start) / args.step)) + 1
+    frequencies = args.start + args.step * np.arange(count)
+
+    try:
+        rows, files = sweep(context, "prescaler", "prescaler", frequencies, args.amplitude, vdd, 200.0)
+        cin, _ = input_capacitance("prescaler", *files, 6.15e9)
+    except (ngspice.SimulationError, edges.MeasurementError, BenchError) as error:
+        print(f"prescaler: {error}", file=sys.stderr)
+        return 1
+
+    miscounts, passing = summary(rows)
+    print(f"miscounts = {miscounts}")
+    if passing:
+        print(f"fmin_ghz = {passing[0]['frequency'] / 1e9:.2f}")
+        print(f"fmax_ghz = {passing[-1]['frequency'] / 1e9:.2f}")
+    print(f"supply_ma = {np.mean([row['dut_ma'] for row in rows]):.3f}")
+    print(f"swing_mv = {1e3 * min(row['swing'] for row in rows):.0f}")
+    print(f"common_v = {np.mean([row['common'] for row in rows]):.3f}")
+    print(f"input_swing_mv = {1e3 * min(row['input_swing'] for row in rows):.0f}")
+    print(f"cin_ff = {cin * 1e15:.2f}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,39 @@
+v {xschem version=3.4.7 file_version=1.2}
+G {}
+K {type=subcircuit
+format="@name @pinlist @symname"
+template="name=x1"
+}
+V {}
+S {}
+E {}
+P 4 5 -80 -20 80 -20 80 100 -80 100 -80 -20 {}
+L 4 -100 0 -80 0 {}
+B 5 -102.5 -2.5 -97.5 2.5 {name=vdd dir=inout}
+T {vdd} -75 -6 0 0 0.2 0.2 {}
+L 4 -100 20 -80 20 {}
+B 5 -102.5 17.5 -97.5 22.5 {name=vss dir=inout}
+T {vss} -75 14 0 0 0.2 0.2 {}
+L 4 -100 40 -80 40 {}
+B 5 -102.5 37.5 -97.5 42.5 {name=enable dir=in}
+T {enable} -75 34 0 0 0.2 0.2 {}
+L 4 -100 60 -80 60 {}
+B 5 -102.5 57.5 -97.5 62.5 {name=ref dir=in}
+T {ref} -75 54 0 0 0.2 0.2 {}
+L 4 -100 80 -80 80 {}
+B 5 -102.5 77.5 -97.5 82.5 {name=fb dir=in}
+T {fb} -75 74 0 0 0.2 0.2 {}
+L 4 80 0 100 0 {}
+B 5 97.5 -2.5 102.5 2.5 {name=up dir=out}
+T {up} 75 -6 0 1 0.2 0.2 {}
+L 4 80 20 100 20 {}
+B 5 97.5 17.5 102.5 22.5 {name=upb dir=out}
+T {upb} 75 14 0 1 0.2 0.2 {}
+L 4 80 40 100 40 {}
+B 5 97.5 37.5 102.5 42.5 {name=dn dir=out}
+T {dn} 75 34 0 1 0.2 0.2 {}
+L 4 80 60 100 60 {}
+B 5 97.5 57.5 102.5 62.5 {name=dnb dir=out}
+T {dnb} 75 54 0 1 0.2 0.2 {}
+T {@symname} -40 105 0 0 0.3 0.3 {}
+T {@name} -40 -40 0 0 0.3 0.3 {}

@@ -1,0 +1,274 @@
+v {xschem version=3.4.7 file_version=1.2}
+G {}
+K {}
+V {}
+S {}
+E {}
+C {iopin.sym} -400 -600 0 0 {name=p1 lab=vdd}
+C {iopin.sym} -400 -580 0 0 {name=p2 lab=vss}
+C {iopin.sym} -400 -560 0 0 {name=p3 lab=ibias}
+C {ipin.sym} -400 -540 0 0 {name=p4 lab=enable}
+C {ipin.sym} -400 -520 0 0 {name=p5 lab=vctrl}
+C {ipin.sym} -400 -500 0 0 {name=p6 lab=band0}
+C {ipin.sym} -400 -480 0 0 {name=p7 lab=band1}
+C {ipin.sym} -400 -460 0 0 {name=p8 lab=band2}
+C {ipin.sym} -400 -440 0 0 {name=p9 lab=band3}
+C {iopin.sym} -400 -420 0 0 {name=p10 lab=outp}
+C {iopin.sym} -400 -400 0 0 {name=p11 lab=outn}
+T {Cross-coupled NMOS LC core, tank at vdd through the external coil} -400 -700 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 0 0 0 {name=M1 l=0.13u w=28u ng=14 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 20 -30 0 0 {name=l1 lab=outp}
+C {lab_pin.sym} -20 0 0 0 {name=l2 lab=outn}
+C {lab_pin.sym} 20 30 0 0 {name=l3 lab=tail}
+C {lab_pin.sym} 20 0 0 0 {name=l4 lab=vss}
+T {gm 9.4 mS at 1.2 mA, about 3x the tank loss, and sustains at slow with the bias 35% low} 40 10 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 400 0 0 0 {name=M2 l=0.13u w=28u ng=14 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 420 -30 0 0 {name=l5 lab=outn}
+C {lab_pin.sym} 380 0 0 0 {name=l6 lab=outp}
+C {lab_pin.sym} 420 30 0 0 {name=l7 lab=tail}
+C {lab_pin.sym} 420 0 0 0 {name=l8 lab=vss}
+T {matches M1} 440 10 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 200 200 0 0 {name=M3 l=0.5u w=96u ng=32 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 220 170 0 0 {name=l9 lab=tail}
+C {lab_pin.sym} 180 200 0 0 {name=l10 lab=gate_tail}
+C {lab_pin.sym} 220 230 0 0 {name=l11 lab=vss}
+C {lab_pin.sym} 220 200 0 0 {name=l12 lab=vss}
+T {48 x M4, 2.40 mA tail; long L for output resistance} 240 210 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} -400 200 0 0 {name=M4 l=0.5u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} -380 170 0 0 {name=l13 lab=ibias}
+C {lab_pin.sym} -420 200 0 0 {name=l14 lab=ibias}
+C {lab_pin.sym} -380 230 0 0 {name=l15 lab=vss}
+C {lab_pin.sym} -380 200 0 0 {name=l16 lab=vss}
+T {diode for the 50 uA bias} -360 210 0 0 0.2 0.2 {}
+C {capa.sym} 300 350 0 0 {name=Cw_tail m=1 value=5f footprint=1206 device="wire load"}
+C {lab_pin.sym} 300 320 0 0 {name=l17 lab=tail}
+C {lab_pin.sym} 300 380 0 0 {name=l18 lab=vss}
+T {wire estimate} 330 360 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} -200 150 0 0 {name=R1 w=0.5e-6 l=20e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} -200 120 0 0 {name=l19 lab=ibias}
+C {lab_pin.sym} -200 180 0 0 {name=l20 lab=gate_filter}
+T {10 kOhm with C1, pole near 25 MHz to quiet the tail} -170 160 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} -200 300 0 0 {name=C1 model=cap_cmim w=19.95e-6 l=19.95e-6 m=1 spiceprefix=X}
+C {lab_pin.sym} -200 270 0 0 {name=l21 lab=gate_filter}
+C {lab_pin.sym} -200 330 0 0 {name=l22 lab=vss}
+T {600 fF} -170 310 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} -50 400 0 0 {name=M5 l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} -30 370 0 0 {name=l23 lab=gate_filter}
+C {lab_pin.sym} -70 400 0 0 {name=l24 lab=enable}
+C {lab_pin.sym} -30 430 0 0 {name=l25 lab=gate_tail}
+C {lab_pin.sym} -30 400 0 0 {name=l26 lab=vss}
+T {passes the mirror gate when enabled} -10 410 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} -50 550 0 0 {name=M6 l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} -30 520 0 0 {name=l27 lab=gate_tail}
+C {lab_pin.sym} -70 550 0 0 {name=l28 lab=enable_b}
+C {lab_pin.sym} -30 580 0 0 {name=l29 lab=vss}
+C {lab_pin.sym} -30 550 0 0 {name=l30 lab=vss}
+T {holds the tail off when disabled} -10 560 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} -400 400 0 0 {name=M7 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} -380 370 0 0 {name=l31 lab=vdd}
+C {lab_pin.sym} -420 400 0 0 {name=l32 lab=enable}
+C {lab_pin.sym} -380 430 0 0 {name=l33 lab=enable_b}
+C {lab_pin.sym} -380 400 0 0 {name=l34 lab=vdd}
+T {enable inverter} -360 410 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} -400 550 0 0 {name=M8 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} -380 520 0 0 {name=l35 lab=enable_b}
+C {lab_pin.sym} -420 550 0 0 {name=l36 lab=enable}
+C {lab_pin.sym} -380 580 0 0 {name=l37 lab=vss}
+C {lab_pin.sym} -380 550 0 0 {name=l38 lab=vss}
+C {sg13g2_pr/sg13_lv_pmos.sym} 700 0 0 0 {name=M9 l=0.5u w=20u ng=20 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 720 -30 0 0 {name=l39 lab=vctrl}
+C {lab_pin.sym} 680 0 0 0 {name=l40 lab=outp}
+C {lab_pin.sym} 720 30 0 0 {name=l41 lab=vctrl}
+C {lab_pin.sym} 720 0 0 0 {name=l42 lab=vctrl}
+T {source, drain and well on vctrl, 2.4 band steps over 0.30 to 0.85 V at tt} 740 10 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1000 0 0 0 {name=M10 l=0.5u w=20u ng=20 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 1020 -30 0 0 {name=l43 lab=vctrl}
+C {lab_pin.sym} 980 0 0 0 {name=l44 lab=outn}
+C {lab_pin.sym} 1020 30 0 0 {name=l45 lab=vctrl}
+C {lab_pin.sym} 1020 0 0 0 {name=l46 lab=vctrl}
+T {matches M9} 1040 10 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 1300 0 0 0 {name=C2 model=cap_cmim w=9.36e-6 l=9.36e-6 m=1 spiceprefix=X}
+C {lab_pin.sym} 1300 -30 0 0 {name=l47 lab=outp}
+C {lab_pin.sym} 1300 30 0 0 {name=l48 lab=outn}
+T {133 fF across the tank, sets the span with the prescaler and buffer loads} 1330 10 0 0 0.2 0.2 {}
+C {capa.sym} 1500 0 0 0 {name=Cw_outp m=1 value=10f footprint=1206 device="wire load"}
+C {lab_pin.sym} 1500 -30 0 0 {name=l49 lab=outp}
+C {lab_pin.sym} 1500 30 0 0 {name=l50 lab=vss}
+T {wire estimate, 50 um to the coil} 1530 10 0 0 0.2 0.2 {}
+C {capa.sym} 1700 0 0 0 {name=Cw_outn m=1 value=10f footprint=1206 device="wire load"}
+C {lab_pin.sym} 1700 -30 0 0 {name=l51 lab=outn}
+C {lab_pin.sym} 1700 30 0 0 {name=l52 lab=vss}
+T {wire estimate, 50 um to the coil} 1730 10 0 0 0.2 0.2 {}
+T {Band bank: a set bit opens its switch, so a higher code gives a higher frequency} 0 700 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 900 0 0 {name=M11 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 20 870 0 0 {name=l53 lab=vdd}
+C {lab_pin.sym} -20 900 0 0 {name=l54 lab=band0}
+C {lab_pin.sym} 20 930 0 0 {name=l55 lab=switch0}
+C {lab_pin.sym} 20 900 0 0 {name=l56 lab=vdd}
+T {inverter} 40 910 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 1050 0 0 {name=M12 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 20 1020 0 0 {name=l57 lab=switch0}
+C {lab_pin.sym} -20 1050 0 0 {name=l58 lab=band0}
+C {lab_pin.sym} 20 1080 0 0 {name=l59 lab=vss}
+C {lab_pin.sym} 20 1050 0 0 {name=l60 lab=vss}
+C {sg13g2_pr/sg13_lv_pmos.sym} 300 900 0 0 {name=M13 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 320 870 0 0 {name=l61 lab=vdd}
+C {lab_pin.sym} 280 900 0 0 {name=l62 lab=switch0}
+C {lab_pin.sym} 320 930 0 0 {name=l63 lab=release0}
+C {lab_pin.sym} 320 900 0 0 {name=l64 lab=vdd}
+T {drives the bank bias resistors} 340 910 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 300 1050 0 0 {name=M14 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 320 1020 0 0 {name=l65 lab=release0}
+C {lab_pin.sym} 280 1050 0 0 {name=l66 lab=switch0}
+C {lab_pin.sym} 320 1080 0 0 {name=l67 lab=vss}
+C {lab_pin.sym} 320 1050 0 0 {name=l68 lab=vss}
+C {sg13g2_pr/cap_cmim.sym} 600 900 0 0 {name=C3 model=cap_cmim w=3.28e-6 l=3.28e-6 m=1 spiceprefix=X}
+C {lab_pin.sym} 600 870 0 0 {name=l69 lab=outp}
+C {lab_pin.sym} 600 930 0 0 {name=l70 lab=bank_p0}
+T {17 fF} 630 910 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 800 900 0 0 {name=C4 model=cap_cmim w=3.28e-6 l=3.28e-6 m=1 spiceprefix=X}
+C {lab_pin.sym} 800 870 0 0 {name=l71 lab=outn}
+C {lab_pin.sym} 800 930 0 0 {name=l72 lab=bank_n0}
+T {17 fF} 830 910 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 600 1100 0 0 {name=M15 l=0.13u w=10u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 620 1070 0 0 {name=l73 lab=bank_p0}
+C {lab_pin.sym} 580 1100 0 0 {name=l74 lab=switch0}
+C {lab_pin.sym} 620 1130 0 0 {name=l75 lab=bank_n0}
+C {lab_pin.sym} 620 1100 0 0 {name=l76 lab=vss}
+T {65 Ohm on, branch Q near 45 at 6.1 GHz} 640 1110 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 1000 900 0 0 {name=R2 w=0.5e-6 l=40e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 1000 870 0 0 {name=l77 lab=bank_p0}
+C {lab_pin.sym} 1000 930 0 0 {name=l78 lab=release0}
+T {21 kOhm, holds the open switch reverse biased} 1030 910 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 1200 900 0 0 {name=R3 w=0.5e-6 l=40e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 1200 870 0 0 {name=l79 lab=bank_n0}
+C {lab_pin.sym} 1200 930 0 0 {name=l80 lab=release0}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1400 900 0 0 {name=M19 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 1420 870 0 0 {name=l81 lab=vdd}
+C {lab_pin.sym} 1380 900 0 0 {name=l82 lab=band1}
+C {lab_pin.sym} 1420 930 0 0 {name=l83 lab=switch1}
+C {lab_pin.sym} 1420 900 0 0 {name=l84 lab=vdd}
+T {inverter} 1440 910 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1400 1050 0 0 {name=M20 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1420 1020 0 0 {name=l85 lab=switch1}
+C {lab_pin.sym} 1380 1050 0 0 {name=l86 lab=band1}
+C {lab_pin.sym} 1420 1080 0 0 {name=l87 lab=vss}
+C {lab_pin.sym} 1420 1050 0 0 {name=l88 lab=vss}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1700 900 0 0 {name=M21 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 1720 870 0 0 {name=l89 lab=vdd}
+C {lab_pin.sym} 1680 900 0 0 {name=l90 lab=switch1}
+C {lab_pin.sym} 1720 930 0 0 {name=l91 lab=release1}
+C {lab_pin.sym} 1720 900 0 0 {name=l92 lab=vdd}
+T {drives the bank bias resistors} 1740 910 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1700 1050 0 0 {name=M22 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1720 1020 0 0 {name=l93 lab=release1}
+C {lab_pin.sym} 1680 1050 0 0 {name=l94 lab=switch1}
+C {lab_pin.sym} 1720 1080 0 0 {name=l95 lab=vss}
+C {lab_pin.sym} 1720 1050 0 0 {name=l96 lab=vss}
+C {sg13g2_pr/cap_cmim.sym} 2000 900 0 0 {name=C5 model=cap_cmim w=4.67e-6 l=4.67e-6 m=1 spiceprefix=X}
+C {lab_pin.sym} 2000 870 0 0 {name=l97 lab=outp}
+C {lab_pin.sym} 2000 930 0 0 {name=l98 lab=bank_p1}
+T {33 fF} 2030 910 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 2200 900 0 0 {name=C6 model=cap_cmim w=4.67e-6 l=4.67e-6 m=1 spiceprefix=X}
+C {lab_pin.sym} 2200 870 0 0 {name=l99 lab=outn}
+C {lab_pin.sym} 2200 930 0 0 {name=l100 lab=bank_n1}
+T {33 fF} 2230 910 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2000 1100 0 0 {name=M23 l=0.13u w=20u ng=8 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 2020 1070 0 0 {name=l101 lab=bank_p1}
+C {lab_pin.sym} 1980 1100 0 0 {name=l102 lab=switch1}
+C {lab_pin.sym} 2020 1130 0 0 {name=l103 lab=bank_n1}
+C {lab_pin.sym} 2020 1100 0 0 {name=l104 lab=vss}
+T {32 Ohm on, branch Q near 45 at 6.1 GHz} 2040 1110 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 2400 900 0 0 {name=R4 w=0.5e-6 l=40e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 2400 870 0 0 {name=l105 lab=bank_p1}
+C {lab_pin.sym} 2400 930 0 0 {name=l106 lab=release1}
+T {21 kOhm, holds the open switch reverse biased} 2430 910 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 2600 900 0 0 {name=R5 w=0.5e-6 l=40e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 2600 870 0 0 {name=l107 lab=bank_n1}
+C {lab_pin.sym} 2600 930 0 0 {name=l108 lab=release1}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2800 900 0 0 {name=M27 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 2820 870 0 0 {name=l109 lab=vdd}
+C {lab_pin.sym} 2780 900 0 0 {name=l110 lab=band2}
+C {lab_pin.sym} 2820 930 0 0 {name=l111 lab=switch2}
+C {lab_pin.sym} 2820 900 0 0 {name=l112 lab=vdd}
+T {inverter} 2840 910 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2800 1050 0 0 {name=M28 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 2820 1020 0 0 {name=l113 lab=switch2}
+C {lab_pin.sym} 2780 1050 0 0 {name=l114 lab=band2}
+C {lab_pin.sym} 2820 1080 0 0 {name=l115 lab=vss}
+C {lab_pin.sym} 2820 1050 0 0 {name=l116 lab=vss}
+C {sg13g2_pr/sg13_lv_pmos.sym} 3100 900 0 0 {name=M29 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 3120 870 0 0 {name=l117 lab=vdd}
+C {lab_pin.sym} 3080 900 0 0 {name=l118 lab=switch2}
+C {lab_pin.sym} 3120 930 0 0 {name=l119 lab=release2}
+C {lab_pin.sym} 3120 900 0 0 {name=l120 lab=vdd}
+T {drives the bank bias resistors} 3140 910 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 3100 1050 0 0 {name=M30 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 3120 1020 0 0 {name=l121 lab=release2}
+C {lab_pin.sym} 3080 1050 0 0 {name=l122 lab=switch2}
+C {lab_pin.sym} 3120 1080 0 0 {name=l123 lab=vss}
+C {lab_pin.sym} 3120 1050 0 0 {name=l124 lab=vss}
+C {sg13g2_pr/cap_cmim.sym} 3400 900 0 0 {name=C7 model=cap_cmim w=6.62e-6 l=6.62e-6 m=1 spiceprefix=X}
+C {lab_pin.sym} 3400 870 0 0 {name=l125 lab=outp}
+C {lab_pin.sym} 3400 930 0 0 {name=l126 lab=bank_p2}
+T {67 fF} 3430 910 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 3600 900 0 0 {name=C8 model=cap_cmim w=6.62e-6 l=6.62e-6 m=1 spiceprefix=X}
+C {lab_pin.sym} 3600 870 0 0 {name=l127 lab=outn}
+C {lab_pin.sym} 3600 930 0 0 {name=l128 lab=bank_n2}
+T {67 fF} 3630 910 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 3400 1100 0 0 {name=M31 l=0.13u w=40u ng=16 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 3420 1070 0 0 {name=l129 lab=bank_p2}
+C {lab_pin.sym} 3380 1100 0 0 {name=l130 lab=switch2}
+C {lab_pin.sym} 3420 1130 0 0 {name=l131 lab=bank_n2}
+C {lab_pin.sym} 3420 1100 0 0 {name=l132 lab=vss}
+T {16 Ohm on, branch Q near 45 at 6.1 GHz} 3440 1110 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 3800 900 0 0 {name=R6 w=0.5e-6 l=40e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 3800 870 0 0 {name=l133 lab=bank_p2}
+C {lab_pin.sym} 3800 930 0 0 {name=l134 lab=release2}
+T {21 kOhm, holds the open switch reverse biased} 3830 910 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 4000 900 0 0 {name=R7 w=0.5e-6 l=40e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 4000 870 0 0 {name=l135 lab=bank_n2}
+C {lab_pin.sym} 4000 930 0 0 {name=l136 lab=release2}
+C {sg13g2_pr/sg13_lv_pmos.sym} 4200 900 0 0 {name=M35 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 4220 870 0 0 {name=l137 lab=vdd}
+C {lab_pin.sym} 4180 900 0 0 {name=l138 lab=band3}
+C {lab_pin.sym} 4220 930 0 0 {name=l139 lab=switch3}
+C {lab_pin.sym} 4220 900 0 0 {name=l140 lab=vdd}
+T {inverter} 4240 910 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 4200 1050 0 0 {name=M36 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 4220 1020 0 0 {name=l141 lab=switch3}
+C {lab_pin.sym} 4180 1050 0 0 {name=l142 lab=band3}
+C {lab_pin.sym} 4220 1080 0 0 {name=l143 lab=vss}
+C {lab_pin.sym} 4220 1050 0 0 {name=l144 lab=vss}
+C {sg13g2_pr/sg13_lv_pmos.sym} 4500 900 0 0 {name=M37 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 4520 870 0 0 {name=l145 lab=vdd}
+C {lab_pin.sym} 4480 900 0 0 {name=l146 lab=switch3}
+C {lab_pin.sym} 4520 930 0 0 {name=l147 lab=release3}
+C {lab_pin.sym} 4520 900 0 0 {name=l148 lab=vdd}
+T {drives the bank bias resistors} 4540 910 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 4500 1050 0 0 {name=M38 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 4520 1020 0 0 {name=l149 lab=release3}
+C {lab_pin.sym} 4480 1050 0 0 {name=l150 lab=switch3}
+C {lab_pin.sym} 4520 1080 0 0 {name=l151 lab=vss}
+C {lab_pin.sym} 4520 1050 0 0 {name=l152 lab=vss}
+C {sg13g2_pr/cap_cmim.sym} 4800 900 0 0 {name=C9 model=cap_cmim w=9.38e-6 l=9.38e-6 m=1 spiceprefix=X}
+C {lab_pin.sym} 4800 870 0 0 {name=l153 lab=outp}
+C {lab_pin.sym} 4800 930 0 0 {name=l154 lab=bank_p3}
+T {134 fF} 4830 910 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 5000 900 0 0 {name=C10 model=cap_cmim w=9.38e-6 l=9.38e-6 m=1 spiceprefix=X}
+C {lab_pin.sym} 5000 870 0 0 {name=l155 lab=outn}
+C {lab_pin.sym} 5000 930 0 0 {name=l156 lab=bank_n3}
+T {134 fF} 5030 910 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 4800 1100 0 0 {name=M39 l=0.13u w=80u ng=32 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 4820 1070 0 0 {name=l157 lab=bank_p3}
+C {lab_pin.sym} 4780 1100 0 0 {name=l158 lab=switch3}
+C {lab_pin.sym} 4820 1130 0 0 {name=l159 lab=bank_n3}
+C {lab_pin.sym} 4820 1100 0 0 {name=l160 lab=vss}
+T {8 Ohm on, branch Q near 45 at 6.1 GHz} 4840 1110 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 5200 900 0 0 {name=R8 w=0.5e-6 l=40e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 5200 870 0 0 {name=l161 lab=bank_p3}
+C {lab_pin.sym} 5200 930 0 0 {name=l162 lab=release3}
+T {21 kOhm, holds the open switch reverse biased} 5230 910 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 5400 900 0 0 {name=R9 w=0.5e-6 l=40e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 5400 870 0 0 {name=l163 lab=bank_n3}
+C {lab_pin.sym} 5400 930 0 0 {name=l164 lab=release3}

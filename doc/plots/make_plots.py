@@ -1,0 +1,74 @@
+#!/usr/bin/env python3
+"""Datasheet plots"""
+
+import csv
+import sys
+from pathlib import Path
+
+import matplotlib
+import numpy as np
+
+matplotlib.use("Agg")
+import matplotlib.pyplot as plt  # noqa: E402
+
+ROOT = Path(__file__).resolve().parents[2]
+sys.path.insert(0, str(ROOT / "benches"))
+from benchtools import ngspice  # noqa: E402
+
+RUNS = ROOT / "build" / "runs"
+OUT = ROOT / "doc"
+FREF = 195.3125e6
+
+
+def read_bands(path):
+    table = {}
+    with open(path) as handle:
+        for row in csv.DictReader(handle):
+            table.setdefault(int(row["band"]), []).append((float(row["vctrl"]), float(row["frequency_hz"])))
+    return table
+
+
+def tuning_curves():
+    """Band table of the oscillator bench at each corner that has been run."""
+    corners = [corner for corner in ("slow", "tt", "fast") if (RUNS / "osc" / corner / "bands.csv").is_file()]
+    if "tt" not in corners:
+        raise SystemExit("no oscillator run at tt: python3 benches/osc.py --corner tt")
+    figure, axes = plt.subplots(1, len(corners), figsize=(3.2 * len(corners), 3.6), sharey=True)
+    axes = np.atleast_1d(axes)
+    for axis, corner in zip(axes, corners):
+        for band, points in sorted(read_bands(RUNS / "osc" / corner / "bands.csv").items()):
+            points = sorted(points)
+            axis.plot([v for v, _ in points], [f / 1e9 for _, f in points], color=plt.cm.viridis(band / 15))
+        axis.axhspan(6.0, 6.3, color="0.9", zorder=0)
+        axis.set_title(corner)
+        axis.set_xlabel("vctrl (V)")
+    axes[0].set_ylabel("frequency (GHz)")
+    figure.suptitle("Oscillator bands, schematic (oscillator bench)", fontsize=9)
+    figure.tight_layout()
+    figure.savefig(OUT / "tuning_curves.png", dpi=90)
+    print(f"wrote {OUT / 'tuning_curves.png'} from {', '.join(corners)}")
+
+
+def lock_transient():
+    """Edge offsets and control voltage of the transistor loop at tt."""
+    folder = RUNS / "loop" / "tt" / "lock"
+    offsets = np.loadtxt(RUNS / "loop" / "tt" / "offsets.csv", delimiter=",", skiprows=1, ndmin=2)
+    wave = ngspice.read_wrdata(folder / "loop.dat", ("ref", "fb", "vctrl", "vdd#branch"))
+    start = offsets[0, 0]
+    figure, (top, bottom) = plt.subplots(2, 1, figsize=(6, 4.6), sharex=True)
+    top.plot((offsets[:, 0] - start) * 1e9, offsets[:, 1] * 1e12, "o-", markersize=3)
+    top.axhline(0, color="0.6", linewidth=0.8)
+    top.set_ylabel("fb - ref (ps)")
+    keep = wave["time"] >= start
+    bottom.plot((wave["time"][keep] - start) * 1e9, wave["vctrl"][keep] * 1e3, linewidth=0.8)
+    bottom.set_ylabel("vctrl (mV)")
+    bottom.set_xlabel("time from first reference edge (ns)")
+    figure.suptitle("Transistor loop at tt from a 75 ps phase error, schematic (loop bench)", fontsize=9)
+    figure.tight_layout()
+    figure.savefig(OUT / "lock_transient.png", dpi=90)
+    print(f"wrote {OUT / 'lock_transient.png'}")
+
+
+if __name__ == "__main__":
+    tuning_curves()
+    lock_transient()
