@@ -116,7 +116,7 @@ def deck(includes, cells, cases, vdd, loaded=True, bias_scale=1.0):
     lines += load_lines(cells, loaded)
 
     # Kick the tank so every run starts the same way
-    lines += [f".ic v(outp)={{vdd+{KICK}}} v(outn)={{vdd-{KICK}}}",
+    lines += [f".ic v(outp)={vdd + KICK:.4f} v(outn)={vdd - KICK:.4f}",
               ".option method=trap",
               ".save v(outp) v(outn) i(vtank)",
               ".control",

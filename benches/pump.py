@@ -21,6 +21,8 @@ SETTLE_CYCLES = 2
 MEASURE_CYCLES = 2
 EDGE = 50e-12
 SOURCE_OHMS = 1000
+
+# Hold enable low until just before the first edge, so the operating point starts from a reset detector
 ENABLE_AT = 0.5e-9
 RPPD_OHMS_PER_UM = 520
 
@@ -193,39 +195,59 @@ def pump_figures(charge, up, dn, cycles):
     return mismatch, static
 
 
+def worst_magnitude(values):
+    """Largest magnitude in a list of signed figures; an empty or non-finite list is an error."""
+    values = [float(value) for value in values]
+    if not values:
+        raise MeasurementError("no figures to take the worst of")
+    if not all(math.isfinite(value) for value in values):
+        raise MeasurementError(f"non-finite figure among {values}")
+    return max(abs(value) for value in values)
+
+
+def static_errors(includes, folder, levels, supply):
+    """Currents, mismatch and static error at each out level, and the R1 current and pulse widths."""
+    count = len(levels)
+    print("  static currents", flush=True)
+    log = ngspice.run(current_deck(includes, levels, supply), folder, "currents")
+    currents = read_figures(log, ("iup", "idn"), count)
+    r1_current = read_figures(log, ("r1_current",), 1)["r1_current"][0]
+
+    print("  aligned clocks", flush=True)
+    log = ngspice.run(charge_deck(includes, levels, supply), folder, "charge")
+    table = read_figures(log, ("charge", "up_width", "dn_width"), count)
+    results = []
+    for index, level in enumerate(levels):
+        up, dn = currents["iup"][index], -currents["idn"][index]
+        mismatch, static = pump_figures(table["charge"][index], up, dn, MEASURE_CYCLES)
+        results.append((level, up, dn, mismatch, static))
+        print(f"  out {level:.3f} V: up {up * 1e6:.2f} uA, dn {dn * 1e6:.2f} uA, "
+              f"mismatch {mismatch:+.2f} %, static error {static * 1e12:+.2f} ps", flush=True)
+    widths = [(table["up_width"][index], table["dn_width"][index]) for index in range(count)]
+    return results, r1_current, widths
+
+
 def main():
     includes, folder, corner, supply = setup("pump")
     print(f"pump bench at {corner}, out held at {', '.join(f'{level:g}' for level in WINDOW)} V", flush=True)
-    count = len(WINDOW)
     try:
-        print("  static currents", flush=True)
-        log = ngspice.run(current_deck(includes, WINDOW, supply), folder, "currents")
-        currents = read_figures(log, ("iup", "idn"), count)
-        r1_current = read_figures(log, ("r1_current",), 1)["r1_current"][0]
-        print("  aligned clocks", flush=True)
-        log = ngspice.run(charge_deck(includes, WINDOW, supply), folder, "charge")
-        table = read_figures(log, ("charge", "up_width", "dn_width"), count)
-        results = []
-        for index, level in enumerate(WINDOW):
-            up, dn = currents["iup"][index], -currents["idn"][index]
-            mismatch, static = pump_figures(table["charge"][index], up, dn, MEASURE_CYCLES)
-            results.append((level, up, dn, mismatch, static))
-            print(f"  out {level:.3f} V: up {up * 1e6:.2f} uA, dn {dn * 1e6:.2f} uA, "
-                  f"mismatch {mismatch:+.2f} %, static error {static * 1e12:+.2f} ps", flush=True)
+        results, r1_current, widths = static_errors(includes, folder, WINDOW, supply)
         middle = WINDOW.index(MIDDLE)
-        widths = [table["up_width"][middle], table["dn_width"][middle]]
+        widths = list(widths[middle])
         if min(widths) <= 0 or max(widths) > PERIOD / 2:
             raise MeasurementError(f"out switch pulse widths {widths} are not plausible")
         r1_ohms = 0.6 / abs(r1_current)
         icp = results[middle][1]
+        static = worst_magnitude(row[4] for row in results)
+        mismatch = worst_magnitude(row[3] for row in results)
     except (ngspice.SimulationError, MeasurementError) as error:
         print(f"pump bench failed: {error}", file=sys.stderr)
         return 1
 
     print(f"  R1 of {R1_SEGMENTS} segments ({R1_SEGMENT}): {r1_ohms / 1e3:.3f} kOhm", flush=True)
-    print(f"static_error_ps = {max(abs(row[4]) for row in results) * 1e12:.3f}")
+    print(f"static_error_ps = {static * 1e12:.3f}")
     print(f"icp_ua = {icp * 1e6:.3f}")
-    print(f"up_dn_mismatch_pct = {max(abs(row[3]) for row in results):.3f}")
+    print(f"up_dn_mismatch_pct = {mismatch:.3f}")
     print(f"icp_r1_v = {icp * r1_ohms:.4f}")
     print(f"pfd_reset_ps = {sum(widths) / 2 * 1e12:.2f}")
     return 0

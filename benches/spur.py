@@ -1,6 +1,7 @@
 #!/usr/bin/env python3
 """Reference spur bench"""
 
+import math
 import re
 import sys
 from pathlib import Path
@@ -10,7 +11,7 @@ import numpy as np
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 from benchtools import ngspice, spur  # noqa: E402
 from benchtools.edges import MeasurementError  # noqa: E402
-from pump import PERIOD, REFERENCE_HZ, clock_source, setup  # noqa: E402
+from pump import EDGE, ENABLE_AT, PERIOD, REFERENCE_HZ, clock_source, setup, static_errors  # noqa: E402
 
 CYCLES = 30
 TONE_PERIODS = 10
@@ -34,16 +35,25 @@ def filter_nodes(netlist_text):
     return sorted(nodes - set(ports) - {"0"})
 
 
-def spur_deck(includes, inner_nodes):
+def lock_delay(static_error):
+    """fb delay that cancels the measured static error, as a settled loop would place it."""
+    if not math.isfinite(static_error):
+        raise MeasurementError("static error is not finite")
+    if abs(static_error) >= PERIOD / 4:
+        raise MeasurementError(f"static error {static_error * 1e12:.1f} ps is not plausible")
+    return [static_error] * CYCLES
+
+
+def spur_deck(includes, inner_nodes, fb_delays):
     stop = CYCLES * PERIOD
     presets = " ".join([f"v(pump)={PRESET}", f"v(vctrl)={PRESET}"] + [f"v(xfilter.{node})={PRESET}" for node in inner_nodes])
     return f"""pfd, chargepump and loopfilter in lock, control-voltage ripple
 {includes}
 Vdd vdd 0 {{vdd}}
 Ibias vdd ibias 50u
-Venable enable 0 {{vdd}}
+Venable enable 0 pwl(0 0 {ENABLE_AT:.3e} 0 {ENABLE_AT + EDGE:.3e} {{vdd}})
 {clock_source("ref", "ref", [0.0] * CYCLES)}
-{clock_source("fb", "fb", [0.0] * CYCLES)}
+{clock_source("fb", "fb", fb_delays)}
 Xpfd vdd 0 enable ref fb up upb dn dnb pfd
 Vtrim0 trim0 0 0
 Vtrim1 trim1 0 0
@@ -91,8 +101,12 @@ def main():
         gain = (high - low) / (2 * GAIN_STEP)
         print(f"  {low / 1e9:.4f} to {high / 1e9:.4f} GHz, gain {gain / 1e6:.1f} MHz/V", flush=True)
 
-        print(f"  {CYCLES} reference cycles in lock", flush=True)
-        ngspice.run(spur_deck(includes, filter_nodes(netlist_text)), folder, "spur")
+        print(f"  static error at {PRESET} V", flush=True)
+        rows, _, _ = static_errors(includes, folder, [PRESET], supply)
+        static = rows[0][4]
+
+        print(f"  {CYCLES} reference cycles in lock, fb delayed by {static * 1e12:+.2f} ps", flush=True)
+        ngspice.run(spur_deck(includes, filter_nodes(netlist_text), lock_delay(static)), folder, "spur")
         waves = ngspice.read_wrdata(folder / "ripple.txt", ("vctrl", "pump"))
         ripple = ripple_amplitude(waves["time"], waves["vctrl"], REFERENCE_HZ, TONE_PERIODS)
         level = spur.spur_dbc(ripple, gain, REFERENCE_HZ)
@@ -102,6 +116,7 @@ def main():
 
     print(f"  vctrl ripple at fref {ripple * 1e6:.2f} uV", flush=True)
     print(f"ripple_uv = {ripple * 1e6:.3f}")
+    print(f"fb_offset_ps = {static * 1e12:.3f}")
     print(f"kvco_mhz_per_v = {gain / 1e6:.2f}")
     print(f"ref_spur_dbc = {level:.2f}")
     return 0

@@ -65,8 +65,8 @@ False miscount at 6.4 GHz
   Output edges fell exactly on the ends of the counting window and gave 31
   counts. The window now opens one input period before the first output edge.
 
-Detector and pump
------------------
+Detector and pump, first cut
+----------------------------
 
 Pump unbiased
   The ibias port was not on the bias diode. The diode's drain and gate now
@@ -76,24 +76,92 @@ Down output stuck high
   Delay nets and driver nets shared names, so two nodes were joined. They
   were renamed.
 
-Overlap pulse of 560 ps
-  The latch drove the output drivers directly through small gates. The latch
-  was buffered, the reset gates upsized and two delay inverters removed.
-
 Double firing with a short reset
   With a small reset RC the detector fired twice for one edge, because the
-  reset ended before the master latch had cleared. A 2 kOhm reset resistor
-  keeps about 70 ps of margin at tt.
+  reset ended before the master latch had cleared.
 
-Charge lost at switch turn-on
-  About -2.4 fC a cycle was lost while both switches of a pair were partly
-  off. Widened and narrowed drive pulses fixed the middle of the control
-  window but not its ends.
+Static phase error of 62 ps at tt and 107 ps at slow
+  The first cut (108 transistors in the detector, 86 in the pump) lost charge
+  at the ends of the control window, where one switch of each pair has little
+  gate drive, so the current-source nodes moved and their charge reached the
+  output (pump bench, each corner). It was replaced by the second cut below.
 
-Control voltage preset and time step
-  The oscillator frequency depends on the time step by several MHz at 3 ps
-  with trapezoidal integration. The loop bench therefore tunes the oscillator
-  at its own maximum step of 3.2 ps before it presets the control voltage.
+Detector and pump, second cut
+-----------------------------
+
+Reference amplifier saturated
+  With vdd/8 across R1 the amplifier's input common mode starved its pair and
+  Icp came out at 40 uA. The unit current is now vdd/4 across twice R1, with
+  an NMOS pass device.
+
+Dump node stuck for 30 ns
+  The operating point left the flip-flops in an arbitrary state. The bench
+  holds enable low for the first 0.5 ns, so the run starts from reset.
+
+Up pulse 80 ps wider than down
+  The up path had one more gate than the down path. Both sides now use the
+  same cross-coupled NAND pair.
+
+Dump switches never fully open
+  Reset came before the switch gates had finished moving. Reset now starts
+  from the switch gate signals themselves, which lengthens the overlap pulse
+  to 259 to 495 ps over corners (pump bench) against the 100 to 200 ps the
+  plan asked for.
+
+Error rising with the output level
+  The dump follower sat 53 mV off the output at slow and 0.85 V, so the
+  source node moved at each switch change. A complementary follower with wide
+  short loads fixed it, and the static phase error is now 17.7, 27.0 and
+  19.7 ps at tt, slow and fast (``signoff sim signoff/clockgen.toml pump``).
+
+Symbol and schematic pin kinds
+  xschem stopped with code 10 because the output was an inout pin in the
+  schematic and an output in the symbol. The schematic now uses an output pin.
+
+Filter forcing
+--------------
+
+Transmission gates too slow
+  A transmission gate at 0.6 V has about 800 Ohm for 10 um at slow, while the
+  R1 and C1 tail needs under 40 Ohm of source resistance to settle to 1 mV in
+  0.2 us. The switches were moved to the rails, where they get full gate drive.
+
+Off leakage of 4.2 uA at fast and hot
+  Single rail switches leaked into the pump node. Stacked switches with the
+  middle node pulled to the far rail bring it to about 100 nA at slow (vforce
+  bench), which is still about 7 ps of static error at 80 uA. The switches'
+  0.9 pF also adds to C2 on the pump node.
+
+Filter sizes against the measured gain
+  The first-cut filter assumed 300 MHz/V. The loop bench measured 306 MHz/V
+  at band 9 and tt (268 at slow, 357 at fast), so the sizes were kept. The
+  forcing switches add 0.9 pF to the 1.2 pF of C2, which by hand moves the
+  second pole from about 9 to 5 MHz and costs about 7 degrees of phase margin
+  at a 1.7 MHz crossover. The model, which is not built yet, must carry it.
+
+Dividers and converter
+----------------------
+
+Converter latched at slow and cold
+  A half-strength cross pair overpowered the first inverters, which swing only
+  0.14 V about their trip point. The first inverters were doubled and the
+  cross pair moved to the second stage.
+
+Converter duty of 44% at slow
+  Each side was sliced at its own mean, and the second divider's outputs are
+  asymmetric there. A cross pair as strong as the second inverters makes each
+  edge the average of both paths (cml_to_cmos bench, slow: 49.4%).
+
+Slow coupling at cold
+  rhigh bias resistors of about 60 kOhm made the coupling time constant too
+  long. They were replaced by 20 kOhm of rppd.
+
+Output buffer swing of 284 mV at slow with low bias
+  160 Ohm loads were too small. 200 Ohm loads give 312 mV at 32.5 uA of bias.
+
+No operating point for many TSPC stages
+  Eight TSPC chains in one deck found no operating point at slow and cold.
+  The benches set rshunt to 1e12, which adds 1 pA a volt to each node.
 
 Loop start-up
 -------------
@@ -102,4 +170,56 @@ Operating point of the whole loop
   An initial condition on the tank nodes fought the coil's short at DC, and
   the operating point fell back to a transient ramp that ran for over 12
   minutes. The tank and the two CML dividers are now kicked by 20 ps current
-  pulses after a plain operating point, which converges in about 10 s.
+  pulses after the operating point. The bench also sets rshunt to 1e12 and
+  holds the filter through a 10 Ohm bench switch, with which the operating
+  point converges by gmin stepping (about 2,300 iterations at tt).
+
+Preset lost when the operating point failed
+  When gmin and source stepping both failed, ngspice's transient operating
+  point ignored the initial conditions, and the filter started at 0.559 V
+  instead of 0.621 V. The bench now holds the filter nodes from a bench source
+  through a switch that opens before the detector is enabled, and it fails
+  when the filter does not start within 1 mV of the preset.
+
+Control voltage moved by the varactors
+  When the tank starts to oscillate, the varactors' mean charge changes and
+  the control node, which sees the pump only through R3, jumps by 30 to 45 mV
+  and relaxes with a time constant of about 36 ns. Held from a plain initial
+  condition, this pulled the oscillator 12 MHz low for the first 50 ns, and
+  after 60 cycles the offset was still 116 ps (loop bench, tt, first run). The
+  control node is now held until 6 ns and the pump node until 14 ns, so the
+  charge settles before the loop is closed.
+
+Preset against the oscillator as loaded in the loop
+  The oscillator bench drives the varactors from a stiff source, while in the
+  loop the control node carries the varactors' own ripple. Their presets
+  differ by about 5 mV (1.5 MHz). The loop bench therefore measures the tank
+  frequency in a 14 ns run of the whole loop with the filter held, corrects the
+  preset by the measured slope, and repeats until it lies within 1 MHz of
+  6.25 GHz, at most three times.
+
+CPU time of the loop bench
+  Each corner's whole run (tuning, the preset runs and about 60 reference
+  cycles at 3.2 ps) took 727 s at tt, 772 s at slow and 797 s at fast
+  (``python3 benches/loop.py --corner CORNER``, CPU time printed as cpu_s).
+  The whole loop has about 300 transistors, and PSP costs about 8 us a
+  transistor for each Newton iteration, so the detector was cut from 108 to 42
+  transistors and the pump from 86 to 49 in their second cut.
+
+Blocks swapped in stages
+  The loop was first closed with every block behavioural, then the filter,
+  then the detector, pump and bias were swapped to their cells, and it stayed
+  locked at each stage (``python3 benches/loop_swaps.py --corner tt``: offset
+  8.07, 8.26 and 4.95 ps, spread 0.43, 0.35 and 1.26 ps over the last eight
+  cycles). The oscillator, the dividers and the converter were swapped
+  together in the last step, which is the loop bench itself, because a
+  behavioural divider driven from the tank needs the same start-up and
+  alignment as the whole loop.
+
+Varactor ripple on the control node
+  The varactor wells sit on vctrl, which sees only C3 (0.12 pF) and R3 at
+  twice the oscillator frequency, so vctrl carries about 80 mV peak to peak
+  at 12.5 GHz in lock (loop bench, tt, lock/loop.dat). The loop locks with it,
+  but the mean of vctrl sits about 3 mV below the pump node. Decoupling the
+  well node beside the varactors is left to the next cut of the filter and
+  oscillator.

@@ -31,8 +31,8 @@ First review of the plan
      - A pump current taken from the beta multiplier moves Icp x R1 by x0.61 to x1.76 over
        corners, beyond what a gain trim can absorb.
      - high
-     - The pump's unit current is a fraction of vdd forced across an rppd made of the same unit
-       as R1, so Icp x R1 follows only the supply.
+     - The pump's unit current is vdd/4, filtered, forced across twice R1 built of the same
+       rppd unit, so Icp x R1 follows the supply rather than mobility and sheet resistance.
      - Pump bench prints ``icp_r1_v`` at every corner (``signoff run``, bench pump). The model's
        rows are not built yet.
    * - R3
@@ -104,16 +104,20 @@ Second review of the plan
      - A beta-multiplier current gives Icp x R1 of 0.78 at -40 C and 1.33 at 125 C relative to
        27 C, which the gain trim cannot see, so the bandwidth leaves the 2 to 4 MHz window.
      - high
-     - The unit current is a filtered fraction of vdd across an rppd matched to R1 (as R2); the
-       supply tolerance is the remaining error.
-     - Pump bench prints ``icp_r1_v`` at every corner.
+     - The unit current is a filtered fraction of vdd across an rppd matched to R1 (as R2). The
+       supply tolerance and the output resistance of the code copies are the remaining error.
+     - Pump bench prints ``icp_r1_v`` at every corner: 1.142, 1.257 and 1.413 V at slow, tt and
+       fast (``signoff sim signoff/clockgen.toml pump``). The bandwidth budget that counts this
+       spread belongs to the model, which is not built yet.
    * - S3
      - A bias that needs its full 1 us lets the first search window undercount by 7% at the fast
        corner, so the search keeps the wrong half of the bands and reports failure.
      - medium
      - Bias, oscillator and dividers are simulated from a zero state at every corner, and the
        sequencer's start-up wait is set above the slowest result.
-     - Bias bench prints ``start_ns`` from a zero state at every corner. Not built yet: the
+     - Bias bench prints ``start_ns`` from a zero state at every corner (168, 216 and 133 ns at
+       tt, slow and fast, ``python3 benches/bias.py``), held by the project's row ``bias_start``.
+       Not built yet: the zero-state run of bias, oscillator and dividers together, the
        sequencer wait and the model's start-up delay.
    * - S4
      - The prescaler row is held in a configuration of kind models, which judges the schematic,

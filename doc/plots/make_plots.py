@@ -53,15 +53,22 @@ def lock_transient():
     """Edge offsets and control voltage of the transistor loop at tt."""
     folder = RUNS / "loop" / "tt" / "lock"
     offsets = np.loadtxt(RUNS / "loop" / "tt" / "offsets.csv", delimiter=",", skiprows=1, ndmin=2)
-    wave = ngspice.read_wrdata(folder / "loop.dat", ("ref", "fb", "vctrl", "vdd#branch"))
+    wave = ngspice.read_wrdata(folder / "loop.dat", ("ref", "fb", "pump", "vctrl", "tankp", "tankn", "vdd#branch"))
     start = offsets[0, 0]
     figure, (top, bottom) = plt.subplots(2, 1, figsize=(6, 4.6), sharex=True)
     top.plot((offsets[:, 0] - start) * 1e9, offsets[:, 1] * 1e12, "o-", markersize=3)
     top.axhline(0, color="0.6", linewidth=0.8)
     top.set_ylabel("fb - ref (ps)")
-    keep = wave["time"] >= start
-    bottom.plot((wave["time"][keep] - start) * 1e9, wave["vctrl"][keep] * 1e3, linewidth=0.8)
-    bottom.set_ylabel("vctrl (mV)")
+    # Average each node over every reference cycle, because vctrl carries the varactors' ripple
+    cycles = offsets[:, 0]
+    for node, label in (("pump", "pump node"), ("vctrl", "vctrl")):
+        means = []
+        for begin, end in zip(cycles[:-1], cycles[1:]):
+            window = (wave["time"] >= begin) & (wave["time"] <= end)
+            means.append(np.trapezoid(wave[node][window], wave["time"][window]) / (end - begin))
+        bottom.plot((cycles[:-1] - start) * 1e9, np.array(means) * 1e3, label=label)
+    bottom.legend(fontsize=8)
+    bottom.set_ylabel("mean per cycle (mV)")
     bottom.set_xlabel("time from first reference edge (ns)")
     figure.suptitle("Transistor loop at tt from a 75 ps phase error, schematic (loop bench)", fontsize=9)
     figure.tight_layout()
