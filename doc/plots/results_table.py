@@ -18,7 +18,7 @@ def read_values(path):
         if missing:
             raise SystemExit(f"{path}: columns missing: {', '.join(sorted(missing))}")
         for record in reader:
-            corner = record["where"].split("_sample")[0]
+            corner = record["where"].split(" sample")[0].split("_sample")[0]
             value = float(record["value"])
             entry = rows.setdefault(record["row"], {"unit": record["unit"], "netlist": record["netlist"]})
             entry.setdefault(corner, []).append(value)
@@ -27,7 +27,7 @@ def read_values(path):
 
 def cell(values):
     if not values:
-        return "not run"
+        return ""
     if len(values) == 1:
         return f"{values[0]:g}"
     return f"{min(values):g} to {max(values):g}"
@@ -42,7 +42,8 @@ def main():
     if not rows:
         raise SystemExit(f"{options.values}: no figures")
 
-    print(f"Made by `doc/plots/results_table.py` from `{options.run}`.")
+    print(f"Made by `doc/plots/results_table.py` from `{options.run}`. A range is the least and greatest "
+          "of the mismatch samples, and a blank cell is a corner that the row does not cover.")
     print()
     print("| Row | tt | slow | fast | Unit | Netlist |")
     print("|---|---|---|---|---|---|")
