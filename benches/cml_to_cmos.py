@@ -96,8 +96,8 @@ def main():
     parser.add_argument("--ibias", type=float, help="reference current in uA in place of the bias cell")
     context = Context("cml_to_cmos", parser=parser)
     folder, includes, vdd, arguments = context.folder, context.includes(), context.vdd, context.args
-    has_bias = (ROOT / "build" / "netlist" / "bias.spice").is_file()
-    cml_divider = (ROOT / "build" / "netlist" / "cml_divider.spice").is_file() and not arguments.source
+    has_bias = context.has_cell("bias")
+    cml_divider = context.has_cell("cml_divider") and not arguments.source
     has_bias = has_bias and not arguments.ibias
     print(f"cml_to_cmos: bias from {'the bias cell' if has_bias else 'a current source'}, "
           f"input from {'cml_divider' if cml_divider else 'a CML source'}", flush=True)

@@ -93,7 +93,7 @@ def main():
     parser.add_argument("--ibias", type=float, help="reference current in uA in place of the bias cell")
     context = Context("outbuf", parser=parser)
     folder, includes, vdd, arguments = context.folder, context.includes(), context.vdd, context.args
-    has_bias = (ROOT / "build" / "netlist" / "bias.spice").is_file()
+    has_bias = context.has_cell("bias")
     has_bias = has_bias and not arguments.ibias
     print(f"outbuf: bias from {'the bias cell' if has_bias else 'a current source'}", flush=True)
 

@@ -431,3 +431,10 @@ def test_context_needs_both_signoff_files(signoff, monkeypatch):
     monkeypatch.delenv("SIGNOFF_NETLIST")
     with pytest.raises(SimulationError):
         Context("loop", argv=[])
+
+
+def test_context_finds_cells_in_the_netlist_in_use(signoff):
+    context = Context("loop", argv=[])
+    assert context.has_cell("vco")
+    assert not context.has_cell("bias")
+    assert not context.has_cell("vc")

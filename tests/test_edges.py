@@ -72,3 +72,8 @@ def test_missing_edges_fail():
         pair_offsets(np.array([1e-9]), np.array([4.5e-9]), 5e-9)
     with pytest.raises(MeasurementError):
         settled_offset(np.zeros(5), 8)
+
+
+def test_unequal_differential_sides_fail():
+    with pytest.raises(MeasurementError):
+        differential_crossings(np.arange(4.0), np.zeros(4), np.zeros(3))

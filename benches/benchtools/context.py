@@ -2,6 +2,7 @@
 
 import argparse
 import os
+import re
 import sys
 from pathlib import Path
 
@@ -60,6 +61,10 @@ class Context:
     def includes(self):
         """Deck lines that bring in the corner, the models and the cells."""
         return f".include {self.header_path.resolve()}\n.include {self.netlist_path.resolve()}\n"
+
+    def has_cell(self, name):
+        """Whether the netlist in use holds the named cell."""
+        return re.search(rf"^\.subckt\s+{re.escape(name)}\s", self.netlist, re.M | re.I) is not None
 
     def log(self, message):
         print(message, file=sys.stderr, flush=True)

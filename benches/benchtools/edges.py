@@ -35,7 +35,11 @@ def crossings(time, value, level, direction="rise"):
 
 def differential_crossings(time, positive, negative, direction="rise"):
     """Zero crossings of a differential signal (positive minus negative)."""
-    return crossings(time, np.asarray(positive) - np.asarray(negative), 0.0, direction)
+    positive = np.asarray(positive, dtype=float)
+    negative = np.asarray(negative, dtype=float)
+    if positive.shape != negative.shape:
+        raise MeasurementError("the two sides of a differential signal differ in length")
+    return crossings(time, positive - negative, 0.0, direction)
 
 
 def frequency(edges, skip=0):

@@ -20,24 +20,42 @@ twice the W/L of its hold pair.
 
 ## Results
 
-| Row (limit) | tt | slow | fast | Run |
-|---|---|---|---|---|
-| Lowest band, low end (at most 6.0 GHz) | 5.666 | 5.484 | 5.840 | `python3 benches/osc.py --corner C` |
-| Highest band, high end (at least 6.3 GHz) | 6.715 | 6.510 | 6.888 | same |
-| Smallest band overlap (at least 0.25 band) | 0.583 | 0.491 | 0.671 | same |
-| Prescaler miscounts, 5.5 to 6.8 GHz (0, slow) | | 0 | | `signoff sim signoff/clockgen.toml prescaler --corner slow` |
-| Static phase error (at most 50 ps) | 17.7 | 27.0 | 19.7 | `signoff sim signoff/clockgen.toml pump --corner C` |
-| Static phase error, 12 mismatch samples (at most 50 ps) | 31.6 | 43.7 | 20.3 | same, `--samples 12` |
-| Reference spur (at most -42 dBc) | -93.4 | | | `signoff sim signoff/clockgen.toml spur --corner tt` |
-| Loop offset after 60 cycles (at most 50 ps) | 23.2 | 32.5 | 12.6 | `python3 benches/loop.py --corner C` |
-| Loop offset spread, last 8 cycles (at most 10 ps) | 3.3 | 5.0 | 3.7 | same |
-| Supply power in lock, buffer included (at most 36 mW) | 12.7 | 12.2 | 13.1 | same |
-| Jitter, bandwidth, phase margin, lock time | | | | not built (model) |
+Every figure comes from the schematics with estimated wire loads, because no
+block is drawn yet. The model, the logic and the flow are not built, so their
+rows (jitter, bandwidth, phase margin, lock time, model agreement, logic bench,
+reset test, slack and routing) have no figure yet. The rows from bias_start
+down are the project's own, and the others are the specification's.
 
-The figures come from the schematics with estimated wire loads, because no
-block is drawn yet. A blank cell is a corner that the run named did not cover.
-`signoff run signoff/clockgen.toml` in CI runs every row at every corner that
-the specification names.
+Made by `doc/plots/results_table.py` from `signoff run signoff/clockgen.toml, in .ci/run on a clean clone`. A range is the least and greatest of the mismatch samples, and a blank cell is a corner that the row does not cover.
+
+| Row | tt | slow | fast | Unit | Netlist |
+|---|---|---|---|---|---|
+| range_low | 5.6664 | 5.4839 | 5.8399 | GHz | schematic |
+| range_high | 6.7146 | 6.5097 | 6.8883 | GHz | schematic |
+| band_overlap | 0.583 | 0.491 | 0.671 | band | schematic |
+| prescaler_range |  | 0 |  | points | schematic |
+| ref_spur | -93.4 | -95.78 | -90.47 | dBc | schematic |
+| ref_spur_stretch | -93.4 | -95.78 | -90.47 | dBc | schematic |
+| static_error | 17.726 | 27.044 | 19.685 | ps | schematic |
+| static_error_mismatch | 16.509 to 31.578 | 25.644 to 43.702 | 15.185 to 20.273 | ps | schematic |
+| power | 12.688 |  |  | mW | schematic |
+| lock_typical | 23.19 |  |  | ps | schematic |
+| settle_typical | 3.26 |  |  | ps | schematic |
+| lock_corners | 23.19 | 32.52 | 12.64 | ps | schematic |
+| settle_corners | 3.26 | 5.03 | 3.71 | ps | schematic |
+| bias_start | 168.5 | 215.5 | 132.5 | ns | schematic |
+| vforce_settle | 81.49 | 102.02 | 67.77 | ns | schematic |
+| divider_count | 0 | 0 | 0 | points | schematic |
+| converter_duty | 49.99 | 49.43 | 50.08 | % | schematic |
+| tspc_count | 0 | 0 | 0 | points | schematic |
+| buffer_swing | 424.2 | 397.5 | 418.5 | mV | schematic |
+| filter_r1 | 15.0013 | 16.7493 | 13.4439 | kOhm | schematic |
+| filter_c1 | 35.0671 | 38.5806 | 31.5606 | pF | schematic |
+
+The loop rows come from `benches/loop.py` (lock_typical, settle_typical,
+lock_corners, settle_corners and power). The same bench by hand
+(`python3 benches/loop.py --corner tt`) gave the same figures and the lock
+transient below.
 
 Rows that are not met, and every part that is not built yet, are listed in
 `signoff/pending`, which CI prints.
