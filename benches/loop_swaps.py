@@ -5,8 +5,6 @@ import argparse
 import sys
 from pathlib import Path
 
-import numpy as np
-
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 from benchtools import edges, ngspice  # noqa: E402
 from benchtools.context import Context  # noqa: E402

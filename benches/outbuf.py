@@ -92,7 +92,7 @@ def main():
     parser.add_argument("--amplitude", type=float, default=0.3, help="tank swing a side, V")
     parser.add_argument("--ibias", type=float, help="reference current in uA in place of the bias cell")
     context = Context("outbuf", parser=parser)
-    folder, includes, vdd, arguments = context.folder, context.includes(), context.vdd, context.args
+    folder, includes, arguments = context.folder, context.includes(), context.args
     has_bias = context.has_cell("bias")
     has_bias = has_bias and not arguments.ibias
     print(f"outbuf: bias from {'the bias cell' if has_bias else 'a current source'}", flush=True)

@@ -1,15 +1,14 @@
 #!/usr/bin/env python3
 """Detector and pump bench"""
 
-import argparse
 import math
-import os
 import re
 import sys
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 from benchtools import ngspice  # noqa: E402
+from benchtools.context import Context  # noqa: E402
 from benchtools.edges import MeasurementError  # noqa: E402
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -29,29 +28,6 @@ RPPD_OHMS_PER_UM = 520
 # One segment of the loop filter's R1 (rppd, 2.5 kOhm); R1 is six in series
 R1_SEGMENT = "w=1u l=9.46u"
 R1_SEGMENTS = 6
-
-
-def setup(bench):
-    """Include lines, run folder and corner name, from sign-off or from --corner."""
-    if os.environ.get("SIGNOFF_HEADER"):
-        folder = Path(os.environ["SIGNOFF_DIR"])
-        header, netlist = Path(os.environ["SIGNOFF_HEADER"]), Path(os.environ["SIGNOFF_NETLIST"])
-        corner = os.environ.get("SIGNOFF_CORNER", "signoff")
-    else:
-        parser = argparse.ArgumentParser()
-        parser.add_argument("--corner", default="tt", choices=("tt", "slow", "fast"))
-        corner = parser.parse_args().corner
-        folder = ROOT / "build" / "runs" / bench / corner
-        folder.mkdir(parents=True, exist_ok=True)
-        header = folder / "header.spice"
-        header.write_text(ngspice.corner_header(corner))
-        netlist = folder / "cells.spice"
-        parts = sorted((ROOT / "build" / "netlist").glob("*.spice")) + [ROOT / "design" / "coil.lib"]
-        netlist.write_text("\n".join(part.read_text() for part in parts))
-    match = re.search(r"^\.param\s+vdd\s*=\s*([0-9.eE+-]+)", Path(header).read_text(), re.M)
-    if not match:
-        raise MeasurementError(f"{header} sets no vdd")
-    return f'.include "{header}"\n.include "{netlist}"\n', folder, corner, float(match[1])
 
 
 def clock_source(name, node, delays):
@@ -228,7 +204,8 @@ def static_errors(includes, folder, levels, supply):
 
 
 def main():
-    includes, folder, corner, supply = setup("pump")
+    context = Context("pump")
+    includes, folder, corner, supply = context.includes(), context.folder, context.corner, context.vdd
     print(f"pump bench at {corner}, out held at {', '.join(f'{level:g}' for level in WINDOW)} V", flush=True)
     try:
         results, r1_current, widths = static_errors(includes, folder, WINDOW, supply)

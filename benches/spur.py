@@ -10,8 +10,9 @@ import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 from benchtools import ngspice, spur  # noqa: E402
+from benchtools.context import Context  # noqa: E402
 from benchtools.edges import MeasurementError  # noqa: E402
-from pump import EDGE, ENABLE_AT, PERIOD, REFERENCE_HZ, clock_source, setup, static_errors  # noqa: E402
+from pump import EDGE, ENABLE_AT, PERIOD, REFERENCE_HZ, clock_source, static_errors  # noqa: E402
 
 CYCLES = 30
 TONE_PERIODS = 10
@@ -84,10 +85,10 @@ def ripple_amplitude(time, value, frequency, periods):
 
 
 def main():
-    includes, folder, corner, supply = setup("spur")
+    context = Context("spur")
+    includes, folder, corner, supply = context.includes(), context.folder, context.corner, context.vdd
     print(f"spur bench at {corner}", flush=True)
-    header_path, netlist_path = re.findall(r'\.include "([^"]+)"', includes)
-    header_text, netlist_text = Path(header_path).read_text(), Path(netlist_path).read_text()
+    header_text, netlist_text = context.header, context.netlist
     try:
         from osc import oscillator_frequency
     except ImportError as error:

@@ -13,16 +13,16 @@ Zero current at power-up
   core sat at zero current. Its drain now goes to the PMOS gate node.
 
 Negative off current in the bench
-  The off current read -0.58 uA because trapezoidal integration rang between
-  the sense source and the idle load. The bench now takes the off current from
+  The off current read -0.58 uA (bias bench, an earlier deck) because
+  trapezoidal integration rang between the sense source and the idle load. The bench now takes the off current from
   an operating point and uses Gear integration for that run only.
 
 Oscillator
 ----------
 
 Tank far above the band plan
-  The first tank ran at 7.6 to 12.6 GHz, because the devices add only about
-  160 fF a side. A fixed cap_cmim across the tank was added and the bank unit
+  The first tank ran at 7.6 to 12.6 GHz (oscillator bench on the first cut,
+  tt), because the devices add only about 160 fF a side. A fixed cap_cmim across the tank was added and the bank unit
   was resized.
 
 No start-up at slow with low bias
@@ -32,7 +32,7 @@ No start-up at slow with low bias
 
 Bands 150 MHz low with the real loads
   The prescaler and output buffer, with their coupling inside, load the tank
-  more than the 25 fF estimate. The fixed capacitor was cut from 155 to 133 fF
+  more than the 25 fF estimate (oscillator bench, tt, with the real cells). The fixed capacitor was cut from 155 to 133 fF
   to re-centre the bands.
 
 xschem exit code 10
@@ -44,7 +44,7 @@ Prescaler and second divider
 
 Tail in triode
   With the clock bias at 0.7 V the tail sat at 0.08 V and the output swing was
-  51 mV. The clock pair was widened to 24 um and the clock bias raised to about
+  51 mV (prescaler bench on the first cut). The clock pair was widened to 24 um and the clock bias raised to about
   0.9 V, so a clock bias near 0.7 V is too low for a three-high stack at 1.14 V.
 
 Latches held at the balanced point
@@ -52,8 +52,9 @@ Latches held at the balanced point
   benches now give the latches an initial condition, as noise would.
 
 Weak hold regeneration
-  The hold loop gain was about 1.1, so the dividers worked only near their
-  self-oscillation frequency. Smaller PMOS loads, for more swing, and a wider
+  The hold loop gain was about 1.1 (operating-point run of a latch on an
+  earlier cut), so the dividers worked only near their self-oscillation
+  frequency in the prescaler bench. Smaller PMOS loads, for more swing, and a wider
   hold pair fixed it.
 
 Replica-biased loads
@@ -63,7 +64,8 @@ Replica-biased loads
 
 False miscount at 6.4 GHz
   Output edges fell exactly on the ends of the counting window and gave 31
-  counts. The window now opens one input period before the first output edge.
+  counts (prescaler bench, slow). The window now opens half an input period
+  before the first output edge, which the tests check at ratios 1, 2 and 4.
 
 Detector and pump, first cut
 ----------------------------
@@ -91,7 +93,7 @@ Detector and pump, second cut
 
 Reference amplifier saturated
   With vdd/8 across R1 the amplifier's input common mode starved its pair and
-  Icp came out at 40 uA. The unit current is now vdd/4 across twice R1, with
+  Icp came out at 40 uA (pump bench, tt). The unit current is now vdd/4 across twice R1, with
   an NMOS pass device.
 
 Dump node stuck for 30 ns
@@ -99,7 +101,7 @@ Dump node stuck for 30 ns
   holds enable low for the first 0.5 ns, so the run starts from reset.
 
 Up pulse 80 ps wider than down
-  The up path had one more gate than the down path. Both sides now use the
+  The up path had one more gate than the down path (pump bench, tt). Both sides now use the
   same cross-coupled NAND pair.
 
 Dump switches never fully open
@@ -109,8 +111,8 @@ Dump switches never fully open
   plan asked for.
 
 Error rising with the output level
-  The dump follower sat 53 mV off the output at slow and 0.85 V, so the
-  source node moved at each switch change. A complementary follower with wide
+  The dump follower sat 53 mV off the output at slow and 0.85 V (pump bench),
+  so the source node moved at each switch change. A complementary follower with wide
   short loads fixed it, and the static phase error is now 17.7, 27.0 and
   19.7 ps at tt, slow and fast (``signoff sim signoff/clockgen.toml pump``).
 
@@ -122,12 +124,14 @@ Filter forcing
 --------------
 
 Transmission gates too slow
-  A transmission gate at 0.6 V has about 800 Ohm for 10 um at slow, while the
+  A transmission gate at 0.6 V has about 800 Ohm for 10 um at slow (DC run of
+  one gate), while the
   R1 and C1 tail needs under 40 Ohm of source resistance to settle to 1 mV in
   0.2 us. The switches were moved to the rails, where they get full gate drive.
 
 Off leakage of 4.2 uA at fast and hot
-  Single rail switches leaked into the pump node. Stacked switches with the
+  Single rail switches leaked into the pump node (vforce bench, fast with the
+  temperature at 125 C). Stacked switches with the
   middle node pulled to the far rail bring it to about 100 nA at slow (vforce
   bench), which is still about 7 ps of static error at 80 uA. The switches'
   0.9 pF also adds to C2 on the pump node.
@@ -157,10 +161,12 @@ Slow coupling at cold
   long. They were replaced by 20 kOhm of rppd.
 
 Output buffer swing of 284 mV at slow with low bias
-  160 Ohm loads were too small. 200 Ohm loads give 312 mV at 32.5 uA of bias.
+  160 Ohm loads were too small. 200 Ohm loads give 312 mV at 32.5 uA of bias
+  (outbuf bench, slow, ``--ibias 32.5``).
 
 No operating point for many TSPC stages
-  Eight TSPC chains in one deck found no operating point at slow and cold.
+  Eight TSPC chains in one deck found no operating point at slow and cold
+  (tspc_divider bench at that crossing).
   The benches set rshunt to 1e12, which adds 1 pA a volt to each node.
 
 Loop start-up

@@ -12,7 +12,7 @@ sheet.ports([("inout", "vdd"), ("inout", "vss"), ("in", "enable"), ("in", "ref")
 
 
 def flop(side, clock, label):
-    x, qb, q, a, b = f"x{side}", f"qb{side}", f"q{side}", f"a{side}", f"b{side}"
+    x, qb, a, b = f"x{side}", f"qb{side}", f"a{side}", f"b{side}"
     sheet.section(f"{label} flip-flop, data tied high and cleared by rst")
     sheet.add("pmos", f"MP1{side.upper()}", {"s": "vdd", "g": "rst", "d": a, "b": "vdd"}, "precharge of x, off during reset", w=sizes["wp"], l=0.13)
     sheet.add("pmos", f"MP2{side.upper()}", {"s": a, "g": clock, "d": x, "b": "vdd"}, "x rises only while the clock is low", w=sizes["wp"], l=0.13)

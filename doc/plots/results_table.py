@@ -4,7 +4,6 @@
 import argparse
 import csv
 import sys
-from pathlib import Path
 
 CORNERS = ("tt", "slow", "fast")
 

@@ -78,7 +78,8 @@ first reference edge, which leads a divided-clock edge by 75 ps. The loop then
 runs 60 reference cycles with `method=trap` and a 3.2 ps maximum step (50 a
 cycle). It prints `lock_offset_ps` (magnitude of the mean offset of the last
 8 cycles), `lock_wander_ps` (their spread) and `power_mw` (supply power over
-the same cycles). A corner takes 12 to 14 minutes of CPU.
+the same cycles). A corner took 727 to 797 s of CPU in the hand runs that the
+design notes record.
 
 ## Sign-off
 
