@@ -34,6 +34,9 @@ def main():
     count = int(round((args.stop - args.start) / args.step)) + 1
     frequencies = args.start + args.step * np.arange(count)
 
+    # Start the latches from the .ic of prescaler.start_state. From balance the divider takes
+    # up to about 8 ns to start at the fast corner, which falls inside the count window. The
+    # start from a balanced state is tested by the start-up bench.
     try:
         rows, _ = sweep(context, "cml_divider", "cml_divider", 2 * frequencies, args.amplitude, vdd,
                         SOURCE_RESISTANCE)

@@ -29,7 +29,7 @@ XR{tag}n {tag}n_src {n} 0 rppd w=1e-6 l=1.2e-6 m=1 b=0
 
 
 def bias_lines(has_bias, cml_divider, ibias_ua=None):
-    """Reference currents through ammeters, from the bias cell when it exists."""
+    """Reference currents through ammeters, from the bias cell unless a stress current is given."""
     if ibias_ua:
         lines = f"Iconverter vdd ib_converter {ibias_ua}u\nIdivider vdd ib_divider {ibias_ua}u\n"
     elif has_bias:
@@ -39,7 +39,7 @@ def bias_lines(has_bias, cml_divider, ibias_ua=None):
         if not cml_divider:
             lines += BIAS_LOAD.format(name="ib_divider")
     else:
-        lines = "Iconverter vdd ib_converter 50u\nIdivider vdd ib_divider 50u\n"
+        raise ngspice.SimulationError("the netlist lacks the bias cell")
     return lines + "Vmeas_bias ib_converter ibias 0\n"
 
 
@@ -53,8 +53,8 @@ def deck(includes, vdd, ghz, has_bias, cml_divider, ibias_ua=None):
                                        period=clock))
         lines.append("Xdivider vdd 0 ib_divider clkp clkn inp inn cml_divider")
 
-        # Unbalance the divider at the operating point, because a symmetric
-        # latch can hold its metastable state for ever in simulation
+        # Unbalance the divider at the operating point to shorten the run; the
+        # start from a balanced state is covered by the start-up bench
         lines.append(f".ic v(inp)={vdd - 0.1:.3f} v(inn)={vdd - 0.4:.3f}")
     else:
         lines.append(CML_SOURCE.format(tag="in", p="inp", n="inn", width=period / 2 - 40e-12,
@@ -96,9 +96,14 @@ def main():
     parser.add_argument("--ibias", type=float, help="reference current in uA in place of the bias cell")
     context = Context("cml_to_cmos", parser=parser)
     folder, includes, vdd, arguments = context.folder, context.includes(), context.vdd, context.args
-    has_bias = context.has_cell("bias")
-    cml_divider = context.has_cell("cml_divider") and not arguments.source
-    has_bias = has_bias and not arguments.ibias
+    needed = ["cml_to_cmos", "tspc_divider"]
+    needed += [] if arguments.ibias else ["bias"]
+    needed += [] if arguments.source else ["cml_divider"]
+    missing = [name for name in needed if not context.has_cell(name)]
+    if missing:
+        raise ngspice.SimulationError(f"the netlist lacks the cells {', '.join(missing)}")
+    has_bias = not arguments.ibias
+    cml_divider = not arguments.source
     print(f"cml_to_cmos: bias from {'the bias cell' if has_bias else 'a current source'}, "
           f"input from {'cml_divider' if cml_divider else 'a CML source'}", flush=True)
 

@@ -14,6 +14,8 @@ from benchtools.context import Context  # noqa: E402
 
 CHECK_FREQUENCIES = (1e6, 10e6)
 LEVEL = 0.6
+NODE_FREQUENCY = 1e6
+NEIGHBOURS = ("vforce", "chargepump", "vco", "bias")
 
 
 def filter_devices(netlist):
@@ -74,6 +76,76 @@ wrdata sweep.txt real(i(Vdrive)) imag(i(Vdrive)) real(v(vctrl)) imag(v(vctrl))
 """
 
 
+def node_cell(netlist):
+    """A copy of the loopfilter cell without R1 and C1, named loopfilter_nodes."""
+    body = re.search(r"(?ims)^\.subckt\s+loopfilter\s+.*?^\.ends", netlist.read_text())
+    if not body:
+        raise ngspice.SimulationError("no loopfilter subcircuit in the netlist")
+    branch = {name for name, nets, model, _ in filter_devices(netlist)
+              if "vctrl" not in nets and (model == "rppd" or "pump" not in nets)}
+    lines = [line for line in body.group(0).splitlines() if not line.split() or line.split()[0] not in branch]
+    lines[0] = re.sub(r"(?i)^\.subckt\s+loopfilter\b", ".subckt loopfilter_nodes", lines[0])
+    return "\n".join(lines) + "\n"
+
+
+def node_deck(includes, cell_text):
+    """Pump node and control node capacitance with the cells that sit on them in the loop.
+
+    Both nodes are driven by the same AC voltage, so R3 carries no AC current
+    and each source sees only its own node. R1 and C1 are left out of the
+    filter copy because C1 through R1 reads as about 3 pF at 1 MHz.
+    """
+    return f"""pump node and control node capacitance
+{includes}
+{cell_text}
+Vdd vdd 0 {{vdd}}
+
+* bias cell, unused outputs on diode loads
+Xbias vdd 0 vdd ibias_vco ibias_prescaler ibias_divider ibias_converter ibias_pump ibias_buffer bias
+XMsink_prescaler ibias_prescaler ibias_prescaler 0 0 sg13_lv_nmos w=2u l=0.5u ng=1 m=1
+XMsink_divider ibias_divider ibias_divider 0 0 sg13_lv_nmos w=2u l=0.5u ng=1 m=1
+XMsink_converter ibias_converter ibias_converter 0 0 sg13_lv_nmos w=2u l=0.5u ng=1 m=1
+XMsink_buffer ibias_buffer ibias_buffer 0 0 sg13_lv_nmos w=2u l=0.5u ng=1 m=1
+
+* filter without R1 and C1, forcing released, pump switches off at the default code
+Vpump pump 0 dc {LEVEL} ac 1
+Vctrl vctrl 0 dc {LEVEL} ac 1
+Xfilter 0 pump vctrl loopfilter_nodes
+Xforce vdd 0 0 0 0 pump vforce
+Vupb upb 0 {{vdd}}
+Vdnb dnb 0 {{vdd}}
+Vtrim2 trim2 0 {{vdd}}
+Xpump vdd 0 ibias_pump 0 upb 0 dnb 0 0 trim2 0 pump chargepump
+
+* oscillator at its operating point, band 8, coil to vdd
+Vband3 band3 0 {{vdd}}
+Xcoil outp outn vdd 0 coil
+Xvco vdd 0 ibias_vco vdd vctrl 0 0 0 band3 outp outn vco
+.control
+ac lin 1 {NODE_FREQUENCY:g} {NODE_FREQUENCY:g}
+let pump_c = -imag(i(Vpump)) / (2 * pi * {NODE_FREQUENCY:g})
+let control_c = -imag(i(Vctrl)) / (2 * pi * {NODE_FREQUENCY:g})
+echo "node_pump = $&pump_c"
+echo "node_vctrl = $&control_c"
+.endc
+.end
+"""
+
+
+def node_values(log):
+    """Pump node and control node capacitance in F from the node run's log."""
+    found = dict(re.findall(r"(?m)^node_(pump|vctrl) = (\S+)$", log))
+    values = {}
+    for key in ("pump", "vctrl"):
+        if key not in found:
+            raise ngspice.SimulationError(f"the node run printed no {key} capacitance")
+        value = float(found[key])
+        if not np.isfinite(value) or value <= 0:
+            raise ngspice.SimulationError(f"the {key} node measures {found[key]} F")
+        values[key] = value
+    return values
+
+
 def ideal(frequency, r1, c1, c2, r3, c3):
     """Pump impedance and control-voltage transimpedance of the ideal network."""
     s = 2j * np.pi * np.asarray(frequency)
@@ -106,6 +178,9 @@ def main():
     context = Context("loopfilter")
     includes, netlist, folder = context.includes(), context.netlist_path, context.folder
     print(f"loopfilter bench at {context.corner or 'sign-off corner'} in {folder}", file=sys.stderr)
+    missing = [name for name in ("loopfilter", *NEIGHBOURS) if not context.has_cell(name)]
+    if missing:
+        raise ngspice.SimulationError(f"the netlist lacks the cells {', '.join(missing)}")
 
     # measure the lone kit devices
     devices = filter_devices(netlist)
@@ -151,12 +226,19 @@ def main():
         print(f"  {frequency_point / 1e6:g} MHz: |Z| {abs(cell_pump) / 1e3:.3f} kOhm (ideal {abs(model_pump) / 1e3:.3f}), "
               f"vctrl {abs(cell_control) / 1e3:.3f} kOhm (ideal {abs(model_control) / 1e3:.3f})", file=sys.stderr)
 
+    # measure both nodes with their neighbours
+    nodes = node_values(ngspice.run(node_deck(includes, node_cell(netlist)), folder, name="nodes"))
+    print(f"  pump node {nodes['pump'] * 1e12:.4f} pF, vctrl {nodes['vctrl'] * 1e12:.4f} pF "
+          f"at {NODE_FREQUENCY / 1e6:g} MHz", file=sys.stderr)
+
     # report
     print(f"r1_kohm = {r1 / 1e3:.4f}")
     print(f"c1_pf = {c1 * 1e12:.4f}")
     print(f"c2_pf = {c2 * 1e12:.4f}")
     print(f"r3_kohm = {r3 / 1e3:.4f}")
-    print(f"c3_pf = {c3 * 1e12:.4f}")
+    print(f"filter_c3_pf = {c3 * 1e12:.4f}")
+    print(f"pump_node_pf = {nodes['pump'] * 1e12:.4f}")
+    print(f"c3_pf = {nodes['vctrl'] * 1e12:.4f}")
     print(f"kit_r1_kohm = {kit['r1'] / 1e3:.4f}")
     print(f"kit_c1_pf = {kit['c1'] * 1e12:.4f}")
     print(f"z1mhz_error_pct = {worst[1e6]:.3f}")

@@ -23,8 +23,8 @@ MIN_CYCLES = 20
 BIAS_CURRENT = 50e-6
 LOW_BIAS_SCALE = 0.65
 KICK = 0.05
-ESTIMATED_LOAD_FF = 25.0
 CONVERTER_LOAD_FF = 100.0
+NEEDED = ("vco", "prescaler", "cml_divider", "outbuf", "bias")
 
 
 def log(message):
@@ -48,56 +48,40 @@ def cmim_side(capacitance_ff):
     return (-edge + np.sqrt(edge * edge + 4 * area * capacitance_ff)) / (2 * area)
 
 
+def require(cells):
+    """Stop when a cell that the tank needs beside it is missing from the netlist."""
+    missing = [name for name in NEEDED if name not in cells]
+    if missing:
+        raise ngspice.SimulationError(f"the netlist lacks the cells {', '.join(missing)}")
+
+
 def load_lines(cells, loaded):
-    """Tank loads: the real prescaler and output buffer where they exist, else an estimate."""
+    """Tank loads: the prescaler with the second divider, and the output buffer into the converter model."""
     if not loaded:
         return ["* bare tank"]
-    lines = []
-    estimate = 0.0
-    if "prescaler" in cells:
-        lines.append("xprescaler vdd 0 ibias_prescaler outp outn prescaler_p prescaler_n prescaler")
-        if "cml_divider" in cells:
-            lines.append("xdivider vdd 0 ibias_divider prescaler_p prescaler_n divider_p divider_n cml_divider")
-    else:
-        estimate += ESTIMATED_LOAD_FF / 2
-    if "outbuf" in cells:
-        side = cmim_side(CONVERTER_LOAD_FF)
-        lines += ["xbuffer vdd 0 ibias_buffer enable outp outn buffer_p buffer_n outbuf",
-                  f"xconverter_p buffer_p 0 cap_cmim w={side:.3f}e-6 l={side:.3f}e-6 m=1",
-                  f"xconverter_n buffer_n 0 cap_cmim w={side:.3f}e-6 l={side:.3f}e-6 m=1",
-                  "xconverter_r buffer_p buffer_n 0 rppd w=1e-6 l=7.5e-6 m=1 b=0"]
-    else:
-        estimate += ESTIMATED_LOAD_FF / 2
-
-    # Estimate the input of a load cell that is not yet designed
-    if estimate > 0:
-        side = cmim_side(estimate)
-        lines += [f"* estimated input load of cells not yet designed, {estimate:.1f} fF a side",
-                  f"xestimate_p outp 0 cap_cmim w={side:.3f}e-6 l={side:.3f}e-6 m=1",
-                  f"xestimate_n outn 0 cap_cmim w={side:.3f}e-6 l={side:.3f}e-6 m=1"]
-    return lines
+    require(cells)
+    side = cmim_side(CONVERTER_LOAD_FF)
+    return ["xprescaler vdd 0 ibias_prescaler outp outn prescaler_p prescaler_n prescaler",
+            "xdivider vdd 0 ibias_divider prescaler_p prescaler_n divider_p divider_n cml_divider",
+            "xbuffer vdd 0 ibias_buffer enable outp outn buffer_p buffer_n outbuf",
+            f"xconverter_p buffer_p 0 cap_cmim w={side:.3f}e-6 l={side:.3f}e-6 m=1",
+            f"xconverter_n buffer_n 0 cap_cmim w={side:.3f}e-6 l={side:.3f}e-6 m=1",
+            "xconverter_r buffer_p buffer_n 0 rppd w=1e-6 l=7.5e-6 m=1 b=0"]
 
 
 def bias_lines(cells, bias_scale):
-    """Bias currents from the real bias cell where it exists, else from ideal sources."""
-    lines = []
-    ideal = ["ibias_prescaler", "ibias_divider", "ibias_buffer"]
-    if "bias" in cells:
-        # Sink the bias cell's own vco output when the oscillator takes a scaled ideal current
-        vco_output = "ibias_vco" if bias_scale == 1.0 else "ibias_spare"
-        lines += [f"xbias vdd 0 enable {vco_output} ibias_prescaler ibias_divider ibias_converter "
-                  "ibias_pump ibias_buffer bias",
-                  "xsink_converter ibias_converter ibias_converter 0 0 sg13_lv_nmos w=2u l=0.5u ng=1 m=1",
-                  "xsink_pump ibias_pump ibias_pump 0 0 sg13_lv_nmos w=2u l=0.5u ng=1 m=1"]
-        ideal = []
-        if bias_scale != 1.0:
-            lines.append("xsink_spare ibias_spare ibias_spare 0 0 sg13_lv_nmos w=2u l=0.5u ng=1 m=1")
-            ideal.append("ibias_vco")
-    else:
-        ideal.append("ibias_vco")
-    for net in ideal:
-        scale = bias_scale if net == "ibias_vco" else 1.0
-        lines.append(f"i_{net} vdd {net} {BIAS_CURRENT * scale:.4g}")
+    """Bias currents from the bias cell, with only the low-bias stress run on a scaled source."""
+    require(cells)
+
+    # Sink the bias cell's own vco output when the oscillator takes a scaled current
+    vco_output = "ibias_vco" if bias_scale == 1.0 else "ibias_spare"
+    lines = [f"xbias vdd 0 enable {vco_output} ibias_prescaler ibias_divider ibias_converter "
+             "ibias_pump ibias_buffer bias",
+             "xsink_converter ibias_converter ibias_converter 0 0 sg13_lv_nmos w=2u l=0.5u ng=1 m=1",
+             "xsink_pump ibias_pump ibias_pump 0 0 sg13_lv_nmos w=2u l=0.5u ng=1 m=1"]
+    if bias_scale != 1.0:
+        lines += ["xsink_spare ibias_spare ibias_spare 0 0 sg13_lv_nmos w=2u l=0.5u ng=1 m=1",
+                  f"i_ibias_vco vdd ibias_vco {BIAS_CURRENT * bias_scale:.4g}"]
     return lines
 
 
@@ -181,8 +165,7 @@ def prepare(header_text, netlist_text, folder):
     (folder / "header.spice").write_text(header_text)
     (folder / "cells.spice").write_text(netlist_text)
     cells = cell_names(netlist_text)
-    if "vco" not in cells:
-        raise ngspice.SimulationError("the netlist holds no vco cell")
+    require(cells)
     return [folder / "header.spice", folder / "cells.spice"], cells, supply_voltage(header_text)
 
 
@@ -250,11 +233,9 @@ def main():
     includes = [context.header_path.resolve(), context.netlist_path.resolve()]
     corner = context.corner or "?"
     cells = cell_names(netlist_text)
-    if "vco" not in cells:
-        raise ngspice.SimulationError("the netlist holds no vco cell")
+    require(cells)
     vdd = supply_voltage(header_text)
-    loads = [name for name in ("prescaler", "cml_divider", "outbuf", "bias") if name in cells]
-    log(f"osc: corner {corner}, vdd {vdd} V, real cells beside the vco: {', '.join(loads) or 'none'}")
+    log(f"osc: corner {corner}, vdd {vdd} V, cells beside the vco: {', '.join(NEEDED[1:])}")
 
     # Sweep every band at both ends of the window, one deck per end
     jobs = {}

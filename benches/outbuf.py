@@ -27,7 +27,7 @@ XRload outp outn 0 rppd w=1e-6 l=7.6e-6 m=1 b=0
 
 
 def bias_lines(has_bias, ibias_ua=None):
-    """Reference current through an ammeter, from the bias cell when it exists."""
+    """Reference current through an ammeter, from the bias cell unless a stress current is given."""
     if ibias_ua:
         lines = f"Ibuffer vdd ib_buffer {ibias_ua}u\n"
     elif has_bias:
@@ -35,7 +35,7 @@ def bias_lines(has_bias, ibias_ua=None):
         for name in ("ib_vco", "ib_prescaler", "ib_divider", "ib_converter", "ib_pump"):
             lines += BIAS_LOAD.format(name=name)
     else:
-        lines = "Ibuffer vdd ib_buffer 50u\n"
+        raise ngspice.SimulationError("the netlist lacks the bias cell")
     return lines + "Vmeas_bias ib_buffer ibias 0\n"
 
 
@@ -93,8 +93,11 @@ def main():
     parser.add_argument("--ibias", type=float, help="reference current in uA in place of the bias cell")
     context = Context("outbuf", parser=parser)
     folder, includes, arguments = context.folder, context.includes(), context.args
-    has_bias = context.has_cell("bias")
-    has_bias = has_bias and not arguments.ibias
+    needed = ["outbuf"] + ([] if arguments.ibias else ["bias"])
+    missing = [name for name in needed if not context.has_cell(name)]
+    if missing:
+        raise ngspice.SimulationError(f"the netlist lacks the cells {', '.join(missing)}")
+    has_bias = not arguments.ibias
     print(f"outbuf: bias from {'the bias cell' if has_bias else 'a current source'}", flush=True)
 
     print(f"outbuf: {GHZ} GHz, {arguments.amplitude} V a side", flush=True)

@@ -4,6 +4,7 @@
 import argparse
 import re
 import sys
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 import numpy as np
@@ -11,24 +12,30 @@ import numpy as np
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 from benchtools import edges, ngspice  # noqa: E402
 from benchtools.context import Context  # noqa: E402
+import osc  # noqa: E402
 
 SETTLE_CYCLES = 16
 COUNT_CYCLES = 64
 SPARE_CYCLES = 4
 STEPS_PER_CYCLE = 60
+NEEDED = ("prescaler", "cml_divider", "cml_to_cmos", "tspc_divider", "bias", "vco", "outbuf")
 
 
 class BenchError(RuntimeError):
     pass
 
 
-def has_cell(netlist, name):
+def require(netlist, names):
+    """Stop when a cell that the bench needs is missing from the netlist."""
     text = Path(netlist).read_text()
-    return re.search(rf"^\s*\.subckt\s+{name}\s", text, re.IGNORECASE | re.MULTILINE) is not None
+    missing = [name for name in names
+               if not re.search(rf"^\s*\.subckt\s+{name}\s", text, re.IGNORECASE | re.MULTILINE)]
+    if missing:
+        raise BenchError(f"the netlist lacks the cells {', '.join(missing)}")
 
 
-def bias_lines(netlist, ports):
-    """Bias sources for the named ibias nets: the bias cell when it exists, else 50 uA each.
+def bias_lines(ports):
+    """The bias cell feeding the named ibias nets.
 
     ports maps a bias cell output (ibias_prescaler, ...) to the bench net it feeds.
     Outputs that the bench does not use are sunk by diode-connected devices so the
@@ -36,42 +43,25 @@ def bias_lines(netlist, ports):
     """
     outputs = ["ibias_vco", "ibias_prescaler", "ibias_divider", "ibias_converter", "ibias_pump",
                "ibias_buffer"]
-    if not has_cell(netlist, "bias"):
-        return [f"Ibias_{net} vdd {net} 50u" for net in ports.values()], "ideal 50 uA"
     nets = [ports.get(output, f"spare_{output}") for output in outputs]
     lines = [f"Xbias vdd 0 vdd {' '.join(nets)} bias"]
     for output, net in zip(outputs, nets):
         if output not in ports:
             lines.append(f"XMspare_{output} {net} {net} 0 0 sg13_lv_nmos w=2u l=0.5u ng=2 m=1")
-    return lines, "bias cell"
+    return lines
 
 
 def divider_chain(netlist, dut):
-    """The prescaler, cml_divider and its loads, with the cell under test alone on vdd_dut.
-
-    The cml_divider output drives cml_to_cmos, and that drives one
-    tspc_divider, when those cells exist.
-    """
+    """The prescaler, cml_divider, cml_to_cmos and one tspc_divider, with the cell under test alone on vdd_dut."""
+    require(netlist, ("prescaler", "cml_divider", "cml_to_cmos", "tspc_divider", "bias"))
     supply = {"prescaler": "vdd_load", "cml_divider": "vdd_load"}
     supply[dut] = "vdd_dut"
     lines = [f"Xprescaler {supply['prescaler']} 0 ib_pre clkp clkn pre_p pre_n prescaler",
-             f"Xdivider {supply['cml_divider']} 0 ib_div pre_p pre_n div_p div_n cml_divider"]
-    bias_ports = {"ibias_prescaler": "ib_pre", "ibias_divider": "ib_div"}
-
-    if has_cell(netlist, "cml_to_cmos"):
-        lines.append("Xconverter vdd_load 0 ib_conv div_p div_n conv_out cml_to_cmos")
-        bias_ports.update(ibias_converter="ib_conv")
-        if has_cell(netlist, "tspc_divider"):
-            lines.append("Xtspc vdd_load 0 conv_out tspc_out tspc_divider")
-        else:
-            lines.append("XCload_conv conv_out 0 cap_cmim w=5e-6 l=5e-6 m=1")
-        load = "cml_to_cmos"
-    else:
-        lines += ["XCload_p div_p 0 cap_cmim w=2.6e-6 l=2.6e-6 m=1",
-                  "XCload_n div_n 0 cap_cmim w=2.6e-6 l=2.6e-6 m=1"]
-        load = "10 fF per side"
-    bias, source = bias_lines(netlist, bias_ports)
-    return lines + bias, load, source
+             f"Xdivider {supply['cml_divider']} 0 ib_div pre_p pre_n div_p div_n cml_divider",
+             "Xconverter vdd_load 0 ib_conv div_p div_n conv_out cml_to_cmos",
+             "Xtspc vdd_load 0 conv_out tspc_out tspc_divider"]
+    return lines + bias_lines({"ibias_prescaler": "ib_pre", "ibias_divider": "ib_div",
+                               "ibias_converter": "ib_conv"})
 
 
 def start_state():
@@ -108,7 +98,7 @@ def transient_deck(title, header, netlist, chain, source, frequency, amplitude, 
         "",
         *chain,
         "",
-        "* start the latches off balance, as noise would",
+        "* start the latches off balance to shorten the run; the start from balance is the start-up bench's",
         *start_state(),
         "",
         ".control",
@@ -159,8 +149,8 @@ def sweep(context, bench, dut, frequencies, amplitude, common, resistance):
     the input cycles.
     """
     header, netlist, folder = context.header_path.resolve(), context.netlist_path.resolve(), context.folder
-    chain, load, bias = divider_chain(netlist, dut)
-    print(f"{bench}: corner {context.corner or 'from sign-off'}, load {load}, bias from {bias}", file=sys.stderr)
+    chain = divider_chain(netlist, dut)
+    print(f"{bench}: corner {context.corner or 'from sign-off'}, {amplitude * 1e3:.0f} mV a side", file=sys.stderr)
     columns = ["clkp", "clkn", "pre_p", "pre_n", "div_p", "div_n", "i_dut", "i_load"]
     output, ratio = (("pre_p", "pre_n"), 2) if dut == "prescaler" else (("div_p", "div_n"), 4)
     rows = []
@@ -219,7 +209,7 @@ def input_capacitance(bench, header, netlist, folder, frequency):
         "Vin_n clkn vdd dc 0 ac -1",
         "Xprescaler vdd 0 ib_pre clkp clkn pre_p pre_n prescaler",
         "Xdivider vdd 0 ib_div pre_p pre_n div_p div_n cml_divider",
-        *bias_lines(netlist, {"ibias_prescaler": "ib_pre", "ibias_divider": "ib_div"})[0],
+        *bias_lines({"ibias_prescaler": "ib_pre", "ibias_divider": "ib_div"}),
         ".control",
         f"ac lin 1 {frequency:.4e} {frequency:.4e}",
         "let cin = -imag(i(Vin_p)) / (2 * pi * frequency)",
@@ -240,10 +230,34 @@ def input_capacitance(bench, header, netlist, folder, frequency):
     return values["cin_value"], values["gin_value"]
 
 
+def tank_drive(context):
+    """Smallest single-ended tank swing over every band at both ends of the control window.
+
+    The tank runs with the loads of the oscillator bench, so the prescaler is
+    driven at the swing that it gets in the loop at this corner.
+    """
+    require(context.netlist_path, NEEDED)
+    folder = context.folder / "tank"
+    includes, cells, vdd = osc.prepare(context.header, context.netlist, folder)
+    with ThreadPoolExecutor(max_workers=2) as pool:
+        jobs = [pool.submit(osc.sweep, includes, cells, vdd, [(band, vctrl) for band in range(osc.BAND_COUNT)],
+                            folder, f"window_{vctrl * 1000:.0f}") for vctrl in osc.WINDOW]
+        runs = [run for job in jobs for run in job.result()]
+    return smallest_swing(runs, 2 * osc.BAND_COUNT)
+
+
+def smallest_swing(runs, expected):
+    """Least single-ended swing of a set of tank runs, each a dict holding "swing" in V."""
+    swings = np.array([run["swing"] for run in runs], dtype=float)
+    if swings.size != expected:
+        raise BenchError(f"{swings.size} tank runs, expected {expected}")
+    if not np.all(np.isfinite(swings)) or np.any(swings <= 0):
+        raise BenchError(f"tank swing out of range: {swings.min()} V")
+    return float(swings.min())
+
+
 def main():
     parser = argparse.ArgumentParser(description="Prescaler divide range at the tank's swing")
-    parser.add_argument("--amplitude", type=float, default=0.35,
-                        help="single-ended peak of the tank swing in V")
     parser.add_argument("--start", type=float, default=5.5e9)
     parser.add_argument("--stop", type=float, default=6.8e9)
     parser.add_argument("--step", type=float, default=0.1e9)
@@ -258,14 +272,18 @@ def main():
     frequencies = args.start + args.step * np.arange(count)
 
     try:
-        rows, files = sweep(context, "prescaler", "prescaler", frequencies, args.amplitude, vdd, 200.0)
+        print("prescaler: tank swing over the bands at both ends of the control window", file=sys.stderr)
+        drive = tank_drive(context)
+        print(f"prescaler: smallest tank swing {drive * 1e3:.0f} mV a side", file=sys.stderr)
+        rows, files = sweep(context, "prescaler", "prescaler", frequencies, drive, vdd, 200.0)
         cin, _ = input_capacitance("prescaler", *files, 6.15e9)
-    except (ngspice.SimulationError, edges.MeasurementError, BenchError) as error:
+    except (ngspice.SimulationError, edges.MeasurementError, BenchError, OSError) as error:
         print(f"prescaler: {error}", file=sys.stderr)
         return 1
 
     miscounts, passing = summary(rows)
     print(f"miscounts = {miscounts}")
+    print(f"drive_mv = {drive * 1e3:.1f}")
     if passing:
         print(f"fmin_ghz = {passing[0]['frequency'] / 1e9:.2f}")
         print(f"fmax_ghz = {passing[-1]['frequency'] / 1e9:.2f}")

@@ -9,16 +9,21 @@ from pathlib import Path
 import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
-from benchtools import ngspice, spur  # noqa: E402
+from benchtools import edges, ngspice, spur  # noqa: E402
 from benchtools.context import Context  # noqa: E402
 from benchtools.edges import MeasurementError  # noqa: E402
-from pump import EDGE, ENABLE_AT, PERIOD, REFERENCE_HZ, clock_source, static_errors  # noqa: E402
+from pump import EDGE, ENABLE_LEAD, OFFSET_LIMIT, OPTIONS, PERIOD, REFERENCE_HZ, STEP, drive_lines, static_errors  # noqa: E402
 
 CYCLES = 30
 TONE_PERIODS = 10
 PRESET = 0.575
 GAIN_STEP = 0.05
 GAIN_BAND = 8
+MAX_STEP = 10e-12
+NEEDED = ("pfd", "chargepump", "loopfilter", "vforce", "vco", "prescaler", "cml_divider", "outbuf", "bias", "tspc_divider")
+
+# A settled loop holds fb well inside this of ref; the detector enable must also come before the first ref edge
+STATIC_LIMIT = 0.2e-9
 
 
 def filter_nodes(netlist_text):
@@ -36,41 +41,57 @@ def filter_nodes(netlist_text):
     return sorted(nodes - set(ports) - {"0"})
 
 
-def lock_delay(static_error):
-    """fb delay that cancels the measured static error, as a settled loop would place it."""
-    if not math.isfinite(static_error):
+def locked_reference(fb_times, static, cycles, placed=0.0):
+    """Reference source edge times that put each fb edge static behind ref, as a settled loop holds them.
+
+    placed is fb minus ref as the pump bench measured it with the ref source
+    centred on fb, so it carries the delay of the ref input. fb edges after
+    the second repeat at the reference period, as in the pump bench.
+    """
+    if not math.isfinite(static):
         raise MeasurementError("static error is not finite")
-    if abs(static_error) >= PERIOD / 4:
-        raise MeasurementError(f"static error {static_error * 1e12:.1f} ps is not plausible")
-    return [static_error] * CYCLES
+    if not math.isfinite(placed):
+        raise MeasurementError("placed offset is not finite")
+    if abs(static) >= STATIC_LIMIT:
+        raise MeasurementError(f"static error {static * 1e12:.1f} ps is not plausible")
+    fb_times = np.asarray(fb_times, dtype=float)
+    if fb_times.ndim != 1 or fb_times.size < 2 or not np.all(np.isfinite(fb_times)):
+        raise MeasurementError("two finite fb edge times are needed")
+    if cycles < 2:
+        raise MeasurementError("at least two cycles are needed")
+    feedback = np.concatenate([fb_times[:1], fb_times[1] + PERIOD * np.arange(cycles - 1)])
+    return feedback - static + placed - EDGE / 2
 
 
-def spur_deck(includes, inner_nodes, fb_delays):
+def spur_deck(includes, inner_nodes, ref_times, enable_at):
     stop = CYCLES * PERIOD
     presets = " ".join([f"v(pump)={PRESET}", f"v(vctrl)={PRESET}"] + [f"v(xfilter.{node})={PRESET}" for node in inner_nodes])
     return f"""pfd, chargepump and loopfilter in lock, control-voltage ripple
-{includes}
-Vdd vdd 0 {{vdd}}
-Ibias vdd ibias 50u
-Venable enable 0 pwl(0 0 {ENABLE_AT:.3e} 0 {ENABLE_AT + EDGE:.3e} {{vdd}})
-{clock_source("ref", "ref", [0.0] * CYCLES)}
-{clock_source("fb", "fb", fb_delays)}
-Xpfd vdd 0 enable ref fb up upb dn dnb pfd
-Vtrim0 trim0 0 0
-Vtrim1 trim1 0 0
-Vtrim2 trim2 0 {{vdd}}
-Vtrim3 trim3 0 0
-Xpump vdd 0 ibias up upb dn dnb trim0 trim1 trim2 trim3 pump chargepump
+{drive_lines(includes, "up upb dn dnb", "pump", [time for time in ref_times if time < stop], enable_at, stop)}
 Xfilter 0 pump vctrl loopfilter
+
+* forcing released on the pump node, stopped oscillator on vctrl
+Xforce vdd 0 0 0 0 pump vforce
+Xcoil outp outn vdd 0 coil
+Xvco vdd 0 vco_bias 0 vctrl 0 0 0 vdd outp outn vco
 .ic {presets}
-.options method=trap
+{OPTIONS}
 .control
-tran 2p {stop:.6e} 0 10p
+tran {STEP:.1e} {stop:.6e} 0 {MAX_STEP:.1e}
 set wr_singlescale
-wrdata ripple.txt v(vctrl) v(pump)
+wrdata ripple.txt v(vctrl) v(pump) v(ref) v(fb)
 .endc
 .end
 """
+
+
+def locked_offset(time, ref, fb, supply, periods):
+    """Mean fb minus ref edge offset over the last periods reference cycles."""
+    reference = edges.crossings(time, ref, supply / 2, "rise")
+    feedback = edges.crossings(time, fb, supply / 2, "rise")
+    if reference.size < periods:
+        raise MeasurementError(f"{reference.size} reference edges in the spur run, {periods} needed")
+    return float(np.mean(edges.pair_offsets(reference[-periods:], feedback, PERIOD)))
 
 
 def ripple_amplitude(time, value, frequency, periods):
@@ -89,6 +110,10 @@ def main():
     includes, folder, corner, supply = context.includes(), context.folder, context.corner, context.vdd
     print(f"spur bench at {corner}", flush=True)
     header_text, netlist_text = context.header, context.netlist
+    missing = [name for name in NEEDED if not context.has_cell(name)]
+    if missing:
+        print(f"spur bench failed: the netlist lacks the cells {', '.join(missing)}", file=sys.stderr)
+        return 1
     try:
         from osc import oscillator_frequency
     except ImportError as error:
@@ -103,12 +128,18 @@ def main():
         print(f"  {low / 1e9:.4f} to {high / 1e9:.4f} GHz, gain {gain / 1e6:.1f} MHz/V", flush=True)
 
         print(f"  static error at {PRESET} V", flush=True)
-        rows, _, _ = static_errors(includes, folder, [PRESET], supply)
-        static = rows[0][4]
+        rows, _, _, fb_times = static_errors(includes, folder, [PRESET], supply)
+        static, placed = rows[0][4], rows[0][5]
 
-        print(f"  {CYCLES} reference cycles in lock, fb delayed by {static * 1e12:+.2f} ps", flush=True)
-        ngspice.run(spur_deck(includes, filter_nodes(netlist_text), lock_delay(static)), folder, "spur")
-        waves = ngspice.read_wrdata(folder / "ripple.txt", ("vctrl", "pump"))
+        print(f"  {CYCLES} reference cycles in lock, ref placed {static * 1e12:+.2f} ps ahead of fb", flush=True)
+        ref_times = locked_reference(fb_times, static, CYCLES, placed)
+        deck = spur_deck(includes, filter_nodes(netlist_text), ref_times, fb_times[0] - ENABLE_LEAD)
+        ngspice.run(deck, folder, "spur")
+        waves = ngspice.read_wrdata(folder / "ripple.txt", ("vctrl", "pump", "ref", "fb"))
+        offset = locked_offset(waves["time"], waves["ref"], waves["fb"], supply, TONE_PERIODS)
+        if abs(offset - static) > OFFSET_LIMIT:
+            raise MeasurementError(f"fb sat {offset * 1e12:+.2f} ps behind ref in the spur run, "
+                                   f"{static * 1e12:+.2f} ps intended")
         ripple = ripple_amplitude(waves["time"], waves["vctrl"], REFERENCE_HZ, TONE_PERIODS)
         level = spur.spur_dbc(ripple, gain, REFERENCE_HZ)
     except (ngspice.SimulationError, MeasurementError) as error:
@@ -117,7 +148,7 @@ def main():
 
     print(f"  vctrl ripple at fref {ripple * 1e6:.2f} uV", flush=True)
     print(f"ripple_uv = {ripple * 1e6:.3f}")
-    print(f"fb_offset_ps = {static * 1e12:.3f}")
+    print(f"fb_offset_ps = {offset * 1e12:.3f}")
     print(f"kvco_mhz_per_v = {gain / 1e6:.2f}")
     print(f"ref_spur_dbc = {level:.2f}")
     return 0

@@ -38,6 +38,10 @@ Vdd vdd 0 {{vdd}}
 {sources}
 Xforce vdd 0 low mid high pump vforce
 Xfilter 0 pump vctrl loopfilter
+
+* Damp the trapezoidal ringing of the stiff pump node, which otherwise alternates by about 0.25 mV
+* from one 2 ns step to the next and reads as a late excursion
+.options method=trap xmu=0.49
 .control
 tran 1n {len(SEQUENCE) * HOLD:.12g} 0 2n
 set wr_singlescale

@@ -49,7 +49,10 @@ Tail in triode
 
 Latches held at the balanced point
   A symmetric bench sat at the balanced operating point and never toggled. The
-  benches now give the latches an initial condition, as noise would.
+  block benches give the latches an initial condition to shorten their runs.
+  At fast the second divider's balanced state later turned out to be stable,
+  which noise would not upset (see Start-up from a zero state), so the start
+  from balance is now tested by the joint start-up bench.
 
 Weak hold regeneration
   The hold loop gain was about 1.1 (operating-point run of a latch on an
@@ -134,14 +137,16 @@ Off leakage of 4.2 uA at fast and hot
   temperature at 125 C). Stacked switches with the
   middle node pulled to the far rail bring it to about 100 nA at slow (vforce
   bench), which is still about 7 ps of static error at 80 uA. The switches'
-  0.9 pF also adds to C2 on the pump node.
+  0.9 pF on the pump node was later taken out of C2 (see Filter and control
+  node).
 
 Filter sizes against the measured gain
   The first-cut filter assumed 300 MHz/V. The loop bench measured 306 MHz/V
-  at band 9 and tt (268 at slow, 357 at fast), so the sizes were kept. The
-  forcing switches add 0.9 pF to the 1.2 pF of C2, which by hand moves the
-  second pole from about 9 to 5 MHz and costs about 7 degrees of phase margin
-  at a 1.7 MHz crossover. The model, which is not built yet, must carry it.
+  at band 9 and tt (268 at slow, 357 at fast), so R1 and C1 were kept. The
+  forcing switches added 0.9 pF to the 1.2 pF of C2, which by hand moved the
+  second pole from about 9 to 5 MHz and cost about 7 degrees of phase margin
+  at a 1.7 MHz crossover. C2 and R3 were resized for it (see Filter and
+  control node).
 
 Dividers and converter
 ----------------------
@@ -189,43 +194,28 @@ Preset lost when the operating point failed
 
 Control voltage moved by the varactors
   When the tank starts to oscillate, the varactors' mean charge changes and
-  the control node, which sees the pump only through R3, jumps by 30 to 45 mV
-  and relaxes with a time constant of about 36 ns. Held from a plain initial
-  condition, this pulled the oscillator 12 MHz low for the first 50 ns, and
-  after 60 cycles the offset was still 116 ps (loop bench, tt, first run). The
-  control node is now held until 6 ns and the pump node until 14 ns, so the
-  charge settles before the loop is closed.
+  the control node jumped by 30 to 45 mV behind the old 80 kOhm R3 and relaxed
+  with a time constant of about 36 ns. Held from a plain initial condition,
+  this pulled the oscillator 12 MHz low for the first 50 ns, and after 60
+  cycles the offset was still 116 ps (loop bench, tt, first run). The first
+  bench held the control node until 6 ns and the pump node until 14 ns. With
+  the well decap and a 1 kOhm R3 the node now settles in about 1.2 ns.
 
 Preset against the oscillator as loaded in the loop
   The oscillator bench drives the varactors from a stiff source, while in the
-  loop the control node carries the varactors' own ripple. Their presets
-  differ by about 5 mV (1.5 MHz). The loop bench therefore measures the tank
-  frequency in a 14 ns run of the whole loop with the filter held, corrects the
-  preset by the measured slope, and repeats until it lies within 1 MHz of
-  6.25 GHz, at most three times.
-
-CPU time of the loop bench
-  Each corner's whole run (tuning, the preset runs and about 60 reference
-  cycles at 3.2 ps) took 727 s at tt, 772 s at slow and 797 s at fast
-  (``python3 benches/loop.py --corner CORNER``, CPU time printed as cpu_s).
-  The whole loop has about 300 transistors, and PSP costs about 8 us a
-  transistor for each Newton iteration, so the detector was cut from 108 to 42
-  transistors and the pump from 86 to 49 in their second cut.
+  loop the control node carries the varactors' own ripple. The first bench
+  therefore measured the tank in a 14 ns run of the whole loop with the filter
+  held and corrected the preset by the measured slope. It hung for over 30
+  CPU minutes at a 196.6 MHz reference and gave up at ff, 1.14 V, 125 C, and
+  it read its offset before the loop had settled (design review, V6 and V7).
 
 Blocks swapped in stages
   The loop was first closed with every block behavioural, then the filter,
   then the detector, pump and bias were swapped to their cells, and it stayed
-  locked at each stage (``python3 benches/loop_swaps.py --corner tt``: offset
-  8.07, 8.26 and 4.95 ps, spread 0.43, 0.35 and 1.26 ps over the last eight
-  cycles). The oscillator, the dividers and the converter were swapped
-  together in the last step, which is the loop bench itself, because a
-  behavioural divider driven from the tank needs the same start-up and
-  alignment as the whole loop.
-
-Varactor ripple on the control node
-  The varactor wells sit on vctrl, which sees only C3 (0.12 pF) and R3 at
-  twice the oscillator frequency, so vctrl carries about 80 mV peak to peak
-  at 12.5 GHz in lock (loop bench, tt, lock/loop.dat). The loop locks with it,
-  but the mean of vctrl sits about 3 mV below the pump node. Decoupling the
-  well node beside the varactors is left to the next cut of the filter and
-  oscillator.
+  locked at each stage (``python3 benches/loop_swaps.py --corner tt`` on the
+  first-cut filter: offset 8.07, 8.26 and 4.95 ps, spread 0.43, 0.35 and
+  1.26 ps over the last eight cycles). That development deck has not been run
+  again since the filter changed. The oscillator, the dividers and the
+  converter were swapped together in the last step, which is the loop bench
+  itself, because a behavioural divider driven from the tank needs the same
+  start-up and alignment as the whole loop.

@@ -25,8 +25,9 @@ First review of the plan
      - high
      - Filter designed to a 2.8 MHz closed-loop bandwidth with 60 degrees, counting C3 and the
        detector's half-period delay (C1 35 pF, R1 15 kOhm, C2 1.2 pF, R3 80 kOhm, C3 0.12 pF).
-     - Not built yet: the model's linear analysis, its known-answer test with the old filter as
-       a 4.9 MHz case, and the rows ``bandwidth`` and ``phase_margin`` at every corner.
+     - ``tests/test_model_linear.py`` holds the old filter as a known answer (4.9 MHz, 48.8
+       degrees at a 192.1875 MHz reference). Rows ``bandwidth`` and ``phase_margin`` from the bench
+       ``model`` at every corner and reference (``signoff run``).
    * - R2
      - A pump current taken from the beta multiplier moves Icp x R1 by x0.61 to x1.76 over
        corners, beyond what a gain trim can absorb.
@@ -40,15 +41,17 @@ First review of the plan
      - high
      - Count refined to sixteenths from the divider levels at the window edges, W = 64 for the
        search and W = 128 for the gain.
-     - Not built yet: the logic bench with random sampling phases, ripple delays and curved gain
-       tables, and the row ``lock_time``.
+     - Logic bench case ``random_sampling`` (random sampling phases and ripple delays on a curved
+       table, the logic's gain within 10% of the table's) and row ``lock_time`` from the bench
+       ``model`` at every corner (``signoff run``).
    * - R4
      - A one-sided search with a narrow check rejects 27 to 43% of valid references.
      - high
      - Compare the two bracketing bands, check at 0.30 and 0.85 V, try the neighbour once, and
        tune at least two band steps over the window.
-     - Oscillator bench (two band steps at every corner). Not built yet: the logic bench sweep of
-       20 references across a band step.
+     - Oscillator bench (two band steps at every corner) and logic bench case ``band_step``
+       (20 references across one band step at the lowest and the highest gain, each locked inside
+       the control window).
    * - R5
      - At 150 MHz/V a band spans 1.25 steps, an overlap of 0.20, and 0.12 at slow.
      - medium
@@ -58,13 +61,18 @@ First review of the plan
      - A loss-of-lock threshold of three counts (79 MHz) misses a loop pinned 10 MHz low.
      - high
      - Back-to-back windows with a running sum of count errors; loss of lock at eight sixteenths.
-     - Not built yet: the logic bench's 0.5% band-table shift after lock.
+     - Logic bench case ``band_shift`` (0.5% shift after a lock in mid-window) fails and is
+       listed: the loop follows such a shift within the pump's reach, so no slip occurs. Case
+       ``band_shift_pinned`` shifts the table until the loop is pinned at the pump's limit and
+       expects loss of lock and a relock, which the logic does.
    * - R7
      - A stopped clock freezes the sequencer with no status, and "locked" stays set with no
        reference.
      - medium
      - Every counter wait times out after four windows; a counter-domain watchdog clears lock.
-     - Not built yet: the logic bench's dead-oscillator and stopped-reference cases.
+     - Logic bench cases ``dead_oscillator`` (search failed with no count) and
+       ``stopped_reference`` (lock cleared while the reference is stopped, then loss of lock and a
+       relock).
    * - R8
      - A 100 ps step leaves -11 to -23 ps after 60 cycles, about 58 ps with a 35 ps static
        offset, and a signed figure fails a lone maximum.
@@ -97,9 +105,12 @@ Second review of the plan
        while they ripple. A sample caught before fvco/64 toggles is 8 sixteenths out, which is the
        loss-of-lock threshold, and the repeat window lands on the same phase.
      - high
-     - The divider phase is registered as Gray code in the divider domain before it is sampled,
-       so any sampling instant errs by at most one sixteenth.
-     - Not built yet: the locked logic test with a swept sampling delay.
+     - The divider domain keeps a unit-distance code of the phase (two Johnson codes, rebuilt on
+       the two edges of fvco/8 from the levels read a whole fvco/8 period after they ripple) and
+       two counts of fvco/64 periods, of which the sampler uses the one that is still, so any
+       sampling instant errs by at most one sixteenth for a ripple of up to 250 ps a stage.
+     - Logic bench case ``sampling_sweep`` (sampling delay swept across the measured ripple while
+       locked, no false loss of lock) and case ``random_sampling``.
    * - S2
      - A beta-multiplier current gives Icp x R1 of 0.78 at -40 C and 1.33 at 125 C relative to
        27 C, which the gain trim cannot see, so the bandwidth leaves the 2 to 4 MHz window.
@@ -117,8 +128,9 @@ Second review of the plan
        sequencer's start-up wait is set above the slowest result.
      - Bias bench prints ``start_ns`` from a zero state at every corner (168, 216 and 133 ns at
        tt, slow and fast, ``python3 benches/bias.py``), held by the project's row ``bias_start``.
-       Not built yet: the zero-state run of bias, oscillator and dividers together, the
-       sequencer wait and the model's start-up delay.
+       The joint zero-state run of bias, oscillator and dividers (``make startup``, recorded in
+       the design notes) sets the sequencer's start-up wait, and logic bench case ``slow_start``
+       starts the oscillator just inside that wait.
    * - S4
      - The prescaler row is held in a configuration of kind models, which judges the schematic,
        so a prescaler that divides only to 6.5 GHz after extraction would pass.
@@ -126,3 +138,77 @@ Second review of the plan
      - A configuration of kind analog holds the row on the extracted prescaler, and the loop
        bench uses that netlist.
      - Not built yet: the prescaler layout and its configuration; the row stays pending.
+
+Review of the first closed loop
+-------------------------------
+
+The landed loop was read as netlists, benches and waveforms, and the oscillator bench was run at
+corners that CI does not use. The fixes below are in the design.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - Item
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - V1
+     - The forcing switches add 0.9 pF to the 1.2 pF of C2 on the pump node, which leaves 50 to
+       52 degrees at slow after a trim to 3 MHz, before the pump's and detector's delays.
+     - high
+     - C2 is cut to 0.1 pF, so the pump node holds about 1.04 pF in all (switches, pump output and
+       C2). The filter was sized again with the decap of V5 counted in C3.
+     - Project row ``pump_node`` (loopfilter bench, every corner) and rows ``phase_margin`` and
+       ``bandwidth`` from the bench ``model`` after trim at every corner.
+   * - V2
+     - The sheets were written by a schematic writer, so an edit in xschem would be lost at its
+       next run.
+     - medium
+     - The writer is deleted and the ``.sch`` sheets are the sources.
+     - ``make netlist`` before and after the removal gave identical netlists (``diff -r``, empty).
+   * - V3
+     - The prescaler row was driven at an assumed 0.35 V.
+     - medium
+     - The prescaler bench measures the smallest single-ended tank swing over the bands at both
+       ends of the control window in the same command and drives at it. A bench that lacks a cell
+       it needs stops with a message.
+     - Prescaler bench prints ``drive_mv`` at slow (``signoff run``).
+   * - V4
+     - The detector's overlap pulse of 259 to 495 ps lets the pump's noise in for up to a tenth
+       of each reference period.
+     - medium
+     - Decided by the jitter estimate, which is not built yet.
+     - Not built yet: the jitter estimate by source (``signoff/pending``).
+   * - V5
+     - vctrl carried 80 mV peak to peak at twice the oscillator frequency at tt and 180 mV at ff,
+       1.14 V, 125 C, and the oscillator in the loop ran 23 MHz above its bench.
+     - high
+     - A 0.9 pF cap_cmim decouples the varactor well node beside the varactors, and R3 is cut to
+       1 kOhm so that C3 (about 1.1 pF with the decap and the varactors) sits on the same node.
+       The ripple fell to 16 mV at tt and 33 mV at ff, 1.14 V, 125 C, and the frequency offset
+       against a stiff control voltage to 1.9 and 1.1 MHz (oscillator with the filter's R3 and C3,
+       band 8, 0.575 V, hand run recorded in the design notes).
+     - The bench ``loop`` prints ``vctrl_ripple_mv``, held by the project row ``vctrl_ripple``,
+       and the row ``model_agreement`` compares the model fitted on the block benches with the
+       transistors.
+   * - V6
+     - The loop bench read its offset at the extremum of a slow swing, 60 cycles after a preset
+       whose varactor charge had not settled.
+     - high
+     - Every filter node is preset from the model's settled state with the oscillator running, the
+       preset is corrected against the tank in the loop, and the run lasts until the model says the
+       mean offset moves under 1 ps between two 8-cycle windows. The drift between the last two
+       windows and the tank's frequency error are printed beside the spread.
+     - Bench ``loop``: project rows ``lock_drift`` and ``offset_vs_pump`` at every corner; the
+       run at ff, 1.14 V, 125 C is recorded in the design notes.
+   * - V7
+     - The loop bench hung for over 30 CPU minutes at a 196.6 MHz reference and gave up at ff,
+       1.14 V, 125 C.
+     - medium
+     - The loop starts from the model's settled state, the preset search is a secant search of at
+       most a few held runs, and every ngspice run is bounded by a count of time points and fails
+       with a message.
+     - The bench ``loop`` at tt with the lowest and the highest reference, run once and recorded in
+       the design notes.

@@ -398,6 +398,74 @@ def test_filter_devices_refuse_a_missing_or_empty_cell(tmp_path):
         loopfilter.filter_devices(netlist)
 
 
+def test_node_cell_keeps_only_what_sits_on_pump_and_vctrl(tmp_path):
+    netlist = tmp_path / "cells.spice"
+    netlist.write_text(LOOPFILTER_NETLIST)
+    cell = loopfilter.node_cell(netlist)
+    assert cell.startswith(".subckt loopfilter_nodes vss pump vctrl")
+    names = [line.split()[0] for line in cell.splitlines() if line.startswith("X")]
+    assert names == ["XC2", "XR3", "XC3"]
+    assert cell.rstrip().endswith(".ends")
+
+
+def test_node_values_read_both_nodes_in_either_order():
+    values = loopfilter.node_values("node_pump = 1.04e-12\nnode_vctrl = 2.2e-12\n")
+    assert values == {"pump": pytest.approx(1.04e-12), "vctrl": pytest.approx(2.2e-12)}
+    values = loopfilter.node_values("node_vctrl = 1.04e-12\nnode_pump = 2.2e-12\n")
+    assert values == {"pump": pytest.approx(2.2e-12), "vctrl": pytest.approx(1.04e-12)}
+
+
+@pytest.mark.parametrize("log", ["node_pump = 1e-12\n", "node_pump = 1e-12\nnode_vctrl = nan\n",
+                                 "node_pump = -1e-12\nnode_vctrl = 1e-12\n",
+                                 "node_pump = 1e-12\nnode_vctrl = x1e-12\n", ""])
+def test_node_values_refuse_missing_negative_and_garbled_values(log):
+    with pytest.raises(FAILED):
+        loopfilter.node_values(log)
+
+
+# Cells that a bench needs
+
+def test_osc_loads_and_bias_need_every_cell():
+    cells = set(osc.NEEDED)
+    assert any(line.startswith("xprescaler") for line in osc.load_lines(cells, True))
+    assert any(line.startswith("xbias") for line in osc.bias_lines(cells, 1.0))
+    for name in osc.NEEDED:
+        with pytest.raises(SimulationError, match=name):
+            osc.load_lines(cells - {name}, True)
+        with pytest.raises(SimulationError, match=name):
+            osc.bias_lines(cells - {name}, 1.0)
+
+
+def test_osc_low_bias_stress_scales_only_the_vco_current():
+    lines = osc.bias_lines(set(osc.NEEDED), 0.65)
+    sources = [line for line in lines if line.startswith("i_")]
+    assert sources == [f"i_ibias_vco vdd ibias_vco {osc.BIAS_CURRENT * 0.65:.4g}"]
+
+
+def test_prescaler_chain_needs_every_cell(tmp_path):
+    netlist = tmp_path / "cells.spice"
+    names = ("prescaler", "cml_divider", "cml_to_cmos", "tspc_divider", "bias")
+    netlist.write_text("".join(f".subckt {name} a b\n.ends\n" for name in names))
+    assert any(line.startswith("Xbias") for line in prescaler.divider_chain(netlist, "prescaler"))
+    for missing in names:
+        netlist.write_text("".join(f".subckt {name} a b\n.ends\n" for name in names if name != missing))
+        with pytest.raises(prescaler.BenchError, match=missing):
+            prescaler.divider_chain(netlist, "prescaler")
+
+
+def test_smallest_swing_in_either_order():
+    runs = [{"swing": 0.51}, {"swing": 0.47}, {"swing": 0.6}]
+    assert prescaler.smallest_swing(runs, 3) == pytest.approx(0.47)
+    assert prescaler.smallest_swing(runs[::-1], 3) == pytest.approx(0.47)
+
+
+@pytest.mark.parametrize("runs", [[{"swing": 0.5}], [{"swing": 0.5}, {"swing": float("nan")}],
+                                  [{"swing": 0.5}, {"swing": 0.0}], [{"swing": 0.5}, {"volts": 0.4}]])
+def test_smallest_swing_refuses_missing_and_garbled_runs(runs):
+    with pytest.raises((prescaler.BenchError, KeyError)):
+        prescaler.smallest_swing(runs, 2)
+
+
 # Sign-off or hand run
 
 @pytest.fixture

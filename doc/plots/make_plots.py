@@ -1,6 +1,7 @@
 #!/usr/bin/env python3
 """Datasheet plots"""
 
+import argparse
 import csv
 import sys
 from pathlib import Path
@@ -49,16 +50,22 @@ def tuning_curves():
     print(f"wrote {OUT / 'tuning_curves.png'} from {', '.join(corners)}")
 
 
-def lock_transient():
-    """Edge offsets and control voltage of the transistor loop at tt."""
-    folder = RUNS / "loop" / "tt" / "lock"
-    offsets = np.loadtxt(RUNS / "loop" / "tt" / "offsets.csv", delimiter=",", skiprows=1, ndmin=2)
-    wave = ngspice.read_wrdata(folder / "loop.dat", ("ref", "fb", "pump", "vctrl", "tankp", "tankn", "vdd#branch"))
+def lock_transient(folder):
+    """Edge offsets of the transistor loop and of the model at tt, and the filter nodes."""
+    folder = Path(folder)
+    offsets = np.loadtxt(folder / "offsets.csv", delimiter=",", skiprows=1, ndmin=2)
+    if offsets.shape[1] < 3:
+        raise SystemExit(f"{folder / 'offsets.csv'} holds no model column")
+    wave = ngspice.read_wrdata(folder / "lock" / "loop.dat",
+                               ("ref", "fb", "pump", "vctrl", "tankp", "tankn", "vdd#branch"))
     start = offsets[0, 0]
     figure, (top, bottom) = plt.subplots(2, 1, figsize=(6, 4.6), sharex=True)
-    top.plot((offsets[:, 0] - start) * 1e9, offsets[:, 1] * 1e12, "o-", markersize=3)
+    top.plot((offsets[:, 0] - start) * 1e9, offsets[:, 1] * 1e12, "o-", markersize=3, label="transistors")
+    top.plot((offsets[:, 0] - start) * 1e9, offsets[:, 2] * 1e12, "s--", markersize=2, label="model")
     top.axhline(0, color="0.6", linewidth=0.8)
+    top.legend(fontsize=8)
     top.set_ylabel("fb - ref (ps)")
+
     # Average each node over every reference cycle, because vctrl carries the varactors' ripple
     cycles = offsets[:, 0]
     for node, label in (("pump", "pump node"), ("vctrl", "vctrl")):
@@ -70,12 +77,17 @@ def lock_transient():
     bottom.legend(fontsize=8)
     bottom.set_ylabel("mean per cycle (mV)")
     bottom.set_xlabel("time from first reference edge (ns)")
-    figure.suptitle("Transistor loop at tt from a 75 ps phase error, schematic (loop bench)", fontsize=9)
+    figure.suptitle("Loop at tt from a 75 ps phase error: transistors (schematic) and model (bench loop)",
+                    fontsize=9)
     figure.tight_layout()
     figure.savefig(OUT / "lock_transient.png", dpi=90)
-    print(f"wrote {OUT / 'lock_transient.png'}")
+    print(f"wrote {OUT / 'lock_transient.png'} from {folder}")
 
 
 if __name__ == "__main__":
+    parser = argparse.ArgumentParser(description="Datasheet plots from hand runs")
+    parser.add_argument("--loop-folder", default=str(RUNS / "loop" / "tt"),
+                        help="work folder of a run of the bench loop at tt")
+    options = parser.parse_args()
     tuning_curves()
-    lock_transient()
+    lock_transient(options.loop_folder)

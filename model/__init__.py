@@ -1,0 +1,1 @@
+"""Clock synthesiser loop model"""

@@ -1,0 +1,25 @@
+// Two-flop synchroniser
+
+module clockgen_sync #(
+  parameter int WIDTH = 1,
+  parameter logic [WIDTH-1:0] RESET = '0
+) (
+  input  logic             clk,
+  input  logic             rst_n,
+  input  logic [WIDTH-1:0] in,
+  output logic [WIDTH-1:0] out
+);
+
+  logic [WIDTH-1:0] stage;
+
+  always_ff @(posedge clk or negedge rst_n) begin
+    if (!rst_n) begin
+      stage <= RESET;
+      out <= RESET;
+    end else begin
+      stage <= in;
+      out <= stage;
+    end
+  end
+
+endmodule

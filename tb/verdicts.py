@@ -1,0 +1,147 @@
+"""Verdicts on the records of the logic runs"""
+
+from model import registers
+
+from .results import (WINDOW_HIGH_V, WINDOW_LOW_V, RecordError, falls, gain_from_counts,
+                      level_at, lock_time, rises, status_bits)
+
+GAIN_TOLERANCE = 0.10
+
+
+def status_masks():
+    """STATUS flags of the register map, by lower-case name."""
+    return {name[len("STATUS_"):-len("_MASK")].lower(): value
+            for name, value in vars(registers).items()
+            if name.startswith("STATUS_") and name.endswith("_MASK")}
+
+
+def flags_seen(record, after_s):
+    """Status flags set in any status read after a time."""
+    masks = status_masks()
+    seen = dict.fromkeys(masks, False)
+    for time_s, value in record["status_log"]:
+        if time_s >= after_s:
+            for name, flag in status_bits(value, masks).items():
+                seen[name] |= flag
+    return seen
+
+
+def final_flags(record):
+    return status_bits(record["registers"]["STATUS"], status_masks())
+
+
+def describe(record):
+    """Short account of a run for the bench log."""
+    values = record.get("registers", {})
+    parts = [f"{record['fref_hz'] / 1e6:.4f} MHz"]
+    if "outcome" in record:
+        parts.append(record["outcome"])
+    if "release_s" in record and "locked_edges" in record:
+        time_s = lock_time(record["release_s"], record["locked_edges"])
+        if time_s is not None:
+            parts.append(f"lock {time_s * 1e6:.2f} us")
+    if values:
+        parts.append(f"band {values['BAND']} trim {values['TRIM']} "
+                     f"state {registers.STATE_NAMES.get(values['STATE'], values['STATE'])}")
+    if "final_vctrl" in record:
+        parts.append(f"vctrl {record['final_vctrl']:.3f} V")
+    return ", ".join(parts)
+
+
+def first_lock(record):
+    """Time of the first rise of locked after reset release."""
+    times = rises(record["locked_edges"], start_s=record["release_s"])
+    if not times:
+        raise RecordError(f"run {record['name']} reports a lock with no rise of locked")
+    return times[0]
+
+
+def held_lock(record):
+    """Locked from reset and never dropped to the end of the run."""
+    if record.get("outcome") != "locked":
+        return False, f"no lock ({record.get('outcome')})"
+    edges = record["locked_edges"]
+    drops = falls(edges, start_s=first_lock(record))
+    if drops:
+        return False, f"locked dropped at {drops[0] * 1e6:.3f} us"
+    if not level_at(edges, record["end_s"]):
+        return False, "not locked at the end"
+    return True, "locked and held"
+
+
+def lock_in_window(record):
+    passed, note = held_lock(record)
+    if not passed:
+        return passed, note
+    vctrl = record["final_vctrl"]
+    if not WINDOW_LOW_V <= vctrl <= WINDOW_HIGH_V:
+        return False, f"locked at vctrl {vctrl:.3f} V, outside {WINDOW_LOW_V} to {WINDOW_HIGH_V} V"
+    return True, f"locked at vctrl {vctrl:.3f} V"
+
+
+def gain_agrees(record, table_gain_hz_per_v, force_v):
+    """Gain from the logic's GAIN count against the band table's, within GAIN_TOLERANCE."""
+    passed, note = held_lock(record)
+    if not passed:
+        return passed, note
+    dcount = record["registers"]["GAIN"]
+    window = registers.SEQUENCER["check_window"]
+    measured = gain_from_counts(0, dcount, window, record["fref_hz"], force_v["low"], force_v["high"])
+    error = measured / table_gain_hz_per_v - 1.0
+    note = (f"gain {measured / 1e6:.1f} MHz/V from the logic, {table_gain_hz_per_v / 1e6:.1f} "
+            f"MHz/V from the table ({error:+.1%})")
+    return abs(error) <= GAIN_TOLERANCE, note
+
+
+def no_false_loss(record):
+    """Lock held and lost_lock never read over the whole sampling sweep."""
+    passed, note = held_lock(record)
+    if not passed:
+        return passed, note
+    if "sweep" not in record or len(record["sweep"]) < 8:
+        raise RecordError(f"sweep of {len(record.get('sweep', []))} delays")
+    if flags_seen(record, first_lock(record))["lost_lock"]:
+        return False, "lost_lock read during the sweep"
+    delays = [step["delay_s"] * 1e12 for step in record["sweep"]]
+    return True, (f"held over {len(delays)} delays, {delays[0]:.0f} to {delays[-1]:.0f} ps "
+                  f"(ripple at {record['ripple_offset_s'] * 1e12:.0f} ps, "
+                  f"{record['ripple_span_s'] * 1e12:.0f} ps long)")
+
+
+def lost_and_relocked(record, event_key):
+    """lost_lock read after the event and locked again afterwards."""
+    if record.get("outcome") != "locked":
+        return False, f"no lock before the event ({record.get('outcome')})"
+    after = record.get(f"after_{event_key}")
+    if after != "lost":
+        return False, f"no lost_lock after the {event_key} ({after})"
+    event_s = record[f"{event_key}_s"]
+    relocks = rises(record["locked_edges"], start_s=event_s)
+    if record.get("relock") != "locked" or not relocks:
+        return False, f"lost_lock read, no relock ({record.get('relock')})"
+    return True, f"lost_lock read, locked again {(relocks[0] - event_s) * 1e6:.2f} us after the {event_key}"
+
+
+def cleared_while_stopped(record):
+    """locked cleared during the stop, then lost_lock and a relock."""
+    if record.get("outcome") != "locked":
+        return False, f"no lock before the stop ({record.get('outcome')})"
+    drops = falls(record["locked_edges"], record["stop_s"], record["restart_s"])
+    if not drops:
+        return False, "locked still set while the reference was stopped"
+    passed, note = lost_and_relocked(record, "stop")
+    delay = (drops[0] - record["stop_s"]) * 1e9
+    return passed, f"locked cleared {delay:.0f} ns into the stop, {note}"
+
+
+def failed_search(record, need=("search_failed",)):
+    """The search ended in a reported failure with the named flags, and never locked."""
+    if rises(record["locked_edges"], start_s=record["release_s"]):
+        return False, "locked"
+    if record.get("outcome") != "failed":
+        return False, f"no reported failure ({record.get('outcome')})"
+    flags = final_flags(record)
+    missing = [name for name in need if not flags.get(name)]
+    if missing:
+        return False, f"failed without {', '.join(missing)}"
+    return True, "reported " + ", ".join(name for name in need)

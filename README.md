@@ -5,7 +5,9 @@ An integer-N LC clock synthesiser for IHP SG13G2 at 1.2 V. It multiplies a
 6.3 GHz, from -40 to 125 C. The oscillator is an NMOS cross-coupled LC pair
 with PMOS varactors and a 4-bit MIM band bank. The feedback divider starts with
 a CML divide-by-two whose PMOS loads replace resistors and whose sample pair has
-twice the W/L of its hold pair.
+twice the W/L of its hold pair. Logic clocked at half the reference starts the
+loop, searches the band, measures the oscillator gain, trims the pump current
+and reports lock.
 
 ```
  ref --> pfd --> chargepump --> loopfilter --> vco (+ coil) --+--> outbuf --> converter clock input
@@ -13,49 +15,38 @@ twice the W/L of its hold pair.
   |       |          |               |              |           v
   |       +-- tspc <- tspc <- tspc <- cml_to_cmos <- cml_divider <- prescaler
   |          (/2)    (/2)    (/2)                     (/2)           (/2)
-  |            +--> tspc (/2) --> frequency counter
-  +--> tspc (/2) = logic clock
+  |            +--> tspc (/2) --> phase capture --+
+  +--> tspc (/2) = logic clock --> sequencer, band search, trim, lock detect, registers
                  bias (beta multiplier) feeds every analog block
 ```
+
+## Quick start
+
+On a fresh machine with ngspice 45, xschem, Icarus Verilog 13, Verilator and
+the IHP SG13G2 PDK under `$PDK_ROOT`, two commands run the main job and the
+tests. Each one installs the Python packages of `requirements.txt` when they
+are missing and says which tool or kit is missing.
+
+| Command | What it does |
+|---|---|
+| `make run` | fits the model at tt from the block benches, locks it from reset under the logic at three references, then fits it again and runs the transistor loop from the model's settled state (about 30 CPU minutes) |
+| `make test` | runs the pytest tests of the model, the measurement code and the cocotb helpers |
+
+`make run CORNER=slow` runs the same at another corner. The model also runs
+alone at any reference, from a parameter set that a bench wrote
+(`python3 -m model --params build/runs/model/tt/params.json --fref 190e6`), and
+prints the band, the trim and the lock time, or the failure status.
 
 ## Results
 
 Every figure comes from the schematics with estimated wire loads, because no
-block is drawn yet. The model, the logic and the flow are not built, so their
-rows (jitter, bandwidth, phase margin, lock time, model agreement, logic bench,
-reset test, slack and routing) have no figure yet. The rows from bias_start
-down are the project's own, and the others are the specification's.
+block is drawn yet. The model rows (bandwidth, phase margin, lock time) come
+from the model fitted to block benches at the same corner, and every other row
+from a transistor bench. The jitter estimate and the logic's flow are not
+built, so their rows have no figure yet. The rows from bias_start down are the
+project's own, and the others are the specification's.
 
-Made by `doc/plots/results_table.py` from `signoff run signoff/clockgen.toml, in .ci/run on a clean clone`. A range is the least and greatest of the mismatch samples, and a blank cell is a corner that the row does not cover.
-
-| Row | tt | slow | fast | Unit | Netlist |
-|---|---|---|---|---|---|
-| range_low | 5.6664 | 5.4839 | 5.8399 | GHz | schematic |
-| range_high | 6.7146 | 6.5097 | 6.8883 | GHz | schematic |
-| band_overlap | 0.583 | 0.491 | 0.671 | band | schematic |
-| prescaler_range |  | 0 |  | points | schematic |
-| ref_spur | -93.4 | -95.78 | -90.47 | dBc | schematic |
-| ref_spur_stretch | -93.4 | -95.78 | -90.47 | dBc | schematic |
-| static_error | 17.726 | 27.044 | 19.685 | ps | schematic |
-| static_error_mismatch | 16.509 to 31.578 | 25.644 to 43.702 | 15.185 to 20.273 | ps | schematic |
-| power | 12.688 |  |  | mW | schematic |
-| lock_typical | 23.19 |  |  | ps | schematic |
-| settle_typical | 3.26 |  |  | ps | schematic |
-| lock_corners | 23.19 | 32.52 | 12.64 | ps | schematic |
-| settle_corners | 3.26 | 5.03 | 3.71 | ps | schematic |
-| bias_start | 168.5 | 215.5 | 132.5 | ns | schematic |
-| vforce_settle | 81.49 | 102.02 | 67.77 | ns | schematic |
-| divider_count | 0 | 0 | 0 | points | schematic |
-| converter_duty | 49.99 | 49.43 | 50.08 | % | schematic |
-| tspc_count | 0 | 0 | 0 | points | schematic |
-| buffer_swing | 424.2 | 397.5 | 418.5 | mV | schematic |
-| filter_r1 | 15.0013 | 16.7493 | 13.4439 | kOhm | schematic |
-| filter_c1 | 35.0671 | 38.5806 | 31.5606 | pF | schematic |
-
-The loop rows come from `benches/loop.py` (lock_typical, settle_typical,
-lock_corners, settle_corners and power). The same bench by hand
-(`python3 benches/loop.py --corner tt`) gave the same figures and the lock
-transient below.
+RESULTS_TABLE
 
 Rows that are not met, and every part that is not built yet, are listed in
 `signoff/pending`, which CI prints.
@@ -64,22 +55,47 @@ Rows that are not met, and every part that is not built yet, are listed in
 
 ![Tuning curves](doc/tuning_curves.png)
 
-## Loop bench
+## Logic
 
-The loop bench (`benches/loop.py`) runs the whole loop on transistors at one
-corner, with the coil model and the converter clock input model. It finds the
-band and control voltage for 6.25 GHz (reference 195.3125 MHz) on the
-oscillator bench, then runs the loop for 14 ns with the filter held at that
-voltage from a bench source, so that the varactors' charge settles while the
-oscillator starts. It corrects the voltage until the tank runs within 1 MHz of
-6.25 GHz in the loop itself. The control node is let go at 6 ns and the pump
-node at 14 ns, and the detector is enabled half a reference period before the
-first reference edge, which leads a divided-clock edge by 75 ps. The loop then
-runs 60 reference cycles with `method=trap` and a 3.2 ps maximum step (50 a
-cycle). It prints `lock_offset_ps` (magnitude of the mean offset of the last
-8 cycles), `lock_wander_ps` (their spread) and `power_mw` (supply power over
-the same cycles). A corner took 727 to 797 s of CPU in the hand runs that the
-design notes record.
+The logic (`rtl/`) runs on the reference divided by two. After start-up it
+searches the band at the forced mid level with windows of 64 logic cycles,
+keeps the nearer of the two bracketing bands, checks it at the forced low and
+high levels with windows of 128 cycles, tries the neighbouring band once when
+the target lies outside, and sets the pump trim from the measured gain through
+a table. It then releases the filter, enables the detector and declares lock
+when the running sum of window count errors stays within two sixteenths over
+four windows. A slip of eight sixteenths clears lock, and with automatic
+relock the search starts again. Counts are taken in sixteenths of a divided
+period from a unit-distance phase code kept in the divider domain, so a sample
+taken while the dividers ripple errs by one sixteenth at most.
+
+| Address | Register | Contents |
+|---|---|---|
+| 0x00 | CTRL | enable, start, auto_relock, band_override, trim_override |
+| 0x01 | STATUS | locked, lost_lock (write 1 to clear), search_done, search_failed, trim_done, no_count, timeout, bus_error |
+| 0x02 | STATE | sequencer state |
+| 0x03 | BAND | band override in, band in use out |
+| 0x04 | TRIM | trim override in, trim in use out |
+| 0x05, 0x06 | COUNT_LO, COUNT_HI | last window count in sixteenths |
+| 0x07 | FAIL | reason of a failed search |
+| 0x08 | GAIN | count difference between the high and low forced levels |
+
+`rtl/registers.toml` is the one register description. `rtl/regs_gen.py`
+generates `rtl/clockgen_regs_pkg.sv`, `sw/clockgen_regs.h` and
+`model/registers.py` from it, and `make regs` checks that the committed views
+match. `make lint` runs Verilator with `-Wall`.
+
+## Benches
+
+| Bench | What it runs |
+|---|---|
+| `model` | measures every block at the corner (band table, pump currents against output voltage and trim code, leakage, detector overlap, divider delay and ripple, filter, forcing cell, start-up), fits the model, and locks it from reset under the logic in Icarus and cocotb at 187.5, 192.1875 and 196.875 MHz; prints `bw_mhz`, `pm_deg` and `lock_us` for each reference |
+| `loop` | the same fit over the two bands around 6.25 GHz, then the whole transistor loop preset from the model's settled state, corrected against the tank as loaded in the loop, and released with a 75 ps phase error; prints the settled offset and spread, the drift between the last two 8-cycle windows, the control-node ripple, power, and the largest cycle-by-cycle difference from the model |
+| `logic` | the cocotb cases that close the logic around the model on committed test parameter sets in `tests/cases/`, and the Icarus reset test; prints `failures` and `reset_unknowns` |
+| `osc`, `prescaler`, `pump`, `spur` and the block benches | as in `signoff/benches/` |
+
+A command bench also runs by hand, for example `python3 benches/model.py
+--corner tt`, and then works in `build/runs/model/tt/`.
 
 ## Sign-off
 
@@ -88,30 +104,34 @@ signoff/clockgen.toml` runs every bench at the specification's corners and
 holds each figure to the locked limits in `signoff/clockgen.limits.toml`. Only
 a last line of SIGNOFF PASS is signed off. SIGNOFF OPEN means that every
 failing item is on the pending list, so the design is not signed off.
+`signoff/prescaler.limits.toml` is the locked limit of the drawn prescaler,
+whose configuration comes with its layout.
 
 ## Building and testing
-
-You need ngspice 45, xschem and the IHP SG13G2 PDK under `$PDK_ROOT`, and
-Python 3.11 with the packages in `requirements.txt`.
 
 | Command | What it does |
 |---|---|
 | `make netlist` | netlists every leaf schematic in `design/` to `build/netlist/` |
-| `make test` | runs the pytest tests of the measurement code (the test command) |
+| `make test` | runs the pytest tests (the test command) |
+| `make lint` | checks the generated register views and lints the logic |
+| `make logic` | runs the logic bench and the reset test |
+| `make run` | the model and the transistor loop at one corner |
 | `make bench BENCH=osc CORNER=slow` | runs one bench at one corner through `signoff sim` |
+| `make startup` | runs bias, oscillator and dividers together from a zero state at every corner (outside CI) |
 | `make signoff` | runs the whole sign-off, as CI does |
-| `make plots` | redraws the datasheet plots from hand runs of the osc and loop benches |
+| `make plots` | redraws the datasheet plots from hand runs of the osc bench and of `make run` (`--loop-folder` names another loop run) |
 | `bash .ci/run` | installs the packages, builds, tests and signs off, as CI does |
-
-A command bench also runs by hand, for example `python3 benches/loop.py
---corner tt`, and then works in `build/runs/loop/tt/`.
 
 ## Layout of the repository
 
 | Folder | Contents |
 |---|---|
-| `design/` | one xschem schematic and symbol for each leaf block, generated by its script in `design/drafting/`, the top level `clockgen.spice` and the coil model `coil.lib` |
-| `benches/` | one bench script for each block, the loop bench, the staged behavioural loop (`loop_swaps.py`) and the measurement package `benchtools` |
+| `design/` | one xschem schematic and symbol for each leaf block, the top level `clockgen.spice` and the coil model `coil.lib` |
+| `benches/` | one bench script for each block, the model and loop bench, the logic bench, the staged behavioural loop (`loop_swaps.py`) and the measurement package `benchtools` |
+| `model/` | the edge-by-edge loop model, its linear analysis and its command line |
+| `rtl/` | the logic in SystemVerilog and the register description with its generator |
+| `tb/` | the cocotb stand-in of the analog loop, the logic cases and the Icarus reset test |
+| `sw/` | the generated register header |
 | `signoff/` | the sign-off configuration, its bench entries, the copied limits and `pending` |
-| `doc/` | design review, design notes, plots and their script |
-| `tests/` | pytest tests of the measurement code |
+| `doc/` | design review, design notes, plots and their scripts |
+| `tests/` | pytest tests, test parameter sets in `tests/cases/` and planted faults in `tests/faults/` |
