@@ -516,7 +516,7 @@ def run(ctx, params, params_path, fref=None):
     used = cpu_seconds(resource.getrusage(resource.RUSAGE_CHILDREN))
     used += cpu_seconds(resource.getrusage(resource.RUSAGE_SELF))
     ctx.log(f"loop: signed offset {signed * 1e12:+.2f} ps against the pump's balance at {static * 1e12:+.2f} ps")
-    return {
+    figures = {
         "band": band,
         "trim": TRIM,
         "preset_v": round(preset["pump"], 5),
@@ -543,6 +543,16 @@ def run(ctx, params, params_path, fref=None):
         "model_drift_ps": round(model_drift * 1e12, 2),
         "loop_cpu_s": round(used - start),
     }
+
+    # Withhold the lock figures of a loop that is still moving, because they would not measure lock
+    settled = drift <= DRIFT_TOLERANCE
+    figures["settled"] = int(settled)
+    if not settled:
+        ctx.log(f"loop: the mean offset still moves {drift * 1e12:.2f} ps between the last two windows "
+                f"(at most {DRIFT_TOLERANCE * 1e12:.0f} ps), so no lock offset, spread or pump comparison is given")
+        for name in ("lock_offset_ps", "lock_offset_signed_ps", "lock_wander_ps", "offset_vs_pump_ps"):
+            del figures[name]
+    return figures
 
 
 def fitted_parameters(ctx, path):

@@ -54,6 +54,10 @@ OPTIONS = ".options method=trap gmin=1e-11 itl1=500"
 FALLBACK_OPTIONS = ".options method=trap gmin=1e-11 itl1=500 rshunt=1e12"
 NO_OPERATING_POINT = "trouble with node"
 
+# Bound the transient operating point that ngspice tries when stepping fails: its default of 10 us
+# ran past the bench's time limit for mismatch sample 3 at tt, and 2 ns settles every node here
+OPTRAN = "optran 1 1 1 1e-11 2e-9 0"
+
 # End each charge run just after its window
 STOP_MARGIN = 50e-12
 
@@ -168,6 +172,7 @@ Vsdn sdn 0 0
 Vsdnb sdnb 0 {{vdd}}
 {options}
 .control
+{OPTRAN}
 {nl.join(control)}
 .endc
 .end
@@ -257,6 +262,7 @@ def charge_deck(includes, levels, supply, fb_times, options=OPTIONS):
 {held_lines(includes, "up upb dn dnb", levels[0], ref_times, enable_at, stop)}
 {options} {CHARGE_TOLERANCE}
 .control
+{OPTRAN}
 {nl.join(control)}
 .endc
 .end

@@ -12,7 +12,8 @@ sys.path.insert(0, str(Path(__file__).resolve().parent))
 from benchtools import edges, ngspice, spur  # noqa: E402
 from benchtools.context import Context  # noqa: E402
 from benchtools.edges import MeasurementError  # noqa: E402
-from pump import EDGE, ENABLE_LEAD, OFFSET_LIMIT, OPTIONS, PERIOD, REFERENCE_HZ, STEP, drive_lines, static_errors  # noqa: E402
+from pump import (EDGE, ENABLE_LEAD, OFFSET_LIMIT, OPTIONS, OPTRAN, PERIOD, REFERENCE_HZ, STEP,  # noqa: E402
+                  drive_lines, static_errors)
 
 CYCLES = 30
 TONE_PERIODS = 10
@@ -77,6 +78,7 @@ Xvco vdd 0 vco_bias 0 vctrl 0 0 0 vdd outp outn vco
 .ic {presets}
 {OPTIONS}
 .control
+{OPTRAN}
 tran {STEP:.1e} {stop:.6e} 0 {MAX_STEP:.1e}
 set wr_singlescale
 wrdata ripple.txt v(vctrl) v(pump) v(ref) v(fb)

@@ -219,3 +219,163 @@ Blocks swapped in stages
   converter were swapped together in the last step, which is the loop bench
   itself, because a behavioural divider driven from the tank needs the same
   start-up and alignment as the whole loop.
+
+Filter and control node
+-----------------------
+
+Forcing switches on the pump node
+  The forcing cell's switches put about 0.93 pF of junction on the pump node,
+  which added to the 1.2 pF of C2 and cost about 7 degrees of phase margin.
+  Smaller switches would miss the 200 ns settling of the forced levels, so C2
+  was cut to 0.1 pF. The pump node now holds 1.038, 1.076 and 1.006 pF at tt,
+  slow and fast (``python3 benches/loopfilter.py --corner CORNER``,
+  ``pump_node_pf``), and the project row ``pump_node`` holds it.
+
+Varactor ripple on the control node
+  The varactor wells sat on vctrl behind R3 (80 kOhm) with only C3 (0.12 pF)
+  beside them, so vctrl carried 92.5 mV peak to peak at twice the tank
+  frequency at tt and 186 mV at ff, 1.14 V, 125 C, and the tank ran 5.5 MHz
+  below and 14.3 MHz above a stiffly driven tank (hand run of the oscillator
+  with the filter's R3 and C3 fed from a source, band 8, 0.575 V, deck not
+  kept). A 0.9 pF cap_cmim now decouples the well node beside the varactors,
+  and R3 was cut to 1 kOhm so that this decap works as C3. The same hand run
+  gives 15.8 and 32.9 mV and offsets of 1.9 and 1.1 MHz. A ripple of 10 mV
+  would need about 2 pF on vctrl at tt and 4 pF at ff, 1.14 V, 125 C, which
+  the phase margin does not allow with R1 and C1 inside their rows.
+
+Reference spur after the filter change
+  With R3 at 1 kOhm the R3-C3 pole moved from about 17 MHz to about 140 MHz
+  and no longer filters the reference ripple, so the spur rose from -93 to
+  -78 dBc at tt (spur bench). It keeps over 30 dB to the limit.
+
+Ringing in the forcing bench
+  The first settle figures at fast (136.8 ns) came from trapezoidal ringing of
+  the pump node by 0.25 mV from one step to the next. The settle deck now uses
+  ``xmu=0.49``, which damps it to 20 uV, and reads 34.9, 38.9 and 49.2 ns at
+  tt, slow and fast (vforce bench).
+
+Start-up from a zero state
+--------------------------
+
+Second divider held balanced at fast
+  The joint zero-state run of bias, oscillator and dividers
+  (``python3 benches/startup.py --corner fast``) showed the second divider
+  sitting balanced at 7 uV while the prescaler drove it at 3.17 GHz. Its
+  clock input is DC-coupled from the prescaler at nearly its own common mode,
+  and at ff, 1.26 V, -40 C the prescaler swings only 309 mV a side, so the
+  clock switch that should be off still carried 57 uA of the 540 uA tail. That
+  kept the holding latch's sample pair active, and its negative feedback
+  through the tracking latch cancelled the hold pair's loop gain of 1.62, so
+  the balanced state was stable and no noise would have started it. The block
+  benches had hidden it, because they start the latches from an initial
+  condition. The hold pairs were widened from 12 to 15 um and the sample pairs
+  narrowed from 24 to 20 um, which leaves the sample-to-hold ratio at 4:3 in
+  this divider (the prescaler keeps 2:1). A disturbance now grows 3.2 to 4
+  times a clock period at fast, the divider starts from balance at every
+  corner and at both crossings (a hand run of prescaler and divider from their
+  operating point, deck not kept), and the zero-state run at fast starts the
+  dividers at 155.5 ns. Every 2:1 sizing tried lost either the slow corner's
+  top frequency or the fast corner's division with a 0.3 V tank.
+
+Model and logic
+---------------
+
+Linear analysis of the first cut
+  The model's linear analysis reproduces the design review's failing filter
+  (4.9 MHz and 48.8 degrees at a 192.1875 MHz reference), but gives 2.86 MHz
+  and 60.9 degrees for the first cut where the plan quoted 2.78 MHz and 61.5
+  degrees. No single detector delay gives both quoted figures, so the
+  definition was kept and the quoted pair stays in
+  ``tests/test_model_linear.py`` as an expected failure.
+
+Band table from ground
+  The model starts from an empty filter, so its oscillator ran below the first
+  band table (0.25 V) before the control node had risen, and lock from reset
+  stopped at two references at tt. The model bench now measures down to 0 V.
+  The table stops at 0.90 V, because the tank frequency peaks near 1.05 V and
+  falls beyond it.
+
+Pump current frozen during long pulses
+  The model took the pump current at the pump voltage at the start of each
+  pulse. With the reference stopped, one pulse lasts microseconds, and vctrl
+  ran to -0.3 V. Pulses over 0.5 ns now refresh the current at least every
+  nanosecond.
+
+Phase capture against the measured ripple
+  The first phase capture read the divider levels on the falling edge of
+  fvco/8, half a period after they ripple. The model bench measured the ripple
+  at 139, 149 and 119 ps a stage at tt and 201, 220 and 189 ps at slow, so at
+  6.8 GHz the levels were still moving at the falling edge, and a scratch test
+  of the capture with random sampling instants found errors of up to nine
+  sixteenths. The levels are now read on the rising edge of fvco/8, a whole
+  period after they moved, and the same test passes with 80 to 250 ps a stage
+  from 5.5 to 6.8 GHz.
+
+cocotb rebuilt numpy in every run
+  With PYTHONDONTWRITEBYTECODE set, cocotb's assertion rewriting recompiled
+  numpy and scipy inside every simulation, which cost 3 to 4 s of CPU each.
+  The runner sets ``COCOTB_REWRITE_ASSERTION_FILES`` empty.
+
+Band-table shift inside the pump's reach
+  The logic bench case that shifts the band table by 0.5% after a lock in
+  mid-window expects loss of lock, but the loop follows such a shift within
+  the pump's reach (vctrl moves by about 0.1 V), so no slip occurs and the
+  case fails. It stays in as a listed miss. A second case shifts the table
+  until the loop is pinned at the pump's limit, which is the failing case of
+  the design review, and the logic flags loss of lock and relocks there.
+
+Detector and pump, driven as in the loop
+----------------------------------------
+
+Static phase error of 59 ps at slow with the loop's drive
+  Once the pump bench took its bias from the bias cell and drove the detector
+  as the loop does (ref through about 100 Ohm with 30 ps edges, fb from the
+  loop's own TSPC stages), the static error read 44.6, 59.0 and 38.2 ps at tt,
+  slow and fast (``python3 benches/pump.py --corner CORNER``), against 17.7,
+  27.0 and 19.7 ps with the old drive of equal edges. The fb edge leaves the
+  TSPC stage with a 73 ps rise, so the detector's flip-flop fired 21 ps after
+  the ref one, and at 0.30 V the dn dump switch turned on 118 ps before the dn
+  output switch turned off at reset, which let the dump follower's 14 mV offset
+  steer the dn current. Skewed input inverter pairs now meet the ref and fb
+  edges (a stronger, low-threshold first NMOS on fb), and the dn latch is built
+  like the up latch with a two-inverter buffer on dnb, so each dump switch
+  moves one stage after its output switch. The same bench gives 17.1, 16.7,
+  14.3 and 15.5 ps at tt, slow, fast and ff, 1.14 V, 125 C, and 10.2 to
+  20.5 ps at slow with mismatch seeds 1 to 4. The overlap pulse is 221 to
+  428 ps, shorter than before but still above the plan's 100 to 200 ps.
+
+No operating point for some mismatch samples
+  With the new detector two of the tt mismatch samples found no operating
+  point in the pump bench, because the TSPC stages' dynamic nodes have no DC
+  path. The pump bench raises itl1 and retries once with rshunt, and the
+  divider-chain and detector decks of the model bench set gmin to 1e-11.
+
+Transistor loop from the model's settled state
+----------------------------------------------
+
+Tank still moving after the operating point
+  With every filter node held, the tank rose about 7 MHz over some 70 ns after
+  the operating point at tt (first rework of the loop bench, a 120 ns hold),
+  because the oscillator's tail and its gate filter settle slowly. The bench
+  now holds the filter nodes for 60 ns, checks that the tank moves less than
+  0.5 MHz over the last held period, and corrects the preset with a secant
+  search of at most five held runs. The model's band table is read after
+  2.5 ns at each level of a staircase, before the tank has settled, so its
+  preset misses by 2.8 to 6.1 MHz and the search always takes a second run.
+
+Offset at slow far from the pump's balance
+  At slow the first reworked run settled towards -74.9 ps, where the pump bench
+  balances at -25.6 ps and the model at -22 ps (``python3 benches/loop.py
+  --corner slow`` with a 60 ns hold and 64 cycles). The oscillator kept
+  speeding up for tens of nanoseconds after the release as its bias settled,
+  so the loop sat 9.1 mV below C1's node, and that 543 nA through R1 accounts
+  for about -38 ps. The same mechanism shows in the model error of 25 to 72%.
+  Extrapolating the settled tank frequency from successive held periods, or a
+  much longer hold, would remove it; neither is built.
+
+Transient operating point without bound
+  At tt with 187.5 and 196.875 MHz references the whole loop's operating point
+  failed, and ngspice fell back to its transient operating point of 10 us,
+  which the bench's count of time points does not bound. Both runs were stopped
+  after 14.6 and 20.5 CPU minutes. The loop, pump and spur decks now bound the
+  transient operating point to 2 ns with ``optran``.

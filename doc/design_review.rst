@@ -198,11 +198,14 @@ corners that CI does not use. The fixes below are in the design.
        whose varactor charge had not settled.
      - high
      - Every filter node is preset from the model's settled state with the oscillator running, the
-       preset is corrected against the tank in the loop, and the run lasts until the model says the
-       mean offset moves under 1 ps between two 8-cycle windows. The drift between the last two
-       windows and the tank's frequency error are printed beside the spread.
-     - Bench ``loop``: project rows ``lock_drift`` and ``offset_vs_pump`` at every corner; the
-       run at ff, 1.14 V, 125 C is recorded in the design notes.
+       preset is corrected against the tank in the loop, and the run lasts 40 to 48 cycles, as long
+       as the model says is needed for the mean offset to move under 2 ps between two 8-cycle
+       windows within that cap. The bench prints the drift between the last two windows and the
+       tank's frequency error beside the spread, and withholds the lock offset, the spread and the
+       comparison with the pump when the drift is over 2 ps, because the loop is then still moving.
+     - Bench ``loop``: project rows ``lock_drift`` and ``offset_vs_pump`` at every corner. The
+       48-cycle cap is set by CPU time and leaves the loop still moving at some corners, which
+       ``signoff/pending`` lists; the run at ff, 1.14 V, 125 C is in the design notes.
    * - V7
      - The loop bench hung for over 30 CPU minutes at a 196.6 MHz reference and gave up at ff,
        1.14 V, 125 C.
@@ -210,5 +213,7 @@ corners that CI does not use. The fixes below are in the design.
      - The loop starts from the model's settled state, the preset search is a secant search of at
        most a few held runs, and every ngspice run is bounded by a count of time points and fails
        with a message.
-     - The bench ``loop`` at tt with the lowest and the highest reference, run once and recorded in
-       the design notes.
+     - The bench ``loop`` at tt with the lowest and the highest reference, run once: both runs of
+       the first rework hung in ngspice's transient operating point after the whole loop's operating
+       point failed (design notes). The transient operating point is now bounded to 2 ns, and
+       these two runs have not been repeated.

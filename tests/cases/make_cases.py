@@ -9,7 +9,7 @@ sys.path.insert(0, str(Path(__file__).resolve().parents[2]))
 
 from model.params import LoopParams, save  # noqa: E402
 
-NOTE = ("Test input written for the logic bench and the model tests. "
+NOTE = ("Test input written for the logic bench and the model tests by tests/cases/make_cases.py. "
         "It is not a fit of any corner.")
 WINDOW = (0.30, 0.85)
 VCTRL = np.round(np.arange(0.0, 1.2001, 0.05), 4)

@@ -46,7 +46,7 @@ from a transistor bench. The jitter estimate and the logic's flow are not
 built, so their rows have no figure yet. The rows from bias_start down are the
 project's own, and the others are the specification's.
 
-RESULTS_TABLE
+The table of figures is made by `doc/plots/results_table.py` from `spec/values.csv` of a sign-off run (`python3 doc/plots/results_table.py build/signoff/clockgen/spec/values.csv --run ...`).
 
 Rows that are not met, and every part that is not built yet, are listed in
 `signoff/pending`, which CI prints.
