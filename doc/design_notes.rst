@@ -257,6 +257,17 @@ Ringing in the forcing bench
 Start-up from a zero state
 --------------------------
 
+Start-up wait of the logic
+  Bias, oscillator and dividers started together from a zero state, with the
+  supply ramping in 100 ns, in 172 ns at tt and 248 ns at slow (the
+  oscillator is last there), 155.5 ns at fast after the divider repair below,
+  and 182 ns at ss, 1.14 V, -40 C (``make startup`` and the same bench with a
+  slow and cold header, CPU 667 to 985 s a run). The sequencer waits 200
+  logic-clock cycles, about 2.1 us, from enabling the bias, which is eight
+  times the slowest start. With no clock the TSPC stages toggle from leakage
+  about every 75 ns at fast, so a dead divider shows as a low count, which the
+  logic reports as no count.
+
 Second divider held balanced at fast
   The joint zero-state run of bias, oscillator and dividers
   (``python3 benches/startup.py --corner fast``) showed the second divider
@@ -379,3 +390,63 @@ Transient operating point without bound
   which the bench's count of time points does not bound. Both runs were stopped
   after 14.6 and 20.5 CPU minutes. The loop, pump and spur decks now bound the
   transient operating point to 2 ns with ``optran``.
+
+CPU time of the benches
+-----------------------
+
+The figures below are the CPU time of one run on this machine, taken from hand
+runs while other runs shared it (``python3 benches/NAME.py --corner CORNER``,
+user and system time), so they vary by about a third from run to run.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bench
+     - CPU for one run
+     - Runs in sign-off
+   * - osc
+     - 268 to 338 s
+     - 3
+   * - prescaler (with its oscillator sweep for the drive)
+     - 445 to 661 s
+     - 1
+   * - pump
+     - 37 to 60 s (219 s for a mismatch sample that needs the retry)
+     - 39
+   * - spur
+     - 170 to 200 s
+     - 3
+   * - model
+     - 360 to 600 s
+     - 3, and 3 more for the pump trim fault
+   * - loop (fit over two bands, holds and 48 cycles)
+     - about 1,500 to 2,400 s
+     - 3
+   * - logic
+     - 167 to 229 s
+     - 1, and a short run for the logic fault
+   * - startup (``make startup``, outside CI)
+     - 667 to 985 s
+     - none
+
+Loop bench at the ends of the reference range
+  With the transient operating point bounded, the loop bench ran to its end at
+  tt with the lowest and the highest reference (``python3 benches/model.py
+  --loop --corner tt --fref 187.5e6`` and ``--fref 196.875e6``, run once each
+  while other runs shared the machine). Both presets converged in two held
+  runs (0.18 and 0.073 MHz off at the release, bands 5 and 10), and the model
+  stayed within 10.0 and 12.7% of the step. After 48 cycles the mean offset
+  still moved 3.9 and 3.5 ps between the last two windows (the model drifts
+  4.3 and 3.4 ps there), so the bench withheld the lock offset, which stood at
+  -4.2 and -3.3 ps against the pump's balance of +4.8 and +4.9 ps. The ripple
+  was 18.0 and 14.0 mV, the power 12.67 and 12.71 mW, and each run took 2,123
+  and 2,198 s of CPU.
+
+Loop at ff, 1.14 V, 125 C
+  The first reworked loop bench ran once at this crossing, before the detector
+  repair (``python3 benches/loop.py`` with a crossing header, a 55 ns hold and
+  80 cycles, 2,580 s of CPU). It settled to -27.5 ps with 2.0 ps of spread and
+  1.9 ps of drift between the last windows, 11.5 ps from the detector and
+  pump's own balance at the same pump voltage (-16.1 ps), and within 9.5% of
+  the model. The control-node ripple was 27.2 mV and the power 17.1 mW. It has
+  not been run again with the repaired detector.

@@ -29,7 +29,7 @@ are missing and says which tool or kit is missing.
 
 | Command | What it does |
 |---|---|
-| `make run` | fits the model at tt from the block benches, locks it from reset under the logic at three references, then fits it again and runs the transistor loop from the model's settled state (about 30 CPU minutes) |
+| `make run` | fits the model at tt from the block benches, locks it from reset under the logic at three references, then fits it again and runs the transistor loop from the model's settled state (about 40 CPU minutes) |
 | `make test` | runs the pytest tests of the model, the measurement code and the cocotb helpers |
 
 `make run CORNER=slow` runs the same at another corner. The model also runs
