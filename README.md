@@ -46,7 +46,41 @@ from a transistor bench. The jitter estimate and the logic's flow are not
 built, so their rows have no figure yet. The rows from bias_start down are the
 project's own, and the others are the specification's.
 
-The table of figures is made by `doc/plots/results_table.py` from `spec/values.csv` of a sign-off run (`python3 doc/plots/results_table.py build/signoff/clockgen/spec/values.csv --run ...`).
+Made by `doc/plots/results_table.py` from `signoff run signoff/clockgen.toml, in .ci/run on a clean clone of commit d951712`. A range is the least and greatest of the mismatch samples, and a blank cell is a corner that the row does not cover.
+
+| Row | tt | slow | fast | Unit | Netlist |
+|---|---|---|---|---|---|
+| range_low | 5.6664 | 5.4839 | 5.8399 | GHz | schematic |
+| range_high | 6.7146 | 6.5097 | 6.8883 | GHz | schematic |
+| band_overlap | 0.583 | 0.491 | 0.671 | band | schematic |
+| prescaler_range |  | 0 |  | points | schematic |
+| bandwidth | 2.5678 to 2.9126 | 2.5252 to 2.6211 | 3.2575 to 3.6716 | MHz | schematic |
+| phase_margin | 59.04 to 60.01 | 58.89 to 59.21 | 57.87 to 58.85 | deg | schematic |
+| lock_time | 10.786 to 11.397 | 10.53 to 11.397 | 10.53 to 12.027 | us | schematic |
+| ref_spur | -83.57 | -84.97 | -82.03 | dBc | schematic |
+| ref_spur_stretch | -83.57 | -84.97 | -82.03 | dBc | schematic |
+| static_error | 17.14 | 16.67 | 14.293 | ps | schematic |
+| static_error_mismatch | 12.093 to 27.08 | 10.223 to 25.261 | 8.792 to 24.711 | ps | schematic |
+| power | 12.718 |  |  | mW | schematic |
+| logic_bench | 1 |  |  | tests | configured |
+| logic_reset | 0 |  |  | outputs | configured |
+| bias_start | 168.5 | 215.5 | 132.5 | ns | schematic |
+| vforce_settle | 34.94 | 38.91 | 49.19 | ns | schematic |
+| divider_count | 0 | 0 | 0 | points | schematic |
+| converter_duty | 49.99 | 49.48 | 50.07 | % | schematic |
+| tspc_count | 0 | 0 | 0 | points | schematic |
+| buffer_swing | 424.2 | 397.5 | 418.5 | mV | schematic |
+| filter_r1 | 15.0014 | 16.7494 | 13.444 | kOhm | schematic |
+| filter_c1 | 35.0671 | 38.5806 | 31.5605 | pF | schematic |
+| pump_node | 1.0376 | 1.0763 | 1.0055 | pF | schematic |
+| control_node | 1.1091 | 1.2123 | 1.0096 | pF | schematic |
+
+The rows of the transistor loop have no figure in the table. At tt and slow the
+mean offset still moved 3.54 and 8.60 ps between the last two 8-cycle windows
+after 48 cycles, so the loop bench withheld its lock offset, spread and pump
+comparison, and at fast it stopped at its preset hold check. The same run gave
+a largest difference from the model of 14.22% at tt and 28.13% at slow, a
+control-node ripple of 13.99 and 12.0 mV, and 12.72 mW of supply power at tt.
 
 Rows that are not met, and every part that is not built yet, are listed in
 `signoff/pending`, which CI prints.
