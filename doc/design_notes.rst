@@ -246,7 +246,9 @@ Varactor ripple on the control node
 Reference spur after the filter change
   With R3 at 1 kOhm the R3-C3 pole moved from about 17 MHz to about 140 MHz
   and no longer filters the reference ripple, so the spur rose from -93 to
-  -78 dBc at tt (spur bench). It keeps over 30 dB to the limit.
+  -78 dBc at tt (``python3 benches/spur.py --corner tt`` before the detector
+  repair). With the repaired detector the clean-clone sign-off run gives
+  -83.57, -84.97 and -82.03 dBc at tt, slow and fast.
 
 Ringing in the forcing bench
   The first settle figures at fast (136.8 ns) came from trapezoidal ringing of
@@ -316,9 +318,9 @@ Phase capture against the measured ripple
   The first phase capture read the divider levels on the falling edge of
   fvco/8, half a period after they ripple. The model bench measured the ripple
   at 139, 149 and 119 ps a stage at tt and 201, 220 and 189 ps at slow, so at
-  6.8 GHz the levels were still moving at the falling edge, and a scratch test
-  of the capture with random sampling instants found errors of up to nine
-  sixteenths. The levels are now read on the rising edge of fvco/8, a whole
+  6.8 GHz the levels were still moving at the falling edge, and a test of the
+  capture with random sampling instants (a scratch testbench, not kept in the
+  project) found errors of up to nine sixteenths. The levels are now read on the rising edge of fvco/8, a whole
   period after they moved, and the same test passes with 80 to 250 ps a stage
   from 5.5 to 6.8 GHz.
 
