@@ -22,38 +22,64 @@ from model import params as loop_params  # noqa: E402
 from model.loop import phase_step_response, settled_state  # noqa: E402
 from model.oscillator import Oscillator  # noqa: E402
 
+# Import the oscillator bench last, because it puts benches/ back at the head of the path
+import osc  # noqa: E402
+
 FREF = 195.3125e6
 NDIV = 32
 TRIM = 4
 STEP = 75e-12
 EDGE = 30e-12
-STEPS_PER_CYCLE = 50
 LAST = 8
-MIN_CYCLES = 40
-MAX_CYCLES = 48
-MODEL_CYCLES = 160
-DRIFT_TOLERANCE = 2e-12
-HOLD = 60e-9
+NEVER = 1.0
+FB_FIRST = 0.6
+ALIGN_LEAD = 0.25
+CONTROL_FREE = 2.5
+SWITCH_OHMS = 10
 OPTRAN_STEP = 10e-12
 OPTRAN_STOP = 2e-9
-CONTROL_FREE = 2.5
-HOLD_DRIFT_LIMIT = 2e-3
-HOLD_SETTLE_LIMIT = 0.5e6
-FREQUENCY_TOLERANCE = 1e6
 STEP_MARGIN = 1.5
-PRESET_TRIES = 5
+DRIFT_TOLERANCE = 2e-12
+
+# Settled tank at three control voltages, for the behavioural oscillator
+TANK_SETTLE = 48e-9
+TANK_LEVEL = 8e-9
+TANK_WINDOW = 4e-9
+TANK_SPREAD = 0.03
+TANK_STEP = 3.2e-12
+TABLE_SPAN = 0.3
+TABLE_POINTS = 61
+
+# Settling run: detector, pump, filter and the last TSPC stages on transistors
+SETTLING_HOLD_CYCLES = 3
+SETTLING_STEP = 10e-12
+DIV8_EDGE = 30e-12
+MIN_CYCLES = 40
+MAX_CYCLES = 160
+MODEL_CYCLES = 200
+
+# Transistor run: ten reference cycles of the whole loop, started in lock
+TRANSISTOR_CYCLES = 10
+HOLD = 40e-9
+HOLD_CYCLES = 30
+STEPS_PER_CYCLE = 50
+FREQUENCY_TOLERANCE = 1e6
+HOLD_SETTLE_LIMIT = 0.5e6
+PRESET_TRIES = 4
+REHOLD_CYCLES = 3
 PRESET_STEP_LIMIT = 0.05
-PRESET_RANGE = (0.2, 1.0)
-SWITCH_OHMS = 10
+
+# Detector and pump balance, driven as in the loop
 STATIC_SETTLE = 2
 STATIC_OFFSETS = (-30e-12, -10e-12, 10e-12, 30e-12)
 STATIC_REPEAT = 2
 STATIC_REACH = 20e-12
 STATIC_STEP = 5e-12
 STATIC_ENABLE = 0.2e-9
-FB_FIRST = 0.6
-HOLD_CYCLES = 30
-SAVED = ("ref", "fb", "pump", "vctrl", "tankp", "tankn", "vdd#branch")
+
+BIAS_OUTPUTS = ("ibias_vco", "ibias_prescaler", "ibias_divider", "ibias_converter", "ibias_pump", "ibias_buffer")
+TRANSISTOR_SAVED = ("ref", "fb", "pump", "vctrl", "tankp", "tankn", "vdd#branch")
+SETTLING_SAVED = ("ref", "fb", "pump", "vctrl", "excess")
 
 
 @dataclass
@@ -72,26 +98,36 @@ class Setup:
         return NDIV * self.fref
 
     @property
-    def max_step(self):
-        return 1 / self.target / STEPS_PER_CYCLE
-
-    @property
     def release(self):
         return self.hold
 
+    @property
+    def align_at(self):
+        """Time at which a run pauses to place the reference on the divided clock."""
+        return self.release - ALIGN_LEAD / self.fref
+
     def holds(self):
         """Held nets and the time at which each is let go."""
-        free = self.hold - CONTROL_FREE / self.fref
+        free = self.release - CONTROL_FREE / self.fref
         control = [("vctrl", free)] + [(net, free) for net in self.well_nets]
         return [(self.c1_net, self.release), ("pump", self.release)] + control
 
-    def step_bound(self, stop):
-        """Most time points a run to stop may take."""
-        return int(STEP_MARGIN * stop / self.max_step)
+    def stop(self, cycles):
+        """Latest end of a run whose first reference edge comes up to one fb period after FB_FIRST."""
+        return self.release + (FB_FIRST + 1.1 + cycles) / self.fref
 
 
-def vector(name):
-    return name if "#" in name else f"v({name})"
+def step_bound(stop, max_step):
+    """Most time points a run to stop may take."""
+    return int(STEP_MARGIN * stop / max_step)
+
+
+def cpu_seconds():
+    total = 0.0
+    for who in (resource.RUSAGE_SELF, resource.RUSAGE_CHILDREN):
+        usage = resource.getrusage(who)
+        total += usage.ru_utime + usage.ru_stime
+    return total
 
 
 def subcircuit(netlist, name):
@@ -122,41 +158,322 @@ def preset_nets(netlist):
     return f"xtop.xfilter.{c1.pop()}", tuple(f"xtop.xvco.{net}" for net in sorted(wells))
 
 
-def deck(ctx, setup, preset, stop, start=None):
-    """The whole loop, with the filter nodes held from bench sources until they are let go.
+# Settled tank for the behavioural oscillator
 
-    start is (reference delay, detector enable time), or None for a run that
-    ends at the release with the reference and the detector off. A run with a
-    start stops at the release and goes on only when the tank lies within
-    tolerance of the target.
+def tank_deck(ctx, band, levels):
+    """The oscillator with its loads and bias, held at each control voltage in turn.
+
+    The first level is held long, because the swing, the tail and its gate
+    filter take tens of ns to settle after the tank starts, and a tank read
+    earlier runs a few MHz slow.
     """
     vdd = ctx.vdd
-    never = 1.0
-    ref_delay, enable_at = start if start else (never, never)
+    cells = osc.cell_names(ctx.netlist)
+    points = [(0.0, levels[0]), (TANK_SETTLE, levels[0])]
+    for index, level in enumerate(levels[1:]):
+        begin = TANK_SETTLE + index * TANK_LEVEL
+        points += [(begin + 50e-12, level), (begin + TANK_LEVEL, level)]
+    stop = points[-1][0]
+    lines = ["* oscillator held at each control voltage in turn",
+             ctx.includes().rstrip(),
+             f"vsupply vdd 0 {vdd}",
+             f"vtank vdd_tank 0 {vdd}",
+             f"venable enable 0 {vdd}",
+             "vtune vtune 0 pwl(" + " ".join(f"{time:.6e} {value:.5f}" for time, value in points) + ")",
+             "xcoil outp outn vdd_tank 0 coil",
+             "xvco vdd_tank 0 ibias_vco enable vtune band0 band1 band2 band3 outp outn vco"]
+    lines += [f"vband{bit} band{bit} 0 {vdd * ((band >> bit) & 1)}" for bit in range(4)]
+    lines += osc.bias_lines(cells, 1.0)
+    lines += osc.load_lines(cells, True)
+    lines += [f".ic v(outp)={vdd + osc.KICK:.4f} v(outn)={vdd - osc.KICK:.4f}",
+              ".option method=trap",
+              ".control",
+              "save v(outp) v(outn)",
+              f"stop after {step_bound(stop, TANK_STEP)}",
+              f"tran {TANK_STEP:.3g} {stop:.6e} 0 {TANK_STEP:.3g}",
+              "set wr_singlescale",
+              "wrdata tank.dat v(outp) v(outn)",
+              ".endc", ".end", ""]
+    return "\n".join(lines), stop
+
+
+def tank_points(ctx, band, vctrl):
+    """Settled tank frequency at vctrl, one step below it and two above.
+
+    The model's band table is read before the tank has settled, and the loop
+    has needed a higher control voltage than the model at every corner tried,
+    by 3 to 31 mV.
+    """
+    levels = (vctrl, vctrl - TANK_SPREAD, vctrl + TANK_SPREAD, vctrl + 2 * TANK_SPREAD)
+    folder = ctx.folder / "tank"
+    deck_text, stop = tank_deck(ctx, band, levels)
+    ngspice.run(deck_text, folder, "tank")
+    wave = ngspice.read_wrdata(folder / "tank.dat", ("outp", "outn"))
+    if wave["time"][-1] < stop - TANK_STEP:
+        raise ngspice.SimulationError(f"the tank run ended at {wave['time'][-1]:.4e} s of {stop:.4e} s")
+    rising = edges.differential_crossings(wave["time"], wave["outp"], wave["outn"])
+    frequencies = []
+    for index in range(len(levels)):
+        end = TANK_SETTLE + index * TANK_LEVEL
+        inside = rising[(rising >= end - TANK_WINDOW) & (rising <= end)]
+        if inside.size < 0.9 * TANK_WINDOW * 5e9:
+            raise edges.MeasurementError(f"tank run: {inside.size} tank cycles at {levels[index]:.4f} V")
+        frequencies.append(edges.frequency(inside))
+    ctx.log("loop: settled tank " + ", ".join(f"{f / 1e9:.5f} GHz at {v:.4f} V" for v, f in zip(levels, frequencies)))
+    return np.array(levels), np.array(frequencies)
+
+
+def oscillator_table(voltages, frequencies):
+    """Frequency against control voltage through the settled points, as pwl pairs.
+
+    The cubic through the points is sampled over the control span either side
+    of them, and the loop must stay inside the points, where the cubic is the
+    measurement.
+    """
+    coefficients = np.polyfit(voltages, frequencies, len(voltages) - 1)
+    inside = np.linspace(voltages.min(), voltages.max(), 31)
+    if np.polyval(np.polyder(coefficients), inside).min() <= 0:
+        raise edges.MeasurementError("the settled tank does not speed up with the control voltage")
+    centre = voltages[0]
+    grid = np.linspace(centre - TABLE_SPAN, centre + TABLE_SPAN, TABLE_POINTS)
+    return coefficients, np.column_stack([grid, np.polyval(coefficients, grid)])
+
+
+def vctrl_for(coefficients, voltages, target):
+    """Control voltage at which the cubic gives target, inside its points."""
+    shifted = coefficients.copy()
+    shifted[-1] -= target
+    roots = np.roots(shifted)
+    real = [root.real for root in roots if abs(root.imag) < 1e-9]
+    inside = [root for root in real if voltages.min() <= root <= voltages.max()]
+    if not inside:
+        raise edges.MeasurementError(f"the settled tank does not reach {target / 1e9:.4f} GHz between "
+                                     f"{voltages.min():.4f} and {voltages.max():.4f} V")
+    return float(min(inside, key=lambda root: abs(root - voltages[0])))
+
+
+# Decks of the two runs
+
+def vector(name):
+    return name if "#" in name else f"v({name})"
+
+
+def source_lines(ctx, setup):
+    """Supply, codes, reference and detector enable, the last two parked until the run places them."""
+    vdd = ctx.vdd
+    lines = [f"vdd vdd 0 {vdd}",
+             f"ven_bias enable_bias 0 {vdd}",
+             f"ven_pfd enable_pfd 0 pulse(0 {vdd} {NEVER} 50p 50p 1 2)"]
+    lines += [f"vtrim{bit} trim{bit} 0 {vdd * ((setup.trim >> bit) & 1)}" for bit in range(4)]
+    lines += ["vforce_low force_low 0 0",
+              "vforce_mid force_mid 0 0",
+              "vforce_high force_high 0 0",
+              "",
+              "* Reference through 100 Ohm with 30 ps edges",
+              f"vref_src ref_src 0 {reference_pulse(ctx, setup, NEVER)}",
+              "rref ref_src ref 100"]
+    return lines
+
+
+def reference_pulse(ctx, setup, delay):
+    return (f"pulse(0 {ctx.vdd} {delay:.12e} {EDGE:.3e} {EDGE:.3e} "
+            f"{0.5 / setup.fref - EDGE:.6e} {1 / setup.fref:.12e})")
+
+
+def hold_lines(setup, preset, prefix=""):
+    """Switches that hold the filter nodes at the preset until each is let go."""
+    lines = ["* Preset holds, opened before the detector is enabled",
+             f".model preset_switch sw(vt=0.5 vh=0 ron={SWITCH_OHMS} roff=1e12)"]
+    for index, (net, release) in enumerate(setup.holds()):
+        lines += [f"vpreset{index} preset{index} 0 {preset[net]:.6f}",
+                  f"shold{index} preset{index} {prefix}{net} hold{index} 0 preset_switch",
+                  f"vhold{index} hold{index} 0 pwl(0 1 {release:.6e} 1 {release + 1e-12:.6e} 0)"]
+    return lines
+
+
+def start_lines(ctx, setup, fb_late, divided, cycles, stop, max_step):
+    """Place the first reference edge fb_late ahead of an fb edge, and run on for cycles reference periods.
+
+    The run has paused before the release, whose time the vector release
+    holds. divided is an ngspice expression for the fb period. The first fb
+    edge counted is the one at least FB_FIRST reference periods after the
+    release, and the detector is enabled half a reference period ahead of it.
+    """
+    vdd = ctx.vdd
+    pulse = f"[ 0 {vdd} $&ref_delay {EDGE:.3e} {EDGE:.3e} {0.5 / setup.fref - EDGE:.6e} {1 / setup.fref:.12e} ]"
+    return [
+        f"meas tran fb_last when v(fb)={vdd / 2} rise=LAST",
+        f"let divided = {divided}",
+        f"let aligned = fb_last + ceil((release + {FB_FIRST / setup.fref:.12e} - fb_last) / divided) * divided",
+        f"let ref_delay = aligned - {fb_late + EDGE / 2:.6e}",
+        f"let enable_at = aligned - {0.5 / setup.fref:.6e}",
+        f"let end_at = ref_delay + {(cycles - 0.5) / setup.fref:.12e}",
+        f"alter @vref_src[pulse] = {pulse}",
+        f"alter @ven_pfd[pulse] = [ 0 {vdd} $&enable_at 50p 50p 1 2 ]",
+        'echo "first_reference_s = $&ref_delay"',
+        'echo "end_s = $&end_at"',
+        "delete all",
+        "stop when time > $&end_at",
+        f"stop after {step_bound(stop, max_step)}",
+        "resume",
+    ]
+
+
+def preset_search_lines(setup, preset, gain, saved, stop, max_step):
+    """Secant search on the held pump and C1 nodes, in the paused run, until the held tank runs on target.
+
+    Each try measures the tank over the last reference period before the
+    pause and the one before it. A tank still moving by more than
+    HOLD_SETTLE_LIMIT ends the run, and so does a tank off target after
+    PRESET_TRIES tries. Otherwise both holds are moved REHOLD_CYCLES reference
+    periods on, with the nodes shifted by a secant step, and the run resumes.
+    The vctrl and well holds stay open, so vctrl follows the pump node
+    through R3.
+    """
+    period = 1 / setup.fref
+    cycles = HOLD_CYCLES
+    give_up = ["  set wr_singlescale", f"  wrdata transistor.dat {saved}"]
+    lines = [f"let release = {setup.release:.12e}",
+             f"let align = {setup.align_at:.12e}",
+             "let shift = 0", "let last_shift = 0", "let last_error = 0", "let tries = 1",
+             f"while tries <= {PRESET_TRIES}",
+             f"  let begin = align - {period:.12e}",
+             f"  let early = begin - {period:.12e}",
+             "  meas tran hold_first when v(tankp)=v(tankn) rise=1 td=$&begin",
+             f"  meas tran hold_last when v(tankp)=v(tankn) rise={cycles + 1} td=$&begin",
+             "  meas tran early_first when v(tankp)=v(tankn) rise=1 td=$&early",
+             f"  meas tran early_last when v(tankp)=v(tankn) rise={cycles + 1} td=$&early",
+             f"  let tank_hz = {cycles} / (hold_last - hold_first)",
+             f"  let tank_change = tank_hz - {cycles} / (early_last - early_first)",
+             f"  let error = tank_hz - {setup.target:.6e}",
+             '  echo "held_tank_hz = $&tank_hz"',
+             '  echo "held_tank_change_hz = $&tank_change"',
+             '  echo "preset_shift_v = $&shift"',
+             f"  if abs(tank_change) > {HOLD_SETTLE_LIMIT:.4e}",
+             *give_up, '    echo "hold unsettled"', "    quit", "  end",
+             f"  if abs(error) <= {FREQUENCY_TOLERANCE:.4e}",
+             "    break", "  end",
+             f"  if tries >= {PRESET_TRIES}",
+             *give_up, '    echo "hold rejected"', "    quit", "  end",
+             "",
+             "  * Take the secant slope, or the settled tank's gain until there are two points",
+             f"  let slope = {gain:.6e}",
+             "  if tries > 1",
+             "    let slope = (error - last_error) / (shift - last_shift)",
+             "  end",
+             f"  if slope < {0.25 * gain:.6e} | slope > {4 * gain:.6e}",
+             f"    let slope = {gain:.6e}",
+             "  end",
+             "  let step = -error / slope",
+             f"  if abs(step) > {PRESET_STEP_LIMIT}",
+             f"    let step = {PRESET_STEP_LIMIT} * step / abs(step)",
+             "  end",
+             "  let last_shift = shift", "  let last_error = error", "  let shift = shift + step",
+             "",
+             "  * Move the pump and C1 holds on, shifted by the step",
+             f"  let release = release + {REHOLD_CYCLES * period:.12e}",
+             f"  let align = align + {REHOLD_CYCLES * period:.12e}",
+             "  let opened = release + 1e-12"]
+    for index, (net, _) in enumerate(setup.holds()[:2]):
+        lines += [f"  let level{index} = {preset[net]:.6f} + shift",
+                  f"  alter vpreset{index} dc = $&level{index}",
+                  f"  alter @vhold{index}[pwl] = [ 0 1 $&release 1 $&opened 0 ]"]
+    lines += ["  delete all",
+              "  stop when time > $&align",
+              f"  stop after {step_bound(stop, max_step)}",
+              "  resume",
+              "  let tries = tries + 1",
+              "end",
+              'echo "preset_tries = $&tries"']
+    return lines
+
+
+def settling_deck(ctx, setup, table, varactor_f, preset, fb_late, cycles):
+    """Detector, pump, filter, forcing cell, bias and the last two TSPC stages on transistors, with a
+    behavioural oscillator and dividers up to div8.
+
+    The oscillator keeps its excess phase over NDIV x fref on a 1 F node, in
+    div8 cycles, so the phase stays exact over hundreds of cycles. div8 leaves
+    it through 100 Ohm with 30 ps edges, as the pump bench drives it.
+    """
+    vdd = ctx.vdd
+    held_hz = float(np.interp(preset["vctrl"], table[:, 0], table[:, 1]))
+    stop = setup.stop(cycles)
+    pairs = ", ".join(f"{voltage:.5f}, {frequency - setup.target:.6e}" for voltage, frequency in table)
+    sharpness = 1.39 / (2 * np.pi * setup.target / 8 * DIV8_EDGE)
     lines = [
-        "* clock synthesiser loop",
+        "* clock synthesiser loop, settling run",
         ctx.includes(),
-        f".include {BENCHES.parent / 'design' / 'clockgen.spice'}",
         ".options method=trap rshunt=1e12",
         "",
-        "* Supply and controls",
-        f"vdd vdd 0 {vdd}",
-        f"ven_bias enable_bias 0 {vdd}",
+        *source_lines(ctx, setup),
+        "",
+        "* Bias, detector, pump, filter and forcing cell",
+        "xbias vdd 0 enable_bias " + " ".join(BIAS_OUTPUTS) + " bias",
+        *[f"xsink_{net} {net} {net} 0 0 sg13_lv_nmos w=2u l=0.5u ng=1 m=1"
+          for net in BIAS_OUTPUTS if net != "ibias_pump"],
+        "xpfd vdd 0 enable_pfd ref fb up upb dn dnb pfd",
+        "xpump vdd 0 ibias_pump up upb dn dnb trim0 trim1 trim2 trim3 pump chargepump",
+        "xfilter 0 pump vctrl loopfilter",
+        "xforce vdd 0 force_low force_mid force_high pump vforce",
+        "",
+        "* Last TSPC stages, the counter stage and the logic clock stage",
+        "xtspc16 vdd 0 div8 div16 tspc_divider",
+        "xtspc32 vdd 0 div16 fb tspc_divider",
+        "xtspc64 vdd 0 fb fcount tspc_divider",
+        "xtspclogic vdd 0 ref lclk tspc_divider",
+        "",
+        "* Behavioural oscillator and dividers, fitted to the settled tank",
+        f"cvaractor vctrl 0 {varactor_f:.5e}",
+        "cexcess excess 0 1",
+        f"bexcess 0 excess i = pwl(v(vctrl), {pairs}) / 8",
+        f"bdiv8 div8_src 0 v = {vdd / 2} * (1 + tanh({sharpness:.4f} * "
+        f"sin(2 * pi * ({setup.target / 8:.9e} * time + v(excess)))))",
+        "rdiv8 div8_src div8 100",
+        ".ic v(excess)=0",
+        "",
+        *hold_lines(setup, preset),
+        "",
+        ".control",
+        f"optran 1 1 1 {OPTRAN_STEP:.3e} {OPTRAN_STOP:.3e} 0",
+        "save " + " ".join(vector(name) for name in SETTLING_SAVED + (setup.c1_net,)),
+        f"stop when time > {setup.align_at:.6e}",
+        f"stop after {step_bound(stop, SETTLING_STEP)}",
+        f"tran {SETTLING_STEP:.4e} {stop:.6e} 0 {SETTLING_STEP:.4e}",
+        f"let release = {setup.release:.12e}",
+        *start_lines(ctx, setup, fb_late, f"{NDIV / held_hz:.12e}", cycles, stop, SETTLING_STEP),
+        "set wr_singlescale",
+        "wrdata settling.dat " + " ".join(vector(name) for name in SETTLING_SAVED + (setup.c1_net,)),
+        ".endc",
+        ".end",
+        "",
+    ]
+    return "\n".join(lines), stop
+
+
+def transistor_deck(ctx, setup, preset, fb_late, cycles, gain):
+    """The whole loop on transistors, held at the preset until the tank has settled and runs on target.
+
+    The run pauses before the release, corrects the held pump and C1 nodes
+    until the held tank lies within tolerance of the target, then places the
+    reference on the held fb edges and goes on.
+    """
+    vdd = ctx.vdd
+    max_step = 1 / setup.target / STEPS_PER_CYCLE
+    stop = setup.stop(cycles) + (PRESET_TRIES - 1) * REHOLD_CYCLES / setup.fref
+    saved = " ".join(vector(name) for name in TRANSISTOR_SAVED + (setup.c1_net,) + setup.well_nets)
+    lines = [
+        "* clock synthesiser loop, transistor run",
+        ctx.includes(),
+        f".include {BENCHES.parent / 'design' / 'clockgen.spice'}",
+        "* Raise gmin and the iteration limit, so the DC operating point converges and the slow bias",
+        "* nodes start settled, where the transient operating point leaves them moving for tens of ns",
+        ".options method=trap rshunt=1e11 gmin=1e-11 itl1=500",
+        "",
+        *source_lines(ctx, setup),
         f"ven_vco enable_vco 0 {vdd}",
         f"ven_buf enable_buf 0 {vdd}",
-        f"ven_pfd enable_pfd 0 pwl(0 0 {enable_at:.12e} 0 {enable_at + 50e-12:.12e} {vdd})",
-    ]
-    lines += [f"vband{bit} band{bit} 0 {vdd * ((setup.band >> bit) & 1)}" for bit in range(4)]
-    lines += [f"vtrim{bit} trim{bit} 0 {vdd * ((setup.trim >> bit) & 1)}" for bit in range(4)]
-    lines += [
-        "vforce_low force_low 0 0",
-        "vforce_mid force_mid 0 0",
-        "vforce_high force_high 0 0",
-        "",
-        "* Reference through 100 Ohm with 30 ps edges",
-        f"vref_src ref_src 0 pulse(0 {vdd} {ref_delay:.12e} {EDGE:.3e} {EDGE:.3e} "
-        f"{0.5 / setup.fref - EDGE:.6e} {1 / setup.fref:.12e})",
-        "rref ref_src ref 100",
+        *[f"vband{bit} band{bit} 0 {vdd * ((setup.band >> bit) & 1)}" for bit in range(4)],
         "",
         "* Top level, coil and converter clock input",
         "xtop vdd 0 ref enable_bias enable_vco enable_pfd enable_buf band0 band1 band2 band3",
@@ -167,17 +484,9 @@ def deck(ctx, setup, preset, stop, start=None):
         "xload_n clkoutn 0 cap_cmim w=8.13u l=8.13u",
         "xterm clkoutp clkoutn 0 rppd w=1u l=7.47u",
         "",
-        "* Preset holds, opened before the detector is enabled",
-        f".model preset_switch sw(vt=0.5 vh=0 ron={SWITCH_OHMS} roff=1e12)",
-    ]
-    for index, (net, release) in enumerate(setup.holds()):
-        lines += [f"vpreset{index} preset{index} 0 {preset[net]:.6f}",
-                  f"shold{index} preset{index} {net} hold{index} 0 preset_switch",
-                  f"vhold{index} hold{index} 0 pwl(0 1 {release:.6e} 1 {release + 1e-12:.6e} 0)"]
-
-    # Kick tank and latches off their balanced operating point
-    lines += [
+        *hold_lines(setup, preset),
         "",
+        "* Kick tank and latches off their balanced operating point",
         "ikick_tank 0 tankp pulse(0 2m 5p 5p 5p 20p 1)",
         "ikick_half 0 xtop.div2p pulse(0 0.2m 5p 5p 5p 20p 1)",
         "ikick_quarter 0 xtop.div4p pulse(0 0.2m 5p 5p 5p 20p 1)",
@@ -185,164 +494,93 @@ def deck(ctx, setup, preset, stop, start=None):
         ".control",
         "* Bound the transient operating point, which ngspice tries when gmin and source stepping fail",
         f"optran 1 1 1 {OPTRAN_STEP:.3e} {OPTRAN_STOP:.3e} 0",
-        "save " + " ".join(vector(name) for name in saved(setup)),
-        f"stop after {setup.step_bound(stop)}",
+        f"save {saved}",
+        f"stop when time > {setup.align_at:.6e}",
+        f"stop after {step_bound(stop, max_step)}",
+        f"tran {max_step:.4e} {stop:.6e} 0 {max_step:.4e}",
+        *preset_search_lines(setup, preset, gain, saved, stop, max_step),
+        *start_lines(ctx, setup, fb_late, f"{NDIV} / tank_hz", cycles, stop, max_step),
+        "set wr_singlescale",
+        f"wrdata transistor.dat {saved}",
+        ".endc",
+        ".end",
+        "",
     ]
-    write = "wrdata loop.dat " + " ".join(vector(name) for name in saved(setup))
-    if start:
-        # Stop at the release and give up the run when the held tank missed the target
-        begin = setup.release - 1 / setup.fref
-        lines += [
-            f"stop when time > {setup.release:.6e}",
-            f"tran {setup.max_step:.4e} {stop:.6e} 0 {setup.max_step:.4e}",
-            f"meas tran hold_first when v(tankp)=v(tankn) rise=1 td={begin:.6e}",
-            f"meas tran hold_last when v(tankp)=v(tankn) rise={HOLD_CYCLES + 1} td={begin:.6e}",
-            f"let hold_error = {HOLD_CYCLES} / (hold_last - hold_first) - {setup.target:.6e}",
-            'echo "hold_error_hz = $&hold_error"',
-            f"if abs(hold_error) > {FREQUENCY_TOLERANCE:.4e}",
-            "  set wr_singlescale",
-            f"  {write}",
-            '  echo "hold rejected"',
-            "  quit",
-            "end",
-            "delete all",
-            f"stop after {setup.step_bound(stop)}",
-            "resume",
-        ]
-    else:
-        lines.append(f"tran {setup.max_step:.4e} {stop:.6e} 0 {setup.max_step:.4e}")
-    lines += ["set wr_singlescale", write, ".endc", ".end", ""]
-    return "\n".join(lines)
+    return "\n".join(lines), stop
 
 
-def saved(setup):
-    return SAVED + (setup.c1_net,) + setup.well_nets
+# The two runs
+
+def first_reference(log):
+    match = re.search(r"first_reference_s = (\S+)", log)
+    if not match:
+        raise edges.MeasurementError("the run did not report where it placed the first reference edge")
+    return float(match.group(1))
 
 
-def simulate(ctx, setup, preset, stop, name, start=None):
-    """Run the loop deck and return its waveforms and whether the hold check gave it up.
+def offsets_of(ctx, wave, setup, first_ref, cycles):
+    """fb minus reference edge (fb late positive) for the first cycles reference edges."""
+    reference = edges.crossings(wave["time"], wave["ref"], ctx.vdd / 2, "rise")
+    feedback = edges.crossings(wave["time"], wave["fb"], ctx.vdd / 2, "rise")
+    reference = reference[reference >= first_ref - 5e-12][:cycles]
+    if reference.size != cycles:
+        raise edges.MeasurementError(f"{reference.size} reference cycles simulated, {cycles} placed")
+    return reference, edges.pair_offsets(reference, feedback, 1 / setup.fref)
 
-    A run that missed its preset, or that ended early for any reason but the
-    hold check, is refused.
-    """
-    folder = ctx.folder / name
-    log = ngspice.run(deck(ctx, setup, preset, stop, start), folder, "loop")
-    rejected = "hold rejected" in log
-    wave = ngspice.read_wrdata(folder / "loop.dat", saved(setup))
+
+def check_end(wave, log, name):
+    """Refuse a run that stopped on its count of time points before the end it set itself."""
+    match = re.search(r"end_s = (\S+)", log)
+    if not match:
+        raise edges.MeasurementError(f"{name}: the run did not report its end")
+    end = float(match.group(1))
+    if wave["time"][-1] < end:
+        raise ngspice.SimulationError(f"{name}: ended at {wave['time'][-1]:.4e} s of {end:.4e} s")
+
+
+def check_preset(wave, setup, preset, name):
     for net, _ in setup.holds():
         error = abs(wave[net][0] - preset[net])
         if error > 1e-3:
             raise edges.MeasurementError(f"{name}: {net} starts {error * 1e3:.1f} mV off its preset")
-    reach = setup.release if rejected else stop
-    if wave["time"][-1] < reach - setup.max_step:
-        raise ngspice.SimulationError(f"{name}: the run ended at {wave['time'][-1]:.4e} s of {reach:.4e} s "
-                                      f"({wave['time'].size} time points, at most {setup.step_bound(stop)})")
-    return wave, rejected
 
 
-def hold_figures(ctx, setup, wave, name):
-    """Tank frequency, its settling and the control node's drift over the last reference periods of the hold.
-
-    The control node and the wells are let go a little before the pump node,
-    so the tank runs with the ripple it has in the loop.
-    """
-    time = wave["time"]
-    period = 1 / setup.fref
-    end = setup.release
-    begin = end - period
-    tank = edges.differential_crossings(time, wave["tankp"], wave["tankn"])
-    frequency = setup.target + edges.frequency_error(tank, begin, end, setup.target)
-    earlier = setup.target + edges.frequency_error(tank, begin - period, begin, setup.target)
-
-    # Compare the control node's mean over the two halves of the last period
-    middle = (begin + end) / 2
-    first = edges.window_mean(time, wave["vctrl"], begin, middle)
-    second = edges.window_mean(time, wave["vctrl"], middle, end)
-    fb = edges.crossings(time, wave["fb"], ctx.vdd / 2, "rise")
-    fb = fb[(fb >= begin) & (fb <= end)]
-    if fb.size < 1:
-        raise edges.MeasurementError(f"{name}: the divided clock did not run while the filter was held")
-    ctx.log(f"{name}: tank {frequency / 1e9:.6f} GHz ({(frequency - earlier) / 1e6:+.3f} MHz on the period "
-            f"before), vctrl mean {second:.4f} V ({(second - first) * 1e3:+.3f} mV over half a period)")
-    return {"frequency": frequency, "settle": frequency - earlier, "drift": second - first,
-            "vctrl": second, "fb": fb[-1]}
+def settling_run(ctx, setup, table, varactor_f, preset, cycles):
+    """Settling run from the preset, its first reference edge STEP ahead of fb."""
+    folder = ctx.folder / "settling"
+    deck_text, _ = settling_deck(ctx, setup, table, varactor_f, preset, STEP, cycles)
+    names = SETTLING_SAVED + (setup.c1_net,)
+    log = ngspice.run(deck_text, folder, "settling")
+    wave = ngspice.read_wrdata(folder / "settling.dat", names)
+    check_end(wave, log, "settling run")
+    check_preset(wave, setup, preset, "settling run")
+    return wave, first_reference(log)
 
 
-def check_hold(held):
-    """Refuse a hold whose tank or control node was still moving at the release."""
-    if abs(held["drift"]) > HOLD_DRIFT_LIMIT:
-        raise edges.MeasurementError(f"the control node still moved {held['drift'] * 1e3:+.2f} mV "
-                                     "in the last half period of the hold")
-    if abs(held["settle"]) > HOLD_SETTLE_LIMIT:
-        raise edges.MeasurementError(f"the held tank still moved {held['settle'] / 1e6:+.3f} MHz "
+def transistor_run(ctx, setup, preset, fb_late, gain):
+    """Ten cycles of the whole loop, after the held tank was brought within tolerance of the target."""
+    names = TRANSISTOR_SAVED + (setup.c1_net,) + setup.well_nets
+    folder = ctx.folder / "transistor"
+    deck_text, _ = transistor_deck(ctx, setup, preset, fb_late, TRANSISTOR_CYCLES, gain)
+    log = ngspice.run(deck_text, folder, "transistor")
+    held = [float(value) for value in re.findall(r"held_tank_hz = (\S+)", log)]
+    shifts = [float(value) for value in re.findall(r"preset_shift_v = (\S+)", log)]
+    changes = [float(value) for value in re.findall(r"held_tank_change_hz = (\S+)", log)]
+    if not held or len(held) != len(shifts) or len(held) != len(changes):
+        raise edges.MeasurementError("transistor run: the log does not report every held tank")
+    for index, (frequency, shift) in enumerate(zip(held, shifts)):
+        ctx.log(f"loop: transistor run, hold {index}, pump preset {preset['pump'] + shift:.4f} V, held tank "
+                f"{(frequency - setup.target) / 1e6:+.3f} MHz off the target")
+    if "hold unsettled" in log:
+        raise edges.MeasurementError(f"transistor run: the held tank still moved {changes[-1] / 1e6:+.3f} MHz "
                                      "over the last reference period of the hold")
-
-
-def shifted(preset, shift):
-    return {net: value + shift for net, value in preset.items()}
-
-
-def aligned_edge(setup, held):
-    """First fb edge after the release, counted on from the last fb edge of the hold."""
-    divided = NDIV / held["frequency"]
-    edge = held["fb"]
-    return edge + divided * np.ceil((setup.release + FB_FIRST / setup.fref - edge) / divided)
-
-
-def start_edges(setup, aligned, fb_late):
-    """Reference delay and detector enable time that put the first reference edge fb_late ahead of fb."""
-    return aligned - fb_late - EDGE / 2, aligned - 0.5 / setup.fref
-
-
-def search(ctx, setup, preset, gain):
-    """Shift the preset by secant steps until the held tank runs within tolerance of the target."""
-    shift = 0.0
-    tried = []
-    for attempt in range(PRESET_TRIES):
-        name = f"preset{attempt}"
-        wave, _ = simulate(ctx, setup, shifted(preset, shift), setup.release, name)
-        held = hold_figures(ctx, setup, wave, name)
-        check_hold(held)
-        error = held["frequency"] - setup.target
-        if abs(error) < FREQUENCY_TOLERANCE:
-            return shift, held, attempt + 1
-        tried.append((shift, held["frequency"]))
-
-        # Take the secant slope, or the model's gain until there are two points
-        slope = gain
-        if len(tried) > 1 and tried[-1][0] != tried[-2][0]:
-            slope = (tried[-1][1] - tried[-2][1]) / (tried[-1][0] - tried[-2][0])
-        if not 0.25 * gain < slope < 4 * gain:
-            slope = gain
-        shift += float(np.clip(-error / slope, -PRESET_STEP_LIMIT, PRESET_STEP_LIMIT))
-        if not PRESET_RANGE[0] < preset["pump"] + shift < PRESET_RANGE[1]:
-            break
-    raise edges.MeasurementError(
-        f"preset search gave up after {len(tried)} tries: the tank was {error / 1e6:+.2f} MHz "
-        f"off {setup.target / 1e9:.4f} GHz at {preset['pump'] + tried[-1][0]:.4f} V")
-
-
-def lock_run(ctx, setup, preset, held, cycles):
-    """The loop from the accepted preset, with its first reference edge 75 ps ahead of fb.
-
-    The run repeats the accepted hold exactly, so its divider chain starts in the
-    same phase and the fb edges of the hold place the reference. It stops at
-    the release if its own held tank misses the target.
-    """
-    aligned = aligned_edge(setup, held)
-    stop = aligned - STEP + (cycles - 0.5) / setup.fref
-    ctx.log(f"lock: fb due at {aligned * 1e9:.3f} ns, {cycles} reference cycles to {stop * 1e9:.1f} ns")
-    wave, rejected = simulate(ctx, setup, preset, stop, "lock", start_edges(setup, aligned, STEP))
-    if rejected:
-        raise edges.MeasurementError("the loop run's own hold missed the target that its hold run met")
-    return wave, aligned - STEP
-
-
-def offsets_of(ctx, wave, setup, first_ref):
-    reference = edges.crossings(wave["time"], wave["ref"], ctx.vdd / 2, "rise")
-    feedback = edges.crossings(wave["time"], wave["fb"], ctx.vdd / 2, "rise")
-    reference = reference[reference >= first_ref - 5e-12]
-    return reference, edges.pair_offsets(reference, feedback, 1 / setup.fref)
+    if "hold rejected" in log:
+        raise edges.MeasurementError(f"the held tank stayed {(held[-1] - setup.target) / 1e6:+.2f} MHz off "
+                                     f"{setup.target / 1e9:.4f} GHz after {len(held)} presets")
+    wave = ngspice.read_wrdata(folder / "transistor.dat", names)
+    check_preset(wave, setup, preset, "transistor run")
+    check_end(wave, log, "transistor run")
+    return wave, first_reference(log), shifts[-1], held[-1], len(held)
 
 
 def static_deck(ctx, fref, trim, vout, ref_times, clock_delay, stop, max_step):
@@ -453,101 +691,132 @@ def model_start(params, fref):
     return band, state, oscillator
 
 
-def cpu_seconds(usage):
-    return usage.ru_utime + usage.ru_stime
-
-
 def run(ctx, params, params_path, fref=None):
-    """Transistor loop from the model's settled state, released with a 75 ps phase error."""
-    start = cpu_seconds(resource.getrusage(resource.RUSAGE_CHILDREN))
-    start += cpu_seconds(resource.getrusage(resource.RUSAGE_SELF))
+    """Settling run from the model's settled state after a 75 ps phase step, then ten cycles on
+    transistors alone from the settled filter voltages."""
+    start = cpu_seconds()
     fref = fref or getattr(ctx.args, "fref", None) or FREF
     c1_net, well_nets = preset_nets(ctx.netlist)
     ctx.log(f"loop: corner {ctx.corner}, reference {fref / 1e6:.4f} MHz, parameters {params_path}")
 
-    # Take band, preset and run length from the model
-    band, state, oscillator = model_start(params, fref)
-    setup = Setup(fref, band, TRIM, c1_net, well_nets, getattr(ctx.args, "hold", None) or HOLD)
-    preset = {c1_net: state["vc1"], "pump": state["vpump"], "vctrl": state["vctrl"]}
-    preset.update({net: state["vctrl"] for net in well_nets})
-    gain = oscillator.gain(band, state["vctrl"])
+    # Take band, settled state and settling length from the model
+    band, state, _ = model_start(params, fref)
     response = np.asarray(phase_step_response(params, fref, band, TRIM, step_s=STEP, cycles=MODEL_CYCLES))
-    cycles = edges.settle_count(response, LAST, DRIFT_TOLERANCE, MIN_CYCLES, MAX_CYCLES)
-    model_drift = edges.window_drift(response[:cycles], LAST)
-    ctx.log(f"loop: band {band}, trim {TRIM}, model preset {state['vpump']:.4f} V, gain {gain / 1e6:.0f} MHz/V, "
-            f"{cycles} cycles, after which the model drifts {model_drift * 1e12:.2f} ps between windows")
+    cycles = edges.settle_count(response, LAST, DRIFT_TOLERANCE / 2, MIN_CYCLES, MAX_CYCLES)
+    ctx.log(f"loop: band {band}, trim {TRIM}, model vctrl {state['vctrl']:.4f} V, {cycles} settling cycles, "
+            f"after which the model drifts {edges.window_drift(response[:cycles], LAST) * 1e12:.2f} ps")
 
-    # Correct the preset against the oscillator as loaded in the loop, and run the loop from it
-    shift, held, tries = search(ctx, setup, preset, gain)
-    preset = shifted(preset, shift)
-    wave, first_ref = lock_run(ctx, setup, preset, held, cycles)
-    reference, offsets = offsets_of(ctx, wave, setup, first_ref)
-    if offsets.size != cycles:
-        raise edges.MeasurementError(f"{offsets.size} reference cycles simulated, {cycles} placed")
+    # Fit the behavioural oscillator to the settled tank and move the model's preset onto it
+    voltages, frequencies = tank_points(ctx, band, state["vctrl"])
+    coefficients, table = oscillator_table(voltages, frequencies)
+    vctrl = vctrl_for(coefficients, voltages, NDIV * fref)
+    gain = float(np.polyval(np.polyder(coefficients), vctrl))
+    shift = vctrl - state["vctrl"]
+    settling_setup = Setup(fref, band, TRIM, c1_net.removeprefix("xtop."), (), SETTLING_HOLD_CYCLES / fref)
+    preset = {settling_setup.c1_net: state["vc1"] + shift, "pump": state["vpump"] + shift, "vctrl": vctrl}
+    ctx.log(f"loop: settled tank gives {vctrl:.4f} V for the target ({shift * 1e3:+.1f} mV from the model), "
+            f"gain {gain / 1e6:.0f} MHz/V")
 
-    # Read the settled figures over the last cycles
+    # Settling run
+    cpu = cpu_seconds()
+    wave, first_ref = settling_run(ctx, settling_setup, table, params.varactor_c_f, preset, cycles)
+    reference, offsets = offsets_of(ctx, wave, settling_setup, first_ref, cycles)
+    settling_cpu = cpu_seconds() - cpu
     time = wave["time"]
     begin, end = reference[-LAST - 1], reference[-1]
     offset, wander = edges.settled_offset(offsets, LAST)
     signed = float(np.mean(offsets[-LAST:]))
     drift = edges.window_drift(offsets, LAST)
+    settled = {net: edges.window_mean(time, wave[net], begin, end) for net in preset}
+    after = time >= first_ref
+    reach = (float(np.min(wave["vctrl"][after])), float(np.max(wave["vctrl"][after])))
+    model_offsets = np.asarray(phase_step_response(params, fref, band, TRIM, step_s=offsets[0] - state["offset_s"],
+                                                   cycles=cycles))
+    settling_error = edges.largest_difference(model_offsets, offsets, STEP)
+    np.savetxt(ctx.folder / "settling_offsets.csv", np.column_stack([reference, offsets, model_offsets]),
+               delimiter=",", header="reference_edge_s,offset_s,model_offset_s", comments="")
+    ctx.log(f"loop: settling run, {cycles} cycles in {settling_cpu:.0f} s of CPU: offset {signed * 1e12:+.2f} ps, "
+            f"wander {wander * 1e12:.2f} ps, drift {drift * 1e12:.2f} ps, model error {settling_error * 100:.2f}%, "
+            f"vctrl {settled['vctrl']:.4f} V (from {reach[0]:.4f} to {reach[1]:.4f} V)")
+    if not (voltages.min() <= reach[0] and reach[1] <= voltages.max()):
+        raise edges.MeasurementError(f"the settling run took vctrl from {reach[0]:.4f} to {reach[1]:.4f} V, "
+                                     f"outside the settled tank points {voltages.min():.4f} to {voltages.max():.4f} V")
+
+    # Balance the detector and pump at the settled pump voltage
+    static, static_current = static_error(ctx, fref, TRIM, settled["pump"])
+    ctx.log(f"loop: settled offset {signed * 1e12:+.2f} ps against the pump's balance at {static * 1e12:+.2f} ps")
+
+    # Ten cycles on transistors alone, from the settled filter voltages, one step off the settled offset
+    setup = Setup(fref, band, TRIM, c1_net, well_nets, getattr(ctx.args, "hold", None) or HOLD)
+    preset = {c1_net: settled[settling_setup.c1_net], "pump": settled["pump"], "vctrl": settled["vctrl"]}
+    preset.update({net: settled["vctrl"] for net in well_nets})
+    cpu = cpu_seconds()
+    wave, first_ref, preset_shift, held, tries = transistor_run(ctx, setup, preset, signed + STEP, gain)
+    transistor_cpu = cpu_seconds() - cpu
+    reference, transistor_offsets = offsets_of(ctx, wave, setup, first_ref, TRANSISTOR_CYCLES)
+    time = wave["time"]
     tank = edges.differential_crossings(time, wave["tankp"], wave["tankn"])
+    feedback = edges.crossings(time, wave["fb"], ctx.vdd / 2, "rise")
+    counts = edges.cycle_counts(tank, feedback[(feedback >= reference[0] - 0.5 / fref)
+                                              & (feedback <= reference[-1] + 0.5 / fref)])
+    miscounts = int(np.count_nonzero(counts != NDIV))
+    correction = edges.correction(transistor_offsets, signed)
+    begin, end = reference[-LAST - 1], reference[-1]
     tank_error = edges.frequency_error(tank, begin, end, setup.target)
     ripple = edges.ripple(time, wave["vctrl"], 1 / setup.target, begin, end)
     power = -ctx.vdd * edges.window_mean(time, wave["vdd#branch"], begin, end)
     if not power > 0:
         raise edges.MeasurementError("supply power is not positive")
-    vpump = edges.window_mean(time, wave["pump"], begin, end)
-    vctrl = edges.window_mean(time, wave["vctrl"], begin, end)
-
-    # Run the model from the same first offset
-    model_offsets = np.asarray(phase_step_response(params, fref, band, TRIM, step_s=offsets[0] - state["offset_s"],
-                                                   cycles=cycles))
-    model_error = edges.largest_difference(model_offsets, offsets, STEP)
-    np.savetxt(ctx.folder / "offsets.csv", np.column_stack([reference, offsets, model_offsets]),
+    model_ten = np.asarray(phase_step_response(params, fref, band, TRIM,
+                                               step_s=transistor_offsets[0] - state["offset_s"],
+                                               cycles=TRANSISTOR_CYCLES))
+    transistor_error = edges.largest_difference(model_ten, transistor_offsets, STEP)
+    model_correction = edges.correction(model_ten, state["offset_s"])
+    np.savetxt(ctx.folder / "transistor_offsets.csv", np.column_stack([reference, transistor_offsets, model_ten]),
                delimiter=",", header="reference_edge_s,offset_s,model_offset_s", comments="")
+    ctx.log(f"loop: transistor run, {TRANSISTOR_CYCLES} cycles in {transistor_cpu:.0f} s of CPU: offsets "
+            + " ".join(f"{value * 1e12:+.1f}" for value in transistor_offsets)
+            + f" ps, tank cycles per fb period {counts.min()} to {counts.max()}, correction {correction * 100:.1f}% "
+            f"(model {model_correction * 100:.1f}%), model error {transistor_error * 100:.2f}%, "
+            f"ripple {ripple * 1e3:.2f} mV, power {power * 1e3:.3f} mW")
 
-    # Balance the detector and pump at the settled pump voltage
-    ctx.log(f"loop: offset {signed * 1e12:+.2f} ps, wander {wander * 1e12:.2f} ps, drift {drift * 1e12:.2f} ps, "
-            f"tank {tank_error / 1e6:+.4f} MHz, ripple {ripple * 1e3:.2f} mV, power {power * 1e3:.3f} mW, "
-            f"model error {model_error * 100:.2f}%, pump node {vpump:.4f} V")
-    static, static_current = static_error(ctx, fref, TRIM, vpump)
-
-    used = cpu_seconds(resource.getrusage(resource.RUSAGE_CHILDREN))
-    used += cpu_seconds(resource.getrusage(resource.RUSAGE_SELF))
-    ctx.log(f"loop: signed offset {signed * 1e12:+.2f} ps against the pump's balance at {static * 1e12:+.2f} ps")
     figures = {
         "band": band,
         "trim": TRIM,
-        "preset_v": round(preset["pump"], 5),
-        "preset_shift_mv": round(shift * 1e3, 2),
-        "preset_tries": tries,
-        "preset_error_mhz": round((held["frequency"] - setup.target) / 1e6, 3),
-        "hold_drift_mv": round(abs(held["drift"]) * 1e3, 3),
-        "hold_settle_mhz": round(abs(held["settle"]) / 1e6, 3),
+        "tank_error_at_model_mhz": round((np.polyval(coefficients, state["vctrl"]) - NDIV * fref) / 1e6, 3),
+        "settling_cycles": cycles,
+        "settling_cpu_s": round(settling_cpu),
         "first_offset_ps": round(offsets[0] * 1e12, 2),
         "lock_offset_ps": round(offset * 1e12, 2),
         "lock_offset_signed_ps": round(signed * 1e12, 2),
         "lock_wander_ps": round(wander * 1e12, 2),
         "lock_drift_ps": round(drift * 1e12, 2),
-        "tank_error_mhz": round(abs(tank_error) / 1e6, 4),
-        "vctrl_ripple_mv": round(ripple * 1e3, 2),
-        "vctrl_v": round(vctrl, 4),
-        "vpump_v": round(vpump, 4),
-        "power_mw": round(power * 1e3, 3),
-        "model_error_pct": round(model_error * 100, 2),
+        "settling_model_error_pct": round(settling_error * 100, 2),
+        "vpump_v": round(settled["pump"], 4),
+        "vctrl_v": round(settled["vctrl"], 4),
         "static_error_ps": round(static * 1e12, 2),
         "static_icp_ua": round(static_current * 1e6, 2),
         "offset_vs_pump_ps": round(abs(signed - static) * 1e12, 2),
-        "cycles": cycles,
-        "model_drift_ps": round(model_drift * 1e12, 2),
-        "loop_cpu_s": round(used - start),
+        "transistor_holds": tries,
+        "transistor_preset_shift_mv": round(preset_shift * 1e3, 2),
+        "held_tank_error_mhz": round((held - setup.target) / 1e6, 3),
+        "transistor_first_offset_ps": round(transistor_offsets[0] * 1e12, 2),
+        "transistor_last_offset_ps": round(transistor_offsets[-1] * 1e12, 2),
+        "miscounts": miscounts,
+        "correction_pct": round(correction * 100, 1),
+        "model_correction_pct": round(model_correction * 100, 1),
+        "transistor_model_error_pct": round(transistor_error * 100, 2),
+        "model_error_pct": round(max(settling_error, transistor_error) * 100, 2),
+        "tank_error_mhz": round(abs(tank_error) / 1e6, 4),
+        "vctrl_ripple_mv": round(ripple * 1e3, 2),
+        "power_mw": round(power * 1e3, 3),
+        "transistor_cpu_s": round(transistor_cpu),
+        "loop_cpu_s": round(cpu_seconds() - start),
     }
 
-    # Withhold the lock figures of a loop that is still moving, because they would not measure lock
-    settled = drift <= DRIFT_TOLERANCE
-    figures["settled"] = int(settled)
-    if not settled:
+    # Withhold the lock figures of a settling run that is still moving, because they would not measure lock
+    figures["settled"] = int(drift <= DRIFT_TOLERANCE)
+    if drift > DRIFT_TOLERANCE:
         ctx.log(f"loop: the mean offset still moves {drift * 1e12:.2f} ps between the last two windows "
                 f"(at most {DRIFT_TOLERANCE * 1e12:.0f} ps), so no lock offset, spread or pump comparison is given")
         for name in ("lock_offset_ps", "lock_offset_signed_ps", "lock_wander_ps", "offset_vs_pump_ps"):
@@ -571,14 +840,13 @@ def main():
     parser = argparse.ArgumentParser(description="Transistor loop bench")
     parser.add_argument("--fref", type=float, default=FREF, help="reference frequency in Hz")
     parser.add_argument("--params", help="fitted parameter set of the same corner, in place of a new fit")
-    parser.add_argument("--hold", type=float, default=HOLD, help="time the filter nodes are held, in s")
+    parser.add_argument("--hold", type=float, default=HOLD, help="time the transistor run holds the filter, in s")
     ctx = Context("loop", parser=parser)
     params, params_path = fitted_parameters(ctx, ctx.args.params)
     figures = run(ctx, params, params_path, ctx.args.fref)
     for name, value in figures.items():
         print(f"{name} = {value}", flush=True)
-    used = resource.getrusage(resource.RUSAGE_CHILDREN)
-    print(f"cpu_s = {cpu_seconds(used) + cpu_seconds(resource.getrusage(resource.RUSAGE_SELF)):.0f}")
+    print(f"cpu_s = {cpu_seconds():.0f}")
     return 0
 
 

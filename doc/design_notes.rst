@@ -368,8 +368,11 @@ Transistor loop from the model's settled state
 
 Tank still moving after the operating point
   With every filter node held, the tank rose about 7 MHz over some 70 ns after
-  the operating point at tt (first rework of the loop bench, a 120 ns hold),
-  because the oscillator's tail and its gate filter settle slowly. The bench
+  the operating point at tt (first rework of the loop bench, a 120 ns hold).
+  The cause was found later (see the two-run loop bench below): the whole
+  loop's DC operating point had failed, and ngspice started from its transient
+  operating point, which leaves the oscillator's tail, its gate filter and the
+  coupling networks unsettled. The bench
   now holds the filter nodes for 60 ns, checks that the tank moves less than
   0.5 MHz over the last held period, and corrects the preset with a secant
   search of at most five held runs. The model's band table is read after
@@ -392,6 +395,136 @@ Transient operating point without bound
   which the bench's count of time points does not bound. Both runs were stopped
   after 14.6 and 20.5 CPU minutes. The loop, pump and spur decks now bound the
   transient operating point to 2 ns with ``optran``.
+
+Loop bench in two runs
+----------------------
+
+Whole loop over 30 minutes a corner
+  The previous loop bench ran the whole loop on transistors for 48 reference
+  cycles after a 60 ns hold and up to five held preset runs. In the
+  clean-clone sign-off run of that bench it took 1,905 and 1,955 s of CPU at tt
+  and slow for the loop alone (2,234 and 2,159 s with the fit), and after 48
+  cycles the mean offset still moved 3.5 and 8.6 ps between the last two
+  windows, because the step response has a tail of about a hundred cycles set
+  by R1 and C1. Running until settled would pass 30 minutes a corner on the
+  slower machine, so the bench now makes the two runs that the specification
+  allows in its place.
+
+  The settling run keeps the bias cell, detector, pump, filter, forcing cell and
+  the last two TSPC stages on transistors, with the counter and logic-clock
+  stages as loads. The oscillator and the dividers up to div8 are behavioural.
+  The excess phase over 32 times the reference is integrated on a 1 F node from
+  the tank frequency against vctrl, and div8 leaves through 100 Ohm with 30 ps
+  edges, as the pump bench drives it. The varactor load measured by the model
+  bench sits on vctrl. The oscillator is fitted at the corner to a settled tank
+  run of the chosen band with its real loads (48 ns at the model's settled
+  control voltage, then 8 ns at 30 mV either side), through a parabola over
+  those three points. The run starts from the model's settled state moved onto
+  that parabola, with the first reference edge 75 ps ahead of fb, and lasts as
+  many cycles as the model needs for its mean offset to move less than 1 ps
+  between two 8-cycle windows (65 to 89 cycles at the three corners).
+
+  The second run is the whole loop on transistors alone, preset from the
+  settling run's filter voltages over its last eight cycles. It holds the
+  filter for 40 ns while the tank settles, corrects the held pump and C1
+  nodes until the held tank runs within 1 MHz of the target, then releases
+  the loop with the reference 75 ps ahead of the settling run's offset and runs
+  ten reference cycles. It prints the tank cycles counted in every fb period
+  (project row ``transistor_count``) and the share of the phase error removed
+  after ten cycles (project row ``transistor_correction``), beside the ripple
+  on vctrl and the supply power. The model's agreement is the larger of its
+  differences from the two runs.
+
+Transient operating point of the whole loop
+  In the first hand runs of the two-run bench (``python3 benches/loop.py
+  --corner CORNER --params`` with the fits of the clean-clone sign-off run), the
+  held tank at fast fell from +14.6 to -0.9 MHz over the 40 ns hold and kept
+  falling after the release, so the ten cycles on transistors removed 7.3% of
+  the phase error where the model removed 38.4% (model error 31.9%). The log
+  showed that gmin and source stepping had failed at tt and fast, and that
+  ngspice had started from its 2 ns transient operating point. The transistor
+  run now sets gmin to 1e-11, itl1 to 500 and rshunt to 1e11 (10 pS a node,
+  about 6 pA at the pump node), with which the DC operating point converged at
+  all three corners (operating-point decks of the same netlist, not kept). The
+  next runs removed 29.9% at tt and 40.4% at fast, against the model's 27.5 and
+  38.4%, and differed from the model by at most 3.9 and 2.7% of the step. The
+  hold now also stops the run when the tank moved more than 0.5 MHz between
+  the last two held periods.
+
+Held tank 2 MHz below the settled tank run
+  With the DC operating point, the held tank ran 2.1, 1.8 and 2.2 MHz below the
+  settled tank run at the same control voltage at tt, slow and fast, so every
+  corner needed a second held run of the whole loop. The secant search now runs
+  inside the one ngspice run. It pauses before the release, shifts the pump
+  and C1 holds by the step, moves their release three reference periods on,
+  and resumes. With two periods the check above stopped every corner, because
+  the tank was still moving 0.5 to 0.7 MHz from the step over the following
+  period.
+
+Two-run figures at the three corners
+  The hand runs of the finished bench with the same fits (``python3
+  benches/loop.py --corner CORNER --params``, one run each) gave the figures
+  below. The settling run's tail keeps the slow corner 12 ps from the pump's
+  balance, where the model's own step response is still 11 ps from its
+  settled offset after the same 65 cycles.
+
+  .. list-table::
+     :header-rows: 1
+
+     * - Figure
+       - tt
+       - slow
+       - fast
+     * - settling run: cycles, CPU
+       - 89, 338 s
+       - 65, 270 s
+       - 79, 307 s
+     * - settled offset, spread, drift (ps)
+       - -1.73, 1.54, 0.68
+       - -12.45, 1.63, 0.42
+       - -0.24, 1.43, 0.85
+     * - pump's balance at the settled pump voltage (ps)
+       - +5.89
+       - -0.51
+       - +5.18
+     * - transistor run: held tank at release (MHz), CPU
+       - +0.36, 466 s
+       - +0.57, 494 s
+       - +0.27, 481 s
+     * - tank cycles per fb period
+       - 32 in all ten
+       - 32 in all ten
+       - 32 in all ten
+     * - error removed in ten cycles, transistors and model (%)
+       - 33.7, 27.5
+       - 33.0, 20.3
+       - 43.1, 38.4
+     * - largest difference from the model, settling and transistor runs (%)
+       - 10.88, 6.63
+       - 12.52, 13.62
+       - 11.30, 4.26
+     * - vctrl ripple (mV), power (mW)
+       - 13.95, 12.72
+       - 12.10, 12.31
+       - 16.66, 13.13
+     * - whole bench without the fit (CPU)
+       - 1,005 s
+       - 962 s
+       - 984 s
+
+  The held tank's remaining error (0.3 to 0.6 MHz fast) moves fb about 0.5 ps
+  earlier each cycle, which accounts for most of the gap between the
+  transistors' correction and the model's at slow.
+
+Settled tank points below the loop's control voltage
+  The first settled tank runs took the model's control voltage and 30 mV
+  either side. At ff, 1.14 V, 125 C with a 196.6 MHz reference the model's band
+  table ran 7.2 MHz above the settled tank, so the target needed 31 mV more
+  than the model and the settling run would have left the measured points.
+  The loop has needed a higher control voltage than the model in every case
+  run (3 to 31 mV), so the run now adds a fourth level 60 mV above the model's
+  and fits a cubic through the four points. The bench stops with a message
+  when the settling run takes vctrl outside the points.
 
 CPU time of the benches
 -----------------------
@@ -421,8 +554,8 @@ user and system time), so they vary by about a third from run to run.
    * - model
      - 360 to 600 s
      - 3, and 3 more for the pump trim fault
-   * - loop (fit over two bands, holds and 48 cycles)
-     - about 1,500 to 2,400 s
+   * - loop (fit over two bands, settled tank, settling run and ten transistor cycles)
+     - about 1,200 to 1,300 s (960 to 1,010 s without the fit)
      - 3
    * - logic
      - 167 to 229 s
@@ -432,23 +565,32 @@ user and system time), so they vary by about a third from run to run.
      - none
 
 Loop bench at the ends of the reference range
-  With the transient operating point bounded, the loop bench ran to its end at
-  tt with the lowest and the highest reference (``python3 benches/model.py
-  --loop --corner tt --fref 187.5e6`` and ``--fref 196.875e6``, run once each
-  while other runs shared the machine). Both presets converged in two held
-  runs (0.18 and 0.073 MHz off at the release, bands 5 and 10), and the model
-  stayed within 10.0 and 12.7% of the step. After 48 cycles the mean offset
-  still moved 3.9 and 3.5 ps between the last two windows (the model drifts
-  4.3 and 3.4 ps there), so the bench withheld the lock offset, which stood at
-  -4.2 and -3.3 ps against the pump's balance of +4.8 and +4.9 ps. The ripple
-  was 18.0 and 14.0 mV, the power 12.67 and 12.71 mW, and each run took 2,123
-  and 2,198 s of CPU.
+  The two-run bench with its own fit ran once at tt with the lowest and the
+  highest reference (``python3 benches/model.py --loop --corner tt --fref
+  187.5e6`` and ``--fref 196.875e6``, 1,227 and 1,212 s of CPU while other
+  runs shared the machine), in bands 5 and 10. The settling runs took 89 and
+  87 cycles and settled at -3.44 and -2.46 ps with 1.77 and 1.61 ps of spread
+  and 0.75 and 0.89 ps of drift, 7.96 and 7.22 ps from the pump's balance. On
+  transistors the held tanks were 0.32 and 0.36 MHz off after one correction,
+  every fb period held 32 tank cycles, and ten cycles removed 34.8 and 35.6%
+  of the error (model 27.4 and 28.4%). The model stayed within 8.74 and 9.15%
+  of the step. The ripple was 17.87 and 13.97 mV and the power 12.68 and
+  12.73 mW. The previous bench had withheld its offsets in the same two cases,
+  because they still drifted 3.9 and 3.5 ps after 48 cycles.
 
 Loop at ff, 1.14 V, 125 C
-  The first reworked loop bench ran once at this crossing, before the detector
-  repair (``python3 benches/loop.py`` with a crossing header, a 55 ns hold and
-  80 cycles, 2,580 s of CPU). It settled to -27.5 ps with 2.0 ps of spread and
-  1.9 ps of drift between the last windows, 11.5 ps from the detector and
-  pump's own balance at the same pump voltage (-16.1 ps), and within 9.5% of
-  the model. The control-node ripple was 27.2 mV and the power 17.1 mW. It has
-  not been run again with the repaired detector.
+  The two-run bench with its own fit ran once at this crossing with a 196.6 MHz
+  reference, the review's failing case (``python3 benches/model.py --loop
+  --fref 196.6e6`` with a crossing header, 1,301 s of CPU). In band 9 the
+  settling run took 120 cycles and settled at -2.37 ps with 2.04 ps of spread
+  and 0.89 ps of drift, 10.76 ps from the detector and pump's own balance at
+  the same pump voltage (+8.39 ps). On transistors every fb period held 32
+  tank cycles, and ten cycles removed 14.2% of the error against the model's
+  22.9%. The model differed from the settling run by 27.9% of the step, over
+  the 20% that the corners hold, because its band table ran 7.2 MHz above the
+  settled tank there. It put the loop at 0.636 V with 253 MHz/V, where the
+  settled tank locks at 0.667 V with 221 MHz/V. The control-node ripple was
+  29.1 mV, over the 25 mV that the project row holds at the three corners,
+  and the power 17.2 mW. The crossings are run again once the drawn prescaler
+  loads the tank.
+

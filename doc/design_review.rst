@@ -77,8 +77,14 @@ First review of the plan
      - A 100 ps step leaves -11 to -23 ps after 60 cycles, about 58 ps with a 35 ps static
        offset, and a signed figure fails a lone maximum.
      - medium
-     - 75 ps step, every filter node preset, about 60 cycles, magnitude of the mean offset.
-     - Loop bench (``signoff run``, bench loop), CPU time of each corner in the design notes.
+     - 75 ps step, every filter node preset, magnitude of the mean offset. The whole loop on
+       transistors would need well over 30 minutes a corner to settle, so the specification's two
+       runs replace it: a settling run with a behavioural oscillator and dividers fitted at the
+       corner, run until the model's offset has settled, and ten cycles on transistors alone.
+     - Bench ``loop`` in ``signoff run`` at every corner (rows ``lock_typical``,
+       ``settle_typical``, ``lock_corners``, ``settle_corners`` from the settling run, and the
+       project rows ``transistor_count`` and ``transistor_correction`` from the ten cycles). The
+       CPU time of each run is in the design notes.
    * - R9
      - A prescaler whose clock pair sits at the tank's vdd common mode fails near 6.8 GHz at slow,
        while a bench driven at another common mode passes.
@@ -197,23 +203,21 @@ corners that CI does not use. The fixes below are in the design.
      - The loop bench read its offset at the extremum of a slow swing, 60 cycles after a preset
        whose varactor charge had not settled.
      - high
-     - Every filter node is preset from the model's settled state with the oscillator running, the
-       preset is corrected against the tank in the loop, and the run lasts 40 to 48 cycles, as long
-       as the model says is needed for the mean offset to move under 2 ps between two 8-cycle
-       windows within that cap. The bench prints the drift between the last two windows and the
-       tank's frequency error beside the spread, and withholds the lock offset, the spread and the
-       comparison with the pump when the drift is over 2 ps, because the loop is then still moving.
-     - Bench ``loop``: project rows ``lock_drift`` and ``offset_vs_pump`` at every corner. The
-       48-cycle cap is set by CPU time and leaves the loop still moving at some corners, which
-       ``signoff/pending`` lists; the run at ff, 1.14 V, 125 C is in the design notes.
+     - The settling run starts from the model's settled state moved onto the settled tank, runs
+       as many cycles as the model needs for its mean offset to move less than 1 ps between two
+       8-cycle windows, and prints the drift between its last two windows beside the spread. It
+       withholds the lock offset, spread and comparison with the pump when the drift is over 2 ps.
+       The transistor run starts from the settling run's filter voltages, from a converged DC
+       operating point, after a hold that the tank must end within 1 MHz of the target and moving
+       less than 0.5 MHz a period.
+     - Bench ``loop``: project rows ``lock_drift`` and ``offset_vs_pump`` at every corner
+       (``signoff run``). The run at ff, 1.14 V, 125 C is in the design notes.
    * - V7
      - The loop bench hung for over 30 CPU minutes at a 196.6 MHz reference and gave up at ff,
        1.14 V, 125 C.
      - medium
-     - The loop starts from the model's settled state, the preset search is a secant search of at
-       most a few held runs, and every ngspice run is bounded by a count of time points and fails
-       with a message.
-     - The bench ``loop`` at tt with the lowest and the highest reference, run once: both runs of
-       the first rework hung in ngspice's transient operating point after the whole loop's operating
-       point failed (design notes). The transient operating point is now bounded to 2 ns, and
-       these two runs have not been repeated.
+     - The loop starts from the model's settled state, the preset search is a secant search inside
+       the one transistor run, every ngspice run is bounded by a count of time points and fails
+       with a message, and the DC operating point converges without the transient fallback.
+     - The bench ``loop`` at tt with the lowest and the highest reference, run once each (design
+       notes).

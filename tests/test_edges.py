@@ -3,8 +3,8 @@
 import numpy as np
 import pytest
 
-from benchtools.edges import (MeasurementError, balance_offset, crossings, differential_crossings, frequency,
-                              frequency_error, largest_difference, pair_offsets, ripple,
+from benchtools.edges import (MeasurementError, balance_offset, correction, crossings, cycle_counts,
+                              differential_crossings, frequency, frequency_error, largest_difference, pair_offsets, ripple,
                               settle_count, settled_offset, window_drift, window_mean)
 
 
@@ -208,3 +208,36 @@ def test_balance_offset_refuses_garbled_or_reversed_input():
         balance_offset(offsets[:1], offsets[:1])
     with pytest.raises(MeasurementError):
         balance_offset(np.array([0.0, 0.0, 1e-12]), np.array([-1e-15, 1e-15, 2e-15]))
+
+
+def test_cycle_counts_find_a_divider_that_slips_one_edge():
+    fast = np.arange(0, 200) * 0.16e-9 + 0.01e-9
+    slow = fast[5::32]
+    assert list(cycle_counts(fast, slow)) == [32] * (slow.size - 1)
+    missing = np.delete(fast, 50)
+    assert list(cycle_counts(missing, slow)) == [32, 31, 32, 32, 32, 32]
+    assert list(cycle_counts(fast, fast[5::16])) == [16] * 12
+
+
+@pytest.mark.parametrize("fast, slow", [
+    (np.arange(10.0), np.array([3.0])),
+    (np.arange(10.0), np.array([3.0, 12.0])),
+    (np.arange(10.0)[::-1], np.array([3.0, 5.0])),
+    (np.array([0.0, np.nan, 2.0]), np.array([0.5, 1.5])),
+])
+def test_cycle_counts_refuse_edges_they_cannot_count(fast, slow):
+    with pytest.raises(MeasurementError):
+        cycle_counts(fast, slow)
+
+
+def test_correction_is_signed_against_the_settled_offset():
+    assert correction([85e-12, 70e-12, 55e-12], 10e-12) == pytest.approx(0.4)
+    assert correction([-65e-12, -50e-12, -35e-12], 10e-12) == pytest.approx(0.4)
+    assert correction([85e-12, 90e-12, 100e-12], 10e-12) == pytest.approx(-0.2)
+    assert correction([85e-12, 10e-12, -20e-12], 10e-12) == pytest.approx(1.4)
+
+
+@pytest.mark.parametrize("offsets", [[85e-12], [10e-12, 5e-12], [np.nan, 1e-12], [[1e-12, 2e-12]]])
+def test_correction_refuses_offsets_it_cannot_read(offsets):
+    with pytest.raises(MeasurementError):
+        correction(offsets, 10e-12)

@@ -1,9 +1,12 @@
 # Loop bench preset, search and alignment
 
+import re
+
 import numpy as np
 import pytest
 
 import loop
+from benchtools import edges, ngspice
 from benchtools.edges import MeasurementError
 from benchtools.ngspice import SimulationError
 
@@ -45,63 +48,136 @@ def test_preset_nets_refuse_a_netlist_they_cannot_read(netlist):
         loop.preset_nets(netlist)
 
 
-def fake_tank(monkeypatch, frequency_of):
-    """Replace the loop runs by a tank whose held frequency is a function of the preset."""
-    calls = []
-
-    def simulate(ctx, setup, preset, stop, name, start=None):
-        frequency = frequency_of(preset["pump"])
-        calls.append((preset["pump"], start is not None))
-        rejected = start is not None and abs(frequency - setup.target) > loop.FREQUENCY_TOLERANCE
-        return {"frequency": frequency}, rejected
-
-    def hold_figures(ctx, setup, wave, name):
-        return {"frequency": wave["frequency"], "settle": 0.0, "drift": 0.0, "vctrl": 0.6,
-                "fb": 38.0e-9}
-
-    monkeypatch.setattr(loop, "simulate", simulate)
-    monkeypatch.setattr(loop, "hold_figures", hold_figures)
-    return calls
-
-
 class Log:
+    def __init__(self):
+        self.lines = []
+
     def log(self, message):
+        self.lines.append(message)
         print(message)
 
 
-def test_search_converges_on_a_curved_tank(monkeypatch):
-    calls = fake_tank(monkeypatch, lambda v: 6.25e9 + 450e6 * (v - 0.62) - 200e6 * (v - 0.62) ** 2)
-    preset = {"pump": 0.65, "vctrl": 0.65, "xtop.xfilter.zero": 0.65}
-    shift, held, tries = loop.search(Log(), setup(), preset, 300e6)
-    assert abs(held["frequency"] - 6.25e9) < loop.FREQUENCY_TOLERANCE
-    assert 0.65 + shift == pytest.approx(0.62, abs=2.5e-3)
-    assert tries == len(calls) <= 4
-    assert not any(started for _, started in calls)
+class Deck:
+    """Stand-in for a bench context in a deck that needs no models."""
+
+    vdd = 1.2
+    folder = None
+
+    def includes(self):
+        return ""
 
 
-def test_search_gives_up_with_the_last_error(monkeypatch):
-    calls = fake_tank(monkeypatch, lambda v: 6.30e9 + 1e6 * v)
-    preset = {"pump": 0.6, "vctrl": 0.6, "xtop.xfilter.zero": 0.6}
-    with pytest.raises(MeasurementError, match=r"\+50\.\d\d MHz"):
-        loop.search(Log(), setup(), preset, 300e6)
-    assert len(calls) <= loop.PRESET_TRIES
+def test_oscillator_table_passes_through_the_settled_points():
+    voltages = np.array([0.60, 0.57, 0.63])
+    frequencies = 6.25e9 + 300e6 * (voltages - 0.60) - 400e6 * (voltages - 0.60) ** 2
+    coefficients, table = loop.oscillator_table(voltages, frequencies)
+    assert np.interp(voltages, table[:, 0], table[:, 1]) == pytest.approx(frequencies, rel=2e-6)
+    assert loop.vctrl_for(coefficients, voltages, 6.256e9) == pytest.approx(0.62056, abs=2e-5)
+    assert loop.vctrl_for(coefficients, voltages, 6.244e9) == pytest.approx(0.58051, abs=2e-5)
 
 
-def test_search_stops_at_the_end_of_the_control_range(monkeypatch):
-    calls = fake_tank(monkeypatch, lambda v: 6.0e9 + 200e6 * v)
-    preset = {"pump": 0.9, "vctrl": 0.9, "xtop.xfilter.zero": 0.9}
-    with pytest.raises(MeasurementError, match="gave up"):
-        loop.search(Log(), setup(), preset, 300e6)
-    assert max(v for v, _ in calls) < loop.PRESET_RANGE[1] + loop.PRESET_STEP_LIMIT
+def test_oscillator_table_follows_four_points_above_the_model():
+    voltages = np.array([0.60, 0.57, 0.63, 0.66])
+    frequencies = 6.22e9 + 300e6 * (voltages - 0.60) - 400e6 * (voltages - 0.60) ** 2 + 2e9 * (voltages - 0.60) ** 3
+    coefficients, table = loop.oscillator_table(voltages, frequencies)
+    assert np.interp(voltages, table[:, 0], table[:, 1]) == pytest.approx(frequencies, rel=1e-9)
+    target = 6.22e9 + 300e6 * 0.05 - 400e6 * 0.05 ** 2 + 2e9 * 0.05 ** 3
+    assert loop.vctrl_for(coefficients, voltages, target) == pytest.approx(0.65, abs=1e-6)
 
 
-def test_first_reference_edge_leads_fb_by_the_step():
-    held = {"frequency": 6.25e9, "fb": 44.0e-9}
-    aligned = loop.aligned_edge(setup(), held)
-    divided = 32 / 6.25e9
-    assert (aligned - 44.0e-9) / divided == pytest.approx(round((aligned - 44.0e-9) / divided))
-    assert setup().release + loop.FB_FIRST / setup().fref <= aligned
-    assert aligned < setup().release + loop.FB_FIRST / setup().fref + divided
-    ref_delay, enable_at = loop.start_edges(setup(), aligned, 75e-12)
-    assert aligned - (ref_delay + loop.EDGE / 2) == pytest.approx(75e-12)
-    assert setup().release < enable_at < ref_delay
+def test_oscillator_table_refuses_a_tank_that_slows_down():
+    voltages = np.array([0.60, 0.57, 0.63])
+    with pytest.raises(MeasurementError):
+        loop.oscillator_table(voltages, 6.25e9 - 300e6 * (voltages - 0.60))
+
+
+def test_vctrl_for_refuses_a_target_out_of_reach():
+    voltages = np.array([0.60, 0.57, 0.63])
+    coefficients, _ = loop.oscillator_table(voltages, 6.25e9 + 300e6 * (voltages - 0.60) + 1e3 * voltages ** 2)
+    with pytest.raises(MeasurementError):
+        loop.vctrl_for(coefficients, voltages, 6.40e9)
+
+
+@pytest.mark.parametrize("fb_phase", [0.3e-9, 2.9e-9])
+def test_start_lines_place_the_reference_ahead_of_an_fb_edge(tmp_path, fb_phase):
+    setup = loop.Setup(195.3125e6, 9, 4, "zero", (), 20e-9)
+    period = 32 / 6.25e9
+    stop = setup.stop(3)
+    deck = "\n".join([
+        "* reference placed on a running fb",
+        *loop.source_lines(Deck(), setup),
+        "rfb fb 0 1k",
+        f"vfb fb_src 0 pulse(0 1.2 {fb_phase:.4e} 30p 30p {period / 2:.4e} {period:.6e})",
+        "rsrc fb_src fb 1",
+        "rpfd enable_pfd 0 1k",
+        ".control",
+        f"stop when time > {setup.align_at:.6e}",
+        f"tran 3p {stop:.6e} 0 3p",
+        f"let release = {setup.release:.6e}",
+        *loop.start_lines(Deck(), setup, 75e-12, f"{period:.6e}", 3, stop, 3e-12),
+        "set wr_singlescale",
+        "wrdata wave.dat v(ref) v(fb) v(enable_pfd)",
+        ".endc", ".end", ""])
+    log = ngspice.run(deck, tmp_path, "start")
+    wave = ngspice.read_wrdata(tmp_path / "wave.dat", ("ref", "fb", "enable"))
+    reference = edges.crossings(wave["time"], wave["ref"], 0.6)
+    feedback = edges.crossings(wave["time"], wave["fb"], 0.6)
+    enable = edges.crossings(wave["time"], wave["enable"], 0.6)
+    first = reference[0]
+    assert loop.first_reference(log) == pytest.approx(first - loop.EDGE / 2, abs=2e-12)
+    assert setup.release < first < setup.release + (loop.FB_FIRST + 1) / setup.fref
+    assert edges.pair_offsets(reference[:1], feedback, 1 / setup.fref)[0] == pytest.approx(75e-12, abs=3e-12)
+    assert enable[0] == pytest.approx(first + 75e-12 - 0.5 / setup.fref + 25e-12, abs=5e-12)
+    assert wave["time"][-1] == pytest.approx(first - loop.EDGE / 2 + 2.5 / setup.fref, abs=5e-12)
+
+
+def tank_deck(setup, preset, gain, curve, stop, max_step):
+    """A tank whose frequency follows the held pump node, around the preset search."""
+    saved = "v(tankp) v(tankn) v(pump)"
+    return "\n".join([
+        "* preset search on a behavioural tank",
+        *loop.hold_lines(setup, preset),
+        "rc1 zero 0 1meg",
+        "rpump pump 0 1meg",
+        "rctrl vctrl 0 1meg",
+        "cphase phase 0 1",
+        f"bphase 0 phase i = 6.25e9 + {gain:.4e} * (v(pump) - 0.62) + {curve:.4e} * (v(pump) - 0.62)^2",
+        "btankp tankp 0 v = sin(2 * pi * v(phase))",
+        "btankn tankn 0 v = -sin(2 * pi * v(phase))",
+        ".ic v(phase)=0",
+        ".control",
+        f"stop when time > {setup.align_at:.6e}",
+        f"tran {max_step:.3e} {stop:.6e} 0 {max_step:.3e}",
+        *loop.preset_search_lines(setup, preset, 300e6, saved, stop, max_step),
+        "set wr_singlescale",
+        f"wrdata tank.dat {saved}",
+        ".endc", ".end", ""])
+
+
+@pytest.mark.parametrize("start, gain, curve", [(0.65, 330e6, -200e6), (0.60, 250e6, 0.0), (0.63, 420e6, 300e6)])
+def test_preset_search_brings_the_held_tank_onto_the_target(tmp_path, start, gain, curve):
+    setup = loop.Setup(195.3125e6, 9, 4, "zero", (), 12e-9)
+    preset = {"zero": start, "pump": start, "vctrl": start}
+    stop = setup.stop(1) + (loop.PRESET_TRIES - 1) * loop.REHOLD_CYCLES / setup.fref
+    log = ngspice.run(tank_deck(setup, preset, gain, curve, stop, 3.2e-12), tmp_path, "tank")
+    held = [float(value) for value in re.findall(r"held_tank_hz = (\S+)", log)]
+    shift = float(re.findall(r"preset_shift_v = (\S+)", log)[-1])
+    assert "hold rejected" not in log and "hold unsettled" not in log
+    assert abs(held[-1] - 6.25e9) < loop.FREQUENCY_TOLERANCE
+    assert 2 <= len(held) <= loop.PRESET_TRIES
+    assert start + shift == pytest.approx(0.62, abs=loop.FREQUENCY_TOLERANCE / gain)
+
+
+def test_preset_search_gives_up_on_a_tank_out_of_reach(tmp_path):
+    setup = loop.Setup(195.3125e6, 9, 4, "zero", (), 12e-9)
+    preset = {"zero": 0.6, "pump": 0.6, "vctrl": 0.6}
+    stop = setup.stop(1) + (loop.PRESET_TRIES - 1) * loop.REHOLD_CYCLES / setup.fref
+    log = ngspice.run(tank_deck(setup, preset, 1e6, 0.0, stop, 3.2e-12).replace("6.25e9 +", "6.45e9 +"),
+                      tmp_path, "tank")
+    assert "hold rejected" in log
+    assert len(re.findall(r"held_tank_hz = ", log)) == loop.PRESET_TRIES
+
+
+def test_first_reference_must_be_reported():
+    with pytest.raises(MeasurementError):
+        loop.first_reference("held_tank_hz = 6.25e9")

@@ -71,6 +71,35 @@ def pair_offsets(reference, feedback, period):
     return np.array(offsets)
 
 
+def cycle_counts(fast, slow):
+    """Number of fast edges after each slow edge up to and including the next one."""
+    fast = np.asarray(fast, dtype=float)
+    slow = np.asarray(slow, dtype=float)
+    for name, train in (("fast", fast), ("slow", slow)):
+        if train.ndim != 1 or not np.all(np.isfinite(train)) or np.any(np.diff(train) <= 0):
+            raise MeasurementError(f"{name} edges must be finite, increasing times")
+    if slow.size < 2:
+        raise MeasurementError("fewer than two slow edges to count between")
+    if fast.size == 0 or fast[0] > slow[0] or fast[-1] < slow[-1]:
+        raise MeasurementError("the fast edges do not span the slow ones")
+    return np.diff(np.searchsorted(fast, slow, side="right"))
+
+
+def correction(offsets, settled):
+    """Share of the first offset's error, against the settled offset, that the last offset has removed.
+
+    Positive means the loop moved the right way, 1 means the error is gone and
+    a value above 1 means it overshot.
+    """
+    offsets = np.asarray(offsets, dtype=float)
+    if offsets.ndim != 1 or offsets.size < 2 or not np.all(np.isfinite(offsets)):
+        raise MeasurementError("correction needs two or more finite offsets")
+    first = offsets[0] - settled
+    if abs(first) < 1e-15:
+        raise MeasurementError("the first offset carries no error to correct")
+    return float((first - (offsets[-1] - settled)) / first)
+
+
 def settled_offset(offsets, last):
     """Magnitude of the mean offset and the spread (max minus min) of the last offsets."""
     offsets = np.asarray(offsets, dtype=float)

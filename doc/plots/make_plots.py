@@ -51,34 +51,40 @@ def tuning_curves():
 
 
 def lock_transient(folder):
-    """Edge offsets of the transistor loop and of the model at tt, and the filter nodes."""
+    """Edge offsets of both runs of the loop bench at tt beside the model, and the settling run's filter nodes."""
     folder = Path(folder)
-    offsets = np.loadtxt(folder / "offsets.csv", delimiter=",", skiprows=1, ndmin=2)
-    if offsets.shape[1] < 3:
-        raise SystemExit(f"{folder / 'offsets.csv'} holds no model column")
-    wave = ngspice.read_wrdata(folder / "lock" / "loop.dat",
-                               ("ref", "fb", "pump", "vctrl", "tankp", "tankn", "vdd#branch"))
-    start = offsets[0, 0]
+    runs = {}
+    for name in ("settling", "transistor"):
+        path = folder / f"{name}_offsets.csv"
+        runs[name] = np.loadtxt(path, delimiter=",", skiprows=1, ndmin=2)
+        if runs[name].shape[1] < 3:
+            raise SystemExit(f"{path} holds no model column")
+    wave = ngspice.read_wrdata(folder / "settling" / "settling.dat", ("ref", "fb", "pump", "vctrl", "excess", "c1"))
+
+    # Plot each run against its own cycle count, because both start from a 75 ps error
     figure, (top, bottom) = plt.subplots(2, 1, figsize=(6, 4.6), sharex=True)
-    top.plot((offsets[:, 0] - start) * 1e9, offsets[:, 1] * 1e12, "o-", markersize=3, label="transistors")
-    top.plot((offsets[:, 0] - start) * 1e9, offsets[:, 2] * 1e12, "s--", markersize=2, label="model")
+    settling, transistor = runs["settling"], runs["transistor"]
+    top.plot(np.arange(len(settling)), settling[:, 1] * 1e12, "o-", markersize=2,
+             label="settling run (behavioural oscillator and dividers)")
+    top.plot(np.arange(len(settling)), settling[:, 2] * 1e12, "--", color="0.3", label="model")
+    top.plot(np.arange(len(transistor)), transistor[:, 1] * 1e12, "s", markersize=4,
+             label="ten cycles on transistors alone")
     top.axhline(0, color="0.6", linewidth=0.8)
-    top.legend(fontsize=8)
+    top.legend(fontsize=7)
     top.set_ylabel("fb - ref (ps)")
 
-    # Average each node over every reference cycle, because vctrl carries the varactors' ripple
-    cycles = offsets[:, 0]
+    # Average each node over every reference cycle of the settling run
+    cycles = settling[:, 0]
     for node, label in (("pump", "pump node"), ("vctrl", "vctrl")):
         means = []
         for begin, end in zip(cycles[:-1], cycles[1:]):
             window = (wave["time"] >= begin) & (wave["time"] <= end)
             means.append(np.trapezoid(wave[node][window], wave["time"][window]) / (end - begin))
-        bottom.plot((cycles[:-1] - start) * 1e9, np.array(means) * 1e3, label=label)
+        bottom.plot(np.arange(len(means)), np.array(means) * 1e3, label=label)
     bottom.legend(fontsize=8)
-    bottom.set_ylabel("mean per cycle (mV)")
-    bottom.set_xlabel("time from first reference edge (ns)")
-    figure.suptitle("Loop at tt from a 75 ps phase error: transistors (schematic) and model (bench loop)",
-                    fontsize=9)
+    bottom.set_ylabel("settling run, mean per cycle (mV)")
+    bottom.set_xlabel("reference cycle after the phase step")
+    figure.suptitle("Loop at tt after a 75 ps phase error, schematic (bench loop, both runs) and model", fontsize=9)
     figure.tight_layout()
     figure.savefig(OUT / "lock_transient.png", dpi=90)
     print(f"wrote {OUT / 'lock_transient.png'} from {folder}")

@@ -29,7 +29,7 @@ are missing and says which tool or kit is missing.
 
 | Command | What it does |
 |---|---|
-| `make run` | fits the model at tt from the block benches, locks it from reset under the logic at three references, then fits it again and runs the transistor loop from the model's settled state (about 40 CPU minutes) |
+| `make run` | fits the model at tt from the block benches, locks it from reset under the logic at three references, then fits it again and makes the loop bench's two runs from the model's settled state (about 30 CPU minutes) |
 | `make test` | runs the pytest tests of the model, the measurement code and the cocotb helpers |
 
 `make run CORNER=slow` runs the same at another corner. The model also runs
@@ -75,12 +75,13 @@ Made by `doc/plots/results_table.py` from `signoff run signoff/clockgen.toml, in
 | pump_node | 1.0376 | 1.0763 | 1.0055 | pF | schematic |
 | control_node | 1.1091 | 1.2123 | 1.0096 | pF | schematic |
 
-The rows of the transistor loop have no figure in the table. At tt and slow the
-mean offset still moved 3.54 and 8.60 ps between the last two 8-cycle windows
-after 48 cycles, so the loop bench withheld its lock offset, spread and pump
-comparison, and at fast it stopped at its preset hold check. The same run gave
-a largest difference from the model of 14.22% at tt and 28.13% at slow, a
-control-node ripple of 13.99 and 12.0 mV, and 12.72 mW of supply power at tt.
+The loop rows come from the loop bench's two runs. The lock offset, spread
+and drift and the comparison with the pump's balance are read on the settling
+run, which keeps the detector, pump, filter and bias on transistors with a
+behavioural oscillator and dividers fitted at the corner. The count of tank
+cycles per fb period, the share of the phase error corrected, the ripple and
+the power are read on ten reference cycles of the whole loop on transistors.
+The model's agreement is the larger of its differences from the two runs.
 
 Rows that are not met, and every part that is not built yet, are listed in
 `signoff/pending`, which CI prints.
@@ -124,7 +125,7 @@ match. `make lint` runs Verilator with `-Wall`.
 | Bench | What it runs |
 |---|---|
 | `model` | measures every block at the corner (band table, pump currents against output voltage and trim code, leakage, detector overlap, divider delay and ripple, filter, forcing cell, start-up), fits the model, and locks it from reset under the logic in Icarus and cocotb at 187.5, 192.1875 and 196.875 MHz; prints `bw_mhz`, `pm_deg` and `lock_us` for each reference |
-| `loop` | the same fit over the two bands around 6.25 GHz, then the whole transistor loop preset from the model's settled state, corrected against the tank as loaded in the loop, and released with a 75 ps phase error; prints the settled offset and spread, the drift between the last two 8-cycle windows, the control-node ripple, power, and the largest cycle-by-cycle difference from the model |
+| `loop` | the same fit over the two bands around 6.25 GHz and a settled tank run of the chosen band, then two runs. The settling run keeps the bias, detector, pump, filter, forcing cell and last TSPC stages on transistors with a behavioural oscillator and dividers fitted to the settled tank, and runs from the model's settled state after a 75 ps phase error until the model says the offset has settled. Ten reference cycles of the whole loop on transistors follow, preset from the settling run and started with the same error. Prints the settled offset, spread and drift and the pump's own balance (settling run), the tank cycles per fb period, the share of the error corrected, the control-node ripple and power (transistor run), and the largest cycle-by-cycle difference from the model over both |
 | `logic` | the cocotb cases that close the logic around the model on committed test parameter sets in `tests/cases/`, and the Icarus reset test; prints `failures` and `reset_unknowns` |
 | `osc`, `prescaler`, `pump`, `spur` and the block benches | as in `signoff/benches/` |
 
