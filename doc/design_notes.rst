@@ -464,9 +464,11 @@ Held tank 2 MHz below the settled tank run
 Two-run figures at the three corners
   The hand runs of the finished bench with the same fits (``python3
   benches/loop.py --corner CORNER --params``, one run each) gave the figures
-  below. The settling run's tail keeps the slow corner 12 ps from the pump's
-  balance, where the model's own step response is still 11 ps from its
-  settled offset after the same 65 cycles.
+  below, and the clean-clone sign-off run of commit e371a81 printed the same
+  values with less CPU time (see the table that follows). The settling run's
+  tail keeps the slow corner 12 ps from the pump's balance, where the model's
+  own step response is still 11 ps from its settled offset after the same 65
+  cycles.
 
   .. list-table::
      :header-rows: 1
@@ -555,7 +557,8 @@ user and system time), so they vary by about a third from run to run.
      - 360 to 600 s
      - 3, and 3 more for the pump trim fault
    * - loop (fit over two bands, settled tank, settling run and ten transistor cycles)
-     - about 1,200 to 1,300 s (960 to 1,010 s without the fit)
+     - 850 to 890 s in the clean-clone sign-off run of commit e371a81, and 1,200 to
+       1,300 s in hand runs while other runs shared the machine
      - 3
    * - logic
      - 167 to 229 s

@@ -29,7 +29,7 @@ are missing and says which tool or kit is missing.
 
 | Command | What it does |
 |---|---|
-| `make run` | fits the model at tt from the block benches, locks it from reset under the logic at three references, then fits it again and makes the loop bench's two runs from the model's settled state (about 30 CPU minutes) |
+| `make run` | fits the model at tt from the block benches, locks it from reset under the logic at three references, then fits it again and makes the loop bench's two runs from the model's settled state (about 25 CPU minutes) |
 | `make test` | runs the pytest tests of the model, the measurement code and the cocotb helpers |
 
 `make run CORNER=slow` runs the same at another corner. The model also runs
@@ -46,7 +46,7 @@ from a transistor bench. The jitter estimate and the logic's flow are not
 built, so their rows have no figure yet. The rows from bias_start down are the
 project's own, and the others are the specification's.
 
-Made by `doc/plots/results_table.py` from `signoff run signoff/clockgen.toml, in .ci/run on a clean clone of commit d951712`. A range is the least and greatest of the mismatch samples, and a blank cell is a corner that the row does not cover.
+Made by `doc/plots/results_table.py` from `signoff run signoff/clockgen.toml, in .ci/run on a clean clone of commit e371a81`. A range is the least and greatest of the mismatch samples, and a blank cell is a corner that the row does not cover.
 
 | Row | tt | slow | fast | Unit | Netlist |
 |---|---|---|---|---|---|
@@ -61,7 +61,12 @@ Made by `doc/plots/results_table.py` from `signoff run signoff/clockgen.toml, in
 | ref_spur_stretch | -83.57 | -84.97 | -82.03 | dBc | schematic |
 | static_error | 17.14 | 16.67 | 14.293 | ps | schematic |
 | static_error_mismatch | 12.093 to 27.08 | 10.223 to 25.261 | 8.792 to 24.711 | ps | schematic |
-| power | 12.718 |  |  | mW | schematic |
+| power | 12.722 |  |  | mW | schematic |
+| lock_typical | 1.73 |  |  | ps | schematic |
+| settle_typical | 1.54 |  |  | ps | schematic |
+| lock_corners | 1.73 | 12.45 | 0.24 | ps | schematic |
+| settle_corners | 1.54 | 1.63 | 1.43 | ps | schematic |
+| model_agreement | 10.88 | 13.62 | 11.3 | % | schematic |
 | logic_bench | 1 |  |  | tests | configured |
 | logic_reset | 0 |  |  | outputs | configured |
 | bias_start | 168.5 | 215.5 | 132.5 | ns | schematic |
@@ -74,6 +79,11 @@ Made by `doc/plots/results_table.py` from `signoff run signoff/clockgen.toml, in
 | filter_c1 | 35.0671 | 38.5806 | 31.5605 | pF | schematic |
 | pump_node | 1.0376 | 1.0763 | 1.0055 | pF | schematic |
 | control_node | 1.1091 | 1.2123 | 1.0096 | pF | schematic |
+| lock_drift | 0.68 | 0.42 | 0.85 | ps | schematic |
+| offset_vs_pump | 7.62 | 11.95 | 5.42 | ps | schematic |
+| vctrl_ripple | 13.95 | 12.1 | 16.66 | mV | schematic |
+| transistor_count | 0 | 0 | 0 | periods | schematic |
+| transistor_correction | 33.7 | 33 | 43.1 | % | schematic |
 
 The loop rows come from the loop bench's two runs. The lock offset, spread
 and drift and the comparison with the pump's balance are read on the settling
@@ -85,6 +95,9 @@ The model's agreement is the larger of its differences from the two runs.
 
 Rows that are not met, and every part that is not built yet, are listed in
 `signoff/pending`, which CI prints.
+
+The lock transient below is drawn by `doc/plots/make_plots.py` from the loop
+bench's work folder at tt in the same clean-clone run.
 
 ![Lock transient](doc/lock_transient.png)
 
@@ -140,7 +153,8 @@ holds each figure to the locked limits in `signoff/clockgen.limits.toml`. Only
 a last line of SIGNOFF PASS is signed off. SIGNOFF OPEN means that every
 failing item is on the pending list, so the design is not signed off.
 `signoff/prescaler.limits.toml` is the locked limit of the drawn prescaler,
-whose configuration comes with its layout.
+whose configuration comes with its layout. A clean-clone `bash .ci/run` of
+commit e371a81 took 1,819 s on 8 cores and ended SIGNOFF OPEN.
 
 ## Building and testing
 
@@ -150,7 +164,7 @@ whose configuration comes with its layout.
 | `make test` | runs the pytest tests (the test command) |
 | `make lint` | checks the generated register views and lints the logic |
 | `make logic` | runs the logic bench and the reset test |
-| `make run` | the model and the transistor loop at one corner |
+| `make run` | the model bench and the loop bench's two runs at one corner |
 | `make bench BENCH=osc CORNER=slow` | runs one bench at one corner through `signoff sim` |
 | `make startup` | runs bias, oscillator and dividers together from a zero state at every corner (outside CI) |
 | `make signoff` | runs the whole sign-off, as CI does |
