@@ -200,12 +200,16 @@ def tank_deck(ctx, band, levels):
 def tank_points(ctx, band, vctrl):
     """Settled tank frequency at vctrl, one step below it and two above.
 
-    The model's band table is read before the tank has settled, and the loop
-    has needed a higher control voltage than the model at every corner tried,
-    by 3 to 31 mV.
+    The extra point above gives room on the side where the loop settled in
+    every case run before the model's band table was moved to the settled
+    tank, by 3 to 31 mV above the model.
     """
     levels = (vctrl, vctrl - TANK_SPREAD, vctrl + TANK_SPREAD, vctrl + 2 * TANK_SPREAD)
-    folder = ctx.folder / "tank"
+    return np.array(levels), settled_frequencies(ctx, band, levels, ctx.folder / "tank")
+
+
+def settled_frequencies(ctx, band, levels, folder):
+    """Tank frequency over the last TANK_WINDOW of each level, the first held TANK_SETTLE."""
     deck_text, stop = tank_deck(ctx, band, levels)
     ngspice.run(deck_text, folder, "tank")
     wave = ngspice.read_wrdata(folder / "tank.dat", ("outp", "outn"))
@@ -219,8 +223,9 @@ def tank_points(ctx, band, vctrl):
         if inside.size < 0.9 * TANK_WINDOW * 5e9:
             raise edges.MeasurementError(f"tank run: {inside.size} tank cycles at {levels[index]:.4f} V")
         frequencies.append(edges.frequency(inside))
-    ctx.log("loop: settled tank " + ", ".join(f"{f / 1e9:.5f} GHz at {v:.4f} V" for v, f in zip(levels, frequencies)))
-    return np.array(levels), np.array(frequencies)
+    ctx.log(f"settled tank, band {band}: " + ", ".join(f"{f / 1e9:.5f} GHz at {v:.4f} V"
+                                                    for v, f in zip(levels, frequencies)))
+    return np.array(frequencies)
 
 
 def oscillator_table(voltages, frequencies):

@@ -42,6 +42,7 @@ STAIR_HOLD = 2.0e-9
 STAIR_SETTLE = 0.5e-9
 STAIR_EDGE = 50e-12
 STAIR_STEP = 2e-12
+SETTLE_LEVEL = 0.55
 
 # Pump table
 PUMP_VOUT = tuple(round(0.20 + 0.05 * index, 3) for index in range(16))
@@ -210,6 +211,13 @@ def band_table(ctx, cells, pool, bands=None):
         log(f"model: band {band:2d} " + " ".join(f"{value / 1e9:.4f}" for value in table[band])
             + f" GHz, swing {swings[band].min() * 1e3:.0f} mV, vctrl load {varactor[band] * 1e15:.1f} fF")
     return voltages, table, swings, varactor
+
+
+def settled_tank(ctx, band):
+    """Frequency of one band at SETTLE_LEVEL after the swing and the tail bias have settled."""
+    # Import the loop bench here, as main does, because it rearranges the module path
+    import loop
+    return float(loop.settled_frequencies(ctx, band, (SETTLE_LEVEL,), ctx.folder / "settled")[0])
 
 
 # Pump
@@ -630,17 +638,24 @@ def measure(ctx, target_hz=None):
 
         # Take the control node's load from the measured band nearest the middle of the range
         centre = target_hz or N_DIV * DIVIDER_FREF
-        distance = np.abs(table[:, list(voltages).index(0.55)] - centre)
-        middle = int(np.nanargmin(distance))
+        column = list(voltages).index(SETTLE_LEVEL)
+        middle = int(np.nanargmin(np.abs(table[:, column] - centre)))
 
-        log("model: dividers and detector beside pump, filter, forcing cell and start-up")
+        log("model: dividers, detector and settled tank beside pump, filter, forcing cell and start-up")
         chain = pool.submit(chain_values, ctx, swing, N_DIV * DIVIDER_FREF)
+        settled = pool.submit(settled_tank, ctx, middle)
         pump_vout, pump_up, pump_dn, pump_leak = pump_tables(ctx)
         filter_fit = filter_values(ctx)
         force_levels, force_ohm, force_leak = force_values(ctx)
         startup = startup_values(ctx, cells, N_DIV * DIVIDER_FREF, middle)
         pfd_reset = detector_values(ctx, DIVIDER_FREF)
         divider_delay, ripple = chain.result()
+
+        # Move every band by the settled tank's offset from the staircase, which reads it early
+        offset = settled.result() - table[middle, column]
+        table = table + offset
+        log(f"model: band {middle} at {SETTLE_LEVEL} V settles {offset / 1e6:+.2f} MHz from the staircase, "
+            "and every band is moved by that")
 
     return {
         "corner": ctx.corner or "unknown",
@@ -666,7 +681,8 @@ def measure(ctx, target_hz=None):
         "force_ohm": force_ohm,
         "force_leak_a": force_leak,
         "startup_s": startup,
-        "note": f"fitted by benches/model.py at corner {ctx.corner or 'unknown'}",
+        "note": f"fitted by benches/model.py at corner {ctx.corner or 'unknown'}, band table moved "
+                f"{offset / 1e6:+.2f} MHz to the settled tank",
     }
 
 

@@ -324,6 +324,20 @@ Phase capture against the measured ripple
   period after they moved, and the same test passes with 80 to 250 ps a stage
   from 5.5 to 6.8 GHz.
 
+Band table read before the tank settled
+  The staircase of the model bench holds each control voltage for 2 ns, while
+  the swing and the tail bias take tens of nanoseconds to settle after the
+  tank starts. In the two-run loop bench the settled tank needed 3 to 9 mV more
+  than the model at the three corners and 31 mV more at ff, 1.14 V, 125 C,
+  where the table ran 7.2 MHz high. The offset hardly depends on the band
+  (1.21, 1.27 and 1.23 MHz at tt in bands 9, 5 and 10), so the model bench
+  now holds the band nearest the target at 0.55 V for 48 ns, reads the settled
+  frequency and moves every band by the difference. That took -1.22 to
+  -2.34 MHz at the three corners (``python3 benches/model.py --corner CORNER``,
+  541 to 553 s of CPU, about 100 s more than before), and the loop bench's
+  settled tank then needed 0.4 mV less than the model at tt and 0.5 mV less
+  at ff, 1.14 V, 125 C (``python3 benches/model.py --loop``).
+
 cocotb rebuilt numpy in every run
   With PYTHONDONTWRITEBYTECODE set, cocotb's assertion rewriting recompiled
   numpy and scipy inside every simulation, which cost 3 to 4 s of CPU each.
@@ -373,11 +387,13 @@ Tank still moving after the operating point
   loop's DC operating point had failed, and ngspice started from its transient
   operating point, which leaves the oscillator's tail, its gate filter and the
   coupling networks unsettled. The bench
-  now holds the filter nodes for 60 ns, checks that the tank moves less than
-  0.5 MHz over the last held period, and corrects the preset with a secant
-  search of at most five held runs. The model's band table is read after
-  2.5 ns at each level of a staircase, before the tank has settled, so its
-  preset misses by 2.8 to 6.1 MHz and the search always takes a second run.
+  then held the filter nodes for 60 ns, checked that the tank moved less than
+  0.5 MHz over the last held period, and corrected the preset with a secant
+  search of at most five held runs. The model's band table was read after
+  2 ns at each level of a staircase, before the tank had settled, so its
+  preset missed by 2.8 to 6.1 MHz and the search always took a second run.
+  The model bench now moves its table to a settled point, as the note on the
+  band table under Model and logic describes.
 
 Offset at slow far from the pump's balance
   At slow the first reworked run settled towards -74.9 ps, where the pump bench
@@ -386,8 +402,9 @@ Offset at slow far from the pump's balance
   speeding up for tens of nanoseconds after the release as its bias settled,
   so the loop sat 9.1 mV below C1's node, and that 543 nA through R1 accounts
   for about -38 ps. The same mechanism shows in the model error of 25 to 72%.
-  Extrapolating the settled tank frequency from successive held periods, or a
-  much longer hold, would remove it; neither is built.
+  The bias was unsettled because the whole loop's DC operating point had
+  failed (see the transient operating point under the two-run loop bench),
+  and it no longer fails.
 
 Transient operating point without bound
   At tt with 187.5 and 196.875 MHz references the whole loop's operating point
@@ -418,9 +435,9 @@ Whole loop over 30 minutes a corner
   edges, as the pump bench drives it. The varactor load measured by the model
   bench sits on vctrl. The oscillator is fitted at the corner to a settled tank
   run of the chosen band with its real loads (48 ns at the model's settled
-  control voltage, then 8 ns at 30 mV either side), through a parabola over
-  those three points. The run starts from the model's settled state moved onto
-  that parabola, with the first reference edge 75 ps ahead of fb, and lasts as
+  control voltage, then 8 ns each at 30 mV below it and 30 and 60 mV above),
+  through a cubic over those four points. The run starts from the model's
+  settled state moved onto that cubic, with the first reference edge 75 ps ahead of fb, and lasts as
   many cycles as the model needs for its mean offset to move less than 1 ps
   between two 8-cycle windows (65 to 89 cycles at the three corners).
 
@@ -569,7 +586,8 @@ user and system time), so they vary by about a third from run to run.
 
 Loop bench at the ends of the reference range
   The two-run bench with its own fit ran once at tt with the lowest and the
-  highest reference (``python3 benches/model.py --loop --corner tt --fref
+  highest reference, before the model's band table was moved to the settled
+  tank (``python3 benches/model.py --loop --corner tt --fref
   187.5e6`` and ``--fref 196.875e6``, 1,227 and 1,212 s of CPU while other
   runs shared the machine), in bands 5 and 10. The settling runs took 89 and
   87 cycles and settled at -3.44 and -2.46 ps with 1.77 and 1.61 ps of spread
@@ -582,18 +600,20 @@ Loop bench at the ends of the reference range
   because they still drifted 3.9 and 3.5 ps after 48 cycles.
 
 Loop at ff, 1.14 V, 125 C
-  The two-run bench with its own fit ran once at this crossing with a 196.6 MHz
+  The two-run bench with its own fit ran at this crossing with a 196.6 MHz
   reference, the review's failing case (``python3 benches/model.py --loop
-  --fref 196.6e6`` with a crossing header, 1,301 s of CPU). In band 9 the
-  settling run took 120 cycles and settled at -2.37 ps with 2.04 ps of spread
-  and 0.89 ps of drift, 10.76 ps from the detector and pump's own balance at
-  the same pump voltage (+8.39 ps). On transistors every fb period held 32
-  tank cycles, and ten cycles removed 14.2% of the error against the model's
-  22.9%. The model differed from the settling run by 27.9% of the step, over
-  the 20% that the corners hold, because its band table ran 7.2 MHz above the
-  settled tank there. It put the loop at 0.636 V with 253 MHz/V, where the
-  settled tank locks at 0.667 V with 221 MHz/V. The control-node ripple was
+  --fref 196.6e6`` with a crossing header), once before and once after the
+  model's band table was moved to the settled tank (1,301 and 1,133 s of
+  CPU). The second run, in band 9, took 129 settling cycles and settled at
+  -1.46 ps with 2.14 ps of spread and 0.90 ps of drift, 9.81 ps from the
+  detector and pump's own balance at the same pump voltage (+8.35 ps). On
+  transistors every fb period held 32 tank cycles, and ten cycles removed
+  13.9% of the error against the model's 21.4%. The control-node ripple was
   29.1 mV, over the 25 mV that the project row holds at the three corners,
-  and the power 17.2 mW. The crossings are run again once the drawn prescaler
-  loads the tank.
-
+  and the power 17.2 mW. The model differed from the settling run by 26.0% of
+  the step, over the 20% that the corners hold. The first run, whose model
+  table ran 7.2 MHz high there, gave 27.9%, so the table was not the cause.
+  The model undershoots to -21 ps near cycle 60 where the settling run stays
+  within 2 ps of zero, so the model's loop is less damped than the settling
+  run at this crossing. The cause is not found. The crossings are run again
+  once the drawn prescaler loads the tank.
