@@ -571,11 +571,13 @@ user and system time), so they vary by about a third from run to run.
      - 170 to 200 s
      - 3
    * - model
-     - 360 to 600 s
+     - 433 to 440 s and 589 to 614 s in the clean-clone sign-off runs of commits
+       e371a81 and 2a32e56, where the later commit adds the settled tank point
      - 3, and 3 more for the pump trim fault
    * - loop (fit over two bands, settled tank, settling run and ten transistor cycles)
-     - 850 to 890 s in the clean-clone sign-off run of commit e371a81, and 1,200 to
-       1,300 s in hand runs while other runs shared the machine
+     - 850 to 888 s and 1,046 to 1,111 s in the clean-clone sign-off runs of
+       commits e371a81 and 2a32e56, and 1,200 to 1,300 s in hand runs while
+       other runs shared the machine
      - 3
    * - logic
      - 167 to 229 s

@@ -46,7 +46,7 @@ from a transistor bench. The jitter estimate and the logic's flow are not
 built, so their rows have no figure yet. The rows from bias_start down are the
 project's own, and the others are the specification's.
 
-Made by `doc/plots/results_table.py` from `signoff run signoff/clockgen.toml, in .ci/run on a clean clone of commit e371a81`. A range is the least and greatest of the mismatch samples, and a blank cell is a corner that the row does not cover.
+Made by `doc/plots/results_table.py` from `signoff run signoff/clockgen.toml, in .ci/run on a clean clone of commit 2a32e56`. A range is the least and greatest of the mismatch samples, and a blank cell is a corner that the row does not cover.
 
 | Row | tt | slow | fast | Unit | Netlist |
 |---|---|---|---|---|---|
@@ -54,19 +54,19 @@ Made by `doc/plots/results_table.py` from `signoff run signoff/clockgen.toml, in
 | range_high | 6.7146 | 6.5097 | 6.8883 | GHz | schematic |
 | band_overlap | 0.583 | 0.491 | 0.671 | band | schematic |
 | prescaler_range |  | 0 |  | points | schematic |
-| bandwidth | 2.5678 to 2.9126 | 2.5252 to 2.6211 | 3.2575 to 3.6716 | MHz | schematic |
-| phase_margin | 59.04 to 60.01 | 58.89 to 59.21 | 57.87 to 58.85 | deg | schematic |
-| lock_time | 10.786 to 11.397 | 10.53 to 11.397 | 10.53 to 12.027 | us | schematic |
+| bandwidth | 2.5396 to 2.9089 | 2.5054 to 2.8377 | 3.1971 to 3.4473 | MHz | schematic |
+| phase_margin | 59.05 to 60.08 | 57.94 to 59.29 | 58.43 to 59.07 | deg | schematic |
+| lock_time | 10.855 to 11.397 | 10.855 to 11.397 | 10.786 to 12.368 | us | schematic |
 | ref_spur | -83.57 | -84.97 | -82.03 | dBc | schematic |
 | ref_spur_stretch | -83.57 | -84.97 | -82.03 | dBc | schematic |
 | static_error | 17.14 | 16.67 | 14.293 | ps | schematic |
 | static_error_mismatch | 12.093 to 27.08 | 10.223 to 25.261 | 8.792 to 24.711 | ps | schematic |
 | power | 12.722 |  |  | mW | schematic |
-| lock_typical | 1.73 |  |  | ps | schematic |
+| lock_typical | 1.81 |  |  | ps | schematic |
 | settle_typical | 1.54 |  |  | ps | schematic |
-| lock_corners | 1.73 | 12.45 | 0.24 | ps | schematic |
-| settle_corners | 1.54 | 1.63 | 1.43 | ps | schematic |
-| model_agreement | 10.88 | 13.62 | 11.3 | % | schematic |
+| lock_corners | 1.81 | 12.46 | 0.28 | ps | schematic |
+| settle_corners | 1.54 | 1.62 | 1.44 | ps | schematic |
+| model_agreement | 10.85 | 14.94 | 11.23 | % | schematic |
 | logic_bench | 1 |  |  | tests | configured |
 | logic_reset | 0 |  |  | outputs | configured |
 | bias_start | 168.5 | 215.5 | 132.5 | ns | schematic |
@@ -79,11 +79,11 @@ Made by `doc/plots/results_table.py` from `signoff run signoff/clockgen.toml, in
 | filter_c1 | 35.0671 | 38.5806 | 31.5605 | pF | schematic |
 | pump_node | 1.0376 | 1.0763 | 1.0055 | pF | schematic |
 | control_node | 1.1091 | 1.2123 | 1.0096 | pF | schematic |
-| lock_drift | 0.68 | 0.42 | 0.85 | ps | schematic |
-| offset_vs_pump | 7.62 | 11.95 | 5.42 | ps | schematic |
-| vctrl_ripple | 13.95 | 12.1 | 16.66 | mV | schematic |
+| lock_drift | 0.68 | 0.57 | 0.86 | ps | schematic |
+| offset_vs_pump | 7.7 | 11.98 | 5.46 | ps | schematic |
+| vctrl_ripple | 13.94 | 12.09 | 16.66 | mV | schematic |
 | transistor_count | 0 | 0 | 0 | periods | schematic |
-| transistor_correction | 33.7 | 33 | 43.1 | % | schematic |
+| transistor_correction | 33.9 | 34.2 | 43.1 | % | schematic |
 
 The loop rows come from the loop bench's two runs. The lock offset, spread
 and drift and the comparison with the pump's balance are read on the settling
@@ -154,7 +154,7 @@ a last line of SIGNOFF PASS is signed off. SIGNOFF OPEN means that every
 failing item is on the pending list, so the design is not signed off.
 `signoff/prescaler.limits.toml` is the locked limit of the drawn prescaler,
 whose configuration comes with its layout. A clean-clone `bash .ci/run` of
-commit e371a81 took 1,819 s on 8 cores and ended SIGNOFF OPEN.
+commit 2a32e56 took 2,120 s on 8 cores and ended SIGNOFF OPEN.
 
 ## Building and testing
 
