@@ -469,8 +469,8 @@ Transient operating point of the whole loop
   the last two held periods.
 
 Held tank 2 MHz below the settled tank run
-  With the DC operating point, the held tank ran 2.1, 1.8 and 2.2 MHz below the
-  settled tank run at the same control voltage at tt, slow and fast, so every
+  With the DC operating point, the held tank in the same hand runs ran 2.1, 1.8
+  and 2.2 MHz below the settled tank run at the same control voltage at tt, slow and fast, so every
   corner needed a second held run of the whole loop. The secant search now runs
   inside the one ngspice run. It pauses before the release, shifts the pump
   and C1 holds by the step, moves their release three reference periods on,

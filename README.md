@@ -91,6 +91,9 @@ run, which keeps the detector, pump, filter and bias on transistors with a
 behavioural oscillator and dividers fitted at the corner. The count of tank
 cycles per fb period, the share of the phase error corrected, the ripple and
 the power are read on ten reference cycles of the whole loop on transistors.
+The ripple and the power are read over the last eight of those cycles while
+the loop is still correcting its 75 ps step, so they are not figures of a
+settled loop, and `signoff/pending` lists that as unbuilt.
 The model's agreement is the larger of its differences from the two runs.
 
 Rows that are not met, and every part that is not built yet, are listed in
