@@ -5,12 +5,14 @@ CONFIG ?= signoff/clockgen.toml
 CORNER ?= tt
 BLOCKS := bias pfd chargepump loopfilter vforce vco prescaler cml_divider cml_to_cmos tspc_divider outbuf
 XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
+MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
+KLAYOUT_PYTHON ?= $(PYTHON_EXE)
 NETLISTS := $(BLOCKS:%=build/netlist/%.spice)
 RTL := rtl/clockgen_regs_pkg.sv $(filter-out rtl/clockgen_regs_pkg.sv,$(wildcard rtl/*.sv))
 
-.PHONY: all setup setup-sim netlist run bench test lint regs logic startup signoff plots clean
+.PHONY: all setup setup-sim netlist layout extract run bench test lint regs logic startup signoff plots clean crossings
 
-all: netlist
+all: netlist layout
 
 # Install the Python packages and check the tools
 setup:
@@ -28,13 +30,35 @@ build/netlist/%.spice: design/%.sch | setup-sim
 	  --tcl 'set undo_type memory; set top_is_subckt 1' -o build/netlist $<
 	@test -s $@ || { echo "xschem wrote no netlist for $<"; exit 1; }
 
+# Draw the prescaler in Magic, then add the EXTBlock layer that Magic leaves out.
+# The script writes the GDS last, so a GDS exists only when every step ran.
+layout: build/layout/prescaler.gds
+
+build/layout/prescaler.gds: layout/prescaler.tcl layout/extblock.py
+	@test -n "$(KLAYOUT_PYTHON)" || { echo "set PYTHON_EXE to a Python with the klayout module"; exit 1; }
+	@mkdir -p build/layout
+	cd build/layout && rm -f *.mag *.gds && \
+	  magic -dnull -noconsole -rcfile $(MAGICRC) ../../layout/prescaler.tcl < /dev/null > magic.log 2>&1; \
+	  grep "magic drc" magic.log; test -s prescaler.gds || { tail -20 magic.log; exit 1; }
+	$(KLAYOUT_PYTHON) layout/extblock.py $@
+
+# Extracted prescaler, with its parallel fingers merged for the benches
+extract: build/extracted/prescaler_merged.spice
+
+build/extracted/prescaler_merged.spice: build/layout/prescaler.gds build/netlist/prescaler.spice layout/extract.tcl layout/merge_fingers.py
+	@mkdir -p build/extracted
+	cd build/layout && rm -f prescaler_magic.spice && \
+	  magic -dnull -noconsole -rcfile $(MAGICRC) ../../layout/extract.tcl < /dev/null > extract.log 2>&1; \
+	  test -s prescaler_magic.spice || { tail -20 extract.log; exit 1; }
+	$(PYTHON) layout/merge_fingers.py build/layout/prescaler_magic.spice $@ --schematic build/netlist/prescaler.spice
+
 # Run one bench at one corner, for example: make bench BENCH=osc CORNER=slow
-bench: netlist
+bench: netlist extract
 	@test -n "$(BENCH)" || { echo "set BENCH"; exit 1; }
 	signoff sim $(CONFIG) $(BENCH) --corner $(CORNER)
 
 # Fit the model at one corner, lock it from reset under the logic, then run the transistor loop
-run: netlist
+run: netlist extract
 	$(PYTHON) benches/model.py --corner $(CORNER)
 	$(PYTHON) benches/model.py --loop --corner $(CORNER) --folder build/runs/loop/$(CORNER)
 
@@ -53,15 +77,19 @@ logic: setup-sim
 	$(PYTHON) benches/logic.py
 
 # Joint zero-state start of bias, oscillator and dividers at every corner (outside CI)
-startup: netlist
+startup: netlist extract
 	@status=0; for corner in tt slow fast; do \
 	  $(PYTHON) benches/startup.py --corner $$corner || status=1; \
 	done; exit $$status
 
-signoff: netlist
+# Each block's shortest bench at the crossings, on the extracted prescaler (outside CI)
+crossings: netlist extract
+	$(PYTHON) benches/crossings.py $(if $(PRESCALER),--prescaler $(PRESCALER)) $(if $(JOBS),--jobs $(JOBS))
+
+signoff: netlist extract
 	signoff run $(CONFIG)
 
-plots: netlist
+plots: netlist extract
 	$(PYTHON) doc/plots/make_plots.py
 
 clean:

@@ -4,6 +4,7 @@
 import argparse
 import re
 import sys
+import threading
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
@@ -19,6 +20,15 @@ COUNT_CYCLES = 64
 SPARE_CYCLES = 4
 STEPS_PER_CYCLE = 60
 NEEDED = ("prescaler", "cml_divider", "cml_to_cmos", "tspc_divider", "bias", "vco", "outbuf")
+SOURCE_RESISTANCE = 200.0
+
+# Divide range beyond the row, walked outward from its ends at the tank's swing
+RANGE_LOW_SEARCH = (4.5e9, 2.5e9)
+RANGE_HIGH_SEARCH = (7.5e9, 9.0e9, 12.0e9)
+RANGE_REFINEMENTS = 2
+
+# Sensitivity bisection from the tank's swing down towards zero
+SENSITIVITY_STEPS = 5
 
 
 class BenchError(RuntimeError):
@@ -141,42 +151,48 @@ def mean_current(time, current, mask):
     return float(-np.trapezoid(current[mask], time[mask]) / (time[mask][-1] - time[mask][0]) * 1e3)
 
 
-def sweep(context, bench, dut, frequencies, amplitude, common, resistance):
-    """Run one transient per input frequency and return rows of measured figures.
+def measure_point(chain, files, bench, dut, frequency, amplitude, common, resistance, name):
+    """Run one transient of the chain and return its row of measured figures.
 
-    Each row counts the output cycles of the cell under test over the count
+    The row counts the output cycles of the cell under test over the count
     window and marks a miscount where the count is not the exact share of
     the input cycles.
     """
-    header, netlist, folder = context.header_path.resolve(), context.netlist_path.resolve(), context.folder
-    chain = divider_chain(netlist, dut)
-    print(f"{bench}: corner {context.corner or 'from sign-off'}, {amplitude * 1e3:.0f} mV a side", file=sys.stderr)
+    header, netlist, folder = files
     columns = ["clkp", "clkn", "pre_p", "pre_n", "div_p", "div_n", "i_dut", "i_load"]
     output, ratio = (("pre_p", "pre_n"), 2) if dut == "prescaler" else (("div_p", "div_n"), 4)
+    wave = f"{name}.txt"
+    deck = transient_deck(f"* {bench} at {frequency / 1e9:.3f} GHz, {amplitude * 1e3:.1f} mV", header, netlist,
+                          chain, wave, frequency, amplitude, common, resistance)
+    ngspice.run(deck, folder, name=name)
+    data = ngspice.read_wrdata(Path(folder) / wave, columns)
+    period = 1.0 / frequency
+    time = data["time"]
+    mask = window(time, SETTLE_CYCLES * period, (SETTLE_CYCLES + COUNT_CYCLES) * period)
+    cycles = count_cycles(time, data[output[0]], data[output[1]], period)
+    return {
+        "frequency": frequency,
+        "cycles": cycles,
+        "miscount": cycles != COUNT_CYCLES // ratio,
+        "dut_ma": mean_current(time, data["i_dut"], mask),
+        "swing": float(np.ptp(data[output[0]][mask])),
+        "common": float(np.mean(0.5 * (data[output[0]][mask] + data[output[1]][mask]))),
+        "input_swing": float(np.ptp(data["clkp"][mask])),
+    }
+
+
+def sweep(context, bench, dut, frequencies, amplitude, common, resistance):
+    """Run one transient per input frequency and return rows of measured figures."""
+    files = (context.header_path.resolve(), context.netlist_path.resolve(), context.folder)
+    chain = divider_chain(files[1], dut)
+    print(f"{bench}: corner {context.corner or 'from sign-off'}, {amplitude * 1e3:.0f} mV a side", file=sys.stderr)
     rows = []
     for frequency in frequencies:
         name = f"f{frequency / 1e9:.2f}".replace(".", "p")
-        wave = f"{name}.txt"
-        deck = transient_deck(f"* {bench} at {frequency / 1e9:.2f} GHz", header, netlist, chain, wave,
-                              frequency, amplitude, common, resistance)
-        ngspice.run(deck, folder, name=name)
-        data = ngspice.read_wrdata(Path(folder) / wave, columns)
-        period = 1.0 / frequency
-        time = data["time"]
-        mask = window(time, SETTLE_CYCLES * period, (SETTLE_CYCLES + COUNT_CYCLES) * period)
-        cycles = count_cycles(time, data[output[0]], data[output[1]], period)
-        rows.append({
-            "frequency": frequency,
-            "cycles": cycles,
-            "miscount": cycles != COUNT_CYCLES // ratio,
-            "dut_ma": mean_current(time, data["i_dut"], mask),
-            "swing": float(np.ptp(data[output[0]][mask])),
-            "common": float(np.mean(0.5 * (data[output[0]][mask] + data[output[1]][mask]))),
-            "input_swing": float(np.ptp(data["clkp"][mask])),
-        })
-        print(f"{bench}: {frequency / 1e9:.2f} GHz in, {cycles} output cycles of {dut} in {COUNT_CYCLES} "
-              f"input cycles, {rows[-1]['dut_ma']:.3f} mA", file=sys.stderr)
-    return rows, (header, netlist, folder)
+        rows.append(measure_point(chain, files, bench, dut, frequency, amplitude, common, resistance, name))
+        print(f"{bench}: {frequency / 1e9:.2f} GHz in, {rows[-1]['cycles']} output cycles of {dut} in "
+              f"{COUNT_CYCLES} input cycles, {rows[-1]['dut_ma']:.3f} mA", file=sys.stderr)
+    return rows, files
 
 
 def summary(rows):
@@ -196,6 +212,106 @@ def summary(rows):
         if len(current) > len(best):
             best = list(current)
     return miscounts, best
+
+
+def range_edge(divides, edge, search, refinements):
+    """Farthest frequency from edge that still divides, and whether the search ran out of points.
+
+    divides(frequency) runs one point. The walk goes out through search in
+    order and stops at the first failure, then halves the gap between the
+    last pass and that failure refinements times. The result is always a
+    frequency that divided (edge itself when the first step fails), so the
+    passing run from edge to it has no failed point in it.
+    """
+    passing = edge
+    for frequency in search:
+        if not divides(frequency):
+            failing = frequency
+            break
+        passing = frequency
+    else:
+        return passing, True
+
+    for _ in range(refinements):
+        middle = 0.5 * (passing + failing)
+        if divides(middle):
+            passing = middle
+        else:
+            failing = middle
+    return passing, False
+
+
+def smallest_drive(divides, band, probes, drive, steps):
+    """Smallest drive found to divide at every band point, or None when the full drive does not.
+
+    divides(frequencies, amplitude) returns one pass flag per frequency. The
+    bisection runs a fixed number of steps between zero and drive on the
+    probes alone, trying the probe that failed last first. Its lowest passing
+    amplitude is then confirmed over the whole band, and each failed confirm
+    steps back up to the next amplitude that passed the probes, ending at
+    drive itself.
+    """
+    low, high = 0.0, drive
+    candidates = [drive]
+    order = list(probes)
+    for _ in range(steps):
+        middle = 0.5 * (low + high)
+        failed = next((frequency for frequency in order if not divides([frequency], middle)[0]), None)
+        if failed is None:
+            high = middle
+            candidates.append(middle)
+        else:
+            low = middle
+            order.remove(failed)
+            order.insert(0, failed)
+
+    for amplitude in reversed(candidates):
+        if all(divides(list(band), amplitude)):
+            return amplitude
+    return None
+
+
+class Probe:
+    """Divide-by-two checks of single points, each run once and kept.
+
+    Every point runs in a folder of its own, because ngspice.run rewrites
+    .spiceinit in its folder and two runs sharing one could read it half
+    written.
+    """
+
+    def __init__(self, files, common, folder, workers=2):
+        self.header, self.netlist = files[0], files[1]
+        self.chain = divider_chain(self.netlist, "prescaler")
+        self.common = common
+        self.folder = Path(folder)
+        self.workers = workers
+        self.slots = threading.BoundedSemaphore(workers)
+        self.results = {}
+
+    @staticmethod
+    def key(frequency, amplitude):
+        return round(frequency / 1e6), round(amplitude * 1e7)
+
+    def record(self, rows, amplitude):
+        for row in rows:
+            self.results[self.key(row["frequency"], amplitude)] = not row["miscount"]
+
+    def run(self, frequency, amplitude):
+        name = f"f{frequency / 1e9:.3f}_{amplitude * 1e3:.1f}mv".replace(".", "p")
+        files = (self.header, self.netlist, self.folder / name)
+        with self.slots:
+            row = measure_point(self.chain, files, "prescaler", "prescaler", frequency, amplitude, self.common,
+                                SOURCE_RESISTANCE, name)
+        print(f"prescaler: {frequency / 1e9:.3f} GHz in at {amplitude * 1e3:.1f} mV, {row['cycles']} output "
+              f"cycles in {COUNT_CYCLES} input cycles", file=sys.stderr)
+        self.record([row], amplitude)
+
+    def __call__(self, frequencies, amplitude):
+        missing = [frequency for frequency in frequencies if self.key(frequency, amplitude) not in self.results]
+        with ThreadPoolExecutor(max_workers=self.workers) as pool:
+            for job in [pool.submit(self.run, frequency, amplitude) for frequency in missing]:
+                job.result()
+        return [self.results[self.key(frequency, amplitude)] for frequency in frequencies]
 
 
 def input_capacitance(bench, header, netlist, folder, frequency):
@@ -275,13 +391,14 @@ def main():
         print("prescaler: tank swing over the bands at both ends of the control window", file=sys.stderr)
         drive = tank_drive(context)
         print(f"prescaler: smallest tank swing {drive * 1e3:.0f} mV a side", file=sys.stderr)
-        rows, files = sweep(context, "prescaler", "prescaler", frequencies, drive, vdd, 200.0)
+        rows, files = sweep(context, "prescaler", "prescaler", frequencies, drive, vdd, SOURCE_RESISTANCE)
         cin, _ = input_capacitance("prescaler", *files, 6.15e9)
+        miscounts, passing = summary(rows)
+        margins = search_margins(files, vdd, context.folder / "search", rows, frequencies, drive, miscounts)
     except (ngspice.SimulationError, edges.MeasurementError, BenchError, OSError) as error:
         print(f"prescaler: {error}", file=sys.stderr)
         return 1
 
-    miscounts, passing = summary(rows)
     print(f"miscounts = {miscounts}")
     print(f"drive_mv = {drive * 1e3:.1f}")
     if passing:
@@ -292,7 +409,52 @@ def main():
     print(f"common_v = {np.mean([row['common'] for row in rows]):.3f}")
     print(f"input_swing_mv = {1e3 * min(row['input_swing'] for row in rows):.0f}")
     print(f"cin_ff = {cin * 1e15:.2f}")
+    if margins:
+        low, high, sensitivity = margins
+        print(f"range_low_ghz = {low / 1e9:.3f}")
+        print(f"range_high_ghz = {high / 1e9:.3f}")
+        if sensitivity is not None:
+            print(f"sensitivity_mv = {sensitivity * 1e3:.1f}")
     return 0
+
+
+def search_margins(files, common, folder, rows, frequencies, drive, miscounts):
+    """Range edges beyond the row and the sensitivity over it, or None when the row itself misses.
+
+    The range walk and the sensitivity bisection run side by side, and the
+    probe holds every run to two ngspice processes.
+    """
+    if miscounts:
+        print("prescaler: the row misses at the tank's swing, so neither the range beyond it nor the "
+              "sensitivity is searched", file=sys.stderr)
+        return None
+
+    probe = Probe(files, common, folder)
+    probe.record(rows, drive)
+    low_search = [frequency for frequency in RANGE_LOW_SEARCH if frequency < frequencies[0]]
+    high_search = [frequency for frequency in RANGE_HIGH_SEARCH if frequency > frequencies[-1]]
+    probes = (frequencies[0], frequencies[-1], frequencies[len(frequencies) // 2])
+
+    def walk(edge, search):
+        return range_edge(lambda frequency: probe([frequency], drive)[0], edge, search, RANGE_REFINEMENTS)
+
+    # Walk both ends and bisect the drive at once
+    with ThreadPoolExecutor(max_workers=2) as pool:
+        walks = pool.submit(lambda: (walk(frequencies[0], low_search), walk(frequencies[-1], high_search)))
+        bisection = pool.submit(smallest_drive, probe, frequencies, probes, drive, SENSITIVITY_STEPS)
+        (low, low_bound), (high, high_bound) = walks.result()
+        sensitivity = bisection.result()
+
+    # Report the ends that the walk reached without a failure
+    for reached, frequency, side in ((low_bound, low, "down"), (high_bound, high, "up")):
+        if reached:
+            print(f"prescaler: divides {side} to {frequency / 1e9:.3f} GHz, the last point of the search, "
+                  "so that figure is the search bound and not an edge", file=sys.stderr)
+    if sensitivity is None:
+        print("prescaler: no drive up to the tank's swing divides over the whole row", file=sys.stderr)
+    else:
+        print(f"prescaler: divides over the whole row from {sensitivity * 1e3:.1f} mV a side", file=sys.stderr)
+    return low, high, sensitivity
 
 
 if __name__ == "__main__":

@@ -22,14 +22,6 @@ C {sg13g2_pr/cap_cmim.sym} 420 0 0 0 {name=C_couple_n model=cap_cmim w=10e-6 l=1
 C {lab_pin.sym} 420 -30 0 0 {name=l3 lab=gate_n}
 C {lab_pin.sym} 420 30 0 0 {name=l4 lab=clkn}
 T {about 150 fF, 2.5x the clock gate, bottom plate on the tank side} 460 40 0 0 0.2 0.2 {}
-C {capa.sym} 840 0 0 0 {name=Cw_clkp m=1 value=3f footprint=1206 device="wire load"}
-C {lab_pin.sym} 840 -30 0 0 {name=l5 lab=clkp}
-C {lab_pin.sym} 840 30 0 0 {name=l6 lab=vss}
-T {bottom plate estimate of the coupling capacitor, on the tank side} 880 40 0 0 0.2 0.2 {}
-C {capa.sym} 1260 0 0 0 {name=Cw_clkn m=1 value=3f footprint=1206 device="wire load"}
-C {lab_pin.sym} 1260 -30 0 0 {name=l7 lab=clkn}
-C {lab_pin.sym} 1260 30 0 0 {name=l8 lab=vss}
-T {bottom plate estimate of the coupling capacitor, on the tank side} 1300 40 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 1680 0 0 0 {name=R_gate_p w=0.5e-6 l=19e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 1680 -30 0 0 {name=l9 lab=ibias}
 C {lab_pin.sym} 1680 30 0 0 {name=l10 lab=gate_p}
@@ -46,33 +38,25 @@ C {sg13g2_pr/cap_cmim.sym} 420 260 0 0 {name=C_level model=cap_cmim w=10e-6 l=10
 C {lab_pin.sym} 420 230 0 0 {name=l15 lab=ibias}
 C {lab_pin.sym} 420 290 0 0 {name=l16 lab=vss}
 T {holds the clock bias steady against the clock} 460 300 0 0 0.2 0.2 {}
-C {capa.sym} 840 260 0 0 {name=Cw_gate_p m=1 value=2f footprint=1206 device="wire load"}
-C {lab_pin.sym} 840 230 0 0 {name=l17 lab=gate_p}
-C {lab_pin.sym} 840 290 0 0 {name=l18 lab=vss}
-T {wire estimate, coupling capacitor to clock pair} 880 300 0 0 0.2 0.2 {}
-C {capa.sym} 1260 260 0 0 {name=Cw_gate_n m=1 value=2f footprint=1206 device="wire load"}
-C {lab_pin.sym} 1260 230 0 0 {name=l19 lab=gate_n}
-C {lab_pin.sym} 1260 290 0 0 {name=l20 lab=vss}
-T {wire estimate, coupling capacitor to clock pair} 1300 300 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1680 260 0 0 {name=M_diode l=0.5u w=2u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1680 260 0 0 {name=M_diode l=0.5u w=1.5u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1700 230 0 1 {name=l21 lab=mirror}
 C {lab_pin.sym} 1660 260 0 0 {name=l22 lab=mirror}
 C {lab_pin.sym} 1700 290 0 1 {name=l23 lab=vss}
 C {lab_pin.sym} 1700 260 0 1 {name=l24 lab=vss}
-T {sinks the 50 uA bias, 25 uA/um like the tails} 1720 300 0 0 0.2 0.2 {}
+T {sinks the 50 uA bias; 1.5 um sets the tails at 32x} 1720 300 0 0 0.2 0.2 {}
 T {Master latch, tracks when clkp is high} 0 520 0 0 0.4 0.4 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 0 580 0 0 {name=Mmaster_load_p l=0.13u w=5u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 580 0 0 {name=Mmaster_load_p l=0.13u w=6.7u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 20 610 0 1 {name=l25 lab=master_q}
 C {lab_pin.sym} -20 580 0 0 {name=l26 lab=vss}
 C {lab_pin.sym} 20 550 0 1 {name=l27 lab=vdd}
 C {lab_pin.sym} 20 580 0 1 {name=l28 lab=vdd}
-T {triode load, gate at vss, 0.3 to 0.5 V swing at 1.2 mA over corners} 40 620 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 420 580 0 0 {name=Mmaster_load_n l=0.13u w=5u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {triode load, gate at vss, sized with the tails for the extracted wiring load} 40 620 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 420 580 0 0 {name=Mmaster_load_n l=0.13u w=6.7u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 440 610 0 1 {name=l29 lab=master_qb}
 C {lab_pin.sym} 400 580 0 0 {name=l30 lab=vss}
 C {lab_pin.sym} 440 550 0 1 {name=l31 lab=vdd}
 C {lab_pin.sym} 440 580 0 1 {name=l32 lab=vdd}
-T {triode load, gate at vss, 0.3 to 0.5 V swing at 1.2 mA over corners} 460 620 0 0 0.2 0.2 {}
+T {triode load, gate at vss, sized with the tails for the extracted wiring load} 460 620 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 840 580 0 0 {name=Mmaster_sample_p l=0.13u w=24u ng=12 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 860 550 0 1 {name=l33 lab=master_qb}
 C {lab_pin.sym} 820 580 0 0 {name=l34 lab=outn}
@@ -114,36 +98,20 @@ C {lab_pin.sym} 860 810 0 1 {name=l57 lab=master_tail}
 C {lab_pin.sym} 820 840 0 0 {name=l58 lab=mirror}
 C {lab_pin.sym} 860 870 0 1 {name=l59 lab=vss}
 C {lab_pin.sym} 860 840 0 1 {name=l60 lab=vss}
-T {24x the diode, 1.2 mA tail} 880 880 0 0 0.2 0.2 {}
-C {capa.sym} 1260 840 0 0 {name=Cw_master_q m=1 value=3f footprint=1206 device="wire load"}
-C {lab_pin.sym} 1260 810 0 0 {name=l61 lab=master_q}
-C {lab_pin.sym} 1260 870 0 0 {name=l62 lab=vss}
-T {wire estimate, latch output to its loads} 1300 880 0 0 0.2 0.2 {}
-C {capa.sym} 1680 840 0 0 {name=Cw_master_qb m=1 value=3f footprint=1206 device="wire load"}
-C {lab_pin.sym} 1680 810 0 0 {name=l63 lab=master_qb}
-C {lab_pin.sym} 1680 870 0 0 {name=l64 lab=vss}
-T {wire estimate, latch output to its loads} 1720 880 0 0 0.2 0.2 {}
-C {capa.sym} 2100 840 0 0 {name=Cw_master_sample m=1 value=1f footprint=1206 device="wire load"}
-C {lab_pin.sym} 2100 810 0 0 {name=l65 lab=master_sample}
-C {lab_pin.sym} 2100 870 0 0 {name=l66 lab=vss}
-T {wire estimate} 2140 880 0 0 0.2 0.2 {}
-C {capa.sym} 0 1100 0 0 {name=Cw_master_hold m=1 value=1f footprint=1206 device="wire load"}
-C {lab_pin.sym} 0 1070 0 0 {name=l67 lab=master_hold}
-C {lab_pin.sym} 0 1130 0 0 {name=l68 lab=vss}
-T {wire estimate} 40 1140 0 0 0.2 0.2 {}
+T {32x the diode, 1.6 mA tail} 880 880 0 0 0.2 0.2 {}
 T {Slave latch, tracks when clkn is high} 0 1360 0 0 0.4 0.4 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 0 1420 0 0 {name=Mslave_load_p l=0.13u w=5u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 1420 0 0 {name=Mslave_load_p l=0.13u w=6.7u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 20 1450 0 1 {name=l69 lab=outp}
 C {lab_pin.sym} -20 1420 0 0 {name=l70 lab=vss}
 C {lab_pin.sym} 20 1390 0 1 {name=l71 lab=vdd}
 C {lab_pin.sym} 20 1420 0 1 {name=l72 lab=vdd}
-T {triode load, gate at vss, 0.3 to 0.5 V swing at 1.2 mA over corners} 40 1460 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 420 1420 0 0 {name=Mslave_load_n l=0.13u w=5u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {triode load, gate at vss, sized with the tails for the extracted wiring load} 40 1460 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 420 1420 0 0 {name=Mslave_load_n l=0.13u w=6.7u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 440 1450 0 1 {name=l73 lab=outn}
 C {lab_pin.sym} 400 1420 0 0 {name=l74 lab=vss}
 C {lab_pin.sym} 440 1390 0 1 {name=l75 lab=vdd}
 C {lab_pin.sym} 440 1420 0 1 {name=l76 lab=vdd}
-T {triode load, gate at vss, 0.3 to 0.5 V swing at 1.2 mA over corners} 460 1460 0 0 0.2 0.2 {}
+T {triode load, gate at vss, sized with the tails for the extracted wiring load} 460 1460 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 840 1420 0 0 {name=Mslave_sample_p l=0.13u w=24u ng=12 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 860 1390 0 1 {name=l77 lab=outn}
 C {lab_pin.sym} 820 1420 0 0 {name=l78 lab=master_q}
@@ -185,20 +153,4 @@ C {lab_pin.sym} 860 1650 0 1 {name=l101 lab=slave_tail}
 C {lab_pin.sym} 820 1680 0 0 {name=l102 lab=mirror}
 C {lab_pin.sym} 860 1710 0 1 {name=l103 lab=vss}
 C {lab_pin.sym} 860 1680 0 1 {name=l104 lab=vss}
-T {24x the diode, 1.2 mA tail} 880 1720 0 0 0.2 0.2 {}
-C {capa.sym} 1260 1680 0 0 {name=Cw_outp m=1 value=5f footprint=1206 device="wire load"}
-C {lab_pin.sym} 1260 1650 0 0 {name=l105 lab=outp}
-C {lab_pin.sym} 1260 1710 0 0 {name=l106 lab=vss}
-T {wire estimate, latch output to its loads} 1300 1720 0 0 0.2 0.2 {}
-C {capa.sym} 1680 1680 0 0 {name=Cw_outn m=1 value=5f footprint=1206 device="wire load"}
-C {lab_pin.sym} 1680 1650 0 0 {name=l107 lab=outn}
-C {lab_pin.sym} 1680 1710 0 0 {name=l108 lab=vss}
-T {wire estimate, latch output to its loads} 1720 1720 0 0 0.2 0.2 {}
-C {capa.sym} 2100 1680 0 0 {name=Cw_slave_sample m=1 value=1f footprint=1206 device="wire load"}
-C {lab_pin.sym} 2100 1650 0 0 {name=l109 lab=slave_sample}
-C {lab_pin.sym} 2100 1710 0 0 {name=l110 lab=vss}
-T {wire estimate} 2140 1720 0 0 0.2 0.2 {}
-C {capa.sym} 0 1940 0 0 {name=Cw_slave_hold m=1 value=1f footprint=1206 device="wire load"}
-C {lab_pin.sym} 0 1910 0 0 {name=l111 lab=slave_hold}
-C {lab_pin.sym} 0 1970 0 0 {name=l112 lab=vss}
-T {wire estimate} 40 1980 0 0 0.2 0.2 {}
+T {32x the diode, 1.6 mA tail} 880 1720 0 0 0.2 0.2 {}

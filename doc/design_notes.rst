@@ -70,6 +70,100 @@ False miscount at 6.4 GHz
   counts (prescaler bench, slow). The window now opens half an input period
   before the first output edge, which the tests check at ratios 1, 2 and 4.
 
+Prescaler layout
+----------------
+
+Resistors without EXTBlock
+  LVS found no rppd in the first GDS, because Magic writes the kit's rppd
+  cells without the EXTBlock layer (111/0). Drawing that layer in the top
+  cell did not help, because Magic reads each cell's layers on their own when
+  it extracts the GDS. ``layout/extblock.py`` now draws it inside each
+  resistor cell, over the body and heads grown by 0.18 um, as Magic's own
+  output rule would.
+
+Extracted prescaler ten times the schematic's device count
+  Magic writes every finger as a device, 226 of them against the schematic's
+  19. With that netlist the oscillator bench took about 45 s a band run at
+  tt instead of 12 s (``signoff sim signoff/clockgen.toml osc --corner tt``,
+  stopped after four bands). ``make extract`` now extracts the GDS with Magic
+  (capacitance only), and ``layout/merge_fingers.py`` merges fingers that
+  share model, length, finger width and nets into one device with ng fingers,
+  summing widths and junction areas and perimeters. Both configurations
+  simulate that netlist (``extracted``), which signoff matches against the
+  schematic and Magic's own capacitance.
+
+Ports in Magic's order
+  Magic reads the ports back from the GDS in its own order (outp and outn
+  before clkp and clkn), while every bench connects the cell by position.
+  ``merge_fingers.py`` writes the ports in the schematic's order and stops
+  when the names differ.
+
+Extracted prescaler stopped at 6.0 GHz at slow
+  The first extraction put 34 fF on each latch output, 14.6 fF of it to the
+  other output, and 22 to 28 fF on each steered source (the node between a
+  clock pair and its sample or hold pair), against the 1 to 5 fF that the
+  schematic estimated. At slow the prescaler bench (hand run of the bench as
+  committed before the layout, 502 mV a side) counted 32 cycles up to
+  5.9 GHz and 20 to 25 from 6.0 to 6.8 GHz, where the schematic still divided
+  at 8.0 GHz (single points at slow, same drive). The same runs at 6.4 GHz
+  with parts of the extracted capacitance removed showed what mattered: the
+  cell divided without the capacitance on the outputs, without that on the
+  steered sources, or without the 46.6 fF that couples the two groups, and
+  failed without the capacitance on the tails or the clock gates. Three steps
+  followed.
+
+  * Signal rails that stop at their devices and trunks, and a source rail
+    between the two drain rails: 24 to 28 fF an output, still failing from
+    6.0 GHz.
+  * Rails of a row 0.9 um apart, source rail next to the diffusion: 22 to
+    26 fF an output and 5.0 to 5.4 fF from each output to a steered source,
+    dividing at 6.0 GHz and failing at 6.4 GHz.
+  * A third more current at lower load resistance: the mirror diode went from
+    2 um to 1.5 um, so the tails run at 32 times the bias, and the PMOS loads
+    from 5 um to 6.7 um. With the extracted capacitance kept, the cell then
+    divided at 6.8 and 7.2 GHz at slow (single points on the extracted
+    netlist with only those sizes changed).
+
+  The prescaler bench at slow then divides over the whole row on the
+  extracted layout (hand run with the corner header of sign-off, 0 of 14
+  points miscounted). The figures of the drawn cell are in the table that
+  follows.
+
+Extracted against schematic
+  Both columns come from hand runs of the prescaler bench as committed before
+  the layout, at slow with sign-off's corner header, on the final sizes (the
+  schematic column with the schematic's own wire estimates removed).
+
+  .. list-table::
+     :header-rows: 1
+
+     * - Figure at slow
+       - Schematic
+       - Extracted
+     * - points of 5.5 to 6.8 GHz that miscount
+       - 0
+       - 0
+     * - smallest tank swing, the drive (mV a side)
+       - 507.0
+       - 480.8
+     * - input capacitance seen by the tank at 6.15 GHz (fF a side)
+       - 52.00
+       - 63.44
+     * - output swing, least over the sweep (mV)
+       - 470
+       - 336
+     * - supply current of the prescaler (mA)
+       - 2.159
+       - 2.125
+
+Dummy poly too close
+  Magic's DRC found the mirror diode's end dummy 0.10 um from the first tail
+  row's (Gat.b, 0.18 um). The diode moved 0.6 um left.
+
+Metal3 notch between vias
+  Vias 0.6 um apart on one trunk, with landings wider than the trunk, left a
+  0.2 um notch (M3.b). The via2 landing now keeps to the trunk's width.
+
 Detector and pump, first cut
 ----------------------------
 

@@ -51,6 +51,15 @@ class Context:
             netlists = sorted((ROOT / "build" / "netlist").glob("*.spice"))
             if not netlists:
                 raise SimulationError("no cell netlists in build/netlist; run make netlist")
+
+            # Take the drawn prescaler from its extraction, as sign-off does, once it is built
+            extracted = ROOT / "build" / "extracted" / "prescaler_merged.spice"
+            if extracted.exists():
+                netlists = [extracted if path.name == "prescaler.spice" else path for path in netlists]
+                print(f"{bench}: prescaler from {extracted.relative_to(ROOT)}", file=sys.stderr)
+            else:
+                print(f"{bench}: prescaler from its schematic; make extract draws and extracts it",
+                      file=sys.stderr)
             self.netlist_path.write_text("".join(path.read_text() for path in netlists))
             self.vdd = {"tt": 1.2, "slow": 1.14, "fast": 1.26}[self.corner]
             self.signoff = False

@@ -155,15 +155,46 @@ signoff/clockgen.toml` runs every bench at the specification's corners and
 holds each figure to the locked limits in `signoff/clockgen.limits.toml`. Only
 a last line of SIGNOFF PASS is signed off. SIGNOFF OPEN means that every
 failing item is on the pending list, so the design is not signed off.
-`signoff/prescaler.limits.toml` is the locked limit of the drawn prescaler,
-whose configuration comes with its layout. A clean-clone `bash .ci/run` of
+`signoff run signoff/prescaler.toml` judges the drawn prescaler alone: DRC in
+the kit's KLayout deck, LVS, extraction and the locked row of
+`signoff/prescaler.limits.toml` on the extracted cell, with the second divider
+as its load. Both configurations simulate the extracted prescaler in every
+bench that uses it. A clean-clone `bash .ci/run` of
 commit 2a32e56 took 2,120 s on 8 cores and ended SIGNOFF OPEN.
+
+## Layout
+
+The prescaler is the one drawn block. `layout/prescaler.tcl` is a Magic script
+that paints its transistors finger by finger on shared diffusion strips,
+places the kit's rppd and cap_cmim generators for the clock coupling and bias
+network, and wires the rows with metal2 rails and metal3 trunks. Each pair is
+interdigitated on one strip in an ABBA order (the hold pairs ABAB), every
+device has one orientation, and each row ends in a poly dummy. The two tails
+are split into four rows of twelve units in alternating ABBA and BAAB order
+around one centroid. Ports are labelled on metal in the top cell.
+
+`make layout` runs the script in `build/layout/` and adds the EXTBlock layer
+that Magic leaves out of its GDS (`layout/extblock.py`). `make extract`
+extracts the GDS with Magic, capacitance only, and merges parallel fingers
+into the schematic's devices (`layout/merge_fingers.py`), which both
+configurations simulate. The picture below is drawn from the built GDS by
+`$PYTHON_EXE doc/plots/layout_plot.py --gds build/layout/prescaler.gds --cell
+prescaler --out doc/prescaler_layout.png`.
+
+| Cell | Width | Height | Area |
+|---|---|---|---|
+| prescaler | 49.02 um | 52.85 um | 2,591 um2 |
+
+![Prescaler layout](doc/prescaler_layout.png)
 
 ## Building and testing
 
 | Command | What it does |
 |---|---|
 | `make netlist` | netlists every leaf schematic in `design/` to `build/netlist/` |
+| `make layout` | draws the prescaler in Magic and writes `build/layout/prescaler.gds` |
+| `make extract` | extracts the prescaler to `build/extracted/prescaler_merged.spice` |
+| `make crossings` | runs each block's shortest bench at the crossings with the extracted prescaler (outside CI) |
 | `make test` | runs the pytest tests (the test command) |
 | `make lint` | checks the generated register views and lints the logic |
 | `make logic` | runs the logic bench and the reset test |
@@ -179,6 +210,7 @@ commit 2a32e56 took 2,120 s on 8 cores and ended SIGNOFF OPEN.
 | Folder | Contents |
 |---|---|
 | `design/` | one xschem schematic and symbol for each leaf block, the top level `clockgen.spice` and the coil model `coil.lib` |
+| `layout/` | the prescaler's Magic script, its extraction script and the two GDS and netlist fixes |
 | `benches/` | one bench script for each block, the model and loop bench, the logic bench, the staged behavioural loop (`loop_swaps.py`) and the measurement package `benchtools` |
 | `model/` | the edge-by-edge loop model, its linear analysis and its command line |
 | `rtl/` | the logic in SystemVerilog and the register description with its generator |
