@@ -343,7 +343,8 @@ def markdown(runs, lines, crossings, prescaler=""):
     parts += [f"| {line['crossing']} | {line['row']} | {line['figure']} | {line['value']} | {line['limit']} | "
               f"{line['unit']} | {line['result']} | {line['note']} |" for line in judged]
 
-    parts += ["", "## Benches", "", "| Crossing | Bench | Exit | CPU (s) | Figures | Error |", "|---|---|---|---|---|---|"]
+    parts += ["", "## Benches", "", "| Crossing | Bench | Exit | CPU (s) | Figures | Error |",
+              "|---|---|---|---|---|---|"]
     parts += [f"| {run.crossing} | {run.bench} | {run.code} | {run.cpu:.0f} | "
               f"{sum(len(values) for values in run.figures.values())} | {run.error} |" for run in runs]
     parts.append(f"\nTotal CPU {sum(run.cpu for run in runs):.0f} s over {len(runs)} bench runs.")
@@ -372,7 +373,8 @@ def main(argv=None):
                         help="bench to run, repeatable (every bench when omitted)")
     parser.add_argument("--jobs", type=int, default=2,
                         help="benches at once; osc and prescaler run two ngspice processes each")
-    parser.add_argument("--netlists", default=str(ROOT / "build" / "netlist"), help="folder of the leaf cell netlists")
+    parser.add_argument("--netlists", default=str(ROOT / "build" / "netlist"),
+                        help="folder of the leaf cell netlists")
     parser.add_argument("--folder", default=str(ROOT / "build" / "crossings"))
     parser.add_argument("--judge-only", action="store_true",
                         help="judge the runs already in the folder against the rows as they stand now")

@@ -384,8 +384,10 @@ def chain_deck(ctx, swing, tank_hz):
     stop = (CHAIN_START_CYCLES + CHAIN_CYCLES + 0.2) * N_DIV / tank_hz
     lines = ["* divider chain as in the loop",
              ctx.includes().rstrip(),
-             "* Raise gmin, because the TSPC stages' dynamic nodes have no DC path at the operating point",
-             ".options method=trap rshunt=1e12 gmin=1e-11",
+             "* Raise gmin, because the TSPC stages' dynamic nodes have no DC path at the operating point.",
+             "* The whole loop's shunt and iteration limit let gmin stepping finish with the extracted",
+             "* prescaler at tt, where the transient operating point otherwise never ends.",
+             ".options method=trap rshunt=1e11 gmin=1e-11 itl1=500",
              f"vdd vdd 0 {vdd}",
              "xbias vdd 0 vdd ibias_vco ibias_prescaler ibias_divider ibias_converter ibias_pump ibias_buffer bias",
              *sink_lines(["ibias_vco", "ibias_pump", "ibias_buffer"]),

@@ -220,8 +220,8 @@ def range_edge(divides, edge, search, refinements):
     divides(frequency) runs one point. The walk goes out through search in
     order and stops at the first failure, then halves the gap between the
     last pass and that failure refinements times. The result is always a
-    frequency that divided (edge itself when the first step fails), so the
-    passing run from edge to it has no failed point in it.
+    frequency that divided (edge itself when the first step fails); the
+    points between the tested ones are not run.
     """
     passing = edge
     for frequency in search:

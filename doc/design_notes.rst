@@ -125,14 +125,15 @@ Extracted prescaler stopped at 6.0 GHz at slow
     netlist with only those sizes changed).
 
   The prescaler bench at slow then divides over the whole row on the
-  extracted layout (hand run with the corner header of sign-off, 0 of 14
-  points miscounted). The figures of the drawn cell are in the table that
-  follows.
+  extracted layout (0 of 14 points miscounted in ``signoff run
+  signoff/prescaler.toml --only spec``). The figures of the drawn cell are in
+  the table that follows.
 
 Extracted against schematic
-  Both columns come from hand runs of the prescaler bench as committed before
-  the layout, at slow with sign-off's corner header, on the final sizes (the
-  schematic column with the schematic's own wire estimates removed).
+  The schematic column comes from a hand run of the prescaler bench as
+  committed before the layout, at slow with sign-off's corner header and the
+  final sizes, and the extracted column from ``signoff run
+  signoff/prescaler.toml --only spec`` at slow.
 
   .. list-table::
      :header-rows: 1
@@ -145,16 +146,80 @@ Extracted against schematic
        - 0
      * - smallest tank swing, the drive (mV a side)
        - 507.0
-       - 480.8
+       - 500.9
      * - input capacitance seen by the tank at 6.15 GHz (fF a side)
        - 52.00
        - 63.44
      * - output swing, least over the sweep (mV)
        - 470
-       - 336
+       - 337
      * - supply current of the prescaler (mA)
        - 2.159
-       - 2.125
+       - 2.116
+
+  The extra 11 fF a side on the tank moved the oscillator's bands down by
+  40 to 62 MHz at slow (hand runs of the osc bench at slow: 5.5009 to
+  6.5337 GHz on the schematic, 5.4612 to 6.4718 GHz extracted), and the least
+  band overlap stayed at 0.491 and 0.494. The loop's power was not measured on
+  the drawn design in a finished run; the prescaler's own current rose from
+  1.730 mA (clean-clone run of commit 2a32e56, slow) to 2.116 mA, about
+  0.44 mW at 1.14 V.
+
+Floating nets in the extraction
+  Dummy poly and the bodies of the rppd resistors come out of Magic as nets
+  that only capacitors reach. With them the oscillator bench at slow read a
+  band overlap of 0.242 and the second divider's bench at fast stopped with
+  a time step too small (``signoff sim`` runs). ``merge_fingers.py`` now ties
+  each such net to vss through 1e15 Ohm, and the hand run of the osc bench at
+  slow gives 0.494.
+
+Transient operating point without end at tt
+  In the clean-clone CI run of commit 8084e26 the model and loop benches at
+  tt never left the divider chain's transient operating point (over 40
+  minutes each, so that run was stopped). Merged devices whose drain and
+  source came out in name order made the chain's ``op`` take 2 minutes
+  instead of 7 s, so ``merge_fingers.py`` now orders and orients the merged
+  devices as the schematic does. The chain's transient still did not start
+  until its deck took the whole loop's options (rshunt 1e11, itl1 500), with
+  which gmin stepping finishes (hand runs of the chain deck at tt).
+
+Divide range and sensitivity
+  Beyond the 5.5 to 6.8 GHz row, the prescaler bench walks out at the tank's
+  swing to 4.5 and 2.5 GHz and to 7.5, 9 and 12 GHz, halves the gap to the
+  first failure twice, and prints ``range_low_ghz`` and ``range_high_ghz``.
+  Only those points are run, so the figures bound the range at the tested
+  points, and 2.5 or 12 GHz is the end of the search, not an edge.
+  ``sensitivity_mv`` is the smallest drive a side at which all 14 points
+  divide, from five bisection steps on 5.5, 6.2 and 6.8 GHz, confirmed at
+  every point, so it is known to about 31 mV. The search raises the bench's
+  CPU time to 950 to 1,370 s a run.
+
+  On the extracted cell the sensitivity is 146.8, 219.1 and 250.2 mV at tt,
+  slow and fast (clean-clone CI run of commit 8084e26, stopped before its
+  end, and ``signoff run signoff/prescaler.toml --only spec`` for slow),
+  against the project row's 205 mV, which is 3 dB under the smallest tank
+  swing found, 290.7 mV at ss, 1.14 V, -40 C. At slow the cell fails at
+  6.8 GHz at 187.8 mV, so it is limited by speed. At fast and at ff, 1.14 V,
+  125 C it is limited near 5.5 GHz, where the latch that the wiring load made
+  stronger runs close to its own frequency: at ff, 1.14 V, 125 C it divides
+  from 4.5 GHz up at the tank's swing and needs 549.9 mV. The misses are
+  listed in ``signoff/pending``.
+
+Crossings
+  ``make crossings`` runs each block's shortest bench once at ss, 1.14 V,
+  -40 C; ff, 1.14 V, 125 C; and typical transistors with slow and with fast
+  passives at 1.2 V, 27 C, with the extracted prescaler, and judges every
+  row that uses the bench's figures (``benches/crossings.py``, tables in
+  ``build/crossings/``). The run on the drawn design took 8,245 s of CPU over
+  40 bench runs, three at a time beside a CI run. Every bench ran, and every
+  row held but two at ff, 1.14 V, 125 C: the prescaler's sensitivity
+  (549.9 mV against 205) and the second divider's count (6 of 8 points),
+  whose bench drives the prescaler at a fixed 350 mV, below that sensitivity.
+  Both are listed in ``signoff/pending``. The smallest tank swings were
+  290.7 mV at ss, 1.14 V, -40 C and 394.3 mV with slow passives. An earlier
+  run of the same target on the schematic prescaler with the first sizes
+  (7,102 s of CPU) missed only the sensitivity at ff, 1.14 V, 125 C
+  (320.0 mV).
 
 Dummy poly too close
   Magic's DRC found the mirror diode's end dummy 0.10 um from the first tail
@@ -655,9 +720,11 @@ user and system time), so they vary by about a third from run to run.
    * - osc
      - 268 to 338 s
      - 3
-   * - prescaler (with its oscillator sweep for the drive)
-     - 445 to 661 s
-     - 1
+   * - prescaler (with its oscillator sweep for the drive, and from the drawn
+       prescaler on its range and sensitivity search)
+     - 445 to 661 s, and 950 to 1,370 s with the search in hand and crossing
+       runs while other runs shared the machine
+     - 4 (tt, slow and fast, and slow in the prescaler's own configuration)
    * - pump
      - 37 to 60 s (219 s for a mismatch sample that needs the retry)
      - 39

@@ -143,7 +143,12 @@ Second review of the plan
      - high
      - A configuration of kind analog holds the row on the extracted prescaler, and the loop
        bench uses that netlist.
-     - Not built yet: the prescaler layout and its configuration; the row stays pending.
+     - ``signoff/prescaler.toml``, of kind analog, runs DRC, LVS and extraction and the row's
+       bench on the extracted prescaler, and ``signoff/clockgen.toml`` simulates the same
+       extracted netlist in every bench that uses the prescaler and holds the row at slow on it
+       (``signoff run signoff/prescaler.toml``, 0 of 14 points miscounted). signoff still counts the
+       row in the analog configuration as unmeasured, because the oscillator and dividers of its
+       bench are not drawn, and that item is listed in ``signoff/pending``.
 
 Review of the first closed loop
 -------------------------------

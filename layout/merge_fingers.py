@@ -109,6 +109,42 @@ def reorder_ports(lines, schematic):
     raise NetlistError("no .subckt line")
 
 
+def follow_schematic(lines, schematic):
+    """Order and orient the merged devices as the schematic's.
+
+    Drain and source of a merged device come out in name order, which can
+    start ngspice's operating point search from the reverse orientation; the
+    schematic's own order and orientation keep the two netlists alike.
+    """
+    reference = []
+    for line in schematic:
+        match = MOS.match(line)
+        if match:
+            _, drain, gate, source, bulk, model, _ = match.groups()
+            reference.append((model.lower(), drain, gate, source, bulk))
+    devices, others = {}, []
+    for line in lines:
+        match = MOS.match(line)
+        if not match:
+            others.append(line)
+            continue
+        name, drain, gate, source, bulk, model, rest = match.groups()
+        devices[(model.lower(), gate, bulk, frozenset((drain, source)))] = (name, drain, source, rest)
+    ordered = []
+    for model, drain, gate, source, bulk in reference:
+        key = (model, gate, bulk, frozenset((drain, source)))
+        if key not in devices:
+            raise NetlistError(f"no extracted device for the schematic's {model} {drain} {gate} {source}")
+        name, first, _, rest = devices.pop(key)
+        if first != drain:
+            rest = re.sub(r"\b(ad|as|pd|ps)=", lambda m: {"ad": "as=", "as": "ad=", "pd": "ps=", "ps": "pd="}[m.group(1)], rest)
+        ordered.append(f"{name} {drain} {gate} {source} {bulk} {model} {rest}")
+    if devices:
+        raise NetlistError(f"{len(devices)} extracted devices have no match in the schematic")
+    start = next(index for index, line in enumerate(others) if line.lower().startswith(".subckt"))
+    return others[:start + 1] + ordered + others[start + 1:]
+
+
 def tie_floating(lines, ground="vss"):
     """Add a 1e15 Ohm resistor to ground on every net that only capacitors reach."""
     ports, reached, capacitive = [], set(), []
@@ -147,7 +183,9 @@ def main():
     try:
         lines = args.netlist.read_text().splitlines()
         merged, fingers, devices = merge(lines)
-        merged = reorder_ports(merged, args.schematic.read_text().splitlines())
+        schematic = args.schematic.read_text().splitlines()
+        merged = reorder_ports(merged, schematic)
+        merged = follow_schematic(merged, schematic)
         merged, floating = tie_floating(merged)
     except (OSError, NetlistError) as error:
         print(f"merge_fingers: {error}", file=sys.stderr)

@@ -58,3 +58,24 @@ def test_nets_that_only_capacitors_reach_are_tied_to_vss():
     assert count == 1
     assert "Rfloat0 dummy vss 1e15" in tied
     assert tied[-1] == ".ends"
+
+
+def test_devices_take_the_schematic_order_and_orientation():
+    lines, _, _ = merge_fingers.merge(EXTRACTED.splitlines())
+    schematic = [".subckt cell out in vss vdd",
+                 "XM2 out vss vdd vdd sg13_lv_pmos w=2.5u l=0.13u ng=1 m=1",
+                 "XM1 out in mid vss sg13_lv_nmos w=6u l=0.13u ng=3 m=1", ".ends"]
+    ordered = merge_fingers.follow_schematic(lines, schematic)
+    devices = [line for line in ordered if "sg13_lv" in line]
+    assert devices[0].split()[5] == "sg13_lv_pmos"
+    nmos = devices[1].split()
+    assert nmos[1:4] == ["out", "in", "mid"]
+    fields = dict(item.split("=") for item in nmos[6:])
+    # out is now the drain, so the areas follow it
+    assert fields["ad"] == "1.2p" and fields["as"] == "1.7p"
+
+
+def test_a_device_missing_from_the_schematic_fails():
+    lines, _, _ = merge_fingers.merge(EXTRACTED.splitlines())
+    with pytest.raises(merge_fingers.NetlistError):
+        merge_fingers.follow_schematic(lines, [".subckt cell out in vss vdd", ".ends"])

@@ -39,8 +39,10 @@ prints the band, the trim and the lock time, or the failure status.
 
 ## Results
 
-Every figure comes from the schematics with estimated wire loads, because no
-block is drawn yet. The model rows (bandwidth, phase margin, lock time) come
+The table is from the last clean-clone run before the prescaler was drawn, so
+every figure in it comes from schematics with estimated wire loads. The drawn
+prescaler's own figures, how far the oscillator moved with it and the
+crossings are in the design notes, each with the run that made it. The model rows (bandwidth, phase margin, lock time) come
 from the model fitted to block benches at the same corner, and every other row
 from a transistor bench. The jitter estimate and the logic's flow are not
 built, so their rows have no figure yet. The rows from bias_start down are the
