@@ -10,7 +10,7 @@ KLAYOUT_PYTHON ?= $(PYTHON_EXE)
 NETLISTS := $(BLOCKS:%=build/netlist/%.spice)
 RTL := rtl/clockgen_regs_pkg.sv $(filter-out rtl/clockgen_regs_pkg.sv,$(wildcard rtl/*.sv))
 
-.PHONY: all setup setup-sim netlist layout extract run bench test lint regs logic startup signoff plots clean crossings
+.PHONY: all setup setup-sim netlist layout extract run bench test lint regs logic startup signoff plots clean crossings loop-crossing prescaler-range band-check tspc-beyond
 
 all: netlist layout
 
@@ -85,6 +85,29 @@ startup: netlist extract
 # Each block's shortest bench at the crossings, on the extracted prescaler (outside CI)
 crossings: netlist extract
 	$(PYTHON) benches/crossings.py $(if $(PRESCALER),--prescaler $(PRESCALER)) $(if $(JOBS),--jobs $(JOBS))
+
+# Sweeps beyond the rows, at each corner, whose results the design notes keep (outside CI):
+# the prescaler's range walk and the tank swing of every band against the lowest band's,
+# every band against the bank's terms that the model fills in, and the TSPC stage past 2 GHz
+prescaler-range: netlist extract
+	@status=0; for corner in tt slow fast; do \
+	  $(PYTHON) benches/prescaler.py --corner $$corner --walk --drive-check \
+	    --folder build/checks/prescaler/$$corner || status=1; \
+	done; exit $$status
+
+band-check: netlist extract
+	@status=0; for corner in tt slow fast; do \
+	  $(PYTHON) benches/model.py --corner $$corner --band-check --folder build/checks/bands/$$corner || status=1; \
+	done; exit $$status
+
+tspc-beyond: netlist
+	@status=0; for corner in tt slow fast; do \
+	  $(PYTHON) benches/tspc_divider.py --corner $$corner --beyond --folder build/checks/tspc/$$corner || status=1; \
+	done; exit $$status
+
+# The loop bench at the fast hot crossing with the review's 196.6 MHz reference (outside CI)
+loop-crossing: netlist extract
+	$(PYTHON) benches/crossings.py --crossing ff_hot --bench loop --fref 196.6e6 --folder build/crossings/loop
 
 signoff: netlist extract
 	signoff run $(CONFIG)

@@ -38,6 +38,9 @@ CROSSINGS = {
 BENCHES = ("prescaler", "osc", "pump", "cml_divider", "cml_to_cmos", "outbuf", "tspc_divider", "loopfilter",
            "bias", "vforce")
 
+# Benches run only when named, because each takes about 20 CPU minutes
+NAMED_ONLY = ("loop",)
+
 FIGURE = re.compile(r"^\s*([A-Za-z_]\w*)\s*=\s*([-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?|[-+]?nan|[-+]?inf)\s*$",
                     re.IGNORECASE)
 
@@ -281,6 +284,14 @@ def run_bench(run, command, environment, lock):
     return run
 
 
+def command_of(commands, bench, fref=None):
+    """A bench's command from the configuration, with the loop's reference added when one is given."""
+    command = commands[bench]["command"]
+    if fref is not None and bench == "loop":
+        command += f" --fref {fref:.6e}"
+    return command
+
+
 def reload(run):
     """Exit code, CPU time and figures of an earlier run of the bench, to judge it again."""
     record, stdout = run.folder / "run.json", run.folder / "stdout.txt"
@@ -369,8 +380,10 @@ def main(argv=None):
                         help="netlist of the extracted prescaler (make extract)")
     parser.add_argument("--crossing", action="append", choices=sorted(CROSSINGS),
                         help="crossing to run, repeatable (every crossing when omitted)")
-    parser.add_argument("--bench", action="append", choices=BENCHES,
-                        help="bench to run, repeatable (every bench when omitted)")
+    parser.add_argument("--bench", action="append", choices=BENCHES + NAMED_ONLY,
+                        help="bench to run, repeatable (every bench but the loop when omitted)")
+    parser.add_argument("--fref", type=float,
+                        help="reference of the loop bench in Hz (the bench's own default when omitted)")
     parser.add_argument("--jobs", type=int, default=2,
                         help="benches at once; osc and prescaler run two ngspice processes each")
     parser.add_argument("--netlists", default=str(ROOT / "build" / "netlist"),
@@ -412,13 +425,13 @@ def main(argv=None):
               f"from {Path(args.prescaler).resolve()}", file=sys.stderr, flush=True)
         lock = threading.Lock()
         with ThreadPoolExecutor(max_workers=args.jobs) as pool:
-            jobs = [pool.submit(run_bench, run, commands[run.bench]["command"],
+            jobs = [pool.submit(run_bench, run, command_of(commands, run.bench, args.fref),
                                 bench_environment(run.crossing, CROSSINGS[run.crossing], run.folder,
                                                   *files[run.crossing]), lock)
                     for run in runs]
             for job in jobs:
                 job.result()
-    runs.sort(key=lambda run: (crossings.index(run.crossing), BENCHES.index(run.bench)))
+    runs.sort(key=lambda run: (crossings.index(run.crossing), (BENCHES + NAMED_ONLY).index(run.bench)))
 
     # Judge, print and write the tables
     prescaler = str(Path(args.prescaler).resolve())

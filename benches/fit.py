@@ -179,6 +179,41 @@ def interpolation_error(sparse_v, sparse_f, dense_v, dense_f):
     return worst_signed(curve(dense_v[inside]) - dense_f[inside])
 
 
+# Capacitor bank
+
+def bank_terms(codes, bits=4):
+    """Terms of 1/f^2 for each band code: one, each bank bit, and the code squared."""
+    codes = np.asarray(codes, dtype=int)
+    return np.column_stack([np.ones(codes.size), (codes[:, None] >> np.arange(bits)) & 1,
+                            codes.astype(float) ** 2])
+
+
+def bank_table(codes, rows, count, bits=4):
+    """Every band's row from the measured rows, and the largest residual at the measured codes in Hz.
+
+    At each control voltage the tank holds a fixed capacitance and one more
+    for each bank bit that is on, so 1/f^2 is linear in the bits. The term in
+    the code squared takes up the swing's pull on the varactors, which grows as
+    the tank speeds up. Measured codes keep their own rows.
+    """
+    codes = [int(code) for code in codes]
+    rows = np.asarray(rows, dtype=float)
+    terms = bank_terms(codes, bits)
+    if len(set(codes)) != len(codes) or min(codes) < 0 or max(codes) >= count or count > 2 ** bits:
+        raise MeasurementError(f"band codes {codes} do not fit a bank of {count} bands")
+    if rows.ndim != 2 or rows.shape[0] != len(codes):
+        raise MeasurementError(f"{rows.shape} band rows for {len(codes)} codes")
+    if len(codes) <= terms.shape[1]:
+        raise MeasurementError(f"{len(codes)} measured bands leave no residual for {terms.shape[1]} terms")
+    if not np.all(np.isfinite(rows)) or np.any(rows <= 0):
+        raise MeasurementError("a measured band row holds a missing or non-positive frequency")
+    weights, *_ = np.linalg.lstsq(terms, 1 / rows ** 2, rcond=None)
+    table = 1 / np.sqrt(bank_terms(range(count), bits) @ weights)
+    residual = float(np.max(np.abs(table[codes] - rows)))
+    table[codes] = rows
+    return table, residual
+
+
 # Pump
 
 def pump_rows(log, prefix, codes, points):

@@ -283,6 +283,7 @@ def main():
     print(f"failures = {failures}")
     if unknowns is not None:
         print(f"reset_unknowns = {unknowns}")
+    print(f"cpu_s = {cpu_seconds():.0f}")
     if broken:
         log(f"could not run: {', '.join(sorted(set(broken)))}")
         return 1

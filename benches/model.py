@@ -41,8 +41,13 @@ STAIR_START = 2.0e-9
 STAIR_HOLD = 2.0e-9
 STAIR_SETTLE = 0.5e-9
 STAIR_EDGE = 50e-12
-STAIR_STEP = 2e-12
+STAIR_STEP = 2.94e-12
 SETTLE_LEVEL = 0.55
+
+# Bands run on transistors: every bit alone, both sides of the top bit's step and the top band.
+# The others come from the bank's own terms (make band-check holds them to every band).
+MEASURED_BANDS = (0, 1, 2, 4, 7, 8, 15)
+BANK_TOLERANCE = 2e6
 
 # Pump table
 PUMP_VOUT = tuple(round(0.20 + 0.05 * index, 3) for index in range(16))
@@ -62,7 +67,10 @@ CHAIN_STEP = 3.2e-12
 CHAIN_START_CYCLES = 1
 CHAIN_CYCLES = 2
 CHAIN_NODES = ("tankp", "tankn", "div2p", "div2n", "div4p", "div4n", "div4", "div8", "div16", "fb", "fcount")
-DETECTOR_STEP = 5e-12
+# Let the step grow to 20 ps between edges, with the pump bench's charge tolerance. The overlap
+# lies within 0.5 ps of a run held to 5 ps steps at tt, for two thirds of the CPU time.
+DETECTOR_STEP = 2e-12
+DETECTOR_MAX_STEP = 20e-12
 DETECTOR_START_CYCLES = 1
 DETECTOR_CYCLES = 5
 FB_DELAY_GUESS = 200e-12
@@ -181,10 +189,12 @@ def bracketing_bands(ctx, cells, target_hz):
     return [low - 1, low] if low > 0 else [0, 1]
 
 
-def band_table(ctx, cells, pool, bands=None):
-    """Every band (or the bands given) over the staircase, split over two decks.
+def band_table(ctx, cells, pool, bands=None, every=False):
+    """The model's band table over the staircase, split over two decks.
 
-    A band left out is written as an empty row, which the model refuses to use.
+    Without bands, MEASURED_BANDS run and the bank's terms give the rest
+    (every band runs with every). With bands, only those run and every other
+    band is written as an empty row, which the model refuses to use.
 
     The ground rail is measured too, because the loop starts from an empty
     filter. The supply rail is not, because the frequency peaks near 1.05 V at
@@ -192,7 +202,8 @@ def band_table(ctx, cells, pool, bands=None):
     cannot hold.
     """
     levels = (0.0, *TUNE_LEVELS)
-    bands = list(range(BANDS)) if bands is None else sorted(bands)
+    modelled = bands is None and not every
+    bands = list(range(BANDS)) if every else sorted(MEASURED_BANDS if bands is None else bands)
     halves = [half for half in (bands[0::2], bands[1::2]) if half]
     jobs = [pool.submit(stair_run, ctx, cells, half, levels, ctx.folder / "bands", f"bands{index}")
             for index, half in enumerate(halves)]
@@ -210,7 +221,32 @@ def band_table(ctx, cells, pool, bands=None):
         varactor[band] = results[band]["capacitance"]
         log(f"model: band {band:2d} " + " ".join(f"{value / 1e9:.4f}" for value in table[band])
             + f" GHz, swing {swings[band].min() * 1e3:.0f} mV, vctrl load {varactor[band] * 1e15:.1f} fF")
+
+    # Fill the bands not run from the bank's terms, which must hold the measured ones
+    if modelled:
+        table, residual = fit.bank_table(bands, measured, BANDS)
+        log(f"model: bands {', '.join(str(band) for band in range(BANDS) if band not in bands)} from the bank's "
+            f"terms, which miss the measured bands by {residual / 1e6:.3f} MHz at most")
+        if residual > BANK_TOLERANCE:
+            raise edges.MeasurementError(f"the bank's terms miss a measured band by {residual / 1e6:.2f} MHz, "
+                                         f"over {BANK_TOLERANCE / 1e6:.0f} MHz")
+        voltages, table = fit.check_band_table(levels, table)
     return voltages, table, swings, varactor
+
+
+def band_check(ctx, cells):
+    """Every band on transistors against the table that the bank's terms give from MEASURED_BANDS."""
+    with ThreadPoolExecutor(max_workers=2) as pool:
+        voltages, table, _, _ = band_table(ctx, cells, pool, every=True)
+    modelled, residual = fit.bank_table(MEASURED_BANDS, table[list(MEASURED_BANDS)], BANDS)
+    others = [band for band in range(BANDS) if band not in MEASURED_BANDS]
+    errors = modelled[others] - table[others]
+    worst = np.unravel_index(np.argmax(np.abs(errors)), errors.shape)
+    log(f"model: bank's terms against every band, largest error {errors[worst] / 1e6:+.3f} MHz at band "
+        f"{others[worst[0]]}, {voltages[worst[1]]:.2f} V; residual at the measured bands {residual / 1e6:.3f} MHz")
+    print(f"bank_error_mhz = {np.max(np.abs(errors)) / 1e6:.3f}")
+    print(f"bank_residual_mhz = {residual / 1e6:.3f}")
+    return int(np.max(np.abs(errors)) > BANK_TOLERANCE or residual > BANK_TOLERANCE)
 
 
 def settled_tank(ctx, band):
@@ -486,7 +522,7 @@ def detector_deck(ctx, fref_hz):
     lines = ["* detector and pump as in the loop",
              ctx.includes().rstrip(),
              "* Raise gmin, because the TSPC stages' dynamic nodes have no DC path at the operating point",
-             ".options method=trap rshunt=1e12 gmin=1e-11",
+             ".options method=trap rshunt=1e12 gmin=1e-11 chgtol=1e-16",
              f"vdd vdd 0 {vdd}",
              "xbias vdd 0 vdd ibias_vco ibias_prescaler ibias_divider ibias_converter ibias_pump ibias_buffer bias",
              *sink_lines(["ibias_vco", "ibias_prescaler", "ibias_divider", "ibias_converter", "ibias_buffer"]),
@@ -509,7 +545,7 @@ def detector_deck(ctx, fref_hz):
              "xpump vdd 0 ibias_pump up upb dn dnb trim0 trim1 trim2 trim3 pump chargepump",
              "vpump pump 0 0.6",
              ".control",
-             f"tran {DETECTOR_STEP:.3g} {stop:.6e} 0 {DETECTOR_STEP:.3g}",
+             f"tran {DETECTOR_STEP:.3g} {stop:.6e} 0 {DETECTOR_MAX_STEP:.3g}",
              "set wr_singlescale",
              "wrdata detector.txt v(ref) v(fb) v(upb) v(dn)",
              ".endc", ".end", ""]
@@ -641,11 +677,12 @@ def measure(ctx, target_hz=None):
         # Take the control node's load from the measured band nearest the middle of the range
         centre = target_hz or N_DIV * DIVIDER_FREF
         column = list(voltages).index(SETTLE_LEVEL)
-        middle = int(np.nanargmin(np.abs(table[:, column] - centre)))
+        middle = int(np.nanargmin(np.where(np.isfinite(varactor), np.abs(table[:, column] - centre), np.nan)))
 
+        # The loop bench moves the table onto a settled tank run of its own, at its lock point
         log("model: dividers, detector and settled tank beside pump, filter, forcing cell and start-up")
         chain = pool.submit(chain_values, ctx, swing, N_DIV * DIVIDER_FREF)
-        settled = pool.submit(settled_tank, ctx, middle)
+        settled = pool.submit(settled_tank, ctx, middle) if target_hz is None else None
         pump_vout, pump_up, pump_dn, pump_leak = pump_tables(ctx)
         filter_fit = filter_values(ctx)
         force_levels, force_ohm, force_leak = force_values(ctx)
@@ -654,10 +691,14 @@ def measure(ctx, target_hz=None):
         divider_delay, ripple = chain.result()
 
         # Move every band by the settled tank's offset from the staircase, which reads it early
-        offset = settled.result() - table[middle, column]
-        table = table + offset
-        log(f"model: band {middle} at {SETTLE_LEVEL} V settles {offset / 1e6:+.2f} MHz from the staircase, "
-            "and every band is moved by that")
+        if settled is None:
+            note = "band table as the staircase read it, for the loop bench to move onto its settled tank run"
+        else:
+            offset = settled.result() - table[middle, column]
+            table = table + offset
+            note = f"band table moved {offset / 1e6:+.2f} MHz to the settled tank"
+            log(f"model: band {middle} at {SETTLE_LEVEL} V settles {offset / 1e6:+.2f} MHz from the staircase, "
+                "and every band is moved by that")
 
     return {
         "corner": ctx.corner or "unknown",
@@ -683,8 +724,7 @@ def measure(ctx, target_hz=None):
         "force_ohm": force_ohm,
         "force_leak_a": force_leak,
         "startup_s": startup,
-        "note": f"fitted by benches/model.py at corner {ctx.corner or 'unknown'}, band table moved "
-                f"{offset / 1e6:+.2f} MHz to the settled tank",
+        "note": f"fitted by benches/model.py at corner {ctx.corner or 'unknown'}, {note}",
     }
 
 
@@ -746,8 +786,12 @@ def main():
     parser = argparse.ArgumentParser(description="Loop model bench")
     parser.add_argument("--loop", action="store_true", help="go on to the transistor loop (bench loop)")
     parser.add_argument("--fref", type=float, default=LOOP_FREF, help="reference of the transistor loop in Hz")
+    parser.add_argument("--band-check", action="store_true",
+                        help="run every band and compare it with the bank's terms, then stop")
     ctx = Context("model", parser=parser)
     log(f"model: corner {ctx.corner or '?'}, vdd {ctx.vdd} V, work in {ctx.folder}")
+    if ctx.args.band_check:
+        return band_check(ctx, osc.cell_names(ctx.netlist))
 
     # Fit the parameter set, over the bands the transistor loop can use where it follows
     params, params_path = fit_parameters(ctx, N_DIV * ctx.args.fref if ctx.args.loop else None)
@@ -762,7 +806,6 @@ def main():
     else:
         failures = lock_figures(ctx, params, params_path)
 
-    print(f"cpu_s = {cpu_seconds():.0f}")
     if failures:
         print("model: " + "; ".join(failures), file=sys.stderr)
         return 1

@@ -18,7 +18,8 @@ WINDOW = (0.30, 0.85)
 BAND_COUNT = 16
 SETTLE = 3e-9
 MEASURE = 4e-9
-TIME_STEP = 2e-12
+# Take 50 steps a cycle at 6.8 GHz, the top of the prescaler's range
+TIME_STEP = 2.94e-12
 MIN_CYCLES = 20
 BIAS_CURRENT = 50e-6
 LOW_BIAS_SCALE = 0.65

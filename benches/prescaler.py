@@ -18,17 +18,24 @@ import osc  # noqa: E402
 SETTLE_CYCLES = 16
 COUNT_CYCLES = 64
 SPARE_CYCLES = 4
-STEPS_PER_CYCLE = 60
+# Fifty steps a cycle, as in the other frequency benches. At slow and 6.8 GHz the counts on either
+# side of the sensitivity (203.6 and 218.9 mV) are those of a run with 60.
+STEPS_PER_CYCLE = 50
 NEEDED = ("prescaler", "cml_divider", "cml_to_cmos", "tspc_divider", "bias", "vco", "outbuf")
 SOURCE_RESISTANCE = 200.0
 
-# Divide range beyond the row, walked outward from its ends at the tank's swing
+# Divide range beyond the row, walked outward from its ends at the tank's swing (make prescaler-range)
 RANGE_LOW_SEARCH = (4.5e9, 2.5e9)
 RANGE_HIGH_SEARCH = (7.5e9, 9.0e9, 12.0e9)
 RANGE_REFINEMENTS = 2
 
-# Sensitivity bisection from the tank's swing down towards zero
-SENSITIVITY_STEPS = 5
+# Sensitivity bisection from the tank's swing down towards zero, to a sixteenth of the swing
+# (19 to 31 mV), well inside the 3 dB between the row's limit and the smallest tank swing
+SENSITIVITY_STEPS = 4
+
+# Drive from the lowest band, whose tank has the most capacitance and so the least swing;
+# make prescaler-range checks that against every band at each corner
+DRIVE_BANDS = (0,)
 
 
 class BenchError(RuntimeError):
@@ -241,7 +248,7 @@ def range_edge(divides, edge, search, refinements):
     return passing, False
 
 
-def smallest_drive(divides, band, probes, drive, steps):
+def smallest_drive(divides, band, probes, drive, steps, chunk=2):
     """Smallest drive found to divide at every band point, or None when the full drive does not.
 
     divides(frequencies, amplitude) returns one pass flag per frequency. The
@@ -266,9 +273,26 @@ def smallest_drive(divides, band, probes, drive, steps):
             order.insert(0, failed)
 
     for amplitude in reversed(candidates):
-        if all(divides(list(band), amplitude)):
+        if divides_everywhere(divides, band, amplitude, order, chunk):
             return amplitude
     return None
+
+
+def divides_everywhere(divides, band, amplitude, first=(), chunk=2):
+    """Whether every band point divides at amplitude, stopping at the first chunk that misses.
+
+    The points in first run first, then the rest from the band's ends inward,
+    where a divider fails first.
+    """
+    band = list(band)
+    centre = 0.5 * (band[0] + band[-1])
+    rest = sorted((frequency for frequency in band if frequency not in first),
+                  key=lambda frequency: -abs(frequency - centre))
+    order = [frequency for frequency in first if frequency in band] + rest
+    for start in range(0, len(order), chunk):
+        if not all(divides(order[start:start + chunk], amplitude)):
+            return False
+    return True
 
 
 class Probe:
@@ -346,20 +370,20 @@ def input_capacitance(bench, header, netlist, folder, frequency):
     return values["cin_value"], values["gin_value"]
 
 
-def tank_drive(context):
-    """Smallest single-ended tank swing over every band at both ends of the control window.
+def tank_drive(context, bands=DRIVE_BANDS, name="tank"):
+    """Smallest single-ended tank swing of the given bands at both ends of the control window.
 
     The tank runs with the loads of the oscillator bench, so the prescaler is
     driven at the swing that it gets in the loop at this corner.
     """
     require(context.netlist_path, NEEDED)
-    folder = context.folder / "tank"
+    folder = context.folder / name
     includes, cells, vdd = osc.prepare(context.header, context.netlist, folder)
     with ThreadPoolExecutor(max_workers=2) as pool:
-        jobs = [pool.submit(osc.sweep, includes, cells, vdd, [(band, vctrl) for band in range(osc.BAND_COUNT)],
+        jobs = [pool.submit(osc.sweep, includes, cells, vdd, [(band, vctrl) for band in bands],
                             folder, f"window_{vctrl * 1000:.0f}") for vctrl in osc.WINDOW]
         runs = [run for job in jobs for run in job.result()]
-    return smallest_swing(runs, 2 * osc.BAND_COUNT)
+    return smallest_swing(runs, 2 * len(bands))
 
 
 def smallest_swing(runs, expected):
@@ -377,6 +401,10 @@ def main():
     parser.add_argument("--start", type=float, default=5.5e9)
     parser.add_argument("--stop", type=float, default=6.8e9)
     parser.add_argument("--step", type=float, default=0.1e9)
+    parser.add_argument("--row-only", action="store_true", help="measure the divide range alone, with no sensitivity")
+    parser.add_argument("--walk", action="store_true", help="walk the divide range beyond the row (exploratory)")
+    parser.add_argument("--drive-check", action="store_true",
+                        help="also take the tank swing over every band and compare it with the lowest band's")
 
     try:
         context = Context("prescaler", parser=parser)
@@ -388,13 +416,22 @@ def main():
     frequencies = args.start + args.step * np.arange(count)
 
     try:
-        print("prescaler: tank swing over the bands at both ends of the control window", file=sys.stderr)
+        print(f"prescaler: tank swing of band {', '.join(map(str, DRIVE_BANDS))} at both ends of the control "
+              "window", file=sys.stderr)
         drive = tank_drive(context)
         print(f"prescaler: smallest tank swing {drive * 1e3:.0f} mV a side", file=sys.stderr)
+        every_band = None
+        if args.drive_check:
+            every_band = tank_drive(context, range(osc.BAND_COUNT), "tank_every_band")
+            print(f"prescaler: smallest tank swing over every band {every_band * 1e3:.1f} mV a side, against "
+                  f"{drive * 1e3:.1f} mV from band {', '.join(map(str, DRIVE_BANDS))}", file=sys.stderr)
         rows, files = sweep(context, "prescaler", "prescaler", frequencies, drive, vdd, SOURCE_RESISTANCE)
         cin, _ = input_capacitance("prescaler", *files, 6.15e9)
         miscounts, passing = summary(rows)
-        margins = search_margins(files, vdd, context.folder / "search", rows, frequencies, drive, miscounts)
+        margins = None
+        if not args.row_only:
+            margins = search_margins(files, vdd, context.folder / "search", rows, frequencies, drive, miscounts,
+                                     args.walk)
     except (ngspice.SimulationError, edges.MeasurementError, BenchError, OSError) as error:
         print(f"prescaler: {error}", file=sys.stderr)
         return 1
@@ -409,20 +446,28 @@ def main():
     print(f"common_v = {np.mean([row['common'] for row in rows]):.3f}")
     print(f"input_swing_mv = {1e3 * min(row['input_swing'] for row in rows):.0f}")
     print(f"cin_ff = {cin * 1e15:.2f}")
+    if every_band is not None:
+        print(f"drive_every_band_mv = {every_band * 1e3:.1f}")
     if margins:
         low, high, sensitivity = margins
-        print(f"range_low_ghz = {low / 1e9:.3f}")
-        print(f"range_high_ghz = {high / 1e9:.3f}")
+        if low is not None:
+            print(f"range_low_ghz = {low / 1e9:.3f}")
+            print(f"range_high_ghz = {high / 1e9:.3f}")
         if sensitivity is not None:
             print(f"sensitivity_mv = {sensitivity * 1e3:.1f}")
+    if every_band is not None and every_band < drive - 0.5e-3:
+        print(f"prescaler: band {', '.join(map(str, DRIVE_BANDS))} does not hold the least tank swing",
+              file=sys.stderr)
+        return 1
     return 0
 
 
-def search_margins(files, common, folder, rows, frequencies, drive, miscounts):
-    """Range edges beyond the row and the sensitivity over it, or None when the row itself misses.
+def search_margins(files, common, folder, rows, frequencies, drive, miscounts, walk=False):
+    """Sensitivity over the row, and with walk the range edges beyond it, or None when the row itself misses.
 
-    The range walk and the sensitivity bisection run side by side, and the
-    probe holds every run to two ngspice processes.
+    The range edges are (None, None) without walk. The range walk and the
+    sensitivity bisection run side by side, and the probe holds every run to
+    two ngspice processes.
     """
     if miscounts:
         print("prescaler: the row misses at the tank's swing, so neither the range beyond it nor the "
@@ -435,12 +480,13 @@ def search_margins(files, common, folder, rows, frequencies, drive, miscounts):
     high_search = [frequency for frequency in RANGE_HIGH_SEARCH if frequency > frequencies[-1]]
     probes = (frequencies[0], frequencies[-1], frequencies[len(frequencies) // 2])
 
-    def walk(edge, search):
-        return range_edge(lambda frequency: probe([frequency], drive)[0], edge, search, RANGE_REFINEMENTS)
+    def edge(end, search):
+        return range_edge(lambda frequency: probe([frequency], drive)[0], end, search, RANGE_REFINEMENTS)
 
-    # Walk both ends and bisect the drive at once
+    # Walk both ends, when asked, and bisect the drive at once
     with ThreadPoolExecutor(max_workers=2) as pool:
-        walks = pool.submit(lambda: (walk(frequencies[0], low_search), walk(frequencies[-1], high_search)))
+        walks = pool.submit(lambda: (edge(frequencies[0], low_search), edge(frequencies[-1], high_search))
+                            if walk else ((None, False), (None, False)))
         bisection = pool.submit(smallest_drive, probe, frequencies, probes, drive, SENSITIVITY_STEPS)
         (low, low_bound), (high, high_bound) = walks.result()
         sensitivity = bisection.result()

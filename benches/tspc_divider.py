@@ -15,6 +15,8 @@ from benchtools.context import Context  # noqa: E402
 
 LOW_GHZ = (0.15, 0.425, 0.85)
 HIGH_GHZ = (1.2, 1.7, 2.0)
+
+# Clock frequencies past the row, for the highest that divides (make tspc-beyond)
 BEYOND_GHZ = (2.5, 3.0, 3.5, 4.0, 5.0)
 CURRENT_GHZ = 1.7
 SETTLE_CYCLES = 6
@@ -99,7 +101,10 @@ def errors_per_chain(data, frequencies, level):
 
 
 def main():
-    context = Context("tspc_divider", parser=argparse.ArgumentParser(description="TSPC divider bench"))
+    parser = argparse.ArgumentParser(description="TSPC divider bench")
+    parser.add_argument("--beyond", action="store_true",
+                        help="also clock a stage past the row, up to 5 GHz, and print the highest that divides")
+    context = Context("tspc_divider", parser=parser)
     folder, includes, vdd = context.folder, context.includes(), context.vdd
     level = 0.5 * vdd
 
@@ -107,9 +112,11 @@ def main():
     _, low = run_set(folder, includes, "low", LOW_GHZ, "100n", "10p")
     low_errors = errors_per_chain(low, LOW_GHZ, level)
 
+    # Hold 100 steps a cycle at 2 GHz, or 2 ps for the points up to 5 GHz
     print("tspc_divider: high frequencies", flush=True)
-    frequencies = HIGH_GHZ + BEYOND_GHZ
-    log, high = run_set(folder, includes, "high", frequencies, "12n", "2p")
+    frequencies = HIGH_GHZ + (BEYOND_GHZ if context.args.beyond else ())
+    step = "2p" if context.args.beyond else "5p"
+    log, high = run_set(folder, includes, "high", frequencies, "12n", step)
     high_errors = errors_per_chain(high, frequencies, level)
     current = [line for line in log.splitlines() if line.startswith("supply_ua")]
     if not current:
@@ -117,7 +124,7 @@ def main():
     supply_ua = 1e6 * float(current[0].split("=")[1].split()[0])
 
     print("tspc_divider: power-up states at 1.7 GHz", flush=True)
-    _, start = run_set(folder, includes, "start", [CURRENT_GHZ] * len(START_STATES), "8n", "2p",
+    _, start = run_set(folder, includes, "start", [CURRENT_GHZ] * len(START_STATES), "8n", "5p",
                        initial=[[vdd * bit for bit in state] for state in START_STATES])
     start_errors = errors_per_chain(start, [CURRENT_GHZ] * len(START_STATES), level)
 
@@ -135,7 +142,8 @@ def main():
     print(f"miscounts = {miscounts}")
     if fmax == 0.0:
         raise edges.MeasurementError("the divider fails at the lowest frequency")
-    print(f"fmax_ghz = {fmax}")
+    if context.args.beyond:
+        print(f"fmax_ghz = {fmax}")
     print(f"current_ua = {supply_ua:.2f}")
 
 

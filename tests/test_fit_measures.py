@@ -120,6 +120,57 @@ def test_band_table_order_and_shape():
         fit.check_band_table(voltages, [[6.0e9, math.nan, 6.1e9], table[1]])
 
 
+def known_bank(levels=(0.0, 0.5, 0.9), bits=(100e-15, 205e-15, 390e-15, 820e-15), square=0.3e-15):
+    """Band table of a tank with 2 nH, a fixed part that falls with the control voltage and a binary bank."""
+    codes = np.arange(16)
+    table = []
+    for level in levels:
+        capacitance = 300e-15 - 80e-15 * level + square * codes ** 2
+        capacitance = capacitance + sum(weight * ((codes >> bit) & 1) for bit, weight in enumerate(bits))
+        table.append(1 / (2 * np.pi * np.sqrt(2e-9 * capacitance)))
+    return np.array(table).T
+
+
+def test_bank_table_rebuilds_a_known_bank():
+    full = known_bank()
+    codes = (0, 1, 2, 4, 7, 8, 15)
+    table, residual = fit.bank_table(codes, full[list(codes)], 16)
+    assert residual < 1.0
+    assert np.max(np.abs(table - full)) < 1.0
+
+    # A top bit that is 20% off its weight lands on the bands that hold it
+    skewed = known_bank(bits=(100e-15, 205e-15, 390e-15, 984e-15))
+    table, _ = fit.bank_table(codes, skewed[list(codes)], 16)
+    assert np.max(np.abs(table - skewed)) < 1.0
+    assert np.max(np.abs(table[9] - full[9])) > 50e6
+
+
+def test_bank_table_keeps_measured_rows_and_reports_the_residual():
+    full = known_bank()
+    codes = [0, 1, 2, 4, 7, 8, 15]
+    rows = full[codes].copy()
+    rows[4] += 3e6
+    table, residual = fit.bank_table(codes, rows, 16)
+    assert np.array_equal(table[7], rows[4])
+    assert residual > 2e6
+
+
+@pytest.mark.parametrize("codes", [(0, 1, 2, 4, 8, 15), (0, 1, 2, 4, 8, 8, 15), (0, 1, 2, 4, 8, 15, 16)])
+def test_bank_table_refuses_too_few_repeated_or_foreign_codes(codes):
+    rows = np.full((len(codes), 3), 6e9)
+    with pytest.raises(MeasurementError):
+        fit.bank_table(codes, rows, 16)
+
+
+def test_bank_table_refuses_a_missing_frequency():
+    full = known_bank()
+    codes = [0, 1, 2, 4, 7, 8, 15]
+    rows = full[codes].copy()
+    rows[2, 1] = np.nan
+    with pytest.raises(MeasurementError):
+        fit.bank_table(codes, rows, 16)
+
+
 def test_interpolation_error_of_a_known_curve():
     # A parabola sampled at three points and checked at a midpoint
     def curve(v):

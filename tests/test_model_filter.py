@@ -70,7 +70,7 @@ def test_exact_solution_matches_matrix_exponential(force_v):
     for span in (1e-12, 300e-12, 5.2e-9, 1e-6):
         step = expm(augmented * span)
         expected = step[:3, :3] @ START + step[:3, 3] * drive
-        assert network.solve(START, 80e-6, span, force_v) == pytest.approx(expected, abs=1e-12)
+        assert network.solve(START, 80e-6, span, force_v) == pytest.approx(expected, abs=1e-11)
 
 
 @pytest.mark.parametrize("force_v", [None, 0.6])

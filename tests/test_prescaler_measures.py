@@ -34,6 +34,12 @@ def threshold_divider(threshold):
     return divides, calls
 
 
+def confirmed(calls, amplitude):
+    """Band points run at amplitude by confirms, which run more than one point a call."""
+    return {frequency for frequencies, level in calls if level == amplitude and len(frequencies) > 1
+            for frequency in frequencies}
+
+
 # Range edges
 def test_range_edge_refines_the_first_failure():
     divides, calls = recorder(lambda frequency: 3.0e9 <= frequency <= 10.2e9)
@@ -80,11 +86,13 @@ def test_smallest_drive_bisects_on_the_probes_and_confirms():
     assert found == pytest.approx(0.234375)
     assert all(amplitude >= threshold(frequency) for frequency in BAND for amplitude in [found])
 
-    # Five steps on the probes, then one confirm over the band
+    # Five steps on the probes, then one confirm over the band in pairs
     steps = [call for call in calls if len(call[0]) == 1]
     assert sorted({amplitude for _, amplitude in steps}) == pytest.approx(
         [0.125, 0.1875, 0.21875, 0.234375, 0.25])
-    assert calls[-1] == (list(BAND), found)
+    assert confirmed(calls, found) == set(BAND)
+    assert all(len(frequencies) == 2 for frequencies, amplitude in calls if amplitude == found and
+               len(frequencies) > 1)
 
 
 def test_smallest_drive_tries_the_last_failing_probe_first():
@@ -102,8 +110,29 @@ def test_smallest_drive_steps_up_on_a_failed_confirm():
     # 5.9 GHz is no probe, so only the confirm sees it
     divides, calls = threshold_divider(lambda frequency: 0.3 if abs(frequency - 5.9e9) < 1 else 0.1)
     assert prescaler.smallest_drive(divides, BAND, PROBES, 0.5, 5) == 0.5
-    confirms = [amplitude for frequencies, amplitude in calls if len(frequencies) == len(BAND)]
+    confirms = sorted({amplitude for frequencies, amplitude in calls if len(frequencies) > 1})
     assert confirms == pytest.approx([0.109375, 0.125, 0.25, 0.5])
+
+    # Each failed confirm stops at the pair that holds 5.9 GHz
+    for amplitude in confirms[:-1]:
+        assert 5.9e9 in confirmed(calls, amplitude)
+        assert confirmed(calls, amplitude) != set(BAND)
+    assert confirmed(calls, 0.5) == set(BAND)
+
+
+def test_confirm_runs_first_points_then_the_band_ends_inward():
+    divides, calls = threshold_divider(lambda frequency: 0.0)
+    assert prescaler.divides_everywhere(divides, BAND, 0.2, first=[BAND[7]])
+    order = [frequency for frequencies, _ in calls for frequency in frequencies]
+    assert sorted(order) == sorted(BAND)
+    assert order[:3] == [BAND[7], BAND[0], BAND[-1]]
+
+
+def test_confirm_stops_at_the_first_miss():
+    divides, calls = threshold_divider(lambda frequency: 0.3 if frequency == BAND[0] else 0.0)
+    assert not prescaler.divides_everywhere(divides, BAND, 0.2)
+    assert len(calls) == 1
+    assert prescaler.divides_everywhere(divides, BAND, 0.3)
 
 
 def test_smallest_drive_is_none_when_the_full_drive_misses():
@@ -119,7 +148,7 @@ def test_smallest_drive_result_always_divided_everywhere():
         found = prescaler.smallest_drive(divides, BAND, PROBES, 0.5, 5)
         assert found is not None
         assert all(found >= level for level in levels.values())
-        assert (list(BAND), found) in calls
+        assert confirmed(calls, found) == set(BAND)
 
 
 # Probe and search glue, with the simulation replaced
@@ -169,10 +198,11 @@ def test_search_margins_known_answer(tmp_path, fake_points):
     netlist = cell_netlist(tmp_path)
     files = (tmp_path / "header.spice", netlist, tmp_path)
     rows = [{"frequency": frequency, "miscount": False} for frequency in BAND]
-    low, high, sensitivity = prescaler.search_margins(files, 1.2, tmp_path / "search", rows, BAND, 0.5, 0)
+    low, high, sensitivity = prescaler.search_margins(files, 1.2, tmp_path / "search", rows, BAND, 0.5, 0,
+                                                      walk=True)
     assert low == pytest.approx(2.5e9)
     assert high == pytest.approx(9.75e9)
-    assert sensitivity == pytest.approx(0.109375)
+    assert sensitivity == pytest.approx(0.125)
 
     # Never more than two simulations at once, and no band point run again at the drive
     assert fake_points["most"] <= 2
@@ -186,3 +216,13 @@ def test_search_margins_skips_a_missed_row(tmp_path, fake_points, capsys):
     assert prescaler.search_margins(files, 1.2, tmp_path / "search", rows, BAND, 0.5, 1) is None
     assert fake_points["calls"] == []
     assert "misses" in capsys.readouterr().err
+
+
+def test_search_margins_walks_only_when_asked(tmp_path, fake_points):
+    netlist = cell_netlist(tmp_path)
+    files = (tmp_path / "header.spice", netlist, tmp_path)
+    rows = [{"frequency": frequency, "miscount": False} for frequency in BAND]
+    low, high, sensitivity = prescaler.search_margins(files, 1.2, tmp_path / "search", rows, BAND, 0.5, 0)
+    assert (low, high) == (None, None)
+    assert sensitivity == pytest.approx(0.125)
+    assert all(BAND[0] <= frequency <= BAND[-1] for frequency, _, _ in fake_points["calls"])

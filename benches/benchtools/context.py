@@ -6,6 +6,7 @@ import re
 import sys
 from pathlib import Path
 
+from . import cpu
 from .ngspice import SimulationError, corner_header
 
 ROOT = Path(__file__).resolve().parents[2]
@@ -15,6 +16,10 @@ class Context:
     """Corner header, cell netlist text and work folder of one bench run."""
 
     def __init__(self, bench, argv=None, parser=None):
+        # Print the CPU time at exit for a bench run from its command line
+        if argv is None:
+            cpu.report_at_exit()
+
         # Parse a bench's own parser strictly, and otherwise pass unknown options on in extra
         strict = parser is not None
         parser = parser or argparse.ArgumentParser(description=f"{bench} bench")

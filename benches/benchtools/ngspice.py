@@ -2,6 +2,7 @@
 
 import os
 import subprocess
+import sys
 from pathlib import Path
 
 import numpy as np
@@ -66,16 +67,23 @@ def run(deck_text, folder, name="run", timeout_steps=None):
     deck = folder / f"{name}.sp"
     deck.write_text(deck_text)
     env = dict(os.environ, PDK="ihp-sg13g2", HOME=str(folder))
-    result = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, env=env,
-                            capture_output=True, text=True)
-    log = result.stdout + result.stderr
-    (folder / f"{name}.log").write_text(log)
+
+    # Reap ngspice with wait4 to read the CPU time of this run alone
+    with open(folder / f"{name}.log", "w+") as stream:
+        process = subprocess.Popen(["ngspice", "-b", deck.name], cwd=folder, env=env,
+                                   stdout=stream, stderr=subprocess.STDOUT, stdin=subprocess.DEVNULL)
+        _, status, usage = os.wait4(process.pid, 0)
+        process.returncode = os.waitstatus_to_exitcode(status)
+        stream.seek(0)
+        log = stream.read()
+    cpu = usage.ru_utime + usage.ru_stime
+    print(f"ngspice {folder.name}/{name}: {cpu:.1f} s of CPU", file=sys.stderr, flush=True)
     fatal = ("Error: measure", "simulation(s) aborted", "Timestep too small",
              "doAnalyses: TRAN:", "Unknown model type", "could not find a valid modelname",
              "Error on line", "unknown subckt")
     bad = [line for line in log.splitlines() if any(key in line for key in fatal)]
-    if result.returncode != 0 or bad:
-        raise SimulationError(f"ngspice failed on {deck} ({result.returncode}): "
+    if process.returncode != 0 or bad:
+        raise SimulationError(f"ngspice failed on {deck} ({process.returncode}): "
                               + "; ".join(bad[:5]))
     return log
 
