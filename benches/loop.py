@@ -168,7 +168,9 @@ def tank_deck(ctx, band, levels):
 
     The first level is held long, because the swing, the tail and its gate
     filter take tens of ns to settle after the tank starts, and a tank read
-    earlier runs a few MHz slow.
+    earlier runs a few MHz slow. The level is set on the pump node of a loop
+    filter, so that vctrl sits behind R3 and C3 as in the loop, where its
+    ripple at twice the tank frequency slows the tank by about 1.6 MHz at tt.
     """
     vdd = ctx.vdd
     cells = osc.cell_names(ctx.netlist)
@@ -182,7 +184,8 @@ def tank_deck(ctx, band, levels):
              f"vsupply vdd 0 {vdd}",
              f"vtank vdd_tank 0 {vdd}",
              f"venable enable 0 {vdd}",
-             "vtune vtune 0 pwl(" + " ".join(f"{time:.6e} {value:.5f}" for time, value in points) + ")",
+             "vtune tune_pump 0 pwl(" + " ".join(f"{time:.6e} {value:.5f}" for time, value in points) + ")",
+             "xtune_filter 0 tune_pump vtune loopfilter",
              "xcoil outp outn vdd_tank 0 coil",
              "xvco vdd_tank 0 ibias_vco enable vtune band0 band1 band2 band3 outp outn vco"]
     lines += [f"vband{bit} band{bit} 0 {vdd * ((band >> bit) & 1)}" for bit in range(4)]

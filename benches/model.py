@@ -37,7 +37,7 @@ CELLS = ("bias", "vco", "prescaler", "cml_divider", "cml_to_cmos", "tspc_divider
 
 # Band table: every band on one staircase of control voltages, from ground to a little past the window
 TUNE_LEVELS = (0.25, 0.40, 0.55, 0.75, 0.90)
-STAIR_START = 2.0e-9
+STAIR_START = 1.0e-9
 STAIR_HOLD = 2.0e-9
 STAIR_SETTLE = 0.5e-9
 STAIR_EDGE = 50e-12
@@ -171,9 +171,11 @@ def bracketing_bands(ctx, cells, target_hz):
     middle = TUNE_LEVELS[2]
     known = {}
 
+    # Read 1.5 ns, about 9 cycles, which places a band against the target to well under its 40 MHz step
     def frequency(band):
         if band not in known:
-            run = osc.sweep(includes, cells, ctx.vdd, [(band, middle)], ctx.folder / "search", "search")
+            run = osc.sweep(includes, cells, ctx.vdd, [(band, middle)], ctx.folder / "search", "search",
+                            measure_time=1.5e-9, min_cycles=6)
             known[band] = run[0]["frequency"]
             log(f"model: band {band:2d} at {middle} V runs at {known[band] / 1e9:.4f} GHz")
         return known[band]

@@ -16,7 +16,8 @@ from benchtools.context import Context  # noqa: E402
 
 WINDOW = (0.30, 0.85)
 BAND_COUNT = 16
-SETTLE = 3e-9
+# The kicked tank starts at full swing and drifts a few MHz over tens of ns as its bias settles
+SETTLE = 2e-9
 MEASURE = 4e-9
 # Take 50 steps a cycle at 6.8 GHz, the top of the prescaler's range
 TIME_STEP = 2.94e-12
@@ -86,7 +87,7 @@ def bias_lines(cells, bias_scale):
     return lines
 
 
-def deck(includes, cells, cases, vdd, loaded=True, bias_scale=1.0):
+def deck(includes, cells, cases, vdd, loaded=True, bias_scale=1.0, stop=SETTLE + MEASURE):
     """One deck that runs a transient for each (band, vctrl, file) case."""
     lines = ["* oscillator bench"]
     lines += [f'.include "{path}"' for path in includes]
@@ -106,7 +107,6 @@ def deck(includes, cells, cases, vdd, loaded=True, bias_scale=1.0):
               ".save v(outp) v(outn) i(vtank)",
               ".control",
               "set wr_singlescale"]
-    stop = SETTLE + MEASURE
     for band, vctrl, name in cases:
         lines += [f"alter vband{bit} dc={vdd * ((band >> bit) & 1):.4f}" for bit in range(4)]
         lines += [f"alter vtune dc={vctrl:.5f}",
@@ -117,7 +117,7 @@ def deck(includes, cells, cases, vdd, loaded=True, bias_scale=1.0):
     return "\n".join(lines) + "\n"
 
 
-def measure(path):
+def measure(path, settle=SETTLE, min_cycles=MIN_CYCLES):
     """Frequency, single-ended peak swing and tank supply current of one run."""
     wave = ngspice.read_wrdata(path, ["outp", "outn", "itank"])
     time = wave["time"]
@@ -125,7 +125,7 @@ def measure(path):
     time, outp, outn, itank = (wave[key][keep] for key in ("time", "outp", "outn", "itank"))
     if not all(np.all(np.isfinite(column)) for column in (time, outp, outn, itank)):
         raise edges.MeasurementError(f"{path}: non-finite sample")
-    window = time >= SETTLE
+    window = time >= settle
     if np.count_nonzero(window) < 100:
         raise edges.MeasurementError(f"{path}: too few samples after settling")
     time, outp, outn, itank = time[window], outp[window], outn[window], itank[window]
@@ -139,8 +139,8 @@ def measure(path):
             f"{path}: no sustained oscillation (differential {early:.3f} V then {late:.3f} V peak to peak)")
 
     rising = edges.differential_crossings(time, outp, outn, "rise")
-    if rising.size - 1 < MIN_CYCLES:
-        raise edges.MeasurementError(f"{path}: {rising.size - 1} cycles measured, {MIN_CYCLES} needed")
+    if rising.size - 1 < min_cycles:
+        raise edges.MeasurementError(f"{path}: {rising.size - 1} cycles measured, {min_cycles} needed")
     frequency = edges.frequency(rising)
     span = (time >= rising[0]) & (time <= rising[-1])
     swing = max(np.ptp(outp[span]), np.ptp(outn[span])) / 2
@@ -148,15 +148,19 @@ def measure(path):
     return {"frequency": frequency, "swing": swing, "current": current}
 
 
-def sweep(includes, cells, vdd, cases, folder, name, loaded=True, bias_scale=1.0):
-    """Run a list of (band, vctrl) cases in one deck and measure each."""
+def sweep(includes, cells, vdd, cases, folder, name, loaded=True, bias_scale=1.0, measure_time=MEASURE,
+          min_cycles=MIN_CYCLES):
+    """Run a list of (band, vctrl) cases in one deck and measure each.
+
+    A shorter measure_time and min_cycles serve a search that needs a few MHz only.
+    """
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
     named = [(band, vctrl, f"{name}_band{band:02d}_v{vctrl * 1000:.0f}.txt") for band, vctrl in cases]
     for _, _, file_name in named:
         (folder / file_name).unlink(missing_ok=True)
-    ngspice.run(deck(includes, cells, named, vdd, loaded, bias_scale), folder, name)
-    return [measure(folder / file_name) for _, _, file_name in named]
+    ngspice.run(deck(includes, cells, named, vdd, loaded, bias_scale, SETTLE + measure_time), folder, name)
+    return [measure(folder / file_name, SETTLE, min_cycles) for _, _, file_name in named]
 
 
 def prepare(header_text, netlist_text, folder):

@@ -478,7 +478,9 @@ def search_margins(files, common, folder, rows, frequencies, drive, miscounts, w
     probe.record(rows, drive)
     low_search = [frequency for frequency in RANGE_LOW_SEARCH if frequency < frequencies[0]]
     high_search = [frequency for frequency in RANGE_HIGH_SEARCH if frequency > frequencies[-1]]
-    probes = (frequencies[0], frequencies[-1], frequencies[len(frequencies) // 2])
+    # Bisect on the row's ends, because a divider's sensitivity rises away from its own frequency on
+    # either side, so an end fails first; the confirm still runs every point
+    probes = (frequencies[0], frequencies[-1])
 
     def edge(end, search):
         return range_edge(lambda frequency: probe([frequency], drive)[0], end, search, RANGE_REFINEMENTS)

@@ -109,7 +109,7 @@ def main():
     level = 0.5 * vdd
 
     print("tspc_divider: low frequencies", flush=True)
-    _, low = run_set(folder, includes, "low", LOW_GHZ, "100n", "10p")
+    _, low = run_set(folder, includes, "low", LOW_GHZ, "100n", "20p")
     low_errors = errors_per_chain(low, LOW_GHZ, level)
 
     # Hold 100 steps a cycle at 2 GHz, or 2 ps for the points up to 5 GHz

@@ -184,15 +184,16 @@ Transient operating point without end at tt
   which gmin stepping finishes (hand runs of the chain deck at tt).
 
 Divide range and sensitivity
-  Beyond the 5.5 to 6.8 GHz row, the prescaler bench walks out at the tank's
-  swing to 4.5 and 2.5 GHz and to 7.5, 9 and 12 GHz, halves the gap to the
-  first failure twice, and prints ``range_low_ghz`` and ``range_high_ghz``.
-  Only those points are run, so the figures bound the range at the tested
-  points, and 2.5 or 12 GHz is the end of the search, not an edge.
-  ``sensitivity_mv`` is the smallest drive a side at which all 14 points
-  divide, from five bisection steps on 5.5, 6.2 and 6.8 GHz, confirmed at
-  every point, so it is known to about 31 mV. The search raises the bench's
-  CPU time to 950 to 1,370 s a run.
+  Beyond the 5.5 to 6.8 GHz row, ``make prescaler-range`` walks out at the
+  tank's swing to 4.5 and 2.5 GHz and to 7.5, 9 and 12 GHz, halves the gap to
+  the first failure twice, and prints ``range_low_ghz`` and
+  ``range_high_ghz``. Only those points are run, so the figures bound the
+  range at the tested points, and 2.5 or 12 GHz is the end of the search, not
+  an edge. ``sensitivity_mv`` is the smallest drive a side at which all 14
+  points divide, from four bisection steps on 5.5 and 6.8 GHz, confirmed at
+  every point (five steps on 5.5, 6.2 and 6.8 GHz before CI was cut to 120
+  CPU minutes, see below). The figures that follow are from the five-step
+  search.
 
   On the extracted cell the sensitivity is 146.8, 219.1 and 250.2 mV at tt,
   slow and fast (clean-clone CI run of commit 8084e26, stopped before its
@@ -637,6 +638,17 @@ Held tank 2 MHz below the settled tank run
   the tank was still moving 0.5 to 0.7 MHz from the step over the following
   period.
 
+  The cause was the settled tank run itself, which held vctrl on a stiff
+  source, while in the loop vctrl sits behind R3 and C3 and carries the
+  ripple at twice the tank frequency. With the level set on the pump node of
+  a loopfilter cell, band 10 at tt settled 1.57 MHz lower (6,248.31 against
+  6,249.88 MHz at 0.5359 V, hand runs of the tank deck). The held tank then
+  came within 0.42 MHz of the target at the first hold, so the transistor run
+  needs no second one, and at tt it removed 29.4% of the error against the
+  model's 28.8% (36.7% against 29.1% before), with the model 2.33% of the
+  step apart instead of 8.25% (``python3 benches/model.py --loop --corner
+  tt``). The model bench's settled tank uses the same deck.
+
 Two-run figures at the three corners
   The hand runs of the finished bench with the same fits (``python3
   benches/loop.py --corner CORNER --params``, one run each) gave the figures
@@ -704,49 +716,6 @@ Settled tank points below the loop's control voltage
   and fits a cubic through the four points. The bench stops with a message
   when the settling run takes vctrl outside the points.
 
-CPU time of the benches
------------------------
-
-The figures below are the CPU time of one run on this machine, taken from hand
-runs while other runs shared it (``python3 benches/NAME.py --corner CORNER``,
-user and system time), so they vary by about a third from run to run.
-
-.. list-table::
-   :header-rows: 1
-
-   * - Bench
-     - CPU for one run
-     - Runs in sign-off
-   * - osc
-     - 268 to 338 s
-     - 3
-   * - prescaler (with its oscillator sweep for the drive, and from the drawn
-       prescaler on its range and sensitivity search)
-     - 445 to 661 s, and 950 to 1,370 s with the search in hand and crossing
-       runs while other runs shared the machine
-     - 4 (tt, slow and fast, and slow in the prescaler's own configuration)
-   * - pump
-     - 37 to 60 s (219 s for a mismatch sample that needs the retry)
-     - 39
-   * - spur
-     - 170 to 200 s
-     - 3
-   * - model
-     - 433 to 440 s and 589 to 614 s in the clean-clone sign-off runs of commits
-       e371a81 and 2a32e56, where the later commit adds the settled tank point
-     - 3, and 3 more for the pump trim fault
-   * - loop (fit over two bands, settled tank, settling run and ten transistor cycles)
-     - 850 to 888 s and 1,046 to 1,111 s in the clean-clone sign-off runs of
-       commits e371a81 and 2a32e56, and 1,200 to 1,300 s in hand runs while
-       other runs shared the machine
-     - 3
-   * - logic
-     - 167 to 229 s
-     - 1, and a short run for the logic fault
-   * - startup (``make startup``, outside CI)
-     - 667 to 985 s
-     - none
-
 Loop bench at the ends of the reference range
   The two-run bench with its own fit ran once at tt with the lowest and the
   highest reference, before the model's band table was moved to the settled
@@ -780,3 +749,135 @@ Loop at ff, 1.14 V, 125 C
   within 2 ps of zero, so the model's loop is less damped than the settling
   run at this crossing. The cause is not found. The crossings are run again
   once the drawn prescaler loads the tank.
+
+  The fast hot crossing was run again on the drawn prescaler, with the
+  review's 196.6 MHz reference (``make loop-crossing``, the loop bench of
+  commit c099905, 992 s of CPU). In band 10 the settling run took 112 cycles
+  and settled at -4.39 ps with 2.01 ps of spread and 0.88 ps of drift,
+  8.76 ps from the detector and pump's own balance (+4.37 ps). The model
+  differed from it by 18.69% of the step, inside the 20% that the corners
+  hold. On transistors every fb period held 32 tank cycles, and ten cycles
+  removed 19.8% of the error against the model's 24.5%, 5.84% of the step
+  apart. The control-node ripple was 32.23 mV, over the 25 mV of the project
+  row, and stands in ``signoff/pending``. The power was 17.85 mW.
+
+CI within 120 CPU minutes
+-------------------------
+
+A clean-clone ``time bash .ci/run`` of commit c099905 took 277 CPU minutes.
+The prescaler bench, the model's fit and the loop's two runs took most of it.
+The changes below brought it under 120 without dropping a row, corner,
+mismatch sample or fault, and without easing a limit. Each figure comes from
+a hand run of the named bench (``python3 benches/NAME.py --corner CORNER``)
+on this machine while other runs shared it, so CPU times vary by about a
+fifth between runs.
+
+Prescaler drive from the lowest band
+  The prescaler bench ran all 16 bands at both ends of the control window to
+  find the smallest tank swing, which cost more than its 14 points. The
+  swing is least in band 0 at 0.30 V, where the tank has the most capacitance
+  and so the least parallel resistance (469.7 mV at tt in the oscillator
+  bench, 500.9 mV at slow in the prescaler bench, against up to 582 and
+  630 mV), so the bench now runs band 0 at both ends of the window.
+  ``make prescaler-range`` runs every band beside it at each corner and fails
+  when another band swings less. Its run on the final benches (1,810 s of
+  CPU) found band 0 the least at every corner, 472.3, 500.5 and 472.2 mV a
+  side at tt, slow and fast. At the tank's swing the prescaler divided from
+  2.5 GHz, the end of the walk, up to 10.5, 7.5 and 12.0 GHz (the last the
+  end of the walk), with the sensitivity at 147.6, 219.0 and 265.6 mV.
+
+Prescaler range walk and sensitivity search
+  The walk beyond 5.5 to 6.8 GHz is exploratory and moved to ``make
+  prescaler-range`` (``--walk``). The sensitivity bisection takes four steps
+  instead of five, so it is known to a sixteenth of the tank's swing (29 to
+  31 mV), which is inside the 3 dB between the project row and the smallest
+  swing. It bisects on 5.5 and 6.8 GHz alone, because a divider's
+  sensitivity rises on either side of its own frequency and the middle probe
+  never failed (clean-clone CI run of commit e76bf13, every corner), and its
+  confirm over the 14 points stops at the first pair that misses. The prescaler's own configuration measures the
+  row alone (``--row-only``), because the sensitivity row is judged in
+  ``clockgen.toml``. Fifty steps a cycle replace sixty, as in the other
+  frequency benches. At slow the counts at 6.8 GHz with 187.7, 203.6 and
+  218.9 mV and at 5.5 GHz with 218.9 mV were the same with either. With the
+  drive from band 0 and the four-step search alone, the bench at slow went
+  from 835 to 488 s of CPU, with the sensitivity at 218.9 mV (219.1 mV
+  before).
+
+Model band table from seven bands
+  The model ran all 16 bands over six control voltages. It now runs bands 0,
+  1, 2, 4, 7, 8 and 15, every bit alone and both sides of the top bit's step,
+  and fills the rest from the bank's terms: at each control voltage
+  1/f\ :sup:`2` is a constant, one term for each bit and one in the code
+  squared, fitted by least squares, and the bench stops when the terms miss a
+  measured band by more than 2 MHz. On the full table of a tt run the
+  largest error at the other nine bands was 0.71 MHz, where the bits alone
+  missed by up to 14.9 MHz. ``make band-check`` runs every band at each
+  corner against the terms. Its run on the final benches found 0.766, 0.588
+  and 0.754 MHz at most at tt, slow and fast, with the measured bands
+  0.245, 0.305 and 0.197 MHz off the terms (the tt corner run again by hand
+  with the same command after the staircase change below). Dropping a
+  control voltage instead cost 1.5 to 3.9 MHz and up to 11% of the gain at
+  the dropped points, so all six stay.
+
+Steps of the tank benches
+  The oscillator bench and the model's staircase took 2 ps steps, 80 a cycle
+  at 6.25 GHz. They now take 2.94 ps, 50 a cycle at 6.8 GHz. On two bands at
+  tt the frequency moved from 5,638.3 to 5,635.8 MHz and from 6,667.0 to
+  6,662.6 MHz, for 0.64 of the CPU time. The oscillator bench's rows moved
+  from 5.6383 to 5.6358 GHz, 6.6670 to 6.6626 GHz and 0.586 to 0.586, and
+  the bench from 350 to 254 s. The kicked tank starts at full swing (2.05 V
+  differential from 0.5 ns on, 1.98 V at 40 ns in the model's settled tank
+  run at tt), so each oscillator run now settles 2 ns before it measures,
+  not 3, and the model's staircase holds its first level 1 ns before the
+  window, not 2. The oscillator bench then read 5.6355 GHz, 6.6617 GHz and
+  0.587 for 160 s at tt. The model bench went from 469 to 280 s at tt with
+  seven bands and the shorter steps, its bandwidths 2.5228, 2.7183 and
+  2.4716 MHz becoming 2.5337, 2.7152 and 2.4544 MHz.
+
+Detector and static runs with growing steps
+  The model's detector run held 5 ps steps. With the pump bench's 2 ps steps
+  growing to 20 ps and its 0.1 fC charge tolerance the overlap at tt read
+  281.28 ps against 280.77 ps, for 22.7 s of CPU against 33.0 s. Without the
+  tolerance it read 283.78 ps. The loop bench's static run changed the same
+  way, and its balance at tt moved from +4.03 to +3.82 ps for 47 s of CPU
+  against 75 s.
+
+Loop bench on its own settled tank
+  The loop bench's fit ran a 48 ns settled tank at 0.55 V for the model's
+  table, and then its own tank run at the model's lock point. It now skips
+  the first and moves the table by the second: the settled tank of the
+  chosen band at the model's control voltage against the table there
+  (+2.26 MHz at fast). Its band search reads 1.5 ns of each band, for half
+  the CPU time, because it only places a band against the target. The tank
+  run now sets vctrl through a loopfilter cell, so the transistor run's first
+  hold lands on the target and needs no second (see Held tank 2 MHz below
+  the settled tank run): at tt the transistor run took 204 s of CPU against
+  306 s, and the whole bench 605 s against 850 s.
+
+Spur and TSPC benches
+  The spur bench ran 30 reference cycles in lock and read the tone over the
+  last ten. At tt the tone over cycles 3 to 12 was 77.968 uV against
+  77.840 uV over cycles 21 to 30, so 15 cycles are run (a run of 20 cycles
+  took 109 s against 150 s and read -83.70 against -83.69 dBc). The TSPC
+  bench's points from 2.5 to 5 GHz are beyond its row and moved to ``make
+  tspc-beyond``. Its high and start runs take 5 ps steps, 100 a cycle at
+  2 GHz, and its low run 20 ps, 59 a cycle at 0.85 GHz (96 s down to 47 s at
+  tt before the low run changed). ``make tspc-beyond`` found the stage
+  dividing up to 5.0 GHz at tt and fast, the end of its points, and to
+  3.5 GHz at slow, where it miscounted at 4.0 and 5.0 GHz.
+
+Tried and kept as they were
+  A settling run of the loop with its step growing to 25 and 40 ps between
+  edges took 100 and 78 s of CPU against 151 s, but its offsets spread over
+  5.16 and 20.21 ps against 1.64 ps, so it keeps 10 ps steps. The pump
+  bench's charge runs without the 0.1 fC tolerance took 0.57 of the time but
+  read -0.80 and -2.15 fC against -1.00 and -3.20 fC at tt, and with 40 ps
+  steps they took as long, so they stay. KLU against the default solver gave
+  no steady difference on one band run (5.4 to 7.7 s for the same run).
+
+CPU time of each bench
+  Every bench now prints ``cpu_s`` (user and system time of the bench and
+  of every simulation it waited for), and each ngspice run logs its own.
+  The table below is the final clean-clone run.
+
+CPU_TABLE

@@ -182,9 +182,10 @@ corners that CI does not use. The fixes below are in the design.
    * - V3
      - The prescaler row was driven at an assumed 0.35 V.
      - medium
-     - The prescaler bench measures the smallest single-ended tank swing over the bands at both
-       ends of the control window in the same command and drives at it. A bench that lacks a cell
-       it needs stops with a message.
+     - The prescaler bench measures the single-ended tank swing of the lowest band, where it is
+       least, at both ends of the control window in the same command and drives at it. ``make
+       prescaler-range`` checks that no other band swings less. A bench that lacks a cell it needs
+       stops with a message.
      - Prescaler bench prints ``drive_mv`` at slow (``signoff run``).
    * - V4
      - The detector's overlap pulse of 259 to 495 ps lets the pump's noise in for up to a tenth
@@ -226,3 +227,93 @@ corners that CI does not use. The fixes below are in the design.
        with a message, and the DC operating point converges without the transient fallback.
      - The bench ``loop`` at tt with the lowest and the highest reference, run once each (design
        notes).
+
+Review of the calibrated loop and the drawn prescaler
+-----------------------------------------------------
+
+The calibrated loop with the drawn prescaler was read as netlists, benches and logs, and its CI was
+run on a clean clone. Only V15 is closed so far. Each open item stands in ``signoff/pending``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - Item
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - V8
+     - At tt and 1.2 V one band falls 117 to 191 MHz from -40 to 125 C, about a band's span over
+       the control window, so a loop calibrated cold for 6.25 GHz needs about 1.1 V once hot, past
+       the pump's reach, and one calibrated hot needs about 0.05 V once cold.
+     - high
+     - Open. Less drift at its source, a calibration target that follows temperature, or a slow
+       second tuning path.
+     - Open: calibrate at one temperature end and move the band table to the other at each process
+       corner (model), and once on transistors at the far end.
+   * - V9
+     - The extracted prescaler's window moves with process and temperature. At ff, 1.14 V, 125 C
+       it needs 549.9 mV against a 676.8 mV tank swing. The tails run at 24 to 27 times the diode,
+       not 32, and the drawn differential nets differ by 10 to 13% in capacitance.
+     - high
+     - Open. Loads that hold their resistance over corners, the mirror drawn as the tails, the
+       differential nets and pairs drawn in common centroid.
+     - Open: drive over sensitivity of at least 6 dB at every corner and crossing, and the
+       crossings run again on the new extraction.
+   * - V10
+     - The prescaler's analog configuration reports its row as not measured, because the bench
+       holds undrawn source and load cells, as signoff's help says it will.
+     - medium
+     - Open. A bench that holds the drawn prescaler alone, driven through a real source impedance
+       and loaded by the second divider's input built of kit devices.
+     - Open: ``signoff run signoff/prescaler.toml`` with the row measured on the extracted cell.
+   * - V11
+     - Power and ripple are read while the loop corrects its 75 ps step, and the reference spur is
+       never measured in the loop.
+     - medium
+     - Open. Settled cycles on transistors before the step, with power, ripple and the spur read
+       there.
+     - Open: rows for the settled power and the loop's spur at every corner.
+   * - V12
+     - Within a band the oscillator's gain halves over the control window, while bandwidth and
+       margin are judged at three lock points and the transistor loop runs at a fixed trim.
+     - medium
+     - Open. The worst bandwidth and margin over a fine grid of references, and the loop bench at
+       the trim the logic chose.
+     - Open: the bandwidth and margin rows print the worst and the best over the grid.
+   * - V13
+     - The model's agreement, scaled to the step, passes a 20 to 40% error in the early loop gain
+       (the transistors correct 1.2 to 1.35 times what the model does at the CI corners).
+     - medium
+     - Open. The early-gain error found, and the forcing cell's off current as a table. One part
+       of it is mended: the transistor run's held tank ran about 2 MHz below its target because the
+       settled tank run held vctrl stiff, and at tt the two corrections now differ by 0.6 points
+       (design notes, Held tank 2 MHz below the settled tank run).
+     - Open: the ratio of the two corrections within 20% at every corner.
+   * - V14
+     - A stopped reference and a stopped oscillator after lock leave the same status with no
+       reason, a relock leaves stale done flags, and the stall flag is read without a
+       synchroniser.
+     - medium
+     - Open. A loss reason in the status, done flags cleared when a search begins, the stall flag
+       synchronised for the bus.
+     - Open: logic bench cases for each loss reason and for the flags after a relock.
+   * - V15
+     - A clean-clone ``time bash .ci/run`` took 277 CPU minutes, more than a two-core machine can
+       give in CI's 120 minutes.
+     - high
+     - The prescaler drives from its lowest band and searches its sensitivity in four steps that
+       stop at the first miss, with its range walk as ``make prescaler-range``. The model measures
+       seven bands and fills the rest from the bank's terms (``make band-check`` holds them to every
+       band). The loop bench moves its table onto its own settled tank run. Steps follow the edges
+       where the figures allow, and the exploratory points of the TSPC bench are ``make
+       tspc-beyond``. Every row, corner, sample and fault is kept. The design notes give each
+       change with its figures.
+     - CLEAN_CLONE_RUN
+   * - V16
+     - The model's command line exits 0 when the lock fails (170 and 212 MHz print search_failed).
+     - low
+     - Open. A non-zero exit and a work folder per corner.
+     - Open: a test of the command line with a reference out of reach.
+

@@ -84,7 +84,8 @@ def lock_transient(folder):
     bottom.legend(fontsize=8)
     bottom.set_ylabel("settling run, mean per cycle (mV)")
     bottom.set_xlabel("reference cycle after the phase step")
-    figure.suptitle("Loop at tt after a 75 ps phase error, schematic (bench loop, both runs) and model", fontsize=9)
+    figure.suptitle("Loop at tt after a 75 ps phase error, schematic with the extracted prescaler "
+                    "(bench loop, both runs) and model", fontsize=9)
     figure.tight_layout()
     figure.savefig(OUT / "lock_transient.png", dpi=90)
     print(f"wrote {OUT / 'lock_transient.png'} from {folder}")
@@ -94,6 +95,9 @@ if __name__ == "__main__":
     parser = argparse.ArgumentParser(description="Datasheet plots from hand runs")
     parser.add_argument("--loop-folder", default=str(RUNS / "loop" / "tt"),
                         help="work folder of a run of the bench loop at tt")
+    parser.add_argument("--plot", choices=("all", "tuning", "lock"), default="all", help="which plot to draw")
     options = parser.parse_args()
-    tuning_curves()
-    lock_transient(options.loop_folder)
+    if options.plot in ("all", "tuning"):
+        tuning_curves()
+    if options.plot in ("all", "lock"):
+        lock_transient(options.loop_folder)

@@ -29,7 +29,7 @@ are missing and says which tool or kit is missing.
 
 | Command | What it does |
 |---|---|
-| `make run` | fits the model at tt from the block benches, locks it from reset under the logic at three references, then fits it again and makes the loop bench's two runs from the model's settled state (about 25 CPU minutes) |
+| `make run` | fits the model at tt from the block benches, locks it from reset under the logic at three references, then fits it again and makes the loop bench's two runs from the model's settled state (about 14 CPU minutes at tt) |
 | `make test` | runs the pytest tests of the model, the measurement code and the cocotb helpers |
 
 `make run CORNER=slow` runs the same at another corner. The model also runs
@@ -39,12 +39,12 @@ prints the band, the trim and the lock time, or the failure status.
 
 ## Results
 
-The table is from the last clean-clone run before the prescaler was drawn, so
-every figure in it comes from schematics with estimated wire loads. The drawn
-prescaler's own figures, how far the oscillator moved with it and the
-crossings are in the design notes, each with the run that made it. The model rows (bandwidth, phase margin, lock time) come
-from the model fitted to block benches at the same corner, and every other row
-from a transistor bench. The jitter estimate and the logic's flow are not
+The table is from a clean-clone CI run, which simulated the prescaler from its
+extracted layout and every other block from its schematic with estimated wire
+loads. The crossings are in the design notes, each with the run that made it.
+The model rows (bandwidth, phase margin, lock time) come from the model fitted
+to block benches at the same corner, and every other row from a transistor
+bench. The jitter estimate and the logic's flow are not
 built, so their rows have no figure yet. The rows from bias_start down are the
 project's own, and the others are the specification's.
 
@@ -142,8 +142,8 @@ match. `make lint` runs Verilator with `-Wall`.
 
 | Bench | What it runs |
 |---|---|
-| `model` | measures every block at the corner (band table, pump currents against output voltage and trim code, leakage, detector overlap, divider delay and ripple, filter, forcing cell, start-up), fits the model, and locks it from reset under the logic in Icarus and cocotb at 187.5, 192.1875 and 196.875 MHz; prints `bw_mhz`, `pm_deg` and `lock_us` for each reference |
-| `loop` | the same fit over the two bands around 6.25 GHz and a settled tank run of the chosen band, then two runs. The settling run keeps the bias, detector, pump, filter, forcing cell and last TSPC stages on transistors with a behavioural oscillator and dividers fitted to the settled tank, and runs from the model's settled state after a 75 ps phase error until the model says the offset has settled. Ten reference cycles of the whole loop on transistors follow, preset from the settling run and started with the same error. Prints the settled offset, spread and drift and the pump's own balance (settling run), the tank cycles per fb period, the share of the error corrected, the control-node ripple and power (transistor run), and the largest cycle-by-cycle difference from the model over both |
+| `model` | measures every block at the corner (band table of seven bands with the rest from the bank's terms, pump currents against output voltage and trim code, leakage, detector overlap, divider delay and ripple, filter, forcing cell, start-up), fits the model, and locks it from reset under the logic in Icarus and cocotb at 187.5, 192.1875 and 196.875 MHz; prints `bw_mhz`, `pm_deg` and `lock_us` for each reference |
+| `loop` | the same fit over the two bands around 6.25 GHz, with the table moved onto a settled tank run of the chosen band at the model's lock point, then two runs. The settling run keeps the bias, detector, pump, filter, forcing cell and last TSPC stages on transistors with a behavioural oscillator and dividers fitted to the settled tank, and runs from the model's settled state after a 75 ps phase error until the model says the offset has settled. Ten reference cycles of the whole loop on transistors follow, preset from the settling run and started with the same error. Prints the settled offset, spread and drift and the pump's own balance (settling run), the tank cycles per fb period, the share of the error corrected, the control-node ripple and power (transistor run), and the largest cycle-by-cycle difference from the model over both |
 | `logic` | the cocotb cases that close the logic around the model on committed test parameter sets in `tests/cases/`, and the Icarus reset test; prints `failures` and `reset_unknowns` |
 | `osc`, `prescaler`, `pump`, `spur` and the block benches | as in `signoff/benches/` |
 
@@ -161,8 +161,12 @@ failing item is on the pending list, so the design is not signed off.
 the kit's KLayout deck, LVS, extraction and the locked row of
 `signoff/prescaler.limits.toml` on the extracted cell, with the second divider
 as its load. Both configurations simulate the extracted prescaler in every
-bench that uses it. A clean-clone `bash .ci/run` of
-commit 2a32e56 took 2,120 s on 8 cores and ended SIGNOFF OPEN.
+bench that uses it.
+
+CI must fit a two-core machine, which gives at most 240 CPU minutes in CI's
+120 minutes. The budget is 120 CPU minutes for the whole `.ci/run`, and 170
+once the jitter estimate and the flow are in. CPU_RECORD
+The design notes give each bench's CPU time at each corner from that run.
 
 ## Layout
 
@@ -197,6 +201,10 @@ prescaler --out doc/prescaler_layout.png`.
 | `make layout` | draws the prescaler in Magic and writes `build/layout/prescaler.gds` |
 | `make extract` | extracts the prescaler to `build/extracted/prescaler_merged.spice` |
 | `make crossings` | runs each block's shortest bench at the crossings with the extracted prescaler (outside CI) |
+| `make loop-crossing` | runs the loop bench at ff, 1.14 V, 125 C with a 196.6 MHz reference (outside CI) |
+| `make prescaler-range` | walks the prescaler's range beyond its row and checks the lowest band's tank swing against every band, at each corner (outside CI) |
+| `make band-check` | runs every band of the model's table against the bank's terms that fill it, at each corner (outside CI) |
+| `make tspc-beyond` | clocks a TSPC stage up to 5 GHz at each corner (outside CI) |
 | `make test` | runs the pytest tests (the test command) |
 | `make lint` | checks the generated register views and lints the logic |
 | `make logic` | runs the logic bench and the reset test |
