@@ -35,8 +35,8 @@ CROSSINGS = {
 }
 
 # The shortest bench of each block, longest first so that the slow ones start early
-BENCHES = ("prescaler", "osc", "pump", "cml_divider", "cml_to_cmos", "outbuf", "tspc_divider", "loopfilter",
-           "bias", "vforce")
+BENCHES = ("prescaler", "sensitivity", "osc", "pump", "cml_divider", "cml_to_cmos", "outbuf", "tspc_divider",
+           "loopfilter", "bias", "vforce")
 
 # Benches run only when named, because each takes about 20 CPU minutes
 NAMED_ONLY = ("loop",)

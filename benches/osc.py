@@ -18,10 +18,10 @@ WINDOW = (0.30, 0.85)
 BAND_COUNT = 16
 # The kicked tank starts at full swing and drifts a few MHz over tens of ns as its bias settles
 SETTLE = 2e-9
-MEASURE = 4e-9
+MEASURE = 3e-9
 # Take 50 steps a cycle at 6.8 GHz, the top of the prescaler's range
 TIME_STEP = 2.94e-12
-MIN_CYCLES = 20
+MIN_CYCLES = 15
 BIAS_CURRENT = 50e-6
 LOW_BIAS_SCALE = 0.65
 KICK = 0.05

@@ -401,7 +401,10 @@ def main():
     parser.add_argument("--start", type=float, default=5.5e9)
     parser.add_argument("--stop", type=float, default=6.8e9)
     parser.add_argument("--step", type=float, default=0.1e9)
-    parser.add_argument("--row-only", action="store_true", help="measure the divide range alone, with no sensitivity")
+    mode = parser.add_mutually_exclusive_group()
+    mode.add_argument("--row-only", action="store_true", help="measure the divide range alone, with no sensitivity")
+    mode.add_argument("--sensitivity-only", action="store_true",
+                      help="search the sensitivity over the row alone, with no sweep at the tank's swing")
     parser.add_argument("--walk", action="store_true", help="walk the divide range beyond the row (exploratory)")
     parser.add_argument("--drive-check", action="store_true",
                         help="also take the tank swing over every band and compare it with the lowest band's")
@@ -425,9 +428,13 @@ def main():
             every_band = tank_drive(context, range(osc.BAND_COUNT), "tank_every_band")
             print(f"prescaler: smallest tank swing over every band {every_band * 1e3:.1f} mV a side, against "
                   f"{drive * 1e3:.1f} mV from band {', '.join(map(str, DRIVE_BANDS))}", file=sys.stderr)
-        rows, files = sweep(context, "prescaler", "prescaler", frequencies, drive, vdd, SOURCE_RESISTANCE)
-        cin, _ = input_capacitance("prescaler", *files, 6.15e9)
-        miscounts, passing = summary(rows)
+        # Sweep the row at the tank's swing, unless only the sensitivity is asked for
+        rows, miscounts = [], 0
+        files = (context.header_path.resolve(), context.netlist_path.resolve(), context.folder)
+        if not args.sensitivity_only:
+            rows, files = sweep(context, "prescaler", "prescaler", frequencies, drive, vdd, SOURCE_RESISTANCE)
+            cin, _ = input_capacitance("prescaler", *files, 6.15e9)
+            miscounts, passing = summary(rows)
         margins = None
         if not args.row_only:
             margins = search_margins(files, vdd, context.folder / "search", rows, frequencies, drive, miscounts,
@@ -436,16 +443,17 @@ def main():
         print(f"prescaler: {error}", file=sys.stderr)
         return 1
 
-    print(f"miscounts = {miscounts}")
     print(f"drive_mv = {drive * 1e3:.1f}")
-    if passing:
-        print(f"fmin_ghz = {passing[0]['frequency'] / 1e9:.2f}")
-        print(f"fmax_ghz = {passing[-1]['frequency'] / 1e9:.2f}")
-    print(f"supply_ma = {np.mean([row['dut_ma'] for row in rows]):.3f}")
-    print(f"swing_mv = {1e3 * min(row['swing'] for row in rows):.0f}")
-    print(f"common_v = {np.mean([row['common'] for row in rows]):.3f}")
-    print(f"input_swing_mv = {1e3 * min(row['input_swing'] for row in rows):.0f}")
-    print(f"cin_ff = {cin * 1e15:.2f}")
+    if rows:
+        print(f"miscounts = {miscounts}")
+        if passing:
+            print(f"fmin_ghz = {passing[0]['frequency'] / 1e9:.2f}")
+            print(f"fmax_ghz = {passing[-1]['frequency'] / 1e9:.2f}")
+        print(f"supply_ma = {np.mean([row['dut_ma'] for row in rows]):.3f}")
+        print(f"swing_mv = {1e3 * min(row['swing'] for row in rows):.0f}")
+        print(f"common_v = {np.mean([row['common'] for row in rows]):.3f}")
+        print(f"input_swing_mv = {1e3 * min(row['input_swing'] for row in rows):.0f}")
+        print(f"cin_ff = {cin * 1e15:.2f}")
     if every_band is not None:
         print(f"drive_every_band_mv = {every_band * 1e3:.1f}")
     if margins:

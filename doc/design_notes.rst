@@ -794,9 +794,13 @@ Prescaler range walk and sensitivity search
   swing. It bisects on 5.5 and 6.8 GHz alone, because a divider's
   sensitivity rises on either side of its own frequency and the middle probe
   never failed (clean-clone CI run of commit e76bf13, every corner), and its
-  confirm over the 14 points stops at the first pair that misses. The prescaler's own configuration measures the
-  row alone (``--row-only``), because the sensitivity row is judged in
-  ``clockgen.toml``. Fifty steps a cycle replace sixty, as in the other
+  confirm over the 14 points stops at the first pair that misses. The row
+  and the search are now two benches of the same script. The bench
+  ``prescaler`` sweeps the 14 points at the tank's swing (``--row-only``), and
+  sign-off runs it at slow alone, where its row stands, in both
+  configurations. The bench ``sensitivity`` searches the drive
+  (``--sensitivity-only``) at every corner, without the sweep at the tank's
+  swing, which it runs only as its last candidate. Fifty steps a cycle replace sixty, as in the other
   frequency benches. At slow the counts at 6.8 GHz with 187.7, 203.6 and
   218.9 mV and at 5.5 GHz with 218.9 mV were the same with either. With the
   drive from band 0 and the four-step search alone, the bench at slow went
@@ -830,7 +834,9 @@ Steps of the tank benches
   run at tt), so each oscillator run now settles 2 ns before it measures,
   not 3, and the model's staircase holds its first level 1 ns before the
   window, not 2. The oscillator bench then read 5.6355 GHz, 6.6617 GHz and
-  0.587 for 160 s at tt. The model bench went from 469 to 280 s at tt with
+  0.587 for 160 s at tt. It now measures over 3 ns, at least 15 cycles,
+  instead of 4 ns, and read 5.4589 GHz, 6.4676 GHz and 0.494 for 183 s at
+  slow. The model bench went from 469 to 280 s at tt with
   seven bands and the shorter steps, its bandwidths 2.5228, 2.7183 and
   2.4716 MHz becoming 2.5337, 2.7152 and 2.4544 MHz.
 

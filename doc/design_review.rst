@@ -303,8 +303,9 @@ run on a clean clone. Only V15 is closed so far. Each open item stands in ``sign
      - A clean-clone ``time bash .ci/run`` took 277 CPU minutes, more than a two-core machine can
        give in CI's 120 minutes.
      - high
-     - The prescaler drives from its lowest band and searches its sensitivity in four steps that
-       stop at the first miss, with its range walk as ``make prescaler-range``. The model measures
+     - The prescaler drives from its lowest band, sweeps its row only at slow where the row stands,
+       and searches its sensitivity in a bench of its own in four steps that stop at the first miss,
+       with its range walk as ``make prescaler-range``. The model measures
        seven bands and fills the rest from the bank's terms (``make band-check`` holds them to every
        band). The loop bench moves its table onto its own settled tank run. Steps follow the edges
        where the figures allow, and the exploratory points of the TSPC bench are ``make

@@ -62,6 +62,10 @@ def main():
         lines += rows(f"{config.name}: ", collect(config / "spec"))
         for fault in sorted((config / "faults").glob("*/run/spec")):
             lines += rows(f"{config.name}: fault {fault.parent.parent.name}, ", collect(fault))
+
+        # A fault that runs a command of its own prints one figure, at no corner
+        for log in sorted((config / "faults").glob("*/command.log")):
+            lines.append((f"{config.name}: fault {log.parent.name}, its command", [cpu_of(log), None, None]))
     total = sum(cell for _, cells in lines for cell in cells if cell is not None)
 
     print(f"Made by ``doc/plots/cpu_table.py`` from {options.run}. Each cell is the ``cpu_s`` that")
@@ -76,7 +80,7 @@ def main():
     for name, cells in lines:
         print(f"   * - {name}")
         for cell in cells:
-            print(f"     - {'' if cell is None else f'{cell:,.0f}'}")
+            print("     -" if cell is None else f"     - {cell:,.0f}")
     print("   * - all bench runs above")
     print(f"     - {total:,.0f} in all")
     print("     -")

@@ -145,7 +145,9 @@ match. `make lint` runs Verilator with `-Wall`.
 | `model` | measures every block at the corner (band table of seven bands with the rest from the bank's terms, pump currents against output voltage and trim code, leakage, detector overlap, divider delay and ripple, filter, forcing cell, start-up), fits the model, and locks it from reset under the logic in Icarus and cocotb at 187.5, 192.1875 and 196.875 MHz; prints `bw_mhz`, `pm_deg` and `lock_us` for each reference |
 | `loop` | the same fit over the two bands around 6.25 GHz, with the table moved onto a settled tank run of the chosen band at the model's lock point, then two runs. The settling run keeps the bias, detector, pump, filter, forcing cell and last TSPC stages on transistors with a behavioural oscillator and dividers fitted to the settled tank, and runs from the model's settled state after a 75 ps phase error until the model says the offset has settled. Ten reference cycles of the whole loop on transistors follow, preset from the settling run and started with the same error. Prints the settled offset, spread and drift and the pump's own balance (settling run), the tank cycles per fb period, the share of the error corrected, the control-node ripple and power (transistor run), and the largest cycle-by-cycle difference from the model over both |
 | `logic` | the cocotb cases that close the logic around the model on committed test parameter sets in `tests/cases/`, and the Icarus reset test; prints `failures` and `reset_unknowns` |
-| `osc`, `prescaler`, `pump`, `spur` and the block benches | as in `signoff/benches/` |
+| `prescaler` | sweeps the prescaler from 5.5 to 6.8 GHz at the smallest tank swing (band 0) with the second divider as its load, and prints `miscounts` |
+| `sensitivity` | the same script with `--sensitivity-only`: the smallest drive at which all 14 points divide, from a four-step bisection on the row's ends confirmed at every point |
+| `osc`, `pump`, `spur` and the block benches | as in `signoff/benches/` |
 
 A command bench also runs by hand, for example `python3 benches/model.py
 --corner tt`, and then works in `build/runs/model/tt/`.
