@@ -800,8 +800,8 @@ Prescaler range walk and sensitivity search
   sign-off runs it at slow alone, where its row stands, in both
   configurations. The bench ``sensitivity`` searches the drive
   (``--sensitivity-only``) at every corner, without the sweep at the tank's
-  swing, which it runs only as its last candidate. Fifty steps a cycle replace sixty, as in the other
-  frequency benches. At slow the counts at 6.8 GHz with 187.7, 203.6 and
+  swing, which it runs only as its last candidate. Fifty steps a cycle
+  replace sixty, as in the other frequency benches. At slow the counts at 6.8 GHz with 187.7, 203.6 and
   218.9 mV and at 5.5 GHz with 218.9 mV were the same with either. With the
   drive from band 0 and the four-step search alone, the bench at slow went
   from 835 to 488 s of CPU, with the sensitivity at 218.9 mV (219.1 mV
@@ -836,9 +836,9 @@ Steps of the tank benches
   window, not 2. The oscillator bench then read 5.6355 GHz, 6.6617 GHz and
   0.587 for 160 s at tt. It now measures over 3 ns, at least 15 cycles,
   instead of 4 ns, and read 5.4589 GHz, 6.4676 GHz and 0.494 for 183 s at
-  slow. The model bench went from 469 to 280 s at tt with
-  seven bands and the shorter steps, its bandwidths 2.5228, 2.7183 and
-  2.4716 MHz becoming 2.5337, 2.7152 and 2.4544 MHz.
+  slow. The model bench went from 469 to 280 s at tt with seven bands and
+  the shorter steps, its bandwidths 2.5228, 2.7183 and 2.4716 MHz becoming
+  2.5337, 2.7152 and 2.4544 MHz.
 
 Detector and static runs with growing steps
   The model's detector run held 5 ps steps. With the pump bench's 2 ps steps
@@ -881,9 +881,117 @@ Tried and kept as they were
   steps they took as long, so they stay. KLU against the default solver gave
   no steady difference on one band run (5.4 to 7.7 s for the same run).
 
+Clean-clone runs on the way
+  Three clean-clone ``time bash .ci/run`` runs on 8 cores measured the cuts
+  as they were made, before the one that the table below comes from. Commit e76bf13 took 117.4 CPU minutes (1,228 s of wall
+  time), commit 412763b 133.9 (1,371 s) and commit adc2dd7 122.4 (1,280 s),
+  all with every simulation that signoff could start at once. The later
+  commits did less work, yet the same runs took more CPU time: the model
+  bench's chain run took 22.0, 26.8 and 32.8 s in the three, the same deck
+  each time. The host is shared, and a simulation costs more CPU time the more
+  run beside it and the busier the host is. One 6 s oscillator run took 5.6
+  to 6.0 s alone, 6.3 to 7.3 s with seven others at two different times, and
+  7.6 s with fifteen. The two later runs missed the budget. CI now runs half
+  as many simulations at once as there are cores, at least two, which is
+  what a two-core machine runs, and the drawn prescaler's configuration on
+  one beside it.
+
 CPU time of each bench
   Every bench now prints ``cpu_s`` (user and system time of the bench and
   of every simulation it waited for), and each ngspice run logs its own.
-  The table below is the final clean-clone run.
+  The table below is from the clean-clone run of commit 669042c, whose whole
+  ``.ci/run`` took 113.6 CPU minutes. The benches add up to 6,724 s of it,
+  and the rest went to the build, the tests, DRC, LVS and signoff itself. The
+  prescaler's two layout faults are judged by LVS, which prints no CPU time
+  (both took 5 s of wall time).
 
-CPU_TABLE
+Made by ``doc/plots/cpu_table.py`` from the clean-clone CI run of commit 669042c. Each cell is the ``cpu_s`` that
+the bench printed (user and system time of the bench and its simulations, in s).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bench
+     - tt
+     - slow
+     - fast
+   * - clockgen: bias
+     - 2
+     - 2
+     - 2
+   * - clockgen: cml_divider
+     - 80
+     - 67
+     - 75
+   * - clockgen: cml_to_cmos
+     - 30
+     - 30
+     - 31
+   * - clockgen: logic
+     - 126
+     -
+     -
+   * - clockgen: loop
+     - 621
+     - 712
+     - 645
+   * - clockgen: loopfilter
+     - 2
+     - 2
+     - 2
+   * - clockgen: model
+     - 197
+     - 184
+     - 193
+   * - clockgen: osc
+     - 137
+     - 143
+     - 138
+   * - clockgen: outbuf
+     - 10
+     - 8
+     - 10
+   * - clockgen: prescaler
+     -
+     - 138
+     -
+   * - clockgen: pump
+     - 28
+     - 40
+     - 28
+   * - clockgen: pump, 12 mismatch samples (sum)
+     - 475
+     - 432
+     - 302
+   * - clockgen: sensitivity
+     - 192
+     - 196
+     - 221
+   * - clockgen: spur
+     - 65
+     - 91
+     - 79
+   * - clockgen: tspc_divider
+     - 31
+     - 32
+     - 33
+   * - clockgen: vforce
+     - 15
+     - 15
+     - 12
+   * - clockgen: fault pump_trim_bits_swapped, model
+     - 238
+     - 236
+     - 219
+   * - clockgen: fault logic_coarse_select, its command
+     - 20
+     -
+     -
+   * - prescaler: prescaler
+     -
+     - 137
+     -
+   * - all bench runs above
+     - 6,724 in all
+     -
+     -

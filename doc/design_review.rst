@@ -288,8 +288,9 @@ run on a clean clone. Only V15 is closed so far. Each open item stands in ``sign
      - medium
      - Open. The early-gain error found, and the forcing cell's off current as a table. One part
        of it is mended: the transistor run's held tank ran about 2 MHz below its target because the
-       settled tank run held vctrl stiff, and at tt the two corrections now differ by 0.6 points
-       (design notes, Held tank 2 MHz below the settled tank run).
+       settled tank run held vctrl stiff. The two corrections now differ by 0.4 and 0.6 points at tt
+       and fast, and at slow the transistors still remove 36.8% against the model's 21.0%
+       (clean-clone run of commit 669042c).
      - Open: the ratio of the two corrections within 20% at every corner.
    * - V14
      - A stopped reference and a stopped oscillator after lock leave the same status with no
@@ -311,7 +312,8 @@ run on a clean clone. Only V15 is closed so far. Each open item stands in ``sign
        where the figures allow, and the exploratory points of the TSPC bench are ``make
        tspc-beyond``. Every row, corner, sample and fault is kept. The design notes give each
        change with its figures.
-     - CLEAN_CLONE_RUN
+     - A clean-clone ``time bash .ci/run`` of commit 669042c took 113.6 CPU minutes and 26.5
+       minutes of wall time on 8 cores (README, and each bench in the design notes).
    * - V16
      - The model's command line exits 0 when the lock fails (170 and 212 MHz print search_failed).
      - low

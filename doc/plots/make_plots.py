@@ -84,8 +84,8 @@ def lock_transient(folder):
     bottom.legend(fontsize=8)
     bottom.set_ylabel("settling run, mean per cycle (mV)")
     bottom.set_xlabel("reference cycle after the phase step")
-    figure.suptitle("Loop at tt after a 75 ps phase error, schematic with the extracted prescaler "
-                    "(bench loop, both runs) and model", fontsize=9)
+    figure.suptitle("Loop at tt after a 75 ps phase error and model\n"
+                    "schematic with the extracted prescaler (bench loop, both runs)", fontsize=9)
     figure.tight_layout()
     figure.savefig(OUT / "lock_transient.png", dpi=90)
     print(f"wrote {OUT / 'lock_transient.png'} from {folder}")

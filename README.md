@@ -48,27 +48,27 @@ bench. The jitter estimate and the logic's flow are not
 built, so their rows have no figure yet. The rows from bias_start down are the
 project's own, and the others are the specification's.
 
-Made by `doc/plots/results_table.py` from `signoff run signoff/clockgen.toml, in .ci/run on a clean clone of commit 2a32e56`. A range is the least and greatest of the mismatch samples, and a blank cell is a corner that the row does not cover.
+Made by `doc/plots/results_table.py` from `signoff run signoff/clockgen.toml, in .ci/run on a clean clone of commit 669042c`. A range is the least and greatest of the mismatch samples, and a blank cell is a corner that the row does not cover.
 
 | Row | tt | slow | fast | Unit | Netlist |
 |---|---|---|---|---|---|
-| range_low | 5.6664 | 5.4839 | 5.8399 | GHz | schematic |
-| range_high | 6.7146 | 6.5097 | 6.8883 | GHz | schematic |
-| band_overlap | 0.583 | 0.491 | 0.671 | band | schematic |
+| range_low | 5.6353 | 5.4589 | 5.8051 | GHz | schematic |
+| range_high | 6.6612 | 6.4676 | 6.8309 | GHz | schematic |
+| band_overlap | 0.587 | 0.494 | 0.671 | band | schematic |
 | prescaler_range |  | 0 |  | points | schematic |
-| bandwidth | 2.5396 to 2.9089 | 2.5054 to 2.8377 | 3.1971 to 3.4473 | MHz | schematic |
-| phase_margin | 59.05 to 60.08 | 57.94 to 59.29 | 58.43 to 59.07 | deg | schematic |
-| lock_time | 10.855 to 11.397 | 10.855 to 11.397 | 10.786 to 12.368 | us | schematic |
-| ref_spur | -83.57 | -84.97 | -82.03 | dBc | schematic |
-| ref_spur_stretch | -83.57 | -84.97 | -82.03 | dBc | schematic |
+| bandwidth | 2.4204 to 2.7055 | 2.6056 to 2.8676 | 2.5292 to 2.9865 | MHz | schematic |
+| phase_margin | 59.64 to 60.4 | 57.85 to 58.93 | 59.52 to 60.15 | deg | schematic |
+| lock_time | 10.855 to 11.397 | 10.786 to 11.397 | 10.53 to 11.119 | us | schematic |
+| ref_spur | -83.64 | -85.02 | -82.11 | dBc | schematic |
+| ref_spur_stretch | -83.64 | -85.02 | -82.11 | dBc | schematic |
 | static_error | 17.14 | 16.67 | 14.293 | ps | schematic |
 | static_error_mismatch | 12.093 to 27.08 | 10.223 to 25.261 | 8.792 to 24.711 | ps | schematic |
-| power | 12.722 |  |  | mW | schematic |
-| lock_typical | 1.81 |  |  | ps | schematic |
-| settle_typical | 1.54 |  |  | ps | schematic |
-| lock_corners | 1.81 | 12.46 | 0.28 | ps | schematic |
-| settle_corners | 1.54 | 1.62 | 1.44 | ps | schematic |
-| model_agreement | 10.85 | 14.94 | 11.23 | % | schematic |
+| power | 13.462 |  |  | mW | schematic |
+| lock_typical | 2.77 |  |  | ps | schematic |
+| settle_typical | 1.5 |  |  | ps | schematic |
+| lock_corners | 2.77 | 14.33 | 0.4 | ps | schematic |
+| settle_corners | 1.5 | 1.89 | 1.59 | ps | schematic |
+| model_agreement | 8.99 | 17.22 | 10.87 | % | schematic |
 | logic_bench | 1 |  |  | tests | configured |
 | logic_reset | 0 |  |  | outputs | configured |
 | bias_start | 168.5 | 215.5 | 132.5 | ns | schematic |
@@ -81,11 +81,12 @@ Made by `doc/plots/results_table.py` from `signoff run signoff/clockgen.toml, in
 | filter_c1 | 35.0671 | 38.5806 | 31.5605 | pF | schematic |
 | pump_node | 1.0376 | 1.0763 | 1.0055 | pF | schematic |
 | control_node | 1.1091 | 1.2123 | 1.0096 | pF | schematic |
-| lock_drift | 0.68 | 0.57 | 0.86 | ps | schematic |
-| offset_vs_pump | 7.7 | 11.98 | 5.46 | ps | schematic |
-| vctrl_ripple | 13.94 | 12.09 | 16.66 | mV | schematic |
+| lock_drift | 0.61 | 0.74 | 0.82 | ps | schematic |
+| offset_vs_pump | 6.6 | 8.73 | 4.95 | ps | schematic |
+| vctrl_ripple | 12.9 | 11.52 | 15.49 | mV | schematic |
 | transistor_count | 0 | 0 | 0 | periods | schematic |
-| transistor_correction | 33.9 | 34.2 | 43.1 | % | schematic |
+| transistor_correction | 29.3 | 36.8 | 39.5 | % | schematic |
+| prescaler_sensitivity | 147.6 | 218.9 | 265.6 | mV | schematic |
 
 The loop rows come from the loop bench's two runs. The lock offset, spread
 and drift and the comparison with the pump's balance are read on the settling
@@ -167,8 +168,12 @@ bench that uses it.
 
 CI must fit a two-core machine, which gives at most 240 CPU minutes in CI's
 120 minutes. The budget is 120 CPU minutes for the whole `.ci/run`, and 170
-once the jitter estimate and the flow are in. CPU_RECORD
-The design notes give each bench's CPU time at each corner from that run.
+once the jitter estimate and the flow are in. A clean-clone `time bash .ci/run`
+of commit 669042c took 113.6 CPU minutes (112 min 27 s user and 1 min 10 s
+system) and 26.5 minutes of wall time on 8 cores, with four simulations at
+once, and ended SIGNOFF OPEN for both configurations. The same CI on this host
+has varied by about a sixth from run to run, and the design notes give each
+bench's CPU time at each corner from that run.
 
 ## Layout
 
