@@ -270,3 +270,10 @@ def test_main_fails_before_running_without_the_extracted_netlist(tmp_path, monke
     assert code == 1
     assert "no extracted prescaler" in capsys.readouterr().err
     assert not (tmp_path / "out" / "ss_cold" / "bias").exists()
+
+
+def test_loop_reference_goes_to_the_loop_bench_alone():
+    commands = {"loop": {"command": "python3 benches/model.py --loop"}, "osc": {"command": "python3 benches/osc.py"}}
+    assert crossings.command_of(commands, "loop", 196.6e6) == "python3 benches/model.py --loop --fref 1.966000e+08"
+    assert crossings.command_of(commands, "loop") == "python3 benches/model.py --loop"
+    assert crossings.command_of(commands, "osc", 196.6e6) == "python3 benches/osc.py"
