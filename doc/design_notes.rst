@@ -900,8 +900,9 @@ CPU time of each bench
   Every bench now prints ``cpu_s`` (user and system time of the bench and
   of every simulation it waited for), and each ngspice run logs its own.
   The table below is from the clean-clone run of commit 669042c, whose whole
-  ``.ci/run`` took 113.6 CPU minutes (a last run, of commit 94bacbc, which
-  changed only documents, took 107.7). The benches add up to 6,724 s of it,
+  ``.ci/run`` took 113.6 CPU minutes (later runs of commits 94bacbc and
+  72dd058, which changed only documents and one unit test, took 107.7 and
+  104.5). The benches add up to 6,724 s of it,
   and the rest went to the build, the tests, DRC, LVS and signoff itself. The
   prescaler's two layout faults are judged by LVS, which prints no CPU time
   (both took 5 s of wall time).

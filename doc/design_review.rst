@@ -313,8 +313,9 @@ run on a clean clone. Only V15 is closed so far. Each open item stands in ``sign
        tspc-beyond``. Every row, corner, sample and fault is kept. The design notes give each
        change with its figures.
      - A clean-clone ``time bash .ci/run`` of commit 669042c took 113.6 CPU minutes and 26.5
-       minutes of wall time on 8 cores (README, and each bench in the design notes), and one of
-       commit 94bacbc, which changed only documents, 107.7 CPU minutes and 24.5 minutes.
+       minutes of wall time on 8 cores (README, and each bench in the design notes). Later runs
+       of commits 94bacbc and 72dd058, which changed only documents and one unit test, took 107.7
+       and 104.5 CPU minutes.
    * - V16
      - The model's command line exits 0 when the lock fails (170 and 212 MHz print search_failed).
      - low

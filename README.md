@@ -171,10 +171,12 @@ CI must fit a two-core machine, which gives at most 240 CPU minutes in CI's
 once the jitter estimate and the flow are in. A clean-clone `time bash .ci/run`
 of commit 669042c took 113.6 CPU minutes (112 min 27 s user and 1 min 10 s
 system) and 26.5 minutes of wall time on 8 cores, with four simulations at
-once, and ended SIGNOFF OPEN for both configurations. The last clean-clone
-run, of commit 94bacbc, which changed only documents, took 107.7 CPU minutes
-(106 min 32 s user and 1 min 8 s system) and 24.5 minutes of wall time on the
-same 8 cores, with the same verdicts. The same CI on this host has varied by
+once, and ended SIGNOFF OPEN for both configurations. Two later clean-clone
+runs on the same 8 cores gave the same verdicts: commit 94bacbc, which changed
+only documents, took 107.7 CPU minutes (106 min 32 s user and 1 min 8 s
+system) and 24.5 minutes of wall time, and commit 72dd058, which added one
+unit test, took 104.5 CPU minutes (103 min 23 s user and 1 min 4 s system) and
+23.6 minutes. The same CI on this host has varied by
 about a sixth from run to run, and the design notes give each bench's CPU
 time at each corner from the run of 669042c.
 
