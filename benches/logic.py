@@ -4,7 +4,6 @@
 import argparse
 import os
 import random
-import resource
 import subprocess
 import sys
 from concurrent.futures import ProcessPoolExecutor
@@ -13,6 +12,10 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 
+# Append benches/ behind the root, where its model.py would hide the model package
+sys.path.append(str(ROOT / "benches"))
+
+from benchtools import cpu  # noqa: E402
 from model import params as model_params  # noqa: E402
 from model import registers  # noqa: E402
 from model.oscillator import Oscillator  # noqa: E402
@@ -187,20 +190,14 @@ CASE_LIST = {
 }
 
 
-def cpu_seconds():
-    own = resource.getrusage(resource.RUSAGE_SELF)
-    children = resource.getrusage(resource.RUSAGE_CHILDREN)
-    return own.ru_utime + own.ru_stime + children.ru_utime + children.ru_stime
-
-
 def run_job(job):
     name, runs, folder = job
-    start = cpu_seconds()
+    start = cpu.seconds()
     try:
         records = simulate(runs, folder)
     except SimulationError as error:
-        return name, None, str(error), cpu_seconds() - start
-    return name, records, None, cpu_seconds() - start
+        return name, None, str(error), cpu.seconds() - start
+    return name, records, None, cpu.seconds() - start
 
 
 def reset_test(folder):
@@ -238,10 +235,10 @@ def main():
 
     # Run the simulations
     records = {name: [] for name in judges}
-    cpu = {name: 0.0 for name in judges}
+    case_cpu = {name: 0.0 for name in judges}
     with ProcessPoolExecutor(max_workers=PROCESSES) as pool:
         for name, job_records, error, seconds in pool.map(run_job, jobs):
-            cpu[name] += seconds
+            case_cpu[name] += seconds
             if error:
                 log(f"{name}: could not run: {error}")
                 broken.append(name)
@@ -266,7 +263,7 @@ def main():
         items += [(r["name"], False, r["logic_error"]) for r in refused]
         passed = bool(items) and not crashed and name not in broken and all(ok for _, ok, _ in items)
         failures += not passed
-        log(f"{name}: {'pass' if passed else 'FAIL'} ({cpu[name]:.1f} s of CPU)")
+        log(f"{name}: {'pass' if passed else 'FAIL'} ({case_cpu[name]:.1f} s of CPU)")
         for label, ok, note in items:
             record = next(r for r in records[name] if r["name"] == label)
             log(f"  {'pass' if ok else 'FAIL'}  {label}: {note}; {verdicts.describe(record)}")
@@ -279,11 +276,11 @@ def main():
         broken.append("reset")
         unknowns = None
 
-    log(f"CPU time {cpu_seconds():.1f} s")
+    log(f"CPU time {cpu.seconds():.1f} s")
     print(f"failures = {failures}")
     if unknowns is not None:
         print(f"reset_unknowns = {unknowns}")
-    print(f"cpu_s = {cpu_seconds():.0f}")
+    print(f"cpu_s = {cpu.seconds():.0f}")
     if broken:
         log(f"could not run: {', '.join(sorted(set(broken)))}")
         return 1

@@ -4,7 +4,6 @@
 import argparse
 import importlib.util
 import re
-import resource
 import sys
 from dataclasses import dataclass
 from pathlib import Path
@@ -16,7 +15,7 @@ sys.path.insert(0, str(BENCHES))
 
 # Put the repository ahead of benches/, where model.py would hide the model package
 sys.path.insert(0, str(BENCHES.parent))
-from benchtools import edges, ngspice  # noqa: E402
+from benchtools import cpu, edges, ngspice  # noqa: E402
 from benchtools.context import Context  # noqa: E402
 from model import params as loop_params  # noqa: E402
 from model.loop import phase_step_response, settled_state  # noqa: E402
@@ -123,14 +122,6 @@ class Setup:
 def step_bound(stop, max_step):
     """Most time points a run to stop may take."""
     return int(STEP_MARGIN * stop / max_step)
-
-
-def cpu_seconds():
-    total = 0.0
-    for who in (resource.RUSAGE_SELF, resource.RUSAGE_CHILDREN):
-        usage = resource.getrusage(who)
-        total += usage.ru_utime + usage.ru_stime
-    return total
 
 
 def subcircuit(netlist, name):
@@ -705,7 +696,7 @@ def model_start(params, fref):
 def run(ctx, params, params_path, fref=None):
     """Settling run from the model's settled state after a 75 ps phase step, then ten cycles on
     transistors alone from the settled filter voltages."""
-    start = cpu_seconds()
+    start = cpu.seconds()
     fref = fref or getattr(ctx.args, "fref", None) or FREF
     c1_net, well_nets = preset_nets(ctx.netlist)
     ctx.log(f"loop: corner {ctx.corner}, reference {fref / 1e6:.4f} MHz, parameters {params_path}")
@@ -745,10 +736,10 @@ def run(ctx, params, params_path, fref=None):
             f"gain {gain / 1e6:.0f} MHz/V")
 
     # Settling run
-    cpu = cpu_seconds()
+    began = cpu.seconds()
     wave, first_ref = settling_run(ctx, settling_setup, table, params.varactor_c_f, preset, cycles)
     reference, offsets = offsets_of(ctx, wave, settling_setup, first_ref, cycles)
-    settling_cpu = cpu_seconds() - cpu
+    settling_cpu = cpu.seconds() - began
     time = wave["time"]
     begin, end = reference[-LAST - 1], reference[-1]
     offset, wander = edges.settled_offset(offsets, LAST)
@@ -777,9 +768,9 @@ def run(ctx, params, params_path, fref=None):
     setup = Setup(fref, band, TRIM, c1_net, well_nets, getattr(ctx.args, "hold", None) or HOLD)
     preset = {c1_net: settled[settling_setup.c1_net], "pump": settled["pump"], "vctrl": settled["vctrl"]}
     preset.update({net: settled["vctrl"] for net in well_nets})
-    cpu = cpu_seconds()
+    began = cpu.seconds()
     wave, first_ref, preset_shift, held, tries = transistor_run(ctx, setup, preset, signed + STEP, gain)
-    transistor_cpu = cpu_seconds() - cpu
+    transistor_cpu = cpu.seconds() - began
     reference, transistor_offsets = offsets_of(ctx, wave, setup, first_ref, TRANSISTOR_CYCLES)
     time = wave["time"]
     tank = edges.differential_crossings(time, wave["tankp"], wave["tankn"])
@@ -838,7 +829,7 @@ def run(ctx, params, params_path, fref=None):
         "vctrl_ripple_mv": round(ripple * 1e3, 2),
         "power_mw": round(power * 1e3, 3),
         "transistor_cpu_s": round(transistor_cpu),
-        "loop_cpu_s": round(cpu_seconds() - start),
+        "loop_cpu_s": round(cpu.seconds() - start),
     }
 
     # Withhold the lock figures of a settling run that is still moving, because they would not measure lock

@@ -2,7 +2,6 @@
 """Loop model bench"""
 
 import argparse
-import resource
 import sys
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
@@ -13,7 +12,7 @@ BENCHES = Path(__file__).resolve().parent
 sys.path.insert(0, str(BENCHES))
 import fit  # noqa: E402
 import osc  # noqa: E402
-from benchtools import edges, ngspice  # noqa: E402
+from benchtools import cpu, edges, ngspice  # noqa: E402
 from benchtools.context import Context  # noqa: E402
 
 # Put the project's root first, because osc puts benches first and this script shares its name with the model package
@@ -682,7 +681,8 @@ def measure(ctx, target_hz=None):
         middle = int(np.nanargmin(np.where(np.isfinite(varactor), np.abs(table[:, column] - centre), np.nan)))
 
         # The loop bench moves the table onto a settled tank run of its own, at its lock point
-        log("model: dividers, detector and settled tank beside pump, filter, forcing cell and start-up")
+        log("model: dividers, detector" + (" and settled tank" if target_hz is None else "")
+            + " beside pump, filter, forcing cell and start-up")
         chain = pool.submit(chain_values, ctx, swing, N_DIV * DIVIDER_FREF)
         settled = pool.submit(settled_tank, ctx, middle) if target_hz is None else None
         pump_vout, pump_up, pump_dn, pump_leak = pump_tables(ctx)
@@ -741,14 +741,6 @@ def loop_figures(params, fref_hz, lock):
             "bw": result["bw_hz"], "pm": result["pm_deg"]}
 
 
-def cpu_seconds():
-    total = 0.0
-    for who in (resource.RUSAGE_SELF, resource.RUSAGE_CHILDREN):
-        usage = resource.getrusage(who)
-        total += usage.ru_utime + usage.ru_stime
-    return total
-
-
 def fit_parameters(ctx, target_hz=None):
     """Measure the blocks at the corner and save the parameter set in the work folder."""
     params = LoopParams(**measure(ctx, target_hz))
@@ -797,7 +789,7 @@ def main():
 
     # Fit the parameter set, over the bands the transistor loop can use where it follows
     params, params_path = fit_parameters(ctx, N_DIV * ctx.args.fref if ctx.args.loop else None)
-    log(f"model: parameters in {params_path}, {cpu_seconds():.0f} s of CPU so far")
+    log(f"model: parameters in {params_path}, {cpu.seconds():.0f} s of CPU so far")
 
     # Run the transistor loop from the fit, or lock the logic around the model
     failures = []

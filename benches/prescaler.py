@@ -30,7 +30,7 @@ RANGE_HIGH_SEARCH = (7.5e9, 9.0e9, 12.0e9)
 RANGE_REFINEMENTS = 2
 
 # Sensitivity bisection from the tank's swing down towards zero, to a sixteenth of the swing
-# (19 to 31 mV), well inside the 3 dB between the row's limit and the smallest tank swing
+# (29 to 31 mV), well inside the 3 dB between the row's limit and the smallest tank swing
 SENSITIVITY_STEPS = 4
 
 # Drive from the lowest band, whose tank has the most capacitance and so the least swing;

@@ -2,7 +2,6 @@
 
 import atexit
 import resource
-import sys
 
 _registered = False
 
@@ -26,4 +25,3 @@ def report_at_exit():
     if not _registered:
         atexit.register(report)
         _registered = True
-        sys.stdout.flush()
