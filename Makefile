@@ -10,7 +10,7 @@ KLAYOUT_PYTHON ?= $(PYTHON_EXE)
 NETLISTS := $(BLOCKS:%=build/netlist/%.spice)
 RTL := rtl/clockgen_regs_pkg.sv $(filter-out rtl/clockgen_regs_pkg.sv,$(wildcard rtl/*.sv))
 
-.PHONY: all setup setup-sim netlist layout extract run bench test lint regs logic startup signoff plots clean crossings loop-crossing prescaler-range band-check tspc-beyond
+.PHONY: all setup setup-sim netlist layout extract run bench test lint regs sw logic startup signoff plots clean crossings loop-crossing prescaler-range band-check tspc-beyond
 
 all: netlist layout
 
@@ -71,6 +71,11 @@ regs:
 
 lint: regs
 	verilator --lint-only -Wall --top-module clockgen_logic $(RTL)
+
+# Bring-up library for the model and the logic bench
+sw:
+	@mkdir -p build/sw
+	gcc -std=c11 -Wall -Wextra -Werror -O2 -fPIC -shared -o build/sw/libclockgen_bringup.so sw/clockgen_bringup.c
 
 # Logic bench and Icarus reset test, as sign-off runs them
 logic: setup-sim

@@ -19,7 +19,7 @@ from benchtools import cpu  # noqa: E402
 from model import params as model_params  # noqa: E402
 from model import registers  # noqa: E402
 from model.oscillator import Oscillator  # noqa: E402
-from tb import verdicts  # noqa: E402
+from tb import firmware, verdicts  # noqa: E402
 from tb.lock import run_spec  # noqa: E402
 from tb.results import RecordError, parse_figures  # noqa: E402
 from tb.simulate import SimulationError, simulate  # noqa: E402
@@ -176,6 +176,35 @@ def case_out_of_range():
     return [runs], lambda records: [(r["name"], *verdicts.failed_search(r)) for r in records]
 
 
+def refused_writes():
+    """Writes the logic must refuse: past the map, reserved or read-only bits, a read-only register."""
+    last = max(registers.ADDRESSES.values())
+    writes = [(last + 1, 0x00), (0xFF, 0x00)]
+    for name, mask in registers.WRITE_MASK.items():
+        spare = next(bit for bit in range(8) if not mask >> bit & 1)
+        writes.append((registers.ADDRESSES[name], 1 << spare))
+    read_only = next(name for name in registers.ADDRESSES if name not in registers.WRITE_MASK)
+    writes.append((registers.ADDRESSES[read_only], 0x01))
+    return writes
+
+
+def case_bringup():
+    runs = [run_spec("bringup_nominal", "bringup", NOMINAL, FREF_HZ)]
+    return [runs], lambda records: [(r["name"], *verdicts.brought_up(r)) for r in records]
+
+
+def case_bringup_out_of_range():
+    runs = [run_spec(f"bringup_out_of_range_{fref / 1e6:.1f}", "bringup", NOMINAL, fref)
+            for fref in out_of_range_references(NOMINAL)]
+    return [runs], lambda records: [(r["name"], *verdicts.bringup_failed(r, "search_failed"))
+                                    for r in records]
+
+
+def case_refused_writes():
+    runs = [run_spec("refused_writes", "refused", NOMINAL, FREF_HZ, writes=refused_writes())]
+    return [runs], lambda records: [(r["name"], *verdicts.refused_unchanged(r)) for r in records]
+
+
 CASE_LIST = {
     "lock_from_reset": case_lock_from_reset,
     "band_step": case_band_step,
@@ -187,7 +216,11 @@ CASE_LIST = {
     "stopped_reference": case_stopped_reference,
     "slow_start": case_slow_start,
     "out_of_range": case_out_of_range,
+    "bringup": case_bringup,
+    "bringup_out_of_range": case_bringup_out_of_range,
+    "refused_writes": case_refused_writes,
 }
+FIRMWARE_CASES = ("bringup", "bringup_out_of_range", "refused_writes")
 
 
 def run_job(job):
@@ -223,6 +256,15 @@ def main():
     folder = folder.resolve()
     folder.mkdir(parents=True, exist_ok=True)
     broken = []
+
+    # Build the C bring-up once, ahead of the simulations that load it
+    selected = args.case or list(CASE_LIST)
+    if any(name in FIRMWARE_CASES for name in selected):
+        try:
+            firmware.load()
+        except (firmware.FirmwareError, OSError) as error:
+            log(f"bring-up library: {error}")
+            broken += [name for name in selected if name in FIRMWARE_CASES]
 
     # Set up every case's jobs
     judges = {}

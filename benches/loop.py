@@ -81,6 +81,24 @@ STATIC_ENABLE = 0.2e-9
 
 BIAS_OUTPUTS = ("ibias_vco", "ibias_prescaler", "ibias_divider", "ibias_converter", "ibias_pump", "ibias_buffer")
 TRANSISTOR_SAVED = ("ref", "fb", "pump", "vctrl", "tankp", "tankn", "vdd#branch")
+
+# Supply meters of the transistor run, one for each block of the top level and one for the coil's
+# centre tap, which carries the tank's own current
+METERED = ("xbias", "xpfd", "xpump", "xforce", "xvco", "xbuffer", "xprescaler", "xdivider", "xconverter",
+           "xtspc8", "xtspc16", "xtspc32", "xtspc64", "xtspclogic")
+POWER_GROUPS = {
+    "oscillator": ("xvco", "coil"),
+    "buffer": ("xbuffer",),
+    "prescaler": ("xprescaler",),
+    "divider": ("xdivider",),
+    "converter": ("xconverter",),
+    "tspc": ("xtspc8", "xtspc16", "xtspc32", "xtspc64", "xtspclogic"),
+    "detector": ("xpfd",),
+    "pump": ("xpump",),
+    "forcing": ("xforce",),
+    "bias": ("xbias",),
+}
+METER_SAVED = tuple(f"v.xtop.vmeter_{name}#branch" for name in METERED) + ("vmeter_coil#branch",)
 SETTLING_SAVED = ("ref", "fb", "pump", "vctrl", "excess")
 
 
@@ -453,6 +471,36 @@ def settling_deck(ctx, setup, table, varactor_f, preset, fb_late, cycles):
     return "\n".join(lines), stop
 
 
+def metered_top(folder):
+    """The top level with each block's supply through its own 0 V meter, written into folder."""
+    text = (BENCHES.parent / "design" / "clockgen.spice").read_text()
+    meters = []
+    for name in METERED:
+        pattern = re.compile(rf"^({name}) vdd ", re.M)
+        if not pattern.search(text):
+            raise edges.MeasurementError(f"the top level has no instance {name} with vdd first")
+        text = pattern.sub(rf"\1 vdd_{name} ", text)
+        meters.append(f"vmeter_{name} vdd vdd_{name} 0")
+    text = text.replace(".ends clockgen", "* Supply meters of the loop bench\n" + "\n".join(meters) + "\n.ends clockgen")
+    folder.mkdir(parents=True, exist_ok=True)
+    path = folder / "clockgen_metered.spice"
+    path.write_text(text)
+    return path
+
+
+def block_power(ctx, wave, begin, end):
+    """Mean supply power of each block group over a window, in W."""
+    power = {}
+    for group, names in POWER_GROUPS.items():
+        power[group] = sum(ctx.vdd * edges.window_mean(wave["time"], wave[meter_name(name)], begin, end)
+                           for name in names)
+    return power
+
+
+def meter_name(name):
+    return "vmeter_coil#branch" if name == "coil" else f"v.xtop.vmeter_{name}#branch"
+
+
 def transistor_deck(ctx, setup, preset, fb_late, cycles, gain):
     """The whole loop on transistors, held at the preset until the tank has settled and runs on target.
 
@@ -463,11 +511,13 @@ def transistor_deck(ctx, setup, preset, fb_late, cycles, gain):
     vdd = ctx.vdd
     max_step = 1 / setup.target / STEPS_PER_CYCLE
     stop = setup.stop(cycles) + (PRESET_TRIES - 1) * REHOLD_CYCLES / setup.fref
-    saved = " ".join(vector(name) for name in TRANSISTOR_SAVED + (setup.c1_net,) + setup.well_nets)
+    saved = " ".join(vector(name) for name in TRANSISTOR_SAVED + (setup.c1_net,) + setup.well_nets
+                     + METER_SAVED)
+    top = metered_top(ctx.folder / "transistor")
     lines = [
         "* clock synthesiser loop, transistor run",
         ctx.includes(),
-        f".include {BENCHES.parent / 'design' / 'clockgen.spice'}",
+        f".include {top}",
         "* Raise gmin and the iteration limit, so the DC operating point converges and the slow bias",
         "* nodes start settled, where the transient operating point leaves them moving for tens of ns",
         ".options method=trap rshunt=1e11 gmin=1e-11 itl1=500",
@@ -481,7 +531,8 @@ def transistor_deck(ctx, setup, preset, fb_late, cycles, gain):
         "xtop vdd 0 ref enable_bias enable_vco enable_pfd enable_buf band0 band1 band2 band3",
         "+ trim0 trim1 trim2 trim3 force_low force_mid force_high tankp tankn clkoutp clkoutn",
         "+ pump vctrl fb fcount lclk clockgen",
-        "xcoil tankp tankn vdd 0 coil",
+        "vmeter_coil vdd vdd_coil 0",
+        "xcoil tankp tankn vdd_coil 0 coil",
         "xload_p clkoutp 0 cap_cmim w=8.13u l=8.13u",
         "xload_n clkoutn 0 cap_cmim w=8.13u l=8.13u",
         "xterm clkoutp clkoutn 0 rppd w=1u l=7.47u",
@@ -561,7 +612,7 @@ def settling_run(ctx, setup, table, varactor_f, preset, cycles):
 
 def transistor_run(ctx, setup, preset, fb_late, gain):
     """Ten cycles of the whole loop, after the held tank was brought within tolerance of the target."""
-    names = TRANSISTOR_SAVED + (setup.c1_net,) + setup.well_nets
+    names = TRANSISTOR_SAVED + (setup.c1_net,) + setup.well_nets + METER_SAVED
     folder = ctx.folder / "transistor"
     deck_text, _ = transistor_deck(ctx, setup, preset, fb_late, TRANSISTOR_CYCLES, gain)
     log = ngspice.run(deck_text, folder, "transistor")
@@ -785,6 +836,10 @@ def run(ctx, params, params_path, fref=None):
     power = -ctx.vdd * edges.window_mean(time, wave["vdd#branch"], begin, end)
     if not power > 0:
         raise edges.MeasurementError("supply power is not positive")
+    blocks = block_power(ctx, wave, begin, end)
+    unmetered = power - sum(blocks.values())
+    ctx.log("loop: power by block " + ", ".join(f"{group} {value * 1e3:.3f}" for group, value in blocks.items())
+            + f" mW, {unmetered * 1e3:+.3f} mW outside the meters")
     model_ten = np.asarray(phase_step_response(params, fref, band, TRIM,
                                                step_s=transistor_offsets[0] - state["offset_s"],
                                                cycles=TRANSISTOR_CYCLES))
@@ -828,6 +883,8 @@ def run(ctx, params, params_path, fref=None):
         "tank_error_mhz": round(abs(tank_error) / 1e6, 4),
         "vctrl_ripple_mv": round(ripple * 1e3, 2),
         "power_mw": round(power * 1e3, 3),
+        **{f"power_{group}_mw": round(value * 1e3, 3) for group, value in blocks.items()},
+        "power_unmetered_mw": round(unmetered * 1e3, 3),
         "transistor_cpu_s": round(transistor_cpu),
         "loop_cpu_s": round(cpu.seconds() - start),
     }

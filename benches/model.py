@@ -31,6 +31,10 @@ DEFAULT_CODE = 4
 REFERENCES = (187.5e6, 192.1875e6, 196.875e6)
 LOOP_FREF = 195.3125e6
 SEED = 1
+
+# Bring-up on the controller model: each reference must lock, and references this far beyond the
+# lowest and the highest band at their forced levels must end in a failed search
+OUT_OF_RANGE = 0.03
 CELLS = ("bias", "vco", "prescaler", "cml_divider", "cml_to_cmos", "tspc_divider", "outbuf", "pfd",
          "chargepump", "loopfilter", "vforce")
 
@@ -776,6 +780,33 @@ def lock_figures(ctx, params, params_path):
     return failures
 
 
+def out_of_range(params):
+    """References beyond the lowest band's low forced level and the highest band's high one."""
+    oscillator = Oscillator.from_params(params)
+    lowest = oscillator.frequency(0, params.force_v["low"]) / N_DIV
+    highest = oscillator.frequency(BANDS - 1, params.force_v["high"]) / N_DIV
+    return (lowest * (1 - OUT_OF_RANGE), highest * (1 + OUT_OF_RANGE))
+
+
+def bringup_figures(ctx, params, params_path):
+    """The C bring-up on the controller model at each reference and beyond the range; returns the failures."""
+    import bringup
+    failures = []
+    cases = [(fref_hz, "ok") for fref_hz in REFERENCES] + [(fref_hz, "search_failed")
+                                                            for fref_hz in out_of_range(params)]
+    for fref_hz, expected in cases:
+        result = bringup.run(params_path, fref_hz, ctx.folder / "bringup")
+        log(f"model: C bring-up at {fref_hz / 1e6:.4f} MHz returned {result['result']} after {result['polls']} "
+            f"polls, band {result['band']}, trim {result['trim']}"
+            + (f", lock at {result['lock_us']:.3f} us" if result["lock_us"] is not None else ""))
+        if result["result"] != expected or (expected == "ok" and not result["held"]):
+            failures.append(f"the C bring-up at {fref_hz / 1e6:.4f} MHz returned {result['result']}"
+                            + ("" if result["result"] != expected else " and lost the lock")
+                            + f", where {expected} was expected")
+    print(f"bringup_failures = {len(failures)}", flush=True)
+    return failures
+
+
 def main():
     parser = argparse.ArgumentParser(description="Loop model bench")
     parser.add_argument("--loop", action="store_true", help="go on to the transistor loop (bench loop)")
@@ -799,6 +830,9 @@ def main():
             print(f"{name} = {value}", flush=True)
     else:
         failures = lock_figures(ctx, params, params_path)
+        bringup_failures = bringup_figures(ctx, params, params_path)
+        for failure in bringup_failures:
+            log(f"model: {failure}")
 
     if failures:
         print("model: " + "; ".join(failures), file=sys.stderr)

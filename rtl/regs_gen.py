@@ -179,6 +179,12 @@ def write_c(data):
             lines.append(f"#define {field_stem}_MASK 0x{field['mask']:02x}u")
         lines.append("")
 
+    lines.append("/* Register count and addresses in map order */")
+    lines.append(f"#define CLOCKGEN_REGISTER_COUNT {len(data['register'])}u")
+    addresses = ", ".join(f"0x{register['address']:02x}u" for register in data["register"])
+    lines.append(f"#define CLOCKGEN_REGISTER_ADDRESSES {{{addresses}}}")
+    lines.append("")
+
     lines.append("/* Sequencer states */")
     for key, value in data["state"].items():
         lines.append(f"#define CLOCKGEN_STATE_{key} {value}u")

@@ -79,6 +79,10 @@
 #define CLOCKGEN_GAIN_DCOUNT_SHIFT 0u
 #define CLOCKGEN_GAIN_DCOUNT_MASK 0xffu
 
+/* Register count and addresses in map order */
+#define CLOCKGEN_REGISTER_COUNT 9u
+#define CLOCKGEN_REGISTER_ADDRESSES {0x00u, 0x01u, 0x02u, 0x03u, 0x04u, 0x05u, 0x06u, 0x07u, 0x08u}
+
 /* Sequencer states */
 #define CLOCKGEN_STATE_IDLE 0u
 #define CLOCKGEN_STATE_STARTUP 1u

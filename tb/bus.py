@@ -52,3 +52,13 @@ class Bus:
         if not data.is_resolvable:
             raise BusError(f"read of 0x{address:02x} returned {data}")
         return int(data)
+
+    async def try_write(self, address, data):
+        """A write that reports a refusal instead of raising; True when the logic accepted it."""
+        await self.cycle()
+        self.dut.bus_addr.value = address
+        self.dut.bus_wdata.value = data
+        self.dut.bus_write.value = 1
+        await self.cycle()
+        self.dut.bus_write.value = 0
+        return self.dut.bus_error.value == 0

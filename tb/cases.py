@@ -6,11 +6,13 @@ import traceback
 from pathlib import Path
 
 import cocotb
+from cocotb.task import bridge, resume
 from cocotb.triggers import First, RisingEdge, Timer, ValueChange
 
 from model import params as model_params
 from model import registers
 
+from . import firmware
 from .analog import AnalogLoop, AnalogOptions, ControlError
 from .bus import Bus, BusError
 from .results import sweep_delays
@@ -18,6 +20,10 @@ from .results import sweep_delays
 RESET_CYCLES = 8
 SYNC_CYCLES = 4
 POLL_S = 160e-9
+
+# Registers of the register block that the bus cannot read back
+INNER_REGISTERS = ("enable", "start", "auto_relock", "band_override", "trim_override", "band_value",
+                   "trim_value", "lost_lock", "count_high_latched")
 
 
 class Watch:
@@ -195,7 +201,76 @@ async def stop_run(run):
             await run.pause(spec.get("hold_s", 2e-6))
 
 
-KINDS = {"lock": lock_run, "sweep": sweep_run, "shift": shift_run, "stop": stop_run}
+# Runs of the C bring-up, which drives the bus from a bridge thread
+
+@bridge
+def call_firmware(function, *args):
+    return function(*args)
+
+
+def firmware_platform(run):
+    """The C's register access on the run's bus, one bus cycle at a time."""
+    async def read(address):
+        value = await run.bus.read(address)
+        if address == registers.STATUS:
+            run.watch.status_log.append((run.analog.now_s(), value))
+        return value
+
+    async def write(address, value):
+        await run.bus.try_write(address, value)
+
+    return firmware.Platform(resume(read), resume(write))
+
+
+def inner_registers(dut):
+    values = {}
+    for name in INNER_REGISTERS:
+        value = getattr(dut.registers, name).value
+        values[name] = int(value) if value.is_resolvable else str(value)
+    return values
+
+
+async def firmware_bringup(run, platform):
+    code, report = await call_firmware(platform.bringup)
+    name = firmware.result_name(code)
+    run.record["bringup"] = {"code": code, "result": name, "report": report,
+                             "accesses": platform.accesses, "end_s": run.analog.now_s()}
+    run.record["outcome"] = "locked" if name == "ok" and run.dut.locked.value == 1 else name
+    if run.record["outcome"] == "locked":
+        await run.pause(run.spec.get("hold_s", 2e-6))
+
+
+async def bringup_run(run):
+    await run.reset()
+    for _ in range(SYNC_CYCLES):
+        await run.bus.cycle()
+    await firmware_bringup(run, firmware_platform(run))
+
+
+async def refused_run(run):
+    """Refused writes read back through the C, then a bring-up."""
+    await run.reset()
+    for _ in range(SYNC_CYCLES):
+        await run.bus.cycle()
+    platform = firmware_platform(run)
+
+    code, before = await call_firmware(platform.read_registers)
+    refused = {"read_before": firmware.result_name(code), "before": before,
+               "inner_before": inner_registers(run.dut), "writes": []}
+    for address, value in run.spec["writes"]:
+        code = await call_firmware(platform.write, address, value)
+        refused["writes"].append({"address": address, "value": value,
+                                  "result": firmware.result_name(code)})
+    code, after = await call_firmware(platform.read_registers)
+    refused.update({"read_after": firmware.result_name(code), "after": after,
+                    "inner_after": inner_registers(run.dut)})
+    run.record["refused"] = refused
+
+    await firmware_bringup(run, platform)
+
+
+KINDS = {"lock": lock_run, "sweep": sweep_run, "shift": shift_run, "stop": stop_run,
+         "bringup": bringup_run, "refused": refused_run}
 
 
 @cocotb.test()

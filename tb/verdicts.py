@@ -145,3 +145,54 @@ def failed_search(record, need=("search_failed",)):
     if missing:
         return False, f"failed without {', '.join(missing)}"
     return True, "reported " + ", ".join(name for name in need)
+
+
+def brought_up(record):
+    """The C bring-up returned ok, and the logic locked and held to the end of the run."""
+    bringup = record.get("bringup")
+    if bringup is None:
+        return False, "no bring-up result"
+    if bringup["result"] != "ok":
+        return False, f"the C returned {bringup['result']}"
+    passed, note = held_lock(record)
+    report = bringup["report"]
+    return passed, (f"the C returned ok after {report['polls']} polls, band {report['band']}, "
+                    f"gain {report['gain']}, trim {report['trim']}, {note}")
+
+
+def bringup_failed(record, expected):
+    """The C bring-up returned the expected failure, and the logic never locked."""
+    bringup = record.get("bringup")
+    if bringup is None:
+        return False, "no bring-up result"
+    if rises(record["locked_edges"], start_s=record["release_s"]):
+        return False, "locked"
+    if bringup["result"] != expected:
+        return False, f"the C returned {bringup['result']}, not {expected}"
+    reason = registers.FAIL_NAMES.get(bringup["report"]["fail"], bringup["report"]["fail"])
+    return True, f"the C returned {expected} (FAIL {reason}) after {bringup['report']['polls']} polls"
+
+
+def refused_unchanged(record):
+    """Every bad write refused with bus_error and no register changed, then a bring-up to lock."""
+    refused = record.get("refused")
+    if refused is None:
+        return False, "no refused writes"
+    for name in ("read_before", "read_after"):
+        if refused[name] != "ok":
+            return False, f"register read-back returned {refused[name]}"
+    accepted = [write for write in refused["writes"] if write["result"] != "bus_error"]
+    if accepted or not refused["writes"]:
+        return False, ", ".join(f"write of 0x{w['value']:02x} to 0x{w['address']:02x} returned "
+                                f"{w['result']}" for w in accepted) or "no writes"
+    changed = [name for name in refused["before"] if refused["before"][name] != refused["after"][name]]
+    changed += [name for name in refused["inner_before"]
+                if refused["inner_before"][name] != refused["inner_after"][name]]
+    if changed:
+        return False, f"changed by refused writes: {', '.join(changed)}"
+    off_reset = [name for name, value in refused["before"].items() if value != registers.RESET[name]]
+    if off_reset:
+        return False, f"not at the reset value: {', '.join(off_reset)}"
+    passed, note = brought_up(record)
+    return passed, (f"{len(refused['writes'])} writes refused, {len(refused['before'])} registers "
+                    f"and {len(refused['inner_before'])} inner registers unchanged; {note}")
