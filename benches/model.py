@@ -807,6 +807,20 @@ def bringup_figures(ctx, params, params_path):
     return failures
 
 
+def jitter_figures(ctx, params, params_path):
+    """Random jitter estimate at 6.25 GHz, at the lock point the logic finds there; returns the failures."""
+    import jitter
+    log(f"model: lock from reset at {LOOP_FREF / 1e6:.4f} MHz for the jitter estimate")
+    lock = run_lock(params_path, LOOP_FREF, ctx.folder / "lock_jitter", seed=SEED)
+    if not lock["locked"]:
+        return [f"no lock at {LOOP_FREF / 1e6:.4f} MHz for the jitter estimate ({lock['failure']})"]
+    figures = jitter.estimate(ctx, params, lock["band"], lock["trim"], lock["final_vctrl"], ctx.folder / "jitter")
+    log(f"model: jitter estimate at band {lock['band']}, trim {lock['trim']}, vctrl {lock['final_vctrl']:.4f} V")
+    for name in ("jitter_ps", "jitter_osc_ps", "jitter_pump_ps", "jitter_filter_ps"):
+        print(f"{name} = {figures[name]:.4f}", flush=True)
+    return []
+
+
 def main():
     parser = argparse.ArgumentParser(description="Loop model bench")
     parser.add_argument("--loop", action="store_true", help="go on to the transistor loop (bench loop)")
@@ -833,6 +847,7 @@ def main():
         bringup_failures = bringup_figures(ctx, params, params_path)
         for failure in bringup_failures:
             log(f"model: {failure}")
+        failures += jitter_figures(ctx, params, params_path)
 
     if failures:
         print("model: " + "; ".join(failures), file=sys.stderr)

@@ -1,0 +1,697 @@
+#!/usr/bin/env python3
+"""Random jitter estimate"""
+
+import argparse
+import json
+import sys
+from concurrent.futures import ThreadPoolExecutor
+from pathlib import Path
+
+import numpy as np
+
+BENCHES = Path(__file__).resolve().parent
+sys.path.insert(0, str(BENCHES))
+import osc  # noqa: E402
+from benchtools import edges, ngspice  # noqa: E402
+from benchtools.context import Context  # noqa: E402
+from benchtools.edges import MeasurementError  # noqa: E402
+
+# Put the project's root first, because benches/model.py would hide the model package
+sys.path.insert(0, str(BENCHES.parent))
+from model import noise  # noqa: E402
+from model.oscillator import Oscillator  # noqa: E402
+from model.params import LoopParams, ParameterError, load  # noqa: E402
+from model.pump import Pump  # noqa: E402
+from tb.lock import run_lock  # noqa: E402
+from tb.simulate import SimulationError as LogicError  # noqa: E402
+
+CARRIER = 6.25e9
+N_DIV = 32
+FREF = CARRIER / N_DIV
+BAND = (10e3, 100e6)
+OFFSETS = np.logspace(4, 8, 41)
+LABEL = "random jitter estimate from the ISF and .noise, reference noiseless"
+SEED = 1
+
+# Start the kicks 6 ns in, where the period drifts by about 2 fs a cycle. Read against a run
+# without kicks at tt, a first kick at 4 ns was 24 fs out and the later ones within 10 fs.
+STEPS_PER_CYCLE = 200
+SETTLE = 6e-9
+KICKS_PER_NODE = 12
+KICK_CHARGE = 10e-15
+KICK_WIDTH = 4e-12
+WINDOW = 4
+
+# Space the kicks 13.618 cycles apart, so that the phases they land on stay spread over the
+# cycle when the tank runs a little off the model's frequency. A 10 fC kick at tt left 99% of
+# its final shift 10 cycles later, and twice the charge gave the same shift per charge within 0.5%.
+SPACING = 13 + (np.sqrt(5) - 1) / 2
+HARMONICS = 3
+FIT_TOLERANCE = 0.10
+LARGEST_GAP = 0.25
+PERIOD_TOLERANCE = 0.005
+STEP_MARGIN = 1.5
+
+# Check linearity on two pairs of kicks a quarter cycle apart, each a kick and one of twice the
+# charge 16 cycles later, where the prescaler and the second divider are back in the same state.
+# Each shift reads within about 10 fs of a run without kicks at tt, 2% of the ISF's peak and up
+# to 4% of a single kick's shift, so the pair is held to 10%.
+CHECK_CYCLES = 16
+CHECK_OFFSET = 16.25
+LINEARITY_TOLERANCE = 0.10
+
+# Push the tail current by 2% after the kicks, for the tank's pushing against the ISF's
+PUSH_CURRENT = 48e-6
+PUSH_EDGE = 50e-12
+PUSH_SETTLE = 12
+PUSH_WINDOW = 12
+PUSH_TREND = 6
+
+# Bias points over one quiet cycle, and where each part of the noise is read
+BIAS_POINTS = 16
+FLICKER_FREQUENCIES = (1e4, 1e5, 1e6)
+SIGN_TOLERANCE = 0.02
+
+# Sources in the deck for the pump and filter runs
+BIAS_SINKS = ("ibias_vco", "ibias_prescaler", "ibias_divider", "ibias_converter", "ibias_buffer")
+
+
+def log(message):
+    print(message, file=sys.stderr, flush=True)
+
+
+def check_cells(ctx, names):
+    missing = [name for name in names if not ctx.has_cell(name)]
+    if missing:
+        raise ngspice.SimulationError(f"the netlist lacks the cells {', '.join(missing)}")
+
+
+# Kicked tank
+
+def kick_schedule(period_guess):
+    """Times, nodes and charges of the kicks, and the time of the push and of the end.
+
+    The ISF kicks alternate between the nodes. The linearity pairs follow on
+    outp, and the tail push after them.
+    """
+    kicks = []
+    time = SETTLE
+    for index in range(2 * KICKS_PER_NODE):
+        kicks.append((time, "outp" if index % 2 == 0 else "outn", KICK_CHARGE))
+        time += SPACING * period_guess
+    for _ in range(2):
+        kicks.append((time, "outp", KICK_CHARGE))
+        kicks.append((time + CHECK_CYCLES * period_guess, "outp", 2 * KICK_CHARGE))
+        time += (CHECK_CYCLES + CHECK_OFFSET) * period_guess
+    push = time - (CHECK_OFFSET - SPACING) * period_guess
+    return kicks, push, push + (PUSH_SETTLE + PUSH_WINDOW + 1) * period_guess
+
+
+def kick_source(name, node, kicks):
+    """A current source that puts a triangle of charge into node at each of its kicks."""
+    points = [(0.0, 0.0)]
+    for time, target, charge in kicks:
+        if target == node:
+            peak = 2 * charge / KICK_WIDTH
+            points += [(time - KICK_WIDTH / 2, 0.0), (time, peak), (time + KICK_WIDTH / 2, 0.0)]
+    text = " ".join(f"{time:.6e} {value:.6e}" for time, value in points)
+    return f"{name} 0 {node} pwl({text})"
+
+
+def tank_lines(ctx, cells, band, vctrl):
+    """The vco cell on its coil at the lock point, with its bias and its loads as in the osc bench."""
+    vdd = ctx.vdd
+    lines = [ctx.includes().rstrip(),
+             f"vsupply vdd 0 {vdd}",
+             f"vtank vdd_tank 0 {vdd}",
+             f"venable enable 0 {vdd}",
+             f"vtune vtune 0 {vctrl:.5f}",
+             "xcoil outp outn vdd_tank 0 coil",
+             "xvco vdd_tank 0 ibias_vco enable vtune band0 band1 band2 band3 outp outn vco"]
+    lines += [f"vband{bit} band{bit} 0 {vdd * ((band >> bit) & 1):.4f}" for bit in range(4)]
+    lines += osc.bias_lines(cells, 1.0)
+    lines += osc.load_lines(cells, True)
+    return lines
+
+
+def isf_deck(ctx, cells, band, vctrl, kicks, push, stop, step):
+    vdd = ctx.vdd
+    lines = ["* oscillator kicked over its cycle, then its tail pushed",
+             *tank_lines(ctx, cells, band, vctrl),
+             kick_source("ikick_p", "outp", kicks),
+             kick_source("ikick_n", "outn", kicks),
+             f"ipush xvco.tail 0 pwl(0 0 {push:.6e} 0 {push + PUSH_EDGE:.6e} {PUSH_CURRENT:.4e})",
+             f".ic v(outp)={vdd + osc.KICK:.4f} v(outn)={vdd - osc.KICK:.4f}",
+             ".option method=trap",
+             ".control",
+             "save v(outp) v(outn)",
+             f"stop after {int(STEP_MARGIN * stop / step)}",
+             f"tran {step:.4g} {stop:.6e} 0 {step:.4g}",
+             "set wr_singlescale",
+             "wrdata isf.txt v(outp) v(outn)",
+             ".endc", ".end", ""]
+    return "\n".join(lines)
+
+
+def window_line(crossings, before, count):
+    """Line through the last count crossings before a time: its centre index, its time there, and the period."""
+    index = np.searchsorted(crossings, before) - 1
+    if index - count + 1 < 0:
+        raise MeasurementError(f"fewer than {count} crossings before {before * 1e9:.3f} ns")
+    numbers = np.arange(index - count + 1, index + 1)
+    period, intercept = np.polyfit(numbers, crossings[numbers], 1)
+    centre = float(np.mean(numbers))
+    return centre, intercept + period * centre, period
+
+
+def kick_shifts(crossings, kicks, end):
+    """Delay that each kick leaves on the rising crossings, and the phase it landed on.
+
+    Each kick is read against the line through the crossings just before it,
+    carried forward to the crossings just before the next kick (or before
+    end) at the mean of the two windows' periods. Both lines are read at their
+    centres, where a steady drift of the period biases neither. A second run
+    without kicks would cancel the drift as well, for twice the CPU time.
+    """
+    crossings = np.asarray(crossings, dtype=float)
+    if crossings.ndim != 1 or crossings.size < 2 or np.any(np.diff(crossings) <= 0):
+        raise MeasurementError("crossings must be a rising 1-D array")
+    ends = [time - KICK_WIDTH / 2 for time, _, _ in kicks[1:]] + [end]
+    results = []
+    for (time, node, charge), following in zip(kicks, ends):
+        centre, fitted, period = window_line(crossings, time - KICK_WIDTH / 2, WINDOW)
+        after, after_fitted, after_period = window_line(crossings, following, WINDOW)
+        if abs(after_period - period) > PERIOD_TOLERANCE * period:
+            raise MeasurementError(f"the period moved from {period * 1e12:.3f} to {after_period * 1e12:.3f} ps "
+                                   f"across the kick at {time * 1e9:.3f} ns")
+        if after - centre < 2 * WINDOW:
+            raise MeasurementError(f"the kick at {time * 1e9:.3f} ns leaves too few cycles to recover")
+        expected = fitted + (period + after_period) / 2 * (after - centre)
+        phase = (centre + (time - fitted) / period) % 1.0
+        results.append({"time": time, "node": node, "charge": charge, "phase": phase,
+                        "delay": after_fitted - expected, "period": period, "at": fitted})
+    return results
+
+
+def linearity(shifts, coefficients):
+    """Shift per charge of the doubled kick over that of its single kick, at the pair with the larger shift.
+
+    The pair lands a few hundredths of a cycle apart when the tank runs off
+    the model's frequency, so the single kick is moved to the doubled kick's
+    phase along the fitted ISF.
+    """
+    pairs = [(single, double) for single, double in zip(shifts[:-1], shifts[1:])
+             if double["charge"] == 2 * single["charge"] and double["node"] == single["node"]]
+    if not pairs:
+        raise MeasurementError("no pair of a kick and a doubled kick to check linearity on")
+    single, double = max(pairs, key=lambda pair: abs(pair[0]["delay"]))
+    apart = (double["phase"] - single["phase"] + 0.5) % 1.0 - 0.5
+    if abs(apart) > 0.1:
+        raise MeasurementError(f"the doubled kick landed at phase {double['phase']:.3f}, "
+                               f"its single kick at {single['phase']:.3f}")
+    moved = isf_at(coefficients, [double["phase"]])[0] - isf_at(coefficients, [single["phase"]])[0]
+    return (double["delay"] / double["charge"]) / (single["delay"] / single["charge"] + moved)
+
+
+def pushing(crossings, shifts, push):
+    """Tank frequency change per ampere of tail current, from the step at push.
+
+    The frequency the tank would have run at without the push is carried
+    forward from the windows before the last kicks, since the tank still
+    drifts by about 10 kHz a nanosecond there.
+    """
+    crossings = np.asarray(crossings, dtype=float)
+    trend = shifts[-PUSH_TREND:]
+    times = np.array([item["at"] for item in trend])
+    periods = np.array([item["period"] for item in trend])
+    slope, intercept = np.polyfit(times, periods, 1)
+    start = np.searchsorted(crossings, push + PUSH_EDGE) + PUSH_SETTLE
+    numbers = np.arange(start, start + PUSH_WINDOW)
+    if numbers[-1] >= crossings.size:
+        raise MeasurementError(f"{crossings.size - start} crossings after the push, {PUSH_WINDOW} needed")
+    period, _ = np.polyfit(numbers, crossings[numbers], 1)
+    centre = np.mean(crossings[numbers])
+    return (1 / period - 1 / (intercept + slope * centre)) / PUSH_CURRENT
+
+
+def fit_isf(phases, values, harmonics=HARMONICS):
+    """Fourier coefficients (mean, then cos and sin of each harmonic) of h over the cycle."""
+    phases = np.asarray(phases, dtype=float)
+    values = np.asarray(values, dtype=float)
+    if phases.shape != values.shape or phases.size < 2 * harmonics + 2:
+        raise MeasurementError(f"{phases.size} kicks cannot fit {harmonics} harmonics")
+    if not (np.all(np.isfinite(phases)) and np.all(np.isfinite(values))):
+        raise MeasurementError("kick phases or delays hold a non-finite value")
+    ordered = np.sort(phases % 1.0)
+    gap = np.max(np.diff(np.concatenate([ordered, [ordered[0] + 1]])))
+    if gap > LARGEST_GAP:
+        raise MeasurementError(f"the kicks leave {gap:.2f} of the cycle unsampled")
+    coefficients, *_ = np.linalg.lstsq(isf_basis(phases, harmonics), values, rcond=None)
+    return coefficients
+
+
+def isf_basis(phases, harmonics):
+    angle = 2 * np.pi * np.asarray(phases, dtype=float)[:, None] * np.arange(1, harmonics + 1)
+    return np.hstack([np.ones((angle.shape[0], 1)), np.cos(angle), np.sin(angle)])
+
+
+def isf_at(coefficients, phases):
+    harmonics = (len(coefficients) - 1) // 2
+    return isf_basis(phases, harmonics) @ coefficients
+
+
+def measure_isf(ctx, cells, band, vctrl, frequency_guess, folder):
+    """ISF of each tank node from one kicked transient, the tank voltages over one quiet cycle, and the pushing."""
+    period_guess = 1 / frequency_guess
+    step = period_guess / STEPS_PER_CYCLE
+    kicks, push, stop = kick_schedule(period_guess)
+    (folder / "isf.txt").unlink(missing_ok=True)
+    ngspice.run(isf_deck(ctx, cells, band, vctrl, kicks, push, stop, step), folder, "isf")
+    wave = ngspice.read_wrdata(folder / "isf.txt", ["outp", "outn"])
+    keep = np.concatenate([[True], np.diff(wave["time"]) > 0])
+    time, outp, outn = wave["time"][keep], wave["outp"][keep], wave["outn"][keep]
+    if time[-1] < stop - step:
+        raise ngspice.SimulationError(f"the kicked run ended at {time[-1] * 1e9:.3f} of {stop * 1e9:.3f} ns")
+    rising = edges.differential_crossings(time, outp, outn, "rise")
+    shifts = kick_shifts(rising, kicks, push)
+
+    # Fit each node's ISF on its own, since the drawn prescaler need not load both alike
+    isf = {}
+    for node in ("outp", "outn"):
+        chosen = [item for item in shifts if item["node"] == node and item["charge"] == KICK_CHARGE]
+        phases = np.array([item["phase"] for item in chosen])
+        values = np.array([item["delay"] / item["charge"] for item in chosen])
+        coefficients = fit_isf(phases, values)
+        residual = np.sqrt(np.mean((values - isf_at(coefficients, phases)) ** 2))
+        peak = np.max(np.abs(isf_at(coefficients, np.linspace(0, 1, 64, endpoint=False))))
+        if residual > FIT_TOLERANCE * peak:
+            raise MeasurementError(f"{HARMONICS} harmonics leave {residual / peak:.1%} of the {node} ISF's peak")
+        isf[node] = {"coefficients": coefficients, "phases": phases, "values": values,
+                     "residual": float(residual), "peak": float(peak)}
+    ratio = linearity(shifts, isf["outp"]["coefficients"])
+    if abs(ratio - 1) > LINEARITY_TOLERANCE:
+        raise MeasurementError(f"twice the charge gives {ratio:.3f} times the shift per charge")
+
+    # Take the bias points from the last full cycle before the middle kick, which has recovered
+    middle = kicks[KICKS_PER_NODE][0] - KICK_WIDTH / 2
+    index = np.searchsorted(rising, middle) - 1
+    start, end = rising[index - 1], rising[index]
+    phases = np.arange(BIAS_POINTS) / BIAS_POINTS
+    times = start + phases * (end - start)
+    points = {"phase": phases, "outp": np.interp(times, time, outp), "outn": np.interp(times, time, outn),
+              "isf_p": isf_at(isf["outp"]["coefficients"], phases),
+              "isf_n": isf_at(isf["outn"]["coefficients"], phases)}
+    frequency = 1 / np.mean([item["period"] for item in shifts])
+    swing = float(np.ptp(outp[(time >= start) & (time <= end)])) / 2
+    return {"isf": isf, "points": points, "frequency": frequency, "swing": swing, "linearity": ratio,
+            "pushing": pushing(rising, shifts, push), "shifts": shifts}
+
+
+# Device noise of the oscillator at its bias points
+
+def read_raw(path):
+    """Vector names and rows of an ASCII rawfile as ngspice writes it."""
+    path = Path(path)
+    if not path.is_file():
+        raise ngspice.SimulationError(f"missing noise file {path}")
+    lines = path.read_text().splitlines()
+    try:
+        count = int(next(line for line in lines if line.startswith("No. Variables:")).split(":")[1])
+        points = int(next(line for line in lines if line.startswith("No. Points:")).split(":")[1])
+        start = lines.index("Variables:") + 1
+        names = [line.split("\t")[2] for line in lines[start:start + count]]
+        first = lines.index("Values:") + 1
+        values = [float(line.split()[-1]) for line in lines[first:] if line.strip()]
+    except (StopIteration, ValueError, IndexError) as error:
+        raise MeasurementError(f"{path.name} is not an ASCII rawfile ngspice wrote: {error}") from None
+    if len(values) != count * points:
+        raise MeasurementError(f"{path.name} holds {len(values)} values, {count * points} expected")
+    rows = np.array(values).reshape(points, count)
+    if not np.all(np.isfinite(rows)):
+        raise MeasurementError(f"{path.name} holds a non-finite value")
+    return names, rows
+
+
+def noise_parts(names, rows):
+    """Frequencies, total density and each device's flicker density (V^2/Hz) from a noise rawfile.
+
+    ngspice lists a device's total beside its generators, so only the
+    generators (vectors no other name extends) are summed. Generators named
+    flicker or 1/f are the flicker part. The generators must add up to the
+    total, or the file is refused.
+    """
+    columns = {name: index for index, name in enumerate(names)}
+    if "frequency" not in columns or "onoise_spectrum" not in columns:
+        raise MeasurementError("the noise file lacks frequency or onoise_spectrum")
+    contributions = {name for name in names if name.startswith("onoise_") and name != "onoise_spectrum"}
+    stems = {name[:position] for name in contributions for position, letter in enumerate(name) if letter == "_"}
+    totals = contributions & stems
+    generators = [index for index, name in enumerate(names) if name in contributions and name not in totals]
+    total = rows[:, columns["onoise_spectrum"]] ** 2
+    summed = np.sum(rows[:, generators] ** 2, axis=1)
+    if np.any(np.abs(summed - total) > 1e-3 * total):
+        raise MeasurementError("the noise generators do not add up to the total density")
+
+    flicker = {}
+    for index in generators:
+        name = names[index]
+        if "flicker" not in name and "1/f" not in name:
+            continue
+        owners = [name[:position] for position, letter in enumerate(name) if letter == "_"]
+        device = max((owner for owner in owners if owner in totals), key=len, default=name)
+        flicker[device] = flicker.get(device, 0.0) + rows[:, index] ** 2
+    return rows[:, columns["frequency"]], total, flicker, {names[i]: rows[:, i] ** 2 for i in generators}
+
+
+def oscillator_noise_deck(ctx, cells, band, vctrl, points):
+    """Device noise into the held tank nodes at each bias point.
+
+    The noise is read weighted by the ISF of each node at that point, which
+    keeps the correlation of the two nodes' currents, and into each node
+    alone. The loads' coupled inputs sit at their own bias here, not where
+    the swing takes them.
+
+    The white part is read at the carrier, where the ISF's first harmonic
+    picks up the noise that lands at the offset. At the offset itself the
+    coil shorts the held nodes to its centre tap and the bank's capacitors
+    hide its resistors, so the tank would look about Q^2 lossier. Flicker is
+    taken from the generators named so at 10 kHz to 1 MHz, without the white
+    part that the coil sets there.
+    """
+    flicker_sweep = f"dec 1 {FLICKER_FREQUENCIES[0]:g} {FLICKER_FREQUENCIES[-1]:g}"
+    lines = ["* device noise into the held tank",
+             *tank_lines(ctx, cells, band, vctrl),
+             f"vhold_p outp 0 dc {ctx.vdd} ac 1",
+             f"vhold_n outn 0 dc {ctx.vdd}",
+             "hweight_p weighted middle vhold_p 1",
+             "hweight_n middle 0 vhold_n 1",
+             "hsense_p sense_p 0 vhold_p 1",
+             "hsense_n sense_n 0 vhold_n 1",
+             "* SPARSE is the solver here, because KLU breaks .noise",
+             ".control",
+             "set filetype=ascii"]
+    for index in range(BIAS_POINTS):
+        lines += [f"alter vhold_p dc={points['outp'][index]:.6f}",
+                  f"alter vhold_n dc={points['outn'][index]:.6f}",
+                  f"alter hweight_p gain={points['isf_p'][index]:.6e}",
+                  f"alter hweight_n gain={points['isf_n'][index]:.6e}"]
+        for name, output, sweep in (("white", "weighted", f"lin 1 {CARRIER:g} {CARRIER:g}"),
+                                    ("weighted", "weighted", flicker_sweep),
+                                    ("outp", "sense_p", flicker_sweep),
+                                    ("outn", "sense_n", flicker_sweep)):
+            lines += [f"noise v({output}) vhold_p {sweep} 1",
+                      "setplot noise1",
+                      f"write {name}_{index:02d}.raw all",
+                      "destroy all"]
+    lines += [".endc", ".end", ""]
+    return "\n".join(lines)
+
+
+def flicker_terms(isf_p, isf_n, into_p, into_n, weighted):
+    """Signed mean over the cycle of one device's flicker through the ISF, at each flicker frequency.
+
+    into_p and into_n hold the device's density into each node at each point
+    and frequency, weighted its density through both ISFs together. The
+    device's slow current is taken to reach each node with one sign over the
+    whole cycle, as the tail's and the pair's do. Whether the two signs agree
+    follows from the weighted density, at the points where both nodes carry
+    a share.
+    """
+    isf_p, isf_n = np.asarray(isf_p)[:, None], np.asarray(isf_n)[:, None]
+    part_p, part_n = isf_p * np.sqrt(into_p), isf_n * np.sqrt(into_n)
+    same = (part_p + part_n) ** 2
+    opposite = (part_p - part_n) ** 2
+    scale = np.maximum(np.max(weighted), 1e-300)
+    both = np.minimum(np.abs(part_p), np.abs(part_n)) ** 2 > SIGN_TOLERANCE * scale
+    if np.any(both):
+        agree = np.sum(np.abs(same - weighted)[both]) <= np.sum(np.abs(opposite - weighted)[both])
+    else:
+        agree = True
+    signed = part_p + part_n if agree else part_p - part_n
+    return np.mean(signed, axis=0), bool(agree)
+
+
+def oscillator_noise(ctx, cells, band, vctrl, points, folder):
+    """White level (at the carrier) and flicker level (at FLICKER_FREQUENCIES) of the drift rate, in 1/Hz."""
+    folder.mkdir(parents=True, exist_ok=True)
+    for stale in folder.glob("*.raw"):
+        stale.unlink()
+    ngspice.run(oscillator_noise_deck(ctx, cells, band, vctrl, points), folder, "tank_noise")
+    white = []
+    flicker = {"weighted": [], "outp": [], "outn": []}
+    devices = set()
+    for index in range(BIAS_POINTS):
+        frequency, total, _, _ = noise_parts(*read_raw(folder / f"white_{index:02d}.raw"))
+        if frequency.size != 1 or abs(frequency[0] - CARRIER) > 1:
+            raise MeasurementError(f"the white run at point {index} is not at the carrier")
+        white.append(float(total[0]))
+        for name in flicker:
+            frequency, _, parts, _ = noise_parts(*read_raw(folder / f"{name}_{index:02d}.raw"))
+            if frequency.size != len(FLICKER_FREQUENCIES) or np.any(
+                    np.abs(frequency / np.array(FLICKER_FREQUENCIES) - 1) > 1e-6):
+                raise MeasurementError(f"the {name} run at point {index} holds frequencies {list(frequency)}")
+            flicker[name].append(parts)
+            devices.update(parts)
+
+    # Add each device's own signed mean, since the devices are independent
+    empty = np.zeros(len(FLICKER_FREQUENCIES))
+    level = np.zeros(len(FLICKER_FREQUENCIES))
+    means = {}
+    for device in sorted(devices):
+        table = {name: np.array([parts.get(device, empty) for parts in flicker[name]]) for name in flicker}
+        mean, agree = flicker_terms(points["isf_p"], points["isf_n"], table["outp"], table["outn"],
+                                    table["weighted"])
+        level += mean ** 2
+        means[device] = (mean, agree, table)
+    white_level = float(np.mean(white))
+    if not white_level > 0 or not np.all(level > 0):
+        raise MeasurementError("the tank noise came out at zero")
+
+    # Read the pushing that the ISF gives for the leading device, when it feeds both nodes alike as the tail does
+    shares = {device: float(item[0][1] ** 2 / level[1]) for device, item in means.items()}
+    top = sorted(shares, key=shares.get, reverse=True)[:3]
+    mean, agree, table = means[top[0]]
+    tail = np.mean(np.sqrt(table["outp"][:, 1]) + np.sqrt(table["outn"][:, 1]))
+    pushing_isf = CARRIER * abs(mean[1]) / tail if agree and tail > 0 else None
+    return {"white": white_level, "white_points": white, "flicker": level,
+            "flicker_top": {device: shares[device] for device in top}, "pushing_isf": pushing_isf}
+
+
+# Pump and filter
+
+def bias_lines(vdd):
+    lines = [f"venable_bias enable_bias 0 {vdd}",
+             "xbias vdd 0 enable_bias ibias_vco ibias_prescaler ibias_divider ibias_converter ibias_pump "
+             "ibias_buffer bias"]
+    lines += [f"xsink_{net} {net} {net} 0 0 sg13_lv_nmos w=2u l=0.5u ng=1 m=1" for net in BIAS_SINKS]
+    return lines
+
+
+def trim_lines(vdd, trim):
+    return [f"vtrim{bit} trim{bit} 0 {vdd * ((trim >> bit) & 1):.4f}" for bit in range(4)]
+
+
+def sweep_text():
+    decades = np.log10(OFFSETS[-1] / OFFSETS[0])
+    per_decade = round((OFFSETS.size - 1) / decades)
+    return f"dec {per_decade} {OFFSETS[0]:g} {OFFSETS[-1]:g}"
+
+
+def pump_deck(ctx, trim, vctrl):
+    """The pump with both switches on, as in the detector's overlap, its output held at vctrl."""
+    vdd = ctx.vdd
+    lines = ["* chargepump noise with up and dn both on",
+             ctx.includes().rstrip(),
+             f"vdd vdd 0 {vdd}",
+             *bias_lines(vdd),
+             f"vup up 0 {vdd}", "vupb upb 0 0", f"vdn dn 0 {vdd}", "vdnb dnb 0 0",
+             *trim_lines(vdd, trim),
+             "xpump vdd 0 ibias_pump up upb dn dnb trim0 trim1 trim2 trim3 out chargepump",
+             f"vhold out 0 dc {vctrl:.5f} ac 1",
+             "hsense sense 0 vhold 1",
+             "* SPARSE is the solver here, because KLU breaks .noise",
+             ".control",
+             "set filetype=ascii",
+             f"noise v(sense) vhold {sweep_text()} 1",
+             "setplot noise1",
+             "write pump.raw all",
+             ".endc", ".end", ""]
+    return "\n".join(lines)
+
+
+def filter_deck(ctx, band, trim, vctrl):
+    """The filter between its real loads: the idle pump and released forcing cell, and the stopped vco."""
+    vdd = ctx.vdd
+    lines = ["* loop filter noise at vctrl",
+             ctx.includes().rstrip(),
+             f"vdd vdd 0 {vdd}",
+             *bias_lines(vdd),
+             "vup up 0 0", f"vupb upb 0 {vdd}", "vdn dn 0 0", f"vdnb dnb 0 {vdd}",
+             *trim_lines(vdd, trim),
+             "xpump vdd 0 ibias_pump up upb dn dnb trim0 trim1 trim2 trim3 pump chargepump",
+             "xforce vdd 0 0 0 0 pump vforce",
+             "xfilter 0 pump vctrl loopfilter",
+             f"vset set 0 dc {vctrl:.5f} ac 1",
+             "* Feed the pump node's level through a choke, which leaves the filter free above a few hundred Hz",
+             "lset set pump 1e6",
+             "xcoil outp outn vdd 0 coil",
+             "xvco vdd 0 ibias_vco 0 vctrl band0 band1 band2 band3 outp outn vco"]
+    lines += [f"vband{bit} band{bit} 0 {vdd * ((band >> bit) & 1):.4f}" for bit in range(4)]
+    lines += ["* SPARSE is the solver here, because KLU breaks .noise",
+              ".control",
+              "set filetype=ascii",
+              f"noise v(vctrl) vset {sweep_text()} 1",
+              "setplot noise1",
+              "write filter.raw all",
+              ".endc", ".end", ""]
+    return "\n".join(lines)
+
+
+def on_grid(frequency):
+    if frequency.shape != OFFSETS.shape or np.any(np.abs(frequency / OFFSETS - 1) > 1e-6):
+        raise MeasurementError(f"the noise sweep ran at {frequency.size} frequencies, not on the offset grid")
+
+
+def pump_noise(ctx, trim, vctrl, folder):
+    """White and flicker current density of the pump while both switches conduct (A^2/Hz)."""
+    (folder / "pump.raw").unlink(missing_ok=True)
+    ngspice.run(pump_deck(ctx, trim, vctrl), folder, "pump_noise")
+    frequency, total, flicker, _ = noise_parts(*read_raw(folder / "pump.raw"))
+    on_grid(frequency)
+    slow = np.sum(list(flicker.values()), axis=0) if flicker else np.zeros_like(total)
+    return total - slow, slow
+
+
+def filter_noise(ctx, band, trim, vctrl, folder):
+    """Density of the filter's own noise voltage at vctrl (V^2/Hz), from its rppd resistors alone."""
+    (folder / "filter.raw").unlink(missing_ok=True)
+    ngspice.run(filter_deck(ctx, band, trim, vctrl), folder, "filter_noise")
+    frequency, _, _, generators = noise_parts(*read_raw(folder / "filter.raw"))
+    on_grid(frequency)
+    own = [density for name, density in generators.items() if ".xfilter." in name]
+    if not own:
+        raise MeasurementError("no noise generator of the loop filter reached vctrl")
+    return np.sum(own, axis=0)
+
+
+# Estimate
+
+def estimate(ctx, params, band, trim, vctrl, folder):
+    """Random jitter at 6.25 GHz from 10 kHz to 100 MHz, by source, and phase_noise.json in folder.
+
+    The oscillator's noise comes from its ISF and .noise at its bias points,
+    the pump's from .noise in the overlap state, its white part weighted by
+    the overlap's share of a reference period and its flicker by the square
+    of that share, and the filter's from .noise of its resistors. Each is
+    shaped by the loop at the lock point, with the reference noiseless.
+    Every figure is an estimate.
+    """
+    if not isinstance(params, LoopParams):
+        raise ParameterError("estimate takes a LoopParams")
+    folder = Path(folder).resolve()
+    folder.mkdir(parents=True, exist_ok=True)
+    check_cells(ctx, ("vco", "bias", "prescaler", "cml_divider", "outbuf", "chargepump", "loopfilter", "vforce"))
+    cells = osc.cell_names(ctx.netlist)
+    band, trim, vctrl = int(band), int(trim), float(vctrl)
+
+    # Read the loop at the lock point
+    oscillator = Oscillator.from_params(params)
+    kvco = oscillator.gain(band, vctrl)
+    icp = Pump.from_params(params).mean(trim, vctrl)
+    duty = params.pfd_reset_s * FREF
+    transfers = noise.loop_transfers(OFFSETS, icp, kvco, params.r1_ohm, params.c1_f, params.c2_f,
+                                     params.r3_ohm, params.c3_f, N_DIV, FREF)
+    log(f"jitter: band {band}, trim {trim}, vctrl {vctrl:.4f} V, Icp {icp * 1e6:.2f} uA, "
+        f"Kvco {kvco / 1e6:.1f} MHz/V, overlap {params.pfd_reset_s * 1e12:.1f} ps ({duty:.1%} of a period)")
+
+    # Run the pump and the filter beside the kicked tank
+    with ThreadPoolExecutor(max_workers=3) as pool:
+        pump_job = pool.submit(pump_noise, ctx, trim, vctrl, folder / "pump")
+        filter_job = pool.submit(filter_noise, ctx, band, trim, vctrl, folder / "filter")
+        measured = measure_isf(ctx, cells, band, vctrl, oscillator.frequency(band, vctrl), folder / "isf")
+        pump_white, pump_flicker = pump_job.result()
+        filter_density = filter_job.result()
+    for node, fit in measured["isf"].items():
+        log(f"jitter: {node} ISF peak {fit['peak']:.2f} s/C, mean {fit['coefficients'][0]:+.3f} s/C, "
+            f"fit residual {fit['residual'] / fit['peak']:.1%} of the peak")
+    log(f"jitter: tank at {measured['frequency'] / 1e9:.4f} GHz, {measured['swing'] * 1e3:.0f} mV swing, "
+        f"twice the charge gives {measured['linearity']:.3f} of the shift per charge")
+
+    # Read the oscillator's noise at its bias points
+    tank = oscillator_noise(ctx, cells, band, vctrl, measured["points"], folder / "tank_noise")
+    flicker = noise.power_law(FLICKER_FREQUENCIES, tank["flicker"], OFFSETS)
+    free_running = noise.oscillator_phase_noise(OFFSETS, CARRIER, tank["white"] + flicker)
+    corner = noise.flicker_corner(FLICKER_FREQUENCIES, tank["flicker"], tank["white"])
+    log(f"jitter: free-running tank {noise.dbc(free_running[OFFSETS.searchsorted(1e6)]):.1f} dBc/Hz at 1 MHz, "
+        f"{noise.dbc(noise.oscillator_phase_noise([1e6, 2e6], CARRIER, tank['white'])[0]):.1f} of it white, "
+        + ("no flicker corner above 100 Hz" if corner is None else f"flicker corner {corner / 1e6:.3g} MHz")
+        + ", flicker led by " + ", ".join(f"{name} ({share:.0%})" for name, share in tank["flicker_top"].items()))
+    pushing_isf = tank["pushing_isf"]
+    log(f"jitter: tail pushing {measured['pushing'] / 1e9:+.1f} MHz/mA in the kicked run"
+        + ("" if pushing_isf is None else f", {pushing_isf / 1e9:.1f} MHz/mA in size through the ISF"))
+
+    # Shape each source by the loop and integrate
+    levels = {"oscillator": np.abs(transfers["oscillator"]) ** 2 * free_running,
+              "pump": noise.shaped_phase_noise(transfers["pump"],
+                                               noise.gated_pump_density(pump_white, pump_flicker, duty)),
+              "filter": noise.shaped_phase_noise(transfers["filter"], filter_density)}
+    levels["total"] = levels["oscillator"] + levels["pump"] + levels["filter"]
+    jitter = {name: noise.integrated_jitter(OFFSETS, value, CARRIER, *BAND) for name, value in levels.items()}
+
+    figures = {"jitter_ps": jitter["total"] * 1e12,
+               "jitter_osc_ps": jitter["oscillator"] * 1e12,
+               "jitter_pump_ps": jitter["pump"] * 1e12,
+               "jitter_filter_ps": jitter["filter"] * 1e12,
+               "jitter_free_running_ps": noise.integrated_jitter(OFFSETS, free_running, CARRIER, *BAND) * 1e12,
+               "tank_ghz": measured["frequency"] / 1e9,
+               "isf_linearity": measured["linearity"],
+               "pushing_mhz_ma": measured["pushing"] / 1e9,
+               "pushing_isf_mhz_ma": None if pushing_isf is None else pushing_isf / 1e9,
+               "pump_overlap_ps": params.pfd_reset_s * 1e12}
+    record = {"label": LABEL,
+              "corner": ctx.corner or "unknown",
+              "run": str(folder),
+              "carrier_hz": CARRIER,
+              "band_hz": list(BAND),
+              "lock": {"band": band, "trim": trim, "vctrl": vctrl, "icp_a": icp, "kvco_hz_per_v": kvco,
+                       "fref_hz": FREF, "n_div": N_DIV, "overlap_s": params.pfd_reset_s},
+              "offset_hz": OFFSETS.tolist(),
+              "dbc_hz": {name: noise.dbc(value).tolist() for name, value in levels.items()},
+              "free_running_dbc_hz": noise.dbc(free_running).tolist(),
+              "flicker_corner_hz": corner,
+              "isf_s_per_c": {node: {"phase": fit["phases"].tolist(), "value": fit["values"].tolist(),
+                                     "fourier": fit["coefficients"].tolist()}
+                              for node, fit in measured["isf"].items()},
+              "figures": figures}
+    (folder / "phase_noise.json").write_text(json.dumps(record, indent=1) + "\n")
+    return figures
+
+
+def main():
+    parser = argparse.ArgumentParser(description="Random jitter estimate at 6.25 GHz")
+    parser.add_argument("--params", required=True, help="parameter set that benches/model.py wrote")
+    ctx = Context("jitter", parser=parser)
+    params_path = Path(ctx.args.params).resolve()
+    params = load(params_path)
+    if ctx.corner and params.corner != ctx.corner:
+        raise ParameterError(f"{params_path} was fitted at {params.corner}, not {ctx.corner}")
+
+    # Lock the logic around the model, as the model bench does
+    lock = run_lock(params_path, FREF, ctx.folder / "lock", seed=SEED)
+    if not lock["locked"]:
+        raise MeasurementError(f"no lock at {FREF / 1e6:.4f} MHz ({lock['failure']}, state {lock['state']})")
+    print(f"jitter estimate at {ctx.corner}: band {lock['band']}, trim {lock['trim']}, "
+          f"vctrl {lock['final_vctrl']:.4f} V", flush=True)
+
+    figures = estimate(ctx, params, lock["band"], lock["trim"], lock["final_vctrl"], ctx.folder)
+    for name in ("jitter_ps", "jitter_osc_ps", "jitter_pump_ps", "jitter_filter_ps"):
+        print(f"{name} = {figures[name]:.4f}")
+    return 0
+
+
+if __name__ == "__main__":
+    try:
+        sys.exit(main())
+    except (ngspice.SimulationError, LogicError, OSError, ValueError) as error:
+        print(f"jitter: {error}", file=sys.stderr)
+        sys.exit(1)

@@ -1,0 +1,69 @@
+#!/usr/bin/env python3
+"""Phase noise plot"""
+
+import argparse
+import json
+from pathlib import Path
+
+import matplotlib
+
+matplotlib.use("Agg")
+import matplotlib.pyplot as plt  # noqa: E402
+
+ROOT = Path(__file__).resolve().parents[2]
+SOURCES = (("oscillator", "oscillator", "tab:blue"), ("pump", "pump", "tab:orange"),
+           ("filter", "loop filter", "tab:green"), ("total", "total", "black"))
+SHARES = {"oscillator": "jitter_osc_ps", "pump": "jitter_pump_ps", "filter": "jitter_filter_ps",
+          "total": "jitter_ps"}
+
+
+def shown(path):
+    """A run's folder as the reader will find it, relative to the project where it lies inside."""
+    path = Path(path)
+    try:
+        return str(path.resolve().relative_to(ROOT))
+    except ValueError:
+        return str(path)
+
+
+def plot(record, out):
+    offsets = [value / 1e6 for value in record["offset_hz"]]
+    figures = record["figures"]
+    figure, axis = plt.subplots(figsize=(6.4, 4.2))
+    for name, label, colour in SOURCES:
+        axis.semilogx(offsets, record["dbc_hz"][name], color=colour, linewidth=1.6 if name == "total" else 1.2,
+                      label=f"{label}, {figures[SHARES[name]]:.3f} ps")
+    axis.semilogx(offsets, record["free_running_dbc_hz"], color="tab:blue", linestyle=":", linewidth=1.0,
+                  label="oscillator, free running")
+    low, high = (value / 1e6 for value in record["band_hz"])
+    axis.set_xlim(low, high)
+    axis.set_ylim(-170, -60)
+    axis.grid(True, which="both", color="0.9")
+    axis.set_xlabel("offset from 6.25 GHz (MHz)")
+    axis.set_ylabel("L(f) (dBc/Hz)")
+    axis.legend(fontsize=7, loc="upper right", title="jitter 10 kHz to 100 MHz", title_fontsize=7)
+    lock = record["lock"]
+    axis.set_title(f"Phase noise by source at {record['corner']}, estimate from the ISF and .noise\n"
+                   f"band {lock['band']}, trim {lock['trim']}, vctrl {lock['vctrl']:.3f} V, "
+                   f"run {shown(record['run'])}", fontsize=8)
+    figure.tight_layout()
+    figure.savefig(out, dpi=90)
+    plt.close(figure)
+
+
+def main():
+    parser = argparse.ArgumentParser(description="Draw L(f) by source from a jitter estimate")
+    parser.add_argument("--json", default=str(ROOT / "build" / "runs" / "jitter" / "tt" / "phase_noise.json"),
+                        help="phase_noise.json that benches/jitter.py wrote")
+    parser.add_argument("--out", default=str(ROOT / "doc" / "phase_noise.png"))
+    args = parser.parse_args()
+    path = Path(args.json)
+    if not path.is_file():
+        raise SystemExit(f"no {path}: python3 benches/jitter.py --corner tt --params PATH")
+    record = json.loads(path.read_text())
+    plot(record, args.out)
+    print(f"wrote {args.out} from {shown(path)} ({record['corner']})")
+
+
+if __name__ == "__main__":
+    main()
