@@ -10,7 +10,7 @@ KLAYOUT_PYTHON ?= $(PYTHON_EXE)
 NETLISTS := $(BLOCKS:%=build/netlist/%.spice)
 RTL := rtl/clockgen_regs_pkg.sv $(filter-out rtl/clockgen_regs_pkg.sv,$(wildcard rtl/*.sv))
 
-.PHONY: all setup setup-sim netlist layout extract run bench test lint regs sw logic startup signoff plots clean crossings loop-crossing prescaler-range band-check tspc-beyond
+.PHONY: all setup setup-sim netlist layout extract run bench test lint regs sw logic startup signoff plots clean crossings loop-crossing prescaler-range band-check tspc-beyond flow
 
 all: netlist layout
 
@@ -80,6 +80,10 @@ sw:
 # Logic bench and Icarus reset test, as sign-off runs them
 logic: setup-sim
 	$(PYTHON) benches/logic.py
+
+# Logic through the stock OpenROAD flow, with slack, routing violations and area
+flow:
+	$(PYTHON) benches/flow.py
 
 # Joint zero-state start of bias, oscillator and dividers at every corner (outside CI)
 startup: netlist extract

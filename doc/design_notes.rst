@@ -761,6 +761,108 @@ Loop at ff, 1.14 V, 125 C
   apart. The control-node ripple was 32.23 mV, over the 25 mV of the project
   row, and stands in ``signoff/pending``. The power was 17.85 mW.
 
+Jitter estimate
+---------------
+
+ngspice has no periodic noise analysis, so the random jitter is an estimate
+built in ``benches/jitter.py`` and ``model/noise.py``. One transient of the
+oscillator at the lock point for 6.25 GHz, with the extracted prescaler and
+its second divider and the output buffer with the converter input as loads,
+carries 24 kicks of 10 fC at 200 steps a cycle. Each kick's time shift is
+read against the crossings extrapolated from before it. A run without kicks
+at tt agreed with that reading within about 10 fs after every kick, once the
+first kick moved from 4 to 6 ns. A doubled kick checks that the shift stays
+linear in the charge. ``.noise`` at 16 bias points over a quiet cycle, with the
+tank nodes held, gives the noise current into the tank. Its white part is
+read at the carrier, because at the offset the coil would make the tank look
+about Q\ :sup:`2` times lossier. The pump's noise comes from ``.noise`` with up
+and dn both on. Its white part is weighted by the overlap's share of a
+reference period and its flicker by the square of that share, which is the
+mean of the gating window. The filter's noise comes from ``.noise`` of its
+own resistors at vctrl. Each source is shaped by its closed-loop transfer
+from the model at the lock point and integrated from 10 kHz to 100 MHz.
+
+Hand runs of ``benches/jitter.py`` on the model bench's fit at each corner
+gave 1.052, 1.062 and 1.011 ps at tt, slow and fast, with the oscillator at
+1.010, 0.997 and 0.990 ps, the pump at 0.264, 0.332 and 0.182 ps and the
+filter at 0.135, 0.154 and 0.099 ps. Each run took 144 to 150 s of CPU,
+about 140 s of it the kicked transient. About nine tenths of the
+oscillator's share is flicker noise of the bias cell's PMOS mirror
+(``xbias.xm4`` and ``xbias.xm3``) and of the oscillator's tail diode,
+mirrored 48 times into the 2.4 mA tail and turned into phase by the tank's
+pushing of 49 to 66 MHz/mA. Its white part alone would give 0.08 to
+0.09 ps. The same transient steps the tail current by 48 uA after the kicks
+and reads the pushing directly, which agreed with the pushing derived from
+the ISF and ``.noise`` within 2 to 7% at every corner. The free-running
+tank's flicker corner lies at 114 to 221 MHz. Bigger mirror devices in the
+bias cell, or a filtered tail gate, are where more margin would come from.
+
+The estimate leaves out the correlation between pump and oscillator noise
+through the shared bias cell, the dividers' noise, and the inputs of the
+prescaler and buffer following the swing during ``.noise`` (they sit at
+their DC bias).
+
+Supply meters in the transistor run
+-----------------------------------
+
+The loop bench's transistor run now feeds each block of the top level, and
+the coil's centre tap, through its own 0 V source in a copy of the top level
+that the bench writes into its work folder. At tt (hand run of the loop
+bench after the change, 13.462 mW in all, as before) the oscillator and its
+coil took 3.048 mW, the output buffer 4.418, the prescaler 3.228, the second
+divider 1.306, the converter 0.511, the five TSPC stages 0.046, the detector
+0.099, the pump 0.414, the bias cell 0.392 and the forcing cell nothing, with
+no power outside the meters.
+
+C bring-up
+----------
+
+The same C runs on the controller model through a ctypes shim and on the
+RTL through cocotb. The controller model first read the divider position at
+the edge it was taken, and its gain count came out one lower than the RTL's
+at two of three references, which changed the trim at 192.1875 MHz. It now
+uses the position from two clock edges back, as the RTL's synchronisers
+deliver it, and on the fit at tt it gives the RTL's bands (5, 8, 11), trims
+(4, 3, 3) and gains (56, 59, 62) at the three references. A run on the model
+takes 2 to 3 s of CPU with its imports. The three cases on the RTL (normal
+bring-up, a reference beyond the range, refused writes) take 13 s.
+
+Logic in the stock flow
+-----------------------
+
+``flow/run.sh`` runs the kit's stock OpenROAD flow on the logic, with Yosys
+reading the SystemVerilog through its built-in ``read_slang`` (the flow's
+``SYNTH_HDL_FRONTEND = slang``), the slow and fast Liberty corners, a 5%
+derate and clocks on lclk (10.158 ns), div8 (1.17 ns, the tank at 6.84 GHz)
+and div64. div16 and div32 clock no register.
+
+At the slow corner three paths missed by 0.18 ns: div64, arriving 0.75 ns
+after div8 at the end of the divider's ripple, passed two clock-tree buffers
+and the Johnson decode into ``rise_code``, and the slow flop's setup of about
+0.29 ns left no room for the decode. A register ``levels`` now samples the
+divider levels on div8 with no gate ahead of it, and ``rise_code`` takes the
+code of the count one step beyond them on the next edge. The levels step
+exactly once between the two edges, so ``rise_code`` holds the same value at
+every edge as before. An Icarus comparison of the old and new module gave the
+same code at every div8 edge and the same position except the first sample
+after reset, and the logic bench gave the same verdicts.
+
+The hold repair first reached for ``dlygate4sd3`` (0.55 ns at the slow
+corner) on the div16 and div32 inputs, which breaks setup within the div8
+period, and it gave up with no hold margin. The two larger delay gates are
+now left out. The synchronisers' first stages are held to half a div8 period
+from the fine and coarse codes, where the 400 ps that the RTL's comment gave
+could not be met at the slow corner (clock to output and setup alone take
+0.45 to 0.53 ns). The stall flag gates ``locked`` and the STATUS read with no
+synchroniser, so the SDC bounds its paths to one lclk period. That flag stands
+open under ``review_v14_logic_status`` in ``signoff/pending``.
+
+A hand run of the bench ``flow`` (``python3 benches/flow.py``) gave a setup
+slack of 0.05 ns, a hold slack of 0.09 ns, no routing violation, 62,615 um2
+of cells in a 155,298 um2 core, for 339 s of CPU and 205 s of wall time on
+two threads. The first configuration took 14.9 CPU minutes. Mapping for area
+and padding the cells in placement brought it to about 5.7.
+
 CI within 120 CPU minutes
 -------------------------
 

@@ -191,8 +191,12 @@ corners that CI does not use. The fixes below are in the design.
      - The detector's overlap pulse of 259 to 495 ps lets the pump's noise in for up to a tenth
        of each reference period.
      - medium
-     - Decided by the jitter estimate, which is not built yet.
-     - Not built yet: the jitter estimate by source (``signoff/pending``).
+     - Decided by the jitter estimate by source. The pump contributes 0.26 ps at tt, 0.33 ps at
+       slow and 0.18 ps at fast against the oscillator's 1.01, 1.00 and 0.99 ps (overlap 281, 403
+       and 201 ps), so the pulse is kept. The oscillator's share is mostly the bias cell's flicker
+       noise carried into the tail and turned into phase by the tank's pushing.
+     - ``jitter_pump_ps`` beside ``jitter_osc_ps`` from the bench ``model`` at every corner
+       (hand runs of ``benches/jitter.py`` on the model bench's fits, and ``signoff run``).
    * - V5
      - vctrl carried 80 mV peak to peak at twice the oscillator frequency at tt and 180 mV at ff,
        1.14 V, 125 C, and the oscillator in the loop ran 23 MHz above its bench.

@@ -15,6 +15,7 @@ module clockgen_phase #(
   output logic                   position_valid
 );
 
+  logic [2:0] levels;
   logic [3:0] fall_code, rise_code;
   logic [COARSE_BITS-1:0] coarse, coarse_old;
 
@@ -41,11 +42,17 @@ module clockgen_phase #(
   //   coarse      on div64 rising, a binary count of div64 periods
   //   coarse_old  on div64 falling, a copy of coarse
   //
+  // The register levels takes the three levels as they are, with no gate in
+  // front of it, and rise_code is loaded on the next div8 rising edge with
+  // the code of the count one step beyond them. The levels step exactly once
+  // between the two edges, so rise_code gets the value that a direct read of
+  // the levels at that edge would give.
+  //
   // Each div8 edge moves exactly one bit of {rise_code, fall_code}, so the
   // pair is a unit-distance code of the position modulo 16 sixteenths:
   //   fine = 2 x johnson_index(fall_code) + (rise_code != fall_code)
   // Both codes are rebuilt from the levels every div8 period, so a code upset
-  // by a fault or a missed edge is gone within two periods.
+  // by a fault or a missed edge is gone within three periods.
   //
   // fine trails the divider by three sixteenths. coarse steps in the ripple
   // that follows the div8 rising edge into fine = 13, and coarse_old in the
@@ -71,20 +78,24 @@ module clockgen_phase #(
   //
   //   div16, div32 and div64 are inputs on div8 rising, with a minimum delay
   //   of one stage (80 ps) and a maximum of the whole ripple (750 ps). This
-  //   leaves rise_code a setup margin of T8 less 750 ps (426 ps at 6.8 GHz)
-  //   for the Johnson decode and the flop setup, and a hold margin of 80 ps
-  //   for the flop hold and the div8 insertion delay beyond the TSPC stage.
-  //   div64 is also the clock of coarse, and these delays apply to its use
-  //   as data only.
+  //   leaves levels a setup margin of T8 less 750 ps (426 ps at 6.8 GHz) for
+  //   the input wiring and the flop setup, and a hold margin of 80 ps for the
+  //   flop hold and the div8 insertion delay beyond the TSPC stage. In the
+  //   stock flow the flop setup alone took about 290 ps of it at the slow
+  //   corner, and a Johnson decode ahead of the register missed setup by
+  //   180 ps. div64 is also the clock of coarse, and these delays apply to
+  //   its use as data only.
   //
-  //   rise_code to fall_code and the reset of fall_code are half-cycle paths
-  //   of T8 / 2 (588 ps at 6.8 GHz). coarse to coarse_old is a half-cycle
-  //   path of the div64 domain (4.7 ns at 6.8 GHz).
+  //   levels to rise_code is a whole div8 period. rise_code to fall_code and
+  //   the reset of fall_code are half-cycle paths of T8 / 2 (588 ps at
+  //   6.8 GHz). coarse to coarse_old is a half-cycle path of the div64 domain
+  //   (4.7 ns at 6.8 GHz).
   //
   //   Every path into the first synchroniser stages is asynchronous. Cut it
-  //   from the lclk checks but hold it to a datapath-only maximum of 400 ps.
-  //   Bits of the fine code move T8 / 2 apart, so a larger skew could let a
-  //   sample see a later bit move without the earlier one.
+  //   from the lclk checks but hold it to a maximum of T8 / 2, flop setup
+  //   included and clock latency left out. Bits of the fine code move T8 / 2
+  //   apart, so a longer path could let a sample see a later bit move without
+  //   the earlier one.
 
   // Johnson code of the count of div8 rising edges
   function automatic logic [3:0] johnson(input logic [2:0] count);
@@ -101,9 +112,17 @@ module clockgen_phase #(
   endfunction
 
   // Read the settled levels on div8 rising
+  // The reset value stands for a count of 7, so that rise_code keeps its own
+  // reset code of count 0 on the first edge.
+  always_ff @(posedge div8 or negedge div8_rst_n) begin
+    if (!div8_rst_n) levels <= 3'b000;
+    else levels <= {div64, div32, div16};
+  end
+
+  // Code the count one step beyond the levels read
   always_ff @(posedge div8 or negedge div8_rst_n) begin
     if (!div8_rst_n) rise_code <= 4'b0000;
-    else rise_code <= johnson(~{div64, div32, div16});
+    else rise_code <= johnson(~levels + 3'd1);
   end
 
   // Copy the code on div8 falling

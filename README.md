@@ -143,9 +143,10 @@ match. `make lint` runs Verilator with `-Wall`.
 
 | Bench | What it runs |
 |---|---|
-| `model` | measures every block at the corner (band table of seven bands with the rest from the bank's terms, pump currents against output voltage and trim code, leakage, detector overlap, divider delay and ripple, filter, forcing cell, start-up), fits the model, and locks it from reset under the logic in Icarus and cocotb at 187.5, 192.1875 and 196.875 MHz; prints `bw_mhz`, `pm_deg` and `lock_us` for each reference |
+| `model` | measures every block at the corner (band table of seven bands with the rest from the bank's terms, pump currents against output voltage and trim code, leakage, detector overlap, divider delay and ripple, filter, forcing cell, start-up), fits the model, and locks it from reset under the logic in Icarus and cocotb at 187.5, 192.1875 and 196.875 MHz; prints `bw_mhz`, `pm_deg` and `lock_us` for each reference; runs the C bring-up on the controller model at those references and at references 3% beyond the band range, where it must end in the search-failed code, and prints `bringup_failures`; locks at 195.3125 MHz and prints the random jitter estimate at 6.25 GHz, `jitter_ps`, with the share of the oscillator, the pump and the filter |
 | `loop` | the same fit over the two bands around 6.25 GHz, with the table moved onto a settled tank run of the chosen band at the model's lock point, then two runs. The settling run keeps the bias, detector, pump, filter, forcing cell and last TSPC stages on transistors with a behavioural oscillator and dividers fitted to the settled tank, and runs from the model's settled state after a 75 ps phase error until the model says the offset has settled. Ten reference cycles of the whole loop on transistors follow, preset from the settling run and started with the same error. Prints the settled offset, spread and drift and the pump's own balance (settling run), the tank cycles per fb period, the share of the error corrected, the control-node ripple and power (transistor run), and the largest cycle-by-cycle difference from the model over both |
-| `logic` | the cocotb cases that close the logic around the model on committed test parameter sets in `tests/cases/`, and the Icarus reset test; prints `failures` and `reset_unknowns` |
+| `logic` | the cocotb cases that close the logic around the model on committed test parameter sets in `tests/cases/`, among them the C bring-up driving the register bus cycle by cycle (a normal bring-up, a reference beyond the range and refused writes), and the Icarus reset test; prints `failures` and `reset_unknowns` |
+| `flow` | runs the logic through the kit's stock OpenROAD flow (`flow/run.sh`) and prints `setup_slack_ns`, `hold_slack_ns`, `route_violations` and `area_um2` from the flow's own reports |
 | `prescaler` | sweeps the prescaler from 5.5 to 6.8 GHz at the smallest tank swing (band 0) with the second divider as its load, and prints `miscounts` |
 | `sensitivity` | the same script with `--sensitivity-only`: the smallest drive at which all 14 points divide, from a four-step bisection on the row's ends confirmed at every point |
 | `osc`, `pump`, `spur` and the block benches | as in `signoff/benches/` |
@@ -219,6 +220,8 @@ prescaler --out doc/prescaler_layout.png`.
 | `make tspc-beyond` | clocks a TSPC stage up to 5 GHz at each corner (outside CI) |
 | `make test` | runs the pytest tests (the test command) |
 | `make lint` | checks the generated register views and lints the logic |
+| `make sw` | builds the C bring-up as `build/sw/libclockgen_bringup.so` with `-Wall -Wextra -Werror` |
+| `make flow` | runs the logic through the stock OpenROAD flow in `build/flow/` |
 | `make logic` | runs the logic bench and the reset test |
 | `make run` | the model bench and the loop bench's two runs at one corner |
 | `make bench BENCH=osc CORNER=slow` | runs one bench at one corner through `signoff sim` |
@@ -234,10 +237,11 @@ prescaler --out doc/prescaler_layout.png`.
 | `design/` | one xschem schematic and symbol for each leaf block, the top level `clockgen.spice` and the coil model `coil.lib` |
 | `layout/` | the prescaler's Magic script, its extraction script and the two GDS and netlist fixes |
 | `benches/` | one bench script for each block, the model and loop bench, the logic bench, the staged behavioural loop (`loop_swaps.py`) and the measurement package `benchtools` |
-| `model/` | the edge-by-edge loop model, its linear analysis and its command line |
+| `model/` | the edge-by-edge loop model, its linear analysis and noise shaping, the register-level controller model and the command line |
 | `rtl/` | the logic in SystemVerilog and the register description with its generator |
+| `flow/` | the stock OpenROAD flow's configuration, constraints and run script for the logic |
 | `tb/` | the cocotb stand-in of the analog loop, the logic cases and the Icarus reset test |
-| `sw/` | the generated register header |
+| `sw/` | the C bring-up routine and the generated register header |
 | `signoff/` | the sign-off configuration, its bench entries, the copied limits and `pending` |
-| `doc/` | design review, design notes, plots and their scripts |
+| `doc/` | datasheet and its template, design review, design notes, plots and their scripts |
 | `tests/` | pytest tests, test parameter sets in `tests/cases/` and planted faults in `tests/faults/` |
