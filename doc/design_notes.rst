@@ -999,17 +999,19 @@ Clean-clone runs on the way
   one beside it.
 
 CPU time of each bench
-  Every bench now prints ``cpu_s`` (user and system time of the bench and
-  of every simulation it waited for), and each ngspice run logs its own.
-  The table below is from the clean-clone run of commit 669042c, whose whole
-  ``.ci/run`` took 113.6 CPU minutes (later runs of commits 94bacbc and
-  72dd058, which changed only documents and one unit test, took 107.7 and
-  104.5). The benches add up to 6,724 s of it,
-  and the rest went to the build, the tests, DRC, LVS and signoff itself. The
-  prescaler's two layout faults are judged by LVS, which prints no CPU time
-  (both took 5 s of wall time).
+  Every bench prints ``cpu_s`` (user and system time of the bench and of
+  every simulation it waited for), and each ngspice run logs its own. The
+  table below is from the clean-clone run of commit 5cc4451, the first with
+  the jitter estimate and the C bring-up in the model bench, the bring-up
+  cases in the logic bench and the bench ``flow``. Its whole ``.ci/run`` took
+  93.1 CPU minutes, where commit 669042c, without them, took 113.6 on a busier
+  host. The benches add up to 5,514 s of it, and the rest went to the build,
+  the tests, DRC, LVS and signoff itself. The model bench went from about
+  190 s to about 290 s a corner, most of the difference the kicked transient
+  of the jitter estimate, and the flow took 361 s. The prescaler's two layout
+  faults are judged by LVS, which prints no CPU time.
 
-Made by ``doc/plots/cpu_table.py`` from the clean-clone CI run of commit 669042c. Each cell is the ``cpu_s`` that
+Made by ``doc/plots/cpu_table.py`` from the clean-clone CI run of commit 5cc4451. Each cell is the ``cpu_s`` that
 the bench printed (user and system time of the bench and its simulations, in s).
 
 .. list-table::
@@ -1020,82 +1022,86 @@ the bench printed (user and system time of the bench and its simulations, in s).
      - slow
      - fast
    * - clockgen: bias
-     - 2
-     - 2
-     - 2
+     - 1
+     - 1
+     - 1
    * - clockgen: cml_divider
-     - 80
-     - 67
-     - 75
+     - 51
+     - 53
+     - 56
    * - clockgen: cml_to_cmos
-     - 30
-     - 30
-     - 31
+     - 18
+     - 20
+     - 20
+   * - clockgen: flow
+     - 361
+     -
+     -
    * - clockgen: logic
-     - 126
+     - 94
      -
      -
    * - clockgen: loop
-     - 621
-     - 712
-     - 645
+     - 395
+     - 438
+     - 386
    * - clockgen: loopfilter
      - 2
      - 2
      - 2
    * - clockgen: model
-     - 197
-     - 184
-     - 193
+     - 295
+     - 288
+     - 294
    * - clockgen: osc
-     - 137
-     - 143
-     - 138
+     - 97
+     - 96
+     - 97
    * - clockgen: outbuf
-     - 10
+     - 6
      - 8
-     - 10
+     - 6
    * - clockgen: prescaler
      -
-     - 138
+     - 101
      -
    * - clockgen: pump
-     - 28
-     - 40
-     - 28
+     - 16
+     - 22
+     - 19
    * - clockgen: pump, 12 mismatch samples (sum)
-     - 475
-     - 432
-     - 302
+     - 257
+     - 229
+     - 207
    * - clockgen: sensitivity
-     - 192
-     - 196
-     - 221
+     - 139
+     - 140
+     - 141
    * - clockgen: spur
-     - 65
-     - 91
-     - 79
+     - 46
+     - 53
+     - 44
    * - clockgen: tspc_divider
-     - 31
-     - 32
-     - 33
-   * - clockgen: vforce
-     - 15
-     - 15
-     - 12
-   * - clockgen: fault pump_trim_bits_swapped, model
-     - 238
-     - 236
-     - 219
-   * - clockgen: fault logic_coarse_select, its command
      - 20
+     - 20
+     - 19
+   * - clockgen: vforce
+     - 8
+     - 8
+     - 7
+   * - clockgen: fault pump_trim_bits_swapped, model
+     - 273
+     - 271
+     - 271
+   * - clockgen: fault logic_coarse_select, its command
+     - 14
      -
      -
    * - prescaler: prescaler
      -
-     - 137
+     - 101
      -
    * - all bench runs above
-     - 6,724 in all
+     - 5,514 in all
      -
      -

@@ -34,8 +34,9 @@ First review of the plan
      - high
      - The pump's unit current is vdd/4, filtered, forced across twice R1 built of the same
        rppd unit, so Icp x R1 follows the supply rather than mobility and sheet resistance.
-     - Pump bench prints ``icp_r1_v`` at every corner (``signoff run``, bench pump). The model's
-       rows are not built yet.
+     - Pump bench prints ``icp_r1_v`` at every corner (``signoff run``, bench pump), and rows
+       ``bandwidth`` and ``phase_margin`` from the bench ``model`` at every corner and reference
+       (``signoff run``).
    * - R3
      - Counting fvco/64 alone gives a gain error of 16 to 68% within the lock-time budget.
      - high
@@ -56,7 +57,8 @@ First review of the plan
      - At 150 MHz/V a band spans 1.25 steps, an overlap of 0.20, and 0.12 at slow.
      - medium
      - The varactor covers at least two band steps at every corner.
-     - Row ``band_overlap`` at every corner (oscillator bench). The crossings run is not built yet.
+     - Row ``band_overlap`` at every corner (oscillator bench), and the oscillator bench at the
+       crossings (``make crossings``, recorded in the design notes).
    * - R6
      - A loss-of-lock threshold of three counts (79 MHz) misses a loop pinned 10 MHz low.
      - high
@@ -124,8 +126,9 @@ Second review of the plan
      - The unit current is a filtered fraction of vdd across an rppd matched to R1 (as R2). The
        supply tolerance and the output resistance of the code copies are the remaining error.
      - Pump bench prints ``icp_r1_v`` at every corner: 1.142, 1.257 and 1.413 V at slow, tt and
-       fast (``signoff sim signoff/clockgen.toml pump``). The bandwidth budget that counts this
-       spread belongs to the model, which is not built yet.
+       fast (``signoff sim signoff/clockgen.toml pump``). Rows ``bandwidth`` and ``phase_margin``
+       from the bench ``model``, at every corner and reference, hold the loop with this spread
+       (``signoff run``).
    * - S3
      - A bias that needs its full 1 us lets the first search window undercount by 7% at the fast
        corner, so the search keeps the wrong half of the bands and reports failure.

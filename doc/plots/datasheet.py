@@ -270,8 +270,11 @@ def power_table(lines):
     missing = [group for group in POWER_GROUPS if f"power_{group}_mw" not in lines]
     if missing or "power_mw" not in lines:
         raise DatasheetError("the loop bench log lacks the power of " + ", ".join(missing or ["the whole loop"]))
-    body = [[group, f"{lines[f'power_{group}_mw']:.3f}"] for group in POWER_GROUPS]
-    body.append(["outside the meters", f"{lines.get('power_unmetered_mw', float('nan')):.3f}"])
+    shown = lambda value: f"{value + 0.0:.3f}" if abs(value) >= 5e-4 else "0.000"
+    body = [[group, shown(lines[f"power_{group}_mw"])] for group in POWER_GROUPS]
+    if "power_unmetered_mw" not in lines:
+        raise DatasheetError("the loop bench log lacks the power outside the meters")
+    body.append(["outside the meters", shown(lines["power_unmetered_mw"])])
     body.append(["total", f"{lines['power_mw']:.3f}"])
     return table(["Block", "Power (mW)"], body)
 
@@ -293,7 +296,7 @@ def area_table(prescaler_um2, logic_um2):
     coil = (outer + 2 * COIL_CLEARANCE) ** 2
     body.append(["coil", "1", f"{coil:,.0f}", f"estimate, {outer:.0f} um octagon"])
     if logic_um2 is not None:
-        body.append(["logic", "1", f"{logic_um2:,.0f}", "routed"])
+        body.append(["logic", "1", f"{logic_um2:,.0f}", "routed core"])
         total += logic_um2
     total += coil
     body.append(["total", "", f"{total:,.0f}", ""])
@@ -342,7 +345,9 @@ def main():
     prescaler_report, prescaler_status = spec_status(signoff / "prescaler" / "report.json")
     loop_lines = bench_lines(signoff / "clockgen" / "spec" / "loop" / "tt" / "command.log")
     flow_log = signoff / "clockgen" / "spec" / "flow" / "tt" / "command.log"
-    logic_um2 = bench_lines(flow_log).get("area_um2") if flow_log.is_file() else None
+    flow = bench_lines(flow_log) if flow_log.is_file() else {}
+    logic_um2 = flow.get("core_area_um2")
+    cell_um2 = flow.get("area_um2")
     cells = bench_cells("signoff/clockgen.toml")
 
     # Build the tables
@@ -352,8 +357,8 @@ def main():
     area, factor = area_table(prescaler_area(ROOT / options.gds), logic_um2)
     tables = {
         "run": options.run,
-        "verdicts": f"``signoff/clockgen.toml``: {report['verdict']}, ``signoff/prescaler.toml``: "
-                    f"{prescaler_report['verdict']}",
+        "verdicts": f"``signoff/clockgen.toml``: SIGNOFF {report['verdict']}, ``signoff/prescaler.toml``: "
+                    f"SIGNOFF {prescaler_report['verdict']}",
         "spec_rows": rows_table([row for row in limits if not row.get("stretch")], values, status, cells,
                                 {name: drawn[name] for name in drawn_names}),
         "stretch_rows": rows_table([row for row in limits if row.get("stretch")], values, status, cells, {}),
@@ -363,7 +368,8 @@ def main():
         "area": area,
         "layout_factor": f"{factor:.2f}",
         "open": open_items(status, prescaler_status, pending_rows(ROOT / "signoff" / "pending")),
-        "logic_area": "not routed in this run" if logic_um2 is None else f"{logic_um2:,.0f} um2",
+        "logic_area": ("not routed in this run" if logic_um2 is None or cell_um2 is None
+                       else f"{logic_um2:,.0f} um2 of core, {cell_um2:,.0f} um2 of it in cells"),
     }
 
     # Fill the template

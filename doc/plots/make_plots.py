@@ -29,28 +29,29 @@ def read_bands(path):
     return table
 
 
-def tuning_curves():
+def tuning_curves(root, run):
     """Band table of the oscillator bench at each corner that has been run."""
-    corners = [corner for corner in ("slow", "tt", "fast") if (RUNS / "osc" / corner / "bands.csv").is_file()]
+    root = Path(root)
+    corners = [corner for corner in ("slow", "tt", "fast") if (root / corner / "bands.csv").is_file()]
     if "tt" not in corners:
         raise SystemExit("no oscillator run at tt: python3 benches/osc.py --corner tt")
     figure, axes = plt.subplots(1, len(corners), figsize=(3.2 * len(corners), 3.6), sharey=True)
     axes = np.atleast_1d(axes)
     for axis, corner in zip(axes, corners):
-        for band, points in sorted(read_bands(RUNS / "osc" / corner / "bands.csv").items()):
+        for band, points in sorted(read_bands(root / corner / "bands.csv").items()):
             points = sorted(points)
             axis.plot([v for v, _ in points], [f / 1e9 for _, f in points], color=plt.cm.viridis(band / 15))
         axis.axhspan(6.0, 6.3, color="0.9", zorder=0)
         axis.set_title(corner)
         axis.set_xlabel("vctrl (V)")
     axes[0].set_ylabel("frequency (GHz)")
-    figure.suptitle("Oscillator bands, schematic (oscillator bench)", fontsize=9)
+    figure.suptitle(f"Oscillator bands, schematic with the extracted prescaler (oscillator bench, {run})", fontsize=8)
     figure.tight_layout()
     figure.savefig(OUT / "tuning_curves.png", dpi=90)
     print(f"wrote {OUT / 'tuning_curves.png'} from {', '.join(corners)}")
 
 
-def lock_transient(folder):
+def lock_transient(folder, run):
     """Edge offsets of both runs of the loop bench at tt beside the model, and the settling run's filter nodes."""
     folder = Path(folder)
     runs = {}
@@ -85,7 +86,7 @@ def lock_transient(folder):
     bottom.set_ylabel("settling run, mean per cycle (mV)")
     bottom.set_xlabel("reference cycle after the phase step")
     figure.suptitle("Loop at tt after a 75 ps phase error and model\n"
-                    "schematic with the extracted prescaler (bench loop, both runs)", fontsize=9)
+                    f"schematic with the extracted prescaler (bench loop, both runs, {run})", fontsize=8)
     figure.tight_layout()
     figure.savefig(OUT / "lock_transient.png", dpi=90)
     print(f"wrote {OUT / 'lock_transient.png'} from {folder}")
@@ -95,9 +96,12 @@ if __name__ == "__main__":
     parser = argparse.ArgumentParser(description="Datasheet plots from hand runs")
     parser.add_argument("--loop-folder", default=str(RUNS / "loop" / "tt"),
                         help="work folder of a run of the bench loop at tt")
+    parser.add_argument("--osc-root", default=str(RUNS / "osc"),
+                        help="folder that holds the oscillator bench's work folder of each corner")
+    parser.add_argument("--run", default="hand runs", help="the run to name in the titles")
     parser.add_argument("--plot", choices=("all", "tuning", "lock"), default="all", help="which plot to draw")
     options = parser.parse_args()
     if options.plot in ("all", "tuning"):
-        tuning_curves()
+        tuning_curves(options.osc_root, options.run)
     if options.plot in ("all", "lock"):
-        lock_transient(options.loop_folder)
+        lock_transient(options.loop_folder, options.run)

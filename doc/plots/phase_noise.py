@@ -26,7 +26,7 @@ def shown(path):
         return str(path)
 
 
-def plot(record, out):
+def plot(record, out, run=None):
     offsets = [value / 1e6 for value in record["offset_hz"]]
     figures = record["figures"]
     figure, axis = plt.subplots(figsize=(6.4, 4.2))
@@ -45,7 +45,7 @@ def plot(record, out):
     lock = record["lock"]
     axis.set_title(f"Phase noise by source at {record['corner']}, estimate from the ISF and .noise\n"
                    f"band {lock['band']}, trim {lock['trim']}, vctrl {lock['vctrl']:.3f} V, "
-                   f"run {shown(record['run'])}", fontsize=8)
+                   f"run {run or shown(record['run'])}", fontsize=8)
     figure.tight_layout()
     figure.savefig(out, dpi=90)
     plt.close(figure)
@@ -56,12 +56,13 @@ def main():
     parser.add_argument("--json", default=str(ROOT / "build" / "runs" / "jitter" / "tt" / "phase_noise.json"),
                         help="phase_noise.json that benches/jitter.py wrote")
     parser.add_argument("--out", default=str(ROOT / "doc" / "phase_noise.png"))
+    parser.add_argument("--run", help="the run to name in the title (default: the JSON's work folder)")
     args = parser.parse_args()
     path = Path(args.json)
     if not path.is_file():
         raise SystemExit(f"no {path}: python3 benches/jitter.py --corner tt --params PATH")
     record = json.loads(path.read_text())
-    plot(record, args.out)
+    plot(record, args.out, args.run)
     print(f"wrote {args.out} from {shown(path)} ({record['corner']})")
 
 

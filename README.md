@@ -29,7 +29,7 @@ are missing and says which tool or kit is missing.
 
 | Command | What it does |
 |---|---|
-| `make run` | fits the model at tt from the block benches, locks it from reset under the logic at three references, then fits it again and makes the loop bench's two runs from the model's settled state (14 CPU minutes at tt in the clean-clone run of 669042c) |
+| `make run` | fits the model at tt from the block benches, locks it from reset under the logic at three references, then fits it again and makes the loop bench's two runs from the model's settled state (12 CPU minutes at tt in the clean-clone run of 5cc4451) |
 | `make test` | runs the pytest tests of the model, the measurement code and the cocotb helpers |
 
 `make run CORNER=slow` runs the same at another corner. The model also runs
@@ -42,13 +42,17 @@ prints the band, the trim and the lock time, or the failure status.
 The table is from a clean-clone CI run, which simulated the prescaler from its
 extracted layout and every other block from its schematic with estimated wire
 loads. The crossings are in the design notes, each with the run that made it.
-The model rows (bandwidth, phase margin, lock time) come from the model fitted
-to block benches at the same corner, and every other row from a transistor
-bench. The jitter estimate and the logic's flow are not
-built, so their rows have no figure yet. The rows from bias_start down are the
-project's own, and the others are the specification's.
+The model rows (jitter, bandwidth, phase margin, lock time, bring-up) come
+from the model fitted to block benches at the same corner. The jitter is an
+estimate from the oscillator's impulse sensitivity function and the `.noise`
+of oscillator, pump and filter, shaped by the model's loop with the reference
+taken as noiseless. The flow rows come from the routed logic, the logic rows
+from the RTL, and every other row from a transistor bench. The rows from
+bias_start down are the project's own, and the others are the
+specification's. The datasheet (`doc/datasheet.rst`) gives the same rows with
+their limits, power by block and area.
 
-Made by `doc/plots/results_table.py` from `signoff run signoff/clockgen.toml, in .ci/run on a clean clone of commit 669042c`. A range is the least and greatest of the mismatch samples, and a blank cell is a corner that the row does not cover.
+Made by `doc/plots/results_table.py` from `signoff run signoff/clockgen.toml, in .ci/run on a clean clone of commit 5cc4451`. A range is the least and greatest of the mismatch samples, and a blank cell is a corner that the row does not cover.
 
 | Row | tt | slow | fast | Unit | Netlist |
 |---|---|---|---|---|---|
@@ -56,9 +60,11 @@ Made by `doc/plots/results_table.py` from `signoff run signoff/clockgen.toml, in
 | range_high | 6.6612 | 6.4676 | 6.8309 | GHz | schematic |
 | band_overlap | 0.587 | 0.494 | 0.671 | band | schematic |
 | prescaler_range |  | 0 |  | points | schematic |
-| bandwidth | 2.4204 to 2.7055 | 2.6056 to 2.8676 | 2.5292 to 2.9865 | MHz | schematic |
+| jitter | 1.0524 | 1.0619 | 1.0111 | ps | schematic |
+| jitter_stretch | 1.0524 | 1.0619 | 1.0111 | ps | schematic |
+| bandwidth | 2.4203 to 2.7055 | 2.6056 to 2.8676 | 2.5292 to 2.9865 | MHz | schematic |
 | phase_margin | 59.64 to 60.4 | 57.85 to 58.93 | 59.52 to 60.15 | deg | schematic |
-| lock_time | 10.855 to 11.397 | 10.786 to 11.397 | 10.53 to 11.119 | us | schematic |
+| lock_time | 10.786 to 11.397 | 10.786 to 11.397 | 10.53 to 11.119 | us | schematic |
 | ref_spur | -83.64 | -85.02 | -82.11 | dBc | schematic |
 | ref_spur_stretch | -83.64 | -85.02 | -82.11 | dBc | schematic |
 | static_error | 17.14 | 16.67 | 14.293 | ps | schematic |
@@ -68,9 +74,12 @@ Made by `doc/plots/results_table.py` from `signoff run signoff/clockgen.toml, in
 | settle_typical | 1.5 |  |  | ps | schematic |
 | lock_corners | 2.77 | 14.33 | 0.4 | ps | schematic |
 | settle_corners | 1.5 | 1.89 | 1.59 | ps | schematic |
-| model_agreement | 8.99 | 17.22 | 10.87 | % | schematic |
+| model_agreement | 8.99 | 17.18 | 10.87 | % | schematic |
 | logic_bench | 1 |  |  | tests | configured |
 | logic_reset | 0 |  |  | outputs | configured |
+| flow_setup | 0.05 |  |  | ns | configured |
+| flow_hold | 0.09 |  |  | ns | configured |
+| flow_drc | 0 |  |  | violations | configured |
 | bias_start | 168.5 | 215.5 | 132.5 | ns | schematic |
 | vforce_settle | 34.94 | 38.91 | 49.19 | ns | schematic |
 | divider_count | 0 | 0 | 0 | points | schematic |
@@ -82,11 +91,12 @@ Made by `doc/plots/results_table.py` from `signoff run signoff/clockgen.toml, in
 | pump_node | 1.0376 | 1.0763 | 1.0055 | pF | schematic |
 | control_node | 1.1091 | 1.2123 | 1.0096 | pF | schematic |
 | lock_drift | 0.61 | 0.74 | 0.82 | ps | schematic |
-| offset_vs_pump | 6.6 | 8.73 | 4.95 | ps | schematic |
+| offset_vs_pump | 6.6 | 8.7 | 4.92 | ps | schematic |
 | vctrl_ripple | 12.9 | 11.52 | 15.49 | mV | schematic |
 | transistor_count | 0 | 0 | 0 | periods | schematic |
-| transistor_correction | 29.3 | 36.8 | 39.5 | % | schematic |
-| prescaler_sensitivity | 147.6 | 218.9 | 265.6 | mV | schematic |
+| transistor_correction | 29.3 | 36.7 | 39.6 | % | schematic |
+| prescaler_sensitivity | 147.6 | 219 | 265.6 | mV | schematic |
+| bringup | 0 | 0 | 0 | runs | schematic |
 
 The loop rows come from the loop bench's two runs. The lock offset, spread
 and drift and the comparison with the pump's balance are read on the settling
@@ -167,19 +177,32 @@ the kit's KLayout deck, LVS, extraction and the locked row of
 as its load. Both configurations simulate the extracted prescaler in every
 bench that uses it.
 
+The design is not released. `signoff run --release` on the clean clone of
+commit 5cc4451, after its CI run, ended SIGNOFF FAIL for both
+configurations, because a release allows nothing open:
+
+| Configuration | Verdict | What stands open |
+|---|---|---|
+| `signoff/clockgen.toml` | SIGNOFF FAIL (spec 37 of 39, lock and faults passed) | `logic_bench` (the listed miss band_shift) and `prescaler_sensitivity` (219.0 mV at slow and 265.6 mV at fast against 205) |
+| `signoff/prescaler.toml` | SIGNOFF FAIL (spec 2 of 3; lock, extraction, LVS, DRC and faults passed) | `prescaler_range`, not yet measured on the drawn block alone |
+
+Beside these rows, `signoff/pending` holds the project's open parts and
+review items: settled power and ripple on transistors, the misses at the fast
+hot crossing, and review items V8, V9, V12, V13, V14 and V16. No row has yet been
+shown out of reach by analysis and three recorded attempts, so none carries
+`out_of_reach`.
+
 CI must fit a two-core machine, which gives at most 240 CPU minutes in CI's
-120 minutes. The budget is 120 CPU minutes for the whole `.ci/run`, and 170
-once the jitter estimate and the flow are in. A clean-clone `time bash .ci/run`
-of commit 669042c took 113.6 CPU minutes (112 min 27 s user and 1 min 10 s
-system) and 26.5 minutes of wall time on 8 cores, with four simulations at
-once, and ended SIGNOFF OPEN for both configurations. Two later clean-clone
-runs on the same 8 cores gave the same verdicts: commit 94bacbc, which changed
-only documents, took 107.7 CPU minutes (106 min 32 s user and 1 min 8 s
-system) and 24.5 minutes of wall time, and commit 72dd058, which added one
-unit test, took 104.5 CPU minutes (103 min 23 s user and 1 min 4 s system) and
-23.6 minutes. The same CI on this host has varied by
-about a sixth from run to run, and the design notes give each bench's CPU
-time at each corner from the run of 669042c.
+120 minutes. The budget is 170 CPU minutes for the whole `.ci/run`, the
+jitter estimate and the flow included. A clean-clone `time bash .ci/run` of
+commit 5cc4451, the first with the jitter estimate, the C bring-up and the
+flow, took 93.1 CPU minutes (91 min 52 s user and 1 min 16 s system) and
+24.0 minutes of wall time on 8 cores, with four simulations at once, and
+ended SIGNOFF OPEN for both configurations. Before them, commit 669042c took
+113.6 CPU minutes and 26.5 minutes of wall time on the same 8 cores. The same
+CI on this host has varied by about a sixth from run to run, with the load
+that other work puts on the host, and the design notes give each bench's CPU
+time at each corner from the run of 5cc4451.
 
 ## Layout
 
@@ -227,7 +250,8 @@ prescaler --out doc/prescaler_layout.png`.
 | `make bench BENCH=osc CORNER=slow` | runs one bench at one corner through `signoff sim` |
 | `make startup` | runs bias, oscillator and dividers together from a zero state at every corner (outside CI) |
 | `make signoff` | runs the whole sign-off, as CI does |
-| `make plots` | redraws the datasheet plots from hand runs of the osc bench and of `make run` (`--loop-folder` names another loop run) |
+| `make plots` | redraws the tuning curves and the lock transient from hand runs of the osc bench and of `make run` (`--osc-root` and `--loop-folder` name other runs, `--run` the run in the titles) |
+| `python3 doc/plots/datasheet.py --signoff DIR --run TEXT` | writes `doc/datasheet.rst` from `doc/datasheet_template.rst` and a sign-off run's folder |
 | `bash .ci/run` | installs the packages, builds, tests and signs off, as CI does |
 
 ## Layout of the repository
