@@ -822,7 +822,8 @@ RTL through cocotb. The controller model first read the divider position at
 the edge it was taken, and its gain count came out one lower than the RTL's
 at two of three references, which changed the trim at 192.1875 MHz. It now
 uses the position from two clock edges back, as the RTL's synchronisers
-deliver it, and on the fit at tt it gives the RTL's bands (5, 8, 11), trims
+deliver it, and in hand runs of ``benches/bringup.py`` on the model bench's
+fit at tt it gives the RTL's bands (5, 8, 11), trims
 (4, 3, 3) and gains (56, 59, 62) at the three references. A run on the model
 takes 2 to 3 s of CPU with its imports. The three cases on the RTL (normal
 bring-up, a reference beyond the range, refused writes) take 13 s.
