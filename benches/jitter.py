@@ -118,14 +118,22 @@ def kick_source(name, node, kicks):
     return f"{name} 0 {node} pwl({text})"
 
 
-def tank_lines(ctx, cells, band, vctrl):
-    """The vco cell on its coil at the lock point, with its bias and its loads as in the osc bench."""
+def tank_lines(ctx, cells, band, vctrl, filtered):
+    """The vco cell on its coil at the lock point, with its bias and its loads as in the osc bench.
+
+    Filtered, vctrl is set on the pump node of a loop filter and sits behind
+    R3 and C3 as in the loop, where its ripple at twice the tank frequency
+    moves the tank. The .noise runs hold vctrl with a source instead, because
+    the filter's resistors are a source of their own, shaped by the loop.
+    """
     vdd = ctx.vdd
+    tune = ([f"vtune tune_pump 0 {vctrl:.5f}", "xtune_filter 0 tune_pump vtune loopfilter"] if filtered
+            else [f"vtune vtune 0 {vctrl:.5f}"])
     lines = [ctx.includes().rstrip(),
              f"vsupply vdd 0 {vdd}",
              f"vtank vdd_tank 0 {vdd}",
              f"venable enable 0 {vdd}",
-             f"vtune vtune 0 {vctrl:.5f}",
+             *tune,
              "xcoil outp outn vdd_tank 0 coil",
              "xvco vdd_tank 0 ibias_vco enable vtune band0 band1 band2 band3 outp outn vco"]
     lines += [f"vband{bit} band{bit} 0 {vdd * ((band >> bit) & 1):.4f}" for bit in range(4)]
@@ -137,7 +145,7 @@ def tank_lines(ctx, cells, band, vctrl):
 def isf_deck(ctx, cells, band, vctrl, kicks, push, stop, step):
     vdd = ctx.vdd
     lines = ["* oscillator kicked over its cycle, then its tail pushed",
-             *tank_lines(ctx, cells, band, vctrl),
+             *tank_lines(ctx, cells, band, vctrl, filtered=True),
              kick_source("ikick_p", "outp", kicks),
              kick_source("ikick_n", "outn", kicks),
              f"ipush xvco.tail 0 pwl(0 0 {push:.6e} 0 {push + PUSH_EDGE:.6e} {PUSH_CURRENT:.4e})",
@@ -380,7 +388,7 @@ def oscillator_noise_deck(ctx, cells, band, vctrl, points):
     """
     flicker_sweep = f"dec 1 {FLICKER_FREQUENCIES[0]:g} {FLICKER_FREQUENCIES[-1]:g}"
     lines = ["* device noise into the held tank",
-             *tank_lines(ctx, cells, band, vctrl),
+             *tank_lines(ctx, cells, band, vctrl, filtered=False),
              f"vhold_p outp 0 dc {ctx.vdd} ac 1",
              f"vhold_n outn 0 dc {ctx.vdd}",
              "hweight_p weighted middle vhold_p 1",

@@ -18,7 +18,7 @@ sys.path.append(str(ROOT / "benches"))
 from benchtools import cpu  # noqa: E402
 from model import params as model_params  # noqa: E402
 from model import registers  # noqa: E402
-from model.oscillator import Oscillator  # noqa: E402
+from model.oscillator import Oscillator, references_beyond  # noqa: E402
 from tb import firmware, verdicts  # noqa: E402
 from tb.lock import run_spec  # noqa: E402
 from tb.results import RecordError, parse_figures  # noqa: E402
@@ -74,11 +74,7 @@ def band_step_references(path):
 
 def out_of_range_references(path):
     """References a few percent beyond the reach of the lowest and the highest band."""
-    osc = oscillator(path)
-    force = model_params.load(path).force_v
-    lowest = osc.frequency(0, force["low"]) / N_DIV
-    highest = osc.frequency(15, force["high"]) / N_DIV
-    return [lowest * (1 - OUT_OF_RANGE), highest * (1 + OUT_OF_RANGE)]
+    return references_beyond(model_params.load(path), N_DIV, OUT_OF_RANGE)
 
 
 def startup_just_under(fref_hz):

@@ -18,7 +18,7 @@ from benchtools.context import Context  # noqa: E402
 # Put the project's root first, because osc puts benches first and this script shares its name with the model package
 sys.path.insert(0, str(BENCHES.parent))
 from model.linear import analyse  # noqa: E402
-from model.oscillator import Oscillator  # noqa: E402
+from model.oscillator import Oscillator, references_beyond  # noqa: E402
 from model.params import LoopParams, ParameterError, save  # noqa: E402
 from model.pump import Pump  # noqa: E402
 from tb.lock import run_lock  # noqa: E402
@@ -780,20 +780,12 @@ def lock_figures(ctx, params, params_path):
     return failures
 
 
-def out_of_range(params):
-    """References beyond the lowest band's low forced level and the highest band's high one."""
-    oscillator = Oscillator.from_params(params)
-    lowest = oscillator.frequency(0, params.force_v["low"]) / N_DIV
-    highest = oscillator.frequency(BANDS - 1, params.force_v["high"]) / N_DIV
-    return (lowest * (1 - OUT_OF_RANGE), highest * (1 + OUT_OF_RANGE))
-
-
 def bringup_figures(ctx, params, params_path):
     """The C bring-up on the controller model at each reference and beyond the range; returns the failures."""
     import bringup
     failures = []
-    cases = [(fref_hz, "ok") for fref_hz in REFERENCES] + [(fref_hz, "search_failed")
-                                                            for fref_hz in out_of_range(params)]
+    beyond = references_beyond(params, N_DIV, OUT_OF_RANGE)
+    cases = [(fref_hz, "ok") for fref_hz in REFERENCES] + [(fref_hz, "search_failed") for fref_hz in beyond]
     for fref_hz, expected in cases:
         result = bringup.run(params_path, fref_hz, ctx.folder / "bringup")
         log(f"model: C bring-up at {fref_hz / 1e6:.4f} MHz returned {result['result']} after {result['polls']} "

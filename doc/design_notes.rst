@@ -797,6 +797,15 @@ the ISF and ``.noise`` within 2 to 7% at every corner. The free-running
 tank's flicker corner lies at 114 to 221 MHz. Bigger mirror devices in the
 bias cell, or a filtered tail gate, are where more margin would come from.
 
+The kicked transient first held vctrl with a source, unlike the loop, where
+vctrl sits behind R3 and C3 and rides at twice the tank frequency. It now
+sets vctrl on the pump node of a loopfilter cell, as the loop bench's tank run
+does, while the ``.noise`` runs still hold it with a source, because the
+filter's resistors are a source of their own. A hand run at tt on the same
+fit then put the tank at 6.2566 GHz against 6.2582 GHz, the oscillator's
+share at 0.966 ps against 1.010 ps and the estimate at 1.010 ps against
+1.052 ps, for 155 s of CPU.
+
 The estimate leaves out the correlation between pump and oscillator noise
 through the shared bias cell, the dividers' noise, and the inputs of the
 prescaler and buffer following the swing during ``.noise`` (they sit at

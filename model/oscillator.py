@@ -142,3 +142,12 @@ class Oscillator:
             if high - low < 1e-13:
                 break
         return 0.5 * (low + high)
+
+
+def references_beyond(params, n_div, margin):
+    """References a share margin below the lowest band's reach at the low forced level and above the
+    highest band's at the high one, where a band search must fail."""
+    oscillator = Oscillator.from_params(params)
+    lowest = oscillator.frequency(0, params.force_v["low"]) / n_div
+    highest = oscillator.frequency(len(params.band_freq_hz) - 1, params.force_v["high"]) / n_div
+    return [lowest * (1 - margin), highest * (1 + margin)]

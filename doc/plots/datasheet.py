@@ -2,7 +2,6 @@
 """Datasheet from its template and a sign-off run"""
 
 import argparse
-import csv
 import json
 import math
 import os
@@ -11,6 +10,9 @@ import subprocess
 import sys
 import tomllib
 from pathlib import Path
+
+sys.path.insert(0, str(Path(__file__).resolve().parent))
+from results_table import cell as cell_text, read_values  # noqa: E402
 
 ROOT = Path(__file__).resolve().parents[2]
 TEMPLATE = ROOT / "doc" / "datasheet_template.rst"
@@ -86,19 +88,6 @@ def source_of(figure, cells, drawn=False):
 
 # Figures of the run
 
-def read_values(path):
-    """Figures of values.csv by row and corner, mismatch samples folded into their corner."""
-    values = {}
-    with open(path) as handle:
-        reader = csv.DictReader(handle)
-        if not {"row", "where", "value", "unit"} <= set(reader.fieldnames or ()):
-            raise DatasheetError(f"{path}: not a values table")
-        for record in reader:
-            corner = record["where"].split(" sample")[0].split("_sample")[0]
-            values.setdefault(record["row"], {}).setdefault(corner, []).append(float(record["value"]))
-    return values
-
-
 def spec_status(report_path):
     """Status of each spec row and its pending reason from a report."""
     report = json.loads(Path(report_path).read_text())
@@ -115,14 +104,6 @@ def bench_lines(log_path):
         raise DatasheetError(f"no bench log {path}")
     return {name: float(value) for name, value in
             re.findall(r"^(\w+) = ([-+0-9.eE]+)\s*$", path.read_text(), re.M)}
-
-
-def cell_text(values):
-    if not values:
-        return ""
-    if len(values) == 1:
-        return f"{values[0]:g}"
-    return f"{min(values):g} to {max(values):g}"
 
 
 def limit_text(row):
