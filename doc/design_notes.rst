@@ -804,7 +804,9 @@ does, while the ``.noise`` runs still hold it with a source, because the
 filter's resistors are a source of their own. A hand run at tt on the same
 fit then put the tank at 6.2566 GHz against 6.2582 GHz, the oscillator's
 share at 0.966 ps against 1.010 ps and the estimate at 1.010 ps against
-1.052 ps, for 155 s of CPU.
+1.052 ps, for 155 s of CPU. In the clean-clone CI run of commit fdb34be the
+estimate was 1.010, 1.037 and 0.991 ps at tt, slow and fast, with the
+oscillator at 0.965, 0.970 and 0.970 ps.
 
 The estimate leaves out the correlation between pump and oscillator noise
 through the shared bias cell, the dividers' noise, and the inputs of the
@@ -1011,17 +1013,18 @@ Clean-clone runs on the way
 CPU time of each bench
   Every bench prints ``cpu_s`` (user and system time of the bench and of
   every simulation it waited for), and each ngspice run logs its own. The
-  table below is from the clean-clone run of commit 5cc4451, the first with
-  the jitter estimate and the C bring-up in the model bench, the bring-up
-  cases in the logic bench and the bench ``flow``. Its whole ``.ci/run`` took
-  93.1 CPU minutes, where commit 669042c, without them, took 113.6 on a busier
-  host. The benches add up to 5,514 s of it, and the rest went to the build,
-  the tests, DRC, LVS and signoff itself. The model bench went from about
-  190 s to about 290 s a corner, most of the difference the kicked transient
-  of the jitter estimate, and the flow took 361 s. The prescaler's two layout
-  faults are judged by LVS, which prints no CPU time.
+  table below is from the clean-clone run of commit fdb34be, with the jitter
+  estimate and the C bring-up in the model bench, the bring-up cases in the
+  logic bench and the bench ``flow``. Its whole ``.ci/run`` took 100.4 CPU
+  minutes, and that of commit 5cc4451, the first with these parts, 93.1.
+  Commit 669042c, without them, took 113.6 on a busier host. The benches add
+  up to 5,953 s of it, and the rest went to the build, the tests, DRC, LVS and
+  signoff itself. The model bench went from about 190 s to about 280 s a
+  corner, most of the difference the kicked transient of the jitter estimate,
+  and the flow took 379 s. The prescaler's two layout faults are judged by
+  LVS, which prints no CPU time.
 
-Made by ``doc/plots/cpu_table.py`` from the clean-clone CI run of commit 5cc4451. Each cell is the ``cpu_s`` that
+Made by ``doc/plots/cpu_table.py`` from the clean-clone CI run of commit fdb34be. Each cell is the ``cpu_s`` that
 the bench printed (user and system time of the bench and its simulations, in s).
 
 .. list-table::
@@ -1032,86 +1035,86 @@ the bench printed (user and system time of the bench and its simulations, in s).
      - slow
      - fast
    * - clockgen: bias
-     - 1
+     - 2
      - 1
      - 1
    * - clockgen: cml_divider
-     - 51
-     - 53
-     - 56
+     - 63
+     - 52
+     - 58
    * - clockgen: cml_to_cmos
      - 18
-     - 20
-     - 20
+     - 18
+     - 22
    * - clockgen: flow
-     - 361
+     - 379
      -
      -
    * - clockgen: logic
-     - 94
+     - 128
      -
      -
    * - clockgen: loop
-     - 395
-     - 438
-     - 386
+     - 449
+     - 486
+     - 434
    * - clockgen: loopfilter
      - 2
      - 2
      - 2
    * - clockgen: model
-     - 295
-     - 288
-     - 294
+     - 278
+     - 272
+     - 279
    * - clockgen: osc
-     - 97
-     - 96
-     - 97
+     - 93
+     - 92
+     - 98
    * - clockgen: outbuf
-     - 6
+     - 9
+     - 7
      - 8
-     - 6
    * - clockgen: prescaler
      -
-     - 101
+     - 95
      -
    * - clockgen: pump
      - 16
-     - 22
-     - 19
+     - 21
+     - 17
    * - clockgen: pump, 12 mismatch samples (sum)
-     - 257
-     - 229
-     - 207
+     - 262
+     - 266
+     - 249
    * - clockgen: sensitivity
-     - 139
-     - 140
-     - 141
+     - 172
+     - 172
+     - 163
    * - clockgen: spur
-     - 46
-     - 53
-     - 44
+     - 40
+     - 48
+     - 42
    * - clockgen: tspc_divider
-     - 20
-     - 20
      - 19
+     - 21
+     - 20
    * - clockgen: vforce
-     - 8
-     - 8
      - 7
+     - 9
+     - 11
    * - clockgen: fault pump_trim_bits_swapped, model
-     - 273
-     - 271
-     - 271
+     - 311
+     - 301
+     - 329
    * - clockgen: fault logic_coarse_select, its command
-     - 14
+     - 12
      -
      -
    * - prescaler: prescaler
      -
-     - 101
+     - 97
      -
    * - all bench runs above
-     - 5,514 in all
+     - 5,953 in all
      -
      -

@@ -195,8 +195,8 @@ corners that CI does not use. The fixes below are in the design.
        of each reference period.
      - medium
      - Decided by the jitter estimate by source. The pump contributes 0.26 ps at tt, 0.33 ps at
-       slow and 0.18 ps at fast against the oscillator's 1.01, 1.00 and 0.99 ps (overlap 281, 403
-       and 201 ps), so the pulse is kept. The oscillator's share is mostly the bias cell's flicker
+       slow and 0.18 ps at fast against the oscillator's 0.97 ps at each (overlap 281, 403 and
+       201 ps, clean-clone CI run of commit fdb34be), so the pulse is kept. The oscillator's share is mostly the bias cell's flicker
        noise carried into the tail and turned into phase by the tank's pushing.
      - ``jitter_pump_ps`` beside ``jitter_osc_ps`` from the bench ``model`` at every corner
        (hand runs of ``benches/jitter.py`` on the model bench's fits, and ``signoff run``).

@@ -29,7 +29,7 @@ are missing and says which tool or kit is missing.
 
 | Command | What it does |
 |---|---|
-| `make run` | fits the model at tt from the block benches, locks it from reset under the logic at three references, then fits it again and makes the loop bench's two runs from the model's settled state (12 CPU minutes at tt in the clean-clone run of 5cc4451) |
+| `make run` | fits the model at tt from the block benches, locks it from reset under the logic at three references, then fits it again and makes the loop bench's two runs from the model's settled state (12 CPU minutes at tt in the clean-clone run of fdb34be) |
 | `make test` | runs the pytest tests of the model, the measurement code and the cocotb helpers |
 
 `make run CORNER=slow` runs the same at another corner. The model also runs
@@ -52,7 +52,7 @@ bias_start down are the project's own, and the others are the
 specification's. The datasheet (`doc/datasheet.rst`) gives the same rows with
 their limits, power by block and area.
 
-Made by `doc/plots/results_table.py` from `signoff run signoff/clockgen.toml, in .ci/run on a clean clone of commit 5cc4451`. A range is the least and greatest of the mismatch samples, and a blank cell is a corner that the row does not cover.
+Made by `doc/plots/results_table.py` from `signoff run signoff/clockgen.toml, in .ci/run on a clean clone of commit fdb34be`. A range is the least and greatest of the mismatch samples, and a blank cell is a corner that the row does not cover.
 
 | Row | tt | slow | fast | Unit | Netlist |
 |---|---|---|---|---|---|
@@ -60,11 +60,11 @@ Made by `doc/plots/results_table.py` from `signoff run signoff/clockgen.toml, in
 | range_high | 6.6612 | 6.4676 | 6.8309 | GHz | schematic |
 | band_overlap | 0.587 | 0.494 | 0.671 | band | schematic |
 | prescaler_range |  | 0 |  | points | schematic |
-| jitter | 1.0524 | 1.0619 | 1.0111 | ps | schematic |
-| jitter_stretch | 1.0524 | 1.0619 | 1.0111 | ps | schematic |
+| jitter | 1.0097 | 1.0372 | 0.9914 | ps | schematic |
+| jitter_stretch | 1.0097 | 1.0372 | 0.9914 | ps | schematic |
 | bandwidth | 2.4203 to 2.7055 | 2.6056 to 2.8676 | 2.5292 to 2.9865 | MHz | schematic |
 | phase_margin | 59.64 to 60.4 | 57.85 to 58.93 | 59.52 to 60.15 | deg | schematic |
-| lock_time | 10.786 to 11.397 | 10.786 to 11.397 | 10.53 to 11.119 | us | schematic |
+| lock_time | 10.855 to 11.397 | 10.786 to 11.397 | 10.53 to 11.119 | us | schematic |
 | ref_spur | -83.64 | -85.02 | -82.11 | dBc | schematic |
 | ref_spur_stretch | -83.64 | -85.02 | -82.11 | dBc | schematic |
 | static_error | 17.14 | 16.67 | 14.293 | ps | schematic |
@@ -74,7 +74,7 @@ Made by `doc/plots/results_table.py` from `signoff run signoff/clockgen.toml, in
 | settle_typical | 1.5 |  |  | ps | schematic |
 | lock_corners | 2.77 | 14.33 | 0.4 | ps | schematic |
 | settle_corners | 1.5 | 1.89 | 1.59 | ps | schematic |
-| model_agreement | 8.99 | 17.18 | 10.87 | % | schematic |
+| model_agreement | 8.99 | 17.19 | 10.87 | % | schematic |
 | logic_bench | 1 |  |  | tests | configured |
 | logic_reset | 0 |  |  | outputs | configured |
 | flow_setup | 0.05 |  |  | ns | configured |
@@ -91,7 +91,7 @@ Made by `doc/plots/results_table.py` from `signoff run signoff/clockgen.toml, in
 | pump_node | 1.0376 | 1.0763 | 1.0055 | pF | schematic |
 | control_node | 1.1091 | 1.2123 | 1.0096 | pF | schematic |
 | lock_drift | 0.61 | 0.74 | 0.82 | ps | schematic |
-| offset_vs_pump | 6.6 | 8.7 | 4.92 | ps | schematic |
+| offset_vs_pump | 6.6 | 8.73 | 4.92 | ps | schematic |
 | vctrl_ripple | 12.9 | 11.52 | 15.49 | mV | schematic |
 | transistor_count | 0 | 0 | 0 | periods | schematic |
 | transistor_correction | 29.3 | 36.7 | 39.6 | % | schematic |
@@ -179,7 +179,8 @@ bench that uses it.
 
 The design is not released. `signoff run --release` on the clean clone of
 commit 5cc4451, after its CI run, ended SIGNOFF FAIL for both
-configurations, because a release allows nothing open:
+configurations, because a release allows nothing open. The rows that failed
+there are the ones that stay open in the CI run of fdb34be above:
 
 | Configuration | Verdict | What stands open |
 |---|---|---|
@@ -195,14 +196,14 @@ shown out of reach by analysis and three recorded attempts, so none carries
 CI must fit a two-core machine, which gives at most 240 CPU minutes in CI's
 120 minutes. The budget is 170 CPU minutes for the whole `.ci/run`, the
 jitter estimate and the flow included. A clean-clone `time bash .ci/run` of
-commit 5cc4451, the first with the jitter estimate, the C bring-up and the
-flow, took 93.1 CPU minutes (91 min 52 s user and 1 min 16 s system) and
-24.0 minutes of wall time on 8 cores, with four simulations at once, and
-ended SIGNOFF OPEN for both configurations. Before them, commit 669042c took
-113.6 CPU minutes and 26.5 minutes of wall time on the same 8 cores. The same
-CI on this host has varied by about a sixth from run to run, with the load
-that other work puts on the host, and the design notes give each bench's CPU
-time at each corner from the run of 5cc4451.
+commit fdb34be took 100.4 CPU minutes (99 min 6 s user and 1 min 20 s system)
+and 26.2 minutes of wall time on 8 cores, with four simulations at once, and
+ended SIGNOFF OPEN for both configurations. Commit 5cc4451, the first with the
+jitter estimate, the C bring-up and the flow, took 93.1 CPU minutes and 24.0
+minutes, and commit 669042c, before them, 113.6 CPU minutes and 26.5 minutes
+on the same 8 cores. The same CI on this host has varied by about a sixth from
+run to run, with the load that other work puts on the host, and the design
+notes give each bench's CPU time at each corner from the run of fdb34be.
 
 ## Layout
 
