@@ -35,7 +35,9 @@ are missing and says which tool or kit is missing.
 `make run CORNER=slow` runs the same at another corner. The model also runs
 alone at any reference, from a parameter set that a bench wrote
 (`python3 -m model --params build/runs/model/tt/params.json --fref 190e6`), and
-prints the band, the trim and the lock time, or the failure status.
+prints the band, the trim and the lock time, or the failure status. It works in
+`build/runs/lock/CORNER/FREF` (the corner that the parameter set names), and
+exits with status 2 when the loop does not lock.
 
 ## Results
 
