@@ -326,6 +326,9 @@ run on a clean clone. Only V15 is closed so far. Each open item stands in ``sign
    * - V16
      - The model's command line exits 0 when the lock fails (170 and 212 MHz print search_failed).
      - low
-     - Open. A non-zero exit and a work folder per corner.
-     - Open: a test of the command line with a reference out of reach.
+     - ``python3 -m model`` exits with status 2 when the loop does not lock, and works in
+       ``build/runs/lock/CORNER/FREF`` with the corner that the parameter set names.
+     - ``tests/test_model_cli.py`` runs the command line on the nominal test set at references 3%
+       beyond its lowest and highest band (171.9 and 219.7 MHz: exit 2, search_failed) and at
+       192 MHz (exit 0, locked), and checks the folders of two corners apart (``make test``).
 
