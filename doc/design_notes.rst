@@ -222,6 +222,35 @@ Crossings
   (7,102 s of CPU) missed only the sensitivity at ff, 1.14 V, 125 C
   (320.0 mV).
 
+Range on the drawn block alone
+  ``signoff/prescaler.toml`` runs ``benches/prescaler_alone.py``, whose decks
+  hold the extracted prescaler as their only cell. A differential sine of
+  290.7 mV a side drives it through 200 Ohm rppd resistors, with the common
+  mode at the supply. That amplitude is the smallest tank swing found at any
+  corner or crossing (ss, 1.14 V, -40 C, in the ``make crossings`` run on the
+  extracted prescaler recorded with commit c099905). The second divider as
+  load and the bias cell are read from their netlists in ``build/netlist`` at
+  each run and written flat into the deck as kit devices, so their sizes
+  follow the cells. The bias outputs that the bench does not use are sunk by
+  diodes. The count is that of the chain bench: 16 settling and 64 counted
+  input cycles at 50 steps a cycle, 5.5 to 6.8 GHz in 0.1 GHz steps, two
+  points at a time.
+
+  The first version fed both ibias inputs with an ideal current at the bias
+  bench's figure (61.13 uA at slow, clean-clone CI run of commit fdb34be).
+  It missed 13 of 14 points at slow (hand run and ``signoff sim``, 42 and
+  48 s of CPU). An operating point of the chain at slow showed why: the bias
+  cell gives the prescaler only 44.2 uA, because its mirror input sits at
+  0.99 V, where the bias cell's output device leaves saturation. The bias
+  bench reads 61.13 uA into a diode at a lower voltage, and forcing that
+  current lifts the input to 1.18 V, above the 1.14 V supply. With the bias
+  cell's own devices in the deck the bench at slow printed 0 miscounts, 5.5
+  to 6.8 GHz, 2.131 mA of prescaler supply and a least output swing of
+  302 mV, both by hand (61 s of CPU) and in ``signoff sim signoff/prescaler.toml
+  prescaler --corner slow`` (59 s), on the working tree after commit
+  a33adb6. The tail current that the bias cell's headroom leaves at slow is
+  part of review item V9.
+
 Dummy poly too close
   Magic's DRC found the mirror diode's end dummy 0.10 um from the first tail
   row's (Gat.b, 0.18 um). The diode moved 0.6 um left.
@@ -911,8 +940,9 @@ Prescaler range walk and sensitivity search
   confirm over the 14 points stops at the first pair that misses. The row
   and the search are now two benches of the same script. The bench
   ``prescaler`` sweeps the 14 points at the tank's swing (``--row-only``), and
-  sign-off runs it at slow alone, where its row stands, in both
-  configurations. The bench ``sensitivity`` searches the drive
+  sign-off runs it at slow alone, where its row stands (in both
+  configurations until the drawn-alone bench below replaced it in
+  ``signoff/prescaler.toml``). The bench ``sensitivity`` searches the drive
   (``--sensitivity-only``) at every corner, without the sweep at the tank's
   swing, which it runs only as its last candidate. Fifty steps a cycle
   replace sixty, as in the other frequency benches. At slow the counts at 6.8 GHz with 187.7, 203.6 and

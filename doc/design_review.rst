@@ -149,9 +149,8 @@ Second review of the plan
      - ``signoff/prescaler.toml``, of kind analog, runs DRC, LVS and extraction and the row's
        bench on the extracted prescaler, and ``signoff/clockgen.toml`` simulates the same
        extracted netlist in every bench that uses the prescaler and holds the row at slow on it
-       (``signoff run signoff/prescaler.toml``, 0 of 14 points miscounted). signoff still counts the
-       row in the analog configuration as unmeasured, because the oscillator and dividers of its
-       bench are not drawn, and that item is listed in ``signoff/pending``.
+       (``signoff run signoff/prescaler.toml``, 0 of 14 points miscounted). The analog
+       configuration's bench now holds the drawn prescaler alone (V10).
 
 Review of the first closed loop
 -------------------------------
@@ -272,9 +271,13 @@ run on a clean clone. Only V15 is closed so far. Each open item stands in ``sign
      - The prescaler's analog configuration reports its row as not measured, because the bench
        holds undrawn source and load cells, as signoff's help says it will.
      - medium
-     - Open. A bench that holds the drawn prescaler alone, driven through a real source impedance
-       and loaded by the second divider's input built of kit devices.
-     - Open: ``signoff run signoff/prescaler.toml`` with the row measured on the extracted cell.
+     - ``benches/prescaler_alone.py`` holds the extracted prescaler as its only cell, driven at
+       290.7 mV a side (the smallest tank swing at any corner or crossing, ``make crossings`` run
+       recorded with commit c099905) through 200 Ohm rppd resistors. The second divider as load
+       and the bias cell are their netlists' devices written flat into the deck.
+     - ``signoff sim signoff/prescaler.toml prescaler --corner slow`` on the working tree after
+       a33adb6: ``row prescaler_range, met: 0 points (at most 0) at slow`` with no note of
+       undrawn cells. The clean-clone CI run in the README gives the row again.
    * - V11
      - Power and ripple are read while the loop corrects its 75 ps step, and the reference spur is
        never measured in the loop.

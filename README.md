@@ -159,7 +159,8 @@ match. `make lint` runs Verilator with `-Wall`.
 | `loop` | the same fit over the two bands around 6.25 GHz, with the table moved onto a settled tank run of the chosen band at the model's lock point, then two runs. The settling run keeps the bias, detector, pump, filter, forcing cell and last TSPC stages on transistors with a behavioural oscillator and dividers fitted to the settled tank, and runs from the model's settled state after a 75 ps phase error until the model says the offset has settled. Ten reference cycles of the whole loop on transistors follow, preset from the settling run and started with the same error. Prints the settled offset, spread and drift and the pump's own balance (settling run), the tank cycles per fb period, the share of the error corrected, the control-node ripple and power (transistor run), and the largest cycle-by-cycle difference from the model over both |
 | `logic` | the cocotb cases that close the logic around the model on committed test parameter sets in `tests/cases/`, among them the C bring-up driving the register bus cycle by cycle (a normal bring-up, a reference beyond the range and refused writes), and the Icarus reset test; prints `failures` and `reset_unknowns` |
 | `flow` | runs the logic through the kit's stock OpenROAD flow (`flow/run.sh`) and prints `setup_slack_ns`, `hold_slack_ns`, `route_violations` and `area_um2` from the flow's own reports |
-| `prescaler` | sweeps the prescaler from 5.5 to 6.8 GHz at the smallest tank swing (band 0) with the second divider as its load, and prints `miscounts` |
+| `prescaler` | in `signoff/clockgen.toml`, sweeps the prescaler from 5.5 to 6.8 GHz at the smallest tank swing of band 0 at the corner, with the second divider, converter and TSPC stage as its load, and prints `miscounts` |
+| `prescaler` (drawn alone) | in `signoff/prescaler.toml`, `benches/prescaler_alone.py` sweeps the same 14 points with the extracted prescaler as the deck's only cell: driven at 290.7 mV a side, the smallest tank swing found at any corner or crossing, through 200 Ohm rppd resistors, and fed and loaded by the bias cell's and the second divider's devices written flat into the deck from their netlists; prints `miscounts` |
 | `sensitivity` | the same script with `--sensitivity-only`: the smallest drive at which all 14 points divide, from a four-step bisection on the row's ends confirmed at every point |
 | `osc`, `pump`, `spur` and the block benches | as in `signoff/benches/` |
 
@@ -175,8 +176,8 @@ a last line of SIGNOFF PASS is signed off. SIGNOFF OPEN means that every
 failing item is on the pending list, so the design is not signed off.
 `signoff run signoff/prescaler.toml` judges the drawn prescaler alone: DRC in
 the kit's KLayout deck, LVS, extraction and the locked row of
-`signoff/prescaler.limits.toml` on the extracted cell, with the second divider
-as its load. Both configurations simulate the extracted prescaler in every
+`signoff/prescaler.limits.toml` on the extracted cell, which is the only cell
+its bench holds. Both configurations simulate the extracted prescaler in every
 bench that uses it.
 
 The design is not released. `signoff run --release` on the clean clone of
