@@ -55,6 +55,7 @@ def run(params_path, fref_hz, folder, settings=None, dead_oscillator=False):
         "status": report["status"],
         "state": registers.STATE_NAMES.get(report["state"], report["state"]),
         "fail": registers.FAIL_NAMES.get(report["fail"], report["fail"]),
+        "loss": registers.LOSS_NAMES.get(report["loss"], report["loss"]),
         "polls": report["polls"],
         "accesses": platform.accesses,
         "lock_us": lock_s * 1e6 if name == "ok" and lock_s is not None else None,

@@ -52,6 +52,16 @@ STARTUP_SHARE = 0.95
 # References this far beyond the lowest and the highest band are taken instead.
 OUT_OF_RANGE = 0.03
 
+# A div64 stage that stops toggling leaves every position invalid only where lclk samples the
+# fine code in a span that the coarse compare checks, which on the nominal set lies at 3 to 4
+# (and 11 to 12) sixteenths of sampling delay. Elsewhere the frozen coarse count reads as a
+# slip or as no count.
+SIXTEENTH_S = 2.0 / FREF_HZ / 16
+TIMEOUT_DELAY_S = 3.5 * SIXTEENTH_S
+
+PENDING = ROOT / "signoff" / "pending"
+LISTED_PREFIX = "logic_case_"
+
 
 def log(message):
     print(message, file=sys.stderr, flush=True)
@@ -172,6 +182,48 @@ def case_out_of_range():
     return [runs], lambda records: [(r["name"], *verdicts.failed_search(r)) for r in records]
 
 
+def loss_case(loss, *named_events):
+    runs = [run_spec(name, "loss", NOMINAL, FREF_HZ, auto_relock=False, **event)
+            for name, event in named_events]
+    return [runs], lambda records: [(r["name"], *verdicts.lost_with_reason(r, loss)) for r in records]
+
+
+def case_loss_slip():
+    return loss_case("SLIP", ("loss_slip", {"event": "shift", "factor": 1 - PINNING_SHIFT}))
+
+
+def case_loss_no_reference():
+    # The second stop ends a window on the first edge whose count spans the stop,
+    # and the stall must still win
+    return loss_case("NO_REFERENCE",
+                     ("loss_no_reference", {"event": "stop", "stop_for_s": STOP_S}),
+                     ("loss_no_reference_window_end", {"event": "stop", "stop_for_s": STOP_S,
+                                                       "before_window_end": True}))
+
+
+def case_loss_no_count():
+    return loss_case("NO_COUNT", ("loss_no_count", {"event": "oscillator"}))
+
+
+def case_loss_timeout():
+    return loss_case("TIMEOUT", ("loss_timeout", {"event": "divider", "stage": "div64", "level": 0,
+                                                  "options": {"sampling_delay_s": TIMEOUT_DELAY_S}}))
+
+
+def case_relock_flags():
+    locked = ("locked", "lost_lock", "search_done", "trim_done")
+    failed = ("lost_lock", "search_failed", "no_count")
+    expected = {
+        "relock_after_slip": ("locked", "SLIP", "NONE", locked),
+        "relock_dead_oscillator": ("failed", "NO_COUNT", "NO_COUNT", failed),
+    }
+    runs = [run_spec("relock_after_slip", "loss", NOMINAL, FREF_HZ, event="shift",
+                     factor=1 - PINNING_SHIFT),
+            run_spec("relock_dead_oscillator", "loss", NOMINAL, FREF_HZ, event="oscillator")]
+    return [[run] for run in runs], lambda records: [
+        (r["name"], *verdicts.relock_flags(r, *expected[r["name"]])) for r in records]
+
+
 def refused_writes():
     """Writes the logic must refuse: past the map, reserved or read-only bits, a read-only register."""
     last = max(registers.ADDRESSES.values())
@@ -215,8 +267,60 @@ CASE_LIST = {
     "bringup": case_bringup,
     "bringup_out_of_range": case_bringup_out_of_range,
     "refused_writes": case_refused_writes,
+    "loss_slip": case_loss_slip,
+    "loss_no_reference": case_loss_no_reference,
+    "loss_no_count": case_loss_no_count,
+    "loss_timeout": case_loss_timeout,
+    "relock_flags": case_relock_flags,
 }
 FIRMWARE_CASES = ("bringup", "bringup_out_of_range", "refused_writes")
+
+
+def listed_misses(path=PENDING):
+    """Cases that the pending list holds as known misses (rows logic_case_NAME), each with its reason."""
+    if not path.is_file():
+        raise RecordError(f"no pending list {path}")
+    listed = {}
+    for number, line in enumerate(path.read_text().splitlines(), start=1):
+        parts = line.split(None, 1)
+        if not parts or not parts[0].startswith(LISTED_PREFIX):
+            continue
+        name = parts[0][len(LISTED_PREFIX):]
+        reason = parts[1].strip() if len(parts) > 1 else ""
+        if not name or not reason:
+            raise RecordError(f"{path.name} line {number}: row {parts[0]} needs a case name and a reason")
+        if name in listed:
+            raise RecordError(f"{path.name} line {number}: {parts[0]} is listed twice")
+        listed[name] = reason
+    return listed
+
+
+def tally(verdicts_by_case, listed, known):
+    """Failures, listed misses and log lines from the verdict of each case run.
+
+    A listed case that fails is a listed miss. A listed case that passes, or a
+    listed name that is no case, is a failure, so that the list stays true.
+    """
+    failures = 0
+    misses = []
+    notes = []
+    for name, passed in verdicts_by_case.items():
+        if name not in listed:
+            failures += not passed
+        elif passed:
+            failures += 1
+            notes.append(f"{name}: passes, so its row {LISTED_PREFIX}{name} in signoff/pending must go")
+        else:
+            misses.append(name)
+            notes.append(f"{name}: listed miss ({listed[name]})")
+    for name in sorted(listed):
+        if name not in known:
+            failures += 1
+            notes.append(f"{LISTED_PREFIX}{name}: no case of that name, "
+                         "so the row in signoff/pending must go")
+        elif name not in verdicts_by_case:
+            notes.append(f"{name}: listed miss, not run")
+    return failures, misses, notes
 
 
 def run_job(job):
@@ -246,12 +350,20 @@ def main():
     parser.add_argument("--case", action="append", choices=sorted(CASE_LIST),
                         help="run only these cases (all by default)")
     parser.add_argument("--require-pass", action="store_true",
-                        help="exit non-zero when any case fails, for use as a test")
+                        help="exit non-zero on any failure outside the listed misses, for use as a test")
     args = parser.parse_args()
     folder = Path(args.folder or os.environ.get("SIGNOFF_DIR") or ROOT / "build" / "runs" / "logic")
     folder = folder.resolve()
     folder.mkdir(parents=True, exist_ok=True)
     broken = []
+
+    # Read the listed misses first, since no figure can be given without them
+    try:
+        listed = listed_misses()
+    except (RecordError, OSError) as error:
+        log(f"listed misses: {error}")
+        return 1
+    log(f"listed misses in signoff/pending: {', '.join(sorted(listed)) or 'none'}")
 
     # Build the C bring-up once, ahead of the simulations that load it
     selected = args.case or list(CASE_LIST)
@@ -285,7 +397,7 @@ def main():
             log(f"{name}: {len(job_records)} runs done in {seconds:.1f} s of CPU")
 
     # Judge every case
-    failures = 0
+    passed_by_case = {}
     for name, judge in judges.items():
         crashed = [r for r in records[name] if "error" in r]
         refused = [r for r in records[name] if "logic_error" in r]
@@ -300,11 +412,16 @@ def main():
             items = []
         items += [(r["name"], False, r["logic_error"]) for r in refused]
         passed = bool(items) and not crashed and name not in broken and all(ok for _, ok, _ in items)
-        failures += not passed
+        passed_by_case[name] = passed
         log(f"{name}: {'pass' if passed else 'FAIL'} ({case_cpu[name]:.1f} s of CPU)")
         for label, ok, note in items:
             record = next(r for r in records[name] if r["name"] == label)
             log(f"  {'pass' if ok else 'FAIL'}  {label}: {note}; {verdicts.describe(record)}")
+
+    # Set the listed misses apart
+    failures, misses, notes = tally(passed_by_case, listed, CASE_LIST)
+    for note in notes:
+        log(note)
 
     # Run the reset test
     try:
@@ -316,6 +433,7 @@ def main():
 
     log(f"CPU time {cpu.seconds():.1f} s")
     print(f"failures = {failures}")
+    print(f"listed_misses = {len(misses)}")
     if unknowns is not None:
         print(f"reset_unknowns = {unknowns}")
     print(f"cpu_s = {cpu.seconds():.0f}")

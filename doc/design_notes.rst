@@ -894,15 +894,108 @@ period, and it gave up with no hold margin. The two larger delay gates are
 now left out. The synchronisers' first stages are held to half a div8 period
 from the fine and coarse codes, where the 400 ps that the RTL's comment gave
 could not be met at the slow corner (clock to output and setup alone take
-0.45 to 0.53 ns). The stall flag gates ``locked`` and the STATUS read with no
-synchroniser, so the SDC bounds its paths to one lclk period. That flag stands
-open under ``review_v14_logic_status`` in ``signoff/pending``.
+0.45 to 0.53 ns). The stall flag then gated ``locked`` and the STATUS read
+with no synchroniser, so the SDC bounded its paths to one lclk period. The
+STATUS read now goes through a synchroniser (see "Loss of lock, search flags
+and the stall flag").
 
 A hand run of the bench ``flow`` (``python3 benches/flow.py``) gave a setup
 slack of 0.05 ns, a hold slack of 0.09 ns, no routing violation, 62,615 um2
 of cells in a 155,298 um2 core, for 339 s of CPU and 205 s of wall time on
 two threads. The first configuration took 14.9 CPU minutes. Mapping for area
 and padding the cells in placement brought it to about 5.7.
+
+Loss of lock, search flags and the stall flag
+---------------------------------------------
+
+A stopped reference and a stopped oscillator after lock both left STATUS at
+0x16 with STATE LOST and FAIL 0, so you could not tell them apart. Only a
+start cleared the done flags, so a search begun by an automatic relock or
+after a stall kept search_done and trim_done, and a relock that failed on a
+dead oscillator read 0x3E. The bus read the div64-domain stall flag through
+the ``locked`` gate with no synchroniser.
+
+The sequencer now names every loss of lock in FAIL.loss (bits 6:4: slip, no
+reference, no count, time-out). The code is set in the cycle that clears
+``locked`` and stays readable in LOST and through an automatic relock, until
+the next loss or a start. Causes of the same cycle are named in the order no
+reference, time-out, no count, slip. A lock window that counts under a quarter
+of its target now drops lock as no count, where before only the slip
+threshold judged it. ``begin_search``, which every path into a search passes,
+clears search_done, search_failed, trim_done, no_count, timeout and
+FAIL.reason. STATUS.locked reads the sequencer's lock gated by the output of
+the watchdog's two-flop synchroniser into lclk, and the ``locked`` port is
+still gated by the raw flag, so it drops while lclk is stopped. The SDC holds
+only the path from the flag to the ``locked`` port to one lclk period, and
+the path into the synchroniser falls under the 1 ns bound of the other
+watchdog crossings.
+
+After a stop longer than the watchdog limit of 16 div64 cycles, the stall
+event reaches the sequencer one lclk cycle ahead of any lock window that
+spans the stop, because the divider position passes one register more on its
+way. A stop shorter than that limit is not seen by the watchdog, and the
+window that spans it names the loss, normally as a slip.
+
+The logic bench closes each case around the nominal test set at
+192.1875 MHz. The loss cases run with automatic relock off and check that
+``locked`` falls and stays low, STATE reads LOST, STATUS has lost_lock set,
+and FAIL reads the expected loss code over the bus.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Case
+     - Event after lock
+     - Result
+   * - loss_slip
+     - band table shifted 3% down, beyond the pump's reach
+     - STATUS 0x16, LOST, loss slip
+   * - loss_no_reference
+     - reference stopped for 2 us, once anywhere and once with three cycles
+       of a window left
+     - STATUS 0x16, LOST, loss no reference, both times
+   * - loss_no_count
+     - oscillator stopped as a lock window begins
+     - STATUS 0x16, LOST, loss no count
+   * - loss_timeout
+     - div64 held low, lclk sampling 3.5 sixteenths late
+     - STATUS 0x16, LOST, loss time-out
+   * - relock_flags
+     - the 3% shift, then the oscillator stopped as a window begins, with
+       automatic relock
+     - 0x02 in SEARCH at each loss, 0x17 LOCKED with loss slip after the
+       shift, 0x2A FAILED with reason and loss no count on the dead oscillator
+
+The oscillator is stopped as a window begins, because a window that the stop
+cuts short still counts more than a quarter of its target and reads as a
+slip. The model gives a window time-out only through a divider stage that
+stops toggling. A scan over the 16 sampling delays with div64 held at either
+level gave time-out at 3, 4, 11 and 12 sixteenths, and a slip or no count at
+the others. div64 lies beyond the feedback tap, so the model's loop stays
+locked while it is held. Two broken copies of the logic, one whose
+``begin_search`` left the flags alone and one with the stall event two cycles
+late, failed ``relock_flags`` (0x16 in SEARCH) and the second stopped
+reference (named slip).
+
+The bench prints ``failures`` over the cases that are not listed misses and
+``listed_misses`` apart. A case is listed by a row ``logic_case_NAME`` in
+``signoff/pending``. A listed case that passes, or a listed name that is no
+case, counts in ``failures`` with a log line saying its row must go, and the
+bench stops before any simulation when a ``logic_case_`` row has no name or
+reason, or comes twice.
+
+Hand runs on the working tree after commit 2187a1f: the whole logic bench
+(18 cases in 22 simulations) printed failures = 0, listed_misses = 1
+(band_shift) and reset_unknowns = 0 for 130 s of CPU. The planted fault's
+command (``--case random_sampling --case sampling_sweep --require-pass``) on
+a copy with ``tests/faults/logic_coarse_select.patch`` printed "logic bench:
+2 cases failed" (14 s), and 0 failures without the patch. The patch applied
+with no change to its context. ``python3 benches/flow.py`` on a copy of
+``rtl/`` and ``flow/`` gave a setup slack of 0.06 ns, a hold slack of
+0.10 ns, no routing violation and 62,992 um2 of cells in a 155,298 um2 core,
+for 472 s of CPU. In an OpenSTA query of that routed database the stall flag
+reached two endpoints: the ``locked`` port with 4.55 ns of slack against its
+one-period bound, and the synchroniser with 0.49 ns against 1 ns.
 
 CI within 120 CPU minutes
 -------------------------

@@ -307,9 +307,14 @@ run on a clean clone. Only V15 is closed so far. Each open item stands in ``sign
        reason, a relock leaves stale done flags, and the stall flag is read without a
        synchroniser.
      - medium
-     - Open. A loss reason in the status, done flags cleared when a search begins, the stall flag
-       synchronised for the bus.
-     - Open: logic bench cases for each loss reason and for the flags after a relock.
+     - FAIL.loss names every loss of lock (slip, no reference, no count, time-out), every search
+       clears the calibration flags, and STATUS reads the stall flag through the watchdog's
+       synchroniser while the raw flag still gates the ``locked`` port. The logic bench prints
+       its listed misses apart, each with its own row in ``signoff/pending``.
+     - Logic bench cases ``loss_slip``, ``loss_no_reference``, ``loss_no_count``,
+       ``loss_timeout`` and ``relock_flags`` pass (hand run on the working tree after 2187a1f:
+       failures 0, listed_misses 1, design notes), and the flow meets timing with the new
+       constraint. The clean-clone CI run in the README runs them again.
    * - V15
      - A clean-clone ``time bash .ci/run`` took 277 CPU minutes, more than a two-core machine can
        give in CI's 120 minutes.

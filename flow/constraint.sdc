@@ -74,7 +74,8 @@ set_false_path -hold -from [get_clocks div64] -to $coarse_first
 # Watchdog crossings
 # Single levels held for two cycles or more pass two-flop synchronisers both
 # ways between lclk and div64. A bound of 1 ns, a tenth of either period,
-# keeps their latency small.
+# keeps their latency small. The stall flag reaches the bus through
+# stalled_sync and is bound here with the others.
 set watchdog_div64_first [get_cells {watchdog.heartbeat_sync.stage* watchdog.acknowledge_sync.stage*}]
 set watchdog_lclk_first [get_cells watchdog.stalled_sync.stage*]
 set_max_delay 1.0 -ignore_clock_latency -from [get_clocks lclk] -to $watchdog_div64_first
@@ -82,13 +83,11 @@ set_false_path -hold -from [get_clocks lclk] -to $watchdog_div64_first
 set_max_delay 1.0 -ignore_clock_latency -from [get_clocks div64] -to $watchdog_lclk_first
 set_false_path -hold -from [get_clocks div64] -to $watchdog_lclk_first
 
-# Stall flag
-# stalled gates locked without a synchroniser, so that lock drops while lclk
-# is stopped, and locked is read into bus_rdata on lclk. The flag rises only
-# after lclk has been still for 16 div64 cycles and falls only after the
-# sequencer has cleared its own lock, so locked can move near an lclk edge
-# only when lclk resumes just as the flag rises. Its paths are held to one
-# lclk period, the output delay of locked included.
+# Stall flag at the locked output
+# stalled gates the locked port without a synchroniser, so that lock drops
+# while lclk is stopped. The analog side takes locked as a level like the
+# other controls, so this path alone is held to one lclk period, the output
+# delay of locked included.
 set stall_flag [get_cells watchdog.stalled\$*]
-set_max_delay $lclk_period -ignore_clock_latency -from $stall_flag -to [get_clocks lclk]
-set_false_path -hold -from $stall_flag -to [get_clocks lclk]
+set_max_delay $lclk_period -ignore_clock_latency -from $stall_flag -to [get_ports locked]
+set_false_path -hold -from $stall_flag -to [get_ports locked]

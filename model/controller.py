@@ -61,6 +61,7 @@ class Flops:
     # sequencer
     state: int = registers.STATE_IDLE
     fail_reason: int = registers.FAIL_NONE
+    loss_reason: int = registers.LOSS_NONE
     level: int = LEVEL_NONE
     timer: int = 0
     enable_bias: int = 0
@@ -183,7 +184,8 @@ class Controller:
                     | place("STATUS_TIMEOUT", q.timeout) | place("STATUS_BUS_ERROR", q.bus_error))
         values = {registers.STATE: q.state, registers.BAND: q.band, registers.TRIM: q.trim,
                   registers.COUNT_LO: q.count & 0xFF, registers.COUNT_HI: q.count_high_latched,
-                  registers.FAIL: q.fail_reason, registers.GAIN: q.gain}
+                  registers.FAIL: place("FAIL_REASON", q.fail_reason) | place("FAIL_LOSS", q.loss_reason),
+                  registers.GAIN: q.gain}
         return values.get(address, 0)
 
     def locked_output(self):
@@ -428,13 +430,12 @@ class Controller:
         elif q.state == registers.STATE_LOCKED:
             if window_done:
                 d.lock_sum = sum_now
-            if window_timeout or (window_done and lock_slip >= s["slip_threshold"]):
-                d.locked = 0
-                d.lost_lock_set = 1
-                if q.auto_relock:
-                    self._begin_search(q, d)
-                else:
-                    d.state = registers.STATE_LOST
+            if window_timeout:
+                self._lose_lock(q, d, registers.LOSS_TIMEOUT)
+            elif window_done and q.measure_count < (self.lock_target >> 2):
+                self._lose_lock(q, d, registers.LOSS_NO_COUNT)
+            elif window_done and lock_slip >= s["slip_threshold"]:
+                self._lose_lock(q, d, registers.LOSS_SLIP)
 
         # Start and stop from the control register
         if not q.enable:
@@ -447,6 +448,7 @@ class Controller:
             d.measure_chain = 0
         elif q.start:
             d.fail_reason = registers.FAIL_NONE
+            d.loss_reason = registers.LOSS_NONE
             d.search_done = 0
             d.search_failed = 0
             d.trim_done = 0
@@ -470,6 +472,12 @@ class Controller:
 
     def _begin_search(self, q, d):
         s = self.settings
+        d.fail_reason = registers.FAIL_NONE
+        d.search_done = 0
+        d.search_failed = 0
+        d.trim_done = 0
+        d.no_count = 0
+        d.timeout = 0
         d.enable_pfd = 0
         d.level = LEVEL_MID
         d.neighbour_tried = 0
@@ -538,6 +546,15 @@ class Controller:
             d.level = LEVEL_LOW
             d.state = registers.STATE_CHECK_LOW
             self._request(d, s["settle_cycles"], s["check_window"], 0)
+
+    def _lose_lock(self, q, d, reason):
+        d.locked = 0
+        d.lost_lock_set = 1
+        d.loss_reason = reason
+        if q.auto_relock:
+            self._begin_search(q, d)
+        else:
+            d.state = registers.STATE_LOST
 
     def _fail(self, d, reason):
         d.fail_reason = reason

@@ -58,10 +58,12 @@ COUNT_HI = 0x06
 COUNT_HI_COUNT_SHIFT = 0
 COUNT_HI_COUNT_MASK = 0xff
 
-# Reason of the last calibration failure
+# Reasons of the last calibration failure and of the last loss of lock
 FAIL = 0x07
 FAIL_REASON_SHIFT = 0
 FAIL_REASON_MASK = 0x07
+FAIL_LOSS_SHIFT = 4
+FAIL_LOSS_MASK = 0x70
 
 # Oscillator gain measured on the chosen band
 GAIN = 0x08
@@ -87,6 +89,13 @@ FAIL_NO_COUNT = 1
 FAIL_TIMEOUT = 2
 FAIL_OUT_OF_RANGE = 3
 FAIL_NO_LOCK = 4
+
+# Loss-of-lock reasons
+LOSS_NONE = 0
+LOSS_SLIP = 1
+LOSS_NO_REFERENCE = 2
+LOSS_NO_COUNT = 3
+LOSS_TIMEOUT = 4
 
 ADDRESSES = {
     "CTRL": 0x00,
@@ -121,6 +130,7 @@ FIELD_RANGES = {
 }
 STATE_NAMES = {0: "IDLE", 1: "STARTUP", 2: "SEARCH", 3: "CHECK_LOW", 4: "CHECK_HIGH", 5: "TRIM", 6: "PRESET", 7: "ACQUIRE", 8: "LOCKED", 9: "LOST", 10: "FAILED"}
 FAIL_NAMES = {0: "NONE", 1: "NO_COUNT", 2: "TIMEOUT", 3: "OUT_OF_RANGE", 4: "NO_LOCK"}
+LOSS_NAMES = {0: "NONE", 1: "SLIP", 2: "NO_REFERENCE", 3: "NO_COUNT", 4: "TIMEOUT"}
 SEQUENCER = {
     "bias_cycles": 16,
     "startup_cycles": 200,

@@ -50,12 +50,13 @@ module clockgen_logic
 
   logic [POSITION_BITS-1:0] position;
   logic position_valid;
-  logic stalled, stall_event;
+  logic stalled, stalled_sampled, stall_event;
 
-  logic locked_sequencer, lost_lock_set;
+  logic locked_sequencer, locked_status, lost_lock_set;
   logic search_done, search_failed, trim_done, no_count, timeout;
   state_t state;
   fail_t fail_reason;
+  loss_t loss_reason;
   logic [15:0] count;
   logic [7:0] gain;
 
@@ -85,6 +86,7 @@ module clockgen_logic
     .div64(div64),
     .div64_rst_n(div64_rst_n),
     .stalled(stalled),
+    .stalled_sampled(stalled_sampled),
     .stall_event(stall_event)
   );
 
@@ -126,6 +128,7 @@ module clockgen_logic
     .locked(locked_sequencer),
     .state(state),
     .fail_reason(fail_reason),
+    .loss_reason(loss_reason),
     .lost_lock_set(lost_lock_set),
     .search_done(search_done),
     .search_failed(search_failed),
@@ -153,7 +156,7 @@ module clockgen_logic
     .trim_override(trim_override),
     .band_value(band_value),
     .trim_value(trim_value),
-    .locked(locked),
+    .locked(locked_status),
     .lost_lock_set(lost_lock_set),
     .search_done(search_done),
     .search_failed(search_failed),
@@ -162,6 +165,7 @@ module clockgen_logic
     .timeout(timeout),
     .state(state),
     .fail_reason(fail_reason),
+    .loss_reason(loss_reason),
     .band(band),
     .trim(trim),
     .count(count),
@@ -172,7 +176,9 @@ module clockgen_logic
 
   // Drop lock at once when lclk stops
   // The watchdog flag comes from the div64 domain and gates the output
-  // without waiting for an lclk edge that may never come.
+  // without waiting for an lclk edge that may never come. The bus reads the
+  // flag through the watchdog's synchroniser into lclk instead.
   assign locked = locked_sequencer && !stalled;
+  assign locked_status = locked_sequencer && !stalled_sampled;
 
 endmodule

@@ -30,6 +30,7 @@ module clockgen_regs
   input  logic        timeout,
   input  state_t      state,
   input  fail_t       fail_reason,
+  input  loss_t       loss_reason,
   input  logic [3:0]  band,
   input  logic [3:0]  trim,
   input  logic [15:0] count,
@@ -69,7 +70,10 @@ module clockgen_regs
       ADDR_TRIM: read_value[3:0] = trim;
       ADDR_COUNT_LO: read_value = count_low_byte;
       ADDR_COUNT_HI: read_value = count_high_latched;
-      ADDR_FAIL: read_value[FAIL_REASON_WIDTH-1:0] = fail_reason;
+      ADDR_FAIL: begin
+        read_value[FAIL_REASON_LSB +: FAIL_REASON_WIDTH] = fail_reason;
+        read_value[FAIL_LOSS_LSB +: FAIL_LOSS_WIDTH] = loss_reason;
+      end
       ADDR_GAIN: read_value = gain;
       default: read_value = 8'h00;
     endcase

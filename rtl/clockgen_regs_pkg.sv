@@ -54,6 +54,8 @@ package clockgen_regs_pkg;
   localparam int COUNT_HI_COUNT_WIDTH = 8;
   localparam int FAIL_REASON_LSB = 0;
   localparam int FAIL_REASON_WIDTH = 3;
+  localparam int FAIL_LOSS_LSB = 4;
+  localparam int FAIL_LOSS_WIDTH = 3;
   localparam int GAIN_DCOUNT_LSB = 0;
   localparam int GAIN_DCOUNT_WIDTH = 8;
 
@@ -105,6 +107,15 @@ package clockgen_regs_pkg;
     FAIL_OUT_OF_RANGE = 3'd3,
     FAIL_NO_LOCK = 3'd4
   } fail_t;
+
+  // Loss codes
+  typedef enum logic [2:0] {
+    LOSS_NONE = 3'd0,
+    LOSS_SLIP = 3'd1,
+    LOSS_NO_REFERENCE = 3'd2,
+    LOSS_NO_COUNT = 3'd3,
+    LOSS_TIMEOUT = 3'd4
+  } loss_t;
 
   // Check a write against the map
   function automatic logic write_allowed(input logic [7:0] address,

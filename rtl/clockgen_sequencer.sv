@@ -43,6 +43,7 @@ module clockgen_sequencer
 
   output state_t                   state,
   output fail_t                    fail_reason,
+  output loss_t                    loss_reason,
   output logic                     lost_lock_set,
   output logic                     search_done,
   output logic                     search_failed,
@@ -206,6 +207,7 @@ module clockgen_sequencer
     if (!rst_n) begin
       state <= STATE_IDLE;
       fail_reason <= FAIL_NONE;
+      loss_reason <= LOSS_NONE;
       level <= LEVEL_NONE;
       timer <= '0;
       enable_bias <= 1'b0;
@@ -341,14 +343,16 @@ module clockgen_sequencer
           end
         end
 
+        // Name the loss of lock
+        // After a stop longer than the watchdog limit the stall event arrives
+        // one cycle ahead of any window that spans the stop, because the
+        // divider position passes one register more on its way here.
         STATE_LOCKED: begin
           if (window_done) lock_sum <= sum_now;
-          if (stall_event || window_timeout || (window_done && lock_slip >= 16'(SLIP_THRESHOLD))) begin
-            locked <= 1'b0;
-            lost_lock_set <= 1'b1;
-            if (auto_relock) begin_search();
-            else state <= STATE_LOST;
-          end
+          if (stall_event) lose_lock(LOSS_NO_REFERENCE);
+          else if (window_timeout) lose_lock(LOSS_TIMEOUT);
+          else if (window_done && measure_count < (LOCK_TARGET >> 2)) lose_lock(LOSS_NO_COUNT);
+          else if (window_done && lock_slip >= 16'(SLIP_THRESHOLD)) lose_lock(LOSS_SLIP);
         end
 
         default: ;
@@ -371,6 +375,7 @@ module clockgen_sequencer
         measure_chain <= 1'b0;
       end else if (start) begin
         fail_reason <= FAIL_NONE;
+        loss_reason <= LOSS_NONE;
         search_done <= 1'b0;
         search_failed <= 1'b0;
         trim_done <= 1'b0;
@@ -413,6 +418,12 @@ module clockgen_sequencer
 
   // Open the band search, or skip it under override
   task automatic begin_search();
+    fail_reason <= FAIL_NONE;
+    search_done <= 1'b0;
+    search_failed <= 1'b0;
+    trim_done <= 1'b0;
+    no_count <= 1'b0;
+    timeout <= 1'b0;
     enable_pfd <= 1'b0;
     level <= LEVEL_MID;
     neighbour_tried <= 1'b0;
@@ -493,6 +504,15 @@ module clockgen_sequencer
       state <= STATE_CHECK_LOW;
       request(16'(SETTLE_CYCLES), 16'(CHECK_WINDOW), 1'b0);
     end
+  endtask
+
+  // Drop lock with its reason, then search again or stop
+  task automatic lose_lock(input loss_t reason);
+    locked <= 1'b0;
+    lost_lock_set <= 1'b1;
+    loss_reason <= reason;
+    if (auto_relock) begin_search();
+    else state <= STATE_LOST;
   endtask
 
   // Stop with a reason

@@ -8,6 +8,7 @@ module clockgen_watchdog #(
   input  logic div64,
   input  logic div64_rst_n,
   output logic stalled,
+  output logic stalled_sampled,
   output logic stall_event
 );
 
@@ -18,7 +19,7 @@ module clockgen_watchdog #(
   logic heartbeat_sampled, heartbeat_last;
   logic [COUNT_BITS-1:0] quiet_cycles;
   logic acknowledge, acknowledge_sampled;
-  logic stalled_sampled, stalled_last;
+  logic stalled_last;
 
   // Toggle a heartbeat every second lclk cycle
   // A quarter of lclk keeps every level of the heartbeat visible to div64

@@ -65,6 +65,20 @@ int clockgen_read_registers(const struct clockgen_bus *bus, uint8_t values[CLOCK
     return CLOCKGEN_OK;
 }
 
+/* Split FAIL into the failure code and the loss-of-lock code */
+int clockgen_read_fail(const struct clockgen_bus *bus, uint8_t *reason, uint8_t *loss)
+{
+    uint8_t value = 0;
+    int result = clockgen_read(bus, CLOCKGEN_FAIL, &value);
+
+    if (result != CLOCKGEN_OK) {
+        return result;
+    }
+    *reason = (value & CLOCKGEN_FAIL_REASON_MASK) >> CLOCKGEN_FAIL_REASON_SHIFT;
+    *loss = (value & CLOCKGEN_FAIL_LOSS_MASK) >> CLOCKGEN_FAIL_LOSS_SHIFT;
+    return CLOCKGEN_OK;
+}
+
 const char *clockgen_result_name(int result)
 {
     switch (result) {
@@ -123,19 +137,18 @@ static int wait_idle(const struct clockgen_bus *bus, uint32_t limit, struct cloc
 /* Map a stopped calibration to a result through STATUS and FAIL */
 static int failure(const struct clockgen_bus *bus, struct clockgen_report *report)
 {
-    int result = clockgen_read(bus, CLOCKGEN_FAIL, &report->fail);
+    int result = clockgen_read_fail(bus, &report->fail, &report->loss);
     if (result != CLOCKGEN_OK) {
         return result;
     }
 
-    uint8_t reason = (report->fail & CLOCKGEN_FAIL_REASON_MASK) >> CLOCKGEN_FAIL_REASON_SHIFT;
-    if ((report->status & CLOCKGEN_STATUS_NO_COUNT_MASK) || reason == CLOCKGEN_FAIL_NO_COUNT) {
+    if ((report->status & CLOCKGEN_STATUS_NO_COUNT_MASK) || report->fail == CLOCKGEN_FAIL_NO_COUNT) {
         return CLOCKGEN_ERROR_NO_COUNT;
     }
-    if (reason == CLOCKGEN_FAIL_TIMEOUT) {
+    if (report->fail == CLOCKGEN_FAIL_TIMEOUT) {
         return CLOCKGEN_ERROR_TIMEOUT;
     }
-    if (reason == CLOCKGEN_FAIL_NO_LOCK) {
+    if (report->fail == CLOCKGEN_FAIL_NO_LOCK) {
         return CLOCKGEN_ERROR_NO_LOCK;
     }
     return CLOCKGEN_ERROR_SEARCH_FAILED;
@@ -144,12 +157,13 @@ static int failure(const struct clockgen_bus *bus, struct clockgen_report *repor
 /* Read the registers of the report last, keeping the first error */
 static int finish(const struct clockgen_bus *bus, struct clockgen_report *report, int result)
 {
+    uint8_t fail = 0;
     struct {
         uint8_t address;
         uint8_t *value;
     } reads[] = {
         {CLOCKGEN_BAND, &report->band},   {CLOCKGEN_TRIM, &report->trim},
-        {CLOCKGEN_GAIN, &report->gain},   {CLOCKGEN_FAIL, &report->fail},
+        {CLOCKGEN_GAIN, &report->gain},   {CLOCKGEN_FAIL, &fail},
         {CLOCKGEN_STATE, &report->state}, {CLOCKGEN_STATUS, &report->status},
     };
 
@@ -161,6 +175,8 @@ static int finish(const struct clockgen_bus *bus, struct clockgen_report *report
             return CLOCKGEN_ERROR_BUS;
         }
     }
+    report->fail = (fail & CLOCKGEN_FAIL_REASON_MASK) >> CLOCKGEN_FAIL_REASON_SHIFT;
+    report->loss = (fail & CLOCKGEN_FAIL_LOSS_MASK) >> CLOCKGEN_FAIL_LOSS_SHIFT;
     return result;
 }
 

@@ -38,7 +38,7 @@ struct clockgen_settings {
     bool auto_relock;
 };
 
-/* Register values read during the bring-up */
+/* Register values read during the bring-up, with FAIL split into its reason and loss codes */
 struct clockgen_report {
     uint8_t band;
     uint8_t gain;
@@ -46,6 +46,7 @@ struct clockgen_report {
     uint8_t status;
     uint8_t state;
     uint8_t fail;
+    uint8_t loss;
     uint32_t polls;
 };
 
@@ -56,6 +57,7 @@ int clockgen_bringup(const struct clockgen_bus *bus, const struct clockgen_setti
 int clockgen_read(const struct clockgen_bus *bus, uint8_t address, uint8_t *value);
 int clockgen_write(const struct clockgen_bus *bus, uint8_t address, uint8_t value);
 int clockgen_read_registers(const struct clockgen_bus *bus, uint8_t values[CLOCKGEN_REGISTER_COUNT]);
+int clockgen_read_fail(const struct clockgen_bus *bus, uint8_t *reason, uint8_t *loss);
 
 const char *clockgen_result_name(int result);
 

@@ -67,11 +67,13 @@
 #define CLOCKGEN_COUNT_HI_COUNT_SHIFT 0u
 #define CLOCKGEN_COUNT_HI_COUNT_MASK 0xffu
 
-/* Reason of the last calibration failure */
+/* Reasons of the last calibration failure and of the last loss of lock */
 #define CLOCKGEN_FAIL 0x07u
 #define CLOCKGEN_FAIL_RESET 0x00u
 #define CLOCKGEN_FAIL_REASON_SHIFT 0u
 #define CLOCKGEN_FAIL_REASON_MASK 0x07u
+#define CLOCKGEN_FAIL_LOSS_SHIFT 4u
+#define CLOCKGEN_FAIL_LOSS_MASK 0x70u
 
 /* Oscillator gain measured on the chosen band */
 #define CLOCKGEN_GAIN 0x08u
@@ -102,6 +104,13 @@
 #define CLOCKGEN_FAIL_TIMEOUT 2u
 #define CLOCKGEN_FAIL_OUT_OF_RANGE 3u
 #define CLOCKGEN_FAIL_NO_LOCK 4u
+
+/* Loss-of-lock reasons */
+#define CLOCKGEN_LOSS_NONE 0u
+#define CLOCKGEN_LOSS_SLIP 1u
+#define CLOCKGEN_LOSS_NO_REFERENCE 2u
+#define CLOCKGEN_LOSS_NO_COUNT 3u
+#define CLOCKGEN_LOSS_TIMEOUT 4u
 
 /* Sequencer defaults in lclk cycles or sixteenths */
 #define CLOCKGEN_SEQ_BIAS_CYCLES 16u

@@ -53,6 +53,7 @@ class AnalogLoop:
         self.origin_ps = get_sim_time("ps")
         self.sampling_delay_s = self.options.sampling_delay_s
         self.pending = []
+        self.held = {}
         self.controls = None
         self.stop_at_s = None
         self.stop_for_s = 0.0
@@ -85,6 +86,19 @@ class AnalogLoop:
     def shift_band_table(self, factor):
         self.pending.append(lambda: self.loop.shift_band_table(factor))
 
+    def stop_oscillator(self):
+        self.pending.append(lambda: setattr(self.loop, "dead_oscillator", True))
+
+    def hold_divider(self, stage, level):
+        """Hold one divider output at a level, as a stage that stops toggling."""
+        if stage not in STAGES or level not in (0, 1):
+            raise ValueError(f"cannot hold {stage!r} at {level!r}")
+
+        def hold():
+            self.held[stage] = level
+            getattr(self.dut, stage).value = level
+        self.pending.append(hold)
+
     def set_sampling_delay(self, delay_s):
         self.sampling_delay_s = delay_s
 
@@ -111,6 +125,8 @@ class AnalogLoop:
     async def _play(self, events):
         for time_s, stage, level in events:
             await self._wait_until(time_s)
+            if stage in self.held:
+                continue
             getattr(self.dut, stage).value = level
             if stage == "div8" and level:
                 self.last_div8_rise_s = time_s

@@ -7,7 +7,7 @@ from pathlib import Path
 
 import cocotb
 from cocotb.task import bridge, resume
-from cocotb.triggers import First, RisingEdge, Timer, ValueChange
+from cocotb.triggers import First, ReadOnly, RisingEdge, Timer, ValueChange
 
 from model import params as model_params
 from model import registers
@@ -20,6 +20,7 @@ from .results import sweep_delays
 RESET_CYCLES = 8
 SYNC_CYCLES = 4
 POLL_S = 160e-9
+WINDOW_LEFT_CYCLES = 3
 
 # Registers of the register block that the bus cannot read back
 INNER_REGISTERS = ("enable", "start", "auto_relock", "band_override", "trim_override", "band_value",
@@ -201,6 +202,70 @@ async def stop_run(run):
             await run.pause(spec.get("hold_s", 2e-6))
 
 
+async def window_start(run):
+    """Wait for the lclk rise on which one lock window ends and the next begins."""
+    while True:
+        await RisingEdge(run.dut.lclk)
+        await ReadOnly()
+        run.check_driver()
+        if run.dut.sequencer.measure_done.value == 1:
+            return
+
+
+async def loss_event(run):
+    """Apply the run's event after lock; returns the time it took effect."""
+    spec = run.spec
+    event = spec["event"]
+    if event == "shift":
+        run.analog.shift_band_table(spec["factor"])
+    elif event == "stop":
+        # Leave three cycles of a window, so that it ends on the fourth edge after the restart,
+        # the first at which a divider position taken since the stop has reached the count
+        if spec.get("before_window_end"):
+            await window_start(run)
+            for _ in range(registers.SEQUENCER["lock_window"] - 1 - WINDOW_LEFT_CYCLES):
+                await RisingEdge(run.dut.lclk)
+        run.analog.stop_reference(spec["stop_for_s"])
+        await run.pause(spec["stop_for_s"] / 2)
+        run.record["stop_s"] = run.analog.stopped_at_s
+        run.record["restart_s"] = run.analog.stopped_at_s + spec["stop_for_s"]
+        return run.analog.stopped_at_s
+    elif event == "oscillator":
+        # Stop it as a window begins, or a partial count would read as a slip
+        await window_start(run)
+        run.analog.stop_oscillator()
+    elif event == "divider":
+        run.analog.hold_divider(spec["stage"], spec["level"])
+    else:
+        raise ValueError(f"unknown event {event!r}")
+    return run.analog.now_s()
+
+
+async def loss_run(run):
+    """Lock, an event that loses it, the registers read at the loss, then a relock when enabled."""
+    spec = run.spec
+    await lock_run(run)
+    if run.record["outcome"] != "locked":
+        return
+
+    run.record["event"] = spec["event"]
+    run.record["event_s"] = await loss_event(run)
+    run.record["after_event"] = await run.wait_for(spec.get("loss_limit_s", 10e-6), want_lock=False,
+                                                   want_lost=True)
+    if run.record["after_event"] != "lost":
+        return
+
+    at_loss = {"STATUS": await run.status()}
+    for name in ("STATE", "FAIL"):
+        at_loss[name] = await run.bus.read(registers.ADDRESSES[name])
+    run.record["at_loss"] = at_loss
+    if spec.get("auto_relock", True):
+        run.record["relock"] = await run.wait_for(spec.get("limit_s", 40e-6))
+        if run.record["relock"] != "locked":
+            return
+    await run.pause(spec.get("hold_s", 2e-6))
+
+
 # Runs of the C bring-up, which drives the bus from a bridge thread
 
 @bridge
@@ -269,7 +334,7 @@ async def refused_run(run):
     await firmware_bringup(run, platform)
 
 
-KINDS = {"lock": lock_run, "sweep": sweep_run, "shift": shift_run, "stop": stop_run,
+KINDS = {"lock": lock_run, "sweep": sweep_run, "shift": shift_run, "stop": stop_run, "loss": loss_run,
          "bringup": bringup_run, "refused": refused_run}
 
 

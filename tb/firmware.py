@@ -33,7 +33,7 @@ class Settings(ctypes.Structure):
 class Report(ctypes.Structure):
     _fields_ = [("band", ctypes.c_uint8), ("gain", ctypes.c_uint8), ("trim", ctypes.c_uint8),
                 ("status", ctypes.c_uint8), ("state", ctypes.c_uint8), ("fail", ctypes.c_uint8),
-                ("polls", ctypes.c_uint32)]
+                ("loss", ctypes.c_uint8), ("polls", ctypes.c_uint32)]
 
     def as_dict(self):
         return {name: getattr(self, name) for name, _ in self._fields_}
@@ -81,6 +81,9 @@ def declare(library):
     library.clockgen_read.restype = ctypes.c_int
     library.clockgen_read_registers.argtypes = [bus, ctypes.POINTER(ctypes.c_uint8)]
     library.clockgen_read_registers.restype = ctypes.c_int
+    byte = ctypes.POINTER(ctypes.c_uint8)
+    library.clockgen_read_fail.argtypes = [bus, byte, byte]
+    library.clockgen_read_fail.restype = ctypes.c_int
     library.clockgen_result_name.argtypes = [ctypes.c_int]
     library.clockgen_result_name.restype = ctypes.c_char_p
     return library
@@ -161,6 +164,14 @@ class Platform:
         code = self.library.clockgen_write(ctypes.byref(self.callbacks), address, value)
         self._check()
         return code
+
+    def read_fail(self):
+        """FAIL through the C; returns its code, the failure code and the loss code."""
+        reason, loss = ctypes.c_uint8(), ctypes.c_uint8()
+        code = self.library.clockgen_read_fail(ctypes.byref(self.callbacks), ctypes.byref(reason),
+                                               ctypes.byref(loss))
+        self._check()
+        return code, reason.value, loss.value
 
     def read_registers(self):
         """Every register of the map through the C; returns its code and the values."""

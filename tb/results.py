@@ -99,6 +99,26 @@ def status_bits(value, bits):
     return {name: bool(value & mask) for name, mask in bits.items()}
 
 
+def code_names(value, fields):
+    """Names of the coded fields of a register value, from a map of field to (mask, shift, names).
+
+    A code missing from its table or a bit outside every field is unreadable.
+    """
+    if not isinstance(value, int) or value < 0 or value > 0xFF:
+        raise RecordError(f"register value {value!r}")
+    names = {}
+    used = 0
+    for field, (mask, shift, table) in fields.items():
+        code = (value & mask) >> shift
+        if code not in table:
+            raise RecordError(f"{field} code {code} of 0x{value:02x} is unknown")
+        names[field] = table[code]
+        used |= mask
+    if value & ~used:
+        raise RecordError(f"0x{value:02x} sets bits outside its fields")
+    return names
+
+
 def sweep_delays(offset_s, span_s, margin_s, count):
     """Sampling delays from margin_s before the ripple starts to margin_s after it ends."""
     if count < 2 or span_s < 0 or margin_s < 0:

@@ -2,10 +2,17 @@
 
 from model import registers
 
-from .results import (WINDOW_HIGH_V, WINDOW_LOW_V, RecordError, falls, gain_from_counts,
-                      level_at, lock_time, rises, status_bits)
+from .results import (WINDOW_HIGH_V, WINDOW_LOW_V, RecordError, code_names, falls,
+                      gain_from_counts, level_at, lock_time, rises, status_bits)
 
 GAIN_TOLERANCE = 0.10
+SEARCH_STATES = ("SEARCH", "CHECK_LOW", "CHECK_HIGH")
+
+EVENTS = {"shift": "band-table shift", "stop": "reference stop", "oscillator": "oscillator stop",
+          "divider": "divider hold"}
+
+# Flags of a calibration that a new search must clear
+STALE_FLAGS = ("locked", "search_done", "search_failed", "trim_done", "no_count", "timeout")
 
 
 def status_masks():
@@ -30,6 +37,24 @@ def final_flags(record):
     return status_bits(record["registers"]["STATUS"], status_masks())
 
 
+def fail_names(value):
+    """The failure and loss-of-lock codes of a FAIL value, by name."""
+    return code_names(value, {
+        "reason": (registers.FAIL_REASON_MASK, registers.FAIL_REASON_SHIFT, registers.FAIL_NAMES),
+        "loss": (registers.FAIL_LOSS_MASK, registers.FAIL_LOSS_SHIFT, registers.LOSS_NAMES),
+    })
+
+
+def state_name(value):
+    return registers.STATE_NAMES.get(value, str(value))
+
+
+def flags_set(value):
+    """Names of the STATUS flags set in a value, bus_error left out."""
+    return [name for name, flag in status_bits(value, status_masks()).items()
+            if flag and name != "bus_error"]
+
+
 def describe(record):
     """Short account of a run for the bench log."""
     values = record.get("registers", {})
@@ -41,8 +66,15 @@ def describe(record):
         if time_s is not None:
             parts.append(f"lock {time_s * 1e6:.2f} us")
     if values:
-        parts.append(f"band {values['BAND']} trim {values['TRIM']} "
-                     f"state {registers.STATE_NAMES.get(values['STATE'], values['STATE'])}")
+        parts.append(f"band {values['BAND']} trim {values['TRIM']} state {state_name(values['STATE'])}")
+        try:
+            names = fail_names(values["FAIL"])
+        except RecordError:
+            names = {"reason": f"unreadable (FAIL 0x{values['FAIL']:02x})", "loss": "NONE"}
+        if names["reason"] != "NONE":
+            parts.append(f"failure {names['reason']}")
+        if names["loss"] != "NONE":
+            parts.append(f"loss {names['loss']}")
     if "final_vctrl" in record:
         parts.append(f"vctrl {record['final_vctrl']:.3f} V")
     return ", ".join(parts)
@@ -132,6 +164,75 @@ def cleared_while_stopped(record):
     passed, note = lost_and_relocked(record, "stop")
     delay = (drops[0] - record["stop_s"]) * 1e9
     return passed, f"locked cleared {delay:.0f} ns into the stop, {note}"
+
+
+def lost_with_reason(record, loss):
+    """Lock lost after the event: locked cleared and left low, LOST, lost_lock and the loss code read."""
+    if record.get("outcome") != "locked":
+        return False, f"no lock before the event ({record.get('outcome')})"
+    if record.get("after_event") != "lost":
+        return False, f"no lost_lock after the {EVENTS[record['event']]} ({record.get('after_event')})"
+    event_s = record["event_s"]
+    edges = record["locked_edges"]
+    drops = falls(edges, start_s=event_s)
+    if not drops:
+        return False, f"locked still set after the {EVENTS[record['event']]}"
+    if "restart_s" in record and not falls(edges, event_s, record["restart_s"]):
+        return False, "locked still set while the reference was stopped"
+    if level_at(edges, record["end_s"]):
+        return False, "locked set again by the end of the run"
+
+    values = record["registers"]
+    flags = final_flags(record)
+    names = fail_names(values["FAIL"])
+    state = state_name(values["STATE"])
+    wrong = []
+    if state != "LOST":
+        wrong.append(f"state {state}")
+    if not flags["lost_lock"] or flags["locked"]:
+        wrong.append(f"STATUS 0x{values['STATUS']:02x}")
+    if names != {"reason": "NONE", "loss": loss}:
+        wrong.append(f"failure {names['reason']}, loss {names['loss']}")
+    if wrong:
+        return False, f"expected LOST with loss {loss}, read {', '.join(wrong)}"
+    event = EVENTS[record["event"]]
+    return True, (f"locked cleared {(drops[0] - event_s) * 1e6:.3f} us after the {event}, "
+                  f"STATUS 0x{values['STATUS']:02x}, LOST with loss {loss}")
+
+
+def relock_flags(record, outcome, loss, reason, flags):
+    """Flags after an automatic relock: cleared as the new search begins, then exactly these at its end."""
+    if record.get("outcome") != "locked":
+        return False, f"no lock before the event ({record.get('outcome')})"
+    if record.get("after_event") != "lost":
+        return False, f"no lost_lock after the {EVENTS[record['event']]} ({record.get('after_event')})"
+
+    # Read at the loss, in the new search
+    at_loss = record["at_loss"]
+    state = state_name(at_loss["STATE"])
+    stale = [name for name in flags_set(at_loss["STATUS"]) if name in STALE_FLAGS]
+    if state not in SEARCH_STATES or stale:
+        return False, (f"STATUS 0x{at_loss['STATUS']:02x} in {state} at the loss"
+                       + (f", stale {', '.join(stale)}" if stale else ""))
+
+    # Read at the end of the relock
+    if record.get("relock") != outcome:
+        return False, f"relock ended {record.get('relock')}, not {outcome}"
+    relocks = rises(record["locked_edges"], start_s=record["event_s"])
+    if bool(relocks) != (outcome == "locked"):
+        return False, f"locked rose {len(relocks)} times after the {EVENTS[record['event']]}"
+    values = record["registers"]
+    final_state = state_name(values["STATE"])
+    names = fail_names(values["FAIL"])
+    seen = flags_set(values["STATUS"])
+    expected_state = "LOCKED" if outcome == "locked" else "FAILED"
+    if sorted(seen) != sorted(flags) or final_state != expected_state \
+            or names != {"reason": reason, "loss": loss}:
+        return False, (f"read {', '.join(seen)} (STATUS 0x{values['STATUS']:02x}) in {final_state}, "
+                       f"failure {names['reason']}, loss {names['loss']}")
+    return True, (f"STATUS 0x{at_loss['STATUS']:02x} in {state} at the loss, "
+                  f"0x{values['STATUS']:02x} in {final_state} after the relock, "
+                  f"failure {reason}, loss {loss}")
 
 
 def failed_search(record, need=("search_failed",)):

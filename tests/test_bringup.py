@@ -36,7 +36,7 @@ def test_bringup_locks_the_nominal_set(tmp_path):
     assert result["status"] & registers.STATUS_LOCKED_MASK
     assert result["status"] & registers.STATUS_SEARCH_DONE_MASK
     assert result["status"] & registers.STATUS_TRIM_DONE_MASK
-    assert result["state"] == "LOCKED" and result["fail"] == "NONE"
+    assert result["state"] == "LOCKED" and result["fail"] == "NONE" and result["loss"] == "NONE"
     assert result["held"]
     assert 5 < result["lock_us"] < 20
     assert (tmp_path / f"bringup_{FREF / 1e6:.4f}.json").exists()
@@ -57,6 +57,7 @@ def test_bringup_reports_search_failed_out_of_range(tmp_path, side):
     print(f"{fref / 1e6:.4f} MHz: {result['result']}, FAIL {result['fail']}, band {result['band']}")
     assert result["result"] == "search_failed"
     assert result["fail"] == "OUT_OF_RANGE" and result["state"] == "FAILED"
+    assert result["loss"] == "NONE"
     assert result["lock_us"] is None
 
 
@@ -96,3 +97,23 @@ def test_bus_fault_stops_the_bringup():
     platform = firmware.Platform(controller.read, broken_write)
     with pytest.raises(OSError, match="bus down"):
         platform.bringup()
+
+
+def test_fail_read_splits_the_failure_and_the_loss():
+    controller = Controller(NOMINAL, FREF)
+    platform = model_platform(controller)
+    names = firmware.results()
+    code, report = platform.bringup()
+    assert code == names["ok"] and report["loss"] == registers.LOSS_NONE
+
+    # A slip beyond the pump's reach, then the relock on the shifted table
+    controller.loop.shift_band_table(0.97)
+    for _ in range(4000):
+        controller.step()
+        if controller.q.lost_lock and controller.q.locked:
+            break
+    assert controller.q.lost_lock and controller.q.locked
+    code, reason, loss = platform.read_fail()
+    print(f"FAIL read through the C: {registers.FAIL_NAMES[reason]}, {registers.LOSS_NAMES[loss]}")
+    assert code == names["ok"]
+    assert (reason, loss) == (registers.FAIL_NONE, registers.LOSS_SLIP)

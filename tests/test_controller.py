@@ -187,3 +187,87 @@ def test_disable_stops_the_sequencer():
     assert controller.write(registers.CTRL, 0)
     assert controller.read(registers.STATE) == registers.STATE_IDLE
     assert not controller.loop.vco_enabled
+
+
+def fail_fields(controller):
+    value = controller.read(registers.FAIL)
+    reason = (value & registers.FAIL_REASON_MASK) >> registers.FAIL_REASON_SHIFT
+    loss = (value & registers.FAIL_LOSS_MASK) >> registers.FAIL_LOSS_SHIFT
+    return registers.FAIL_NAMES[reason], registers.LOSS_NAMES[loss]
+
+
+def locked_without_relock():
+    controller = Controller(NOMINAL, FREF)
+    assert controller.write(registers.CTRL, START & ~registers.CTRL_AUTO_RELOCK_MASK)
+    run_until(controller, lambda c: c.q.locked)
+    return controller
+
+
+def stop_oscillator_as_a_window_begins(controller):
+    run_until(controller, lambda c: c.q.measure_done, limit=controller.cycles + 100)
+    controller.loop.dead_oscillator = True
+
+
+def test_slip_without_relock_stops_in_lost_with_its_reason():
+    controller = locked_without_relock()
+    controller.loop.shift_band_table(1 - PINNING_SHIFT)
+    run_until(controller, lambda c: c.q.lost_lock, limit=controller.cycles + 500)
+    controller.run(50)
+    status = controller.read(registers.STATUS)
+    print(f"STATUS 0x{status:02x}, FAIL {fail_fields(controller)}")
+    assert controller.read(registers.STATE) == registers.STATE_LOST
+    assert status == (registers.STATUS_LOST_LOCK_MASK | registers.STATUS_SEARCH_DONE_MASK
+                      | registers.STATUS_TRIM_DONE_MASK)
+    assert fail_fields(controller) == ("NONE", "SLIP")
+
+
+def test_stopped_oscillator_after_lock_is_no_count():
+    controller = locked_without_relock()
+    stop_oscillator_as_a_window_begins(controller)
+    run_until(controller, lambda c: c.q.lost_lock, limit=controller.cycles + 100)
+    assert controller.q.count < 16 * registers.SEQUENCER["lock_window"] // 4
+    assert controller.read(registers.STATE) == registers.STATE_LOST
+    assert fail_fields(controller) == ("NONE", "NO_COUNT")
+
+
+def test_relock_clears_the_done_flags_and_keeps_the_loss():
+    controller = started(FREF)
+    run_until(controller, lambda c: c.q.locked)
+    controller.loop.shift_band_table(1 - PINNING_SHIFT)
+    run_until(controller, lambda c: c.q.lost_lock, limit=controller.cycles + 500)
+
+    # The new search has cleared the flags of the last calibration
+    status = controller.read(registers.STATUS)
+    print(f"at the loss: STATUS 0x{status:02x}, {registers.STATE_NAMES[controller.q.state]}")
+    assert controller.q.state == registers.STATE_SEARCH
+    assert status == registers.STATUS_LOST_LOCK_MASK
+
+    run_until(controller, lambda c: c.q.locked or c.q.search_failed, limit=controller.cycles + CYCLE_LIMIT)
+    status = controller.read(registers.STATUS)
+    print(f"after the relock: STATUS 0x{status:02x}, FAIL {fail_fields(controller)}")
+    assert status == (registers.STATUS_LOCKED_MASK | registers.STATUS_LOST_LOCK_MASK
+                      | registers.STATUS_SEARCH_DONE_MASK | registers.STATUS_TRIM_DONE_MASK)
+    assert fail_fields(controller) == ("NONE", "SLIP")
+
+
+def test_relock_on_a_dead_oscillator_reads_no_stale_done_flag():
+    controller = started(FREF)
+    run_until(controller, lambda c: c.q.locked)
+    stop_oscillator_as_a_window_begins(controller)
+    run_until(controller, lambda c: c.q.search_failed, limit=controller.cycles + CYCLE_LIMIT)
+    status = controller.read(registers.STATUS)
+    print(f"STATUS 0x{status:02x}, FAIL {fail_fields(controller)}")
+    assert controller.read(registers.STATE) == registers.STATE_FAILED
+    assert status == (registers.STATUS_LOST_LOCK_MASK | registers.STATUS_SEARCH_FAILED_MASK
+                      | registers.STATUS_NO_COUNT_MASK)
+    assert fail_fields(controller) == ("NO_COUNT", "NO_COUNT")
+
+
+def test_start_clears_the_loss():
+    controller = locked_without_relock()
+    controller.loop.shift_band_table(1 - PINNING_SHIFT)
+    run_until(controller, lambda c: c.q.lost_lock, limit=controller.cycles + 500)
+    assert fail_fields(controller)[1] == "SLIP"
+    assert controller.write(registers.CTRL, START)
+    assert fail_fields(controller) == ("NONE", "NONE")
+    assert controller.q.state == registers.STATE_SEARCH

@@ -8,8 +8,8 @@ import pytest
 sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 
 from tb.analog import divider_edges, nearest, ripple_delays, wrapped_offset  # noqa: E402
-from tb.results import (RecordError, falls, frequency_from_count, gain_from_counts,  # noqa: E402
-                        level_at, lock_time, parse_figures, rises, sweep_delays)
+from tb.results import (RecordError, code_names, falls, frequency_from_count,  # noqa: E402
+                        gain_from_counts, level_at, lock_time, parse_figures, rises, sweep_delays)
 
 FREF = 192.1875e6
 
@@ -120,3 +120,16 @@ def test_ripple_delays_are_seeded_and_in_range():
     assert ripple_delays(7) == ripple_delays(7)
     assert ripple_delays(7) != ripple_delays(8)
     assert all(80e-12 <= delay <= 250e-12 for delay in ripple_delays(7))
+
+
+FIELDS = {"low": (0x07, 0, {0: "NONE", 1: "ONE"}), "high": (0x70, 4, {0: "NONE", 2: "TWO"})}
+
+
+def test_code_names_read_each_field():
+    assert code_names(0x21, FIELDS) == {"low": "ONE", "high": "TWO"}
+
+
+@pytest.mark.parametrize("value", [0x02, 0x10, 0x08, 0x100, -1, "0x21"])
+def test_unknown_code_or_stray_bit_is_unreadable(value):
+    with pytest.raises(RecordError):
+        code_names(value, FIELDS)

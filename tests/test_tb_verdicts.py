@@ -19,9 +19,10 @@ FAILED = registers.STATUS_SEARCH_FAILED_MASK
 NO_COUNT = registers.STATUS_NO_COUNT_MASK
 
 
-def record(edges, status=LOCKED, outcome="locked", vctrl=0.55, gain=55, status_log=(), **extra):
-    values = {"STATUS": status, "STATE": registers.STATE_LOCKED, "BAND": 6, "TRIM": 4,
-              "COUNT_LO": 0, "COUNT_HI": 8, "FAIL": 0, "GAIN": gain}
+def record(edges, status=LOCKED, outcome="locked", vctrl=0.55, gain=55, status_log=(),
+           state=registers.STATE_LOCKED, fail=0, **extra):
+    values = {"STATUS": status, "STATE": state, "BAND": 6, "TRIM": 4,
+              "COUNT_LO": 0, "COUNT_HI": 8, "FAIL": fail, "GAIN": gain}
     return {"name": "run", "kind": "lock", "fref_hz": FREF, "release_s": 0.1e-6,
             "outcome": outcome, "registers": values, "final_vctrl": vctrl, "end_s": 14e-6,
             "locked_edges": edges, "status_log": list(status_log), **extra}
@@ -118,3 +119,100 @@ def test_unknown_status_value_fails():
 def test_lock_without_a_rise_is_unreadable():
     with pytest.raises(RecordError):
         verdicts.held_lock(record([(0.0, "0")]))
+
+
+def fail_value(reason="NONE", loss="NONE"):
+    return (getattr(registers, f"FAIL_{reason}") << registers.FAIL_REASON_SHIFT
+            | getattr(registers, f"LOSS_{loss}") << registers.FAIL_LOSS_SHIFT)
+
+
+@pytest.mark.parametrize("loss", ["SLIP", "NO_REFERENCE", "NO_COUNT", "TIMEOUT"])
+def test_every_loss_reads_by_name(loss):
+    assert verdicts.fail_names(fail_value("NONE", loss)) == {"reason": "NONE", "loss": loss}
+
+
+@pytest.mark.parametrize("value", [0x07, 0x70, 0x08, 0x80])
+def test_unknown_fail_code_is_unreadable(value):
+    with pytest.raises(RecordError):
+        verdicts.fail_names(value)
+
+
+def lost_record(loss="SLIP", state=registers.STATE_LOST,
+                status=LOCKED & ~registers.STATUS_LOCKED_MASK | LOST,
+                edges=((0.0, "0"), (9e-6, "1"), (12.5e-6, "0")), **extra):
+    extra = {"event": "shift", "event_s": 12e-6, "after_event": "lost", **extra}
+    return record(list(edges), status=status, state=state, fail=fail_value("NONE", loss), **extra)
+
+
+def test_loss_with_its_reason_passes():
+    passed, note = verdicts.lost_with_reason(lost_record(), "SLIP")
+    print(note)
+    assert passed and "SLIP" in note
+
+
+@pytest.mark.parametrize("changes", [
+    {"loss": "NO_COUNT"},
+    {"state": registers.STATE_SEARCH},
+    {"status": LOCKED},
+    {"edges": ((0.0, "0"), (9e-6, "1"))},
+    {"edges": ((0.0, "0"), (9e-6, "1"), (12.5e-6, "0"), (13e-6, "1"))},
+    {"after_event": "timeout"},
+])
+def test_loss_with_a_wrong_reading_fails(changes):
+    passed, note = verdicts.lost_with_reason(lost_record(**changes), "SLIP")
+    print(note)
+    assert not passed
+
+
+def test_loss_of_a_stopped_reference_needs_locked_cleared_in_the_stop():
+    stopped = {"event": "stop", "stop_s": 12e-6, "restart_s": 14e-6}
+    early = lost_record("NO_REFERENCE", **stopped)
+    assert verdicts.lost_with_reason(early, "NO_REFERENCE")[0]
+    late = lost_record("NO_REFERENCE", edges=((0.0, "0"), (9e-6, "1"), (14.5e-6, "0")), **stopped)
+    passed, note = verdicts.lost_with_reason(late, "NO_REFERENCE")
+    assert not passed and "stopped" in note
+
+
+RELOCKED = ("locked", "lost_lock", "search_done", "trim_done")
+
+
+def relock_record(at_loss_status=LOST, final_status=LOCKED | LOST, state=registers.STATE_LOCKED,
+                  fail=fail_value("NONE", "SLIP"), relock="locked"):
+    edges = [(0.0, "0"), (9e-6, "1"), (12.5e-6, "0"), (20e-6, "1")]
+    return record(edges, status=final_status, state=state, fail=fail, event="shift", event_s=12e-6,
+                  after_event="lost", relock=relock,
+                  at_loss={"STATUS": at_loss_status, "STATE": registers.STATE_SEARCH,
+                           "FAIL": fail_value("NONE", "SLIP")})
+
+
+def test_relock_with_cleared_flags_passes():
+    passed, note = verdicts.relock_flags(relock_record(), "locked", "SLIP", "NONE", RELOCKED)
+    print(note)
+    assert passed
+
+
+def test_stale_done_flags_at_the_new_search_fail():
+    done = registers.STATUS_SEARCH_DONE_MASK | registers.STATUS_TRIM_DONE_MASK
+    stale = relock_record(at_loss_status=LOST | done)
+    passed, note = verdicts.relock_flags(stale, "locked", "SLIP", "NONE", RELOCKED)
+    print(note)
+    assert not passed and "search_done" in note
+
+
+def test_failed_relock_with_stale_done_flags_fails():
+    # 0x3e: search done, trim done and search failed at once
+    stale = relock_record(final_status=0x3E, state=registers.STATE_FAILED,
+                          fail=fail_value("NO_COUNT", "NO_COUNT"), relock="failed")
+    stale["locked_edges"] = stale["locked_edges"][:3]
+    failed = ("lost_lock", "search_failed", "no_count")
+    assert not verdicts.relock_flags(stale, "failed", "NO_COUNT", "NO_COUNT", failed)[0]
+    clean = dict(stale, registers=dict(stale["registers"], STATUS=0x2A))
+    assert verdicts.relock_flags(clean, "failed", "NO_COUNT", "NO_COUNT", failed)[0]
+
+
+def test_summary_names_the_loss():
+    lost = lost_record("NO_REFERENCE", outcome="timeout")
+    result = summary(lost)
+    print(result["failure"])
+    assert not result["locked"] and result["loss"] == "NO_REFERENCE"
+    assert result["failure"] == "lost lock (NO_REFERENCE)"

@@ -138,12 +138,12 @@ taken while the dividers ripple errs by one sixteenth at most.
 | Address | Register | Contents |
 |---|---|---|
 | 0x00 | CTRL | enable, start, auto_relock, band_override, trim_override |
-| 0x01 | STATUS | locked, lost_lock (write 1 to clear), search_done, search_failed, trim_done, no_count, timeout, bus_error |
+| 0x01 | STATUS | locked, lost_lock (write 1 to clear), search_done, search_failed, trim_done, no_count, timeout, bus_error; the calibration flags clear when a search begins |
 | 0x02 | STATE | sequencer state |
 | 0x03 | BAND | band override in, band in use out |
 | 0x04 | TRIM | trim override in, trim in use out |
 | 0x05, 0x06 | COUNT_LO, COUNT_HI | last window count in sixteenths |
-| 0x07 | FAIL | reason of a failed search |
+| 0x07 | FAIL | reason of a failed search (bits 2:0) and reason of the last loss of lock (bits 6:4: slip, no reference, no count, time-out) |
 | 0x08 | GAIN | count difference between the high and low forced levels |
 
 `rtl/registers.toml` is the one register description. `rtl/regs_gen.py`
@@ -157,7 +157,7 @@ match. `make lint` runs Verilator with `-Wall`.
 |---|---|
 | `model` | measures every block at the corner (band table of seven bands with the rest from the bank's terms, pump currents against output voltage and trim code, leakage, detector overlap, divider delay and ripple, filter, forcing cell, start-up), fits the model, and locks it from reset under the logic in Icarus and cocotb at 187.5, 192.1875 and 196.875 MHz; prints `bw_mhz`, `pm_deg` and `lock_us` for each reference; runs the C bring-up on the controller model at those references and at references 3% beyond the band range, where it must end in the search-failed code, and prints `bringup_failures`; locks at 195.3125 MHz and prints the random jitter estimate at 6.25 GHz, `jitter_ps`, with the share of the oscillator, the pump and the filter |
 | `loop` | the same fit over the two bands around 6.25 GHz, with the table moved onto a settled tank run of the chosen band at the model's lock point, then two runs. The settling run keeps the bias, detector, pump, filter, forcing cell and last TSPC stages on transistors with a behavioural oscillator and dividers fitted to the settled tank, and runs from the model's settled state after a 75 ps phase error until the model says the offset has settled. Ten reference cycles of the whole loop on transistors follow, preset from the settling run and started with the same error. Prints the settled offset, spread and drift and the pump's own balance (settling run), the tank cycles per fb period, the share of the error corrected, the control-node ripple and power (transistor run), and the largest cycle-by-cycle difference from the model over both |
-| `logic` | the cocotb cases that close the logic around the model on committed test parameter sets in `tests/cases/`, among them the C bring-up driving the register bus cycle by cycle (a normal bring-up, a reference beyond the range and refused writes), and the Icarus reset test; prints `failures` and `reset_unknowns` |
+| `logic` | the cocotb cases that close the logic around the model on committed test parameter sets in `tests/cases/`, among them the C bring-up driving the register bus cycle by cycle (a normal bring-up, a reference beyond the range and refused writes), the loss of lock for each reason and the flags after an automatic relock, and the Icarus reset test; prints `failures` over the cases that `signoff/pending` does not list as misses (rows `logic_case_NAME`), `listed_misses` and `reset_unknowns` |
 | `flow` | runs the logic through the kit's stock OpenROAD flow (`flow/run.sh`) and prints `setup_slack_ns`, `hold_slack_ns`, `route_violations` and `area_um2` from the flow's own reports |
 | `prescaler` | in `signoff/clockgen.toml`, sweeps the prescaler from 5.5 to 6.8 GHz at the smallest tank swing of band 0 at the corner, with the second divider, converter and TSPC stage as its load, and prints `miscounts` |
 | `prescaler` (drawn alone) | in `signoff/prescaler.toml`, `benches/prescaler_alone.py` sweeps the same 14 points with the extracted prescaler as the deck's only cell: driven at 290.7 mV a side, the smallest tank swing found at any corner or crossing, through 200 Ohm rppd resistors, and fed and loaded by the bias cell's and the second divider's devices written flat into the deck from their netlists; prints `miscounts` |
