@@ -17,6 +17,7 @@ sys.path.insert(0, str(BENCHES))
 sys.path.insert(0, str(BENCHES.parent))
 from benchtools import cpu, edges, ngspice  # noqa: E402
 from benchtools.context import Context  # noqa: E402
+from benchtools.spur import spur_dbc  # noqa: E402
 from model import params as loop_params  # noqa: E402
 from model.loop import phase_step_response, settled_state  # noqa: E402
 from model.oscillator import Oscillator  # noqa: E402
@@ -67,6 +68,14 @@ HOLD_SETTLE_LIMIT = 0.5e6
 PRESET_TRIES = 4
 REHOLD_CYCLES = 3
 PRESET_STEP_LIMIT = 0.05
+
+# Settled windows on transistors, ahead of the step
+WINDOW_CYCLES = 4
+SETTLE_WINDOWS = 16
+SETTLE_TOLERANCE = 1e-12
+WINDOW_PAUSE = 0.75
+WINDOW_AGREEMENT = 0.1e-12
+STEP_AGREEMENT = 2e-12
 
 # Detector and pump balance, driven as in the loop
 STATIC_SETTLE = 2
@@ -311,8 +320,14 @@ def hold_lines(setup, preset, prefix=""):
     return lines
 
 
-def start_lines(ctx, setup, fb_late, divided, cycles, stop, max_step):
-    """Place the first reference edge fb_late ahead of an fb edge, and run on for cycles reference periods.
+def reference_vector(ctx, setup, delay):
+    """The reference pulse as an alter vector, its delay taken from the named control vector."""
+    return (f"[ 0 {ctx.vdd} $&{delay} {EDGE:.3e} {EDGE:.3e} {0.5 / setup.fref - EDGE:.6e} "
+            f"{1 / setup.fref:.12e} ]")
+
+
+def place_lines(ctx, setup, fb_late, divided):
+    """Place the first reference edge fb_late ahead of an fb edge, and enable the detector.
 
     The run has paused before the release, whose time the vector release
     holds. divided is an ngspice expression for the fb period. The first fb
@@ -320,17 +335,84 @@ def start_lines(ctx, setup, fb_late, divided, cycles, stop, max_step):
     release, and the detector is enabled half a reference period ahead of it.
     """
     vdd = ctx.vdd
-    pulse = f"[ 0 {vdd} $&ref_delay {EDGE:.3e} {EDGE:.3e} {0.5 / setup.fref - EDGE:.6e} {1 / setup.fref:.12e} ]"
     return [
         f"meas tran fb_last when v(fb)={vdd / 2} rise=LAST",
         f"let divided = {divided}",
         f"let aligned = fb_last + ceil((release + {FB_FIRST / setup.fref:.12e} - fb_last) / divided) * divided",
         f"let ref_delay = aligned - {fb_late + EDGE / 2:.6e}",
         f"let enable_at = aligned - {0.5 / setup.fref:.6e}",
-        f"let end_at = ref_delay + {(cycles - 0.5) / setup.fref:.12e}",
-        f"alter @vref_src[pulse] = {pulse}",
+        f"alter @vref_src[pulse] = {reference_vector(ctx, setup, 'ref_delay')}",
         f"alter @ven_pfd[pulse] = [ 0 {vdd} $&enable_at 50p 50p 1 2 ]",
         'echo "first_reference_s = $&ref_delay"',
+    ]
+
+
+def start_lines(ctx, setup, fb_late, divided, cycles, stop, max_step):
+    """Place the first reference edge fb_late ahead of an fb edge, and run on for cycles reference periods."""
+    return [
+        *place_lines(ctx, setup, fb_late, divided),
+        f"let end_at = ref_delay + {(cycles - 0.5) / setup.fref:.12e}",
+        'echo "end_s = $&end_at"',
+        "delete all",
+        "stop when time > $&end_at",
+        f"stop after {step_bound(stop, max_step)}",
+        "resume",
+    ]
+
+
+def settle_lines(ctx, setup, cycles, stop, max_step):
+    """Run on in windows of WINDOW_CYCLES reference periods until the mean offset settles, then step.
+
+    Each window ends WINDOW_PAUSE of a period after its last reference edge,
+    while the reference is low, and its mean fb-minus-reference offset is
+    echoed. The windows stop once two in a row differ by less than
+    SETTLE_TOLERANCE, or after SETTLE_WINDOWS. The reference delay is then
+    moved STEP earlier and the run goes on for cycles periods from the first
+    moved edge.
+    """
+    period = 1 / setup.fref
+    level = ctx.vdd / 2
+    return [
+        "let window_index = 0",
+        "let window_done = 0",
+        "let window_last = 0",
+        f"while window_index < {SETTLE_WINDOWS}",
+        f"  let window_first = {WINDOW_CYCLES} * window_index",
+        f"  let window_end = ref_delay + (window_first + {WINDOW_CYCLES - 1 + WINDOW_PAUSE}) * {period:.12e}",
+        "  delete all",
+        "  stop when time > $&window_end",
+        f"  stop after {step_bound(stop, max_step)}",
+        "  resume",
+        "",
+        "  * Pair each reference edge of the window with the fb edge nearest it",
+        "  let offset_sum = 0",
+        "  let edge_index = window_first",
+        f"  while edge_index < window_first + {WINDOW_CYCLES}",
+        f"    let ref_from = ref_delay + (edge_index - 0.25) * {period:.12e}",
+        f"    let fb_from = ref_delay + {EDGE / 2:.6e} + (edge_index - 0.5) * {period:.12e}",
+        f"    meas tran window_ref when v(ref)={level} rise=1 td=$&ref_from",
+        f"    meas tran window_fb when v(fb)={level} rise=1 td=$&fb_from",
+        "    let offset_sum = offset_sum + window_fb - window_ref",
+        "    let edge_index = edge_index + 1",
+        "  end",
+        f"  let window_offset = offset_sum / {WINDOW_CYCLES}",
+        '  echo "window_offset_s = $&window_offset"',
+        "  let window_index = window_index + 1",
+        f"  if window_index > 1 & abs(window_offset - window_last) < {SETTLE_TOLERANCE:.3e}",
+        "    let window_done = 1",
+        "    break",
+        "  end",
+        "  let window_last = window_offset",
+        "end",
+        'echo "windows_run = $&window_index"',
+        'echo "windows_settled = $&window_done"',
+        "",
+        f"* Move the reference {STEP * 1e12:.0f} ps earlier while it is low",
+        f"let step_delay = ref_delay - {STEP:.6e}",
+        f"let step_first = step_delay + {WINDOW_CYCLES} * window_index * {period:.12e}",
+        f"let end_at = step_first + {(cycles - 0.5) * period:.12e}",
+        f"alter @vref_src[pulse] = {reference_vector(ctx, setup, 'step_delay')}",
+        'echo "step_reference_s = $&step_first"',
         'echo "end_s = $&end_at"',
         "delete all",
         "stop when time > $&end_at",
@@ -488,11 +570,11 @@ def metered_top(folder):
     return path
 
 
-def block_power(ctx, wave, begin, end):
+def block_power(vdd, wave, begin, end):
     """Mean supply power of each block group over a window, in W."""
     power = {}
     for group, names in POWER_GROUPS.items():
-        power[group] = sum(ctx.vdd * edges.window_mean(wave["time"], wave[meter_name(name)], begin, end)
+        power[group] = sum(vdd * edges.window_mean(wave["time"], wave[meter_name(name)], begin, end)
                            for name in names)
     return power
 
@@ -501,16 +583,88 @@ def meter_name(name):
     return "vmeter_coil#branch" if name == "coil" else f"v.xtop.vmeter_{name}#branch"
 
 
+def tone_peak(time, value, frequency, begin, periods):
+    """Peak amplitude of the component at frequency over whole periods from begin (one-bin DFT).
+
+    The product is integrated on the simulator's own time points, because a
+    uniform resampling would fold the ripple at twice the tank frequency and
+    its sidebands into the bin.
+    """
+    time = np.asarray(time, dtype=float)
+    value = np.asarray(value, dtype=float)
+    if time.ndim != 1 or time.shape != value.shape or time.size < 2:
+        raise edges.MeasurementError("time and value must be equal 1-D arrays of two or more samples")
+    if not (np.all(np.isfinite(time)) and np.all(np.isfinite(value))):
+        raise edges.MeasurementError("waveform holds a non-finite sample")
+    if np.any(np.diff(time) <= 0):
+        raise edges.MeasurementError("time is not strictly increasing")
+    if not frequency > 0 or periods < 1 or periods != int(periods):
+        raise edges.MeasurementError("the tone needs a positive frequency and a whole number of periods")
+    end = begin + periods / frequency
+    if not (time[0] <= begin and end <= time[-1]):
+        raise edges.MeasurementError(f"window {begin:.4e} to {end:.4e} s lies outside the waveform")
+
+    # Take the window's own points and its ends, less the window mean
+    inside = (time > begin) & (time < end)
+    points = np.concatenate([[begin], time[inside], [end]])
+    levels = np.interp(points, time, value)
+    levels = levels - np.trapezoid(levels, points) / (end - begin)
+
+    phase = 2 * np.pi * frequency * (points - begin)
+    in_phase = 2 * np.trapezoid(levels * np.cos(phase), points) / (end - begin)
+    quadrature = 2 * np.trapezoid(levels * np.sin(phase), points) / (end - begin)
+    return float(np.hypot(in_phase, quadrature))
+
+
+def settled_figures(vdd, wave, reference, window_offsets, release, gain, fref, target):
+    """Power, ripple and reference spur over the last two windows, given only when they settled.
+
+    reference holds the reference edges of every window run, in order.
+    """
+    windows = settle_windows(window_offsets)
+    figures = {"transistor_settled": int(windows is not None), "settled_windows": len(window_offsets)}
+    if windows is None:
+        return figures
+    if len(reference) != WINDOW_CYCLES * windows:
+        raise edges.MeasurementError(f"{len(reference)} reference edges in {windows} settle windows")
+
+    # Read whole reference periods centred on the edges of the last two windows
+    periods = 2 * WINDOW_CYCLES
+    begin = reference[-periods] - 0.5 / fref
+    end = begin + periods / fref
+    if begin < release:
+        raise edges.MeasurementError(f"the settled windows begin at {begin:.4e} s, while the filter is held")
+    time = wave["time"]
+    power = -vdd * edges.window_mean(time, wave["vdd#branch"], begin, end)
+    if not power > 0:
+        raise edges.MeasurementError("supply power is not positive")
+    blocks = block_power(vdd, wave, begin, end)
+    ripple = edges.ripple(time, wave["vctrl"], 1 / target, begin, end)
+    component = tone_peak(time, wave["vctrl"], fref, begin, periods)
+    figures.update({
+        "settled_offset_ps": round(window_offsets[-1] * 1e12, 2),
+        "ref_spur_dbc": round(spur_dbc(component, gain, fref), 2),
+        "vctrl_fref_mv": float(f"{component * 1e3:.4g}"),
+        "vctrl_ripple_mv": round(ripple * 1e3, 2),
+        "power_mw": round(power * 1e3, 3),
+        **{f"power_{group}_mw": round(value * 1e3, 3) for group, value in blocks.items()},
+        "power_unmetered_mw": round((power - sum(blocks.values())) * 1e3, 3),
+    })
+    return figures
+
+
 def transistor_deck(ctx, setup, preset, fb_late, cycles, gain):
     """The whole loop on transistors, held at the preset until the tank has settled and runs on target.
 
     The run pauses before the release, corrects the held pump and C1 nodes
     until the held tank lies within tolerance of the target, then places the
-    reference on the held fb edges and goes on.
+    reference on the held fb edges, runs on until the loop has settled and
+    steps the reference for cycles periods.
     """
     vdd = ctx.vdd
     max_step = 1 / setup.target / STEPS_PER_CYCLE
-    stop = setup.stop(cycles) + (PRESET_TRIES - 1) * REHOLD_CYCLES / setup.fref
+    longest = WINDOW_CYCLES * SETTLE_WINDOWS + cycles
+    stop = setup.stop(longest) + (PRESET_TRIES - 1) * REHOLD_CYCLES / setup.fref
     saved = " ".join(vector(name) for name in TRANSISTOR_SAVED + (setup.c1_net,) + setup.well_nets
                      + METER_SAVED)
     top = metered_top(ctx.folder / "transistor")
@@ -552,7 +706,8 @@ def transistor_deck(ctx, setup, preset, fb_late, cycles, gain):
         f"stop after {step_bound(stop, max_step)}",
         f"tran {max_step:.4e} {stop:.6e} 0 {max_step:.4e}",
         *preset_search_lines(setup, preset, gain, saved, stop, max_step),
-        *start_lines(ctx, setup, fb_late, f"{NDIV} / tank_hz", cycles, stop, max_step),
+        *place_lines(ctx, setup, fb_late, f"{NDIV} / tank_hz"),
+        *settle_lines(ctx, setup, cycles, stop, max_step),
         "set wr_singlescale",
         f"wrdata transistor.dat {saved}",
         ".endc",
@@ -610,8 +765,51 @@ def settling_run(ctx, setup, table, varactor_f, preset, cycles):
     return wave, first_reference(log)
 
 
+@dataclass
+class TransistorRun:
+    """Waveforms and log readings of the transistor run."""
+
+    wave: dict
+    first_reference: float
+    step_reference: float
+    window_offsets: list
+    preset_shift: float
+    held_hz: float
+    holds: int
+
+
+def logged(log, name):
+    """Every number the log gives under name."""
+    return [float(value) for value in re.findall(rf"\b{name} = (\S+)", log)]
+
+
+def settle_windows(offsets):
+    """Windows taken until two in a row differ in mean offset by less than SETTLE_TOLERANCE, or None."""
+    for index in range(1, min(len(offsets), SETTLE_WINDOWS)):
+        if abs(offsets[index] - offsets[index - 1]) < SETTLE_TOLERANCE:
+            return index + 1
+    return None
+
+
+def check_windows(log):
+    """Window offsets of the run, once the count it reports agrees with its offsets."""
+    offsets = logged(log, "window_offset_s")
+    run = logged(log, "windows_run")
+    done = logged(log, "windows_settled")
+    steps = logged(log, "step_reference_s")
+    if len(run) != 1 or len(done) != 1 or len(steps) != 1 or len(offsets) != run[0]:
+        raise edges.MeasurementError("transistor run: the log does not report every settle window and the step")
+    expected = settle_windows(offsets)
+    if bool(done[0]) != (expected is not None) or (expected is not None and expected != len(offsets)):
+        raise edges.MeasurementError(f"transistor run: {len(offsets)} windows run, settled {int(done[0])}, "
+                                     "which the window offsets do not give")
+    if expected is None and len(offsets) != SETTLE_WINDOWS:
+        raise edges.MeasurementError(f"transistor run: stopped after {len(offsets)} unsettled windows")
+    return offsets, steps[0]
+
+
 def transistor_run(ctx, setup, preset, fb_late, gain):
-    """Ten cycles of the whole loop, after the held tank was brought within tolerance of the target."""
+    """The whole loop, held until the tank runs on target, then settled in windows and stepped for ten cycles."""
     names = TRANSISTOR_SAVED + (setup.c1_net,) + setup.well_nets + METER_SAVED
     folder = ctx.folder / "transistor"
     deck_text, _ = transistor_deck(ctx, setup, preset, fb_late, TRANSISTOR_CYCLES, gain)
@@ -630,10 +828,11 @@ def transistor_run(ctx, setup, preset, fb_late, gain):
     if "hold rejected" in log:
         raise edges.MeasurementError(f"the held tank stayed {(held[-1] - setup.target) / 1e6:+.2f} MHz off "
                                      f"{setup.target / 1e9:.4f} GHz after {len(held)} presets")
+    offsets, step_reference = check_windows(log)
     wave = ngspice.read_wrdata(folder / "transistor.dat", names)
     check_preset(wave, setup, preset, "transistor run")
     check_end(wave, log, "transistor run")
-    return wave, first_reference(log), shifts[-1], held[-1], len(held)
+    return TransistorRun(wave, first_reference(log), step_reference, offsets, shifts[-1], held[-1], len(held))
 
 
 def static_deck(ctx, fref, trim, vout, ref_times, clock_delay, stop, max_step):
@@ -745,8 +944,8 @@ def model_start(params, fref):
 
 
 def run(ctx, params, params_path, fref=None):
-    """Settling run from the model's settled state after a 75 ps phase step, then ten cycles on
-    transistors alone from the settled filter voltages."""
+    """Settling run from the model's settled state after a 75 ps phase step, then the whole loop on
+    transistors from the settled filter voltages, settled in windows and stepped for ten cycles."""
     start = cpu.seconds()
     fref = fref or getattr(ctx.args, "fref", None) or FREF
     c1_net, well_nets = preset_nets(ctx.netlist)
@@ -815,31 +1014,55 @@ def run(ctx, params, params_path, fref=None):
     static, static_current = static_error(ctx, fref, TRIM, settled["pump"])
     ctx.log(f"loop: settled offset {signed * 1e12:+.2f} ps against the pump's balance at {static * 1e12:+.2f} ps")
 
-    # Ten cycles on transistors alone, from the settled filter voltages, one step off the settled offset
+    # Run the whole loop on transistors from the settled filter voltages, the reference on the settled offset
     setup = Setup(fref, band, TRIM, c1_net, well_nets, getattr(ctx.args, "hold", None) or HOLD)
     preset = {c1_net: settled[settling_setup.c1_net], "pump": settled["pump"], "vctrl": settled["vctrl"]}
     preset.update({net: settled["vctrl"] for net in well_nets})
     began = cpu.seconds()
-    wave, first_ref, preset_shift, held, tries = transistor_run(ctx, setup, preset, signed + STEP, gain)
+    result = transistor_run(ctx, setup, preset, signed, gain)
     transistor_cpu = cpu.seconds() - began
-    reference, transistor_offsets = offsets_of(ctx, wave, setup, first_ref, TRANSISTOR_CYCLES)
+    wave, window_offsets = result.wave, result.window_offsets
     time = wave["time"]
+
+    # Check the settle windows against the waveform
+    windows = len(window_offsets)
+    window_reference, offsets_before = offsets_of(ctx, wave, setup, result.first_reference, WINDOW_CYCLES * windows)
+    means = offsets_before.reshape(windows, WINDOW_CYCLES).mean(axis=1)
+    if np.max(np.abs(means - window_offsets)) > WINDOW_AGREEMENT:
+        raise edges.MeasurementError("transistor run: the window offsets of the run and of its waveform differ by "
+                                     f"{np.max(np.abs(means - window_offsets)) * 1e12:.2f} ps")
+    np.savetxt(ctx.folder / "settle_offsets.csv", np.column_stack([window_reference, offsets_before]),
+               delimiter=",", header="reference_edge_s,offset_s", comments="")
+    readings = settled_figures(ctx.vdd, wave, window_reference, window_offsets, setup.release, gain, fref,
+                               setup.target)
+    ctx.log(f"loop: transistor run, {windows} windows of {WINDOW_CYCLES} cycles, mean offsets "
+            + " ".join(f"{value * 1e12:+.2f}" for value in window_offsets) + " ps, "
+            + (f"settled after {windows} windows" if readings["transistor_settled"]
+               else f"not settled within {SETTLE_WINDOWS} windows, so no power, ripple or spur is given"))
+    if readings["transistor_settled"]:
+        ctx.log("loop: settled power by block "
+                + ", ".join(f"{name[6:-3]} {value:.3f}" for name, value in readings.items()
+                            if name.startswith("power_") and name != "power_mw")
+                + f" mW, total {readings['power_mw']:.3f} mW, ripple {readings['vctrl_ripple_mv']:.2f} mV, "
+                f"vctrl at the reference {readings['vctrl_fref_mv'] * 1e3:.2f} uV, giving "
+                f"{readings['ref_spur_dbc']:.2f} dBc with {gain / 1e6:.0f} MHz/V")
+
+    # Read the ten cycles after the step, whose first edge must come one step early
+    reference, transistor_offsets = offsets_of(ctx, wave, setup, result.step_reference, TRANSISTOR_CYCLES)
+    moved = 1 / fref - (reference[0] - window_reference[-1])
+    if abs(moved - STEP) > STEP_AGREEMENT:
+        raise edges.MeasurementError(f"transistor run: the reference moved {moved * 1e12:.1f} ps at the step, "
+                                     f"{STEP * 1e12:.0f} ps placed")
     tank = edges.differential_crossings(time, wave["tankp"], wave["tankn"])
     feedback = edges.crossings(time, wave["fb"], ctx.vdd / 2, "rise")
     counts = edges.cycle_counts(tank, feedback[(feedback >= reference[0] - 0.5 / fref)
                                               & (feedback <= reference[-1] + 0.5 / fref)])
     miscounts = int(np.count_nonzero(counts != NDIV))
-    correction = edges.correction(transistor_offsets, signed)
+
+    # Take the correction against the last window's mean before the step, the transistors' settled offset
+    correction = edges.correction(transistor_offsets, window_offsets[-1])
     begin, end = reference[-LAST - 1], reference[-1]
     tank_error = edges.frequency_error(tank, begin, end, setup.target)
-    ripple = edges.ripple(time, wave["vctrl"], 1 / setup.target, begin, end)
-    power = -ctx.vdd * edges.window_mean(time, wave["vdd#branch"], begin, end)
-    if not power > 0:
-        raise edges.MeasurementError("supply power is not positive")
-    blocks = block_power(ctx, wave, begin, end)
-    unmetered = power - sum(blocks.values())
-    ctx.log("loop: power by block " + ", ".join(f"{group} {value * 1e3:.3f}" for group, value in blocks.items())
-            + f" mW, {unmetered * 1e3:+.3f} mW outside the meters")
     model_ten = np.asarray(phase_step_response(params, fref, band, TRIM,
                                                step_s=transistor_offsets[0] - state["offset_s"],
                                                cycles=TRANSISTOR_CYCLES))
@@ -847,11 +1070,10 @@ def run(ctx, params, params_path, fref=None):
     model_correction = edges.correction(model_ten, state["offset_s"])
     np.savetxt(ctx.folder / "transistor_offsets.csv", np.column_stack([reference, transistor_offsets, model_ten]),
                delimiter=",", header="reference_edge_s,offset_s,model_offset_s", comments="")
-    ctx.log(f"loop: transistor run, {TRANSISTOR_CYCLES} cycles in {transistor_cpu:.0f} s of CPU: offsets "
-            + " ".join(f"{value * 1e12:+.1f}" for value in transistor_offsets)
+    ctx.log(f"loop: transistor run, {TRANSISTOR_CYCLES} cycles after the step, whole run in {transistor_cpu:.0f} s "
+            "of CPU: offsets " + " ".join(f"{value * 1e12:+.1f}" for value in transistor_offsets)
             + f" ps, tank cycles per fb period {counts.min()} to {counts.max()}, correction {correction * 100:.1f}% "
-            f"(model {model_correction * 100:.1f}%), model error {transistor_error * 100:.2f}%, "
-            f"ripple {ripple * 1e3:.2f} mV, power {power * 1e3:.3f} mW")
+            f"(model {model_correction * 100:.1f}%), model error {transistor_error * 100:.2f}%")
 
     figures = {
         "band": band,
@@ -870,9 +1092,9 @@ def run(ctx, params, params_path, fref=None):
         "static_error_ps": round(static * 1e12, 2),
         "static_icp_ua": round(static_current * 1e6, 2),
         "offset_vs_pump_ps": round(abs(signed - static) * 1e12, 2),
-        "transistor_holds": tries,
-        "transistor_preset_shift_mv": round(preset_shift * 1e3, 2),
-        "held_tank_error_mhz": round((held - setup.target) / 1e6, 3),
+        "transistor_holds": result.holds,
+        "transistor_preset_shift_mv": round(result.preset_shift * 1e3, 2),
+        "held_tank_error_mhz": round((result.held_hz - setup.target) / 1e6, 3),
         "transistor_first_offset_ps": round(transistor_offsets[0] * 1e12, 2),
         "transistor_last_offset_ps": round(transistor_offsets[-1] * 1e12, 2),
         "miscounts": miscounts,
@@ -881,10 +1103,7 @@ def run(ctx, params, params_path, fref=None):
         "transistor_model_error_pct": round(transistor_error * 100, 2),
         "model_error_pct": round(max(settling_error, transistor_error) * 100, 2),
         "tank_error_mhz": round(abs(tank_error) / 1e6, 4),
-        "vctrl_ripple_mv": round(ripple * 1e3, 2),
-        "power_mw": round(power * 1e3, 3),
-        **{f"power_{group}_mw": round(value * 1e3, 3) for group, value in blocks.items()},
-        "power_unmetered_mw": round(unmetered * 1e3, 3),
+        **readings,
         "transistor_cpu_s": round(transistor_cpu),
         "loop_cpu_s": round(cpu.seconds() - start),
     }

@@ -905,6 +905,102 @@ of cells in a 155,298 um2 core, for 339 s of CPU and 205 s of wall time on
 two threads. The first configuration took 14.9 CPU minutes. Mapping for area
 and padding the cells in placement brought it to about 5.7.
 
+Settled power, ripple and reference spur on transistors
+-------------------------------------------------------
+
+The transistor run read power, power by block and the control-node ripple
+over the last eight of its ten cycles, while the loop corrected its 75 ps
+step, and the reference spur was only known from the pump bench. The run now
+releases its filter with the first reference edge on the settling run's
+offset and no step, and runs on in windows of four reference cycles, at most
+sixteen. Its control script pairs each reference edge with its fb edge,
+compares each window's mean offset with the one before, and stops once the
+two differ by less than 1 ps. Power, power by block, the ripple and the
+control voltage's component at the reference frequency are read over the
+eight whole reference periods of the last two windows. The component is a
+one-bin DFT on the simulator's own time points, so that the ripple at twice
+the tank frequency does not fold into the bin. The spur follows from it with
+the settled tank's gain at the lock point, by the narrow-band FM formula of
+the pump bench. Only then does the run move the reference 75 ps earlier, and
+the ten cycles after that give the count, the correction and the model
+comparison as before. The correction is taken against the last window's mean
+offset. When the windows run out first, the bench prints
+``transistor_settled = 0`` and no power, ripple or spur, so those rows fail as
+missing. The project row ``loop_spur`` holds the spur to -42 dBc at every
+corner, beside the pump bench's ``ref_spur``.
+
+The first version allowed eight windows. At slow the mean offset still moved
+2.44 ps between the last two, so the run gave no figures. The held tank had
+been accepted 0.74 MHz fast, but it kept speeding up after the release: at a
+fixed vctrl, through the settled tank's 322 MHz/V, it gained 3.0 MHz from 21
+to 205 ns of the run, against 0.19 and 0.10 MHz at tt and fast. With sixteen
+windows allowed, slow settled after ten.
+
+Runs of ``python3 benches/model.py --loop --corner C`` on the working tree
+after commits d9a1270 (tt), 6638770 (fast) and, with sixteen windows and the
+slow fit of the eight-window run (``benches/loop.py --params``), after
+6638770 (slow):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - slow
+     - fast
+   * - windows run
+     - 2
+     - 10
+     - 2
+   * - settled offset (ps)
+     - -2.74
+     - -51.15
+     - -0.61
+   * - power (mW)
+     - 13.461
+     - 12.744
+     - 13.901
+   * - vctrl ripple (mV)
+     - 12.93
+     - 11.36
+     - 15.58
+   * - vctrl at the reference (uV)
+     - 102.0
+     - 435.2
+     - 117.5
+   * - reference spur in the loop (dBc)
+     - -80.46
+     - -68.90
+     - -78.31
+   * - correction, transistors and model (%)
+     - 29.9 and 28.9
+     - 20.1 and 21.1
+     - 39.1 and 38.9
+   * - model error after the step (%)
+     - 2.85
+     - 10.99
+     - 1.46
+   * - transistor run CPU (s)
+     - 195
+     - 582
+     - 191
+
+At tt the settled power splits into oscillator and coil 3.049, buffer
+4.418, prescaler 3.228, divider 1.306, converter 0.511, TSPC stages 0.046,
+detector 0.099, pump 0.412, forcing cell 0.000 and bias 0.392 mW, with
+nothing outside the meters.
+
+At slow the transistor loop settles 51 ps early, where the settling run
+settles at -14.33 ps and the detector and pump balance at -5.60 ps at the
+same pump voltage (slope 72.5 uA). The difference is a net charge of about
+3.3 fC a cycle, some 640 nA drawn from the filter that the settling run's
+behavioural oscillator does not draw. It has not been traced; the
+varactors' and the forcing switches' leakage at 125 C are the candidates. The pump then fires a net pulse
+each cycle, which is why the spur at slow lies 16 dB above the pump bench's
+-85.02 dBc (clean-clone CI run of commit fdb34be). No row holds the settled
+offset at slow; the drift of the leakage with voltage is part of review item
+V13.
+
 Loss of lock, search flags and the stall flag
 ---------------------------------------------
 

@@ -282,9 +282,14 @@ run on a clean clone. Only V15 is closed so far. Each open item stands in ``sign
      - Power and ripple are read while the loop corrects its 75 ps step, and the reference spur is
        never measured in the loop.
      - medium
-     - Open. Settled cycles on transistors before the step, with power, ripple and the spur read
-       there.
-     - Open: rows for the settled power and the loop's spur at every corner.
+     - The transistor run releases its filter with no step and runs four-cycle windows, at most
+       sixteen, until the mean offset moves less than 1 ps between two. Power, ripple and the
+       control voltage's component at the reference, turned into a spur with the oscillator's
+       gain, are read there, and only then comes the 75 ps step.
+     - Rows ``power`` (tt) and ``vctrl_ripple`` read the settled windows, and the project row
+       ``loop_spur`` (at most -42 dBc) holds the loop's spur at every corner: -80.46, -68.90 and
+       -78.31 dBc at tt, slow and fast in hand runs of the loop bench (design notes). The
+       clean-clone CI run in the README gives them again.
    * - V12
      - Within a band the oscillator's gain halves over the control window, while bandwidth and
        margin are judged at three lock points and the transistor loop runs at a fixed trim.

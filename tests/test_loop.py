@@ -181,3 +181,91 @@ def test_preset_search_gives_up_on_a_tank_out_of_reach(tmp_path):
 def test_first_reference_must_be_reported():
     with pytest.raises(MeasurementError):
         loop.first_reference("held_tank_hz = 6.25e9")
+
+
+def test_tone_peak_reads_a_sine_over_whole_periods():
+    fref = 195.3125e6
+    rng = np.random.default_rng(3)
+    time = np.cumsum(rng.uniform(1e-12, 5e-12, 40000))
+    ripple = 6e-3 * np.sin(2 * np.pi * 64 * fref * time)
+    value = 0.54 + 2.5e-3 * np.sin(2 * np.pi * fref * time + 0.7) + 1e-3 * np.cos(2 * np.pi * 2 * fref * time) + ripple
+    begin = time[0] + 3e-9
+    assert loop.tone_peak(time, value, fref, begin, 8) == pytest.approx(2.5e-3, rel=1e-3)
+    assert loop.tone_peak(time, value - 2.5e-3 * np.sin(2 * np.pi * fref * time + 0.7), fref, begin, 8) < 2e-6
+
+
+def test_tone_peak_refuses_a_window_past_the_waveform():
+    time = np.linspace(0, 20e-9, 2001)
+    with pytest.raises(MeasurementError):
+        loop.tone_peak(time, np.sin(2 * np.pi * 195.3125e6 * time), 195.3125e6, 0.0, 8)
+    with pytest.raises(MeasurementError):
+        loop.tone_peak(time, np.sin(2 * np.pi * 195.3125e6 * time), 195.3125e6, 0.0, 1.5)
+
+
+@pytest.mark.parametrize("offsets, windows", [
+    ([20e-12, 20.5e-12], 2),
+    ([30e-12, 24e-12, 21e-12, 20.2e-12, 19.9e-12], 4),
+    ([2e-12 * index for index in range(loop.SETTLE_WINDOWS)], None),
+    ([2e-12 * index for index in range(loop.SETTLE_WINDOWS)] + [2e-12 * loop.SETTLE_WINDOWS - 0.9e-12], None),
+])
+def test_settle_windows_stop_at_the_first_pair_within_a_picosecond(offsets, windows):
+    assert loop.settle_windows(offsets) == windows
+
+
+def settle_log(offsets, settled):
+    lines = [f"window_offset_s = {value:.6e}" for value in offsets]
+    lines += [f"windows_run = {len(offsets)}", f"windows_settled = {settled}", "step_reference_s = 1.2e-07"]
+    return "\n".join(lines)
+
+
+def test_check_windows_takes_a_count_that_its_offsets_give():
+    assert loop.check_windows(settle_log([30e-12, 24e-12, 23.5e-12], 1)) == ([30e-12, 24e-12, 23.5e-12], 1.2e-07)
+    offsets = [2e-12 * index for index in range(loop.SETTLE_WINDOWS)]
+    assert loop.check_windows(settle_log(offsets, 0))[0] == pytest.approx(offsets, abs=1e-18)
+    with pytest.raises(MeasurementError):
+        loop.check_windows(settle_log([30e-12, 24e-12, 23.5e-12], 0))
+    with pytest.raises(MeasurementError):
+        loop.check_windows(settle_log([30e-12, 24e-12], 1))
+    with pytest.raises(MeasurementError):
+        loop.check_windows(settle_log([30e-12, 24e-12, 23.5e-12], 1).replace("step_reference_s", "step"))
+
+
+def settled_wave(fref, windows):
+    """A locked loop's waveforms over the settle windows, each meter drawing 1 mA."""
+    time = np.linspace(0, (loop.WINDOW_CYCLES * windows + 1) / fref, 20000 * windows)
+    wave = {"time": time,
+            "vctrl": 0.54 + 40e-6 * np.sin(2 * np.pi * fref * time) + 5e-3 * np.sin(2 * np.pi * 64 * fref * time),
+            "vdd#branch": np.full(time.size, -12e-3)}
+    for name in loop.METERED + ("coil",):
+        wave[loop.meter_name(name)] = np.full(time.size, 1e-3)
+    reference = 0.5 / fref + np.arange(loop.WINDOW_CYCLES * windows) / fref
+    return wave, reference
+
+
+def test_settled_figures_are_read_over_the_last_two_windows():
+    fref = 195.3125e6
+    wave, reference = settled_wave(fref, 3)
+    figures = loop.settled_figures(1.2, wave, reference, [30e-12, 22e-12, 21.6e-12], 0.0, 360e6, fref, 32 * fref)
+    assert figures["transistor_settled"] == 1 and figures["settled_windows"] == 3
+    assert figures["settled_offset_ps"] == 21.6
+    assert figures["power_mw"] == pytest.approx(14.4)
+    assert figures["power_oscillator_mw"] == pytest.approx(2.4)
+    assert figures["power_unmetered_mw"] == pytest.approx(14.4 - 15 * 1.2)
+    assert figures["vctrl_fref_mv"] == pytest.approx(0.04, rel=1e-3)
+    assert figures["ref_spur_dbc"] == pytest.approx(20 * np.log10(360e6 * 40e-6 / fref / 2), abs=0.01)
+    assert figures["vctrl_ripple_mv"] == pytest.approx(10, rel=0.02)
+
+
+def test_settled_figures_give_nothing_before_the_loop_settles():
+    fref = 195.3125e6
+    wave, reference = settled_wave(fref, loop.SETTLE_WINDOWS)
+    offsets = [2e-12 * index for index in range(loop.SETTLE_WINDOWS)]
+    figures = loop.settled_figures(1.2, wave, reference, offsets, 0.0, 360e6, fref, 32 * fref)
+    assert figures == {"transistor_settled": 0, "settled_windows": loop.SETTLE_WINDOWS}
+
+
+def test_settled_figures_are_never_read_while_the_filter_is_held():
+    fref = 195.3125e6
+    wave, reference = settled_wave(fref, 2)
+    with pytest.raises(MeasurementError):
+        loop.settled_figures(1.2, wave, reference, [22e-12, 21.6e-12], 2 / fref, 360e6, fref, 32 * fref)
