@@ -1232,18 +1232,18 @@ Clean-clone runs on the way
 CPU time of each bench
   Every bench prints ``cpu_s`` (user and system time of the bench and of
   every simulation it waited for), and each ngspice run logs its own. The
-  table below is from the clean-clone run of commit fdb34be, with the jitter
-  estimate and the C bring-up in the model bench, the bring-up cases in the
-  logic bench and the bench ``flow``. Its whole ``.ci/run`` took 100.4 CPU
-  minutes, and that of commit 5cc4451, the first with these parts, 93.1.
-  Commit 669042c, without them, took 113.6 on a busier host. The benches add
-  up to 5,953 s of it, and the rest went to the build, the tests, DRC, LVS and
-  signoff itself. The model bench went from about 190 s to about 280 s a
-  corner, most of the difference the kicked transient of the jitter estimate,
-  and the flow took 379 s. The prescaler's two layout faults are judged by
-  LVS, which prints no CPU time.
+  table below is from the clean-clone run of commit bebce4a, with the
+  settled windows of the transistor run, the loss-of-lock cases of the logic
+  bench and the drawn prescaler's bench alone in its analog configuration.
+  Its whole ``.ci/run`` took 109.9 CPU minutes, against 100.4 for commit
+  fdb34be before these parts. The benches add up to 6,501 s of it, and the
+  rest went to the build, the tests, DRC, LVS and signoff itself. The loop
+  bench at slow went from 486 to 799 s, because its transistor run needs ten
+  settle windows there (two at tt and fast), and the flow from 379 to 517 s.
+  The prescaler's bench alone took 66 s at slow. The prescaler's two layout
+  faults are judged by LVS, which prints no CPU time.
 
-Made by ``doc/plots/cpu_table.py`` from the clean-clone CI run of commit fdb34be. Each cell is the ``cpu_s`` that
+Made by ``doc/plots/cpu_table.py`` from the clean-clone CI run of commit bebce4a. Each cell is the ``cpu_s`` that
 the bench printed (user and system time of the bench and its simulations, in s).
 
 .. list-table::
@@ -1254,86 +1254,86 @@ the bench printed (user and system time of the bench and its simulations, in s).
      - slow
      - fast
    * - clockgen: bias
-     - 2
+     - 1
      - 1
      - 1
    * - clockgen: cml_divider
-     - 63
-     - 52
+     - 56
+     - 57
      - 58
    * - clockgen: cml_to_cmos
      - 18
+     - 17
      - 18
-     - 22
    * - clockgen: flow
-     - 379
+     - 517
      -
      -
    * - clockgen: logic
-     - 128
+     - 119
      -
      -
    * - clockgen: loop
-     - 449
-     - 486
-     - 434
+     - 495
+     - 799
+     - 483
    * - clockgen: loopfilter
      - 2
-     - 2
-     - 2
+     - 1
+     - 1
    * - clockgen: model
-     - 278
-     - 272
-     - 279
+     - 315
+     - 310
+     - 321
    * - clockgen: osc
-     - 93
-     - 92
-     - 98
+     - 101
+     - 99
+     - 103
    * - clockgen: outbuf
-     - 9
-     - 7
      - 8
+     - 7
+     - 6
    * - clockgen: prescaler
      -
-     - 95
+     - 110
      -
    * - clockgen: pump
-     - 16
-     - 21
-     - 17
+     - 18
+     - 22
+     - 18
    * - clockgen: pump, 12 mismatch samples (sum)
-     - 262
-     - 266
-     - 249
+     - 279
+     - 256
+     - 201
    * - clockgen: sensitivity
-     - 172
-     - 172
-     - 163
+     - 146
+     - 150
+     - 148
    * - clockgen: spur
-     - 40
-     - 48
-     - 42
+     - 44
+     - 51
+     - 46
    * - clockgen: tspc_divider
+     - 25
+     - 24
      - 19
-     - 21
-     - 20
    * - clockgen: vforce
-     - 7
+     - 8
+     - 8
      - 9
-     - 11
    * - clockgen: fault pump_trim_bits_swapped, model
-     - 311
-     - 301
-     - 329
+     - 302
+     - 295
+     - 328
    * - clockgen: fault logic_coarse_select, its command
-     - 12
+     - 14
      -
      -
    * - prescaler: prescaler
      -
-     - 97
+     - 66
      -
    * - all bench runs above
-     - 5,953 in all
+     - 6,501 in all
      -
      -

@@ -277,7 +277,8 @@ run on a clean clone. Only V15 is closed so far. Each open item stands in ``sign
        and the bias cell are their netlists' devices written flat into the deck.
      - ``signoff sim signoff/prescaler.toml prescaler --corner slow`` on the working tree after
        a33adb6: ``row prescaler_range, met: 0 points (at most 0) at slow`` with no note of
-       undrawn cells. The clean-clone CI run in the README gives the row again.
+       undrawn cells. In the clean-clone CI run of commit bebce4a ``signoff/prescaler.toml``
+       ended SIGNOFF PASS, and so did its ``--release`` run.
    * - V11
      - Power and ripple are read while the loop corrects its 75 ps step, and the reference spur is
        never measured in the loop.
@@ -288,8 +289,9 @@ run on a clean clone. Only V15 is closed so far. Each open item stands in ``sign
        gain, are read there, and only then comes the 75 ps step.
      - Rows ``power`` (tt) and ``vctrl_ripple`` read the settled windows, and the project row
        ``loop_spur`` (at most -42 dBc) holds the loop's spur at every corner: -80.46, -68.90 and
-       -78.31 dBc at tt, slow and fast in hand runs of the loop bench (design notes). The
-       clean-clone CI run in the README gives them again.
+       -78.31 dBc at tt, slow and fast in hand runs of the loop bench (design notes), and
+       -80.45, -68.9 and -78.31 dBc in the clean-clone CI run of commit bebce4a, with the
+       settled power at tt 13.461 mW.
    * - V12
      - Within a band the oscillator's gain halves over the control window, while bandwidth and
        margin are judged at three lock points and the transistor loop runs at a fixed trim.
@@ -319,7 +321,9 @@ run on a clean clone. Only V15 is closed so far. Each open item stands in ``sign
      - Logic bench cases ``loss_slip``, ``loss_no_reference``, ``loss_no_count``,
        ``loss_timeout`` and ``relock_flags`` pass (hand run on the working tree after 2187a1f:
        failures 0, listed_misses 1, design notes), and the flow meets timing with the new
-       constraint. The clean-clone CI run in the README runs them again.
+       constraint. In the clean-clone CI run of commit bebce4a ``logic_bench`` printed 0
+       failures with band_shift listed apart, and the flow 0.06 ns of setup and 0.10 ns of
+       hold slack.
    * - V15
      - A clean-clone ``time bash .ci/run`` took 277 CPU minutes, more than a two-core machine can
        give in CI's 120 minutes.
@@ -335,7 +339,8 @@ run on a clean clone. Only V15 is closed so far. Each open item stands in ``sign
      - A clean-clone ``time bash .ci/run`` of commit 669042c took 113.6 CPU minutes and 26.5
        minutes of wall time on 8 cores (README, and each bench in the design notes). Later runs
        of commits 94bacbc and 72dd058, which changed only documents and one unit test, took 107.7
-       and 104.5 CPU minutes.
+       and 104.5 CPU minutes. With the jitter estimate and the flow, the run of commit bebce4a
+       took 109.9 CPU minutes, within the 170 allowed for everything.
    * - V16
      - The model's command line exits 0 when the lock fails (170 and 212 MHz print search_failed).
      - low

@@ -46,8 +46,10 @@ def test_top_level_counts_every_tspc_stage():
 
 def test_register_table_holds_every_field():
     text = datasheet.register_table(ROOT / "rtl" / "registers.toml")
-    for name in ("CTRL", "STATUS", "bus_error", "GAIN"):
+    for name in ("CTRL", "STATUS", "bus_error", "GAIN", "NO_REFERENCE", "OUT_OF_RANGE", "ACQUIRE"):
         assert name in text
+    assert "     - 7:0\n     - dcount" in text
+    assert "     - 6:4\n     - loss" in text
 
 
 def test_rows_table_marks_status_and_source(tmp_path):

@@ -235,16 +235,28 @@ def rows_table(rows, values, status, cells, drawn_values):
     return table(["Row", "Limit", "Unit", "tt", "slow", "fast", "From", "Status"], body)
 
 
+CODE_TABLES = (("state", "STATE.state"), ("fail", "FAIL.reason"), ("loss", "FAIL.loss"))
+
+
 def register_table(description):
     data = tomllib.loads(Path(description).read_text())
     body = []
     for register in data["register"]:
         for field in register["field"]:
-            low, high = field["bits"]
+            high, low = field["bits"]
             bits = f"{high}" if high == low else f"{high}:{low}"
             body.append([f"0x{register['address']:02X}", register["name"], bits, field["name"],
                          field["access"], f"{field.get('reset', 0)}", field["summary"]])
-    return table(["Address", "Register", "Bits", "Field", "Access", "Reset", "Function"], body)
+    text = table(["Address", "Register", "Bits", "Field", "Access", "Reset", "Function"], body)
+
+    # Add the code tables that the fields refer to
+    for key, field in CODE_TABLES:
+        if key not in data:
+            raise DatasheetError(f"{description} has no [{key}] table")
+        codes = sorted(data[key].items(), key=lambda item: item[1])
+        text += f"\n\nCodes of {field} (``[{key}]``):\n\n" + table(["Code", "Name"],
+                                                                     [[f"{value}", name] for name, value in codes])
+    return text
 
 
 def power_table(lines):

@@ -69,7 +69,7 @@ def lock_transient(folder, run):
              label="settling run (behavioural oscillator and dividers)")
     top.plot(np.arange(len(settling)), settling[:, 2] * 1e12, "--", color="0.3", label="model")
     top.plot(np.arange(len(transistor)), transistor[:, 1] * 1e12, "s", markersize=4,
-             label="ten cycles on transistors alone")
+             label="whole loop on transistors, ten cycles after its settled windows")
     top.axhline(0, color="0.6", linewidth=0.8)
     top.legend(fontsize=7)
     top.set_ylabel("fb - ref (ps)")

@@ -29,7 +29,7 @@ are missing and says which tool or kit is missing.
 
 | Command | What it does |
 |---|---|
-| `make run` | fits the model at tt from the block benches, locks it from reset under the logic at three references, then fits it again and makes the loop bench's two runs from the model's settled state (12 CPU minutes at tt in the clean-clone run of fdb34be) |
+| `make run` | fits the model at tt from the block benches, locks it from reset under the logic at three references, then fits it again and makes the loop bench's two runs from the model's settled state (13.5 CPU minutes at tt in the clean-clone run of bebce4a) |
 | `make test` | runs the pytest tests of the model, the measurement code and the cocotb helpers |
 
 `make run CORNER=slow` runs the same at another corner. The model also runs
@@ -54,7 +54,7 @@ bias_start down are the project's own, and the others are the
 specification's. The datasheet (`doc/datasheet.rst`) gives the same rows with
 their limits, power by block and area.
 
-Made by `doc/plots/results_table.py` from `signoff run signoff/clockgen.toml, in .ci/run on a clean clone of commit fdb34be`. A range is the least and greatest of the mismatch samples, and a blank cell is a corner that the row does not cover.
+Made by `doc/plots/results_table.py` from `signoff run signoff/clockgen.toml, in .ci/run on a clean clone of commit bebce4a`. A range is the least and greatest of the mismatch samples, and a blank cell is a corner that the row does not cover.
 
 | Row | tt | slow | fast | Unit | Netlist |
 |---|---|---|---|---|---|
@@ -62,25 +62,25 @@ Made by `doc/plots/results_table.py` from `signoff run signoff/clockgen.toml, in
 | range_high | 6.6612 | 6.4676 | 6.8309 | GHz | schematic |
 | band_overlap | 0.587 | 0.494 | 0.671 | band | schematic |
 | prescaler_range |  | 0 |  | points | schematic |
-| jitter | 1.0097 | 1.0372 | 0.9914 | ps | schematic |
-| jitter_stretch | 1.0097 | 1.0372 | 0.9914 | ps | schematic |
+| jitter | 1.0097 | 1.0383 | 0.9862 | ps | schematic |
+| jitter_stretch | 1.0097 | 1.0383 | 0.9862 | ps | schematic |
 | bandwidth | 2.4203 to 2.7055 | 2.6056 to 2.8676 | 2.5292 to 2.9865 | MHz | schematic |
 | phase_margin | 59.64 to 60.4 | 57.85 to 58.93 | 59.52 to 60.15 | deg | schematic |
 | lock_time | 10.855 to 11.397 | 10.786 to 11.397 | 10.53 to 11.119 | us | schematic |
-| ref_spur | -83.64 | -85.02 | -82.11 | dBc | schematic |
-| ref_spur_stretch | -83.64 | -85.02 | -82.11 | dBc | schematic |
+| ref_spur | -83.65 | -85.02 | -82.11 | dBc | schematic |
+| ref_spur_stretch | -83.65 | -85.02 | -82.11 | dBc | schematic |
 | static_error | 17.14 | 16.67 | 14.293 | ps | schematic |
 | static_error_mismatch | 12.093 to 27.08 | 10.223 to 25.261 | 8.792 to 24.711 | ps | schematic |
-| power | 13.462 |  |  | mW | schematic |
+| power | 13.461 |  |  | mW | schematic |
 | lock_typical | 2.77 |  |  | ps | schematic |
 | settle_typical | 1.5 |  |  | ps | schematic |
 | lock_corners | 2.77 | 14.33 | 0.4 | ps | schematic |
 | settle_corners | 1.5 | 1.89 | 1.59 | ps | schematic |
-| model_agreement | 8.99 | 17.19 | 10.87 | % | schematic |
-| logic_bench | 1 |  |  | tests | configured |
+| model_agreement | 8.99 | 11.02 | 10.87 | % | schematic |
+| logic_bench | 0 |  |  | tests | configured |
 | logic_reset | 0 |  |  | outputs | configured |
-| flow_setup | 0.05 |  |  | ns | configured |
-| flow_hold | 0.09 |  |  | ns | configured |
+| flow_setup | 0.06 |  |  | ns | configured |
+| flow_hold | 0.1 |  |  | ns | configured |
 | flow_drc | 0 |  |  | violations | configured |
 | bias_start | 168.5 | 215.5 | 132.5 | ns | schematic |
 | vforce_settle | 34.94 | 38.91 | 49.19 | ns | schematic |
@@ -93,10 +93,11 @@ Made by `doc/plots/results_table.py` from `signoff run signoff/clockgen.toml, in
 | pump_node | 1.0376 | 1.0763 | 1.0055 | pF | schematic |
 | control_node | 1.1091 | 1.2123 | 1.0096 | pF | schematic |
 | lock_drift | 0.61 | 0.74 | 0.82 | ps | schematic |
-| offset_vs_pump | 6.6 | 8.73 | 4.92 | ps | schematic |
-| vctrl_ripple | 12.9 | 11.52 | 15.49 | mV | schematic |
+| offset_vs_pump | 6.6 | 8.69 | 4.92 | ps | schematic |
+| vctrl_ripple | 12.93 | 11.36 | 15.58 | mV | schematic |
+| loop_spur | -80.45 | -68.9 | -78.31 | dBc | schematic |
 | transistor_count | 0 | 0 | 0 | periods | schematic |
-| transistor_correction | 29.3 | 36.7 | 39.6 | % | schematic |
+| transistor_correction | 29.9 | 20.1 | 39.1 | % | schematic |
 | prescaler_sensitivity | 147.6 | 219 | 265.6 | mV | schematic |
 | bringup | 0 | 0 | 0 | runs | schematic |
 
@@ -184,32 +185,34 @@ its bench holds. Both configurations simulate the extracted prescaler in every
 bench that uses it.
 
 The design is not released. `signoff run --release` on the clean clone of
-commit 5cc4451, after its CI run, ended SIGNOFF FAIL for both
-configurations, because a release allows nothing open. The rows that failed
-there are the ones that stay open in the CI run of fdb34be above:
+commit bebce4a, after its CI run, ended as follows. A release allows nothing
+open, so the clock synthesiser's configuration fails on the one row that the
+CI run above left open:
 
 | Configuration | Verdict | What stands open |
 |---|---|---|
-| `signoff/clockgen.toml` | SIGNOFF FAIL (spec 37 of 39, lock and faults passed) | `logic_bench` (the listed miss band_shift) and `prescaler_sensitivity` (219.0 mV at slow and 265.6 mV at fast against 205) |
-| `signoff/prescaler.toml` | SIGNOFF FAIL (spec 2 of 3; lock, extraction, LVS, DRC and faults passed) | `prescaler_range`, not yet measured on the drawn block alone |
+| `signoff/clockgen.toml` | SIGNOFF FAIL (spec 39 of 40, lock and faults passed) | `prescaler_sensitivity` (219.0 mV at slow and 265.6 mV at fast against 205) |
+| `signoff/prescaler.toml` | SIGNOFF PASS (lock, extraction, LVS, DRC, spec and faults passed) | nothing |
 
-Beside these rows, `signoff/pending` holds the project's open parts and
-review items: settled power and ripple on transistors, the misses at the fast
-hot crossing, and review items V8, V9, V12, V13, V14 and V16. No row has yet been
-shown out of reach by analysis and three recorded attempts, so none carries
-`out_of_reach`.
+Beside that row, `signoff/pending` holds the project's own open items: the
+logic bench's listed miss band_shift, the misses at the fast hot crossing,
+and review items V8, V9, V12 and V13. No row has yet been shown out of reach
+by analysis and three recorded attempts, so none carries `out_of_reach`.
 
 CI must fit a two-core machine, which gives at most 240 CPU minutes in CI's
 120 minutes. The budget is 170 CPU minutes for the whole `.ci/run`, the
 jitter estimate and the flow included. A clean-clone `time bash .ci/run` of
-commit fdb34be took 100.4 CPU minutes (99 min 6 s user and 1 min 20 s system)
-and 26.2 minutes of wall time on 8 cores, with four simulations at once, and
-ended SIGNOFF OPEN for both configurations. Commit 5cc4451, the first with the
-jitter estimate, the C bring-up and the flow, took 93.1 CPU minutes and 24.0
-minutes, and commit 669042c, before them, 113.6 CPU minutes and 26.5 minutes
-on the same 8 cores. The same CI on this host has varied by about a sixth from
-run to run, with the load that other work puts on the host, and the design
-notes give each bench's CPU time at each corner from the run of fdb34be.
+commit bebce4a took 109.9 CPU minutes (108 min 30 s user and 1 min 24 s
+system) and 29.6 minutes of wall time on 8 cores, with four simulations at
+once, and ended SIGNOFF OPEN for `signoff/clockgen.toml` and SIGNOFF PASS for
+`signoff/prescaler.toml`. Commit fdb34be, before the settled windows of the
+transistor run, the loss-of-lock cases and the drawn prescaler's bench alone,
+took 100.4 CPU minutes and 26.2 minutes, and commit 669042c, before the
+jitter estimate, the C bring-up and the flow, 113.6 CPU minutes and 26.5
+minutes on the same 8 cores. The same CI on this host has varied by about a
+sixth from run to run, with the load that other work puts on the host, and
+the design notes give each bench's CPU time at each corner from the run of
+bebce4a.
 
 ## Layout
 
