@@ -17,7 +17,7 @@ sys.path.insert(0, str(BENCHES))
 sys.path.insert(0, str(BENCHES.parent))
 from benchtools import cpu, edges, ngspice  # noqa: E402
 from benchtools.context import Context  # noqa: E402
-from benchtools.spur import spur_dbc  # noqa: E402
+from benchtools.spur import spur_dbc, tone_peak  # noqa: E402
 from model import params as loop_params  # noqa: E402
 from model.loop import phase_step_response, settled_state  # noqa: E402
 from model.oscillator import Oscillator  # noqa: E402
@@ -581,39 +581,6 @@ def block_power(vdd, wave, begin, end):
 
 def meter_name(name):
     return "vmeter_coil#branch" if name == "coil" else f"v.xtop.vmeter_{name}#branch"
-
-
-def tone_peak(time, value, frequency, begin, periods):
-    """Peak amplitude of the component at frequency over whole periods from begin (one-bin DFT).
-
-    The product is integrated on the simulator's own time points, because a
-    uniform resampling would fold the ripple at twice the tank frequency and
-    its sidebands into the bin.
-    """
-    time = np.asarray(time, dtype=float)
-    value = np.asarray(value, dtype=float)
-    if time.ndim != 1 or time.shape != value.shape or time.size < 2:
-        raise edges.MeasurementError("time and value must be equal 1-D arrays of two or more samples")
-    if not (np.all(np.isfinite(time)) and np.all(np.isfinite(value))):
-        raise edges.MeasurementError("waveform holds a non-finite sample")
-    if np.any(np.diff(time) <= 0):
-        raise edges.MeasurementError("time is not strictly increasing")
-    if not frequency > 0 or periods < 1 or periods != int(periods):
-        raise edges.MeasurementError("the tone needs a positive frequency and a whole number of periods")
-    end = begin + periods / frequency
-    if not (time[0] <= begin and end <= time[-1]):
-        raise edges.MeasurementError(f"window {begin:.4e} to {end:.4e} s lies outside the waveform")
-
-    # Take the window's own points and its ends, less the window mean
-    inside = (time > begin) & (time < end)
-    points = np.concatenate([[begin], time[inside], [end]])
-    levels = np.interp(points, time, value)
-    levels = levels - np.trapezoid(levels, points) / (end - begin)
-
-    phase = 2 * np.pi * frequency * (points - begin)
-    in_phase = 2 * np.trapezoid(levels * np.cos(phase), points) / (end - begin)
-    quadrature = 2 * np.trapezoid(levels * np.sin(phase), points) / (end - begin)
-    return float(np.hypot(in_phase, quadrature))
 
 
 def settled_figures(vdd, wave, reference, window_offsets, release, gain, fref, target):

@@ -929,6 +929,13 @@ offset. When the windows run out first, the bench prints
 missing. The project row ``loop_spur`` holds the spur to -42 dBc at every
 corner, beside the pump bench's ``ref_spur``.
 
+The pump bench's spur now reads its tone through the same function, over its
+last whole periods, in place of its own uniform resampling of 64 points a
+period, so the project has one way of reading a tone. Hand runs of
+``benches/spur.py`` on the working tree after commit 0aa290a gave -83.66,
+-85.02 and -82.10 dBc at tt, slow and fast (51, 80 and 72 s of CPU), against
+-83.65, -85.02 and -82.11 dBc in the clean-clone CI run of commit bebce4a.
+
 The first version allowed eight windows. At slow the mean offset still moved
 2.44 ps between the last two, so the run gave no figures. The held tank had
 been accepted 0.74 MHz fast, but it kept speeding up after the release: at a

@@ -9,6 +9,7 @@ import loop
 from benchtools import edges, ngspice
 from benchtools.edges import MeasurementError
 from benchtools.ngspice import SimulationError
+from benchtools.spur import tone_peak
 
 FILTER = """.subckt loopfilter vss pump vctrl
 XR1a pump series1 vss rppd w=1u l=9.46u m=1 b=0
@@ -190,16 +191,16 @@ def test_tone_peak_reads_a_sine_over_whole_periods():
     ripple = 6e-3 * np.sin(2 * np.pi * 64 * fref * time)
     value = 0.54 + 2.5e-3 * np.sin(2 * np.pi * fref * time + 0.7) + 1e-3 * np.cos(2 * np.pi * 2 * fref * time) + ripple
     begin = time[0] + 3e-9
-    assert loop.tone_peak(time, value, fref, begin, 8) == pytest.approx(2.5e-3, rel=1e-3)
-    assert loop.tone_peak(time, value - 2.5e-3 * np.sin(2 * np.pi * fref * time + 0.7), fref, begin, 8) < 2e-6
+    assert tone_peak(time, value, fref, begin, 8) == pytest.approx(2.5e-3, rel=1e-3)
+    assert tone_peak(time, value - 2.5e-3 * np.sin(2 * np.pi * fref * time + 0.7), fref, begin, 8) < 2e-6
 
 
 def test_tone_peak_refuses_a_window_past_the_waveform():
     time = np.linspace(0, 20e-9, 2001)
     with pytest.raises(MeasurementError):
-        loop.tone_peak(time, np.sin(2 * np.pi * 195.3125e6 * time), 195.3125e6, 0.0, 8)
+        tone_peak(time, np.sin(2 * np.pi * 195.3125e6 * time), 195.3125e6, 0.0, 8)
     with pytest.raises(MeasurementError):
-        loop.tone_peak(time, np.sin(2 * np.pi * 195.3125e6 * time), 195.3125e6, 0.0, 1.5)
+        tone_peak(time, np.sin(2 * np.pi * 195.3125e6 * time), 195.3125e6, 0.0, 1.5)
 
 
 @pytest.mark.parametrize("offsets, windows", [

@@ -5,30 +5,47 @@ import numpy as np
 from .edges import MeasurementError
 
 
-def tone_amplitude(time, value, frequency, periods):
-    """Amplitude of one tone in a waveform over a whole number of its periods.
+def tone_peak(time, value, frequency, begin, periods):
+    """Peak amplitude of the component at frequency over whole periods from begin (one-bin DFT).
 
-    The waveform is resampled uniformly over the last `periods` periods and
-    projected on sine and cosine, so the result is the peak amplitude.
+    The product is integrated on the simulator's own time points, because a
+    uniform resampling would fold the ripple at twice the tank frequency in
+    the whole loop, and its sidebands, into the bin.
     """
     time = np.asarray(time, dtype=float)
     value = np.asarray(value, dtype=float)
-    if time.shape != value.shape or time.size < 4:
-        raise MeasurementError("time and value must be equal arrays of four or more samples")
+    if time.ndim != 1 or time.shape != value.shape or time.size < 2:
+        raise MeasurementError("time and value must be equal 1-D arrays of two or more samples")
     if not (np.all(np.isfinite(time)) and np.all(np.isfinite(value))):
         raise MeasurementError("waveform holds a non-finite sample")
+    if np.any(np.diff(time) <= 0):
+        raise MeasurementError("time is not strictly increasing")
+    if not frequency > 0 or periods < 1 or periods != int(periods):
+        raise MeasurementError("the tone needs a positive frequency and a whole number of periods")
+    end = begin + periods / frequency
+    if not (time[0] <= begin and end <= time[-1]):
+        raise MeasurementError(f"window {begin:.4e} to {end:.4e} s lies outside the waveform")
+
+    # Take the window's own points and its ends, less the window mean
+    inside = (time > begin) & (time < end)
+    points = np.concatenate([[begin], time[inside], [end]])
+    levels = np.interp(points, time, value)
+    levels = levels - np.trapezoid(levels, points) / (end - begin)
+
+    phase = 2 * np.pi * frequency * (points - begin)
+    in_phase = 2 * np.trapezoid(levels * np.cos(phase), points) / (end - begin)
+    quadrature = 2 * np.trapezoid(levels * np.sin(phase), points) / (end - begin)
+    return float(np.hypot(in_phase, quadrature))
+
+
+def tone_amplitude(time, value, frequency, periods):
+    """Peak amplitude of one tone in a waveform over its last whole periods."""
+    time = np.asarray(time, dtype=float)
+    if time.size < 4:
+        raise MeasurementError("time and value must be equal arrays of four or more samples")
     if frequency <= 0 or periods < 1:
         raise MeasurementError("tone frequency and period count must be positive")
-    span = periods / frequency
-    if time[-1] - time[0] < span:
-        raise MeasurementError("waveform shorter than the requested periods")
-    count = 64 * int(periods)
-    grid = time[-1] - span + np.arange(count) * span / count
-    sample = np.interp(grid, time, value)
-    phase = 2 * np.pi * frequency * grid
-    in_phase = 2 * np.mean(sample * np.cos(phase))
-    quadrature = 2 * np.mean(sample * np.sin(phase))
-    return float(np.hypot(in_phase, quadrature))
+    return tone_peak(time, value, frequency, time[-1] - periods / frequency, periods)
 
 
 def spur_dbc(ripple_volts, kvco_hz_per_volt, reference_hz):
