@@ -1008,6 +1008,24 @@ each cycle, which is why the spur at slow lies 16 dB above the pump bench's
 offset at slow; the drift of the leakage with voltage is part of review item
 V13.
 
+Band choice at a band edge from run to run
+------------------------------------------
+
+In the clean-clone CI runs of commits bebce4a and 1925c1d the model bench at
+tt fitted the same table to the last printed digit but one (the bank's terms
+missed the measured bands by 0.245 and 0.244 MHz at most). At 196.875 MHz the
+logic chose band 10 at 0.694 V in the first run and band 11 at 0.526 V in the
+second, both with trim 3, so the bandwidth went from 2.42 to 3.11 MHz and the
+phase margin from 60.4 to 58.4 degrees, because the oscillator's gain at the
+low end of band 11 is 377 MHz/V against 290 at the top of band 10. Both meet
+the rows (2 to 4 MHz, at least 50 degrees). The lock time at 192.1875 MHz,
+with the same band and trim, went from 11.119 to 10.786 us. The reference
+lies near the edge between bands 10 and 11 for the band search, where a
+change in the fit's last digits moves the choice. The cause of that
+run-to-run spread has not been looked into. It is the case that review item V12 names: the bandwidth after trim depends
+on where in the band the loop settles, and a grid of references is not run
+yet.
+
 Loss of lock, search flags and the stall flag
 ---------------------------------------------
 
@@ -1239,18 +1257,19 @@ Clean-clone runs on the way
 CPU time of each bench
   Every bench prints ``cpu_s`` (user and system time of the bench and of
   every simulation it waited for), and each ngspice run logs its own. The
-  table below is from the clean-clone run of commit bebce4a, with the
+  table below is from the clean-clone run of commit 1925c1d, with the
   settled windows of the transistor run, the loss-of-lock cases of the logic
   bench and the drawn prescaler's bench alone in its analog configuration.
-  Its whole ``.ci/run`` took 109.9 CPU minutes, against 100.4 for commit
-  fdb34be before these parts. The benches add up to 6,501 s of it, and the
-  rest went to the build, the tests, DRC, LVS and signoff itself. The loop
-  bench at slow went from 486 to 799 s, because its transistor run needs ten
-  settle windows there (two at tt and fast), and the flow from 379 to 517 s.
-  The prescaler's bench alone took 66 s at slow. The prescaler's two layout
+  Its whole ``.ci/run`` took 109.1 CPU minutes, against 100.4 for commit
+  fdb34be before these parts (109.9 for commit bebce4a and 121.7 for
+  0aa290a, the same benches on a busier host). The benches add up to 6,454 s
+  of it, and the rest went to the build, the tests, DRC, LVS and signoff
+  itself. The loop bench at slow went from 486 to 797 s, because its
+  transistor run needs ten settle windows there (two at tt and fast), and the
+  flow from 379 to 514 s. The prescaler's bench alone took 67 s at slow. The prescaler's two layout
   faults are judged by LVS, which prints no CPU time.
 
-Made by ``doc/plots/cpu_table.py`` from the clean-clone CI run of commit bebce4a. Each cell is the ``cpu_s`` that
+Made by ``doc/plots/cpu_table.py`` from the clean-clone CI run of commit 1925c1d. Each cell is the ``cpu_s`` that
 the bench printed (user and system time of the bench and its simulations, in s).
 
 .. list-table::
@@ -1265,82 +1284,82 @@ the bench printed (user and system time of the bench and its simulations, in s).
      - 1
      - 1
    * - clockgen: cml_divider
-     - 56
-     - 57
-     - 58
+     - 61
+     - 54
+     - 52
    * - clockgen: cml_to_cmos
-     - 18
-     - 17
-     - 18
+     - 16
+     - 16
+     - 16
    * - clockgen: flow
-     - 517
+     - 514
      -
      -
    * - clockgen: logic
-     - 119
+     - 114
      -
      -
    * - clockgen: loop
-     - 495
-     - 799
-     - 483
+     - 494
+     - 797
+     - 484
    * - clockgen: loopfilter
      - 2
-     - 1
-     - 1
+     - 2
+     - 2
    * - clockgen: model
-     - 315
-     - 310
-     - 321
+     - 314
+     - 314
+     - 318
    * - clockgen: osc
      - 101
-     - 99
-     - 103
+     - 102
+     - 102
    * - clockgen: outbuf
+     - 6
      - 8
-     - 7
      - 6
    * - clockgen: prescaler
      -
-     - 110
+     - 113
      -
    * - clockgen: pump
-     - 18
-     - 22
-     - 18
-   * - clockgen: pump, 12 mismatch samples (sum)
-     - 279
-     - 256
-     - 201
-   * - clockgen: sensitivity
-     - 146
-     - 150
-     - 148
-   * - clockgen: spur
-     - 44
-     - 51
-     - 46
-   * - clockgen: tspc_divider
+     - 17
      - 25
-     - 24
      - 19
+   * - clockgen: pump, 12 mismatch samples (sum)
+     - 294
+     - 248
+     - 208
+   * - clockgen: sensitivity
+     - 158
+     - 154
+     - 162
+   * - clockgen: spur
+     - 48
+     - 55
+     - 42
+   * - clockgen: tspc_divider
+     - 20
+     - 20
+     - 21
    * - clockgen: vforce
+     - 12
      - 8
      - 8
-     - 9
    * - clockgen: fault pump_trim_bits_swapped, model
-     - 302
-     - 295
-     - 328
+     - 287
+     - 276
+     - 280
    * - clockgen: fault logic_coarse_select, its command
      - 14
      -
      -
    * - prescaler: prescaler
      -
-     - 66
+     - 67
      -
    * - all bench runs above
-     - 6,501 in all
+     - 6,454 in all
      -
      -

@@ -277,8 +277,8 @@ run on a clean clone. Only V15 is closed so far. Each open item stands in ``sign
        and the bias cell are their netlists' devices written flat into the deck.
      - ``signoff sim signoff/prescaler.toml prescaler --corner slow`` on the working tree after
        a33adb6: ``row prescaler_range, met: 0 points (at most 0) at slow`` with no note of
-       undrawn cells. In the clean-clone CI run of commit bebce4a ``signoff/prescaler.toml``
-       ended SIGNOFF PASS, and so did its ``--release`` run.
+       undrawn cells. In the clean-clone CI runs of commits bebce4a and 1925c1d
+       ``signoff/prescaler.toml`` ended SIGNOFF PASS, and so did their ``--release`` runs.
    * - V11
      - Power and ripple are read while the loop corrects its 75 ps step, and the reference spur is
        never measured in the loop.

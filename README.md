@@ -29,7 +29,7 @@ are missing and says which tool or kit is missing.
 
 | Command | What it does |
 |---|---|
-| `make run` | fits the model at tt from the block benches, locks it from reset under the logic at three references, then fits it again and makes the loop bench's two runs from the model's settled state (13.5 CPU minutes at tt in the clean-clone run of bebce4a) |
+| `make run` | fits the model at tt from the block benches, locks it from reset under the logic at three references, then fits it again and makes the loop bench's two runs from the model's settled state (13.5 CPU minutes at tt in the clean-clone run of 1925c1d) |
 | `make test` | runs the pytest tests of the model, the measurement code and the cocotb helpers |
 
 `make run CORNER=slow` runs the same at another corner. The model also runs
@@ -54,7 +54,7 @@ bias_start down are the project's own, and the others are the
 specification's. The datasheet (`doc/datasheet.rst`) gives the same rows with
 their limits, power by block and area.
 
-Made by `doc/plots/results_table.py` from `signoff run signoff/clockgen.toml, in .ci/run on a clean clone of commit bebce4a`. A range is the least and greatest of the mismatch samples, and a blank cell is a corner that the row does not cover.
+Made by `doc/plots/results_table.py` from `signoff run signoff/clockgen.toml, in .ci/run on a clean clone of commit 1925c1d`. A range is the least and greatest of the mismatch samples, and a blank cell is a corner that the row does not cover.
 
 | Row | tt | slow | fast | Unit | Netlist |
 |---|---|---|---|---|---|
@@ -62,13 +62,13 @@ Made by `doc/plots/results_table.py` from `signoff run signoff/clockgen.toml, in
 | range_high | 6.6612 | 6.4676 | 6.8309 | GHz | schematic |
 | band_overlap | 0.587 | 0.494 | 0.671 | band | schematic |
 | prescaler_range |  | 0 |  | points | schematic |
-| jitter | 1.0097 | 1.0383 | 0.9862 | ps | schematic |
-| jitter_stretch | 1.0097 | 1.0383 | 0.9862 | ps | schematic |
-| bandwidth | 2.4203 to 2.7055 | 2.6056 to 2.8676 | 2.5292 to 2.9865 | MHz | schematic |
-| phase_margin | 59.64 to 60.4 | 57.85 to 58.93 | 59.52 to 60.15 | deg | schematic |
-| lock_time | 10.855 to 11.397 | 10.786 to 11.397 | 10.53 to 11.119 | us | schematic |
-| ref_spur | -83.65 | -85.02 | -82.11 | dBc | schematic |
-| ref_spur_stretch | -83.65 | -85.02 | -82.11 | dBc | schematic |
+| jitter | 1.0096 | 1.0383 | 0.9909 | ps | schematic |
+| jitter_stretch | 1.0096 | 1.0383 | 0.9909 | ps | schematic |
+| bandwidth | 2.4979 to 3.1107 | 2.6056 to 2.8676 | 2.5292 to 2.9865 | MHz | schematic |
+| phase_margin | 58.41 to 60.15 | 57.85 to 58.93 | 59.52 to 60.15 | deg | schematic |
+| lock_time | 10.786 to 11.397 | 10.786 to 11.397 | 10.53 to 11.119 | us | schematic |
+| ref_spur | -83.66 | -85.02 | -82.1 | dBc | schematic |
+| ref_spur_stretch | -83.66 | -85.02 | -82.1 | dBc | schematic |
 | static_error | 17.14 | 16.67 | 14.293 | ps | schematic |
 | static_error_mismatch | 12.093 to 27.08 | 10.223 to 25.261 | 8.792 to 24.711 | ps | schematic |
 | power | 13.461 |  |  | mW | schematic |
@@ -76,7 +76,7 @@ Made by `doc/plots/results_table.py` from `signoff run signoff/clockgen.toml, in
 | settle_typical | 1.5 |  |  | ps | schematic |
 | lock_corners | 2.77 | 14.33 | 0.4 | ps | schematic |
 | settle_corners | 1.5 | 1.89 | 1.59 | ps | schematic |
-| model_agreement | 8.99 | 11.02 | 10.87 | % | schematic |
+| model_agreement | 8.99 | 10.99 | 10.87 | % | schematic |
 | logic_bench | 0 |  |  | tests | configured |
 | logic_reset | 0 |  |  | outputs | configured |
 | flow_setup | 0.06 |  |  | ns | configured |
@@ -93,9 +93,9 @@ Made by `doc/plots/results_table.py` from `signoff run signoff/clockgen.toml, in
 | pump_node | 1.0376 | 1.0763 | 1.0055 | pF | schematic |
 | control_node | 1.1091 | 1.2123 | 1.0096 | pF | schematic |
 | lock_drift | 0.61 | 0.74 | 0.82 | ps | schematic |
-| offset_vs_pump | 6.6 | 8.69 | 4.92 | ps | schematic |
+| offset_vs_pump | 6.6 | 8.73 | 4.95 | ps | schematic |
 | vctrl_ripple | 12.93 | 11.36 | 15.58 | mV | schematic |
-| loop_spur | -80.45 | -68.9 | -78.31 | dBc | schematic |
+| loop_spur | -80.46 | -68.9 | -78.31 | dBc | schematic |
 | transistor_count | 0 | 0 | 0 | periods | schematic |
 | transistor_correction | 29.9 | 20.1 | 39.1 | % | schematic |
 | prescaler_sensitivity | 147.6 | 219 | 265.6 | mV | schematic |
@@ -185,7 +185,8 @@ its bench holds. Both configurations simulate the extracted prescaler in every
 bench that uses it.
 
 The design is not released. `signoff run --release` on the clean clone of
-commit bebce4a, after its CI run, ended as follows. A release allows nothing
+commit 1925c1d, after its CI run, ended as follows (the same as on that of
+commit bebce4a). A release allows nothing
 open, so the clock synthesiser's configuration fails on the one row that the
 CI run above left open:
 
@@ -202,17 +203,18 @@ by analysis and three recorded attempts, so none carries `out_of_reach`.
 CI must fit a two-core machine, which gives at most 240 CPU minutes in CI's
 120 minutes. The budget is 170 CPU minutes for the whole `.ci/run`, the
 jitter estimate and the flow included. A clean-clone `time bash .ci/run` of
-commit bebce4a took 109.9 CPU minutes (108 min 30 s user and 1 min 24 s
-system) and 29.6 minutes of wall time on 8 cores, with four simulations at
+commit 1925c1d took 109.1 CPU minutes (107 min 44 s user and 1 min 19 s
+system) and 28.8 minutes of wall time on 8 cores, with four simulations at
 once, and ended SIGNOFF OPEN for `signoff/clockgen.toml` and SIGNOFF PASS for
 `signoff/prescaler.toml`. Commit fdb34be, before the settled windows of the
 transistor run, the loss-of-lock cases and the drawn prescaler's bench alone,
-took 100.4 CPU minutes and 26.2 minutes, and commit 669042c, before the
-jitter estimate, the C bring-up and the flow, 113.6 CPU minutes and 26.5
-minutes on the same 8 cores. The same CI on this host has varied by about a
+took 100.4 CPU minutes and 26.2 minutes. Commits bebce4a and 0aa290a, with
+them, took 109.9 and 121.7 CPU minutes, and commit 669042c, before the jitter
+estimate, the C bring-up and the flow, 113.6 CPU minutes and 26.5 minutes,
+all on the same 8 cores. The same CI on this host has varied by about a
 sixth from run to run, with the load that other work puts on the host, and
 the design notes give each bench's CPU time at each corner from the run of
-bebce4a.
+1925c1d.
 
 ## Layout
 
