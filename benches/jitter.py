@@ -3,6 +3,7 @@
 
 import argparse
 import json
+import re
 import sys
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
@@ -67,10 +68,15 @@ PUSH_SETTLE = 12
 PUSH_WINDOW = 12
 PUSH_TREND = 6
 
-# Bias points over one quiet cycle, and where each part of the noise is read
+# Bias points over one quiet cycle
 BIAS_POINTS = 16
-FLICKER_FREQUENCIES = (1e4, 1e5, 1e6)
 SIGN_TOLERANCE = 0.02
+
+# Instances of the held-node deck. Below the carrier the coil's and the bank resistors' noise is
+# made up by the held nodes, so those generators are read at the carrier alone.
+TANK_CELL = "xvco"
+COIL_CELL = "xcoil"
+BIAS_CELL = "xbias"
 
 # Sources in the deck for the pump and filter runs
 BIAS_SINKS = ("ibias_vco", "ibias_prescaler", "ibias_divider", "ibias_converter", "ibias_buffer")
@@ -340,35 +346,114 @@ def read_raw(path):
     return names, rows
 
 
+def generator_owners(names):
+    """Generator columns of a noise rawfile and the device that owns each.
+
+    ngspice lists a device's total beside its generators, so only the
+    generators (vectors no other name extends) count, each under the longest
+    total that its name extends.
+    """
+    contributions = {name for name in names if name.startswith("onoise_") and name != "onoise_spectrum"}
+    stems = {name[:position] for name in contributions for position, letter in enumerate(name) if letter == "_"}
+    totals = contributions & stems
+    owners = {}
+    for index, name in enumerate(names):
+        if name in contributions and name not in totals:
+            prefixes = [name[:position] for position, letter in enumerate(name) if letter == "_"]
+            owners[index] = max((prefix for prefix in prefixes if prefix in totals), key=len, default=name)
+    return owners
+
+
+def is_flicker(name):
+    return "flicker" in name or "1/f" in name or "1overf" in name
+
+
 def noise_parts(names, rows):
     """Frequencies, total density and each device's flicker density (V^2/Hz) from a noise rawfile.
 
-    ngspice lists a device's total beside its generators, so only the
-    generators (vectors no other name extends) are summed. Generators named
-    flicker or 1/f are the flicker part. The generators must add up to the
-    total, or the file is refused.
+    Generators named flicker or 1/f are the flicker part. The generators must
+    add up to the total, or the file is refused.
     """
     columns = {name: index for index, name in enumerate(names)}
     if "frequency" not in columns or "onoise_spectrum" not in columns:
         raise MeasurementError("the noise file lacks frequency or onoise_spectrum")
-    contributions = {name for name in names if name.startswith("onoise_") and name != "onoise_spectrum"}
-    stems = {name[:position] for name in contributions for position, letter in enumerate(name) if letter == "_"}
-    totals = contributions & stems
-    generators = [index for index, name in enumerate(names) if name in contributions and name not in totals]
+    owners = generator_owners(names)
     total = rows[:, columns["onoise_spectrum"]] ** 2
-    summed = np.sum(rows[:, generators] ** 2, axis=1)
+    summed = np.sum(rows[:, list(owners)] ** 2, axis=1)
     if np.any(np.abs(summed - total) > 1e-3 * total):
         raise MeasurementError("the noise generators do not add up to the total density")
 
     flicker = {}
-    for index in generators:
-        name = names[index]
-        if "flicker" not in name and "1/f" not in name:
+    for index, device in owners.items():
+        if is_flicker(names[index]):
+            flicker[device] = flicker.get(device, 0.0) + rows[:, index] ** 2
+    return rows[:, columns["frequency"]], total, flicker, {names[i]: rows[:, i] ** 2 for i in owners}
+
+
+def device_noise(names, rows):
+    """Frequencies, and each device's density over all its generators and over its flicker generators alone."""
+    frequency, _, flicker, _ = noise_parts(names, rows)
+    every = {}
+    for index, device in generator_owners(names).items():
+        every[device] = every.get(device, 0.0) + rows[:, index] ** 2
+    return frequency, every, flicker
+
+
+def subcircuit_devices(netlist, name):
+    """Instance name and nets of each element of one subcircuit, continuation lines joined."""
+    match = re.search(rf"^\.subckt\s+{name}\s.*?^\.ends", netlist, re.M | re.S | re.I)
+    if not match:
+        raise ngspice.SimulationError(f"the netlist holds no {name} cell")
+    devices = {}
+    for line in re.sub(r"\n\+", " ", match.group(0)).splitlines()[1:-1]:
+        words = line.split()
+        if not words or line[0] in "*.":
             continue
-        owners = [name[:position] for position, letter in enumerate(name) if letter == "_"]
-        device = max((owner for owner in owners if owner in totals), key=len, default=name)
-        flicker[device] = flicker.get(device, 0.0) + rows[:, index] ** 2
-    return rows[:, columns["frequency"]], total, flicker, {names[i]: rows[:, i] ** 2 for i in generators}
+        plain = [word for word in words[1:] if "=" not in word]
+        nets = plain[:-1] if words[0][0].lower() == "x" else plain[:2]
+        devices[words[0].lower()] = {"nets": [net.lower() for net in nets], "model": plain[-1].lower()}
+    return devices
+
+
+def tank_groups(netlist):
+    """Devices of the oscillator cell in its tail path and in its band bank, by instance name.
+
+    The tail path runs from the tail device's gate back to the cell's bias
+    input, through every device that shares one of its nets, short of the
+    supplies. The bank resistors are the rppd devices on a net that a
+    cap_cmim couples to a tank node.
+    """
+    devices = subcircuit_devices(netlist, "vco")
+    pair = [item for item in devices.values() if item["nets"][:1] and item["nets"][0] in ("outp", "outn")
+            and item["model"].startswith("sg13_lv_nmos")]
+    if len(pair) != 2 or pair[0]["nets"][2] != pair[1]["nets"][2]:
+        raise ngspice.SimulationError("the vco cell has no cross-coupled pair on one tail")
+    tail = pair[0]["nets"][2]
+    sources = [name for name, item in devices.items() if item["model"].startswith("sg13_lv_nmos")
+               and item["nets"][0] == tail]
+    if len(sources) != 1:
+        raise ngspice.SimulationError(f"the vco cell has {len(sources)} tail devices on {tail}")
+    stop = {"vdd", "vss", tail, "outp", "outn", "vctrl"}
+    path, nets = set(sources), {devices[sources[0]]["nets"][1]}
+    while True:
+        reached = {name for name, item in devices.items() if name not in path and set(item["nets"]) & nets}
+        if not reached:
+            break
+        path |= reached
+        nets |= {net for name in reached for net in devices[name]["nets"]} - stop
+    coupled = {net for item in devices.values() if item["model"] == "cap_cmim"
+               and set(item["nets"]) & {"outp", "outn"} for net in item["nets"]} - stop
+    bank = {name for name, item in devices.items() if item["model"] == "rppd" and set(item["nets"]) & coupled}
+    if not bank:
+        raise ngspice.SimulationError("the vco cell has no bank resistor on a coupled net")
+    return path, bank
+
+
+def in_cell(device, cell, names=None):
+    """Whether a noise device name lies in the deck's instance cell, or in one of its named instances."""
+    if names is None:
+        return f".{cell}." in device
+    return any(f".{cell}.{name}." in device for name in names)
 
 
 def oscillator_noise_deck(ctx, cells, band, vctrl, points):
@@ -376,17 +461,17 @@ def oscillator_noise_deck(ctx, cells, band, vctrl, points):
 
     The noise is read weighted by the ISF of each node at that point, which
     keeps the correlation of the two nodes' currents, and into each node
-    alone. The loads' coupled inputs sit at their own bias here, not where
-    the swing takes them.
+    alone, at the carrier and at every offset of the grid. The loads' coupled
+    inputs sit at their own bias here, not where the swing takes them.
 
-    The white part is read at the carrier, where the ISF's first harmonic
-    picks up the noise that lands at the offset. At the offset itself the
-    coil shorts the held nodes to its centre tap and the bank's capacitors
-    hide its resistors, so the tank would look about Q^2 lossier. Flicker is
-    taken from the generators named so at 10 kHz to 1 MHz, without the white
-    part that the coil sets there.
+    The harmonics of the ISF pick up the noise that lies near the carrier and
+    its multiples, which the carrier reading stands for. At the offset itself
+    the coil shorts the held nodes to its centre tap and the bank's
+    capacitors hide its resistors, so the held nodes make up a large noise
+    current from their few ohms. Below the carrier only the ISF's mean picks
+    up the noise, read at each offset from every other generator.
     """
-    flicker_sweep = f"dec 1 {FLICKER_FREQUENCIES[0]:g} {FLICKER_FREQUENCIES[-1]:g}"
+    carrier = f"lin 1 {CARRIER:g} {CARRIER:g}"
     lines = ["* device noise into the held tank",
              *tank_lines(ctx, cells, band, vctrl, filtered=False),
              f"vhold_p outp 0 dc {ctx.vdd} ac 1",
@@ -403,10 +488,12 @@ def oscillator_noise_deck(ctx, cells, band, vctrl, points):
                   f"alter vhold_n dc={points['outn'][index]:.6f}",
                   f"alter hweight_p gain={points['isf_p'][index]:.6e}",
                   f"alter hweight_n gain={points['isf_n'][index]:.6e}"]
-        for name, output, sweep in (("white", "weighted", f"lin 1 {CARRIER:g} {CARRIER:g}"),
-                                    ("weighted", "weighted", flicker_sweep),
-                                    ("outp", "sense_p", flicker_sweep),
-                                    ("outn", "sense_n", flicker_sweep)):
+        for name, output, sweep in (("white", "weighted", carrier),
+                                    ("white_p", "sense_p", carrier),
+                                    ("white_n", "sense_n", carrier),
+                                    ("low", "weighted", sweep_text()),
+                                    ("low_p", "sense_p", sweep_text()),
+                                    ("low_n", "sense_n", sweep_text())):
             lines += [f"noise v({output}) vhold_p {sweep} 1",
                       "setplot noise1",
                       f"write {name}_{index:02d}.raw all",
@@ -415,12 +502,12 @@ def oscillator_noise_deck(ctx, cells, band, vctrl, points):
     return "\n".join(lines)
 
 
-def flicker_terms(isf_p, isf_n, into_p, into_n, weighted):
-    """Signed mean over the cycle of one device's flicker through the ISF, at each flicker frequency.
+def signed_terms(isf_p, isf_n, into_p, into_n, weighted):
+    """Signed mean over the cycle of one device's noise through the ISF, at each frequency.
 
     into_p and into_n hold the device's density into each node at each point
     and frequency, weighted its density through both ISFs together. The
-    device's slow current is taken to reach each node with one sign over the
+    device's current is taken to reach each node with one sign over the
     whole cycle, as the tail's and the pair's do. Whether the two signs agree
     follows from the weighted density, at the points where both nodes carry
     a share.
@@ -439,50 +526,98 @@ def flicker_terms(isf_p, isf_n, into_p, into_n, weighted):
     return np.mean(signed, axis=0), bool(agree)
 
 
+def read_points(folder, stem, frequencies):
+    """Each device's density over all and over its flicker generators, at every bias point, for one run.
+
+    Returns two dicts of device to an array of points by frequencies, and the
+    total weighted density at each point when the run is weighted.
+    """
+    every, flicker, totals = [], [], []
+    for index in range(BIAS_POINTS):
+        path = folder / f"{stem}_{index:02d}.raw"
+        names, rows = read_raw(path)
+        frequency, devices, slow = device_noise(names, rows)
+        if frequency.shape != frequencies.shape or np.any(np.abs(frequency / frequencies - 1) > 1e-6):
+            raise MeasurementError(f"{path.name} holds {frequency.size} frequencies, not the "
+                                   f"{frequencies.size} of the run")
+        every.append(devices)
+        flicker.append(slow)
+        totals.append(sum(devices.values()))
+    names = set().union(*every)
+    empty = np.zeros(frequencies.size)
+    return ({device: np.array([point.get(device, empty) for point in every]) for device in names},
+            {device: np.array([point.get(device, empty) for point in flicker]) for device in names},
+            np.array(totals))
+
+
+def cycle_means(points, runs, devices):
+    """Each device's signed mean over the cycle through the ISF, from the weighted and single-node runs."""
+    weighted, into_p, into_n = runs
+    empty = np.zeros_like(next(iter(weighted.values())))
+    means = {}
+    for device in devices:
+        means[device], _ = signed_terms(points["isf_p"], points["isf_n"], into_p.get(device, empty),
+                                        into_n.get(device, empty), weighted.get(device, empty))
+    return means
+
+
 def oscillator_noise(ctx, cells, band, vctrl, points, folder):
-    """White level (at the carrier) and flicker level (at FLICKER_FREQUENCIES) of the drift rate, in 1/Hz."""
+    """Drift-rate density of the tank (1/Hz) at every offset, by part.
+
+    The white part is the mean of the weighted density at the carrier less
+    each device's own squared mean over the cycle there, since the ISF's
+    mean takes each device's noise at the offset instead. The low part adds
+    each device's squared mean at the offset, every generator but the coil's
+    and the bank resistors'. The tail part is the share of the low part
+    that the bias cell and the oscillator's tail path bring.
+    """
     folder.mkdir(parents=True, exist_ok=True)
     for stale in folder.glob("*.raw"):
         stale.unlink()
     ngspice.run(oscillator_noise_deck(ctx, cells, band, vctrl, points), folder, "tank_noise")
-    white = []
-    flicker = {"weighted": [], "outp": [], "outn": []}
-    devices = set()
-    for index in range(BIAS_POINTS):
-        frequency, total, _, _ = noise_parts(*read_raw(folder / f"white_{index:02d}.raw"))
-        if frequency.size != 1 or abs(frequency[0] - CARRIER) > 1:
-            raise MeasurementError(f"the white run at point {index} is not at the carrier")
-        white.append(float(total[0]))
-        for name in flicker:
-            frequency, _, parts, _ = noise_parts(*read_raw(folder / f"{name}_{index:02d}.raw"))
-            if frequency.size != len(FLICKER_FREQUENCIES) or np.any(
-                    np.abs(frequency / np.array(FLICKER_FREQUENCIES) - 1) > 1e-6):
-                raise MeasurementError(f"the {name} run at point {index} holds frequencies {list(frequency)}")
-            flicker[name].append(parts)
-            devices.update(parts)
+    tail_devices, bank_devices = tank_groups(ctx.netlist)
 
-    # Add each device's own signed mean, since the devices are independent
-    empty = np.zeros(len(FLICKER_FREQUENCIES))
-    level = np.zeros(len(FLICKER_FREQUENCIES))
-    means = {}
-    for device in sorted(devices):
-        table = {name: np.array([parts.get(device, empty) for parts in flicker[name]]) for name in flicker}
-        mean, agree = flicker_terms(points["isf_p"], points["isf_n"], table["outp"], table["outn"],
-                                    table["weighted"])
-        level += mean ** 2
-        means[device] = (mean, agree, table)
-    white_level = float(np.mean(white))
-    if not white_level > 0 or not np.all(level > 0):
-        raise MeasurementError("the tank noise came out at zero")
+    # Take the harmonics' share of the white reading at the carrier
+    carrier = np.array([CARRIER])
+    white = [read_points(folder, stem, carrier) for stem in ("white", "white_p", "white_n")]
+    weighted_total = white[0][2][:, 0]
+    devices = set(white[0][0]) | set(white[1][0]) | set(white[2][0])
+    at_carrier = cycle_means(points, [run[0] for run in white], devices)
+    dc_share = sum(float(mean[0]) ** 2 for mean in at_carrier.values())
+    white_level = float(np.mean(weighted_total)) - dc_share
+    if not white_level > 0:
+        raise MeasurementError("the tank's white noise came out at zero once each device's mean was taken out")
 
-    # Read the pushing that the ISF gives for the leading device, when it feeds both nodes alike as the tail does
-    shares = {device: float(item[0][1] ** 2 / level[1]) for device, item in means.items()}
-    top = sorted(shares, key=shares.get, reverse=True)[:3]
-    mean, agree, table = means[top[0]]
-    tail = np.mean(np.sqrt(table["outp"][:, 1]) + np.sqrt(table["outn"][:, 1]))
-    pushing_isf = CARRIER * abs(mean[1]) / tail if agree and tail > 0 else None
-    return {"white": white_level, "white_points": white, "flicker": level,
-            "flicker_top": {device: shares[device] for device in top}, "pushing_isf": pushing_isf}
+    # Add every kept device's mean over the cycle at each offset
+    low = [read_points(folder, stem, OFFSETS) for stem in ("low", "low_p", "low_n")]
+    devices = set(low[0][0]) | set(low[1][0]) | set(low[2][0])
+    left_out = {device for device in devices if in_cell(device, COIL_CELL)
+                or in_cell(device, TANK_CELL, bank_devices)}
+    kept = devices - left_out
+    if not kept:
+        raise MeasurementError("no noise generator of the tank is kept below the carrier")
+    means = cycle_means(points, [run[0] for run in low], kept)
+    flicker_means = cycle_means(points, [run[1] for run in low], kept)
+    shares = {device: mean ** 2 for device, mean in means.items()}
+    level = np.sum(list(shares.values()), axis=0)
+    flicker = np.sum([mean ** 2 for mean in flicker_means.values()], axis=0)
+    tail = np.sum([share for device, share in shares.items()
+                   if in_cell(device, BIAS_CELL) or in_cell(device, TANK_CELL, tail_devices)], axis=0)
+    if not np.all(level > 0):
+        raise MeasurementError("the tank's noise below the carrier came out at zero")
+
+    # Name the leading devices at 100 kHz, below the tail filter's pole, and the pushing the ISF gives for the first
+    at = int(np.argmin(np.abs(OFFSETS - 1e5)))
+    top = sorted(shares, key=lambda device: shares[device][at], reverse=True)[:3]
+    weighted, into_p, into_n = (run[0] for run in low)
+    _, agree = signed_terms(points["isf_p"], points["isf_n"], into_p.get(top[0]), into_n.get(top[0]),
+                            weighted.get(top[0]))
+    current = np.mean(np.sqrt(into_p[top[0]][:, at]) + np.sqrt(into_n[top[0]][:, at]))
+    pushing_isf = CARRIER * abs(means[top[0]][at]) / current if agree and current > 0 else None
+    return {"white": white_level, "low": level, "flicker": flicker, "tail": tail,
+            "white_dc_share": dc_share / float(np.mean(weighted_total)),
+            "top": {device: float(shares[device][at] / level[at]) for device in top},
+            "left_out": sorted(left_out), "pushing_isf": pushing_isf}
 
 
 # Pump and filter
@@ -571,28 +706,45 @@ def pump_noise(ctx, trim, vctrl, folder):
 
 
 def filter_noise(ctx, band, trim, vctrl, folder):
-    """Density of the filter's own noise voltage at vctrl (V^2/Hz), from its rppd resistors alone."""
+    """Noise voltage density at vctrl (V^2/Hz) of the filter and its idle loads, and of the filter alone.
+
+    Every generator counts but the stopped oscillator's and its coil's,
+    whose running noise the oscillator's part holds. The idle pump is counted
+    over the whole period, a little more than it conducts idle.
+    """
     (folder / "filter.raw").unlink(missing_ok=True)
     ngspice.run(filter_deck(ctx, band, trim, vctrl), folder, "filter_noise")
     frequency, _, _, generators = noise_parts(*read_raw(folder / "filter.raw"))
     on_grid(frequency)
-    own = [density for name, density in generators.items() if ".xfilter." in name]
+    kept = {name: density for name, density in generators.items()
+            if not (in_cell(name, TANK_CELL) or in_cell(name, COIL_CELL))}
+    own = [density for name, density in kept.items() if in_cell(name, "xfilter")]
     if not own:
         raise MeasurementError("no noise generator of the loop filter reached vctrl")
-    return np.sum(own, axis=0)
+    return np.sum(list(kept.values()), axis=0), np.sum(own, axis=0)
 
 
 # Estimate
+
+def corner_text(name, corner):
+    if corner is None:
+        return f"{name} under the white level over the whole grid"
+    if corner >= OFFSETS[-1]:
+        return f"{name} over the white level up to {OFFSETS[-1] / 1e6:.0f} MHz"
+    return f"{name} corner {corner / 1e6:.3g} MHz"
+
 
 def estimate(ctx, params, band, trim, vctrl, folder):
     """Random jitter at 6.25 GHz from 10 kHz to 100 MHz, by source, and phase_noise.json in folder.
 
     The oscillator's noise comes from its ISF and .noise at its bias points,
-    the pump's from .noise in the overlap state, its white part weighted by
-    the overlap's share of a reference period and its flicker by the square
-    of that share, and the filter's from .noise of its resistors. Each is
-    shaped by the loop at the lock point, with the reference noiseless.
-    Every figure is an estimate.
+    read at the carrier and at every offset. The pump's comes from .noise in
+    the overlap state, its flicker weighted by the square of the overlap's
+    share of a reference period and every other generator by the share
+    itself, which overstates the bias chain's slow thermal noise in it. The
+    filter's comes from .noise at vctrl of the filter, the idle pump and the
+    forcing cell. Each is shaped by the loop at the lock point, with the
+    reference noiseless. Every figure is an estimate.
     """
     if not isinstance(params, LoopParams):
         raise ParameterError("estimate takes a LoopParams")
@@ -618,7 +770,7 @@ def estimate(ctx, params, band, trim, vctrl, folder):
         filter_job = pool.submit(filter_noise, ctx, band, trim, vctrl, folder / "filter")
         measured = measure_isf(ctx, cells, band, vctrl, oscillator.frequency(band, vctrl), folder / "isf")
         pump_white, pump_flicker = pump_job.result()
-        filter_density = filter_job.result()
+        filter_density, filter_own = filter_job.result()
     for node, fit in measured["isf"].items():
         log(f"jitter: {node} ISF peak {fit['peak']:.2f} s/C, mean {fit['coefficients'][0]:+.3f} s/C, "
             f"fit residual {fit['residual'] / fit['peak']:.1%} of the peak")
@@ -627,29 +779,41 @@ def estimate(ctx, params, band, trim, vctrl, folder):
 
     # Read the oscillator's noise at its bias points
     tank = oscillator_noise(ctx, cells, band, vctrl, measured["points"], folder / "tank_noise")
-    flicker = noise.power_law(FLICKER_FREQUENCIES, tank["flicker"], OFFSETS)
-    free_running = noise.oscillator_phase_noise(OFFSETS, CARRIER, tank["white"] + flicker)
-    corner = noise.flicker_corner(FLICKER_FREQUENCIES, tank["flicker"], tank["white"])
-    log(f"jitter: free-running tank {noise.dbc(free_running[OFFSETS.searchsorted(1e6)]):.1f} dBc/Hz at 1 MHz, "
-        f"{noise.dbc(noise.oscillator_phase_noise([1e6, 2e6], CARRIER, tank['white'])[0]):.1f} of it white, "
-        + ("no flicker corner above 100 Hz" if corner is None else f"flicker corner {corner / 1e6:.3g} MHz")
-        + ", flicker led by " + ", ".join(f"{name} ({share:.0%})" for name, share in tank["flicker_top"].items()))
+    free_running = noise.oscillator_phase_noise(OFFSETS, CARRIER, tank["white"] + tank["low"])
+    white_only = noise.oscillator_phase_noise(OFFSETS, CARRIER, tank["white"])
+    corner = noise.corner_on_grid(OFFSETS, tank["flicker"], tank["white"])
+    low_corner = noise.corner_on_grid(OFFSETS, tank["low"], tank["white"])
+    at = int(np.argmin(np.abs(OFFSETS - 1e6)))
+    log(f"jitter: free-running tank {noise.dbc(free_running[at]):.1f} dBc/Hz at 1 MHz, "
+        f"{noise.dbc(white_only[at]):.1f} of it white, {tank['white_dc_share']:.1%} of the carrier reading "
+        "moved below the carrier, " + corner_text("flicker", corner) + ", " + corner_text("every low-frequency source", low_corner)
+        + ", led at 100 kHz by " + ", ".join(f"{name} ({share:.0%})" for name, share in tank["top"].items()))
+    log(f"jitter: below the carrier {len(tank['left_out'])} devices of the coil and the bank are left out, "
+        "because the held nodes make up their noise there")
     pushing_isf = tank["pushing_isf"]
     log(f"jitter: tail pushing {measured['pushing'] / 1e9:+.1f} MHz/mA in the kicked run"
         + ("" if pushing_isf is None else f", {pushing_isf / 1e9:.1f} MHz/mA in size through the ISF"))
 
     # Shape each source by the loop and integrate
-    levels = {"oscillator": np.abs(transfers["oscillator"]) ** 2 * free_running,
+    closed = np.abs(transfers["oscillator"]) ** 2
+    levels = {"oscillator": closed * free_running,
               "pump": noise.shaped_phase_noise(transfers["pump"],
                                                noise.gated_pump_density(pump_white, pump_flicker, duty)),
               "filter": noise.shaped_phase_noise(transfers["filter"], filter_density)}
     levels["total"] = levels["oscillator"] + levels["pump"] + levels["filter"]
-    jitter = {name: noise.integrated_jitter(OFFSETS, value, CARRIER, *BAND) for name, value in levels.items()}
+    parts = {"tail": closed * noise.oscillator_phase_noise(OFFSETS, CARRIER, tank["tail"]),
+             "filter_alone": noise.shaped_phase_noise(transfers["filter"], filter_own)}
+    jitter = {name: noise.integrated_jitter(OFFSETS, value, CARRIER, *BAND)
+              for name, value in {**levels, **parts}.items()}
+    log(f"jitter: {jitter['total'] * 1e12:.4f} ps, oscillator {jitter['oscillator'] * 1e12:.4f} ps with its tail "
+        f"path {jitter['tail'] * 1e12:.4f} ps, pump {jitter['pump'] * 1e12:.4f} ps, filter and idle loads "
+        f"{jitter['filter'] * 1e12:.4f} ps (filter alone {jitter['filter_alone'] * 1e12:.4f} ps)")
 
     figures = {"jitter_ps": jitter["total"] * 1e12,
                "jitter_osc_ps": jitter["oscillator"] * 1e12,
                "jitter_pump_ps": jitter["pump"] * 1e12,
                "jitter_filter_ps": jitter["filter"] * 1e12,
+               "jitter_tail_ps": jitter["tail"] * 1e12,
                "jitter_free_running_ps": noise.integrated_jitter(OFFSETS, free_running, CARRIER, *BAND) * 1e12,
                "tank_ghz": measured["frequency"] / 1e9,
                "isf_linearity": measured["linearity"],
@@ -667,6 +831,9 @@ def estimate(ctx, params, band, trim, vctrl, folder):
               "dbc_hz": {name: noise.dbc(value).tolist() for name, value in levels.items()},
               "free_running_dbc_hz": noise.dbc(free_running).tolist(),
               "flicker_corner_hz": corner,
+              "low_frequency_corner_hz": low_corner,
+              "dbc_hz_parts": {name: noise.dbc(value).tolist() for name, value in parts.items()},
+              "left_out_below_carrier": tank["left_out"],
               "isf_s_per_c": {node: {"phase": fit["phases"].tolist(), "value": fit["values"].tolist(),
                                      "fourier": fit["coefficients"].tolist()}
                               for node, fit in measured["isf"].items()},
@@ -692,7 +859,7 @@ def main():
           f"vctrl {lock['final_vctrl']:.4f} V", flush=True)
 
     figures = estimate(ctx, params, lock["band"], lock["trim"], lock["final_vctrl"], ctx.folder)
-    for name in ("jitter_ps", "jitter_osc_ps", "jitter_pump_ps", "jitter_filter_ps"):
+    for name in ("jitter_ps", "jitter_osc_ps", "jitter_tail_ps", "jitter_pump_ps", "jitter_filter_ps"):
         print(f"{name} = {figures[name]:.4f}")
     return 0
 

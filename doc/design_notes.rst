@@ -802,45 +802,123 @@ read against the crossings extrapolated from before it. A run without kicks
 at tt agreed with that reading within about 10 fs after every kick, once the
 first kick moved from 4 to 6 ns. A doubled kick checks that the shift stays
 linear in the charge. ``.noise`` at 16 bias points over a quiet cycle, with the
-tank nodes held, gives the noise current into the tank. Its white part is
-read at the carrier, because at the offset the coil would make the tank look
-about Q\ :sup:`2` times lossier. The pump's noise comes from ``.noise`` with up
-and dn both on. Its white part is weighted by the overlap's share of a
-reference period and its flicker by the square of that share, which is the
-mean of the gating window. The filter's noise comes from ``.noise`` of its
-own resistors at vctrl. Each source is shaped by its closed-loop transfer
-from the model at the lock point and integrated from 10 kHz to 100 MHz.
+tank nodes held, gives the noise current into the tank, weighted by both
+nodes' ISFs together and into each node alone.
 
-Hand runs of ``benches/jitter.py`` on the model bench's fit at each corner
-gave 1.052, 1.062 and 1.011 ps at tt, slow and fast, with the oscillator at
-1.010, 0.997 and 0.990 ps, the pump at 0.264, 0.332 and 0.182 ps and the
-filter at 0.135, 0.154 and 0.099 ps. Each run took 144 to 150 s of CPU,
-about 140 s of it the kicked transient. About nine tenths of the
-oscillator's share is flicker noise of the bias cell's PMOS mirror
-(``xbias.xm4`` and ``xbias.xm3``) and of the oscillator's tail diode,
-mirrored 48 times into the 2.4 mA tail and turned into phase by the tank's
-pushing of 49 to 66 MHz/mA. Its white part alone would give 0.08 to
-0.09 ps. The same transient steps the tail current by 48 uA after the kicks
-and reads the pushing directly, which agreed with the pushing derived from
-the ISF and ``.noise`` within 2 to 7% at every corner. The free-running
-tank's flicker corner lies at 114 to 221 MHz. Bigger mirror devices in the
-bias cell, or a filtered tail gate, are where more margin would come from.
+The ISF's harmonics take the noise that lies near the carrier and its
+multiples, so that part is read at the carrier, where the coil does not
+short the held nodes. The ISF's mean takes the noise at the offset itself.
+That part is read at ten points a decade from 10 kHz to 100 MHz from every
+generator, and each device's own signed mean over the cycle is squared and
+summed, so the simulated shape, poles included, is integrated as it is. Each
+device's mean at the carrier is taken out of the carrier reading, because
+its offset reading now stands in for it (4.4 to 7.3% of the carrier reading
+in the runs below). The pump's noise comes from ``.noise`` with up and dn
+both on. Its flicker is weighted by the square of the overlap's share of a
+reference period, the mean of the gating window, and every other generator
+by the share itself. The filter's part comes from ``.noise`` at vctrl of the
+filter, the idle pump, the released forcing cell and the bias cell. Each
+source is shaped by its closed-loop transfer from the model at the lock point
+and integrated from 10 kHz to 100 MHz.
+
+Generators left out, and why:
+
+* Below the carrier, the coil's series and substrate resistors and the
+  band bank's rppd resistors. Their noise is a voltage in a branch of a few
+  ohms. The held nodes turn it into a current of that voltage over the
+  branch's resistance into the node, while in the running tank it circulates
+  in the coil or the bank branch and moves the node only by the noise
+  voltage. Their part at the carrier, where they set the tank's loss, stays.
+* In the filter's run, the stopped oscillator and its coil, whose running
+  noise the oscillator's part holds.
+* The dividers' noise, which reaches the detector as the reference's would,
+  and the correlation of the pump's and the oscillator's noise through the
+  shared bias cell.
+* The swing of the prescaler's and buffer's inputs during ``.noise``, where
+  they sit at their DC bias.
+
+The pump's generators other than flicker include the bias chain's slow
+thermal noise, which the gating passes only as its mean, so weighting them by
+the share itself overstates the pump's part a little.
+
+Missed generators below the carrier
+  The first estimate kept only the generators named flicker below the
+  carrier, read at 10 kHz, 100 kHz and 1 MHz, and carried that line as a
+  power law onto every offset. It dropped the channel, gate and resistor
+  noise of the bias cell's mirror, the bias resistor, the oscillator's tail
+  diode and its gate resistor, which reach the tail on the same path as
+  their flicker, below the tail gate filter's pole near 4 to 5 MHz. The
+  power law also ran past that pole, where the simulated flicker falls away.
+  It gave 1.010, 1.037 and 0.991 ps at tt, slow and fast in the clean-clone
+  CI run of commit fdb34be, with a flicker corner of 114 to 221 MHz. With
+  every generator read at ten points a decade, the flicker corner lies at
+  7.9 to 19.7 MHz and the estimate misses the specification's 1.5 ps at
+  every corner. The bias chain and the tail path bring nearly all of the
+  oscillator's part, so the fix lies in the circuit: the tail gate's filter
+  below the loop bandwidth (review item V18), which is not made yet. The row
+  stands in ``signoff/pending`` with its figures.
+
+Hand runs of the model bench on the working tree after commit 1b7cc2a
+(``python3 benches/model.py --corner C``, the tt corner and the other two in
+their own folders) gave:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - slow
+     - fast
+   * - lock point for the estimate (band, trim, vctrl)
+     - 10, 3, 0.5409 V
+     - 13, 4, 0.5324 V
+     - 6, 3, 0.7006 V
+   * - jitter estimate (ps)
+     - 1.6429
+     - 1.6183
+     - 1.6877
+   * - oscillator (ps)
+     - 1.6159
+     - 1.5761
+     - 1.6750
+   * - of it, the tail path and the bias cell (ps)
+     - 1.6138
+     - 1.5737
+     - 1.6734
+   * - pump (ps)
+     - 0.2639
+     - 0.3324
+     - 0.1816
+   * - filter and its idle loads (ps)
+     - 0.1353
+     - 0.1550
+     - 0.0986
+   * - flicker corner of the free-running tank (MHz)
+     - 15.5
+     - 7.88
+     - 19.7
+   * - tail pushing, kicked run and through the ISF (MHz/mA)
+     - -58.2, 58.0
+     - -47.5, 50.7
+     - -64.5, 65.4
+   * - model bench CPU (s)
+     - 307
+     - 300
+     - 319
+
+At 100 kHz the bias cell's PMOS mirror (``xbias.xm4`` and ``xbias.xm3``)
+gives 73 to 75% of the tank's low-frequency noise and the oscillator's tail
+diode 8 to 11%. The free-running tank reads -86.6 dBc/Hz at 1 MHz at tt, of which
+-113.7 dBc/Hz is the white part. The ``.noise`` runs of the tank now take
+8.9 s of CPU at tt, against 5.3 s with three flicker frequencies, because
+each of the 96 analyses spends most of its time on its operating point.
 
 The kicked transient first held vctrl with a source, unlike the loop, where
 vctrl sits behind R3 and C3 and rides at twice the tank frequency. It now
 sets vctrl on the pump node of a loopfilter cell, as the loop bench's tank run
 does, while the ``.noise`` runs still hold it with a source, because the
 filter's resistors are a source of their own. A hand run at tt on the same
-fit then put the tank at 6.2566 GHz against 6.2582 GHz, the oscillator's
-share at 0.966 ps against 1.010 ps and the estimate at 1.010 ps against
-1.052 ps, for 155 s of CPU. In the clean-clone CI run of commit fdb34be the
-estimate was 1.010, 1.037 and 0.991 ps at tt, slow and fast, with the
-oscillator at 0.965, 0.970 and 0.970 ps.
-
-The estimate leaves out the correlation between pump and oscillator noise
-through the shared bias cell, the dividers' noise, and the inputs of the
-prescaler and buffer following the swing during ``.noise`` (they sit at
-their DC bias).
+fit then put the tank at 6.2566 GHz against 6.2582 GHz.
 
 Supply meters in the transistor run
 -----------------------------------

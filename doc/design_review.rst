@@ -350,3 +350,83 @@ run on a clean clone. Only V15 is closed so far. Each open item stands in ``sign
        beyond its lowest and highest band (171.9 and 219.7 MHz: exit 2, search_failed) and at
        192 MHz (exit 0, locked), and checks the folders of two corners apart (``make test``).
 
+
+Review of the complete specification
+------------------------------------
+
+Commit 1b7cc2a was read as netlists, benches, RTL and firmware, with small ``.noise``, held-tank
+and cocotb runs beside them, and its CI was run on a clean clone. Each open item stands in
+``signoff/pending``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - Item
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - V17
+     - Below the carrier the jitter estimate kept only the generators named flicker and carried
+       them as a power law past the tail gate filter's pole, so it left out the bias chain's
+       channel, gate and resistor noise, which reaches the tail on the same path (tt: 1.010 ps
+       reported, about 1.55 ps with them).
+     - high
+     - Every generator of the held-node deck is read at ten points a decade from 10 kHz to
+       100 MHz and integrated as simulated, except the coil's and the bank resistors', whose
+       noise the held nodes make up there (design notes). The tail path's share is printed
+       beside the oscillator's, the pump's and the filter's. The circuit fix, the tail gate's
+       filter below the loop bandwidth, is V18's.
+     - ``jitter_ps`` and ``jitter_tail_ps`` from the bench ``model`` at every corner: 1.6429,
+       1.6183 and 1.6877 ps (tail path 1.6138, 1.5737 and 1.6734 ps) in hand runs, so the
+       ``jitter`` row stands in ``signoff/pending``. ``tests/test_model_noise.py`` integrates a
+       drift rate behind a pole against its closed form, and
+       ``tests/test_jitter_measures.py`` gives the tank's parts from written noise files and
+       refuses a missing point or one off the grid (``make test``).
+   * - V20
+     - The datasheet printed "not run" beside the stretch rows' figures, because a stretch row
+       has no verdict in the report.
+     - low
+     - A stretch row reads met or missed against its own limit at every corner it holds, and
+       says that it gates nothing, in the datasheet and the README's results table.
+     - ``tests/test_results_table.py`` and ``tests/test_datasheet.py`` with values on both sides
+       of the limit in either order (``make test``).
+   * - V21
+     - A reference stop of 20 to 120 ns during CHECK_HIGH sets GAIN 79 to 241 and trim 2 or 0,
+       where the undisturbed run sets GAIN 55 and trim 4, and a stop in CHECK_LOW or the search
+       leaves band 5 at 0.79 V, with no flag.
+     - medium
+     - Open. A window that the reference pauses in is retried, the gain is accepted only when it
+       repeats, and the mid count must lie between the low and the high.
+     - Open: logic bench cases with stops of 20, 40 and 120 ns in the search and both checks.
+   * - V22
+     - With every window retried to its time-out the search takes 3,772 logic cycles from the
+       start write, against the bring-up's ``SEARCH_CYCLES`` of 3,744 polls, and ``LOCK_CYCLES``
+       leaves out the trim cycle and the request latency.
+     - low
+     - Open. Both limits derived from the sequencer's settle and window lengths and its time-out.
+     - Open: the C against the RTL with every window retried.
+   * - V23
+     - The out-of-range verdict checks only ``search_failed``, so a failure reported as NO_COUNT
+       or TIMEOUT would pass.
+     - low
+     - Open. The verdict compares ``FAIL.reason``, as the loss cases compare the loss code.
+     - Open: the logic bench's out-of-range case.
+   * - V24
+     - Over ten cycles the agreement row passes any loop gain from about half to twice the
+       model's (the linear loop at tt with its gain scaled by 0.5 to 2.0 differs by 7.0 to 21.8%
+       of the step).
+     - medium
+     - Open. The ratio of the transistors' correction to the model's, which follows the loop
+       gain almost one for one, held within 20%.
+     - Open: a project row for the ratio at every corner and at ff, 1.14 V, 125 C.
+   * - V25
+     - The results table and the datasheet gave "schematic" for every row, the model's and those
+       whose benches hold the extracted prescaler among them.
+     - low
+     - Each row names its source from the bench that makes its figure and the cells that the
+       bench holds: the model, the RTL, the routed logic, the schematic, the schematic with the
+       extracted prescaler, or the drawn prescaler alone, and each loop row names its run.
+     - ``tests/test_results_table.py`` holds the table's source of every row of
+       ``signoff/clockgen.toml`` against its bench's cells (``make test``).

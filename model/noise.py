@@ -72,30 +72,24 @@ def oscillator_phase_noise(offsets_hz, carrier_hz, level):
     return omega ** 2 * level / (2 * (2 * np.pi * offsets) ** 2)
 
 
-def power_law(frequencies_hz, values, offsets_hz):
-    """Values known at a few frequencies, carried onto the offsets as straight lines in log-log."""
-    frequencies = _offsets(frequencies_hz)
-    values = np.asarray(values, dtype=float)
-    if values.shape != frequencies.shape or not np.all(np.isfinite(values)) or np.any(values <= 0):
-        raise NoiseError("power-law values must be positive, one for each frequency")
+def corner_on_grid(offsets_hz, level, white):
+    """Highest offset where a level falls through the white level, log-interpolated, or None if it never lies above.
+
+    A level still above the white level at the last offset gives that offset.
+    """
     offsets = _offsets(offsets_hz)
-    logs, levels = np.log(frequencies), np.log(values)
-    slopes = np.diff(levels) / np.diff(logs)
-
-    # Extend past either end along the end segment
-    inside = np.clip(np.searchsorted(logs, np.log(offsets)) - 1, 0, slopes.size - 1)
-    return np.exp(levels[inside] + slopes[inside] * (np.log(offsets) - logs[inside]))
-
-
-def flicker_corner(frequencies_hz, flicker, white, low_hz=1e2, high_hz=1e11):
-    """Offset where the flicker level, carried as a power law, falls to the white level, or None below low_hz."""
-    grid = np.logspace(np.log10(low_hz), np.log10(high_hz), 1801)
-    above = np.nonzero(power_law(frequencies_hz, flicker, grid) > _positive("white", white))[0]
+    level = np.asarray(level, dtype=float)
+    if level.shape != offsets.shape or not np.all(np.isfinite(level)) or np.any(level <= 0):
+        raise NoiseError("the level must be positive and finite at every offset")
+    white = _positive("white", white)
+    above = np.nonzero(level > white)[0]
     if not above.size:
         return None
-    if above[-1] == grid.size - 1:
-        raise NoiseError(f"flicker stays above the white level past {high_hz:g} Hz")
-    return float(grid[above[-1]])
+    last = above[-1]
+    if last == offsets.size - 1:
+        return float(offsets[-1])
+    share = np.log(level[last] / white) / np.log(level[last] / level[last + 1])
+    return float(np.exp(np.log(offsets[last]) + share * np.log(offsets[last + 1] / offsets[last])))
 
 
 # Loop shaping

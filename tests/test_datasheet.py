@@ -63,6 +63,11 @@ def test_rows_table_marks_status_and_source(tmp_path):
     assert "model, estimate" in text
     assert "open (see below)" in text
 
+    # A stretch row reads met or missed against its own limit, never "not run"
+    stretch = [{"name": "jitter_stretch", "figure": "model.jitter_ps", "max": 1.2, "unit": "ps", "stretch": True}]
+    text = datasheet.rows_table(stretch, {"jitter_stretch": {"tt": [1.63], "fast": [1.1]}}, {}, {}, {})
+    assert "missed, gates nothing" in text and "not run" not in text
+
 
 def test_power_table_needs_every_block():
     with pytest.raises(datasheet.DatasheetError):

@@ -144,6 +144,120 @@ def test_flicker_signs_follow_the_weighted_run():
         into_n = ((1 - share) ** 2)[:, None] * np.ones((1, 3))
         signed = isf_p * share + sign * isf_n * (1 - share)
         weighted = (signed ** 2)[:, None] * np.ones((1, 3))
-        mean, agree = jitter.flicker_terms(isf_p, isf_n, into_p, into_n, weighted)
+        mean, agree = jitter.signed_terms(isf_p, isf_n, into_p, into_n, weighted)
         assert agree == (sign == 1)
         assert mean == pytest.approx(np.full(3, np.mean(signed)), rel=1e-12)
+
+
+VCO_CELL = """.subckt vco vdd vss ibias enable vctrl band0 band1 band2 band3 outp outn
+XM1 outp outn tail vss sg13_lv_nmos w=28u l=0.13u ng=14 m=1
+XM2 outn outp tail vss sg13_lv_nmos w=28u l=0.13u ng=14 m=1
+XM3 tail gate_tail vss vss sg13_lv_nmos w=96u l=0.5u ng=32 m=1
+XM4 ibias ibias vss vss sg13_lv_nmos w=2u l=0.5u ng=1 m=1
+Cw_tail tail vss 5f m=1
+XR1 ibias gate_filter vss rppd w=0.5e-6 l=20e-6 m=1 b=0
+XC1 gate_filter vss cap_cmim w=19.95e-6 l=19.95e-6 m=1
+XM5 gate_filter enable
++ gate_tail vss sg13_lv_nmos w=1u l=0.13u ng=1 m=1
+XM9 vctrl outp vctrl vctrl sg13_lv_pmos w=20u l=0.5u ng=20 m=1
+XC3 outp bank_p0 cap_cmim w=3.28e-6 l=3.28e-6 m=1
+XM15 bank_p0 switch0 bank_n0 vss sg13_lv_nmos w=10u l=0.13u ng=4 m=1
+XR2 bank_p0 release0 vss rppd w=0.5e-6 l=40e-6 m=1 b=0
+XR3 bank_n0 release0 vss rppd w=0.5e-6 l=40e-6 m=1 b=0
+XC4 outn bank_n0 cap_cmim w=3.28e-6 l=3.28e-6 m=1
+.ends
+"""
+
+
+def test_tank_groups_find_the_tail_path_and_the_bank_resistors():
+    tail, bank = jitter.tank_groups(VCO_CELL)
+    assert tail == {"xm3", "xm4", "xr1", "xc1", "xm5"}
+    assert bank == {"xr2", "xr3"}
+    with pytest.raises(Exception):
+        jitter.tank_groups(VCO_CELL.replace("XM2 outn outp tail", "XM2 outn outp other"))
+
+
+def noise_row(frequency, columns):
+    """Values of one rawfile row: each device's total, then its generators, then the output's total."""
+    values, total = [frequency, 1.0], 0.0
+    for generators in columns.values():
+        device = sum(generators.values())
+        values.append(np.sqrt(device))
+        values += [np.sqrt(value) for value in generators.values()]
+        total += device
+    return values + [np.sqrt(total)]
+
+
+def noise_names(columns):
+    names = ["frequency", "inoise_spectrum"]
+    for device, generators in columns.items():
+        names.append(device)
+        names += [f"{device}_{generator}" for generator in generators]
+    return names + ["onoise_spectrum"]
+
+
+def test_the_tank_noise_keeps_every_slow_generator_but_the_coil_and_bank(tmp_path, monkeypatch):
+    phases = np.arange(jitter.BIAS_POINTS) / jitter.BIAS_POINTS
+    points = {"phase": phases, "outp": np.full(phases.size, 1.2), "outn": np.full(phases.size, 1.2),
+              "isf_p": 40 * np.cos(2 * np.pi * phases + 0.8), "isf_n": 40 * np.cos(2 * np.pi * phases + 0.8 + np.pi)}
+    share = 0.5 + 0.5 * np.tanh(4 * np.cos(2 * np.pi * phases))
+    tail_signed = points["isf_p"] * share + points["isf_n"] * (1 - share)
+
+    # The tail's channel noise behind a 4.5 MHz pole beside its flicker, and a coil resistor on one node
+    def tail(frequency):
+        return {"idid": 1e-22 / (1 + (frequency / 4.5e6) ** 2), "flicker": 1e-17 / frequency}
+
+    coil = 3e-20
+    devices = {"tail": "onoise_n.xvco.xm3.nsg13_lv_nmos", "coil": "onoise_r.xcoil.r_p"}
+
+    def write_runs(deck, folder, name):
+        for index in range(jitter.BIAS_POINTS):
+            for stem, frequencies in (("white", [jitter.CARRIER]), ("low", jitter.OFFSETS)):
+                for node in ("", "_p", "_n"):
+                    rows = []
+                    for frequency in frequencies:
+                        gain = {"": tail_signed[index] ** 2, "_p": share[index] ** 2,
+                                "_n": (1 - share[index]) ** 2}[node]
+                        coil_gain = {"": points["isf_p"][index] ** 2, "_p": 1.0, "_n": 0.0}[node]
+                        columns = {devices["tail"]: {key: gain * value for key, value in tail(frequency).items()},
+                                   devices["coil"]: {"thermal": coil_gain * coil}}
+                        rows.append(noise_row(frequency, columns))
+                    rawfile(folder / f"{stem}{node}_{index:02d}.raw", noise_names(columns), rows)
+        return ""
+
+    monkeypatch.setattr(jitter.ngspice, "run", write_runs)
+    monkeypatch.setattr(jitter.osc, "bias_lines", lambda cells, scale: [])
+    monkeypatch.setattr(jitter.osc, "load_lines", lambda cells, loaded: [])
+    ctx = type("Ctx", (), {"vdd": 1.2, "netlist": VCO_CELL, "includes": lambda self: "* models"})()
+    result = jitter.oscillator_noise(ctx, set(), 10, 0.54, points, tmp_path)
+
+    # The coil counts at the carrier, its mean there and the tail's moved below it
+    carrier = tail(jitter.CARRIER)
+    weighted = np.mean(tail_signed ** 2) * sum(carrier.values()) + np.mean(points["isf_p"] ** 2) * coil
+    moved = np.mean(tail_signed) ** 2 * sum(carrier.values()) + np.mean(points["isf_p"]) ** 2 * coil
+    assert result["white"] == pytest.approx(weighted - moved, rel=1e-9)
+    expected = np.mean(tail_signed) ** 2 * np.array([sum(tail(f).values()) for f in jitter.OFFSETS])
+    assert result["low"] == pytest.approx(expected, rel=1e-9)
+    assert result["tail"] == pytest.approx(expected, rel=1e-9)
+    assert result["flicker"] == pytest.approx(np.mean(tail_signed) ** 2 * 1e-17 / jitter.OFFSETS, rel=1e-9)
+    assert result["left_out"] == [devices["coil"]]
+
+    # A missing point or one on another grid is refused
+    def cut_runs(deck, folder, name):
+        write_runs(deck, folder, name)
+        (folder / "low_p_07.raw").unlink()
+        return ""
+
+    monkeypatch.setattr(jitter.ngspice, "run", cut_runs)
+    with pytest.raises(jitter.ngspice.SimulationError):
+        jitter.oscillator_noise(ctx, set(), 10, 0.54, points, tmp_path)
+
+    def shifted_runs(deck, folder, name):
+        write_runs(deck, folder, name)
+        path = folder / "low_03.raw"
+        path.write_text(path.read_text().replace(f"{jitter.OFFSETS[5]:.15e}", f"{1.01 * jitter.OFFSETS[5]:.15e}"))
+        return ""
+
+    monkeypatch.setattr(jitter.ngspice, "run", shifted_runs)
+    with pytest.raises(MeasurementError):
+        jitter.oscillator_noise(ctx, set(), 10, 0.54, points, tmp_path)

@@ -55,23 +55,20 @@ def test_noise_modulation_keeps_its_sign_through_the_isf():
     assert noise.white_level(effective) == pytest.approx(0.25, rel=1e-9)
 
 
-def test_power_law_values_carry_exactly_and_extend_along_the_end_segments():
-    known = np.array([1e4, 1e5, 1e6])
-    values = 1e-10 / known
-    offsets = np.logspace(3, 8, 11)
-    assert noise.power_law(known, values, offsets) == pytest.approx(1e-10 / offsets, rel=1e-9)
-    bent = np.array([1e-12, 1e-14, 1e-15])
-    result = noise.power_law(known, bent, [1e3, 1e7])
-    assert result[0] == pytest.approx(1e-10, rel=1e-9)
-    assert result[1] == pytest.approx(1e-16, rel=1e-9)
+def test_corner_on_grid_where_a_falling_level_meets_the_white_level():
+    offsets = np.logspace(4, 8, 41)
+    level = 1e-14 * (1e4 / offsets)
+    assert noise.corner_on_grid(offsets, level, 1e-17) == pytest.approx(1e7, rel=1e-6)
+    assert noise.corner_on_grid(offsets, level, 1e-10) is None
+    assert noise.corner_on_grid(offsets, level, 1e-19) == pytest.approx(1e8)
 
-
-def test_flicker_corner_where_the_power_law_meets_the_white_level():
-    known = [1e4, 1e5, 1e6]
-    assert noise.flicker_corner(known, [1e-14, 1e-15, 1e-16], 1e-18) == pytest.approx(1e8, rel=0.02)
-    assert noise.flicker_corner(known, [1e-14, 1e-15, 1e-16], 1e-10) is None
+    # A level past a pole crosses where the simulated shape does, not where its low end's slope points
+    pole = 1e-14 * (1e4 / offsets) / (1 + (offsets / 1e6) ** 2)
+    crossing = noise.corner_on_grid(offsets, pole, 1e-17)
+    assert pole[np.searchsorted(offsets, crossing) - 1] > 1e-17 > pole[np.searchsorted(offsets, crossing)]
+    assert crossing < 0.5e7
     with pytest.raises(noise.NoiseError):
-        noise.flicker_corner(known, [1e-14, 1e-14, 1e-14], 1e-18)
+        noise.corner_on_grid(offsets, level[:-1], 1e-17)
 
 
 def test_oscillator_shaping_falls_as_f_squared_in_band_and_passes_outside():
@@ -124,6 +121,20 @@ def test_jitter_of_flat_and_falling_levels():
     slow = 1e-6 / offsets
     expected = np.sqrt(2 * 1e-6 * np.log(1e8 / 1e4)) / (2 * np.pi * CARRIER)
     assert noise.integrated_jitter(offsets, slow, CARRIER, 1e4, 1e8) == pytest.approx(expected, rel=1e-9)
+
+
+def test_a_drift_rate_with_a_pole_integrates_to_its_closed_form_on_ten_points_a_decade():
+    # A white drift-rate density behind one pole at 4.5 MHz, as the tail's bias filter passes it,
+    # gives L = A / (f^2 (1 + (f / fp)^2)), whose integral is A (1/f1 - 1/f2 - (atan(f2/fp) - atan(f1/fp)) / fp)
+    offsets = np.logspace(4, 8, 41)
+    pole, density = 4.5e6, 3e-12
+    level = density / (1 + (offsets / pole) ** 2)
+    phase_noise = noise.oscillator_phase_noise(offsets, CARRIER, level)
+    scale = OMEGA ** 2 * density / (2 * (2 * np.pi) ** 2)
+    low, high = 1e4, 1e8
+    area = scale * (1 / low - 1 / high - (np.arctan(high / pole) - np.arctan(low / pole)) / pole)
+    expected = np.sqrt(2 * area) / (2 * np.pi * CARRIER)
+    assert noise.integrated_jitter(offsets, phase_noise, CARRIER, low, high) == pytest.approx(expected, rel=2e-3)
 
 
 def test_garbled_inputs_are_refused():

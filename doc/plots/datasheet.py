@@ -12,7 +12,8 @@ import tomllib
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
-from results_table import cell as cell_text, read_values  # noqa: E402
+from results_table import (TableError, bench_cells, cell as cell_text, read_values, source_of,  # noqa: E402
+                           spec_rows, stretch_verdict)
 
 ROOT = Path(__file__).resolve().parents[2]
 TEMPLATE = ROOT / "doc" / "datasheet_template.rst"
@@ -47,45 +48,6 @@ class DatasheetError(Exception):
     pass
 
 
-# Limits and benches
-
-def spec_rows(paths):
-    """Every [[spec]] row of the given TOML files, in order, with the file it came from."""
-    rows = []
-    for path in paths:
-        data = tomllib.loads(Path(path).read_text())
-        for row in data.get("spec", []):
-            rows.append({**row, "source_file": str(path)})
-    return rows
-
-
-def bench_cells(config):
-    """Cells that each bench holds, from a configuration and its included files."""
-    cells = {}
-    data = tomllib.loads(Path(config).read_text())
-    includes = data.get("include", [])
-    for path in [config, *([includes] if isinstance(includes, str) else includes)]:
-        for bench in tomllib.loads((ROOT / path).read_text()).get("bench", []):
-            cells[bench["name"]] = list(bench.get("cell", []))
-    return cells
-
-
-def source_of(figure, cells, drawn=False):
-    """Where a figure comes from: the model, the RTL, the routed logic or transistors."""
-    bench = figure.split(".")[0]
-    if drawn:
-        return "extracted layout"
-    if bench == "model":
-        return "model, estimate" if "jitter" in figure else "model"
-    if bench == "logic":
-        return "RTL"
-    if bench == "flow":
-        return "routed logic"
-    if "prescaler" in cells.get(bench, []):
-        return "schematic, extracted prescaler"
-    return "schematic"
-
-
 # Figures of the run
 
 def spec_status(report_path):
@@ -115,7 +77,9 @@ def limit_text(row):
     return " and ".join(parts)
 
 
-def status_text(item):
+def status_text(item, row=None, figures=None):
+    if row is not None and row.get("stretch"):
+        return stretch_verdict(row, figures or {})
     if item is None:
         return "not run"
     if item["status"] == "pass":
@@ -231,7 +195,7 @@ def rows_table(rows, values, status, cells, drawn_values):
         source = source_of(row["figure"], cells, drawn)
         body.append([name, limit_text(row), row.get("unit", ""),
                      *[cell_text(figures.get(corner, [])) for corner in CORNERS],
-                     source, status_text(status.get(name))])
+                     source, status_text(status.get(name), row, figures)])
     return table(["Row", "Limit", "Unit", "tt", "slow", "fast", "From", "Status"], body)
 
 
@@ -382,5 +346,5 @@ def main():
 if __name__ == "__main__":
     try:
         sys.exit(main())
-    except (DatasheetError, OSError, KeyError, ValueError) as error:
+    except (DatasheetError, TableError, OSError, KeyError, ValueError) as error:
         sys.exit(f"datasheet: {error}")

@@ -12,7 +12,7 @@ import matplotlib.pyplot as plt  # noqa: E402
 
 ROOT = Path(__file__).resolve().parents[2]
 SOURCES = (("oscillator", "oscillator", "tab:blue"), ("pump", "pump", "tab:orange"),
-           ("filter", "loop filter", "tab:green"), ("total", "total", "black"))
+           ("filter", "loop filter and idle loads", "tab:green"), ("total", "total", "black"))
 SHARES = {"oscillator": "jitter_osc_ps", "pump": "jitter_pump_ps", "filter": "jitter_filter_ps",
           "total": "jitter_ps"}
 
@@ -33,6 +33,8 @@ def plot(record, out, run=None):
     for name, label, colour in SOURCES:
         axis.semilogx(offsets, record["dbc_hz"][name], color=colour, linewidth=1.6 if name == "total" else 1.2,
                       label=f"{label}, {figures[SHARES[name]]:.3f} ps")
+    axis.semilogx(offsets, record["dbc_hz_parts"]["tail"], color="tab:blue", linestyle="--", linewidth=1.0,
+                  label=f"oscillator's tail path and bias, {figures['jitter_tail_ps']:.3f} ps")
     axis.semilogx(offsets, record["free_running_dbc_hz"], color="tab:blue", linestyle=":", linewidth=1.0,
                   label="oscillator, free running")
     low, high = (value / 1e6 for value in record["band_hz"])

@@ -4,8 +4,21 @@
 import argparse
 import csv
 import sys
+import tomllib
+from pathlib import Path
 
+ROOT = Path(__file__).resolve().parents[2]
 CORNERS = ("tt", "slow", "fast")
+CONFIG = "signoff/clockgen.toml"
+
+# Loop bench figures read on the settling run, whose oscillator and dividers are behavioural, and on
+# both runs. Every other loop figure comes from the whole loop on transistors.
+SETTLING_RUN = ("loop.lock_drift_ps", "loop.offset_vs_pump_ps")
+BOTH_RUNS = ("loop.model_error_pct",)
+
+
+class TableError(Exception):
+    pass
 
 
 def read_values(path):
@@ -24,6 +37,65 @@ def read_values(path):
     return rows
 
 
+def config_files(config):
+    """Every file that a configuration includes, then the configuration, as paths under the project."""
+    data = tomllib.loads((ROOT / config).read_text())
+    includes = data.get("include", [])
+    return [*(ROOT / path for path in ([includes] if isinstance(includes, str) else includes)), ROOT / config]
+
+
+def spec_rows(paths):
+    """Every [[spec]] row of the given TOML files, in order, with the file it came from."""
+    rows = []
+    for path in paths:
+        data = tomllib.loads(Path(path).read_text())
+        for row in data.get("spec", []):
+            rows.append({**row, "source_file": str(path)})
+    return rows
+
+
+def bench_cells(config):
+    """Cells that each bench holds, from a configuration and its included files."""
+    cells = {}
+    for path in config_files(config):
+        for bench in tomllib.loads(path.read_text()).get("bench", []):
+            held = bench.get("cell", [])
+            cells[bench["name"]] = [held] if isinstance(held, str) else list(held)
+    return cells
+
+
+def source_of(figure, cells, drawn=False):
+    """Where a figure comes from: the model, the RTL, the routed logic, or transistors and which run."""
+    bench = figure.split(".")[0]
+    if drawn:
+        return "extracted layout"
+    if bench not in cells and bench not in ("model", "logic", "flow"):
+        raise TableError(f"no bench {bench} holds the figure {figure}")
+    if bench == "model":
+        return "model, estimate" if "jitter" in figure else "model"
+    if bench == "logic":
+        return "RTL"
+    if bench == "flow":
+        return "routed logic"
+    if figure in SETTLING_RUN:
+        return "schematic, behavioural oscillator and dividers (settling run)"
+    if figure in BOTH_RUNS:
+        return "model against both loop runs"
+    extracted = "prescaler" in cells.get(bench, [])
+    text = "schematic, extracted prescaler" if extracted else "schematic"
+    return f"{text} (transistor run)" if bench == "loop" else text
+
+
+def stretch_verdict(row, figures):
+    """Met or missed for a stretch row, against its own limit at every corner that it holds."""
+    values = [value for corner in CORNERS for value in figures.get(corner, [])]
+    if not values:
+        return "not measured, gates nothing"
+    met = all(("min" not in row or value >= row["min"]) and ("max" not in row or value <= row["max"])
+              for value in values)
+    return ("met" if met else "missed") + ", gates nothing"
+
+
 def cell(values):
     if not values:
         return ""
@@ -32,25 +104,41 @@ def cell(values):
     return f"{min(values):g} to {max(values):g}"
 
 
+def table_lines(rows, values, cells):
+    """Markdown lines of the table, one row of the configuration each, in the configuration's order."""
+    lines = ["| Row | tt | slow | fast | Unit | Source |", "|---|---|---|---|---|---|"]
+    for row in rows:
+        name = row["name"]
+        figures = values.get(name)
+        if figures is None:
+            raise TableError(f"the run gave no figure for the row {name}")
+        label = f"{name} (stretch: {stretch_verdict(row, figures)})" if row.get("stretch") else name
+        lines.append(f"| {label} | " + " | ".join(cell(figures.get(corner, [])) for corner in CORNERS)
+                     + f" | {figures['unit']} | {source_of(row['figure'], cells)} |")
+    return lines
+
+
 def main():
     parser = argparse.ArgumentParser(description="Markdown table of a sign-off run's figures")
     parser.add_argument("values", help="spec/values.csv of a signoff run")
     parser.add_argument("--run", required=True, help="the command that made the values, for the table's note")
+    parser.add_argument("--config", default=CONFIG, help="the configuration that the run signed off")
     options = parser.parse_args()
-    rows = read_values(options.values)
-    if not rows:
+    values = read_values(options.values)
+    if not values:
         raise SystemExit(f"{options.values}: no figures")
+    rows = spec_rows(config_files(options.config))
+    lines = table_lines(rows, values, bench_cells(options.config))
 
     print(f"Made by `doc/plots/results_table.py` from `{options.run}`. A range is the least and greatest "
           "of the mismatch samples, and a blank cell is a corner that the row does not cover.")
     print()
-    print("| Row | tt | slow | fast | Unit | Netlist |")
-    print("|---|---|---|---|---|---|")
-    for name, entry in rows.items():
-        print(f"| {name} | " + " | ".join(cell(entry.get(corner, [])) for corner in CORNERS)
-              + f" | {entry['unit']} | {entry['netlist']} |")
+    print("\n".join(lines))
     return 0
 
 
 if __name__ == "__main__":
-    sys.exit(main())
+    try:
+        sys.exit(main())
+    except (TableError, OSError, KeyError, ValueError) as error:
+        sys.exit(f"results_table: {error}")

@@ -1,0 +1,61 @@
+# Results table of a sign-off run
+
+import importlib.util
+import sys
+from pathlib import Path
+
+import pytest
+
+ROOT = Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT / "doc" / "plots"))
+spec = importlib.util.spec_from_file_location("results_table", ROOT / "doc" / "plots" / "results_table.py")
+results_table = importlib.util.module_from_spec(spec)
+spec.loader.exec_module(results_table)
+
+
+def test_every_row_of_the_configuration_names_the_source_its_bench_holds():
+    cells = results_table.bench_cells(results_table.CONFIG)
+    rows = results_table.spec_rows(results_table.config_files(results_table.CONFIG))
+    assert {"jitter", "lock_corners", "lock_drift", "prescaler_sensitivity", "flow_setup"} <= {r["name"] for r in rows}
+    for row in rows:
+        bench = row["figure"].split(".")[0]
+        source = results_table.source_of(row["figure"], cells)
+        assert source.startswith("model") == (bench == "model" or row["figure"] in results_table.BOTH_RUNS)
+        assert ("extracted prescaler" in source) == ("prescaler" in cells.get(bench, []) and bench != "model"
+                                                     and row["figure"] not in results_table.SETTLING_RUN
+                                                     and row["figure"] not in results_table.BOTH_RUNS)
+        if bench == "loop":
+            assert "run" in source
+    loop = {name: results_table.source_of(f"loop.{name}", cells) for name in ("lock_offset_ps", "lock_drift_ps")}
+    assert loop["lock_offset_ps"] == "schematic, extracted prescaler (transistor run)"
+    assert "settling run" in loop["lock_drift_ps"]
+    assert results_table.source_of("model.jitter_ps", cells) == "model, estimate"
+    assert cells["bias"] == ["bias"]
+    with pytest.raises(results_table.TableError):
+        results_table.source_of("nobench.figure", cells)
+
+
+def test_stretch_rows_read_met_or_missed_in_either_order():
+    row = {"name": "jitter_stretch", "max": 1.2, "stretch": True}
+    assert results_table.stretch_verdict(row, {"tt": [1.0], "slow": [1.1]}) == "met, gates nothing"
+    assert results_table.stretch_verdict(row, {"tt": [1.0], "slow": [1.3]}) == "missed, gates nothing"
+    assert results_table.stretch_verdict(row, {"tt": [1.3], "slow": [1.0]}) == "missed, gates nothing"
+    low = {"name": "floor", "min": 2.0, "stretch": True}
+    assert results_table.stretch_verdict(low, {"fast": [2.5, 1.9]}) == "missed, gates nothing"
+    assert results_table.stretch_verdict(low, {}) == "not measured, gates nothing"
+
+
+def test_the_table_refuses_a_row_with_no_figure(tmp_path):
+    values = tmp_path / "values.csv"
+    values.write_text("row,where,value,unit,netlist\njitter,tt,1.63,ps,schematic\njitter_stretch,tt,1.63,ps,schematic\n")
+    figures = results_table.read_values(values)
+    rows = [{"name": "jitter", "figure": "model.jitter_ps"},
+            {"name": "jitter_stretch", "figure": "model.jitter_ps", "max": 1.2, "stretch": True}]
+    lines = results_table.table_lines(rows, figures, {})
+    assert lines[2] == "| jitter | 1.63 |  |  | ps | model, estimate |"
+    assert "jitter_stretch (stretch: missed, gates nothing)" in lines[3]
+    with pytest.raises(results_table.TableError):
+        results_table.table_lines(rows + [{"name": "power", "figure": "loop.power_mw"}], figures, {})
+    values.write_text("row,value\njitter,1.0\n")
+    with pytest.raises(SystemExit):
+        results_table.read_values(values)
