@@ -920,6 +920,32 @@ does, while the ``.noise`` runs still hold it with a source, because the
 filter's resistors are a source of their own. A hand run at tt on the same
 fit then put the tank at 6.2566 GHz against 6.2582 GHz.
 
+Settling the whole transistor loop (not in use yet)
+---------------------------------------------------
+
+Commit 4b94fbd held the transistor run once more after two four-cycle
+windows: the charge that the second window stored on C1, C2 and C3 gives the
+offset at which the pump stores none, the tank's frequency error there gives
+the pump level that runs it on target, C1 and the pump node are held at that
+level for three cycles, and the reference is moved onto that offset. A hand
+run at slow (``python3 benches/loop.py --corner slow --params``, the fit of
+the unchanged bench) showed the correction working as drawn: the windows
+before it read -15.99 and -21.22 ps with the tank 1.43 and 1.77 MHz fast,
+-5.71 fC stored, the level moved 5.5 mV down, and the first window after it
+read -0.50 ps against -0.13 ps predicted. The tank kept running 0.2 to
+1.0 MHz fast after it, so the offset drifted on to -21.8 ps over ten windows,
+which is the tail gate's drift of review item V18. That run took 618.5 s of
+CPU in the transistor run, against 464 s for the earlier bench's ten windows.
+Its Python check then refused the run, because the tank frequency echoed by
+ngspice has six digits (10 kHz), so the errors are now echoed from the
+target. The next runs at the three corners were refused again, 0.015 to
+0.028 MHz apart, because the waveform's windows began one tank period away
+from the run's own, and a 127-period window does not average the tank's
+swing within a reference period. A 128-period window from two tank periods
+earlier then stopped the runs on a measure past the data. The change was
+taken back before the clean-clone run, so the bench in use is the earlier
+one, and review item V19 stays open in ``signoff/pending``.
+
 Supply meters in the transistor run
 -----------------------------------
 

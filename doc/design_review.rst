@@ -384,6 +384,23 @@ and cocotb runs beside them, and its CI was run on a clean clone. Each open item
        drift rate behind a pole against its closed form, and
        ``tests/test_jitter_measures.py`` gives the tank's parts from written noise files and
        refuses a missing point or one off the grid (``make test``).
+   * - V18
+     - The tail gate has no capacitor of its own and its filter sits before the narrow enable pass,
+       so the tank drifts 3.46 MHz at slow from 20 to 200 ns after start with vctrl held, and the
+       transistor loop at slow settles 51 ps early while the lock rows read the settling run.
+     - high
+     - Open. The tail gate's filter on the gate after the switch, below the loop bandwidth, with a
+       start-up bypass, and every hold ended on the slowest time constant.
+     - Open: the drift at slow before and after, and the lock rows from the transistor run.
+   * - V19
+     - The transistor run stops when two successive four-cycle means differ by less than 1 ps,
+       which accepts an offset up to about 25 ps from its final value.
+     - medium
+     - Open. A correction to the run's own equilibrium after two windows, and a settle test on
+       windows 16 cycles apart and on the tank's frequency and its change. Drawn up in commit
+       4b94fbd and taken back, because its runs had not been carried through by the end of the
+       work (hand runs at slow, tt and fast stopped on the tank frequency reading, design notes).
+     - Open: every settled figure with its windows and tests.
    * - V20
      - The datasheet printed "not run" beside the stretch rows' figures, because a stretch row
        has no verdict in the report.
