@@ -202,7 +202,13 @@ and review items V8, V9, V12 and V13. No row has yet been shown out of reach
 by analysis and three recorded attempts, so none carries `out_of_reach`.
 
 CI must fit a two-core machine, which gives at most 240 CPU minutes in CI's
-120 minutes. The budget is 170 CPU minutes for the whole `.ci/run`, the
+120 minutes. A clean-clone `time bash .ci/run` of commit 2d9419c, with the jitter
+estimate from every generator, took 115.2 CPU minutes (113 min 38 s user,
+1 min 32 s system) and 32.0 minutes of wall time on 8 cores, and ended SIGNOFF
+OPEN for `signoff/clockgen.toml` (spec 38 of 40, the listed `jitter` at
+1.6199 to 1.6781 ps and `prescaler_sensitivity`) and SIGNOFF PASS for
+`signoff/prescaler.toml`. The results table below is still from the run of
+commit 1925c1d. The budget is 170 CPU minutes for the whole `.ci/run`, the
 jitter estimate and the flow included. A clean-clone `time bash .ci/run` of
 commit 1925c1d took 109.1 CPU minutes (107 min 44 s user and 1 min 19 s
 system) and 28.8 minutes of wall time on 8 cores, with four simulations at
