@@ -3,7 +3,6 @@
 
 import argparse
 import json
-import re
 import sys
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
@@ -400,15 +399,9 @@ def device_noise(names, rows):
 
 
 def subcircuit_devices(netlist, name):
-    """Instance name and nets of each element of one subcircuit, continuation lines joined."""
-    match = re.search(rf"^\.subckt\s+{name}\s.*?^\.ends", netlist, re.M | re.S | re.I)
-    if not match:
-        raise ngspice.SimulationError(f"the netlist holds no {name} cell")
+    """Nets and model of each element of one subcircuit, by instance name."""
     devices = {}
-    for line in re.sub(r"\n\+", " ", match.group(0)).splitlines()[1:-1]:
-        words = line.split()
-        if not words or line[0] in "*.":
-            continue
+    for words in ngspice.subcircuit(netlist, name):
         plain = [word for word in words[1:] if "=" not in word]
         nets = plain[:-1] if words[0][0].lower() == "x" else plain[:2]
         devices[words[0].lower()] = {"nets": [net.lower() for net in nets], "model": plain[-1].lower()}
@@ -540,24 +533,26 @@ def read_points(folder, stem, frequencies):
         if frequency.shape != frequencies.shape or np.any(np.abs(frequency / frequencies - 1) > 1e-6):
             raise MeasurementError(f"{path.name} holds {frequency.size} frequencies, not the "
                                    f"{frequencies.size} of the run")
+        if every and set(devices) != set(every[0]):
+            raise MeasurementError(f"{path.name} holds other devices than {stem}_00.raw")
         every.append(devices)
         flicker.append(slow)
         totals.append(sum(devices.values()))
-    names = set().union(*every)
     empty = np.zeros(frequencies.size)
-    return ({device: np.array([point.get(device, empty) for point in every]) for device in names},
-            {device: np.array([point.get(device, empty) for point in flicker]) for device in names},
+    return ({device: np.array([point[device] for point in every]) for device in every[0]},
+            {device: np.array([point.get(device, empty) for point in flicker]) for device in every[0]},
             np.array(totals))
 
 
 def cycle_means(points, runs, devices):
     """Each device's signed mean over the cycle through the ISF, from the weighted and single-node runs."""
     weighted, into_p, into_n = runs
-    empty = np.zeros_like(next(iter(weighted.values())))
+    if not set(weighted) == set(into_p) == set(into_n):
+        raise MeasurementError("the weighted and single-node noise runs hold other devices")
     means = {}
     for device in devices:
-        means[device], _ = signed_terms(points["isf_p"], points["isf_n"], into_p.get(device, empty),
-                                        into_n.get(device, empty), weighted.get(device, empty))
+        means[device], _ = signed_terms(points["isf_p"], points["isf_n"], into_p[device], into_n[device],
+                                        weighted[device])
     return means
 
 
@@ -581,8 +576,7 @@ def oscillator_noise(ctx, cells, band, vctrl, points, folder):
     carrier = np.array([CARRIER])
     white = [read_points(folder, stem, carrier) for stem in ("white", "white_p", "white_n")]
     weighted_total = white[0][2][:, 0]
-    devices = set(white[0][0]) | set(white[1][0]) | set(white[2][0])
-    at_carrier = cycle_means(points, [run[0] for run in white], devices)
+    at_carrier = cycle_means(points, [run[0] for run in white], set(white[0][0]))
     dc_share = sum(float(mean[0]) ** 2 for mean in at_carrier.values())
     white_level = float(np.mean(weighted_total)) - dc_share
     if not white_level > 0:
@@ -590,7 +584,7 @@ def oscillator_noise(ctx, cells, band, vctrl, points, folder):
 
     # Add every kept device's mean over the cycle at each offset
     low = [read_points(folder, stem, OFFSETS) for stem in ("low", "low_p", "low_n")]
-    devices = set(low[0][0]) | set(low[1][0]) | set(low[2][0])
+    devices = set(low[0][0])
     left_out = {device for device in devices if in_cell(device, COIL_CELL)
                 or in_cell(device, TANK_CELL, bank_devices)}
     kept = devices - left_out

@@ -151,19 +151,10 @@ def step_bound(stop, max_step):
     return int(STEP_MARGIN * stop / max_step)
 
 
-def subcircuit(netlist, name):
-    """Element lines of one subcircuit, continuation lines joined."""
-    match = re.search(rf"^\.subckt\s+{name}\s.*?^\.ends", netlist, re.M | re.S | re.I)
-    if not match:
-        raise ngspice.SimulationError(f"the netlist holds no {name} cell")
-    text = re.sub(r"\n\+", " ", match.group(0))
-    return [line.split() for line in text.splitlines()[1:-1] if line.strip() and line[0] not in "*."]
-
-
 def preset_nets(netlist):
     """C1's node in the filter and the varactor well nodes in the oscillator, as deck nets."""
     c1 = set()
-    for words in subcircuit(netlist, "loopfilter"):
+    for words in ngspice.subcircuit(netlist, "loopfilter"):
         if "cap_cmim" in words:
             c1 |= {net for net in words[1:3] if net.lower() not in ("pump", "vctrl", "vss")}
     if len(c1) != 1:
@@ -171,7 +162,7 @@ def preset_nets(netlist):
 
     # Varactors are the PMOS devices whose gate sits on the tank
     wells = set()
-    for words in subcircuit(netlist, "vco"):
+    for words in ngspice.subcircuit(netlist, "vco"):
         if len(words) > 5 and words[5].startswith("sg13_lv_pmos") and words[2] in ("outp", "outn"):
             wells |= {net for net in (words[1], words[3], words[4]) if net.lower() != "vctrl"}
     if any(net in ("outp", "outn", "vdd", "vss") for net in wells):

@@ -909,9 +909,19 @@ their own folders) gave:
 At 100 kHz the bias cell's PMOS mirror (``xbias.xm4`` and ``xbias.xm3``)
 gives 73 to 75% of the tank's low-frequency noise and the oscillator's tail
 diode 8 to 11%. The free-running tank reads -86.6 dBc/Hz at 1 MHz at tt, of which
--113.7 dBc/Hz is the white part. The ``.noise`` runs of the tank now take
-8.9 s of CPU at tt, against 5.3 s with three flicker frequencies, because
-each of the 96 analyses spends most of its time on its operating point.
+-113.7 dBc/Hz is the white part. The ``.noise`` runs of the tank took 8.9 s
+of CPU at tt in a rerun of the estimate on the model bench's kicked run
+there, against 5.3 s with three flicker frequencies in the model bench run
+at tt before the change (both on the working tree after commit 1b7cc2a),
+because each of the 96 analyses spends most of its time on its operating
+point.
+
+In the clean-clone CI run of commit 2d9419c the estimate was 1.6429, 1.6199
+and 1.6781 ps at tt, slow and fast, with the oscillator at 1.6159, 1.5777 and
+1.6653 ps, its tail path and the bias cell at 1.6137, 1.5753 and 1.6636 ps,
+the pump at 0.2639, 0.3324 and 0.1816 ps and the filter with its idle loads
+at 0.1353, 0.1550 and 0.0986 ps. The model bench took 301, 300 and 304 s of
+CPU there.
 
 The kicked transient first held vctrl with a source, unlike the loop, where
 vctrl sits behind R3 and C3 and rides at twice the tank frequency. It now

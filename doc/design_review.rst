@@ -379,8 +379,8 @@ and cocotb runs beside them, and its CI was run on a clean clone. Each open item
        beside the oscillator's, the pump's and the filter's. The circuit fix, the tail gate's
        filter below the loop bandwidth, is V18's.
      - ``jitter_ps`` and ``jitter_tail_ps`` from the bench ``model`` at every corner: 1.6429,
-       1.6183 and 1.6877 ps (tail path 1.6138, 1.5737 and 1.6734 ps) in hand runs, so the
-       ``jitter`` row stands in ``signoff/pending``. ``tests/test_model_noise.py`` integrates a
+       1.6199 and 1.6781 ps (tail path 1.6137, 1.5753 and 1.6636 ps) in the clean-clone CI run of
+       commit 2d9419c, so the ``jitter`` row stands in ``signoff/pending``. ``tests/test_model_noise.py`` integrates a
        drift rate behind a pole against its closed form, and
        ``tests/test_jitter_measures.py`` gives the tank's parts from written noise files and
        refuses a missing point or one off the grid (``make test``).

@@ -261,3 +261,13 @@ def test_the_tank_noise_keeps_every_slow_generator_but_the_coil_and_bank(tmp_pat
     monkeypatch.setattr(jitter.ngspice, "run", shifted_runs)
     with pytest.raises(MeasurementError):
         jitter.oscillator_noise(ctx, set(), 10, 0.54, points, tmp_path)
+
+    def renamed_runs(deck, folder, name):
+        write_runs(deck, folder, name)
+        path = folder / "low_n_09.raw"
+        path.write_text(path.read_text().replace("xvco.xm3", "xvco.xm30"))
+        return ""
+
+    monkeypatch.setattr(jitter.ngspice, "run", renamed_runs)
+    with pytest.raises(MeasurementError):
+        jitter.oscillator_noise(ctx, set(), 10, 0.54, points, tmp_path)

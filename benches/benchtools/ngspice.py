@@ -1,6 +1,7 @@
 """Running ngspice decks from bench scripts."""
 
 import os
+import re
 import subprocess
 import sys
 from pathlib import Path
@@ -103,3 +104,12 @@ def read_wrdata(path, columns):
     for index, column in enumerate(columns):
         out[column] = data[:, index + 1]
     return out
+
+
+def subcircuit(netlist, name):
+    """Element lines of one subcircuit as word lists, continuation lines joined."""
+    match = re.search(rf"^\.subckt\s+{name}\s.*?^\.ends", netlist, re.M | re.S | re.I)
+    if not match:
+        raise SimulationError(f"the netlist holds no {name} cell")
+    text = re.sub(r"\n\+", " ", match.group(0))
+    return [line.split() for line in text.splitlines()[1:-1] if line.strip() and line[0] not in "*."]
