@@ -1371,19 +1371,18 @@ Clean-clone runs on the way
 CPU time of each bench
   Every bench prints ``cpu_s`` (user and system time of the bench and of
   every simulation it waited for), and each ngspice run logs its own. The
-  table below is from the clean-clone run of commit 1925c1d, with the
-  settled windows of the transistor run, the loss-of-lock cases of the logic
-  bench and the drawn prescaler's bench alone in its analog configuration.
-  Its whole ``.ci/run`` took 109.1 CPU minutes, against 100.4 for commit
-  fdb34be before these parts (109.9 for commit bebce4a and 121.7 for
-  0aa290a, the same benches on a busier host). The benches add up to 6,454 s
-  of it, and the rest went to the build, the tests, DRC, LVS and signoff
-  itself. The loop bench at slow went from 486 to 797 s, because its
-  transistor run needs ten settle windows there (two at tt and fast), and the
-  flow from 379 to 514 s. The prescaler's bench alone took 67 s at slow. The prescaler's two layout
-  faults are judged by LVS, which prints no CPU time.
+  table below is from the clean-clone run of commit 2d9419c, with the jitter
+  estimate read from every generator at ten points a decade. Its whole
+  ``.ci/run`` took 115.2 CPU minutes, against 109.1 for commit 1925c1d. The
+  benches add up to 6,807 s of it, against 6,454 s, and the rest went to the
+  build, the tests, DRC, LVS and signoff itself. The model bench took 301,
+  300 and 304 s at tt, slow and fast (314, 314 and 318 s for commit 1925c1d),
+  its circuit fault 343, 335 and 339 s (287, 276 and 280 s), and the loop
+  bench, unchanged, 498, 862 and 499 s (494, 797 and 484 s), so part of the
+  rise is the host's load rather than the estimate. The prescaler's two
+  layout faults are judged by LVS, which prints no CPU time.
 
-Made by ``doc/plots/cpu_table.py`` from the clean-clone CI run of commit 1925c1d. Each cell is the ``cpu_s`` that
+Made by ``doc/plots/cpu_table.py`` from the clean-clone CI run of commit 2d9419c. Each cell is the ``cpu_s`` that
 the bench printed (user and system time of the bench and its simulations, in s).
 
 .. list-table::
@@ -1394,86 +1393,86 @@ the bench printed (user and system time of the bench and its simulations, in s).
      - slow
      - fast
    * - clockgen: bias
-     - 1
-     - 1
-     - 1
+     - 2
+     - 2
+     - 2
    * - clockgen: cml_divider
-     - 61
-     - 54
-     - 52
+     - 77
+     - 59
+     - 62
    * - clockgen: cml_to_cmos
-     - 16
-     - 16
-     - 16
+     - 20
+     - 23
+     - 19
    * - clockgen: flow
-     - 514
+     - 526
      -
      -
    * - clockgen: logic
-     - 114
+     - 115
      -
      -
    * - clockgen: loop
-     - 494
-     - 797
-     - 484
+     - 498
+     - 862
+     - 499
    * - clockgen: loopfilter
-     - 2
+     - 3
      - 2
      - 2
    * - clockgen: model
-     - 314
-     - 314
-     - 318
+     - 301
+     - 300
+     - 304
    * - clockgen: osc
-     - 101
-     - 102
-     - 102
+     - 109
+     - 112
+     - 112
    * - clockgen: outbuf
-     - 6
-     - 8
-     - 6
+     - 9
+     - 9
+     - 10
    * - clockgen: prescaler
      -
-     - 113
+     - 112
      -
    * - clockgen: pump
      - 17
      - 25
-     - 19
+     - 17
    * - clockgen: pump, 12 mismatch samples (sum)
-     - 294
-     - 248
-     - 208
+     - 268
+     - 268
+     - 215
    * - clockgen: sensitivity
+     - 170
      - 158
-     - 154
-     - 162
+     - 170
    * - clockgen: spur
-     - 48
-     - 55
-     - 42
+     - 46
+     - 52
+     - 47
    * - clockgen: tspc_divider
-     - 20
-     - 20
      - 21
+     - 20
+     - 23
    * - clockgen: vforce
-     - 12
-     - 8
-     - 8
-   * - clockgen: fault pump_trim_bits_swapped, model
-     - 287
-     - 276
-     - 280
-   * - clockgen: fault logic_coarse_select, its command
      - 14
+     - 10
+     - 11
+   * - clockgen: fault pump_trim_bits_swapped, model
+     - 343
+     - 335
+     - 339
+   * - clockgen: fault logic_coarse_select, its command
+     - 17
      -
      -
    * - prescaler: prescaler
      -
-     - 67
+     - 70
      -
    * - all bench runs above
-     - 6,454 in all
+     - 6,807 in all
      -
      -

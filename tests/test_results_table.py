@@ -26,9 +26,9 @@ def test_every_row_of_the_configuration_names_the_source_its_bench_holds():
                                                      and row["figure"] not in results_table.BOTH_RUNS)
         if bench == "loop":
             assert "run" in source
-    loop = {name: results_table.source_of(f"loop.{name}", cells) for name in ("lock_offset_ps", "lock_drift_ps")}
-    assert loop["lock_offset_ps"] == "schematic, extracted prescaler (transistor run)"
-    assert "settling run" in loop["lock_drift_ps"]
+    loop = {name: results_table.source_of(f"loop.{name}", cells) for name in ("power_mw", "lock_offset_ps")}
+    assert loop["power_mw"] == "schematic, extracted prescaler (transistor run)"
+    assert "settling run" in loop["lock_offset_ps"]
     assert results_table.source_of("model.jitter_ps", cells) == "model, estimate"
     assert cells["bias"] == ["bias"]
     with pytest.raises(results_table.TableError):

@@ -13,7 +13,7 @@ CONFIG = "signoff/clockgen.toml"
 
 # Loop bench figures read on the settling run, whose oscillator and dividers are behavioural, and on
 # both runs. Every other loop figure comes from the whole loop on transistors.
-SETTLING_RUN = ("loop.lock_drift_ps", "loop.offset_vs_pump_ps")
+SETTLING_RUN = ("loop.lock_offset_ps", "loop.lock_wander_ps", "loop.lock_drift_ps", "loop.offset_vs_pump_ps")
 BOTH_RUNS = ("loop.model_error_pct",)
 
 

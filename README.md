@@ -55,37 +55,37 @@ and the project's own follow from bias_start. The crossings are in the design
 notes, each with the run that made it. The datasheet (`doc/datasheet.rst`)
 gives the same rows with their limits, power by block and area.
 
-Made by `doc/plots/results_table.py` from `signoff run signoff/clockgen.toml, in .ci/run on a clean clone of commit 1925c1d`. A range is the least and greatest of the mismatch samples, and a blank cell is a corner that the row does not cover.
+Made by `doc/plots/results_table.py` from `signoff run signoff/clockgen.toml, in .ci/run on a clean clone of commit 2d9419c`. A range is the least and greatest of the mismatch samples, and a blank cell is a corner that the row does not cover.
 
-| Row | tt | slow | fast | Unit | Netlist |
+| Row | tt | slow | fast | Unit | Source |
 |---|---|---|---|---|---|
-| range_low | 5.6353 | 5.4589 | 5.8051 | GHz | schematic |
-| range_high | 6.6612 | 6.4676 | 6.8309 | GHz | schematic |
-| band_overlap | 0.587 | 0.494 | 0.671 | band | schematic |
-| prescaler_range |  | 0 |  | points | schematic |
-| jitter | 1.0096 | 1.0383 | 0.9909 | ps | schematic |
-| jitter_stretch | 1.0096 | 1.0383 | 0.9909 | ps | schematic |
-| bandwidth | 2.4979 to 3.1107 | 2.6056 to 2.8676 | 2.5292 to 2.9865 | MHz | schematic |
-| phase_margin | 58.41 to 60.15 | 57.85 to 58.93 | 59.52 to 60.15 | deg | schematic |
-| lock_time | 10.786 to 11.397 | 10.786 to 11.397 | 10.53 to 11.119 | us | schematic |
-| ref_spur | -83.66 | -85.02 | -82.1 | dBc | schematic |
-| ref_spur_stretch | -83.66 | -85.02 | -82.1 | dBc | schematic |
+| range_low | 5.6353 | 5.4589 | 5.8051 | GHz | schematic, extracted prescaler |
+| range_high | 6.6612 | 6.4676 | 6.8309 | GHz | schematic, extracted prescaler |
+| band_overlap | 0.587 | 0.494 | 0.671 | band | schematic, extracted prescaler |
+| prescaler_range |  | 0 |  | points | schematic, extracted prescaler |
+| jitter | 1.6429 | 1.6199 | 1.6781 | ps | model, estimate |
+| jitter_stretch (stretch: missed, gates nothing) | 1.6429 | 1.6199 | 1.6781 | ps | model, estimate |
+| bandwidth | 2.4979 to 3.1107 | 2.6056 to 2.8676 | 2.5292 to 2.9865 | MHz | model |
+| phase_margin | 58.41 to 60.15 | 57.85 to 58.93 | 59.52 to 60.15 | deg | model |
+| lock_time | 10.786 to 11.397 | 10.786 to 11.397 | 10.53 to 11.119 | us | model |
+| ref_spur | -83.66 | -85.02 | -82.1 | dBc | schematic, extracted prescaler |
+| ref_spur_stretch (stretch: met, gates nothing) | -83.66 | -85.02 | -82.1 | dBc | schematic, extracted prescaler |
 | static_error | 17.14 | 16.67 | 14.293 | ps | schematic |
 | static_error_mismatch | 12.093 to 27.08 | 10.223 to 25.261 | 8.792 to 24.711 | ps | schematic |
-| power | 13.461 |  |  | mW | schematic |
-| lock_typical | 2.77 |  |  | ps | schematic |
-| settle_typical | 1.5 |  |  | ps | schematic |
-| lock_corners | 2.77 | 14.33 | 0.4 | ps | schematic |
-| settle_corners | 1.5 | 1.89 | 1.59 | ps | schematic |
-| model_agreement | 8.99 | 10.99 | 10.87 | % | schematic |
-| logic_bench | 0 |  |  | tests | configured |
-| logic_reset | 0 |  |  | outputs | configured |
-| flow_setup | 0.06 |  |  | ns | configured |
-| flow_hold | 0.1 |  |  | ns | configured |
-| flow_drc | 0 |  |  | violations | configured |
+| power | 13.461 |  |  | mW | schematic, extracted prescaler (transistor run) |
+| lock_typical | 2.77 |  |  | ps | schematic, behavioural oscillator and dividers (settling run) |
+| settle_typical | 1.5 |  |  | ps | schematic, behavioural oscillator and dividers (settling run) |
+| lock_corners | 2.77 | 14.33 | 0.4 | ps | schematic, behavioural oscillator and dividers (settling run) |
+| settle_corners | 1.5 | 1.89 | 1.59 | ps | schematic, behavioural oscillator and dividers (settling run) |
+| model_agreement | 8.99 | 10.99 | 10.87 | % | model against both loop runs |
+| logic_bench | 0 |  |  | tests | RTL |
+| logic_reset | 0 |  |  | outputs | RTL |
+| flow_setup | 0.06 |  |  | ns | routed logic |
+| flow_hold | 0.1 |  |  | ns | routed logic |
+| flow_drc | 0 |  |  | violations | routed logic |
 | bias_start | 168.5 | 215.5 | 132.5 | ns | schematic |
 | vforce_settle | 34.94 | 38.91 | 49.19 | ns | schematic |
-| divider_count | 0 | 0 | 0 | points | schematic |
+| divider_count | 0 | 0 | 0 | points | schematic, extracted prescaler |
 | converter_duty | 49.99 | 49.48 | 50.07 | % | schematic |
 | tspc_count | 0 | 0 | 0 | points | schematic |
 | buffer_swing | 424.2 | 397.5 | 418.5 | mV | schematic |
@@ -93,14 +93,14 @@ Made by `doc/plots/results_table.py` from `signoff run signoff/clockgen.toml, in
 | filter_c1 | 35.0671 | 38.5806 | 31.5605 | pF | schematic |
 | pump_node | 1.0376 | 1.0763 | 1.0055 | pF | schematic |
 | control_node | 1.1091 | 1.2123 | 1.0096 | pF | schematic |
-| lock_drift | 0.61 | 0.74 | 0.82 | ps | schematic |
-| offset_vs_pump | 6.6 | 8.73 | 4.95 | ps | schematic |
-| vctrl_ripple | 12.93 | 11.36 | 15.58 | mV | schematic |
-| loop_spur | -80.46 | -68.9 | -78.31 | dBc | schematic |
-| transistor_count | 0 | 0 | 0 | periods | schematic |
-| transistor_correction | 29.9 | 20.1 | 39.1 | % | schematic |
-| prescaler_sensitivity | 147.6 | 219 | 265.6 | mV | schematic |
-| bringup | 0 | 0 | 0 | runs | schematic |
+| lock_drift | 0.61 | 0.74 | 0.82 | ps | schematic, behavioural oscillator and dividers (settling run) |
+| offset_vs_pump | 6.6 | 8.73 | 4.95 | ps | schematic, behavioural oscillator and dividers (settling run) |
+| vctrl_ripple | 12.93 | 11.36 | 15.58 | mV | schematic, extracted prescaler (transistor run) |
+| loop_spur | -80.46 | -68.9 | -78.3 | dBc | schematic, extracted prescaler (transistor run) |
+| transistor_count | 0 | 0 | 0 | periods | schematic, extracted prescaler (transistor run) |
+| transistor_correction | 29.9 | 20.1 | 39.1 | % | schematic, extracted prescaler (transistor run) |
+| prescaler_sensitivity | 147.6 | 219 | 265.6 | mV | schematic, extracted prescaler |
+| bringup | 0 | 0 | 0 | runs | model |
 
 The loop rows come from the loop bench's two runs. The lock offset, spread
 and drift and the comparison with the pump's balance are read on the settling
@@ -187,7 +187,8 @@ bench that uses it.
 
 The design is not released. `signoff run --release` on the clean clone of
 commit 1925c1d, after its CI run, ended as follows (the same as on that of
-commit bebce4a). A release allows nothing
+commit bebce4a). It was not run again on commit 2d9419c, where the `jitter`
+row, now with every generator counted, stands open beside it. A release allows nothing
 open, so the clock synthesiser's configuration fails on the one row that the
 CI run above left open:
 
@@ -207,8 +208,8 @@ estimate from every generator, took 115.2 CPU minutes (113 min 38 s user,
 1 min 32 s system) and 32.0 minutes of wall time on 8 cores, and ended SIGNOFF
 OPEN for `signoff/clockgen.toml` (spec 38 of 40, the listed `jitter` at
 1.6199 to 1.6781 ps and `prescaler_sensitivity`) and SIGNOFF PASS for
-`signoff/prescaler.toml`. The results table below is still from the run of
-commit 1925c1d. The budget is 170 CPU minutes for the whole `.ci/run`, the
+`signoff/prescaler.toml`. The results table, the datasheet, the plots and the
+design notes' CPU table come from that run. The budget is 170 CPU minutes for the whole `.ci/run`, the
 jitter estimate and the flow included. A clean-clone `time bash .ci/run` of
 commit 1925c1d took 109.1 CPU minutes (107 min 44 s user and 1 min 19 s
 system) and 28.8 minutes of wall time on 8 cores, with four simulations at
@@ -221,7 +222,7 @@ estimate, the C bring-up and the flow, 113.6 CPU minutes and 26.5 minutes,
 all on the same 8 cores. The same CI on this host has varied by about a
 sixth from run to run, with the load that other work puts on the host, and
 the design notes give each bench's CPU time at each corner from the run of
-1925c1d.
+2d9419c.
 
 ## Layout
 
