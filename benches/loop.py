@@ -69,13 +69,27 @@ PRESET_TRIES = 4
 REHOLD_CYCLES = 3
 PRESET_STEP_LIMIT = 0.05
 
-# Settled windows on transistors, ahead of the step
+# Settled windows on transistors, ahead of the step. Two windows after the release give the slow
+# mode's residue, the filter is held once more at the equilibrium they point to, and the run goes
+# on in windows until offsets 16 cycles apart agree and the tank runs on target and steady.
 WINDOW_CYCLES = 4
-SETTLE_WINDOWS = 16
+FIRST_WINDOWS = 2
+REHOLD_WINDOW_CYCLES = 1
+SETTLE_WINDOWS = 12
+SETTLE_APART = 4
 SETTLE_TOLERANCE = 1e-12
+TANK_TOLERANCE = 0.1e6
+TANK_CHANGE = 0.05e6
 WINDOW_PAUSE = 0.75
+TANK_PERIODS = NDIV * WINDOW_CYCLES - 1
+EIGHT_PERIODS = 2 * NDIV * WINDOW_CYCLES - 1
+SWITCH_DELAY = 10e-12
 WINDOW_AGREEMENT = 0.1e-12
+TANK_AGREEMENT = 0.01e6
+START_AGREEMENT = 1e-12
+SUBSTITUTION_ROUNDING = 5e-6
 STEP_AGREEMENT = 2e-12
+CORRECTION_LIMIT = 0.2
 
 # Detector and pump balance, driven as in the loop
 STATIC_SETTLE = 2
@@ -351,65 +365,202 @@ def start_lines(ctx, setup, fb_late, divided, cycles, stop, max_step):
     ]
 
 
-def settle_lines(ctx, setup, cycles, stop, max_step):
-    """Run on in windows of WINDOW_CYCLES reference periods until the mean offset settles, then step.
+def report(name, value, pad=""):
+    """Lines that give a reading to the log under name, to twelve digits (print follows numdgt)."""
+    return [f"{pad}let {name} = {value}", f"{pad}print {name}"]
 
-    Each window ends WINDOW_PAUSE of a period after its last reference edge,
-    while the reference is low, and its mean fb-minus-reference offset is
-    echoed. The windows stop once two in a row differ by less than
-    SETTLE_TOLERANCE, or after SETTLE_WINDOWS. The reference delay is then
-    moved STEP earlier and the run goes on for cycles periods from the first
-    moved edge.
+
+def window_lines(setup, level, name, indent, step_limit):
+    """Run one window of WINDOW_CYCLES reference periods from edge window_first after base, then read it.
+
+    Each reference edge is paired with the fb edge nearest it, as a trig and
+    targ span, and the tank's mean frequency is read over TANK_PERIODS tank
+    periods from its first rising crossing in the window, as one span on the
+    difference node. Spans keep the digits that a measure of absolute time
+    loses late in the run. Every reading is set first to a value no span can
+    give, so that a failed measure, which keeps the old value, ends the run.
+    """
+    period = 1 / setup.fref
+    pad = " " * indent
+    lines = [
+        f"let window_start = base + (window_first - 0.25) * {period:.12e}",
+        f"let window_end = base + (window_first + {WINDOW_CYCLES - 1 + WINDOW_PAUSE}) * {period:.12e}",
+        "delete all",
+        "stop when time > $&window_end",
+        f"stop after {step_limit}",
+        "resume",
+        "",
+        "* Pair each reference edge of the window with the fb edge nearest it",
+        "let offset_sum = 0",
+        "let edge_index = window_first",
+        f"while edge_index < window_first + {WINDOW_CYCLES}",
+        f"  let ref_from = base + (edge_index - 0.25) * {period:.12e}",
+        f"  let fb_from = base + {EDGE / 2:.6e} + (edge_index - 0.5) * {period:.12e}",
+        "  let edge_span = 1",
+        f"  meas tran edge_span trig v(ref) val={level} rise=1 td=$&ref_from targ v(fb) val={level} rise=1 "
+        "td=$&fb_from",
+        f"  if abs(edge_span) > {0.5 * period:.6e}",
+        '    echo "window measure failed"',
+        "    quit",
+        "  end",
+        "  let offset_sum = offset_sum + edge_span",
+        "  let edge_index = edge_index + 1",
+        "end",
+        f"let window_offset = offset_sum / {WINDOW_CYCLES}",
+        "",
+        "* Read the tank's mean frequency over the window",
+        "let tank_first = 0",
+        "let tank_span = 0",
+        "meas tran tank_first when v(tank_diff)=0 rise=1 td=$&window_start",
+        f"meas tran tank_span trig v(tank_diff) val=0 rise=1 td=$&window_start targ v(tank_diff) val=0 "
+        f"rise={TANK_PERIODS + 1} td=$&window_start",
+        "if tank_first < window_start | tank_span <= 0",
+        '  echo "tank measure failed"',
+        "  quit",
+        "end",
+        f"let window_tank = {TANK_PERIODS} / tank_span",
+        *report(f"{name}_offset_s", "window_offset"),
+        *report(f"{name}_tank_start_s", "tank_first"),
+        *report(f"{name}_tank_error_hz", f"window_tank - {setup.target:.12e}"),
+    ]
+    return [pad + line if line else line for line in lines]
+
+
+def settle_lines(ctx, setup, filter_terms, cycles, stop, max_step):
+    """Release, take FIRST_WINDOWS windows, hold the filter at the equilibrium they point to, settle, then step.
+
+    At the pause after the first windows the charge that the last window left
+    on C1, C2 and C3 gives the offset at which the pump would store none, the
+    final offset, and the tank's frequency error there gives the pump level
+    that runs it on target. Since the filter's slow mode is the charge still
+    moving onto C1, both C1 and the pump node are held at that level for
+    REHOLD_WINDOW_CYCLES periods, and the reference is moved so that the
+    next edge meets fb at the final offset. The windows that follow stop
+    once settle_test holds, or after SETTLE_WINDOWS. The reference delay is
+    then moved STEP earlier and the run goes on for cycles periods.
     """
     period = 1 / setup.fref
     level = ctx.vdd / 2
-    return [
+    c1_net, pump_net = (vector(net) for net, _ in setup.holds()[:2])
+    apart = SETTLE_APART
+    limit = step_bound(stop, max_step)
+    held = WINDOW_CYCLES * FIRST_WINDOWS + REHOLD_WINDOW_CYCLES
+    lines = [
+        "let base = ref_delay",
+        "",
+        "* Take the first windows after the release",
+        "let window_index = 0",
+        f"while window_index < {FIRST_WINDOWS}",
+        f"  let window_first = {WINDOW_CYCLES} * window_index",
+        *window_lines(setup, level, "first_window", 2, limit),
+        "  let window_index = window_index + 1",
+        "end",
+        "",
+        "* Read the charge that the last window stored and the level that runs the tank on target",
+        "let first_mean = window_offset",
+        "let first_tank = window_tank",
+        f"meas tran c1_begin find {c1_net} at=$&window_start",
+        f"meas tran c1_end find {c1_net} at=$&window_end",
+        f"meas tran pump_begin find {pump_net} at=$&window_start",
+        f"meas tran pump_end find {pump_net} at=$&window_end",
+        "meas tran vctrl_begin find v(vctrl) at=$&window_start",
+        "meas tran vctrl_end find v(vctrl) at=$&window_end",
+        f"meas tran pump_mean avg {pump_net} from=$&window_start to=$&window_end",
+        *report("stored_charge_c", f"{filter_terms['c1']:.6e} * (c1_end - c1_begin) + {filter_terms['c2']:.6e} "
+                f"* (pump_end - pump_begin) + {filter_terms['c3']:.6e} * (vctrl_end - vctrl_begin)"),
+        *report("final_offset_s", f"first_mean - stored_charge_c / ({WINDOW_CYCLES} * {filter_terms['icp']:.6e})"),
+        *report("equilibrium_v", f"pump_mean - (first_tank - {setup.target:.12e}) / {filter_terms['gain']:.6e}"),
+        *report("pump_mean_v", "pump_mean"),
+        f"if abs(final_offset_s - first_mean) > {CORRECTION_LIMIT * period:.6e} | "
+        f"abs(equilibrium_v - pump_mean) > {PRESET_STEP_LIMIT}",
+        '  echo "correction rejected"',
+        "  quit",
+        "end",
+        "",
+        "* Hold C1 and the pump node at the equilibrium, from just after the pause until the last held edge",
+        f"let closed = window_end + {SWITCH_DELAY:.3e}",
+        f"let reopen = base + ({held - 1 + WINDOW_PAUSE}) * {period:.12e}",
+        "let reopened = reopen + 1e-12",
+        "let closed_edge = closed + 1e-12",
+    ]
+    for index in range(2):
+        lines += [f"alter vpreset{index} dc = $&equilibrium_v",
+                  f"alter @vagain{index}[pwl] = [ 0 0 $&closed 0 $&closed_edge 1 $&reopen 1 $&reopened 0 ]"]
+    lines += [
+        "delete all",
+        "stop when time > $&reopen",
+        f"stop after {limit}",
+        "resume",
+        "",
+        "* Move the reference, while it is low, so that its next edge meets fb at the final offset",
+        f"let ref_from = base + ({held - 1} - 0.25) * {period:.12e}",
+        f"let fb_from = base + {EDGE / 2:.6e} + ({held - 1} - 0.5) * {period:.12e}",
+        "let held_span = 1",
+        f"meas tran held_span trig v(ref) val={level} rise=1 td=$&ref_from targ v(fb) val={level} rise=1 "
+        "td=$&fb_from",
+        f"if abs(held_span) > {0.5 * period:.6e}",
+        '  echo "window measure failed"',
+        "  quit",
+        "end",
+        *report("held_offset_s", "held_span"),
+        "let base = base + held_offset_s - final_offset_s",
+        f"alter @vref_src[pulse] = {reference_vector(ctx, setup, 'base')}",
+        *report("corrected_delay_s", "base"),
+        "",
+        "* Run windows until offsets 16 cycles apart agree and the tank runs on target and steady",
         "let window_index = 0",
         "let window_done = 0",
-        "let window_last = 0",
+        *[f"let back{index} = 0" for index in range(1, apart + 1)],
+        "let tank_back = 0",
         f"while window_index < {SETTLE_WINDOWS}",
-        f"  let window_first = {WINDOW_CYCLES} * window_index",
-        f"  let window_end = ref_delay + (window_first + {WINDOW_CYCLES - 1 + WINDOW_PAUSE}) * {period:.12e}",
-        "  delete all",
-        "  stop when time > $&window_end",
-        f"  stop after {step_bound(stop, max_step)}",
-        "  resume",
+        f"  let window_first = {held} + {WINDOW_CYCLES} * window_index",
+        *window_lines(setup, level, "window", 2, limit),
         "",
-        "  * Pair each reference edge of the window with the fb edge nearest it",
-        "  let offset_sum = 0",
-        "  let edge_index = window_first",
-        f"  while edge_index < window_first + {WINDOW_CYCLES}",
-        f"    let ref_from = ref_delay + (edge_index - 0.25) * {period:.12e}",
-        f"    let fb_from = ref_delay + {EDGE / 2:.6e} + (edge_index - 0.5) * {period:.12e}",
-        f"    meas tran window_ref when v(ref)={level} rise=1 td=$&ref_from",
-        f"    meas tran window_fb when v(fb)={level} rise=1 td=$&fb_from",
-        "    let offset_sum = offset_sum + window_fb - window_ref",
-        "    let edge_index = edge_index + 1",
+        "  * Read the tank over the last eight periods",
+        "  let eight_tank = 0",
+        "  if window_index > 0",
+        f"    let eight_start = window_start - {WINDOW_CYCLES * period:.12e}",
+        "    let eight_first = 0",
+        "    let eight_span = 0",
+        "    meas tran eight_first when v(tank_diff)=0 rise=1 td=$&eight_start",
+        f"    meas tran eight_span trig v(tank_diff) val=0 rise=1 td=$&eight_start targ v(tank_diff) val=0 "
+        f"rise={EIGHT_PERIODS + 1} td=$&eight_start",
+        "    if eight_first < eight_start | eight_span <= 0",
+        '      echo "tank measure failed"',
+        "      quit",
+        "    end",
+        f"    let eight_tank = {EIGHT_PERIODS} / eight_span",
+        *report("eight_tank_start_s", "eight_first", "    "),
+        *report("eight_tank_error_hz", f"eight_tank - {setup.target:.12e}", "    "),
         "  end",
-        f"  let window_offset = offset_sum / {WINDOW_CYCLES}",
-        '  echo "window_offset_s = $&window_offset"',
         "  let window_index = window_index + 1",
-        f"  if window_index > 1 & abs(window_offset - window_last) < {SETTLE_TOLERANCE:.3e}",
-        "    let window_done = 1",
-        "    break",
+        f"  if window_index > {apart}",
+        f"    if abs(window_offset - back{apart}) < {SETTLE_TOLERANCE:.3e} & abs(eight_tank - {setup.target:.12e}) "
+        f"< {TANK_TOLERANCE:.4e} & abs(window_tank - tank_back) < {TANK_CHANGE:.4e}",
+        "      let window_done = 1",
+        "      break",
+        "    end",
         "  end",
-        "  let window_last = window_offset",
+        *[f"  let back{index} = back{index - 1}" for index in range(apart, 1, -1)],
+        "  let back1 = window_offset",
+        "  let tank_back = window_tank",
         "end",
-        'echo "windows_run = $&window_index"',
-        'echo "windows_settled = $&window_done"',
+        *report("windows_run", "window_index"),
+        *report("windows_settled", "window_done"),
         "",
         f"* Move the reference {STEP * 1e12:.0f} ps earlier while it is low",
-        f"let step_delay = ref_delay - {STEP:.6e}",
-        f"let step_first = step_delay + {WINDOW_CYCLES} * window_index * {period:.12e}",
+        f"let step_delay = base - {STEP:.6e}",
+        f"let step_first = step_delay + ({held} + {WINDOW_CYCLES} * window_index) * {period:.12e}",
         f"let end_at = step_first + {(cycles - 0.5) * period:.12e}",
         f"alter @vref_src[pulse] = {reference_vector(ctx, setup, 'step_delay')}",
-        'echo "step_reference_s = $&step_first"',
-        'echo "end_s = $&end_at"',
+        *report("step_reference_s", "step_first"),
+        *report("end_s", "end_at"),
         "delete all",
         "stop when time > $&end_at",
-        f"stop after {step_bound(stop, max_step)}",
+        f"stop after {limit}",
         "resume",
     ]
+    return lines
 
 
 def preset_search_lines(setup, preset, gain, saved, stop, max_step):
@@ -574,14 +725,15 @@ def meter_name(name):
     return "vmeter_coil#branch" if name == "coil" else f"v.xtop.vmeter_{name}#branch"
 
 
-def settled_figures(vdd, wave, reference, window_offsets, release, gain, fref, target):
+def settled_figures(vdd, wave, reference, window_offsets, settled, release, gain, fref, target):
     """Power, ripple and reference spur over the last two windows, given only when they settled.
 
-    reference holds the reference edges of every window run, in order.
+    reference holds the reference edges of every window after the correction, in order.
     """
-    windows = settle_windows(window_offsets)
-    figures = {"transistor_settled": int(windows is not None), "settled_windows": len(window_offsets)}
-    if windows is None:
+    windows = len(window_offsets)
+    figures = {"transistor_settled": int(settled), "settled_windows": windows,
+               "settled_offset_ps": round(window_offsets[-1] * 1e12, 2)}
+    if not settled:
         return figures
     if len(reference) != WINDOW_CYCLES * windows:
         raise edges.MeasurementError(f"{len(reference)} reference edges in {windows} settle windows")
@@ -600,7 +752,6 @@ def settled_figures(vdd, wave, reference, window_offsets, release, gain, fref, t
     ripple = edges.ripple(time, wave["vctrl"], 1 / target, begin, end)
     component = tone_peak(time, wave["vctrl"], fref, begin, periods)
     figures.update({
-        "settled_offset_ps": round(window_offsets[-1] * 1e12, 2),
         "ref_spur_dbc": round(spur_dbc(component, gain, fref), 2),
         "vctrl_fref_mv": float(f"{component * 1e3:.4g}"),
         "vctrl_ripple_mv": round(ripple * 1e3, 2),
@@ -611,7 +762,7 @@ def settled_figures(vdd, wave, reference, window_offsets, release, gain, fref, t
     return figures
 
 
-def transistor_deck(ctx, setup, preset, fb_late, cycles, gain):
+def transistor_deck(ctx, setup, preset, fb_late, cycles, filter_terms):
     """The whole loop on transistors, held at the preset until the tank has settled and runs on target.
 
     The run pauses before the release, corrects the held pump and C1 nodes
@@ -621,7 +772,8 @@ def transistor_deck(ctx, setup, preset, fb_late, cycles, gain):
     """
     vdd = ctx.vdd
     max_step = 1 / setup.target / STEPS_PER_CYCLE
-    longest = WINDOW_CYCLES * SETTLE_WINDOWS + cycles
+    gain = filter_terms["gain"]
+    longest = WINDOW_CYCLES * (FIRST_WINDOWS + SETTLE_WINDOWS) + REHOLD_WINDOW_CYCLES + cycles
     stop = setup.stop(longest) + (PRESET_TRIES - 1) * REHOLD_CYCLES / setup.fref
     saved = " ".join(vector(name) for name in TRANSISTOR_SAVED + (setup.c1_net,) + setup.well_nets
                      + METER_SAVED)
@@ -650,6 +802,14 @@ def transistor_deck(ctx, setup, preset, fb_late, cycles, gain):
         "xterm clkoutp clkoutn 0 rppd w=1u l=7.47u",
         "",
         *hold_lines(setup, preset),
+        "* Second holds of C1 and the pump node, parked until the run sets them at its equilibrium",
+        *[f"sagain{index} preset{index} {net} again{index} 0 preset_switch" for index, (net, _) in
+          enumerate(setup.holds()[:2])],
+        *[f"vagain{index} again{index} 0 pwl(0 0 {NEVER} 0 {NEVER + 1e-3} 1 {NEVER + 2e-3} 1 {NEVER + 3e-3} 0)"
+          for index in range(2)],
+        "",
+        "* The tank's difference, an unloaded probe on which the windows read whole tank periods",
+        "btank_diff tank_diff 0 v=v(tankp)-v(tankn)",
         "",
         "* Kick tank and latches off their balanced operating point",
         "ikick_tank 0 tankp pulse(0 2m 5p 5p 5p 20p 1)",
@@ -659,13 +819,14 @@ def transistor_deck(ctx, setup, preset, fb_late, cycles, gain):
         ".control",
         "* Bound the transient operating point, which ngspice tries when gmin and source stepping fail",
         f"optran 1 1 1 {OPTRAN_STEP:.3e} {OPTRAN_STOP:.3e} 0",
-        f"save {saved}",
+        "set numdgt=12",
+        f"save {saved} v(tank_diff)",
         f"stop when time > {setup.align_at:.6e}",
         f"stop after {step_bound(stop, max_step)}",
         f"tran {max_step:.4e} {stop:.6e} 0 {max_step:.4e}",
         *preset_search_lines(setup, preset, gain, saved, stop, max_step),
         *place_lines(ctx, setup, fb_late, f"{NDIV} / tank_hz"),
-        *settle_lines(ctx, setup, cycles, stop, max_step),
+        *settle_lines(ctx, setup, filter_terms, cycles, stop, max_step),
         "set wr_singlescale",
         f"wrdata transistor.dat {saved}",
         ".endc",
@@ -700,7 +861,9 @@ def check_end(wave, log, name):
     if not match:
         raise edges.MeasurementError(f"{name}: the run did not report its end")
     end = float(match.group(1))
-    if wave["time"][-1] < end:
+
+    # The run's stop passes through ngspice's text substitution, which keeps six digits
+    if wave["time"][-1] < end * (1 - SUBSTITUTION_ROUNDING):
         raise ngspice.SimulationError(f"{name}: ended at {wave['time'][-1]:.4e} s of {end:.4e} s")
 
 
@@ -730,7 +893,7 @@ class TransistorRun:
     wave: dict
     first_reference: float
     step_reference: float
-    window_offsets: list
+    windows: dict
     preset_shift: float
     held_hz: float
     holds: int
@@ -741,36 +904,80 @@ def logged(log, name):
     return [float(value) for value in re.findall(rf"\b{name} = (\S+)", log)]
 
 
-def settle_windows(offsets):
-    """Windows taken until two in a row differ in mean offset by less than SETTLE_TOLERANCE, or None."""
-    for index in range(1, min(len(offsets), SETTLE_WINDOWS)):
-        if abs(offsets[index] - offsets[index - 1]) < SETTLE_TOLERANCE:
+def settle_test(offsets, tank_hz, eight_hz, target):
+    """Windows after the correction that the run takes to settle, or None.
+
+    A window settles the run when its mean offset lies within SETTLE_TOLERANCE
+    of the window SETTLE_APART before it, the tank over the last eight periods
+    within TANK_TOLERANCE of the target, and the window's tank within
+    TANK_CHANGE of the window before. eight_hz starts at the second window.
+    """
+    if len(tank_hz) != len(offsets) or len(eight_hz) != max(len(offsets) - 1, 0):
+        raise edges.MeasurementError(f"{len(offsets)} windows with {len(tank_hz)} tank and {len(eight_hz)} "
+                                     "eight-period readings")
+    for index in range(SETTLE_APART, min(len(offsets), SETTLE_WINDOWS)):
+        if (abs(offsets[index] - offsets[index - SETTLE_APART]) < SETTLE_TOLERANCE
+                and abs(eight_hz[index - 1] - target) < TANK_TOLERANCE
+                and abs(tank_hz[index] - tank_hz[index - 1]) < TANK_CHANGE):
             return index + 1
     return None
 
 
-def check_windows(log):
-    """Window offsets of the run, once the count it reports agrees with its offsets."""
-    offsets = logged(log, "window_offset_s")
-    run = logged(log, "windows_run")
-    done = logged(log, "windows_settled")
-    steps = logged(log, "step_reference_s")
-    if len(run) != 1 or len(done) != 1 or len(steps) != 1 or len(offsets) != run[0]:
-        raise edges.MeasurementError("transistor run: the log does not report every settle window and the step")
-    expected = settle_windows(offsets)
-    if bool(done[0]) != (expected is not None) or (expected is not None and expected != len(offsets)):
-        raise edges.MeasurementError(f"transistor run: {len(offsets)} windows run, settled {int(done[0])}, "
-                                     "which the window offsets do not give")
-    if expected is None and len(offsets) != SETTLE_WINDOWS:
-        raise edges.MeasurementError(f"transistor run: stopped after {len(offsets)} unsettled windows")
-    return offsets, steps[0]
+def residue(stored, offset, icp):
+    """Offset at which the pump would store no charge, from the charge a window of WINDOW_CYCLES stored.
+
+    Each cycle the pump stores about icp times the offset's distance from
+    that balance, so the balance lies the window's mean charge per cycle
+    over icp before the window's mean offset.
+    """
+    if not icp > 0:
+        raise edges.MeasurementError(f"pump current {icp!r} must be positive")
+    return offset - stored / (WINDOW_CYCLES * icp)
 
 
-def transistor_run(ctx, setup, preset, fb_late, gain):
-    """The whole loop, held until the tank runs on target, then settled in windows and stepped for ten cycles."""
+def check_windows(log, target):
+    """Window readings of the run, once the counts and the settle decision it reports agree with them."""
+    # Take the tank readings as errors from the target, because echo gives six digits
+    windows = {"first_offsets": logged(log, "first_window_offset_s"),
+               "first_tanks": [target + value for value in logged(log, "first_window_tank_error_hz")],
+               "offsets": logged(log, "window_offset_s"),
+               "tanks": [target + value for value in logged(log, "window_tank_error_hz")],
+               "eights": [target + value for value in logged(log, "eight_tank_error_hz")],
+               "first_starts": logged(log, "first_window_tank_start_s"), "starts": logged(log, "window_tank_start_s"),
+               "eight_starts": logged(log, "eight_tank_start_s")}
+    single = {name: logged(log, name) for name in ("stored_charge_c", "final_offset_s", "equilibrium_v", "pump_mean_v",
+                                                   "held_offset_s", "corrected_delay_s", "windows_run",
+                                                   "windows_settled", "step_reference_s")}
+    if any(len(values) != 1 for values in single.values()):
+        raise edges.MeasurementError("transistor run: the log does not report the correction, every settle window "
+                                     "and the step")
+    if len(windows["first_offsets"]) != FIRST_WINDOWS or len(windows["first_tanks"]) != FIRST_WINDOWS:
+        raise edges.MeasurementError(f"transistor run: {len(windows['first_offsets'])} first windows reported, "
+                                     f"{FIRST_WINDOWS} run")
+    count = int(single["windows_run"][0])
+    if (len(windows["first_starts"]) != FIRST_WINDOWS or len(windows["starts"]) != count
+            or len(windows["eight_starts"]) != len(windows["eights"])):
+        raise edges.MeasurementError("transistor run: the log does not give every window's tank start")
+    if len(windows["offsets"]) != count:
+        raise edges.MeasurementError(f"transistor run: {len(windows['offsets'])} window offsets for {count} windows")
+    expected = settle_test(windows["offsets"], windows["tanks"], windows["eights"], target)
+    done = bool(single["windows_settled"][0])
+    if done != (expected is not None) or (expected is not None and expected != count):
+        raise edges.MeasurementError(f"transistor run: {count} windows run, settled {int(done)}, which the window "
+                                     "readings do not give")
+    if expected is None and count != SETTLE_WINDOWS:
+        raise edges.MeasurementError(f"transistor run: stopped after {count} unsettled windows")
+    windows.update({name.removesuffix("_s").removesuffix("_v").removesuffix("_c"): values[0]
+                    for name, values in single.items()})
+    windows["settled"] = done
+    return windows
+
+
+def transistor_run(ctx, setup, preset, fb_late, filter_terms):
+    """The whole loop, held until the tank runs on target, then corrected once, settled in windows and stepped."""
     names = TRANSISTOR_SAVED + (setup.c1_net,) + setup.well_nets + METER_SAVED
     folder = ctx.folder / "transistor"
-    deck_text, _ = transistor_deck(ctx, setup, preset, fb_late, TRANSISTOR_CYCLES, gain)
+    deck_text, _ = transistor_deck(ctx, setup, preset, fb_late, TRANSISTOR_CYCLES, filter_terms)
     log = ngspice.run(deck_text, folder, "transistor")
     held = [float(value) for value in re.findall(r"held_tank_hz = (\S+)", log)]
     shifts = [float(value) for value in re.findall(r"preset_shift_v = (\S+)", log)]
@@ -786,11 +993,31 @@ def transistor_run(ctx, setup, preset, fb_late, gain):
     if "hold rejected" in log:
         raise edges.MeasurementError(f"the held tank stayed {(held[-1] - setup.target) / 1e6:+.2f} MHz off "
                                      f"{setup.target / 1e9:.4f} GHz after {len(held)} presets")
-    offsets, step_reference = check_windows(log)
+    for failure in ("window measure failed", "tank measure failed", "correction rejected"):
+        if failure in log:
+            raise edges.MeasurementError(f"transistor run: {failure}")
+    windows = check_windows(log, setup.target)
     wave = ngspice.read_wrdata(folder / "transistor.dat", names)
     check_preset(wave, setup, preset, "transistor run")
     check_end(wave, log, "transistor run")
-    return TransistorRun(wave, first_reference(log), step_reference, offsets, shifts[-1], held[-1], len(held))
+    return TransistorRun(wave, first_reference(log), windows["step_reference"], windows, shifts[-1], held[-1],
+                         len(held))
+
+
+def window_tank(tank, start, periods=TANK_PERIODS):
+    """Mean tank frequency over the periods from the rising crossing that the run reported at start.
+
+    The run gives its first crossing, so both readings span the same periods;
+    a reported start with no crossing within START_AGREEMENT of it is refused.
+    """
+    tank = np.asarray(tank, dtype=float)
+    first = int(np.argmin(np.abs(tank - start)))
+    if abs(tank[first] - start) > START_AGREEMENT:
+        raise edges.MeasurementError(f"no tank crossing within {START_AGREEMENT * 1e12:.0f} ps of the run's window "
+                                     f"start {start:.6e} s")
+    if first + periods >= tank.size:
+        raise edges.MeasurementError(f"{tank.size - first} tank crossings after {start:.4e} s, {periods + 1} needed")
+    return periods / (tank[first + periods] - tank[first])
 
 
 def static_deck(ctx, fref, trim, vout, ref_times, clock_delay, stop, max_step):
@@ -976,28 +1203,75 @@ def run(ctx, params, params_path, fref=None):
     setup = Setup(fref, band, TRIM, c1_net, well_nets, getattr(ctx.args, "hold", None) or HOLD)
     preset = {c1_net: settled[settling_setup.c1_net], "pump": settled["pump"], "vctrl": settled["vctrl"]}
     preset.update({net: settled["vctrl"] for net in well_nets})
+    # The charge per cycle for each second of offset is the static run's slope on transistors
+    filter_terms = {"icp": static_current, "gain": gain,
+                    "c1": params.c1_f, "c2": params.c2_f, "c3": params.c3_f}
     began = cpu.seconds()
-    result = transistor_run(ctx, setup, preset, signed, gain)
+    result = transistor_run(ctx, setup, preset, signed, filter_terms)
     transistor_cpu = cpu.seconds() - began
-    wave, window_offsets = result.wave, result.window_offsets
+    wave, readings_log = result.wave, result.windows
+    window_offsets = np.array(readings_log["offsets"])
     time = wave["time"]
+    tank = edges.differential_crossings(time, wave["tankp"], wave["tankn"])
 
-    # Check the settle windows against the waveform
+    # Check every window and the correction against the waveform
     windows = len(window_offsets)
-    window_reference, offsets_before = offsets_of(ctx, wave, setup, result.first_reference, WINDOW_CYCLES * windows)
-    means = offsets_before.reshape(windows, WINDOW_CYCLES).mean(axis=1)
-    if np.max(np.abs(means - window_offsets)) > WINDOW_AGREEMENT:
-        raise edges.MeasurementError("transistor run: the window offsets of the run and of its waveform differ by "
-                                     f"{np.max(np.abs(means - window_offsets)) * 1e12:.2f} ps")
-    np.savetxt(ctx.folder / "settle_offsets.csv", np.column_stack([window_reference, offsets_before]),
+    first_edges = WINDOW_CYCLES * FIRST_WINDOWS
+    count = first_edges + REHOLD_WINDOW_CYCLES + WINDOW_CYCLES * windows
+    all_reference, all_offsets = offsets_of(ctx, wave, setup, result.first_reference, count)
+    window_reference = all_reference[first_edges + REHOLD_WINDOW_CYCLES:]
+    offsets_after = all_offsets[first_edges + REHOLD_WINDOW_CYCLES:]
+    first_means = all_offsets[:first_edges].reshape(FIRST_WINDOWS, WINDOW_CYCLES).mean(axis=1)
+    means = offsets_after.reshape(windows, WINDOW_CYCLES).mean(axis=1)
+    apart = max(np.max(np.abs(first_means - readings_log["first_offsets"])), np.max(np.abs(means - window_offsets)))
+    if apart > WINDOW_AGREEMENT:
+        raise edges.MeasurementError(f"transistor run: the window offsets of the run and of its waveform differ by "
+                                     f"{apart * 1e12:.2f} ps")
+    period = 1 / fref
+    starts = readings_log["first_starts"] + readings_log["starts"]
+    tanks = [window_tank(tank, start) for start in starts]
+    eights = [window_tank(tank, start, EIGHT_PERIODS) for start in readings_log["eight_starts"]]
+    apart = np.max(np.abs(np.concatenate([np.array(tanks) - np.concatenate([readings_log["first_tanks"],
+                                                                             readings_log["tanks"]]),
+                                          np.array(eights) - readings_log["eights"]])))
+    if apart > TANK_AGREEMENT:
+        raise edges.MeasurementError(f"transistor run: the window tank frequencies of the run and of its waveform "
+                                     f"differ by {apart / 1e6:.3f} MHz")
+    final = residue(readings_log["stored_charge"], readings_log["first_offsets"][-1], filter_terms["icp"])
+    moved = (all_reference[first_edges + REHOLD_WINDOW_CYCLES] - all_reference[first_edges + REHOLD_WINDOW_CYCLES - 1]
+             - period)
+    if abs(final - readings_log["final_offset"]) > WINDOW_AGREEMENT or abs(
+            moved - (readings_log["held_offset"] - readings_log["final_offset"])) > STEP_AGREEMENT:
+        raise edges.MeasurementError(f"transistor run: the correction to {readings_log['final_offset'] * 1e12:+.2f} ps "
+                                     f"does not follow from its charge, or the reference moved {moved * 1e12:+.2f} ps")
+    np.savetxt(ctx.folder / "settle_offsets.csv", np.column_stack([all_reference, all_offsets]),
                delimiter=",", header="reference_edge_s,offset_s", comments="")
-    readings = settled_figures(ctx.vdd, wave, window_reference, window_offsets, setup.release, gain, fref,
+    settled_run = readings_log["settled"]
+    readings = settled_figures(ctx.vdd, wave, window_reference, window_offsets, settled_run, setup.release, gain, fref,
                                setup.target)
-    ctx.log(f"loop: transistor run, {windows} windows of {WINDOW_CYCLES} cycles, mean offsets "
-            + " ".join(f"{value * 1e12:+.2f}" for value in window_offsets) + " ps, "
-            + (f"settled after {windows} windows" if readings["transistor_settled"]
-               else f"not settled within {SETTLE_WINDOWS} windows, so no power, ripple or spur is given"))
-    if readings["transistor_settled"]:
+    eights = readings_log["eights"]
+    ctx.log(f"loop: transistor run, first windows {', '.join(f'{v * 1e12:+.2f}' for v in readings_log['first_offsets'])}"
+            f" ps with the tank {', '.join(f'{(f - setup.target) / 1e6:+.3f}' for f in readings_log['first_tanks'])} MHz "
+            f"off; {readings_log['stored_charge'] * 1e15:+.2f} fC stored in the last, so C1 and the pump node held at "
+            f"{readings_log['equilibrium']:.4f} V (pump mean {readings_log['pump_mean']:.4f} V) and the reference "
+            f"moved from {readings_log['held_offset'] * 1e12:+.2f} to the final offset "
+            f"{readings_log['final_offset'] * 1e12:+.2f} ps")
+    ctx.log(f"loop: transistor run, {windows} windows of {WINDOW_CYCLES} cycles after the correction, mean offsets "
+            + " ".join(f"{value * 1e12:+.2f}" for value in window_offsets) + " ps, tank "
+            + " ".join(f"{(value - setup.target) / 1e6:+.3f}" for value in readings_log["tanks"]) + " MHz off, "
+            + (f"settled after {windows} windows" if settled_run
+               else f"not settled within {SETTLE_WINDOWS} windows, so no lock offset, spread, power, ripple or spur "
+                    "is given"))
+
+    # Read the lock offset and spread over the last eight settled cycles
+    lock = {}
+    if settled_run:
+        lock_offset, lock_wander = edges.settled_offset(offsets_after, LAST)
+        lock = {"lock_offset_ps": round(lock_offset * 1e12, 2),
+                "lock_offset_signed_ps": round(float(np.mean(offsets_after[-LAST:])) * 1e12, 2),
+                "lock_wander_ps": round(lock_wander * 1e12, 2),
+                "settled_tank_error_mhz": round((eights[-1] - setup.target) / 1e6, 4),
+                "settled_tank_change_mhz": round((readings_log["tanks"][-1] - readings_log["tanks"][-2]) / 1e6, 4)}
         ctx.log("loop: settled power by block "
                 + ", ".join(f"{name[6:-3]} {value:.3f}" for name, value in readings.items()
                             if name.startswith("power_") and name != "power_mw")
@@ -1011,7 +1285,6 @@ def run(ctx, params, params_path, fref=None):
     if abs(moved - STEP) > STEP_AGREEMENT:
         raise edges.MeasurementError(f"transistor run: the reference moved {moved * 1e12:.1f} ps at the step, "
                                      f"{STEP * 1e12:.0f} ps placed")
-    tank = edges.differential_crossings(time, wave["tankp"], wave["tankn"])
     feedback = edges.crossings(time, wave["fb"], ctx.vdd / 2, "rise")
     counts = edges.cycle_counts(tank, feedback[(feedback >= reference[0] - 0.5 / fref)
                                               & (feedback <= reference[-1] + 0.5 / fref)])
@@ -1040,9 +1313,9 @@ def run(ctx, params, params_path, fref=None):
         "settling_cycles": cycles,
         "settling_cpu_s": round(settling_cpu),
         "first_offset_ps": round(offsets[0] * 1e12, 2),
-        "lock_offset_ps": round(offset * 1e12, 2),
-        "lock_offset_signed_ps": round(signed * 1e12, 2),
-        "lock_wander_ps": round(wander * 1e12, 2),
+        "settling_offset_ps": round(offset * 1e12, 2),
+        "settling_offset_signed_ps": round(signed * 1e12, 2),
+        "settling_wander_ps": round(wander * 1e12, 2),
         "lock_drift_ps": round(drift * 1e12, 2),
         "settling_model_error_pct": round(settling_error * 100, 2),
         "vpump_v": round(settled["pump"], 4),
@@ -1053,6 +1326,12 @@ def run(ctx, params, params_path, fref=None):
         "transistor_holds": result.holds,
         "transistor_preset_shift_mv": round(result.preset_shift * 1e3, 2),
         "held_tank_error_mhz": round((result.held_hz - setup.target) / 1e6, 3),
+        **{f"first_window_{index + 1}_ps": round(value * 1e12, 2)
+           for index, value in enumerate(readings_log["first_offsets"])},
+        "correction_level_v": round(readings_log["equilibrium"], 5),
+        "correction_moved_mv": round((readings_log["equilibrium"] - readings_log["pump_mean"]) * 1e3, 3),
+        "final_offset_ps": round(readings_log["final_offset"] * 1e12, 2),
+        **lock,
         "transistor_first_offset_ps": round(transistor_offsets[0] * 1e12, 2),
         "transistor_last_offset_ps": round(transistor_offsets[-1] * 1e12, 2),
         "miscounts": miscounts,
@@ -1066,12 +1345,13 @@ def run(ctx, params, params_path, fref=None):
         "loop_cpu_s": round(cpu.seconds() - start),
     }
 
-    # Withhold the lock figures of a settling run that is still moving, because they would not measure lock
+    # Withhold the figures of a settling run that is still moving, because they would not measure its lock
     figures["settled"] = int(drift <= DRIFT_TOLERANCE)
     if drift > DRIFT_TOLERANCE:
-        ctx.log(f"loop: the mean offset still moves {drift * 1e12:.2f} ps between the last two windows "
-                f"(at most {DRIFT_TOLERANCE * 1e12:.0f} ps), so no lock offset, spread or pump comparison is given")
-        for name in ("lock_offset_ps", "lock_offset_signed_ps", "lock_wander_ps", "offset_vs_pump_ps"):
+        ctx.log(f"loop: the settling run's mean offset still moves {drift * 1e12:.2f} ps between its last two "
+                f"windows (at most {DRIFT_TOLERANCE * 1e12:.0f} ps), so no settling offset, spread or pump "
+                "comparison is given")
+        for name in ("settling_offset_ps", "settling_offset_signed_ps", "settling_wander_ps", "offset_vs_pump_ps"):
             del figures[name]
     return figures
 

@@ -930,31 +930,101 @@ does, while the ``.noise`` runs still hold it with a source, because the
 filter's resistors are a source of their own. A hand run at tt on the same
 fit then put the tank at 6.2566 GHz against 6.2582 GHz.
 
-Settling the whole transistor loop (not in use yet)
----------------------------------------------------
+Settling the whole transistor loop
+----------------------------------
 
-Commit 4b94fbd held the transistor run once more after two four-cycle
-windows: the charge that the second window stored on C1, C2 and C3 gives the
-offset at which the pump stores none, the tank's frequency error there gives
-the pump level that runs it on target, C1 and the pump node are held at that
-level for three cycles, and the reference is moved onto that offset. A hand
-run at slow (``python3 benches/loop.py --corner slow --params``, the fit of
-the unchanged bench) showed the correction working as drawn: the windows
-before it read -15.99 and -21.22 ps with the tank 1.43 and 1.77 MHz fast,
--5.71 fC stored, the level moved 5.5 mV down, and the first window after it
-read -0.50 ps against -0.13 ps predicted. The tank kept running 0.2 to
-1.0 MHz fast after it, so the offset drifted on to -21.8 ps over ten windows,
-which is the tail gate's drift of review item V18. That run took 618.5 s of
-CPU in the transistor run, against 464 s for the earlier bench's ten windows.
-Its Python check then refused the run, because the tank frequency echoed by
-ngspice has six digits (10 kHz), so the errors are now echoed from the
-target. The next runs at the three corners were refused again, 0.015 to
-0.028 MHz apart, because the waveform's windows began one tank period away
-from the run's own, and a 127-period window does not average the tank's
-swing within a reference period. A 128-period window from two tank periods
-earlier then stopped the runs on a measure past the data. The change was
-taken back before the clean-clone run, so the bench in use is the earlier
-one, and review item V19 stays open in ``signoff/pending``.
+The transistor run once stopped when two successive four-cycle means differed
+by less than 1 ps, which accepts an offset up to about 25 ps from its final
+value while the filter's R1 C1 tail lasts about 100 cycles. It now starts again
+at its own equilibrium: after two four-cycle windows, the charge that the
+second window stored on C1, C2 and C3, over the pump current that the static
+run measures on transistors, gives the offset at which the pump stores none,
+and the tank's frequency error gives the pump level that runs it on target.
+C1 and the pump node are held at that level, the reference is moved onto that
+offset, and the run goes on in windows until it has settled (window means 16
+cycles apart within 1 ps, the tank within 0.1 MHz of its target over the last
+eight periods and within 0.05 MHz of the window before), at most twelve
+windows. The lock rows read it.
+
+Failures met on the way, each with its cause and fix:
+
+- Commit 4b94fbd drew the change first. A hand run at slow showed the
+  correction working as drawn (the windows before it at -15.99 and -21.22 ps
+  with the tank 1.43 and 1.77 MHz fast, the level moved 5.5 mV down, the first
+  window after it at -0.50 ps against -0.13 ps predicted), but its Python check
+  refused the run, because ``echo`` gives six digits and the tank's frequency
+  then only to 10 kHz. Readings are now given with ``print`` under
+  ``set numdgt=12``.
+- The next runs were refused 0.015 to 0.028 MHz apart, because the waveform's
+  windows began one tank period away from the run's own. The run now prints
+  the crossing its window starts on, and the check starts on the crossing
+  within 1 ps of it. A window of 128 periods from two periods earlier had
+  stopped the runs on a measure past the data, so a window reads 127 periods
+  from its first crossing (255 for the last eight reference periods). Within a
+  reference period the tank swings only by the control node's component at
+  the reference frequency (about 84 uV, or 30 kHz at 363 MHz/V at tt), so the
+  missing period moves the reading by well under 1 kHz.
+- A measure of absolute time late in the run keeps about seven digits (0.1 ps
+  at 1 us), so each offset and each tank window is read as one ``trig`` and
+  ``targ`` span, on an unloaded difference node ``tank_diff`` for the tank.
+  ``tests/test_loop.py`` reads a window of ideal sources 1 us into a run to
+  0.01 ps and 2 kHz.
+- The charge was first turned into an offset with the model's pump current.
+  It now uses the static run's slope on transistors (89.3 uA at tt, 72.2 uA
+  at slow and 111.8 uA at fast in the hand runs below).
+- The hold after the correction lasted three reference cycles; one is enough
+  for vctrl to follow the pump node through R3 (R3 C3 is 1.18 ns in the fit
+  at tt, under a quarter of a 5.12 ns cycle), and saves two cycles at every
+  corner.
+- After the change, the transistor runs at tt and fast stopped on their end
+  check, 0.07 ps short of the end they had printed: the run's stop passes
+  through ngspice's text substitution (``$&``), which keeps six digits. The
+  end check now allows that rounding (5 parts in a million). Those two runs
+  were then read again from their own logs and waveforms with the Python part
+  of the bench, without a new simulation.
+
+Hand runs (``python3 benches/loop.py --corner C --params F/params.json``, on
+the fits of ``benches/model.py --loop`` on the working tree after commit
+366f481):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - tt
+     - slow
+     - fast
+   * - first windows (ps), tank off (MHz)
+     - -2.71, -2.74; -0.065, +0.086
+     - -15.99, -21.22; +1.431, +1.778
+     - -0.53, -0.61; -0.009, +0.018
+   * - final offset of the correction (ps)
+     - +3.47
+     - -1.46
+     - +5.72
+   * - windows after it, settled
+     - 7, yes
+     - 12, no
+     - 5, yes
+   * - lock offset, spread (ps)
+     - 2.80, 1.36
+     - not given (last window -21.44)
+     - 5.33, 1.42
+   * - transistor run CPU (s)
+     - 412
+     - 601
+     - 355
+
+At slow the offset rings on after the correction, -1.65 to -21.57 ps and back
+to -21.44 ps, with the tank 0.4 to 0.9 MHz fast and then 0.11 MHz slow: the
+tail gate's drift (review item V18) moves the equilibrium while the run is
+held, so no single correction finds it. A hand run allowed sixteen windows
+(917 s of CPU for the bench) did not settle either: its last four windows read
+-20.93, -20.29, -19.99 and -19.96 ps, 1.48 ps from the window 16 cycles
+before, so the bound stays at twelve, the lock rows at slow stand in
+``signoff/pending`` with the last window's offset, and V18's fix is the cure.
+The earlier bench, in the same conditions, stopped after ten windows at
+-51.15 ps (464 s of CPU in the transistor run).
 
 Supply meters in the transistor run
 -----------------------------------

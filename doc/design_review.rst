@@ -387,20 +387,32 @@ and cocotb runs beside them, and its CI was run on a clean clone. Each open item
    * - V18
      - The tail gate has no capacitor of its own and its filter sits before the narrow enable pass,
        so the tank drifts 3.46 MHz at slow from 20 to 200 ns after start with vctrl held, and the
-       transistor loop at slow settles 51 ps early while the lock rows read the settling run.
+       whole transistor loop at slow does not settle within its bound (V19).
      - high
      - Open. The tail gate's filter on the gate after the switch, below the loop bandwidth, with a
        start-up bypass, and every hold ended on the slowest time constant.
-     - Open: the drift at slow before and after, and the lock rows from the transistor run.
+     - Open: the drift at slow before and after, and the lock rows at slow from the settled
+       transistor run.
    * - V19
      - The transistor run stops when two successive four-cycle means differ by less than 1 ps,
-       which accepts an offset up to about 25 ps from its final value.
+       which accepts an offset up to about 25 ps from its final value, and the lock rows read
+       the settling run with its behavioural oscillator.
      - medium
-     - Open. A correction to the run's own equilibrium after two windows, and a settle test on
-       windows 16 cycles apart and on the tank's frequency and its change. Drawn up in commit
-       4b94fbd and taken back, because its runs had not been carried through by the end of the
-       work (hand runs at slow, tt and fast stopped on the tank frequency reading, design notes).
-     - Open: every settled figure with its windows and tests.
+     - After two four-cycle windows the run holds C1 and the pump node for one cycle at the
+       equilibrium that the second window's stored charge (over the static run's pump current)
+       and tank error point to, and moves the reference onto the final offset. It is settled
+       once window means 16 cycles apart agree within 1 ps, the tank lies within 0.1 MHz of its
+       target over the last eight periods and within 0.05 MHz of the window before, at most
+       twelve windows after the correction. Offsets and tank periods are read as trig and targ
+       spans and printed to twelve digits, and every window is checked against the waveform.
+       The lock rows read the settled transistor run; an unsettled run prints
+       ``transistor_settled = 0``, ``settled_windows`` and the last window's offset and withholds
+       the lock figures.
+     - Loop bench at every corner (``signoff/clockgen.toml``); ``tests/test_loop.py`` reads a
+       window of ideal sources 1 us into a run to 0.01 ps and 2 kHz, refuses a window with no
+       fb edge, and checks the settle test, the residue and the run's log against its readings.
+       Slow does not settle within the bound, for V18's drift, so its lock rows stand in
+       ``signoff/pending`` with the last window's offset.
    * - V20
      - The datasheet printed "not run" beside the stretch rows' figures, because a stretch row
        has no verdict in the report.

@@ -203,32 +203,100 @@ def test_tone_peak_refuses_a_window_past_the_waveform():
         tone_peak(time, np.sin(2 * np.pi * 195.3125e6 * time), 195.3125e6, 0.0, 1.5)
 
 
-@pytest.mark.parametrize("offsets, windows", [
-    ([20e-12, 20.5e-12], 2),
-    ([30e-12, 24e-12, 21e-12, 20.2e-12, 19.9e-12], 4),
-    ([2e-12 * index for index in range(loop.SETTLE_WINDOWS)], None),
-    ([2e-12 * index for index in range(loop.SETTLE_WINDOWS)] + [2e-12 * loop.SETTLE_WINDOWS - 0.9e-12], None),
-])
-def test_settle_windows_stop_at_the_first_pair_within_a_picosecond(offsets, windows):
-    assert loop.settle_windows(offsets) == windows
+TARGET = 6.25e9
 
 
-def settle_log(offsets, settled):
-    lines = [f"window_offset_s = {value:.6e}" for value in offsets]
+def steady(count, offset=20e-12, tank=TARGET):
+    return [offset] * count, [tank] * count, [tank] * (count - 1)
+
+
+def test_settle_test_needs_offsets_16_cycles_apart_and_a_steady_tank_on_target():
+    # Five windows are the fewest, since the first compared pair lies four windows apart
+    assert loop.settle_test(*steady(4), TARGET) is None
+    assert loop.settle_test(*steady(5), TARGET) == 5
+
+    # A slow tail that moves 0.3 ps a window passes two windows apart but not four
+    offsets = [20e-12 + 0.3e-12 * index for index in range(8)]
+    _, tanks, eights = steady(8)
+    assert loop.settle_test(offsets, tanks, eights, TARGET) is None
+    offsets = [20e-12 + 0.2e-12 * index for index in range(8)]
+    assert loop.settle_test(offsets, tanks, eights, TARGET) == 5
+
+    # A tank 0.12 MHz off over eight periods, or moving 0.06 MHz between windows, keeps the run going
+    offsets, tanks, eights = steady(7)
+    assert loop.settle_test(offsets, tanks, [TARGET + 0.12e6] * 6, TARGET) is None
+    assert loop.settle_test(offsets, tanks, [TARGET - 0.12e6] * 4 + [TARGET] * 2, TARGET) == 6
+    moving = [TARGET + 0.06e6 * (index % 2) for index in range(7)]
+    assert loop.settle_test(offsets, moving, eights, TARGET) is None
+
+    # Readings that do not line up with the windows are refused
+    with pytest.raises(MeasurementError):
+        loop.settle_test(offsets, tanks[:-1], eights, TARGET)
+    with pytest.raises(MeasurementError):
+        loop.settle_test(offsets, tanks, eights + [TARGET], TARGET)
+
+
+def test_residue_puts_the_balance_where_the_pump_stores_no_charge():
+    # fb 10 ps late of the balance for four cycles at 70 uA stores 2.8 fC
+    assert loop.residue(2.8e-15, 25e-12, 70e-6) == pytest.approx(15e-12, rel=1e-9)
+    assert loop.residue(-2.8e-15, 5e-12, 70e-6) == pytest.approx(15e-12, rel=1e-9)
+    with pytest.raises(MeasurementError):
+        loop.residue(2.8e-15, 25e-12, 0.0)
+
+
+def settle_log(offsets, settled, tanks=None, eights=None, drop=None):
+    tanks = tanks or [TARGET] * len(offsets)
+    eights = eights or [TARGET] * (len(offsets) - 1)
+    lines = [f"first_window_offset_s = {value:.6e}" for value in (40e-12, 30e-12)]
+    lines += [f"first_window_tank_error_hz = {value:.6e}" for value in (0.3e6, 0.1e6)]
+    lines += [f"first_window_tank_start_s = {value:.6e}" for value in (40e-9, 60e-9)]
+    lines += ["stored_charge_c = 2.8e-15", "final_offset_s = 2e-11", "equilibrium_v = 0.54", "pump_mean_v = 0.5403",
+              "held_offset_s = 3.1e-11", "corrected_delay_s = 4.5e-08"]
+    for index, value in enumerate(offsets):
+        lines += [f"window_offset_s = {value:.6e}", f"window_tank_error_hz = {tanks[index] - TARGET:.6e}",
+                  f"window_tank_start_s = {100e-9 + 20e-9 * index:.6e}"]
+        if index:
+            lines += [f"eight_tank_start_s = {80e-9 + 20e-9 * index:.6e}",
+                      f"eight_tank_error_hz = {eights[index - 1] - TARGET:.6e}"]
     lines += [f"windows_run = {len(offsets)}", f"windows_settled = {settled}", "step_reference_s = 1.2e-07"]
-    return "\n".join(lines)
+    return "\n".join(line for line in lines if not (drop and line.startswith(drop)))
 
 
-def test_check_windows_takes_a_count_that_its_offsets_give():
-    assert loop.check_windows(settle_log([30e-12, 24e-12, 23.5e-12], 1)) == ([30e-12, 24e-12, 23.5e-12], 1.2e-07)
+def test_check_windows_takes_counts_and_a_verdict_that_its_readings_give():
+    windows = loop.check_windows(settle_log([20e-12] * 5, 1), TARGET)
+    assert windows["settled"] and windows["step_reference"] == 1.2e-07
+    assert windows["final_offset"] == 2e-11 and windows["first_offsets"] == [40e-12, 30e-12]
     offsets = [2e-12 * index for index in range(loop.SETTLE_WINDOWS)]
-    assert loop.check_windows(settle_log(offsets, 0))[0] == pytest.approx(offsets, abs=1e-18)
+    assert not loop.check_windows(settle_log(offsets, 0), TARGET)["settled"]
+
+    # A verdict that the readings do not give, a short unsettled run or a missing line fails
     with pytest.raises(MeasurementError):
-        loop.check_windows(settle_log([30e-12, 24e-12, 23.5e-12], 0))
+        loop.check_windows(settle_log([20e-12] * 5, 0), TARGET)
     with pytest.raises(MeasurementError):
-        loop.check_windows(settle_log([30e-12, 24e-12], 1))
+        loop.check_windows(settle_log(offsets[:6], 0), TARGET)
     with pytest.raises(MeasurementError):
-        loop.check_windows(settle_log([30e-12, 24e-12, 23.5e-12], 1).replace("step_reference_s", "step"))
+        loop.check_windows(settle_log([20e-12] * 5, 1, eights=[TARGET + 0.2e6] * 4), TARGET)
+    for line in ("step_reference_s", "final_offset_s", "first_window_tank_error_hz", "eight_tank_error_hz",
+                 "window_tank_start_s", "eight_tank_start_s"):
+        with pytest.raises(MeasurementError):
+            loop.check_windows(settle_log([20e-12] * 5, 1, drop=line), TARGET)
+
+
+def test_window_tank_reads_its_periods_from_the_crossing_that_the_run_reported():
+    # A tank whose period swings within each fb period reads close to its mean from any crossing
+    numbers = np.arange(600)
+    periods = 1 / (TARGET + 0.2e6) * (1 + 1e-5 * np.sin(2 * np.pi * numbers / loop.NDIV))
+    tank = 1e-9 + np.concatenate([[0], np.cumsum(periods[:-1])])
+    for first in (10, 11, 30):
+        start = tank[first] + 0.4e-12
+        assert loop.window_tank(tank, start) == pytest.approx(TARGET + 0.2e6, abs=2e3)
+        assert loop.window_tank(tank, start, loop.EIGHT_PERIODS) == pytest.approx(TARGET + 0.2e6, abs=2e3)
+
+    # A start that no crossing meets, or too few periods after it, is refused
+    with pytest.raises(MeasurementError):
+        loop.window_tank(tank, tank[10] + 5e-12)
+    with pytest.raises(MeasurementError):
+        loop.window_tank(tank, tank[500])
 
 
 def settled_wave(fref, windows):
@@ -246,7 +314,8 @@ def settled_wave(fref, windows):
 def test_settled_figures_are_read_over_the_last_two_windows():
     fref = 195.3125e6
     wave, reference = settled_wave(fref, 3)
-    figures = loop.settled_figures(1.2, wave, reference, [30e-12, 22e-12, 21.6e-12], 0.0, 360e6, fref, 32 * fref)
+    figures = loop.settled_figures(1.2, wave, reference, [30e-12, 22e-12, 21.6e-12], True, 0.0, 360e6, fref,
+                                   32 * fref)
     assert figures["transistor_settled"] == 1 and figures["settled_windows"] == 3
     assert figures["settled_offset_ps"] == 21.6
     assert figures["power_mw"] == pytest.approx(14.4)
@@ -261,12 +330,59 @@ def test_settled_figures_give_nothing_before_the_loop_settles():
     fref = 195.3125e6
     wave, reference = settled_wave(fref, loop.SETTLE_WINDOWS)
     offsets = [2e-12 * index for index in range(loop.SETTLE_WINDOWS)]
-    figures = loop.settled_figures(1.2, wave, reference, offsets, 0.0, 360e6, fref, 32 * fref)
-    assert figures == {"transistor_settled": 0, "settled_windows": loop.SETTLE_WINDOWS}
+    figures = loop.settled_figures(1.2, wave, reference, offsets, False, 0.0, 360e6, fref, 32 * fref)
+    assert figures == {"transistor_settled": 0, "settled_windows": loop.SETTLE_WINDOWS,
+                       "settled_offset_ps": round(offsets[-1] * 1e12, 2)}
 
 
 def test_settled_figures_are_never_read_while_the_filter_is_held():
     fref = 195.3125e6
     wave, reference = settled_wave(fref, 2)
     with pytest.raises(MeasurementError):
-        loop.settled_figures(1.2, wave, reference, [22e-12, 21.6e-12], 2 / fref, 360e6, fref, 32 * fref)
+        loop.settled_figures(1.2, wave, reference, [22e-12, 21.6e-12], True, 2 / fref, 360e6, fref, 32 * fref)
+
+
+def window_deck(setup, base, late, tank):
+    """A reference, an fb late by a known span (none when late is None) and a tank at a known frequency."""
+    period = 1 / setup.fref
+    fb = (f"pulse(0 1.2 {base + late:.12e} 30p 30p {0.5 * period - 30e-12:.6e} {period:.12e})"
+          if late is not None else "0")
+    return "\n".join([
+        "* one settle window on ideal sources",
+        f"vref ref 0 {loop.reference_pulse(Deck(), setup, base)}",
+        f"vfb fb 0 {fb}",
+        f"vtankp tankp 0 sin(0 0.3 {tank:.12e})",
+        f"vtankn tankn 0 sin(0 -0.3 {tank:.12e})",
+        "btank_diff tank_diff 0 v=v(tankp)-v(tankn)",
+        ".control",
+        "set numdgt=12",
+        f"stop when time > {base - period:.6e}",
+        f"tran 2p {base + 6 * period:.6e} 0 2p",
+        f"let base = {base:.15e}",
+        "let window_first = 0",
+        *loop.window_lines(setup, 0.6, "window", 0, 10 ** 7),
+        ".endc", ".end", ""])
+
+
+@pytest.mark.parametrize("late, tank_error", [(7.25e-12, 0.2e6), (-31.5e-12, -0.06e6)])
+def test_window_lines_read_the_offset_and_tank_to_twelve_digits(tmp_path, late, tank_error):
+    # 1 us into the run, where a measure of absolute time would keep too few digits
+    setup = loop.Setup(195.3125e6, 9, 4, "zero", (), 20e-9)
+    period = 1 / setup.fref
+    base = 1e-6 + 0.3 * period
+    tank = setup.target + tank_error
+    log = ngspice.run(window_deck(setup, base, late, tank), tmp_path, "window")
+    assert "failed" not in log
+    assert loop.logged(log, "window_offset_s") == [pytest.approx(late, abs=0.01e-12)]
+    assert loop.logged(log, "window_tank_error_hz") == [pytest.approx(tank_error, abs=2e3)]
+    [start] = loop.logged(log, "window_tank_start_s")
+    assert base - 0.25 * period < start < base - 0.25 * period + 1 / tank
+
+
+def test_window_lines_refuse_the_run_when_fb_gives_no_edge(tmp_path):
+    setup = loop.Setup(195.3125e6, 9, 4, "zero", (), 20e-9)
+    base = 1e-6
+    with pytest.raises(SimulationError):
+        ngspice.run(window_deck(setup, base, None, setup.target), tmp_path, "window")
+    log = (tmp_path / "window.log").read_text()
+    assert "window measure failed" in log and not loop.logged(log, "window_offset_s")

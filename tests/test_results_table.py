@@ -26,13 +26,20 @@ def test_every_row_of_the_configuration_names_the_source_its_bench_holds():
                                                      and row["figure"] not in results_table.BOTH_RUNS)
         if bench == "loop":
             assert "run" in source
-    loop = {name: results_table.source_of(f"loop.{name}", cells) for name in ("power_mw", "lock_offset_ps")}
-    assert loop["power_mw"] == "schematic, extracted prescaler (transistor run)"
-    assert "settling run" in loop["lock_offset_ps"]
+    loop = {name: results_table.source_of(f"loop.{name}", cells)
+            for name in ("power_mw", "lock_offset_ps", "lock_wander_ps", "lock_drift_ps")}
+    assert loop["power_mw"] == loop["lock_offset_ps"] == loop["lock_wander_ps"] == (
+        "schematic, extracted prescaler (transistor run)")
+    assert "settling run" in loop["lock_drift_ps"]
     assert results_table.source_of("model.jitter_ps", cells) == "model, estimate"
     assert cells["bias"] == ["bias"]
     with pytest.raises(results_table.TableError):
         results_table.source_of("nobench.figure", cells)
+
+
+def test_flat_benches_are_those_with_no_corners():
+    assert results_table.flat_benches(results_table.CONFIG) >= {"logic"}
+    assert "loop" not in results_table.flat_benches(results_table.CONFIG)
 
 
 def test_stretch_rows_read_met_or_missed_in_either_order():
@@ -49,13 +56,15 @@ def test_the_table_refuses_a_row_with_no_figure(tmp_path):
     values = tmp_path / "values.csv"
     values.write_text("row,where,value,unit,netlist\njitter,tt,1.63,ps,schematic\njitter_stretch,tt,1.63,ps,schematic\n")
     figures = results_table.read_values(values)
-    rows = [{"name": "jitter", "figure": "model.jitter_ps"},
+    rows = [{"name": "jitter", "figure": "model.jitter_ps", "corners": ["tt"]},
             {"name": "jitter_stretch", "figure": "model.jitter_ps", "max": 1.2, "stretch": True}]
-    lines = results_table.table_lines(rows, figures, {})
+    lines = results_table.table_lines(rows, figures, {}, set())
     assert lines[2] == "| jitter | 1.63 |  |  | ps | model, estimate |"
-    assert "jitter_stretch (stretch: missed, gates nothing)" in lines[3]
+    assert "jitter_stretch (stretch: missed, gates nothing) | 1.63 | not given | not given |" in lines[3]
+    assert results_table.table_lines(rows, figures, {}, {"model"})[3].startswith(
+        "| jitter_stretch (stretch: missed, gates nothing) | 1.63 |  |  |")
     with pytest.raises(results_table.TableError):
-        results_table.table_lines(rows + [{"name": "power", "figure": "loop.power_mw"}], figures, {})
+        results_table.table_lines(rows + [{"name": "power", "figure": "loop.power_mw"}], figures, {}, set())
     values.write_text("row,value\njitter,1.0\n")
     with pytest.raises(SystemExit):
         results_table.read_values(values)

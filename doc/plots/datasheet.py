@@ -12,7 +12,7 @@ import tomllib
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
-from results_table import (TableError, bench_cells, cell as cell_text, read_values, source_of,  # noqa: E402
+from results_table import (TableError, bench_cells, corner_cell, flat_benches, read_values, source_of,  # noqa: E402
                            spec_rows, stretch_verdict)
 
 ROOT = Path(__file__).resolve().parents[2]
@@ -186,7 +186,7 @@ def table(header, rows):
     return "\n".join(lines)
 
 
-def rows_table(rows, values, status, cells, drawn_values):
+def rows_table(rows, values, status, cells, drawn_values, flat=()):
     body = []
     for row in rows:
         name = row["name"]
@@ -194,7 +194,7 @@ def rows_table(rows, values, status, cells, drawn_values):
         figures = drawn_values.get(name) or values.get(name, {})
         source = source_of(row["figure"], cells, drawn)
         body.append([name, limit_text(row), row.get("unit", ""),
-                     *[cell_text(figures.get(corner, [])) for corner in CORNERS],
+                     *[corner_cell(row, figures, corner, flat) for corner in CORNERS],
                      source, status_text(status.get(name), row, figures)])
     return table(["Row", "Limit", "Unit", "tt", "slow", "fast", "From", "Status"], body)
 
@@ -306,6 +306,7 @@ def main():
     logic_um2 = flow.get("core_area_um2")
     cell_um2 = flow.get("area_um2")
     cells = bench_cells("signoff/clockgen.toml")
+    flat = flat_benches("signoff/clockgen.toml")
 
     # Build the tables
     limits = spec_rows([ROOT / "signoff" / "clockgen.limits.toml"])
@@ -317,9 +318,9 @@ def main():
         "verdicts": f"``signoff/clockgen.toml``: SIGNOFF {report['verdict']}, ``signoff/prescaler.toml``: "
                     f"SIGNOFF {prescaler_report['verdict']}",
         "spec_rows": rows_table([row for row in limits if not row.get("stretch")], values, status, cells,
-                                {name: drawn[name] for name in drawn_names}),
-        "stretch_rows": rows_table([row for row in limits if row.get("stretch")], values, status, cells, {}),
-        "own_rows": rows_table(own, values, status, cells, {}),
+                                {name: drawn[name] for name in drawn_names}, flat),
+        "stretch_rows": rows_table([row for row in limits if row.get("stretch")], values, status, cells, {}, flat),
+        "own_rows": rows_table(own, values, status, cells, {}, flat),
         "registers": register_table(ROOT / "rtl" / "registers.toml"),
         "power": power_table(loop_lines),
         "area": area,

@@ -62,8 +62,10 @@ def lock_transient(folder, run):
             raise SystemExit(f"{path} holds no model column")
     wave = ngspice.read_wrdata(folder / "settling" / "settling.dat", ("ref", "fb", "pump", "vctrl", "excess", "c1"))
 
+    settle = np.loadtxt(folder / "settle_offsets.csv", delimiter=",", skiprows=1, ndmin=2)
+
     # Plot each run against its own cycle count, because both start from a 75 ps error
-    figure, (top, bottom) = plt.subplots(2, 1, figsize=(6, 4.6), sharex=True)
+    figure, (top, middle, bottom) = plt.subplots(3, 1, figsize=(6, 6.2))
     settling, transistor = runs["settling"], runs["transistor"]
     top.plot(np.arange(len(settling)), settling[:, 1] * 1e12, "o-", markersize=2,
              label="settling run (behavioural oscillator and dividers)")
@@ -73,6 +75,14 @@ def lock_transient(folder, run):
     top.axhline(0, color="0.6", linewidth=0.8)
     top.legend(fontsize=7)
     top.set_ylabel("fb - ref (ps)")
+    top.set_xlabel("reference cycle after the phase step", fontsize=8)
+
+    # Show the transistor run from its release, through its correction, to its settled windows
+    middle.plot(np.arange(len(settle)), settle[:, 1] * 1e12, ".-", markersize=3, color="tab:green",
+                label="whole loop on transistors from its release, held again after two windows")
+    middle.legend(fontsize=7)
+    middle.set_ylabel("fb - ref (ps)")
+    middle.set_xlabel("reference cycle after the release", fontsize=8)
 
     # Average each node over every reference cycle of the settling run
     cycles = settling[:, 0]
@@ -84,7 +94,7 @@ def lock_transient(folder, run):
         bottom.plot(np.arange(len(means)), np.array(means) * 1e3, label=label)
     bottom.legend(fontsize=8)
     bottom.set_ylabel("settling run, mean per cycle (mV)")
-    bottom.set_xlabel("reference cycle after the phase step")
+    bottom.set_xlabel("reference cycle after the phase step", fontsize=8)
     figure.suptitle("Loop at tt after a 75 ps phase error and model\n"
                     f"schematic with the extracted prescaler (bench loop, both runs, {run})", fontsize=8)
     figure.tight_layout()

@@ -13,7 +13,7 @@ CONFIG = "signoff/clockgen.toml"
 
 # Loop bench figures read on the settling run, whose oscillator and dividers are behavioural, and on
 # both runs. Every other loop figure comes from the whole loop on transistors.
-SETTLING_RUN = ("loop.lock_offset_ps", "loop.lock_wander_ps", "loop.lock_drift_ps", "loop.offset_vs_pump_ps")
+SETTLING_RUN = ("loop.lock_drift_ps", "loop.offset_vs_pump_ps")
 BOTH_RUNS = ("loop.model_error_pct",)
 
 
@@ -64,6 +64,12 @@ def bench_cells(config):
     return cells
 
 
+def flat_benches(config):
+    """Benches that run once, at no corner, from a configuration and its included files."""
+    return {bench["name"] for path in config_files(config) for bench in tomllib.loads(path.read_text()).get("bench", [])
+            if "no_corners" in bench}
+
+
 def source_of(figure, cells, drawn=False):
     """Where a figure comes from: the model, the RTL, the routed logic, or transistors and which run."""
     bench = figure.split(".")[0]
@@ -104,7 +110,17 @@ def cell(values):
     return f"{min(values):g} to {max(values):g}"
 
 
-def table_lines(rows, values, cells):
+def corner_cell(row, figures, corner, flat):
+    """A row's cell at one corner: its figures, "not given" where the row holds the corner and the run gave
+    none (a bench withholds a figure of a run that did not settle), and blank where the row does not hold
+    it or its bench, one of flat, runs at no corner."""
+    found = figures.get(corner, [])
+    if not found and corner in row.get("corners", CORNERS) and row["figure"].split(".")[0] not in flat:
+        return "not given"
+    return cell(found)
+
+
+def table_lines(rows, values, cells, flat):
     """Markdown lines of the table, one row of the configuration each, in the configuration's order."""
     lines = ["| Row | tt | slow | fast | Unit | Source |", "|---|---|---|---|---|---|"]
     for row in rows:
@@ -113,7 +129,7 @@ def table_lines(rows, values, cells):
         if figures is None:
             raise TableError(f"the run gave no figure for the row {name}")
         label = f"{name} (stretch: {stretch_verdict(row, figures)})" if row.get("stretch") else name
-        lines.append(f"| {label} | " + " | ".join(cell(figures.get(corner, [])) for corner in CORNERS)
+        lines.append(f"| {label} | " + " | ".join(corner_cell(row, figures, corner, flat) for corner in CORNERS)
                      + f" | {figures['unit']} | {source_of(row['figure'], cells)} |")
     return lines
 
@@ -128,10 +144,11 @@ def main():
     if not values:
         raise SystemExit(f"{options.values}: no figures")
     rows = spec_rows(config_files(options.config))
-    lines = table_lines(rows, values, bench_cells(options.config))
+    lines = table_lines(rows, values, bench_cells(options.config), flat_benches(options.config))
 
     print(f"Made by `doc/plots/results_table.py` from `{options.run}`. A range is the least and greatest "
-          "of the mismatch samples, and a blank cell is a corner that the row does not cover.")
+          "of the mismatch samples, a blank cell is a corner that the row does not cover, and \"not given\" is a "
+          "corner where the bench withheld the figure.")
     print()
     print("\n".join(lines))
     return 0

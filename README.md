@@ -102,18 +102,29 @@ Made by `doc/plots/results_table.py` from `signoff run signoff/clockgen.toml, in
 | prescaler_sensitivity | 147.6 | 219 | 265.6 | mV | schematic, extracted prescaler |
 | bringup | 0 | 0 | 0 | runs | model |
 
-The loop rows come from the loop bench's two runs. The lock offset, spread
-and drift and the comparison with the pump's balance are read on the settling
-run, which keeps the detector, pump, filter and bias on transistors with a
-behavioural oscillator and dividers fitted at the corner. The count of tank
-cycles per fb period and the share of the phase error corrected are read on
-ten reference cycles of the whole loop on transistors after a 75 ps step.
-Before that step the same run releases its filter with no error and runs on
-in four-cycle windows, at most sixteen, until the mean offset moves less than
-1 ps between two windows. The power, the ripple and the reference spur (from
-the control voltage's component at the reference frequency and the
-oscillator's gain) are read over those last eight settled cycles, and are not
-given when the windows run out first.
+The loop rows come from the loop bench's two runs. The whole loop on
+transistors is released with its filter preset from the settling run and no
+phase error, and runs two windows of four reference cycles. The charge that
+the second window stored on the filter, over the pump current that the
+static run measures on transistors, gives the offset at which the pump would
+store none, and the tank's frequency error gives the level that runs it on
+target. C1 and the pump node are then held at that level for one cycle and
+the reference is moved onto that offset, so that the run starts again at its
+own equilibrium instead of waiting out the R1 C1 tail of about 100 cycles.
+The run is settled once the mean offsets of windows 16 cycles apart agree
+within 1 ps, the tank lies within 0.1 MHz of its target over the last eight
+periods and within 0.05 MHz of the window before, at most twelve windows (48
+cycles) after the correction. The lock offset and spread, the power, the
+ripple and the reference spur (from the control voltage's component at the
+reference frequency and the oscillator's gain) are read over the last eight
+settled cycles, and are not given when the windows run out first; the bench
+then prints `transistor_settled = 0`, `settled_windows` and the last window's
+offset, `settled_offset_ps`. The count of tank cycles per fb period and the
+share of the phase error corrected are read on the ten cycles after a 75 ps
+step that follows. The drift and the comparison with the pump's own balance
+are read on the settling run, which keeps the detector, pump, filter and
+bias on transistors with a behavioural oscillator and dividers fitted at the
+corner.
 The model's agreement is the larger of its differences from the two runs.
 
 Rows that are not met, and every part that is not built yet, are listed in
@@ -161,7 +172,7 @@ match. `make lint` runs Verilator with `-Wall`.
 | Bench | What it runs |
 |---|---|
 | `model` | measures every block at the corner (band table of seven bands with the rest from the bank's terms, pump currents against output voltage and trim code, leakage, detector overlap, divider delay and ripple, filter, forcing cell, start-up), fits the model, and locks it from reset under the logic in Icarus and cocotb at 187.5, 192.1875 and 196.875 MHz; prints `bw_mhz`, `pm_deg` and `lock_us` for each reference; runs the C bring-up on the controller model at those references and at references 3% beyond the band range, where it must end in the search-failed code, and prints `bringup_failures`; locks at 195.3125 MHz and prints the random jitter estimate at 6.25 GHz, `jitter_ps`, with the share of the oscillator (`jitter_osc_ps`), of its tail path and the bias cell within it (`jitter_tail_ps`), of the pump and of the filter with its idle loads |
-| `loop` | the same fit over the two bands around 6.25 GHz, with the table moved onto a settled tank run of the chosen band at the model's lock point, then two runs. The settling run keeps the bias, detector, pump, filter, forcing cell and last TSPC stages on transistors with a behavioural oscillator and dividers fitted to the settled tank, and runs from the model's settled state after a 75 ps phase error until the model says the offset has settled. The whole loop on transistors follows, preset from the settling run and released with no error; it runs four-cycle windows until its mean offset moves less than 1 ps between two (at most sixteen), then takes the same 75 ps error for ten cycles. Prints the settled offset, spread and drift and the pump's own balance (settling run), the power, power by block, control-node ripple and reference spur of the settled windows, the tank cycles per fb period and the share of the error corrected after the step (transistor run), and the largest cycle-by-cycle difference from the model over both |
+| `loop` | the same fit over the two bands around 6.25 GHz, with the table moved onto a settled tank run of the chosen band at the model's lock point, then two runs. The settling run keeps the bias, detector, pump, filter, forcing cell and last TSPC stages on transistors with a behavioural oscillator and dividers fitted to the settled tank, and runs from the model's settled state after a 75 ps phase error until the model says the offset has settled. The whole loop on transistors follows, preset from the settling run and released with no error; after two four-cycle windows it holds C1 and the pump node once more at the equilibrium that their charge and tank error point to, moves the reference onto the final offset, runs windows until it has settled (at most twelve), then takes the same 75 ps error for ten cycles. Prints the settling run's offset, spread and drift and the pump's own balance (settling run), `settled_windows`, `transistor_settled`, the last window's offset, and, once settled, the lock offset and spread, the power, power by block, control-node ripple and reference spur of the last eight cycles, the tank cycles per fb period and the share of the error corrected after the step (transistor run), and the largest cycle-by-cycle difference from the model over both |
 | `logic` | the cocotb cases that close the logic around the model on committed test parameter sets in `tests/cases/`, among them the C bring-up driving the register bus cycle by cycle (a normal bring-up, a reference beyond the range and refused writes), the loss of lock for each reason and the flags after an automatic relock, and the Icarus reset test; prints `failures` over the cases that `signoff/pending` does not list as misses (rows `logic_case_NAME`), `listed_misses` and `reset_unknowns` |
 | `flow` | runs the logic through the kit's stock OpenROAD flow (`flow/run.sh`) and prints `setup_slack_ns`, `hold_slack_ns`, `route_violations` and `area_um2` from the flow's own reports |
 | `prescaler` | in `signoff/clockgen.toml`, sweeps the prescaler from 5.5 to 6.8 GHz at the smallest tank swing of band 0 at the corner, with the second divider, converter and TSPC stage as its load, and prints `miscounts` |
