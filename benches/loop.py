@@ -72,24 +72,24 @@ PRESET_STEP_LIMIT = 0.05
 # Settled windows on transistors, ahead of the step. Two windows after the release give the slow
 # mode's residue, the filter is held once more at the equilibrium they point to, and the run goes
 # on in windows until offsets 16 cycles apart agree and the tank runs on target and steady.
-WINDOW_CYCLES = 4
-FIRST_WINDOWS = 2
-REHOLD_WINDOW_CYCLES = 1
-SETTLE_WINDOWS = 12
-SETTLE_APART = 4
-SETTLE_TOLERANCE = 1e-12
-TANK_TOLERANCE = 0.1e6
-TANK_CHANGE = 0.05e6
-WINDOW_PAUSE = 0.75
-TANK_PERIODS = NDIV * WINDOW_CYCLES - 1
-EIGHT_PERIODS = 2 * NDIV * WINDOW_CYCLES - 1
-SWITCH_DELAY = 10e-12
-WINDOW_AGREEMENT = 0.1e-12
-TANK_AGREEMENT = 0.01e6
-START_AGREEMENT = 1e-12
-SUBSTITUTION_ROUNDING = 5e-6
-STEP_AGREEMENT = 2e-12
-CORRECTION_LIMIT = 0.2
+WINDOW_CYCLES = 4                # reference cycles a window
+FIRST_WINDOWS = 2                # windows before the correction; the second gives the residue
+REHOLD_WINDOW_CYCLES = 1         # cycles held at the equilibrium; R3 C3 is about a quarter of one
+SETTLE_WINDOWS = 12              # bound after the correction: 48 cycles
+SETTLE_APART = 4                 # windows compared, 16 cycles apart
+SETTLE_TOLERANCE = 1e-12         # their means agree within this
+TANK_TOLERANCE = 0.1e6           # tank off its target over the last eight periods, at most
+TANK_CHANGE = 0.05e6             # tank change between the last two windows, at most
+WINDOW_PAUSE = 0.75              # a window ends this share of a period after its last edge, with ref low
+TANK_PERIODS = NDIV * WINDOW_CYCLES - 1       # tank periods read in a window, all inside it
+EIGHT_PERIODS = 2 * NDIV * WINDOW_CYCLES - 1  # the same over the last two windows
+SWITCH_DELAY = 10e-12            # the second holds close this long after the pause
+WINDOW_AGREEMENT = 0.1e-12       # run's window means against the waveform's
+TANK_AGREEMENT = 0.01e6          # run's tank readings against the waveform's
+START_AGREEMENT = 1e-12          # a window's reported first crossing against the waveform's
+SUBSTITUTION_ROUNDING = 5e-6     # ngspice's $& text keeps six digits
+STEP_AGREEMENT = 2e-12           # placed reference moves against the waveform's
+CORRECTION_LIMIT = 0.2           # a correction moving the offset more than this share of a period is refused
 
 # Detector and pump balance, driven as in the loop
 STATIC_SETTLE = 2

@@ -298,9 +298,8 @@ def divides_everywhere(divides, band, amplitude, first=(), chunk=2):
 class Probe:
     """Divide-by-two checks of single points, each run once and kept.
 
-    Every point runs in a folder of its own, because ngspice.run rewrites
-    .spiceinit in its folder and two runs sharing one could read it half
-    written.
+    Every point runs in a folder of its own, so that each keeps its deck,
+    log and waveform apart.
     """
 
     def __init__(self, files, common, folder, workers=2):

@@ -983,6 +983,16 @@ Failures met on the way, each with its cause and fix:
   were then read again from their own logs and waveforms with the Python part
   of the bench, without a new simulation.
 
+- The clean-clone CI run of commit 1ff1135 lost the loop bench at fast after
+  29 s: one of the model fit's two band runs, which share a folder and start
+  in parallel threads, read ``.spiceinit`` while the other was rewriting it,
+  so ngspice loaded no compact model ("Unknown model type psp103va"). The file
+  is now left alone when it already holds the same text, and a new one is
+  written beside it and moved into place, so a run sees the old file or the
+  new one, whole. ``tests/test_spiceinit.py`` reads the file while four
+  threads write it over a stale one; it fails on the earlier writer. The
+  prescaler bench had met the same race and gave each point its own folder.
+
 Hand runs (``python3 benches/loop.py --corner C --params F/params.json``, on
 the fits of ``benches/model.py --loop`` on the working tree after commit
 366f481):

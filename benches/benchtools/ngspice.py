@@ -4,6 +4,7 @@ import os
 import re
 import subprocess
 import sys
+import threading
 from pathlib import Path
 
 import numpy as np
@@ -30,7 +31,16 @@ def write_spiceinit(folder):
     osdi = kit_root() / "libs.tech" / "ngspice" / "osdi"
     lines = ["set num_threads=1", "set ng_nomodcheck", "set numdgt=10"]
     lines += [f"osdi '{osdi / name}'" for name in OSDI_MODELS]
-    Path(folder, ".spiceinit").write_text("\n".join(lines) + "\n")
+    text = "\n".join(lines) + "\n"
+
+    # Runs in parallel threads share a folder, and ngspice reads the file as it starts, so an
+    # existing file is left alone and a new one appears whole, never truncated while it is read
+    path = Path(folder, ".spiceinit")
+    if path.exists() and path.read_text() == text:
+        return
+    partial = path.with_name(f".spiceinit.{os.getpid()}.{threading.get_ident()}")
+    partial.write_text(text)
+    os.replace(partial, path)
 
 
 def corner_header(corner="tt"):
