@@ -1034,7 +1034,10 @@ held, so no single correction finds it. A hand run allowed sixteen windows
 before, so the bound stays at twelve, the lock rows at slow stand in
 ``signoff/pending`` with the last window's offset, and V18's fix is the cure.
 The earlier bench, in the same conditions, stopped after ten windows at
--51.15 ps (464 s of CPU in the transistor run).
+-51.15 ps (464 s of CPU in the transistor run). The clean-clone CI run of
+commit 2efe063 repeated the hand runs to within 0.1 ps: tt settled after
+seven windows at 2.8 ps with a 1.36 ps spread, fast after five at 5.33 ps
+with 1.42 ps, and slow ran its twelve windows unsettled to -21.43 ps.
 
 Supply meters in the transistor run
 -----------------------------------
@@ -1451,18 +1454,21 @@ Clean-clone runs on the way
 CPU time of each bench
   Every bench prints ``cpu_s`` (user and system time of the bench and of
   every simulation it waited for), and each ngspice run logs its own. The
-  table below is from the clean-clone run of commit 2d9419c, with the jitter
-  estimate read from every generator at ten points a decade. Its whole
-  ``.ci/run`` took 115.2 CPU minutes, against 109.1 for commit 1925c1d. The
-  benches add up to 6,807 s of it, against 6,454 s, and the rest went to the
-  build, the tests, DRC, LVS and signoff itself. The model bench took 301,
-  300 and 304 s at tt, slow and fast (314, 314 and 318 s for commit 1925c1d),
-  its circuit fault 343, 335 and 339 s (287, 276 and 280 s), and the loop
-  bench, unchanged, 498, 862 and 499 s (494, 797 and 484 s), so part of the
-  rise is the host's load rather than the estimate. The prescaler's two
-  layout faults are judged by LVS, which prints no CPU time.
+  table below is from the clean-clone run of commit 2efe063, with the whole
+  transistor loop held once more at its own equilibrium and settled on
+  windows 16 cycles apart. Its whole ``.ci/run`` took 112.3 CPU minutes,
+  against 115.2 for commit 2d9419c. The benches add up to 6,645 s of it,
+  against 6,807 s, and the rest went to the build, the tests, DRC, LVS and
+  signoff itself. The loop bench took 671, 860 and 602 s at tt, slow and fast
+  (498, 862 and 499 s for commit 2d9419c): the transistor runs took 412, 596
+  and 355 s of ngspice CPU in this run, against 464 s at slow for the earlier bench in
+  a hand run. The model bench took 303, 298 and 303 s (301, 300 and 304 s),
+  and the flow 491 s (526 s). The run of commit 1ff1135 on a busier host took
+  131.0 CPU minutes, with every bench slower (the flow 672 s, the model bench
+  375 s at tt) and the loop bench at fast stopped after 29 s. The prescaler's
+  two layout faults are judged by LVS, which prints no CPU time.
 
-Made by ``doc/plots/cpu_table.py`` from the clean-clone CI run of commit 2d9419c. Each cell is the ``cpu_s`` that
+Made by ``doc/plots/cpu_table.py`` from the clean-clone CI run of commit 2efe063. Each cell is the ``cpu_s`` that
 the bench printed (user and system time of the bench and its simulations, in s).
 
 .. list-table::
@@ -1473,86 +1479,86 @@ the bench printed (user and system time of the bench and its simulations, in s).
      - slow
      - fast
    * - clockgen: bias
-     - 2
-     - 2
-     - 2
+     - 1
+     - 1
+     - 1
    * - clockgen: cml_divider
-     - 77
-     - 59
-     - 62
+     - 56
+     - 50
+     - 51
    * - clockgen: cml_to_cmos
-     - 20
-     - 23
-     - 19
+     - 16
+     - 17
+     - 17
    * - clockgen: flow
-     - 526
+     - 491
      -
      -
    * - clockgen: logic
-     - 115
+     - 103
      -
      -
    * - clockgen: loop
-     - 498
-     - 862
-     - 499
+     - 671
+     - 860
+     - 602
    * - clockgen: loopfilter
-     - 3
-     - 2
-     - 2
+     - 1
+     - 1
+     - 1
    * - clockgen: model
-     - 301
-     - 300
-     - 304
+     - 303
+     - 298
+     - 303
    * - clockgen: osc
-     - 109
-     - 112
-     - 112
+     - 96
+     - 94
+     - 99
    * - clockgen: outbuf
-     - 9
-     - 9
-     - 10
+     - 6
+     - 6
+     - 5
    * - clockgen: prescaler
      -
-     - 112
+     - 103
      -
    * - clockgen: pump
      - 17
-     - 25
-     - 17
-   * - clockgen: pump, 12 mismatch samples (sum)
-     - 268
-     - 268
-     - 215
-   * - clockgen: sensitivity
-     - 170
-     - 158
-     - 170
-   * - clockgen: spur
-     - 46
-     - 52
-     - 47
-   * - clockgen: tspc_divider
      - 21
-     - 20
-     - 23
-   * - clockgen: vforce
-     - 14
-     - 10
-     - 11
-   * - clockgen: fault pump_trim_bits_swapped, model
-     - 343
-     - 335
-     - 339
-   * - clockgen: fault logic_coarse_select, its command
+     - 16
+   * - clockgen: pump, 12 mismatch samples (sum)
+     - 248
+     - 242
+     - 194
+   * - clockgen: sensitivity
+     - 124
+     - 127
+     - 134
+   * - clockgen: spur
+     - 45
+     - 51
+     - 45
+   * - clockgen: tspc_divider
+     - 18
      - 17
+     - 18
+   * - clockgen: vforce
+     - 7
+     - 8
+     - 8
+   * - clockgen: fault pump_trim_bits_swapped, model
+     - 322
+     - 322
+     - 330
+   * - clockgen: fault logic_coarse_select, its command
+     - 15
      -
      -
    * - prescaler: prescaler
      -
-     - 70
+     - 63
      -
    * - all bench runs above
-     - 6,807 in all
+     - 6,645 in all
      -
      -

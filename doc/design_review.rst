@@ -411,8 +411,9 @@ and cocotb runs beside them, and its CI was run on a clean clone. Each open item
      - Loop bench at every corner (``signoff/clockgen.toml``); ``tests/test_loop.py`` reads a
        window of ideal sources 1 us into a run to 0.01 ps and 2 kHz, refuses a window with no
        fb edge, and checks the settle test, the residue and the run's log against its readings.
-       Slow does not settle within the bound, for V18's drift, so its lock rows stand in
-       ``signoff/pending`` with the last window's offset.
+       In the clean-clone CI run of commit 2efe063 tt settled at 2.8 ps and fast at 5.33 ps; slow
+       does not settle within the bound, for V18's drift (last window -21.43 ps), so its lock
+       rows stand in ``signoff/pending`` with that figure.
    * - V20
      - The datasheet printed "not run" beside the stretch rows' figures, because a stretch row
        has no verdict in the report.

@@ -68,3 +68,19 @@ def test_the_table_refuses_a_row_with_no_figure(tmp_path):
     values.write_text("row,value\njitter,1.0\n")
     with pytest.raises(SystemExit):
         results_table.read_values(values)
+
+
+def test_rows_left_out_of_the_values_are_read_from_each_corners_bench_log(tmp_path):
+    for corner, text in (("tt", "lock_offset_ps = 2.8\n"), ("slow", "settled_offset_ps = -21.43\n"),
+                         ("fast", "lock_offset_ps = 9.9\nlock_offset_ps = 5.33\n")):
+        (tmp_path / "loop" / corner).mkdir(parents=True)
+        (tmp_path / "loop" / corner / "command.log").write_text(text)
+    rows = [{"name": "lock_corners", "figure": "loop.lock_offset_ps", "unit": "ps"},
+            {"name": "lock_typical", "figure": "loop.lock_offset_ps", "unit": "ps", "corners": ["tt"]},
+            {"name": "power", "figure": "loop.power_mw", "unit": "mW"}]
+    values = {"lock_typical": {"unit": "ps", "netlist": "schematic", "tt": [2.7]}}
+    merged = results_table.printed_figures(tmp_path, rows, values)
+    assert merged["lock_corners"] == {"unit": "ps", "netlist": "schematic", "tt": [2.8], "fast": [5.33]}
+    assert merged["lock_typical"]["tt"] == [2.7] and "power" not in merged
+    line = results_table.table_lines(rows[:1], merged, {"loop": []}, set())[2]
+    assert line == "| lock_corners | 2.8 | not given | 5.33 | ps | schematic (transistor run) |"

@@ -12,8 +12,8 @@ import tomllib
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
-from results_table import (TableError, bench_cells, corner_cell, flat_benches, read_values, source_of,  # noqa: E402
-                           spec_rows, stretch_verdict)
+from results_table import (TableError, bench_cells, corner_cell, flat_benches, printed_figures, read_values,  # noqa: E402
+                           source_of, spec_rows, stretch_verdict)
 
 ROOT = Path(__file__).resolve().parents[2]
 TEMPLATE = ROOT / "doc" / "datasheet_template.rst"
@@ -311,6 +311,7 @@ def main():
     # Build the tables
     limits = spec_rows([ROOT / "signoff" / "clockgen.limits.toml"])
     own = spec_rows([ROOT / "signoff" / "clockgen.toml"])
+    values = printed_figures(signoff / "clockgen" / "spec", limits + own, values)
     drawn_names = set(drawn)
     area, factor = area_table(prescaler_area(ROOT / options.gds), logic_um2)
     tables = {

@@ -3,6 +3,7 @@
 
 import argparse
 import csv
+import re
 import sys
 import tomllib
 from pathlib import Path
@@ -35,6 +36,31 @@ def read_values(path):
             entry = rows.setdefault(record["row"], {"unit": record["unit"], "netlist": record["netlist"]})
             entry.setdefault(corner, []).append(value)
     return rows
+
+
+def printed_figures(spec_folder, rows, values):
+    """The run's values, with the rows that they leave out read from each corner's bench log.
+
+    signoff writes no value for a row when one of its corners gave none, so
+    such a row is read as its bench printed it at each corner that the row
+    holds, the last line of its figure in the bench's command.log; a corner
+    whose bench printed none stays out, and reads "not given" in the table.
+    """
+    merged = dict(values)
+    for row in rows:
+        if row["name"] in merged:
+            continue
+        bench, figure = row["figure"].split(".", 1)
+        found = {}
+        for corner in row.get("corners", CORNERS):
+            log = Path(spec_folder) / bench / corner / "command.log"
+            if log.is_file():
+                numbers = re.findall(rf"^{re.escape(figure)} = (\S+)$", log.read_text(), re.M)
+                if numbers:
+                    found[corner] = [float(numbers[-1])]
+        if found:
+            merged[row["name"]] = {"unit": row.get("unit", ""), "netlist": "schematic", **found}
+    return merged
 
 
 def config_files(config):
@@ -144,6 +170,7 @@ def main():
     if not values:
         raise SystemExit(f"{options.values}: no figures")
     rows = spec_rows(config_files(options.config))
+    values = printed_figures(Path(options.values).parent, rows, values)
     lines = table_lines(rows, values, bench_cells(options.config), flat_benches(options.config))
 
     print(f"Made by `doc/plots/results_table.py` from `{options.run}`. A range is the least and greatest "

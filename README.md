@@ -55,7 +55,7 @@ and the project's own follow from bias_start. The crossings are in the design
 notes, each with the run that made it. The datasheet (`doc/datasheet.rst`)
 gives the same rows with their limits, power by block and area.
 
-Made by `doc/plots/results_table.py` from `signoff run signoff/clockgen.toml, in .ci/run on a clean clone of commit 2d9419c`. A range is the least and greatest of the mismatch samples, and a blank cell is a corner that the row does not cover.
+Made by `doc/plots/results_table.py` from `signoff run signoff/clockgen.toml, in .ci/run on a clean clone of commit 2efe063`. A range is the least and greatest of the mismatch samples, a blank cell is a corner that the row does not cover, and "not given" is a corner where the bench withheld the figure.
 
 | Row | tt | slow | fast | Unit | Source |
 |---|---|---|---|---|---|
@@ -63,8 +63,8 @@ Made by `doc/plots/results_table.py` from `signoff run signoff/clockgen.toml, in
 | range_high | 6.6612 | 6.4676 | 6.8309 | GHz | schematic, extracted prescaler |
 | band_overlap | 0.587 | 0.494 | 0.671 | band | schematic, extracted prescaler |
 | prescaler_range |  | 0 |  | points | schematic, extracted prescaler |
-| jitter | 1.6429 | 1.6199 | 1.6781 | ps | model, estimate |
-| jitter_stretch (stretch: missed, gates nothing) | 1.6429 | 1.6199 | 1.6781 | ps | model, estimate |
+| jitter | 1.6438 | 1.6205 | 1.688 | ps | model, estimate |
+| jitter_stretch (stretch: missed, gates nothing) | 1.6438 | 1.6205 | 1.688 | ps | model, estimate |
 | bandwidth | 2.4979 to 3.1107 | 2.6056 to 2.8676 | 2.5292 to 2.9865 | MHz | model |
 | phase_margin | 58.41 to 60.15 | 57.85 to 58.93 | 59.52 to 60.15 | deg | model |
 | lock_time | 10.786 to 11.397 | 10.786 to 11.397 | 10.53 to 11.119 | us | model |
@@ -72,12 +72,12 @@ Made by `doc/plots/results_table.py` from `signoff run signoff/clockgen.toml, in
 | ref_spur_stretch (stretch: met, gates nothing) | -83.66 | -85.02 | -82.1 | dBc | schematic, extracted prescaler |
 | static_error | 17.14 | 16.67 | 14.293 | ps | schematic |
 | static_error_mismatch | 12.093 to 27.08 | 10.223 to 25.261 | 8.792 to 24.711 | ps | schematic |
-| power | 13.461 |  |  | mW | schematic, extracted prescaler (transistor run) |
-| lock_typical | 2.77 |  |  | ps | schematic, behavioural oscillator and dividers (settling run) |
-| settle_typical | 1.5 |  |  | ps | schematic, behavioural oscillator and dividers (settling run) |
-| lock_corners | 2.77 | 14.33 | 0.4 | ps | schematic, behavioural oscillator and dividers (settling run) |
-| settle_corners | 1.5 | 1.89 | 1.59 | ps | schematic, behavioural oscillator and dividers (settling run) |
-| model_agreement | 8.99 | 10.99 | 10.87 | % | model against both loop runs |
+| power | 13.458 |  |  | mW | schematic, extracted prescaler (transistor run) |
+| lock_typical | 2.8 |  |  | ps | schematic, extracted prescaler (transistor run) |
+| settle_typical | 1.36 |  |  | ps | schematic, extracted prescaler (transistor run) |
+| lock_corners | 2.8 | not given | 5.33 | ps | schematic, extracted prescaler (transistor run) |
+| settle_corners | 1.36 | not given | 1.42 | ps | schematic, extracted prescaler (transistor run) |
+| model_agreement | 8.99 | 6.84 | 10.87 | % | model against both loop runs |
 | logic_bench | 0 |  |  | tests | RTL |
 | logic_reset | 0 |  |  | outputs | RTL |
 | flow_setup | 0.06 |  |  | ns | routed logic |
@@ -94,11 +94,11 @@ Made by `doc/plots/results_table.py` from `signoff run signoff/clockgen.toml, in
 | pump_node | 1.0376 | 1.0763 | 1.0055 | pF | schematic |
 | control_node | 1.1091 | 1.2123 | 1.0096 | pF | schematic |
 | lock_drift | 0.61 | 0.74 | 0.82 | ps | schematic, behavioural oscillator and dividers (settling run) |
-| offset_vs_pump | 6.6 | 8.73 | 4.95 | ps | schematic, behavioural oscillator and dividers (settling run) |
-| vctrl_ripple | 12.93 | 11.36 | 15.58 | mV | schematic, extracted prescaler (transistor run) |
-| loop_spur | -80.46 | -68.9 | -78.3 | dBc | schematic, extracted prescaler (transistor run) |
+| offset_vs_pump | 6.6 | 8.69 | 4.92 | ps | schematic, behavioural oscillator and dividers (settling run) |
+| vctrl_ripple | 12.88 | not given | 15.54 | mV | schematic, extracted prescaler (transistor run) |
+| loop_spur | -82.16 | not given | -81.61 | dBc | schematic, extracted prescaler (transistor run) |
 | transistor_count | 0 | 0 | 0 | periods | schematic, extracted prescaler (transistor run) |
-| transistor_correction | 29.9 | 20.1 | 39.1 | % | schematic, extracted prescaler (transistor run) |
+| transistor_correction | 31.5 | 22.5 | 41.6 | % | schematic, extracted prescaler (transistor run) |
 | prescaler_sensitivity | 147.6 | 219 | 265.6 | mV | schematic, extracted prescaler |
 | bringup | 0 | 0 | 0 | runs | model |
 
@@ -198,34 +198,41 @@ bench that uses it.
 
 The design is not released. `signoff run --release` on the clean clone of
 commit 1925c1d, after its CI run, ended as follows (the same as on that of
-commit bebce4a). It was not run again on commit 2d9419c, where the `jitter`
-row, now with every generator counted, stands open beside it. A release allows nothing
-open, so the clock synthesiser's configuration fails on the one row that the
-CI run above left open:
+commit bebce4a). It was not run again on commits 2d9419c or 2efe063, where the
+`jitter` row, now with every generator counted, and the transistor loop's
+rows at slow, now read on its settled run, stand open beside it. A release
+allows nothing open, so the clock synthesiser's configuration fails on the
+one row that the CI run of 1925c1d left open:
 
 | Configuration | Verdict | What stands open |
 |---|---|---|
 | `signoff/clockgen.toml` | SIGNOFF FAIL (spec 39 of 40, lock and faults passed) | `prescaler_sensitivity` (219.0 mV at slow and 265.6 mV at fast against 205) |
 | `signoff/prescaler.toml` | SIGNOFF PASS (lock, extraction, LVS, DRC, spec and faults passed) | nothing |
 
-Beside that row, `signoff/pending` holds the project's own open items: the
+Beside those rows, `signoff/pending` holds the project's own open items: the
 logic bench's listed miss band_shift, the misses at the fast hot crossing,
-and review items V8, V9, V12 and V13. No row has yet been shown out of reach
-by analysis and three recorded attempts, so none carries `out_of_reach`.
+and review items V8, V9, V12, V13, V18 and V21 to V24. No row has yet been
+shown out of reach by analysis and three recorded attempts, so none carries
+`out_of_reach`.
 
 CI must fit a two-core machine, which gives at most 240 CPU minutes in CI's
-120 minutes. A clean-clone `time bash .ci/run` of commit 2d9419c, with the jitter
-estimate from every generator, took 115.2 CPU minutes (113 min 38 s user,
-1 min 32 s system) and 32.0 minutes of wall time on 8 cores, and ended SIGNOFF
-OPEN for `signoff/clockgen.toml` (spec 38 of 40, the listed `jitter` at
-1.6199 to 1.6781 ps and `prescaler_sensitivity`) and SIGNOFF PASS for
-`signoff/prescaler.toml`. The results table, the datasheet, the plots and the
-design notes' CPU table come from that run. The budget is 170 CPU minutes for the whole `.ci/run`, the
-jitter estimate and the flow included. A clean-clone `time bash .ci/run` of
-commit 1925c1d took 109.1 CPU minutes (107 min 44 s user and 1 min 19 s
-system) and 28.8 minutes of wall time on 8 cores, with four simulations at
-once, and ended SIGNOFF OPEN for `signoff/clockgen.toml` and SIGNOFF PASS for
-`signoff/prescaler.toml`. Commit fdb34be, before the settled windows of the
+120 minutes. A clean-clone `time bash .ci/run` of commit 2efe063, with the
+whole transistor loop settled at its own equilibrium, took 112.3 CPU minutes
+(110 min 59.6 s user, 1 min 19.5 s system) and 31.0 minutes of wall time on 8
+cores, and ended SIGNOFF OPEN for `signoff/clockgen.toml` (spec 34 of 40: the
+listed `jitter` at 1.6205 to 1.688 ps, `prescaler_sensitivity`, and the
+transistor loop's `lock_corners`, `settle_corners`, `vctrl_ripple` and
+`loop_spur`, not given at slow, where the run did not settle) and SIGNOFF PASS
+for `signoff/prescaler.toml`. The results table, the datasheet, the plots and
+the design notes' CPU table come from that run. The budget is 170 CPU minutes
+for the whole `.ci/run`, the jitter estimate and the flow included. The run of
+the commit before it, 1ff1135, took 131.0 CPU minutes and 37.8 minutes on a
+busier host, and failed: the loop bench stopped at fast on a `.spiceinit` read
+while another run rewrote it (design notes). A clean-clone `time bash .ci/run`
+of commit 2d9419c, with the jitter estimate from every generator and the
+earlier transistor run, took 115.2 CPU minutes and 32.0 minutes of wall time,
+and one of commit 1925c1d 109.1 CPU minutes and 28.8 minutes, with four
+simulations at once. Commit fdb34be, before the settled windows of the
 transistor run, the loss-of-lock cases and the drawn prescaler's bench alone,
 took 100.4 CPU minutes and 26.2 minutes. Commits bebce4a and 0aa290a, with
 them, took 109.9 and 121.7 CPU minutes, and commit 669042c, before the jitter
@@ -233,7 +240,7 @@ estimate, the C bring-up and the flow, 113.6 CPU minutes and 26.5 minutes,
 all on the same 8 cores. The same CI on this host has varied by about a
 sixth from run to run, with the load that other work puts on the host, and
 the design notes give each bench's CPU time at each corner from the run of
-2d9419c.
+2efe063.
 
 ## Layout
 
