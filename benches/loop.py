@@ -1353,6 +1353,15 @@ def run(ctx, params, params_path, fref=None):
                 "comparison is given")
         for name in ("settling_offset_ps", "settling_offset_signed_ps", "settling_wander_ps", "offset_vs_pump_ps"):
             del figures[name]
+
+    # Withhold what the step measures against the offset before it while the transistor run still moved;
+    # the count of tank cycles per fb period does not depend on that offset and stays
+    if not settled_run:
+        ctx.log(f"loop: the transistor run did not settle, so the step's correction ({correction * 100:.1f}%) and "
+                f"the model's difference on it ({transistor_error * 100:.2f}%), both read against a moving offset, "
+                "are not given, nor the model's agreement over both runs")
+        for name in ("correction_pct", "transistor_model_error_pct", "model_error_pct"):
+            del figures[name]
     return figures
 
 

@@ -962,7 +962,8 @@ Failures met on the way, each with its cause and fix:
   stopped the runs on a measure past the data, so a window reads 127 periods
   from its first crossing (255 for the last eight reference periods). Within a
   reference period the tank swings only by the control node's component at
-  the reference frequency (about 84 uV, or 30 kHz at 363 MHz/V at tt), so the
+  the reference frequency (83.84 uV, or 30 kHz at 363 MHz/V, at tt in the
+  clean-clone CI run of commit 2efe063), so the
   missing period moves the reading by well under 1 kHz.
 - A measure of absolute time late in the run keeps about seven digits (0.1 ps
   at 1 us), so each offset and each tank window is read as one ``trig`` and
@@ -974,7 +975,7 @@ Failures met on the way, each with its cause and fix:
   at slow and 111.8 uA at fast in the hand runs below).
 - The hold after the correction lasted three reference cycles; one is enough
   for vctrl to follow the pump node through R3 (R3 C3 is 1.18 ns in the fit
-  at tt, under a quarter of a 5.12 ns cycle), and saves two cycles at every
+  of the hand run at tt below, under a quarter of a 5.12 ns cycle), and saves two cycles at every
   corner.
 - After the change, the transistor runs at tt and fast stopped on their end
   check, 0.07 ps short of the end they had printed: the run's stop passes
@@ -1033,6 +1034,13 @@ held, so no single correction finds it. A hand run allowed sixteen windows
 -20.93, -20.29, -19.99 and -19.96 ps, 1.48 ps from the window 16 cycles
 before, so the bound stays at twelve, the lock rows at slow stand in
 ``signoff/pending`` with the last window's offset, and V18's fix is the cure.
+The 75 ps step still follows an unsettled run, so that the count of tank
+cycles per fb period is read at every corner. The share corrected and the
+model's difference on the step were at first given there too (22.5% and
+5.06% at slow in the clean-clone CI run of commit 2efe063), although both are
+read against the offset before the step, which was still moving. The bench
+now withholds them, and the model's agreement over both runs, when the run
+did not settle, and ``signoff/pending`` lists them.
 The earlier bench, in the same conditions, stopped after ten windows at
 -51.15 ps (464 s of CPU in the transistor run). The clean-clone CI run of
 commit 2efe063 repeated the hand runs to within 0.1 ps: tt settled after

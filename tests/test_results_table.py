@@ -84,3 +84,8 @@ def test_rows_left_out_of_the_values_are_read_from_each_corners_bench_log(tmp_pa
     assert merged["lock_typical"]["tt"] == [2.7] and "power" not in merged
     line = results_table.table_lines(rows[:1], merged, {"loop": []}, set())[2]
     assert line == "| lock_corners | 2.8 | not given | 5.33 | ps | schematic (transistor run) |"
+
+    # A corner whose bench left no log is refused, not read as withheld
+    (tmp_path / "loop" / "slow" / "command.log").unlink()
+    with pytest.raises(results_table.TableError):
+        results_table.printed_figures(tmp_path, rows, values)

@@ -12,8 +12,8 @@ import tomllib
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
-from results_table import (TableError, bench_cells, corner_cell, flat_benches, printed_figures, read_values,  # noqa: E402
-                           source_of, spec_rows, stretch_verdict)
+from results_table import (TableError, bench_cells, bench_lines, corner_cell, flat_benches,  # noqa: E402
+                           printed_figures, read_values, source_of, spec_rows, stretch_verdict)
 
 ROOT = Path(__file__).resolve().parents[2]
 TEMPLATE = ROOT / "doc" / "datasheet_template.rst"
@@ -57,15 +57,6 @@ def spec_status(report_path):
     if spec is None:
         raise DatasheetError(f"{report_path}: no spec check")
     return report, {item["name"]: item for item in spec["items"]}
-
-
-def bench_lines(log_path):
-    """name = number lines of a bench's command log."""
-    path = Path(log_path)
-    if not path.is_file():
-        raise DatasheetError(f"no bench log {path}")
-    return {name: float(value) for name, value in
-            re.findall(r"^(\w+) = ([-+0-9.eE]+)\s*$", path.read_text(), re.M)}
 
 
 def limit_text(row):

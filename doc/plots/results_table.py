@@ -38,13 +38,22 @@ def read_values(path):
     return rows
 
 
+def bench_lines(log_path):
+    """name = number lines of a bench's command log; a missing log is refused."""
+    path = Path(log_path)
+    if not path.is_file():
+        raise TableError(f"no bench log {path}")
+    return {name: float(value) for name, value in
+            re.findall(r"^(\w+) = ([-+0-9.eE]+)\s*$", path.read_text(), re.M)}
+
+
 def printed_figures(spec_folder, rows, values):
     """The run's values, with the rows that they leave out read from each corner's bench log.
 
     signoff writes no value for a row when one of its corners gave none, so
     such a row is read as its bench printed it at each corner that the row
-    holds, the last line of its figure in the bench's command.log; a corner
-    whose bench printed none stays out, and reads "not given" in the table.
+    holds; a corner whose bench printed no figure stays out, and reads "not
+    given" in the table, while a corner with no log at all is refused.
     """
     merged = dict(values)
     for row in rows:
@@ -53,11 +62,9 @@ def printed_figures(spec_folder, rows, values):
         bench, figure = row["figure"].split(".", 1)
         found = {}
         for corner in row.get("corners", CORNERS):
-            log = Path(spec_folder) / bench / corner / "command.log"
-            if log.is_file():
-                numbers = re.findall(rf"^{re.escape(figure)} = (\S+)$", log.read_text(), re.M)
-                if numbers:
-                    found[corner] = [float(numbers[-1])]
+            printed = bench_lines(Path(spec_folder) / bench / corner / "command.log")
+            if figure in printed:
+                found[corner] = [printed[figure]]
         if found:
             merged[row["name"]] = {"unit": row.get("unit", ""), "netlist": "schematic", **found}
     return merged

@@ -102,6 +102,11 @@ Made by `doc/plots/results_table.py` from `signoff run signoff/clockgen.toml, in
 | prescaler_sensitivity | 147.6 | 219 | 265.6 | mV | schematic, extracted prescaler |
 | bringup | 0 | 0 | 0 | runs | model |
 
+In that run the transistor run at slow did not settle, and the share
+corrected and the model's agreement at slow were still read against its
+moving offset. The bench now withholds both there, as it withholds the lock
+rows, and `signoff/pending` lists them with those figures.
+
 The loop rows come from the loop bench's two runs. The whole loop on
 transistors is released with its filter preset from the settling run and no
 phase error, and runs two windows of four reference cycles. The charge that
@@ -121,7 +126,9 @@ settled cycles, and are not given when the windows run out first; the bench
 then prints `transistor_settled = 0`, `settled_windows` and the last window's
 offset, `settled_offset_ps`. The count of tank cycles per fb period and the
 share of the phase error corrected are read on the ten cycles after a 75 ps
-step that follows. The drift and the comparison with the pump's own balance
+step that follows; the share, and the model's agreement, which compares the
+model with those ten cycles too, are given only when the run settled, because
+both are read against the offset before the step. The drift and the comparison with the pump's own balance
 are read on the settling run, which keeps the detector, pump, filter and
 bias on transistors with a behavioural oscillator and dividers fitted at the
 corner.
@@ -215,8 +222,11 @@ and review items V8, V9, V12, V13, V18 and V21 to V24. No row has yet been
 shown out of reach by analysis and three recorded attempts, so none carries
 `out_of_reach`.
 
-CI must fit a two-core machine, which gives at most 240 CPU minutes in CI's
-120 minutes. A clean-clone `time bash .ci/run` of commit 2efe063, with the
+CI has 120 minutes of wall time and must fit a two-core machine, which gives
+at most 240 CPU minutes in them; the ceiling for the whole `.ci/run` is 170
+CPU minutes. A clean-clone `time bash .ci/run` of commit e699942 took 120.4
+CPU minutes (119 min 1.3 s user, 1 min 25.3 s system) and 32.8 minutes of
+wall time on 8 cores, with the same verdicts as the run of 2efe063 below. A clean-clone `time bash .ci/run` of commit 2efe063, with the
 whole transistor loop settled at its own equilibrium, took 112.3 CPU minutes
 (110 min 59.6 s user, 1 min 19.5 s system) and 31.0 minutes of wall time on 8
 cores, and ended SIGNOFF OPEN for `signoff/clockgen.toml` (spec 34 of 40: the
@@ -224,8 +234,7 @@ listed `jitter` at 1.6205 to 1.688 ps, `prescaler_sensitivity`, and the
 transistor loop's `lock_corners`, `settle_corners`, `vctrl_ripple` and
 `loop_spur`, not given at slow, where the run did not settle) and SIGNOFF PASS
 for `signoff/prescaler.toml`. The results table, the datasheet, the plots and
-the design notes' CPU table come from that run. The budget is 170 CPU minutes
-for the whole `.ci/run`, the jitter estimate and the flow included. The run of
+the design notes' CPU table come from that run. The run of
 the commit before it, 1ff1135, took 131.0 CPU minutes and 37.8 minutes on a
 busier host, and failed: the loop bench stopped at fast on a `.spiceinit` read
 while another run rewrote it (design notes). A clean-clone `time bash .ci/run`
