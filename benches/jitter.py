@@ -12,7 +12,7 @@ import numpy as np
 BENCHES = Path(__file__).resolve().parent
 sys.path.insert(0, str(BENCHES))
 import osc  # noqa: E402
-from benchtools import edges, ngspice  # noqa: E402
+from benchtools import edges, ngspice, tail  # noqa: E402
 from benchtools.context import Context  # noqa: E402
 from benchtools.edges import MeasurementError  # noqa: E402
 
@@ -154,6 +154,7 @@ def isf_deck(ctx, cells, band, vctrl, kicks, push, stop, step):
              kick_source("ikick_p", "outp", kicks),
              kick_source("ikick_n", "outn", kicks),
              f"ipush xvco.tail 0 pwl(0 0 {push:.6e} 0 {push + PUSH_EDGE:.6e} {PUSH_CURRENT:.4e})",
+             *tail.bypass_lines(tail.GATE_NODE),
              f".ic v(outp)={vdd + osc.KICK:.4f} v(outn)={vdd - osc.KICK:.4f}",
              ".option method=trap",
              ".control",

@@ -15,7 +15,7 @@ sys.path.insert(0, str(BENCHES))
 
 # Put the repository ahead of benches/, where model.py would hide the model package
 sys.path.insert(0, str(BENCHES.parent))
-from benchtools import cpu, edges, ngspice  # noqa: E402
+from benchtools import cpu, edges, ngspice, tail  # noqa: E402
 from benchtools.context import Context  # noqa: E402
 from benchtools.spur import spur_dbc, tone_peak  # noqa: E402
 from model import params as loop_params  # noqa: E402
@@ -81,8 +81,10 @@ SETTLE_TOLERANCE = 1e-12         # their means agree within this
 TANK_TOLERANCE = 0.1e6           # tank off its target over the last eight periods, at most
 TANK_CHANGE = 0.05e6             # tank change between the last two windows, at most
 WINDOW_PAUSE = 0.75              # a window ends this share of a period after its last edge, with ref low
-TANK_PERIODS = NDIV * WINDOW_CYCLES - 1       # tank periods read in a window, all inside it
-EIGHT_PERIODS = 2 * NDIV * WINDOW_CYCLES - 1  # the same over the last two windows
+# Tank periods read in a window, all inside it: the first crossing falls up to one tank period after
+# the window's start and the tank may run slow, so two of its periods are left out
+TANK_PERIODS = NDIV * WINDOW_CYCLES - 2
+EIGHT_PERIODS = 2 * NDIV * WINDOW_CYCLES - 2  # the same over the last two windows
 SWITCH_DELAY = 10e-12            # the second holds close this long after the pause
 WINDOW_AGREEMENT = 0.1e-12       # run's window means against the waveform's
 TANK_AGREEMENT = 0.01e6          # run's tank readings against the waveform's
@@ -103,7 +105,7 @@ STATIC_MAX_STEP = 20e-12
 STATIC_ENABLE = 0.2e-9
 
 BIAS_OUTPUTS = ("ibias_vco", "ibias_prescaler", "ibias_divider", "ibias_converter", "ibias_pump", "ibias_buffer")
-TRANSISTOR_SAVED = ("ref", "fb", "pump", "vctrl", "tankp", "tankn", "vdd#branch")
+TRANSISTOR_SAVED = ("ref", "fb", "pump", "vctrl", "tankp", "tankn", "vdd#branch", f"xtop.{tail.GATE_NODE}")
 
 # Supply meters of the transistor run, one for each block of the top level and one for the coil's
 # centre tap, which carries the tank's own current
@@ -214,14 +216,15 @@ def tank_deck(ctx, band, levels):
     lines += [f"vband{bit} band{bit} 0 {vdd * ((band >> bit) & 1)}" for bit in range(4)]
     lines += osc.bias_lines(cells, 1.0)
     lines += osc.load_lines(cells, True)
+    lines += tail.bypass_lines(tail.GATE_NODE, None)
     lines += [f".ic v(outp)={vdd + osc.KICK:.4f} v(outn)={vdd - osc.KICK:.4f}",
               ".option method=trap",
               ".control",
-              "save v(outp) v(outn)",
+              f"save v(outp) v(outn) v({tail.GATE_NODE})",
               f"stop after {step_bound(stop, TANK_STEP)}",
               f"tran {TANK_STEP:.3g} {stop:.6e} 0 {TANK_STEP:.3g}",
               "set wr_singlescale",
-              "wrdata tank.dat v(outp) v(outn)",
+              f"wrdata tank.dat v(outp) v(outn) v({tail.GATE_NODE})",
               ".endc", ".end", ""]
     return "\n".join(lines), stop
 
@@ -241,13 +244,17 @@ def settled_frequencies(ctx, band, levels, folder):
     """Tank frequency over the last TANK_WINDOW of each level, the first held TANK_SETTLE."""
     deck_text, stop = tank_deck(ctx, band, levels)
     ngspice.run(deck_text, folder, "tank")
-    wave = ngspice.read_wrdata(folder / "tank.dat", ("outp", "outn"))
+    wave = ngspice.read_wrdata(folder / "tank.dat", ("outp", "outn", "gate"))
     if wave["time"][-1] < stop - TANK_STEP:
         raise ngspice.SimulationError(f"the tank run ended at {wave['time'][-1]:.4e} s of {stop:.4e} s")
     rising = edges.differential_crossings(wave["time"], wave["outp"], wave["outn"])
+    ends = [TANK_SETTLE + index * TANK_LEVEL for index in range(len(levels))]
+    offset = tail.gate_offset(wave["time"], wave["gate"], [(end - TANK_WINDOW, end) for end in ends],
+                              what=f"settled tank run of band {band}")
+    ctx.log(f"settled tank, band {band}: tail gate within {abs(offset) * 1e3:.3f} mV of its operating point")
     frequencies = []
     for index in range(len(levels)):
-        end = TANK_SETTLE + index * TANK_LEVEL
+        end = ends[index]
         inside = rising[(rising >= end - TANK_WINDOW) & (rising <= end)]
         if inside.size < 0.9 * TANK_WINDOW * 5e9:
             raise edges.MeasurementError(f"tank run: {inside.size} tank cycles at {levels[index]:.4f} V")
@@ -813,6 +820,7 @@ def transistor_deck(ctx, setup, preset, fb_late, cycles, filter_terms):
         "",
         "* Kick tank and latches off their balanced operating point",
         "ikick_tank 0 tankp pulse(0 2m 5p 5p 5p 20p 1)",
+        *tail.bypass_lines(f"xtop.{tail.GATE_NODE}", None),
         "ikick_half 0 xtop.div2p pulse(0 0.2m 5p 5p 5p 20p 1)",
         "ikick_quarter 0 xtop.div4p pulse(0 0.2m 5p 5p 5p 20p 1)",
         "",
@@ -1000,8 +1008,29 @@ def transistor_run(ctx, setup, preset, fb_late, filter_terms):
     wave = ngspice.read_wrdata(folder / "transistor.dat", names)
     check_preset(wave, setup, preset, "transistor run")
     check_end(wave, log, "transistor run")
+    offset = gate_check(wave, setup.fref)
+    ctx.log(f"loop: transistor run, tail gate within {abs(offset) * 1e3:.3f} mV of its operating point "
+            f"in every {WINDOW_CYCLES}-cycle window, held on the bench's store")
     return TransistorRun(wave, first_reference(log), windows["step_reference"], windows, shifts[-1], held[-1],
                          len(held))
+
+
+def gate_check(wave, fref):
+    """Worst offset of the tail gate from its operating point over consecutive windows of the run.
+
+    The run holds the gate on the bench's store throughout (see
+    tail.bypass_lines), so this confirms that the store held it: the windows
+    are WINDOW_CYCLES reference periods long, from one period after the
+    bench's kick to the end of the run, and every hold and window that the run
+    reads ends inside the gate's tolerance.
+    """
+    time = wave["time"]
+    width = WINDOW_CYCLES / fref
+    starts = np.arange(tail.BYPASS_RELEASE + 1 / fref, time[-1] - width, width)
+    if starts.size == 0:
+        raise edges.MeasurementError("the run is shorter than one window after the bypass opens")
+    return tail.gate_offset(time, wave[f"xtop.{tail.GATE_NODE}"], [(start, start + width) for start in starts],
+                            what="transistor run")
 
 
 def window_tank(tank, start, periods=TANK_PERIODS):

@@ -12,7 +12,7 @@ BENCHES = Path(__file__).resolve().parent
 sys.path.insert(0, str(BENCHES))
 import fit  # noqa: E402
 import osc  # noqa: E402
-from benchtools import cpu, edges, ngspice  # noqa: E402
+from benchtools import cpu, edges, ngspice, tail  # noqa: E402
 from benchtools.context import Context  # noqa: E402
 
 # Put the project's root first, because osc puts benches first and this script shares its name with the model package
@@ -20,6 +20,7 @@ sys.path.insert(0, str(BENCHES.parent))
 from model.linear import analyse  # noqa: E402
 from model.oscillator import Oscillator, references_beyond  # noqa: E402
 from model.params import LoopParams, ParameterError, save  # noqa: E402
+from model import registers  # noqa: E402
 from model.pump import Pump  # noqa: E402
 from tb.lock import run_lock  # noqa: E402
 from tb.simulate import SimulationError  # noqa: E402
@@ -90,6 +91,20 @@ BIAS_BAND = 0.05
 OSC_ENABLE_AT = 1e-9
 OSC_STOP = 25e-9
 OSC_STEP = 3.2e-12
+# Tail start: the oscillator enabled with its bias up and its tank held still by a damping
+# resistor, so that the run can take ns steps; it runs past the bypass's release for
+# TAIL_TIME_CONSTANTS of the gate filter's time constant, which the deck's own AC run gives
+TAIL_ENABLE_AT = 20e-9
+TAIL_STOP = 30e-6
+TAIL_STEP = 1e-9
+TAIL_MAX_STEP = 5e-9
+TAIL_DAMPING = "rppd w=10u l=1u b=0 m=1"
+TAIL_TIME_CONSTANTS = 3
+# Tail bias scaled by +-1% on an ideal source for the tank's frequency per volt on the gate
+PUSH_SCALES = (0.99, 1.01)
+PUSH_BAND = 10
+# The loop's quarter count: a sixteenth of the counter's unit is fref / 32, so a quarter is fref / 128
+QUARTER_COUNT = 1 / 128
 BOLTZMANN = 1.380649e-23
 COIL_HENRY = 2e-9
 
@@ -129,15 +144,16 @@ def stair_deck(ctx, cells, bands, levels, prefix):
     lines += [f"vband{bit} band{bit} 0 0" for bit in range(4)]
     lines += osc.bias_lines(cells, 1.0)
     lines += osc.load_lines(cells, True)
+    lines += tail.bypass_lines(tail.GATE_NODE)
     lines += [f".ic v(outp)={vdd + osc.KICK:.4f} v(outn)={vdd - osc.KICK:.4f}",
               ".option method=trap",
-              ".save v(outp) v(outn) i(vtune)",
+              f".save v(outp) v(outn) i(vtune) v({tail.GATE_NODE})",
               ".control",
               "set wr_singlescale"]
     for band in bands:
         lines += [f"alter vband{bit} dc={vdd * ((band >> bit) & 1):.4f}" for bit in range(4)]
         lines += [f"tran {STAIR_STEP:.3g} {stop:.4g} 0 {STAIR_STEP:.3g}",
-                  f"wrdata {prefix}_band{band:02d}.txt v(outp) v(outn) i(vtune)",
+                  f"wrdata {prefix}_band{band:02d}.txt v(outp) v(outn) i(vtune) v({tail.GATE_NODE})",
                   "destroy all"]
     lines += [".endc", ".end", ""]
     return "\n".join(lines)
@@ -153,10 +169,17 @@ def stair_run(ctx, cells, bands, levels, folder, prefix):
     windows = stair_windows(levels)
     results = {}
     for band in bands:
-        wave = ngspice.read_wrdata(folder / f"{prefix}_band{band:02d}.txt", ["outp", "outn", "itune"])
+        path = folder / f"{prefix}_band{band:02d}.txt"
+        wave = ngspice.read_wrdata(path, ["outp", "outn", "itune", "gate"])
         keep = np.concatenate([[True], np.diff(wave["time"]) > 0])
-        time, outp, outn, itune = (wave[key][keep] for key in ("time", "outp", "outn", "itune"))
+        time, outp, outn, itune, gate = (wave[key][keep] for key in ("time", "outp", "outn", "itune", "gate"))
         fit.sustained(time, outp, outn, windows)
+
+        # End every level's read on the tail gate against its DC operating point
+        try:
+            tail.gate_offset(time, gate, windows, what=f"staircase of band {band}")
+        except edges.MeasurementError as error:
+            raise edges.MeasurementError(f"{path}: {error}") from error
         points = fit.level_frequencies(time, outp, outn, windows)
         charges = fit.level_charges(time, itune, windows)
 
@@ -603,21 +626,28 @@ def bias_start_deck(ctx):
 
 
 def oscillator_start_deck(ctx, cells, band, vctrl, charge):
-    """Tank with real loads and bias, enabled with only a thermal-noise imbalance on the tank."""
+    """Tank with real loads and bias at its operating point, started by a thermal-noise imbalance.
+
+    The oscillator is enabled from the start, so its tail gate begins at its
+    DC operating point; the time the gate takes to get there from the enable
+    is the tail start's, which is added to this one.
+    """
     vdd = ctx.vdd
     stop = OSC_STOP
-    lines = ["* oscillator start from its enable",
+    lines = ["* oscillator start from its operating point",
              ctx.includes().rstrip(),
              f"vsupply vdd 0 {vdd}",
              f"vtank vdd_tank 0 {vdd}",
-             f"venable_vco enable_vco 0 pwl(0 0 {OSC_ENABLE_AT:.3e} 0 {OSC_ENABLE_AT + 50e-12:.3e} {vdd})",
              f"venable enable 0 {vdd}",
              f"vtune vtune 0 {vctrl:.4f}",
              "xcoil outp outn vdd_tank 0 coil",
-             "xvco vdd_tank 0 ibias_vco enable_vco vtune band0 band1 band2 band3 outp outn vco"]
+             "xvco vdd_tank 0 ibias_vco enable vtune band0 band1 band2 band3 outp outn vco"]
     lines += [f"vband{bit} band{bit} 0 {vdd * ((band >> bit) & 1):.4f}" for bit in range(4)]
     lines += osc.bias_lines(cells, 1.0)
     lines += osc.load_lines(cells, True)
+
+    # The cell's bypass holds the gate through the whole start, as it does until about 1 us after the enable
+    lines += tail.bypass_lines(tail.GATE_NODE, stop)
 
     # Unbalance the tank by its thermal-noise voltage, because an exactly balanced tank never starts in simulation
     lines += [f"ikick 0 outp pulse(0 {charge / 20e-12:.4e} {OSC_ENABLE_AT:.3e} 5p 5p 15p 1)",
@@ -631,21 +661,104 @@ def oscillator_start_deck(ctx, cells, band, vctrl, charge):
     return "\n".join(lines)
 
 
-def startup_values(ctx, cells, tank_hz, band):
-    """Bias start from its enable plus oscillator start from its enable with the bias up.
+def tail_start_deck(ctx, cells, band, vctrl):
+    """The oscillator enabled with its bias up and its tank held still, then its gate filter's pole.
 
-    The two are added, which is longer than the sequencer's overlap of them.
-    The dividers start within a few tank cycles of a full swing and are not
-    counted; the joint zero-state run of bias, oscillator and dividers is a
-    separate bench.
+    The transient runs from the enable through the start-up bypass's release
+    to TAIL_STOP. A damping resistor across the tank keeps it from
+    oscillating, so ns steps serve; the tank's pumping of the gate is read in
+    the short kicked runs of the pushing instead. The DC solution with the
+    enable high gives the gate's operating point, and an AC run from the
+    bias input to the gate gives the filter's pole.
+    """
+    vdd = ctx.vdd
+    lines = ["* oscillator tail start from its enable",
+             ctx.includes().rstrip(),
+             f"vsupply vdd 0 {vdd}",
+             f"vtank vdd_tank 0 {vdd}",
+             f"venable_vco enable_vco 0 dc {vdd} pwl(0 0 {TAIL_ENABLE_AT:.3e} 0 {TAIL_ENABLE_AT + 50e-12:.3e} {vdd})",
+             f"venable enable 0 {vdd}",
+             f"vtune vtune 0 {vctrl:.4f}",
+             "iprobe 0 ibias_vco dc 0 ac 1u",
+             "xcoil outp outn vdd_tank 0 coil",
+             f"xdamping outp outn 0 {TAIL_DAMPING}",
+             "xvco vdd_tank 0 ibias_vco enable_vco vtune band0 band1 band2 band3 outp outn vco"]
+    lines += [f"vband{bit} band{bit} 0 {vdd * ((band >> bit) & 1):.4f}" for bit in range(4)]
+    lines += osc.bias_lines(cells, 1.0)
+    lines += osc.load_lines(cells, True)
+    lines += [".option method=gear",
+              ".control",
+              "set numdgt=12",
+              f"save v({tail.GATE_NODE}) v(xvco.bypass) v(ibias_vco)",
+              f"tran {TAIL_STEP:.3g} {TAIL_STOP:.4g} 0 {TAIL_MAX_STEP:.3g}",
+              "set wr_singlescale",
+              f"wrdata tail.txt v({tail.GATE_NODE}) v(xvco.bypass) v(ibias_vco)",
+              "op",
+              f"let gate_op = v({tail.GATE_NODE})",
+              "print gate_op",
+              "ac dec 20 100 100meg",
+              f"let ratio = mag(v({tail.GATE_NODE})/v(ibias_vco))",
+              "meas ac pole_hz when ratio=0.7071067812 fall=1",
+              ".endc", ".end", ""]
+    return "\n".join(lines)
+
+
+def tank_pushing(ctx, cells, vctrl, folder):
+    """Tank frequency per volt on the tail gate, from two kicked runs with the tail bias 1% apart.
+
+    Each run ends on its gate against its own operating point, which also
+    bounds the tank's pumping of the gate once the bypass has released.
+    """
+    includes = [ctx.header_path.resolve(), ctx.netlist_path.resolve()]
+    runs = [osc.sweep(includes, cells, ctx.vdd, [(PUSH_BAND, vctrl)], folder, f"push{index}", True, scale)[0]
+            for index, scale in enumerate(PUSH_SCALES)]
+    gates = [run["gate_v"] for run in runs]
+    if abs(gates[1] - gates[0]) < 1e-4:
+        raise edges.MeasurementError("the tail bias steps moved the gate by under 0.1 mV")
+    slope = (runs[1]["frequency"] - runs[0]["frequency"]) / (gates[1] - gates[0])
+    pumped = max((run["gate_offset"] for run in runs), key=abs)
+    return float(slope), float(pumped)
+
+
+def startup_values(ctx, cells, tank_hz, band):
+    """Bias start, tail start and oscillator start, added; with the start-up rows' figures.
+
+    The bias starts from its enable. The tail gate starts from the
+    oscillator's enable with the bias up, until the tank lies within a
+    quarter count of its operating point. The oscillator then starts from a
+    thermal-noise imbalance at that operating point. The three are added,
+    which is longer than the sequencer's overlap of them. The dividers start
+    within a few tank cycles of a full swing and are not counted; the joint
+    zero-state run of bias, oscillator and dividers is a separate bench.
     """
     folder = ctx.folder / "startup"
-    (folder / "bias.txt").unlink(missing_ok=True)
-    (folder / "start.txt").unlink(missing_ok=True)
+    for name in ("bias.txt", "start.txt", "tail.txt"):
+        (folder / name).unlink(missing_ok=True)
     text, outputs = bias_start_deck(ctx)
     ngspice.run(text, folder, "bias")
     wave = ngspice.read_wrdata(folder / "bias.txt", outputs)
     bias_start = max(fit.settle_time(wave["time"], wave[net], BIAS_ENABLE_AT, BIAS_BAND) for net in outputs)
+
+    # Tail start, with the tank's frequency per volt on the gate from the kicked runs
+    hz_per_volt, pumped = tank_pushing(ctx, cells, 0.6, folder / "push")
+    tail_log = ngspice.run(tail_start_deck(ctx, cells, band, 0.6), folder, "tail")
+    operating_point = tail.logged_value(tail_log, "gate_op")
+    pole_hz = tail.logged_value(tail_log, "pole_hz")
+    wave = ngspice.read_wrdata(folder / "tail.txt", ["gate", "bypass", "diode"])
+    keep = np.concatenate([[True], np.diff(wave["time"]) > 0])
+    first, span = tail.search_windows(registers.SEQUENCER, REFERENCES[-1], REFERENCES[0])
+    quarter = QUARTER_COUNT * REFERENCES[1]
+    figures = tail.start_figures(wave["time"][keep], wave["gate"][keep], wave["bypass"][keep], TAIL_ENABLE_AT,
+                                 operating_point, pole_hz, hz_per_volt, first, span, ctx.vdd, quarter,
+                                 TAIL_TIME_CONSTANTS)
+    log(f"model: tail gate at {operating_point:.5f} V, filter pole {pole_hz / 1e3:.1f} kHz "
+        f"({figures['tau_s'] * 1e6:.2f} us), bypass released {figures['release_s'] * 1e6:.3f} us after the enable; "
+        f"tank {hz_per_volt / 1e9:.3f} MHz/mV on the gate, pumped {pumped * 1e3:+.3f} mV in the kicked runs")
+    log(f"model: tank {figures['error_hz'] / 1e6:+.3f} MHz off at the first search window "
+        f"({first * 1e6:.2f} us), moving {figures['change_hz'] / 1e6:.3f} MHz over the search and gain windows "
+        f"({span * 1e6:.2f} us), inside {quarter / 1e6:.2f} MHz from {figures['settle_s'] * 1e9:.0f} ns, "
+        f"gate {figures['end_offset_v'] * 1e3:+.3f} mV from its operating point at "
+        f"{(TAIL_STOP - TAIL_ENABLE_AT) * 1e6:.0f} us")
 
     # Size the kick as the kT/C noise at 300 K of the tank's differential capacitance
     capacitance = 1 / ((2 * np.pi * tank_hz) ** 2 * COIL_HENRY)
@@ -655,9 +768,14 @@ def startup_values(ctx, cells, tank_hz, band):
     keep = np.concatenate([[True], np.diff(wave["time"]) > 0])
     osc_start = fit.envelope_rise(wave["time"][keep], wave["outp"][keep], wave["outn"][keep],
                                   OSC_ENABLE_AT, 0.9, 1 / tank_hz)
-    log(f"model: bias starts in {bias_start * 1e9:.1f} ns, oscillator in {osc_start * 1e9:.1f} ns "
-        f"from a {kick_v * 1e6:.0f} uV imbalance")
-    return bias_start + osc_start
+    log(f"model: bias starts in {bias_start * 1e9:.1f} ns, tail in {figures['settle_s'] * 1e9:.1f} ns, "
+        f"oscillator in {osc_start * 1e9:.1f} ns from a {kick_v * 1e6:.0f} uV imbalance")
+    startup = {"startup_error_mhz": abs(figures["error_hz"]) / 1e6,
+               "startup_drift_mhz": figures["change_hz"] / 1e6,
+               "startup_release_us": figures["release_s"] * 1e6,
+               "tail_pole_khz": pole_hz / 1e3,
+               "tail_pumped_mv": pumped * 1e3}
+    return bias_start + figures["settle_s"] + osc_start, startup
 
 
 # Parameter set and loop figures
@@ -692,7 +810,7 @@ def measure(ctx, target_hz=None):
         pump_vout, pump_up, pump_dn, pump_leak = pump_tables(ctx)
         filter_fit = filter_values(ctx)
         force_levels, force_ohm, force_leak = force_values(ctx)
-        startup = startup_values(ctx, cells, N_DIV * DIVIDER_FREF, middle)
+        startup, ctx.startup_figures = startup_values(ctx, cells, N_DIV * DIVIDER_FREF, middle)
         pfd_reset = detector_values(ctx, DIVIDER_FREF)
         divider_delay, ripple = chain.result()
 
@@ -835,6 +953,8 @@ def main():
         for name, value in loop.run(ctx, params, params_path).items():
             print(f"{name} = {value}", flush=True)
     else:
+        for name, value in ctx.startup_figures.items():
+            print(f"{name} = {value:.4f}", flush=True)
         failures = lock_figures(ctx, params, params_path)
         bringup_failures = bringup_figures(ctx, params, params_path)
         for failure in bringup_failures:

@@ -11,12 +11,13 @@ from pathlib import Path
 import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
-from benchtools import bands, edges, ngspice  # noqa: E402
+from benchtools import bands, edges, ngspice, tail  # noqa: E402
 from benchtools.context import Context  # noqa: E402
 
 WINDOW = (0.30, 0.85)
 BAND_COUNT = 16
-# The kicked tank starts at full swing and drifts a few MHz over tens of ns as its bias settles
+# The kicked tank starts at full swing; each read ends on the tail gate, which must
+# lie within tail.GATE_TOLERANCE of its DC operating point over the read
 SETTLE = 2e-9
 MEASURE = 3e-9
 # Take 50 steps a cycle at 6.8 GHz, the top of the prescaler's range
@@ -101,30 +102,37 @@ def deck(includes, cells, cases, vdd, loaded=True, bias_scale=1.0, stop=SETTLE +
     lines += bias_lines(cells, bias_scale)
     lines += load_lines(cells, loaded)
 
-    # Kick the tank so every run starts the same way
+    # Kick the tank so every run starts the same way, its tail gate held as the cell's bypass holds it
+    lines += tail.bypass_lines(tail.GATE_NODE)
     lines += [f".ic v(outp)={vdd + KICK:.4f} v(outn)={vdd - KICK:.4f}",
               ".option method=trap",
-              ".save v(outp) v(outn) i(vtank)",
+              f".save v(outp) v(outn) i(vtank) v({tail.GATE_NODE})",
               ".control",
               "set wr_singlescale"]
     for band, vctrl, name in cases:
         lines += [f"alter vband{bit} dc={vdd * ((band >> bit) & 1):.4f}" for bit in range(4)]
         lines += [f"alter vtune dc={vctrl:.5f}",
                   f"tran {TIME_STEP:.3g} {stop:.4g} 0 {TIME_STEP:.3g}",
-                  f"wrdata {name} v(outp) v(outn) i(vtank)",
+                  f"wrdata {name} v(outp) v(outn) i(vtank) v({tail.GATE_NODE})",
                   "destroy all"]
     lines += [".endc", ".end"]
     return "\n".join(lines) + "\n"
 
 
 def measure(path, settle=SETTLE, min_cycles=MIN_CYCLES):
-    """Frequency, single-ended peak swing and tank supply current of one run."""
-    wave = ngspice.read_wrdata(path, ["outp", "outn", "itank"])
+    """Frequency, single-ended peak swing, tank supply current and tail gate offset of one run."""
+    wave = ngspice.read_wrdata(path, ["outp", "outn", "itank", "gate"])
     time = wave["time"]
     keep = np.concatenate([[True], np.diff(time) > 0])
-    time, outp, outn, itank = (wave[key][keep] for key in ("time", "outp", "outn", "itank"))
-    if not all(np.all(np.isfinite(column)) for column in (time, outp, outn, itank)):
+    time, outp, outn, itank, gate = (wave[key][keep] for key in ("time", "outp", "outn", "itank", "gate"))
+    if not all(np.all(np.isfinite(column)) for column in (time, outp, outn, itank, gate)):
         raise edges.MeasurementError(f"{path}: non-finite sample")
+
+    # End the read on the tail gate against its DC operating point at time zero
+    try:
+        gate_offset = tail.gate_offset(time, gate, [(settle, time[-1])])
+    except edges.MeasurementError as error:
+        raise edges.MeasurementError(f"{path}: {error}") from error
     window = time >= settle
     if np.count_nonzero(window) < 100:
         raise edges.MeasurementError(f"{path}: too few samples after settling")
@@ -145,7 +153,8 @@ def measure(path, settle=SETTLE, min_cycles=MIN_CYCLES):
     span = (time >= rising[0]) & (time <= rising[-1])
     swing = max(np.ptp(outp[span]), np.ptp(outn[span])) / 2
     current = -np.trapezoid(itank[span], time[span]) / (time[span][-1] - time[span][0])
-    return {"frequency": frequency, "swing": swing, "current": current}
+    return {"frequency": frequency, "swing": swing, "current": current, "gate_offset": gate_offset,
+            "gate_v": float(gate[0])}
 
 
 def sweep(includes, cells, vdd, cases, folder, name, loaded=True, bias_scale=1.0, measure_time=MEASURE,
@@ -283,6 +292,7 @@ def main():
     print(f"swing_se_max_mv = {max(run['swing'] for run in every) * 1000:.0f}")
     print(f"swing_low_bias_mv = {weak['swing'] * 1000:.0f}")
     print(f"ivdd_ma = {max(run['current'] for run in every) * 1000:.3f}")
+    print(f"gate_offset_mv = {max((run['gate_offset'] for run in every), key=abs) * 1000:+.3f}")
     return 0
 
 

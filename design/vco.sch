@@ -45,20 +45,76 @@ C {capa.sym} 300 350 0 0 {name=Cw_tail m=1 value=5f footprint=1206 device="wire 
 C {lab_pin.sym} 300 320 0 0 {name=l17 lab=tail}
 C {lab_pin.sym} 300 380 0 0 {name=l18 lab=vss}
 T {wire estimate} 330 360 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} -200 150 0 0 {name=R1 w=0.5e-6 l=20e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
-C {lab_pin.sym} -200 120 0 0 {name=l19 lab=ibias}
-C {lab_pin.sym} -200 180 0 0 {name=l20 lab=gate_filter}
-T {10 kOhm with C1, pole near 25 MHz to quiet the tail} -170 160 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} -200 300 0 0 {name=C1 model=cap_cmim w=19.95e-6 l=19.95e-6 m=1 spiceprefix=X}
-C {lab_pin.sym} -200 270 0 0 {name=l21 lab=gate_filter}
-C {lab_pin.sym} -200 330 0 0 {name=l22 lab=vss}
-T {600 fF} -170 310 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} -50 400 0 0 {name=M5 l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} -30 370 0 0 {name=l23 lab=gate_filter}
-C {lab_pin.sym} -70 400 0 0 {name=l24 lab=enable}
-C {lab_pin.sym} -30 430 0 0 {name=l25 lab=gate_tail}
-C {lab_pin.sym} -30 400 0 0 {name=l26 lab=vss}
-T {passes the mirror gate when enabled} -10 410 0 0 0.2 0.2 {}
+T {Tail gate filter after the enable switch: pole 25.4 kHz at tt, 23.3 at slow and 32.1 at fast (model bench, AC from ibias), about 100 times under the loop bandwidth} -1400 60 0 0 0.2 0.2 {}
+C {sg13g2_pr/rhigh.sym} -200 150 0 0 {name=R1 w=0.5e-6 l=185e-6 model=rhigh body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} -200 120 0 0 {name=l201 lab=ibias}
+C {lab_pin.sym} -200 180 0 0 {name=l202 lab=gate_tail}
+T {600 kOhm at tt: with C1 a 6.3 us time constant; its own 0.1 uV/rtHz falls with the pole} -170 160 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} -200 300 0 0 {name=C1 model=cap_cmim w=81.6e-6 l=81.6e-6 m=1 spiceprefix=X}
+C {lab_pin.sym} -200 270 0 0 {name=l300 lab=gate_tail}
+C {lab_pin.sym} -200 330 0 0 {name=l301 lab=vss}
+T {10 pF MIM: linear and still a short at twice the tank frequency, where a MOS capacitor's channel is not; no gate leakage into R1} -170 310 0 0 0.2 0.2 {}
+T {Start-up bypass: shorts R1 from enable until the timer releases it, about 1.1 us later} -1400 380 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} -50 400 0 0 {name=M40 l=0.13u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} -30 370 0 0 {name=l207 lab=ibias}
+C {lab_pin.sym} -70 400 0 0 {name=l208 lab=bypass}
+C {lab_pin.sym} -30 430 0 0 {name=l209 lab=gate_tail}
+C {lab_pin.sym} -30 400 0 0 {name=l210 lab=vss}
+T {n side of the bypass; under 0.5 V of drive at slow, so the p side carries the end of the charge} -10 410 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} -50 700 0 0 {name=M41 l=0.13u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} -30 670 0 0 {name=l211 lab=ibias}
+C {lab_pin.sym} -70 700 0 0 {name=l212 lab=bypass_b}
+C {lab_pin.sym} -30 730 0 0 {name=l213 lab=gate_tail}
+C {lab_pin.sym} -30 700 0 0 {name=l214 lab=ibias}
+T {p side, its well on ibias so it has no body effect; the tank is within 1.5 MHz of its final frequency 229 to 375 ns after the enable} -10 710 0 0 0.2 0.2 {}
+C {sg13g2_pr/rhigh.sym} -1400 550 0 0 {name=R20 w=0.5e-6 l=100e-6 model=rhigh body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} -1400 520 0 0 {name=l215 lab=enable}
+C {lab_pin.sym} -1400 580 0 0 {name=l216 lab=timer}
+T {324 kOhm with C20's 4.8 pF: releases 1.02 to 1.11 us after the enable over the corners, a microsecond before the first search window} -1370 560 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} -1400 750 0 0 {name=M42 l=20u w=20u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} -1380 720 0 0 {name=l217 lab=vdd}
+C {lab_pin.sym} -1420 750 0 0 {name=l218 lab=timer}
+C {lab_pin.sym} -1380 780 0 0 {name=l219 lab=vdd}
+C {lab_pin.sym} -1380 750 0 0 {name=l220 lab=vdd}
+T {MOS capacitor to vdd, 4.6 to 5.1 pF while timer is low; its leakage is nA against the uA through R20} -1380 760 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} -1100 750 0 0 {name=M43 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} -1080 720 0 0 {name=l221 lab=timer}
+C {lab_pin.sym} -1120 750 0 0 {name=l222 lab=enable_b}
+C {lab_pin.sym} -1080 780 0 0 {name=l223 lab=vss}
+C {lab_pin.sym} -1080 750 0 0 {name=l224 lab=vss}
+T {empties the timer while disabled} -1080 760 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} -800 550 0 0 {name=M44 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} -780 520 0 0 {name=l225 lab=vdd}
+C {lab_pin.sym} -820 550 0 0 {name=l226 lab=enable_b}
+C {lab_pin.sym} -780 580 0 0 {name=l227 lab=bypass_mid}
+C {lab_pin.sym} -780 550 0 0 {name=l228 lab=vdd}
+C {sg13g2_pr/sg13_lv_pmos.sym} -800 700 0 0 {name=M45 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} -780 670 0 0 {name=l229 lab=bypass_mid}
+C {lab_pin.sym} -820 700 0 0 {name=l230 lab=timer}
+C {lab_pin.sym} -780 730 0 0 {name=l231 lab=bypass}
+C {lab_pin.sym} -780 700 0 0 {name=l232 lab=vdd}
+C {sg13g2_pr/sg13_lv_nmos.sym} -800 850 0 0 {name=M46 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} -780 820 0 0 {name=l233 lab=bypass}
+C {lab_pin.sym} -820 850 0 0 {name=l234 lab=enable_b}
+C {lab_pin.sym} -780 880 0 0 {name=l235 lab=vss}
+C {lab_pin.sym} -780 850 0 0 {name=l236 lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} -600 850 0 0 {name=M47 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} -580 820 0 0 {name=l237 lab=bypass}
+C {lab_pin.sym} -620 850 0 0 {name=l238 lab=timer}
+C {lab_pin.sym} -580 880 0 0 {name=l239 lab=vss}
+C {lab_pin.sym} -580 850 0 0 {name=l240 lab=vss}
+T {bypass = enable and not timer (NOR of enable_b and timer)} -780 560 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} -400 700 0 0 {name=M48 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} -380 670 0 0 {name=l241 lab=vdd}
+C {lab_pin.sym} -420 700 0 0 {name=l242 lab=bypass}
+C {lab_pin.sym} -380 730 0 0 {name=l243 lab=bypass_b}
+C {lab_pin.sym} -380 700 0 0 {name=l244 lab=vdd}
+C {sg13g2_pr/sg13_lv_nmos.sym} -400 850 0 0 {name=M49 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} -380 820 0 0 {name=l245 lab=bypass_b}
+C {lab_pin.sym} -420 850 0 0 {name=l246 lab=bypass}
+C {lab_pin.sym} -380 880 0 0 {name=l247 lab=vss}
+C {lab_pin.sym} -380 850 0 0 {name=l248 lab=vss}
+T {bypass_b for the p side} -380 860 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} -50 550 0 0 {name=M6 l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} -30 520 0 0 {name=l27 lab=gate_tail}
 C {lab_pin.sym} -70 550 0 0 {name=l28 lab=enable_b}

@@ -479,6 +479,142 @@ Second divider held balanced at fast
   dividers at 155.5 ns. Every 2:1 sizing tried lost either the slow corner's
   top frequency or the fast corner's division with a 0.3 V tank.
 
+Tail gate filter and start-up bypass
+------------------------------------
+
+The oscillator's tail gate was filtered by a 40-square rppd into a 600 fF
+cap_cmim ahead of the 1 um enable pass, and had no capacitor of its own. The
+filter's pole lay above the loop bandwidth, so the bias chain's noise reached
+the tail (design review, V17), and the tank's swing pumped the gate through
+the tail's gate-drain capacitance, with only the narrow pass to relax it
+(V18). The gate is now filtered on itself, after the enable: R1, 600 kOhm of
+rhigh, from the bias diode to the gate, and C1, a 10 pF cap_cmim, from the
+gate to ground. A self-timed bypass shorts R1 from the enable until a timer
+(324 kOhm of rhigh into a 4.6 to 5.1 pF MOS capacitor to the supply) crosses
+a NOR gate's threshold. The cell keeps its ports. The sequencer could have
+released the bypass instead, but that changes the oscillator's ports in every
+deck that places the cell by position, and the timer's release leaves a
+microsecond before the first search window at every corner.
+
+Figures of the model bench's start-up runs, in hand runs on the working tree
+after commit 995959b (``python3 benches/model.py --corner C``):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Pole (kHz)
+     - Release after the enable (us)
+     - Tank per mV on the gate (MHz)
+     - Tank inside 1.5 MHz from (ns)
+     - Error at the first search window (MHz)
+     - Change over the search and gain windows (MHz)
+   * - tt
+     - 25.4
+     - 1.110
+     - -1.186
+     - 304
+     - -0.248
+     - 0.206
+   * - slow
+     - 23.3
+     - 1.046
+     - -0.665
+     - 375
+     - -0.165
+     - 0.133
+   * - fast
+     - 32.1
+     - 1.016
+     - -1.772
+     - 229
+     - -0.410
+     - 0.366
+
+The start-up runs take 14 to 15 s of CPU a corner (two kicked runs of 3.2 to
+3.5 s each and the tail start of 7.3 to 8.2 s), in the model bench and again
+in the loop bench's fit.
+
+The error left at the first search window comes from the gate's leakage
+through R1: the bypass holds the gate at the diode's voltage, and after the
+release it relaxes over R1 C1 to the diode's voltage less R1 times the net
+leakage of the tail's gate and the switches (0.2 to 0.4 mV).
+
+Drift at slow, before and after
+  Before: the tank ran at 6131.48, 6133.72, 6135.73 and 6135.87 MHz at 10, 50,
+  200 and 290 ns with the pump node held at 0.6 V, 3.46 MHz from 20 to 200 ns
+  (design review, V18). After: a hand run of the oscillator bench's deck at
+  slow, band 10, vctrl held at 0.6 V by a source and no bench bypass, 300 ns
+  (deck not kept), gives 6082.106, 6082.307, 6082.458, 6082.400 and 6082.357
+  MHz at 10, 20, 50, 200 and 290 ns, 0.09 MHz from 20 to 200 ns, with the gate
+  0.35 to 0.52 mV above its operating point.
+
+An n-channel bypass alone could not charge C1 at slow
+  The first bypass was one 2 um n-channel switch. At slow (ss, 125 C, 1.14 V)
+  it has under 0.5 V of gate drive at the 0.66 V gate, and a hand run of the
+  cell from its enable with the tank damped (prototype deck, not kept) left
+  the gate 34 mV short of the diode at 0.3 us and 4.6 mV short at 2 us. A
+  4 um p-channel switch in parallel, its well on the bias diode so that it has
+  no body effect, charges it: 0.8 mV short at 0.3 us in the same run.
+
+A MOS capacitor did not filter the gate at twice the tank frequency
+  The first C1 was a thick-oxide MOS capacitor (60 by 60 um), chosen because
+  the thin-oxide one leaks: 17 nA through a 900 um2 thin-oxide gate at 0.6 V
+  and 125 C in the tt models, which through R1 would move the gate by about
+  10 mV. The thick one read 4.7 to 8.4 pF over the corners at its bias, and
+  in a hand run of the oscillator bench's deck at tt the gate carried 9.5 mV
+  peak to peak at twice the tank frequency, against 0.55 mV with a 10 pF
+  cap_cmim in its place. The cap_cmim is linear and has no leakage, so it
+  replaced the MOS capacitor.
+
+The kicked benches saw the tank start on the gate
+  The benches start the tank by a kick at its DC operating point. The step
+  that the tank's start couples onto the gate then stays for R1 C1, while in
+  the loop the tank starts about 100 ns after the enable with the bypass on
+  for a microsecond. The first start-up runs read the gate 0.34 to 0.55 mV
+  above its operating point in the oscillator bench's read and were refused.
+  A bench switch of 10 Ohm from the gate to the bias diode, opened at 1.2 ns,
+  kept 0.38 mV, because gate and diode then share C1 behind the diode's 2 kOhm
+  (20 ns). The benches now hold the gate through 10 Ohm on a 1 uF store that
+  the DC solution charges to the gate's operating point, and open it at
+  1.5 ns (``benchtools/tail.py``): the oscillator, model and jitter benches'
+  kicked runs. After that, the oscillator bench at slow read the gate within
+  0.031 mV of its operating point in every read (hand run on the working tree
+  after commit 995959b).
+
+The solver pumped the released gate in long runs
+  The whole transistor loop at slow then stopped on its gate check: the gate
+  rose steadily, 0.2 mV over 220 ns (1.1 mV/us, about 11 nA into C1), and the
+  oscillator bench's deck at slow showed 0.78 mV/us over 80 ns. Removing the
+  bypass switches or the pull-down changed nothing, and the diode and the bias
+  cell's gate stayed within 5 uV. At half the time step (1.47 ps) the same
+  deck moved 0.03 mV/us, and at reltol 1e-4 0.17 mV/us; gear at the bench's
+  step drifted like trap (hand runs at slow, decks not kept). The drift is
+  ngspice's Newton tolerance on the gate's ripple currents, 0.1% of about
+  0.2 mA, and not the circuit. The runs of hundreds of ns, the whole loop and
+  the loop bench's settled tank, therefore keep the gate on the store
+  throughout: over them the cell's own R1 C1 (5 to 7 us) holds it as stiffly,
+  and the real drift, 0.03 mV/us, moves it under 10 uV.
+
+Reads ended on the tail gate
+  R1 C1 is the slowest time constant of the tank (5.0 to 6.8 us over the
+  corners), far longer than any bench can hold. Every read of the oscillator
+  bench and every level of the model bench's band table ends on the tail
+  gate: its mean over the read must lie within 0.15 mV of the operating point
+  that the deck's own DC solution gives it, 0.1 to 0.27 MHz of the tank over
+  the corners, or the bench stops. Each is one check a read. The loop bench's
+  settled tank levels and every four-cycle window of the transistor loop run
+  are checked the same way, which there confirms that the store held the
+  gate.
+
+A tank window past the data at slow
+  With the new tail the transistor loop at slow stopped on a tank measure past
+  the data (hand run on the working tree after commit 995959b): a window's
+  first tank crossing fell 0.16 ns, nearly a tank period, after the window's
+  start while the tank ran 70 kHz slow, so the 128th crossing lay beyond the
+  pause. A window now reads 126 tank periods (254 over the last two windows),
+  one period short of what the window always holds.
+
 Model and logic
 ---------------
 
@@ -855,8 +991,7 @@ Missed generators below the carrier
   7.9 to 19.7 MHz and the estimate misses the specification's 1.5 ps at
   every corner. The bias chain and the tail path bring nearly all of the
   oscillator's part, so the fix lies in the circuit: the tail gate's filter
-  below the loop bandwidth (review item V18), which is not made yet. The row
-  stands in ``signoff/pending`` with its figures.
+  below the loop bandwidth (review item V18), made since; see below.
 
 Hand runs of the model bench on the working tree after commit 1b7cc2a
 (``python3 benches/model.py --corner C``, the tt corner and the other two in
@@ -915,6 +1050,20 @@ there, against 5.3 s with three flicker frequencies in the model bench run
 at tt before the change (both on the working tree after commit 1b7cc2a),
 because each of the 96 analyses spends most of its time on its operating
 point.
+
+With the tail gate's filter below the loop
+  Review item V18's fix put the tail gate's pole at 23 to 32 kHz (design
+  notes, tail gate filter and start-up bypass). Hand runs of the model bench
+  on the working tree after commit 995959b (``python3 benches/model.py
+  --corner C``) gave 0.3410, 0.4059 and 0.2728 ps at tt, slow and fast, of
+  which the oscillator 0.1666, 0.1670 and 0.1734 ps with its tail path
+  0.1426, 0.1405 and 0.1558 ps, the pump 0.2647, 0.3351 and 0.1848 ps and the
+  filter with its idle loads 0.1357, 0.1565 and 0.1007 ps. The free-running
+  tank reads -108.8, -110.0 and -107.7 dBc/Hz at 1 MHz, against -86.6 dBc/Hz at
+  tt before, its flicker corner 0.85, 0.70 and 1.12 MHz. At 100 kHz the bias
+  cell's mirror still leads the tank's low-frequency noise (36 to 43%), with
+  the filter's own R1 next (24 to 33%). The pump is now the largest share at
+  tt and slow.
 
 In the clean-clone CI run of commit 2d9419c the estimate was 1.6429, 1.6199
 and 1.6781 ps at tt, slow and fast, with the oscillator at 1.6159, 1.5777 and

@@ -376,23 +376,41 @@ and cocotb runs beside them, and its CI was run on a clean clone. Each open item
      - Every generator of the held-node deck is read at ten points a decade from 10 kHz to
        100 MHz and integrated as simulated, except the coil's and the bank resistors', whose
        noise the held nodes make up there (design notes). The tail path's share is printed
-       beside the oscillator's, the pump's and the filter's. The circuit fix, the tail gate's
-       filter below the loop bandwidth, is V18's.
-     - ``jitter_ps`` and ``jitter_tail_ps`` from the bench ``model`` at every corner: 1.6429,
-       1.6199 and 1.6781 ps (tail path 1.6137, 1.5753 and 1.6636 ps) in the clean-clone CI run of
-       commit 2d9419c, so the ``jitter`` row stands in ``signoff/pending``. ``tests/test_model_noise.py`` integrates a
-       drift rate behind a pole against its closed form, and
-       ``tests/test_jitter_measures.py`` gives the tank's parts from written noise files and
-       refuses a missing point or one off the grid (``make test``).
+       beside the oscillator's, the pump's and the filter's. The circuit fix is V18's: the tail
+       gate's filter now has its pole at 23 to 32 kHz, about a hundredth of the loop bandwidth.
+     - ``jitter_ps`` and ``jitter_tail_ps`` from the bench ``model`` at every corner. Before the
+       fix, 1.6438, 1.6205 and 1.6880 ps (tail path 1.6146, 1.5759 and 1.6736 ps) at tt, slow and
+       fast in the clean-clone CI run of commit 2efe063. After it, 0.3410, 0.4059 and 0.2728 ps
+       (tail path 0.1426, 0.1405 and 0.1558 ps) in hand runs of the model bench on the working
+       tree after commit 995959b, under the 1.5 ps row and the 1.2 ps stretch row.
+       ``tests/test_model_noise.py`` integrates a drift rate behind a pole against its closed
+       form, and ``tests/test_jitter_measures.py`` gives the tank's parts from written noise files
+       and refuses a missing point or one off the grid (``make test``).
    * - V18
      - The tail gate has no capacitor of its own and its filter sits before the narrow enable pass,
        so the tank drifts 3.46 MHz at slow from 20 to 200 ns after start with vctrl held, and the
        whole transistor loop at slow does not settle within its bound (V19).
      - high
-     - Open. The tail gate's filter on the gate after the switch, below the loop bandwidth, with a
-       start-up bypass, and every hold ended on the slowest time constant.
-     - Open: the drift at slow before and after, and the lock rows at slow from the settled
-       transistor run.
+     - The gate's filter sits on the gate after the enable: 600 kOhm of rhigh from the bias diode
+       and a 10 pF cap_cmim, its pole at 25.4, 23.3 and 32.1 kHz at tt, slow and fast. A
+       self-timed bypass, a transmission gate across R1, shorts it from the enable until a timer of
+       rhigh into a MOS capacitor releases it 1.02 to 1.11 us later, a microsecond before the
+       first search window, with no change of ports. The model bench runs the tail gate from the
+       enable through the release for three time constants and holds the tank's error at the
+       first search window and its change over the search and gain windows to a quarter count in
+       the rows ``startup_tank_error`` and ``startup_tank_drift``; the tail start feeds
+       ``startup_s``. Every read of the oscillator and model benches ends on the tail gate against
+       its operating point, and the loop bench's long runs hold the gate on a bench store
+       (design notes).
+     - The drift at slow: 3.46 MHz from 20 to 200 ns before, 0.09 MHz after (hand run of the
+       oscillator bench's deck, design notes). The start-up rows: 0.248, 0.165 and 0.410 MHz at
+       the first search window and 0.206, 0.133 and 0.366 MHz over the windows, and the whole
+       transistor loop settled at every corner after 5 windows: lock offset 3.82, 5.76 and
+       5.71 ps, spread 1.26, 1.82 and 1.09 ps, at tt, slow and fast (hand runs of the model and
+       loop benches on the working tree after commit 995959b). ``tests/test_tail.py`` reads the
+       start-up's figures from a written gate and refuses a short run, a late release and a gate
+       outside the quarter count; ``tests/test_block_measures.py`` refuses an oscillator read
+       whose gate left its operating point (``make test``).
    * - V19
      - The transistor run stops when two successive four-cycle means differ by less than 1 ps,
        which accepts an offset up to about 25 ps from its final value, and the lock rows read
@@ -411,9 +429,10 @@ and cocotb runs beside them, and its CI was run on a clean clone. Each open item
      - Loop bench at every corner (``signoff/clockgen.toml``); ``tests/test_loop.py`` reads a
        window of ideal sources 1 us into a run to 0.01 ps and 2 kHz, refuses a window with no
        fb edge, and checks the settle test, the residue and the run's log against its readings.
-       In the clean-clone CI run of commit 2efe063 tt settled at 2.8 ps and fast at 5.33 ps; slow
-       does not settle within the bound, for V18's drift (last window -21.43 ps), so its lock
-       rows stand in ``signoff/pending`` with that figure.
+       In the clean-clone CI run of commit 2efe063 tt settled at 2.8 ps and fast at 5.33 ps, while
+       slow did not settle within the bound, for V18's drift (last window -21.43 ps). With V18's
+       fix every corner settled after 5 windows in hand runs of the loop bench on the working
+       tree after commit 995959b (V18).
    * - V20
      - The datasheet printed "not run" beside the stretch rows' figures, because a stretch row
        has no verdict in the report.

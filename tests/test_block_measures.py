@@ -34,12 +34,13 @@ XC3 vctrl vss cap_cmim w=8.6u l=8.6u m=1
 """
 
 
-def tank_file(folder, frequency=6.1e9, peak_p=0.4, peak_n=0.4, current=5e-3, decay=None, stop=7e-9):
+def tank_file(folder, frequency=6.1e9, peak_p=0.4, peak_n=0.4, current=5e-3, decay=None, stop=7e-9, gate_step=0.0):
     time = np.arange(0, stop, 2e-12)
     envelope = np.ones_like(time) if decay is None else np.exp(-time / decay)
     phase = 2 * np.pi * frequency * time
+    gate = 0.565 + 0.3e-3 * np.sin(2 * phase) + gate_step * (time > 1.5e-9)
     data = np.column_stack([time, 1.2 + peak_p * envelope * np.sin(phase),
-                            1.2 - peak_n * envelope * np.sin(phase), np.full_like(time, -current)])
+                            1.2 - peak_n * envelope * np.sin(phase), np.full_like(time, -current), gate])
     path = folder / "tank.txt"
     np.savetxt(path, data)
     return path
@@ -63,6 +64,13 @@ def test_osc_measures_frequency_swing_and_current(tmp_path):
     assert figures["frequency"] == pytest.approx(6.1e9, rel=1e-4)
     assert figures["swing"] == pytest.approx(0.4, rel=1e-3)
     assert figures["current"] == pytest.approx(5e-3, rel=1e-6)
+    assert figures["gate_offset"] == pytest.approx(0, abs=0.01e-3)
+
+
+def test_osc_refuses_a_read_whose_tail_gate_left_its_operating_point(tmp_path):
+    assert osc.measure(tank_file(tmp_path, gate_step=0.1e-3))["gate_offset"] == pytest.approx(0.1e-3, abs=0.01e-3)
+    with pytest.raises(MeasurementError, match="tail gate"):
+        osc.measure(tank_file(tmp_path, gate_step=0.2e-3))
 
 
 def test_osc_swing_is_the_larger_side_in_either_order(tmp_path):
@@ -94,14 +102,14 @@ def test_osc_refuses_missing_and_garbled_files(tmp_path):
         osc.measure(tmp_path / "absent.txt")
     path = tank_file(tmp_path)
     data = np.loadtxt(path)
-    np.savetxt(path, data[:, :3])
+    np.savetxt(path, data[:, :4])
     with pytest.raises(SimulationError):
         osc.measure(path)
     data[2000, 3] = np.nan
     np.savetxt(path, data)
     with pytest.raises(MeasurementError):
         osc.measure(path)
-    path.write_text("0 1.2 1.2 -0.005\n1e-12 oops 1.2 -0.005\n")
+    path.write_text("0 1.2 1.2 -0.005 0.565\n1e-12 oops 1.2 -0.005 0.565\n")
     with pytest.raises(FAILED):
         osc.measure(path)
 

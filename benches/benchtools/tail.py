@@ -1,0 +1,171 @@
+"""The oscillator's tail gate against its operating point.
+
+The tail gate's filter (R1 C1 in the oscillator cell) is the slowest time
+constant of the tank, 5 to 8 us over the corners. A bench that reads the
+tank for a few ns cannot wait for it, so it ends each read on the gate
+instead: the gate's mean over the read must lie within GATE_TOLERANCE of the
+operating point that the deck's own DC solution gives it at time zero.
+"""
+
+import re
+
+import numpy as np
+
+from .edges import MeasurementError, crossings
+
+# Node of the tail gate in a deck that places the oscillator as xvco
+GATE_NODE = "xvco.gate_tail"
+
+# 0.15 mV moves the tank by 0.1 to 0.27 MHz (0.67 to 1.77 MHz/mV over the
+# corners in the model bench's start-up runs), under a fifth of the start-up
+# rows' quarter count of 1.5 MHz
+GATE_TOLERANCE = 0.15e-3
+
+
+def window_mean(time, value, start, end):
+    """Time average of value between start and end, from the samples inside."""
+    time = np.asarray(time, dtype=float)
+    value = np.asarray(value, dtype=float)
+    if time.ndim != 1 or time.shape != value.shape or not np.all(np.isfinite(value)):
+        raise MeasurementError("time and gate voltage must be equal finite 1-D arrays")
+    inside = (time >= start) & (time <= end)
+    if np.count_nonzero(inside) < 2:
+        raise MeasurementError(f"fewer than two gate samples between {start * 1e9:.2f} and {end * 1e9:.2f} ns")
+    span = time[inside][-1] - time[inside][0]
+    if not span > 0:
+        raise MeasurementError("the gate window spans no time")
+    return float(np.trapezoid(value[inside], time[inside]) / span)
+
+
+def gate_offset(time, gate, windows, operating_point=None, tolerance=GATE_TOLERANCE, what="read"):
+    """Largest offset of the gate's mean in any window from its operating point.
+
+    The operating point is the gate's value at the first sample, the DC
+    solution of the deck, unless one is given. A read whose gate lies further
+    than tolerance from it is refused, because its tank ran on another tail
+    current than the one that the bias sets.
+    """
+    time = np.asarray(time, dtype=float)
+    gate = np.asarray(gate, dtype=float)
+    if time.size < 2 or gate.shape != time.shape:
+        raise MeasurementError("no tail gate waveform to check")
+    point = float(gate[0]) if operating_point is None else float(operating_point)
+    if not np.isfinite(point):
+        raise MeasurementError("the tail gate's operating point is not finite")
+    offsets = [window_mean(time, gate, start, end) - point for start, end in windows]
+    if not offsets:
+        raise MeasurementError("no window to check the tail gate in")
+    worst = max(offsets, key=abs)
+    if abs(worst) > tolerance:
+        raise MeasurementError(f"the tail gate lies {worst * 1e3:+.3f} mV from its operating point "
+                               f"{point:.5f} V in the {what}, over the {tolerance * 1e3:.2f} mV allowed")
+    return worst
+
+
+# The bench's stand-in for the oscillator's start-up bypass. In the loop the tank
+# starts about 100 ns after the enable, while the cell's bypass ties the gate to
+# the bias diode for about 1 us, so the step that the starting tank couples onto
+# the gate through the tail's gate-drain capacitance has settled long before the
+# release. A bench that kicks the tank at the DC operating point cannot wait so
+# long; it holds the gate on a 1 uF store, which the DC solution charges to the
+# gate's operating point, through 10 Ohm until the swing has built up, then
+# opens before its first read.
+BYPASS_RELEASE = 1.5e-9
+BYPASS_MODEL = ".model tail_bypass_switch sw vt=0.5 vh=0.2 ron=10 roff=1e12"
+
+
+def bypass_lines(gate, release=BYPASS_RELEASE):
+    """Deck lines of a store that holds the gate at its operating point until release, or throughout.
+
+    A run of hundreds of ns keeps the store on throughout (release None):
+    at the benches' steps of about 3 ps, ngspice's Newton tolerance on the
+    gate's large ripple currents pumps the released gate by 0.75 mV/us at
+    slow (1.1 mV/us in the whole loop run), where a run at half the step moves
+    it by 0.03 mV/us (design notes), so a long run would read that error and
+    not the circuit. Over such a run the gate's own R1 C1 (5 to 7 us) holds it
+    as stiffly as the store does.
+    """
+    control = "1" if release is None else f"pwl(0 1 {release:.4e} 1 {release + 1e-12:.4e} 0)"
+    return ["* Tail gate held at its operating point while the kicked tank starts, as the cell's bypass holds it",
+            f"stail_bypass {gate} tail_store tail_bypass_on 0 tail_bypass_switch",
+            "ctail_store tail_store 0 1u",
+            f"vtail_bypass tail_bypass_on 0 {control}",
+            BYPASS_MODEL]
+
+
+def logged_value(log_text, name):
+    """The one value that an ngspice log gives for name, by print or meas."""
+    found = re.findall(rf"^\s*{re.escape(name)}\s*=\s*([-+0-9.eE]+)", log_text, re.M)
+    if len(found) != 1:
+        raise MeasurementError(f"the log gives {len(found)} values for {name}, one expected")
+    return float(found[0])
+
+
+def search_windows(sequencer, fref_fast, fref_slow):
+    """First search window's start after the enable, and the span of the search and gain windows.
+
+    The sequencer raises enable_vco at bias_cycles and opens the search at
+    startup_cycles - 1, whose window follows settle_cycles later, all in
+    lclk cycles of two reference periods. The span is the longest path
+    without retried windows: four trial bands and band 0, then the low and
+    high checks of two bands. The start is taken at the fastest reference,
+    where it comes soonest, and the span at the slowest, where it lasts
+    longest.
+    """
+    first = (sequencer["startup_cycles"] - 1 - sequencer["bias_cycles"] + sequencer["settle_cycles"]) * 2 / fref_fast
+    span = (5 * (sequencer["settle_cycles"] + sequencer["search_window"])
+            + 4 * (sequencer["settle_cycles"] + sequencer["check_window"])) * 2 / fref_slow
+    return first, span
+
+
+def start_figures(time, gate, bypass, enable_at, operating_point, pole_hz, hz_per_volt, first, span, vdd,
+                  quarter_hz, time_constants):
+    """Release, gate error and the tank's frequency error over the search and gain windows.
+
+    The tank follows its gate within ns, so its error at a time is the gate's
+    offset from its operating point times the tank's frequency per volt on
+    the gate. The run must reach time_constants of the filter past the
+    release, and the gate must be inside the quarter count by the first
+    search window.
+    """
+    time = np.asarray(time, dtype=float)
+    gate = np.asarray(gate, dtype=float)
+    bypass = np.asarray(bypass, dtype=float)
+    if time.ndim != 1 or gate.shape != time.shape or bypass.shape != time.shape or time.size < 2:
+        raise MeasurementError("tail start waveforms must be equal 1-D arrays")
+    if not (np.all(np.isfinite(gate)) and np.all(np.isfinite(bypass))):
+        raise MeasurementError("tail start waveform holds a non-finite sample")
+    if not (pole_hz > 0 and np.isfinite(hz_per_volt) and hz_per_volt != 0):
+        raise MeasurementError("the filter's pole and the tank's pushing must be finite and non-zero")
+    tau = 1 / (2 * np.pi * pole_hz)
+
+    # The bypass opens at the enable and releases once
+    falls = crossings(time, bypass, vdd / 2, "fall")
+    rises = crossings(time, bypass, vdd / 2, "rise")
+    falls = falls[falls > enable_at]
+    if rises.size != 1 or rises[0] < enable_at or falls.size != 1 or falls[0] < rises[0]:
+        raise MeasurementError(f"the bypass rose {rises.size} and fell {falls.size} times after the enable, "
+                                     "once each expected")
+    release = float(falls[0])
+    if time[-1] < release + time_constants * tau:
+        raise MeasurementError(f"the run ends {(time[-1] - release) * 1e6:.2f} us after the release, under "
+                                     f"{time_constants} time constants of {tau * 1e6:.2f} us")
+    start = enable_at + first
+    if release >= start:
+        raise MeasurementError(f"the bypass releases {release * 1e6:.3f} us after the enable, at or after "
+                                     f"the first search window at {first * 1e6:.3f} us")
+
+    # The tank's error, from the gate's offset
+    error = hz_per_volt * (gate - operating_point)
+    at_first = float(np.interp(start, time, error))
+    inside = (time >= start) & (time <= min(start + span, time[-1]))
+    during = error[inside]
+    change = float(np.ptp(np.concatenate([[at_first], during])))
+    far = np.abs(error) > quarter_hz
+    late = time[far & (time > enable_at)]
+    settle = float(late[-1] - enable_at) if late.size else 0.0
+    if settle >= first:
+        raise MeasurementError(f"the tank is outside the quarter count until {settle * 1e6:.3f} us after "
+                                     f"the enable, past the first search window at {first * 1e6:.3f} us")
+    return {"release_s": release - enable_at, "tau_s": tau, "error_hz": at_first, "change_hz": change,
+            "settle_s": settle, "end_offset_v": float(gate[-1] - operating_point)}
