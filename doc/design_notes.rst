@@ -531,6 +531,11 @@ after commit 995959b (``python3 benches/model.py --corner C``):
      - -0.410
      - 0.366
 
+The clean-clone CI run of commit e3d6eed gave the same poles and releases,
+0.2488, 0.1658 and 0.4096 MHz at the first search window and 0.2067, 0.1333
+and 0.3664 MHz over the search and gain windows at tt, slow and fast, the
+rows ``startup_tank_error`` and ``startup_tank_drift``.
+
 The start-up runs take 14 to 15 s of CPU a corner (two kicked runs of 3.2 to
 3.5 s each and the tail start of 7.3 to 8.2 s), in the model bench and again
 in the loop bench's fit.
@@ -1053,7 +1058,9 @@ point.
 
 With the tail gate's filter below the loop
   Review item V18's fix put the tail gate's pole at 23 to 32 kHz (design
-  notes, tail gate filter and start-up bypass). Hand runs of the model bench
+  notes, tail gate filter and start-up bypass). The clean-clone CI run of
+  commit e3d6eed gave 0.3412, 0.4059 and 0.2727 ps, the row ``jitter``. Hand
+  runs of the model bench
   on the working tree after commit 995959b (``python3 benches/model.py
   --corner C``) gave 0.3410, 0.4059 and 0.2728 ps at tt, slow and fast, of
   which the oscillator 0.1666, 0.1670 and 0.1734 ps with its tail path
@@ -1195,6 +1202,9 @@ The earlier bench, in the same conditions, stopped after ten windows at
 commit 2efe063 repeated the hand runs to within 0.1 ps: tt settled after
 seven windows at 2.8 ps with a 1.36 ps spread, fast after five at 5.33 ps
 with 1.42 ps, and slow ran its twelve windows unsettled to -21.43 ps.
+With the tail gate filtered below the loop (review item V18), the clean-clone
+CI run of commit e3d6eed settled every corner after five windows: 3.82, 5.7
+and 5.71 ps with spreads of 1.26, 1.8 and 1.09 ps at tt, slow and fast.
 
 Supply meters in the transistor run
 -----------------------------------
@@ -1611,21 +1621,25 @@ Clean-clone runs on the way
 CPU time of each bench
   Every bench prints ``cpu_s`` (user and system time of the bench and of
   every simulation it waited for), and each ngspice run logs its own. The
-  table below is from the clean-clone run of commit 2efe063, with the whole
-  transistor loop held once more at its own equilibrium and settled on
-  windows 16 cycles apart. Its whole ``.ci/run`` took 112.3 CPU minutes,
-  against 115.2 for commit 2d9419c. The benches add up to 6,645 s of it,
-  against 6,807 s, and the rest went to the build, the tests, DRC, LVS and
-  signoff itself. The loop bench took 671, 860 and 602 s at tt, slow and fast
-  (498, 862 and 499 s for commit 2d9419c): the transistor runs took 412, 596
-  and 355 s of ngspice CPU in this run, against 464 s at slow for the earlier bench in
-  a hand run. The model bench took 303, 298 and 303 s (301, 300 and 304 s),
-  and the flow 491 s (526 s). The run of commit 1ff1135 on a busier host took
-  131.0 CPU minutes, with every bench slower (the flow 672 s, the model bench
-  375 s at tt) and the loop bench at fast stopped after 29 s. The prescaler's
-  two layout faults are judged by LVS, which prints no CPU time.
+  table below is from the clean-clone run of commit e3d6eed, with the
+  oscillator's tail gate filtered below the loop and the model bench's
+  start-up runs. Its whole ``.ci/run`` took 135.7 CPU minutes, against 112.3
+  for commit 2efe063, on a slower host: benches that the change does not
+  touch took 1.1 to 1.4 times their CPU in the run of 2efe063 (the second
+  divider 62 to 64 s against 50 to 56 s, the drawn prescaler alone 89 s
+  against 63 s, the flow 576 s against 491 s). The benches add up to 8,038 s
+  of it, against 6,645 s, and the rest went to the build, the tests, DRC, LVS
+  and signoff itself. The start-up's new ngspice runs (two kicked runs and the
+  tail start in each fit) took 177 s over the nine fits of the model and loop
+  benches and the pump fault's rerun of the model bench; in a hand run on a
+  quiet host they took 14 to 15 s a fit. The loop bench took 737, 770 and
+  723 s at tt, slow and fast (671, 860 and 602 s for commit 2efe063), its
+  transistor runs 418, 442 and 420 s, and every corner settled after five
+  windows, where slow ran its twelve unsettled before. The model bench took
+  449, 437 and 433 s (303, 298 and 303 s). The prescaler's two layout faults
+  are judged by LVS, which prints no CPU time.
 
-Made by ``doc/plots/cpu_table.py`` from the clean-clone CI run of commit 2efe063. Each cell is the ``cpu_s`` that
+Made by ``doc/plots/cpu_table.py`` from the clean-clone CI run of commit e3d6eed. Each cell is the ``cpu_s`` that
 the bench printed (user and system time of the bench and its simulations, in s).
 
 .. list-table::
@@ -1636,86 +1650,86 @@ the bench printed (user and system time of the bench and its simulations, in s).
      - slow
      - fast
    * - clockgen: bias
-     - 1
-     - 1
-     - 1
+     - 2
+     - 2
+     - 2
    * - clockgen: cml_divider
-     - 56
-     - 50
-     - 51
+     - 62
+     - 64
+     - 64
    * - clockgen: cml_to_cmos
-     - 16
-     - 17
-     - 17
+     - 19
+     - 18
+     - 21
    * - clockgen: flow
-     - 491
+     - 576
      -
      -
    * - clockgen: logic
-     - 103
+     - 112
      -
      -
    * - clockgen: loop
-     - 671
-     - 860
-     - 602
+     - 737
+     - 770
+     - 723
    * - clockgen: loopfilter
-     - 1
-     - 1
-     - 1
+     - 2
+     - 2
+     - 2
    * - clockgen: model
-     - 303
-     - 298
-     - 303
+     - 449
+     - 437
+     - 433
    * - clockgen: osc
-     - 96
-     - 94
-     - 99
+     - 145
+     - 141
+     - 137
    * - clockgen: outbuf
      - 6
      - 6
-     - 5
+     - 7
    * - clockgen: prescaler
      -
-     - 103
+     - 135
      -
    * - clockgen: pump
-     - 17
-     - 21
-     - 16
+     - 22
+     - 30
+     - 18
    * - clockgen: pump, 12 mismatch samples (sum)
-     - 248
-     - 242
-     - 194
-   * - clockgen: sensitivity
-     - 124
-     - 127
-     - 134
-   * - clockgen: spur
-     - 45
-     - 51
-     - 45
-   * - clockgen: tspc_divider
-     - 18
-     - 17
-     - 18
-   * - clockgen: vforce
-     - 7
-     - 8
-     - 8
-   * - clockgen: fault pump_trim_bits_swapped, model
-     - 322
-     - 322
      - 330
+     - 268
+     - 219
+   * - clockgen: sensitivity
+     - 180
+     - 168
+     - 185
+   * - clockgen: spur
+     - 56
+     - 74
+     - 62
+   * - clockgen: tspc_divider
+     - 21
+     - 23
+     - 22
+   * - clockgen: vforce
+     - 9
+     - 9
+     - 9
+   * - clockgen: fault pump_trim_bits_swapped, model
+     - 393
+     - 383
+     - 374
    * - clockgen: fault logic_coarse_select, its command
-     - 15
+     - 20
      -
      -
    * - prescaler: prescaler
      -
-     - 63
+     - 89
      -
    * - all bench runs above
-     - 6,645 in all
+     - 8,038 in all
      -
      -

@@ -380,9 +380,9 @@ and cocotb runs beside them, and its CI was run on a clean clone. Each open item
        gate's filter now has its pole at 23 to 32 kHz, about a hundredth of the loop bandwidth.
      - ``jitter_ps`` and ``jitter_tail_ps`` from the bench ``model`` at every corner. Before the
        fix, 1.6438, 1.6205 and 1.6880 ps (tail path 1.6146, 1.5759 and 1.6736 ps) at tt, slow and
-       fast in the clean-clone CI run of commit 2efe063. After it, 0.3410, 0.4059 and 0.2728 ps
-       (tail path 0.1426, 0.1405 and 0.1558 ps) in hand runs of the model bench on the working
-       tree after commit 995959b, under the 1.5 ps row and the 1.2 ps stretch row.
+       fast in the clean-clone CI run of commit 2efe063. After it, 0.3412, 0.4059 and 0.2727 ps
+       (tail path 0.1429, 0.1406 and 0.1558 ps) in the clean-clone CI run of commit e3d6eed,
+       under the 1.5 ps row and the 1.2 ps stretch row.
        ``tests/test_model_noise.py`` integrates a drift rate behind a pole against its closed
        form, and ``tests/test_jitter_measures.py`` gives the tank's parts from written noise files
        and refuses a missing point or one off the grid (``make test``).
@@ -403,11 +403,11 @@ and cocotb runs beside them, and its CI was run on a clean clone. Each open item
        its operating point, and the loop bench's long runs hold the gate on a bench store
        (design notes).
      - The drift at slow: 3.46 MHz from 20 to 200 ns before, 0.09 MHz after (hand run of the
-       oscillator bench's deck, design notes). The start-up rows: 0.248, 0.165 and 0.410 MHz at
-       the first search window and 0.206, 0.133 and 0.366 MHz over the windows, and the whole
-       transistor loop settled at every corner after 5 windows: lock offset 3.82, 5.76 and
-       5.71 ps, spread 1.26, 1.82 and 1.09 ps, at tt, slow and fast (hand runs of the model and
-       loop benches on the working tree after commit 995959b). ``tests/test_tail.py`` reads the
+       oscillator bench's deck, design notes). The start-up rows: 0.2488, 0.1658 and 0.4096 MHz
+       at the first search window and 0.2067, 0.1333 and 0.3664 MHz over the windows, and the
+       whole transistor loop settled at every corner after 5 windows: lock offset 3.82, 5.7 and
+       5.71 ps, spread 1.26, 1.8 and 1.09 ps, at tt, slow and fast, in the clean-clone CI run of
+       commit e3d6eed. ``tests/test_tail.py`` reads the
        start-up's figures from a written gate and refuses a short run, a late release and a gate
        outside the quarter count; ``tests/test_block_measures.py`` refuses an oscillator read
        whose gate left its operating point (``make test``).
@@ -431,8 +431,8 @@ and cocotb runs beside them, and its CI was run on a clean clone. Each open item
        fb edge, and checks the settle test, the residue and the run's log against its readings.
        In the clean-clone CI run of commit 2efe063 tt settled at 2.8 ps and fast at 5.33 ps, while
        slow did not settle within the bound, for V18's drift (last window -21.43 ps). With V18's
-       fix every corner settled after 5 windows in hand runs of the loop bench on the working
-       tree after commit 995959b (V18).
+       fix every corner settled after 5 windows in the clean-clone CI run of commit e3d6eed
+       (V18).
    * - V20
      - The datasheet printed "not run" beside the stretch rows' figures, because a stretch row
        has no verdict in the report.

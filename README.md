@@ -55,35 +55,37 @@ and the project's own follow from bias_start. The crossings are in the design
 notes, each with the run that made it. The datasheet (`doc/datasheet.rst`)
 gives the same rows with their limits, power by block and area.
 
-Made by `doc/plots/results_table.py` from `signoff run signoff/clockgen.toml, in .ci/run on a clean clone of commit 2efe063`. A range is the least and greatest of the mismatch samples, a blank cell is a corner that the row does not cover, and "not given" is a corner where the bench withheld the figure.
+Made by `doc/plots/results_table.py` from `signoff run signoff/clockgen.toml, in .ci/run on a clean clone of commit e3d6eed`. A range is the least and greatest of the mismatch samples, a blank cell is a corner that the row does not cover, and "not given" is a corner where the bench withheld the figure.
 
 | Row | tt | slow | fast | Unit | Source |
 |---|---|---|---|---|---|
-| range_low | 5.6353 | 5.4589 | 5.8051 | GHz | schematic, extracted prescaler |
-| range_high | 6.6612 | 6.4676 | 6.8309 | GHz | schematic, extracted prescaler |
-| band_overlap | 0.587 | 0.494 | 0.671 | band | schematic, extracted prescaler |
+| range_low | 5.6413 | 5.4633 | 5.8128 | GHz | schematic, extracted prescaler |
+| range_high | 6.6671 | 6.4731 | 6.8373 | GHz | schematic, extracted prescaler |
+| band_overlap | 0.591 | 0.501 | 0.676 | band | schematic, extracted prescaler |
 | prescaler_range |  | 0 |  | points | schematic, extracted prescaler |
-| jitter | 1.6438 | 1.6205 | 1.688 | ps | model, estimate |
-| jitter_stretch (stretch: missed, gates nothing) | 1.6438 | 1.6205 | 1.688 | ps | model, estimate |
-| bandwidth | 2.4979 to 3.1107 | 2.6056 to 2.8676 | 2.5292 to 2.9865 | MHz | model |
-| phase_margin | 58.41 to 60.15 | 57.85 to 58.93 | 59.52 to 60.15 | deg | model |
-| lock_time | 10.786 to 11.397 | 10.786 to 11.397 | 10.53 to 11.119 | us | model |
-| ref_spur | -83.66 | -85.02 | -82.1 | dBc | schematic, extracted prescaler |
-| ref_spur_stretch (stretch: met, gates nothing) | -83.66 | -85.02 | -82.1 | dBc | schematic, extracted prescaler |
+| jitter | 0.3412 | 0.4059 | 0.2727 | ps | model, estimate |
+| jitter_stretch (stretch: met, gates nothing) | 0.3412 | 0.4059 | 0.2727 | ps | model, estimate |
+| bandwidth | 2.5483 to 3.1202 | 2.4126 to 2.8924 | 2.6428 to 3.1083 | MHz | model |
+| phase_margin | 58.38 to 60.03 | 57.74 to 59.69 | 59.27 to 60.02 | deg | model |
+| lock_time | 10.53 to 11.397 | 10.855 to 11.119 | 10.786 to 11.056 | us | model |
+| ref_spur | -83.51 | -84.84 | -81.94 | dBc | schematic, extracted prescaler |
+| ref_spur_stretch (stretch: met, gates nothing) | -83.51 | -84.84 | -81.94 | dBc | schematic, extracted prescaler |
 | static_error | 17.14 | 16.67 | 14.293 | ps | schematic |
 | static_error_mismatch | 12.093 to 27.08 | 10.223 to 25.261 | 8.792 to 24.711 | ps | schematic |
-| power | 13.458 |  |  | mW | schematic, extracted prescaler (transistor run) |
-| lock_typical | 2.8 |  |  | ps | schematic, extracted prescaler (transistor run) |
-| settle_typical | 1.36 |  |  | ps | schematic, extracted prescaler (transistor run) |
-| lock_corners | 2.8 | not given | 5.33 | ps | schematic, extracted prescaler (transistor run) |
-| settle_corners | 1.36 | not given | 1.42 | ps | schematic, extracted prescaler (transistor run) |
-| model_agreement | 8.99 | 6.84 | 10.87 | % | model against both loop runs |
+| power | 13.459 |  |  | mW | schematic, extracted prescaler (transistor run) |
+| lock_typical | 3.82 |  |  | ps | schematic, extracted prescaler (transistor run) |
+| settle_typical | 1.26 |  |  | ps | schematic, extracted prescaler (transistor run) |
+| lock_corners | 3.82 | 5.7 | 5.71 | ps | schematic, extracted prescaler (transistor run) |
+| settle_corners | 1.26 | 1.8 | 1.09 | ps | schematic, extracted prescaler (transistor run) |
+| model_agreement | 8.85 | 6.48 | 10.68 | % | model against both loop runs |
 | logic_bench | 0 |  |  | tests | RTL |
 | logic_reset | 0 |  |  | outputs | RTL |
 | flow_setup | 0.06 |  |  | ns | routed logic |
 | flow_hold | 0.1 |  |  | ns | routed logic |
 | flow_drc | 0 |  |  | violations | routed logic |
 | bias_start | 168.5 | 215.5 | 132.5 | ns | schematic |
+| startup_tank_error | 0.2488 | 0.1658 | 0.4096 | MHz | model |
+| startup_tank_drift | 0.2067 | 0.1333 | 0.3664 | MHz | model |
 | vforce_settle | 34.94 | 38.91 | 49.19 | ns | schematic |
 | divider_count | 0 | 0 | 0 | points | schematic, extracted prescaler |
 | converter_duty | 49.99 | 49.48 | 50.07 | % | schematic |
@@ -93,19 +95,19 @@ Made by `doc/plots/results_table.py` from `signoff run signoff/clockgen.toml, in
 | filter_c1 | 35.0671 | 38.5806 | 31.5605 | pF | schematic |
 | pump_node | 1.0376 | 1.0763 | 1.0055 | pF | schematic |
 | control_node | 1.1091 | 1.2123 | 1.0096 | pF | schematic |
-| lock_drift | 0.61 | 0.74 | 0.82 | ps | schematic, behavioural oscillator and dividers (settling run) |
-| offset_vs_pump | 6.6 | 8.69 | 4.92 | ps | schematic, behavioural oscillator and dividers (settling run) |
-| vctrl_ripple | 12.88 | not given | 15.54 | mV | schematic, extracted prescaler (transistor run) |
-| loop_spur | -82.16 | not given | -81.61 | dBc | schematic, extracted prescaler (transistor run) |
+| lock_drift | 0.65 | 0.74 | 0.81 | ps | schematic, behavioural oscillator and dividers (settling run) |
+| offset_vs_pump | 6.55 | 8.78 | 4.97 | ps | schematic, behavioural oscillator and dividers (settling run) |
+| vctrl_ripple | 11.81 | 9.58 | 14.77 | mV | schematic, extracted prescaler (transistor run) |
+| loop_spur | -82.79 | -83.17 | -81.93 | dBc | schematic, extracted prescaler (transistor run) |
 | transistor_count | 0 | 0 | 0 | periods | schematic, extracted prescaler (transistor run) |
-| transistor_correction | 31.5 | 22.5 | 41.6 | % | schematic, extracted prescaler (transistor run) |
-| prescaler_sensitivity | 147.6 | 219 | 265.6 | mV | schematic, extracted prescaler |
+| transistor_correction | 31.8 | 20 | 42.1 | % | schematic, extracted prescaler (transistor run) |
+| prescaler_sensitivity | 143.8 | 212.2 | 260.3 | mV | schematic, extracted prescaler |
 | bringup | 0 | 0 | 0 | runs | model |
 
-In that run the transistor run at slow did not settle, and the share
-corrected and the model's agreement at slow were still read against its
-moving offset. The bench now withholds both there, as it withholds the lock
-rows, and `signoff/pending` lists them with those figures.
+In that run the whole transistor loop settled at every corner after five
+windows, with the oscillator's tail gate filtered below the loop (design
+review, V18). The start-up rows hold the tank within a quarter count (1.5 MHz)
+at the first search window and over the search and gain windows.
 
 The loop rows come from the loop bench's two runs. The whole loop on
 transistors is released with its filter preset from the settling run and no
@@ -205,11 +207,12 @@ bench that uses it.
 
 The design is not released. `signoff run --release` on the clean clone of
 commit 1925c1d, after its CI run, ended as follows (the same as on that of
-commit bebce4a). It was not run again on commits 2d9419c or 2efe063, where the
-`jitter` row, now with every generator counted, and the transistor loop's
-rows at slow, now read on its settled run, stand open beside it. A release
-allows nothing open, so the clock synthesiser's configuration fails on the
-one row that the CI run of 1925c1d left open:
+commit bebce4a). It was not run again on commits 2d9419c, 2efe063 or e3d6eed.
+In the CI run of e3d6eed, with the oscillator's tail gate filtered below the
+loop, the same single row stands open (spec 41 of 42, `prescaler_sensitivity`
+at 212.2 mV at slow and 260.3 mV at fast). A release allows nothing open, so
+the clock synthesiser's configuration fails on the one row that the CI run of
+1925c1d left open:
 
 | Configuration | Verdict | What stands open |
 |---|---|---|
@@ -224,7 +227,21 @@ shown out of reach by analysis and three recorded attempts, so none carries
 
 CI has 120 minutes of wall time and must fit a two-core machine, which gives
 at most 240 CPU minutes in them; the ceiling for the whole `.ci/run` is 170
-CPU minutes. A clean-clone `time bash .ci/run` of commit e699942 took 120.4
+CPU minutes. A clean-clone `time bash .ci/run` of commit e3d6eed, with the
+oscillator's tail gate filtered below the loop and the model bench's start-up
+runs, took 135.7 CPU minutes (134 min 6.0 s user, 1 min 34.6 s system) and
+35.4 minutes of wall time on 8 cores, and ended SIGNOFF OPEN for
+`signoff/clockgen.toml` (spec 41 of 42: the listed `prescaler_sensitivity`)
+and SIGNOFF PASS for `signoff/prescaler.toml`. The host ran slower than in
+the run of 2efe063: benches that this change does not touch took 1.1 to 1.4
+times their CPU there (the second divider 62 to 64 s against 50 to 56 s, the
+pump's mismatch samples 219 to 330 s against 194 to 248 s, the drawn
+prescaler alone 89 s against 63 s, the flow 576 s against 491 s). The start-up's new ngspice runs took 177 s of CPU over the
+nine fits (model and loop benches and the pump fault's rerun of the model
+bench at each corner), and the loop bench at slow fell from 860 to 770 s, its
+transistor run now settling after five windows. The results table, the
+datasheet, the plots and the design notes' CPU table come from that run. A
+clean-clone `time bash .ci/run` of commit e699942 took 120.4
 CPU minutes (119 min 1.3 s user, 1 min 25.3 s system) and 32.8 minutes of
 wall time on 8 cores, with the same verdicts as the run of 2efe063 below. A clean-clone `time bash .ci/run` of commit 2efe063, with the
 whole transistor loop settled at its own equilibrium, took 112.3 CPU minutes
@@ -233,9 +250,7 @@ cores, and ended SIGNOFF OPEN for `signoff/clockgen.toml` (spec 34 of 40: the
 listed `jitter` at 1.6205 to 1.688 ps, `prescaler_sensitivity`, and the
 transistor loop's `lock_corners`, `settle_corners`, `vctrl_ripple` and
 `loop_spur`, not given at slow, where the run did not settle) and SIGNOFF PASS
-for `signoff/prescaler.toml`. The results table, the datasheet, the plots and
-the design notes' CPU table come from that run. The run of
-the commit before it, 1ff1135, took 131.0 CPU minutes and 37.8 minutes on a
+for `signoff/prescaler.toml`. The run of the commit before it, 1ff1135, took 131.0 CPU minutes and 37.8 minutes on a
 busier host, and failed: the loop bench stopped at fast on a `.spiceinit` read
 while another run rewrote it (design notes). A clean-clone `time bash .ci/run`
 of commit 2d9419c, with the jitter estimate from every generator and the
@@ -247,9 +262,9 @@ took 100.4 CPU minutes and 26.2 minutes. Commits bebce4a and 0aa290a, with
 them, took 109.9 and 121.7 CPU minutes, and commit 669042c, before the jitter
 estimate, the C bring-up and the flow, 113.6 CPU minutes and 26.5 minutes,
 all on the same 8 cores. The same CI on this host has varied by about a
-sixth from run to run, with the load that other work puts on the host, and
-the design notes give each bench's CPU time at each corner from the run of
-2efe063.
+sixth from run to run, and by more in the run of e3d6eed, with the load that
+other work puts on the host, and the design notes give each bench's CPU time
+at each corner from the run of e3d6eed.
 
 ## Layout
 
