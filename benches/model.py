@@ -102,7 +102,6 @@ TAIL_DAMPING = "rppd w=10u l=1u b=0 m=1"
 TAIL_TIME_CONSTANTS = 3
 # Tail bias scaled by +-1% on an ideal source for the tank's frequency per volt on the gate
 PUSH_SCALES = (0.99, 1.01)
-PUSH_BAND = 10
 # The loop's quarter count: a sixteenth of the counter's unit is fref / 32, so a quarter is fref / 128
 QUARTER_COUNT = 1 / 128
 BOLTZMANN = 1.380649e-23
@@ -703,21 +702,23 @@ def tail_start_deck(ctx, cells, band, vctrl):
     return "\n".join(lines)
 
 
-def tank_pushing(ctx, cells, vctrl, folder):
+def tank_pushing(ctx, cells, band, vctrl, folder):
     """Tank frequency per volt on the tail gate, from two kicked runs with the tail bias 1% apart.
 
-    Each run ends on its gate against its own operating point, which also
-    bounds the tank's pumping of the gate once the bypass has released.
+    Each run ends on its gate against its own operating point, as every
+    oscillator read does; the larger of the two offsets is returned beside
+    the slope. It covers the 3 ns of each read only, not the tank's pumping
+    of the gate over R1 C1 (design notes).
     """
     includes = [ctx.header_path.resolve(), ctx.netlist_path.resolve()]
-    runs = [osc.sweep(includes, cells, ctx.vdd, [(PUSH_BAND, vctrl)], folder, f"push{index}", True, scale)[0]
+    runs = [osc.sweep(includes, cells, ctx.vdd, [(band, vctrl)], folder, f"push{index}", True, scale)[0]
             for index, scale in enumerate(PUSH_SCALES)]
     gates = [run["gate_v"] for run in runs]
     if abs(gates[1] - gates[0]) < 1e-4:
         raise edges.MeasurementError("the tail bias steps moved the gate by under 0.1 mV")
     slope = (runs[1]["frequency"] - runs[0]["frequency"]) / (gates[1] - gates[0])
-    pumped = max((run["gate_offset"] for run in runs), key=abs)
-    return float(slope), float(pumped)
+    offset = max((run["gate_offset"] for run in runs), key=abs)
+    return float(slope), float(offset)
 
 
 def startup_values(ctx, cells, tank_hz, band):
@@ -740,7 +741,7 @@ def startup_values(ctx, cells, tank_hz, band):
     bias_start = max(fit.settle_time(wave["time"], wave[net], BIAS_ENABLE_AT, BIAS_BAND) for net in outputs)
 
     # Tail start, with the tank's frequency per volt on the gate from the kicked runs
-    hz_per_volt, pumped = tank_pushing(ctx, cells, 0.6, folder / "push")
+    hz_per_volt, read_offset = tank_pushing(ctx, cells, band, 0.6, folder / "push")
     tail_log = ngspice.run(tail_start_deck(ctx, cells, band, 0.6), folder, "tail")
     operating_point = tail.logged_value(tail_log, "gate_op")
     pole_hz = tail.logged_value(tail_log, "pole_hz")
@@ -753,7 +754,8 @@ def startup_values(ctx, cells, tank_hz, band):
                                  TAIL_TIME_CONSTANTS)
     log(f"model: tail gate at {operating_point:.5f} V, filter pole {pole_hz / 1e3:.1f} kHz "
         f"({figures['tau_s'] * 1e6:.2f} us), bypass released {figures['release_s'] * 1e6:.3f} us after the enable; "
-        f"tank {hz_per_volt / 1e9:.3f} MHz/mV on the gate, pumped {pumped * 1e3:+.3f} mV in the kicked runs")
+        f"tank {hz_per_volt / 1e9:.3f} MHz/mV on the gate, which lay within {abs(read_offset) * 1e3:.3f} mV of its "
+        "operating point over the kicked reads")
     log(f"model: tank {figures['error_hz'] / 1e6:+.3f} MHz off at the first search window "
         f"({first * 1e6:.2f} us), moving {figures['change_hz'] / 1e6:.3f} MHz over the search and gain windows "
         f"({span * 1e6:.2f} us), inside {quarter / 1e6:.2f} MHz from {figures['settle_s'] * 1e9:.0f} ns, "
@@ -774,7 +776,7 @@ def startup_values(ctx, cells, tank_hz, band):
                "startup_drift_mhz": figures["change_hz"] / 1e6,
                "startup_release_us": figures["release_s"] * 1e6,
                "tail_pole_khz": pole_hz / 1e3,
-               "tail_pumped_mv": pumped * 1e3}
+               "kicked_gate_offset_mv": read_offset * 1e3}
     return bias_start + figures["settle_s"] + osc_start, startup
 
 

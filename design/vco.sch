@@ -45,11 +45,11 @@ C {capa.sym} 300 350 0 0 {name=Cw_tail m=1 value=5f footprint=1206 device="wire 
 C {lab_pin.sym} 300 320 0 0 {name=l17 lab=tail}
 C {lab_pin.sym} 300 380 0 0 {name=l18 lab=vss}
 T {wire estimate} 330 360 0 0 0.2 0.2 {}
-T {Tail gate filter after the enable switch: pole 25.4 kHz at tt, 23.3 at slow and 32.1 at fast (model bench, AC from ibias), about 100 times under the loop bandwidth} -1400 60 0 0 0.2 0.2 {}
+T {Tail gate filter after the enable switch: pole 25.4 kHz at tt, 23.3 at slow and 32.1 at fast (model bench's AC run from ibias, clean-clone CI run of e3d6eed), about 100 times under the loop bandwidth} -1400 60 0 0 0.2 0.2 {}
 C {sg13g2_pr/rhigh.sym} -200 150 0 0 {name=R1 w=0.5e-6 l=185e-6 model=rhigh body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} -200 120 0 0 {name=l201 lab=ibias}
 C {lab_pin.sym} -200 180 0 0 {name=l202 lab=gate_tail}
-T {600 kOhm at tt: with C1 a 6.3 us time constant; its own 0.1 uV/rtHz falls with the pole} -170 160 0 0 0.2 0.2 {}
+T {600 kOhm at tt (DC hand run of the kit model): with C1 a 6.3 us time constant; its own 0.1 uV/rtHz falls with the pole} -170 160 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} -200 300 0 0 {name=C1 model=cap_cmim w=81.6e-6 l=81.6e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} -200 270 0 0 {name=l300 lab=gate_tail}
 C {lab_pin.sym} -200 330 0 0 {name=l301 lab=vss}
@@ -66,17 +66,17 @@ C {lab_pin.sym} -30 670 0 0 {name=l211 lab=ibias}
 C {lab_pin.sym} -70 700 0 0 {name=l212 lab=bypass_b}
 C {lab_pin.sym} -30 730 0 0 {name=l213 lab=gate_tail}
 C {lab_pin.sym} -30 700 0 0 {name=l214 lab=ibias}
-T {p side, its well on ibias so it has no body effect; the tank is within 1.5 MHz of its final frequency 229 to 375 ns after the enable} -10 710 0 0 0.2 0.2 {}
+T {p side, its well on ibias so it has no body effect; the tank is within 1.5 MHz of its final frequency 229 to 375 ns after the enable (model bench, CI run of e3d6eed)} -10 710 0 0 0.2 0.2 {}
 C {sg13g2_pr/rhigh.sym} -1400 550 0 0 {name=R20 w=0.5e-6 l=100e-6 model=rhigh body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} -1400 520 0 0 {name=l215 lab=enable}
 C {lab_pin.sym} -1400 580 0 0 {name=l216 lab=timer}
-T {324 kOhm with C20's 4.8 pF: releases 1.02 to 1.11 us after the enable over the corners, a microsecond before the first search window} -1370 560 0 0 0.2 0.2 {}
+T {324 kOhm with C20's 4.8 pF: releases 1.02 to 1.11 us after the enable over the corners (model bench, CI run of e3d6eed), a microsecond before the first search window} -1370 560 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} -1400 750 0 0 {name=M42 l=20u w=20u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} -1380 720 0 0 {name=l217 lab=vdd}
 C {lab_pin.sym} -1420 750 0 0 {name=l218 lab=timer}
 C {lab_pin.sym} -1380 780 0 0 {name=l219 lab=vdd}
 C {lab_pin.sym} -1380 750 0 0 {name=l220 lab=vdd}
-T {MOS capacitor to vdd, 4.6 to 5.1 pF while timer is low; its leakage is nA against the uA through R20} -1380 760 0 0 0.2 0.2 {}
+T {MOS capacitor to vdd, 4.6 to 5.1 pF at 0.3 V over the corners (AC hand runs of the kit model); its leakage is nA against the uA through R20} -1380 760 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} -1100 750 0 0 {name=M43 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} -1080 720 0 0 {name=l221 lab=timer}
 C {lab_pin.sym} -1120 750 0 0 {name=l222 lab=enable_b}

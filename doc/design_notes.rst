@@ -491,7 +491,9 @@ the tail's gate-drain capacitance, with only the narrow pass to relax it
 rhigh, from the bias diode to the gate, and C1, a 10 pF cap_cmim, from the
 gate to ground. A self-timed bypass shorts R1 from the enable until a timer
 (324 kOhm of rhigh into a 4.6 to 5.1 pF MOS capacitor to the supply) crosses
-a NOR gate's threshold. The cell keeps its ports. The sequencer could have
+a NOR gate's threshold. The resistances are from DC runs and the MOS
+capacitor from AC runs of the kit's models at each corner (hand runs, decks
+not kept). The cell keeps its ports. The sequencer could have
 released the bypass instead, but that changes the oscillator's ports in every
 deck that places the cell by position, and the timer's release leaves a
 microsecond before the first search window at every corner.
@@ -540,10 +542,25 @@ The start-up runs take 14 to 15 s of CPU a corner (two kicked runs of 3.2 to
 3.5 s each and the tail start of 7.3 to 8.2 s), in the model bench and again
 in the loop bench's fit.
 
-The error left at the first search window comes from the gate's leakage
-through R1: the bypass holds the gate at the diode's voltage, and after the
-release it relaxes over R1 C1 to the diode's voltage less R1 times the net
-leakage of the tail's gate and the switches (0.2 to 0.4 mV).
+The error left at the first search window is the gate's offset from its
+operating point, 0.21 to 0.25 mV (the error over the tank's MHz per mV): the
+bypass holds the gate at the diode's voltage, and after the release it
+relaxes over R1 C1 to its operating point, which differs from the diode's
+voltage by R1 times the net leakage into the gate.
+
+What the start-up figures leave out
+  The tail start runs with the tank held still by a damping resistor, because
+  a transient of the oscillating tank costs about 0.55 s of CPU a ns with its
+  loads (the 25 ns start run took 14 s), so 30 us would take hours a corner.
+  The tank's frequency per volt comes from the kicked runs, and the gate's
+  offset over their 3 ns reads is printed (``kicked_gate_offset_mv``, 0.02 mV
+  at most). The oscillating tank's slower pumping of the gate is not in the
+  rows. At half the benches' step, where the solver no longer pumps the gate
+  (below), the oscillator bench's deck at slow moved it 0.03 mV/us, about 0.3
+  nA into C1, which through R1 would settle near 0.2 mV, or 0.13 MHz at slow's
+  0.67 MHz/mV (hand run at slow, deck not kept). That is an estimate from 35 ns
+  and was not run out over R1 C1.
+
 
 Drift at slow, before and after
   Before: the tank ran at 6131.48, 6133.72, 6135.73 and 6135.87 MHz at 10, 50,

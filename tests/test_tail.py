@@ -6,13 +6,6 @@ from benchtools.edges import MeasurementError
 from model import registers
 
 
-def test_window_mean_of_a_ramp_is_its_middle():
-    time = np.linspace(0, 10e-9, 1001)
-    assert tail.window_mean(time, 0.5 + 1e6 * time, 2e-9, 4e-9) == pytest.approx(0.5 + 3e-3, abs=1e-9)
-    with pytest.raises(MeasurementError):
-        tail.window_mean(time, time, 20e-9, 30e-9)
-
-
 def test_gate_offset_reads_against_the_first_sample_and_refuses_a_moved_gate():
     time = np.linspace(0, 5e-9, 501)
     ripple = 0.5e-3 * np.sin(2 * np.pi * 12e9 * time)
@@ -21,10 +14,10 @@ def test_gate_offset_reads_against_the_first_sample_and_refuses_a_moved_gate():
     with pytest.raises(MeasurementError, match="from its operating point"):
         tail.gate_offset(time, gate + 0.2e-3 * (time > 1e-9), [(2e-9, 5e-9)])
 
-    # An operating point given outright replaces the first sample
-    assert tail.gate_offset(time, gate, [(2e-9, 5e-9)], operating_point=0.6001) == pytest.approx(0, abs=0.02e-3)
     with pytest.raises(MeasurementError):
         tail.gate_offset(time, gate, [])
+    with pytest.raises(MeasurementError, match="outside the waveform"):
+        tail.gate_offset(time, gate, [(2e-9, 6e-9)])
 
 
 def test_bypass_lines_hold_the_gate_on_a_store_until_the_release():

@@ -1,7 +1,7 @@
 """The oscillator's tail gate against its operating point.
 
 The tail gate's filter (R1 C1 in the oscillator cell) is the slowest time
-constant of the tank, 5 to 8 us over the corners. A bench that reads the
+constant of the tank, 5.0 to 6.8 us over the corners. A bench that reads the
 tank for a few ns cannot wait for it, so it ends each read on the gate
 instead: the gate's mean over the read must lie within GATE_TOLERANCE of the
 operating point that the deck's own DC solution gives it at time zero.
@@ -11,7 +11,7 @@ import re
 
 import numpy as np
 
-from .edges import MeasurementError, crossings
+from .edges import MeasurementError, crossings, window_mean
 
 # Node of the tail gate in a deck that places the oscillator as xvco
 GATE_NODE = "xvco.gate_tail"
@@ -22,36 +22,20 @@ GATE_NODE = "xvco.gate_tail"
 GATE_TOLERANCE = 0.15e-3
 
 
-def window_mean(time, value, start, end):
-    """Time average of value between start and end, from the samples inside."""
-    time = np.asarray(time, dtype=float)
-    value = np.asarray(value, dtype=float)
-    if time.ndim != 1 or time.shape != value.shape or not np.all(np.isfinite(value)):
-        raise MeasurementError("time and gate voltage must be equal finite 1-D arrays")
-    inside = (time >= start) & (time <= end)
-    if np.count_nonzero(inside) < 2:
-        raise MeasurementError(f"fewer than two gate samples between {start * 1e9:.2f} and {end * 1e9:.2f} ns")
-    span = time[inside][-1] - time[inside][0]
-    if not span > 0:
-        raise MeasurementError("the gate window spans no time")
-    return float(np.trapezoid(value[inside], time[inside]) / span)
-
-
-def gate_offset(time, gate, windows, operating_point=None, tolerance=GATE_TOLERANCE, what="read"):
+def gate_offset(time, gate, windows, tolerance=GATE_TOLERANCE, what="read"):
     """Largest offset of the gate's mean in any window from its operating point.
 
     The operating point is the gate's value at the first sample, the DC
-    solution of the deck, unless one is given. A read whose gate lies further
-    than tolerance from it is refused, because its tank ran on another tail
-    current than the one that the bias sets.
+    solution of the deck, which the bench's store holds until the tank has
+    started. A read whose gate lies further than tolerance from it is
+    refused, because its tank ran on another tail current than the one that
+    the bias sets.
     """
     time = np.asarray(time, dtype=float)
     gate = np.asarray(gate, dtype=float)
     if time.size < 2 or gate.shape != time.shape:
         raise MeasurementError("no tail gate waveform to check")
-    point = float(gate[0]) if operating_point is None else float(operating_point)
-    if not np.isfinite(point):
-        raise MeasurementError("the tail gate's operating point is not finite")
+    point = float(gate[0])
     offsets = [window_mean(time, gate, start, end) - point for start, end in windows]
     if not offsets:
         raise MeasurementError("no window to check the tail gate in")
