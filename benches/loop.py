@@ -249,7 +249,10 @@ def settled_frequencies(ctx, band, levels, folder):
         raise ngspice.SimulationError(f"the tank run ended at {wave['time'][-1]:.4e} s of {stop:.4e} s")
     rising = edges.differential_crossings(wave["time"], wave["outp"], wave["outn"])
     ends = [TANK_SETTLE + index * TANK_LEVEL for index in range(len(levels))]
-    offset = tail.gate_offset(wave["time"], wave["gate"], [(end - TANK_WINDOW, end) for end in ends],
+
+    # The last level ends at the run's stop, which the last sample may miss by a rounding
+    last = wave["time"][-1]
+    offset = tail.gate_offset(wave["time"], wave["gate"], [(end - TANK_WINDOW, min(end, last)) for end in ends],
                               what=f"settled tank run of band {band}")
     ctx.log(f"settled tank, band {band}: tail gate within {abs(offset) * 1e3:.3f} mV of its operating point")
     frequencies = []

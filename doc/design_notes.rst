@@ -629,6 +629,13 @@ Reads ended on the tail gate
   are checked the same way, which there confirms that the store held the
   gate.
 
+A gate window past the data
+  When the gate's reads moved onto the project's window mean, which refuses a
+  window beyond the waveform, the clean-clone CI run of commit 8a0e13c stopped
+  the loop bench at every corner: the settled tank's last level ends at the
+  run's stop, which the last sample misses by a rounding. That window now
+  ends at the last sample (a hand run of the settled tank at tt then passed).
+
 A tank window past the data at slow
   With the new tail the transistor loop at slow stopped on a tank measure past
   the data (hand run on the working tree after commit 995959b): a window's
