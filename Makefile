@@ -10,7 +10,7 @@ KLAYOUT_PYTHON ?= $(PYTHON_EXE)
 NETLISTS := $(BLOCKS:%=build/netlist/%.spice)
 RTL := rtl/clockgen_regs_pkg.sv $(filter-out rtl/clockgen_regs_pkg.sv,$(wildcard rtl/*.sv))
 
-.PHONY: all setup setup-sim netlist layout extract run bench test lint regs sw logic startup signoff plots clean crossings loop-crossing prescaler-range band-check tspc-beyond flow
+.PHONY: all setup setup-sim netlist layout extract run bench test lint regs sw logic startup signoff plots clean crossings loop-crossing prescaler-range band-check tspc-beyond flow range-half-step
 
 all: netlist layout
 
@@ -113,6 +113,10 @@ tspc-beyond: netlist
 	@status=0; for corner in tt slow fast; do \
 	  $(PYTHON) benches/tspc_divider.py --corner $$corner --beyond --folder build/checks/tspc/$$corner || status=1; \
 	done; exit $$status
+
+# The range rows' ends at the oscillator bench's step and at half of it, at each corner in turn (outside CI)
+range-half-step: netlist extract
+	$(PYTHON) benches/range_half_step.py --folder build/checks/half_step
 
 # The loop bench at the fast hot crossing with the review's 196.6 MHz reference (outside CI)
 loop-crossing: netlist extract

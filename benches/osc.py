@@ -241,19 +241,27 @@ def tune(header_text, netlist_text, target_hz, folder):
 
 
 def main():
+    global TIME_STEP
     parser = argparse.ArgumentParser(description="Oscillator band table over the control window")
+    parser.add_argument("--step-scale", type=float, default=1.0,
+                        help="scale of the transient step, 0.5 to read the tank at half the step")
+    parser.add_argument("--jobs", type=int, default=2, choices=(1, 2), help="decks run at once")
     context = Context("osc", parser=parser)
+    if not 0 < context.args.step_scale <= 1:
+        raise ValueError(f"step scale {context.args.step_scale} lies outside 0 to 1")
+    TIME_STEP *= context.args.step_scale
     folder, header_text, netlist_text = context.folder, context.header, context.netlist
     includes = [context.header_path.resolve(), context.netlist_path.resolve()]
     corner = context.corner or "?"
     cells = cell_names(netlist_text)
     require(cells)
     vdd = supply_voltage(header_text)
-    log(f"osc: corner {corner}, vdd {vdd} V, cells beside the vco: {', '.join(NEEDED[1:])}")
+    log(f"osc: corner {corner}, vdd {vdd} V, step {TIME_STEP * 1e12:.3f} ps, "
+        f"cells beside the vco: {', '.join(NEEDED[1:])}")
 
     # Sweep every band at both ends of the window, one deck per end
     jobs = {}
-    with ThreadPoolExecutor(max_workers=2) as pool:
+    with ThreadPoolExecutor(max_workers=context.args.jobs) as pool:
         for vctrl in WINDOW:
             cases = [(band, vctrl) for band in range(BAND_COUNT)]
             jobs[vctrl] = pool.submit(sweep, includes, cells, vdd, cases, folder, f"window_{vctrl * 1000:.0f}")
