@@ -644,6 +644,111 @@ A tank window past the data at slow
   pause. A window now reads 126 tank periods (254 over the last two windows),
   one period short of what the window always holds.
 
+The tank read at 50 steps a cycle
+---------------------------------
+
+The oscillator bench and the model bench's band table integrate the tank with
+the trapezoidal rule at 2.94 ps, 50 steps a cycle at 6.8 GHz, and read its
+frequency about 0.1% low. In the design review (V29) the same held tank at
+slow read 6,137.16, 6,141.88 and 6,143.05 MHz at 2.94, 1.47 and 0.735 ps,
+and a fit in the square of the step gives 6,143.45 MHz at zero step, 6.3 MHz
+above the benches' reading. This is close to the (2 pi f h)\ :sup:`2` / 12
+by which the rule's phase error slows an ideal LC tank (h the step). The
+band table and the loop take about 50 steps a cycle (the loop bench's tank
+runs take 3.2 ps) and share the error, so the band that the search keeps and
+the control voltage at lock agree with each other. What the error moves is
+the absolute frequency of every band, and with it the ends of the range rows.
+
+``make range-half-step`` runs the oscillator bench as it stands, with its
+32 band points (every band at both ends of the control window) and its
+low-bias run, at 2.94 ps and at 1.47 ps at each corner, one deck at a time.
+It prints the rows range_low, range_high and band_overlap at both steps and
+judges them at half the step against the locked limits. Its run on commit
+b3984ce gave the figures below and took 922 s of CPU over the six runs
+(15.3 minutes of wall time). At 2.94 ps it read every row exactly as the
+clean-clone CI run of commit e3d6eed did. The zero-step column takes the
+error in the square of the step, so it lies a third of the difference beyond
+the half-step read.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Row
+     - At 2.94 ps
+     - At 1.47 ps
+     - Difference
+     - At zero step
+   * - tt
+     - range_low
+     - 5.6413 GHz
+     - 5.6449 GHz
+     - +3.6 MHz
+     - 5.6461 GHz
+   * - tt
+     - range_high
+     - 6.6671 GHz
+     - 6.6733 GHz
+     - +6.2 MHz
+     - 6.6754 GHz
+   * - tt
+     - band_overlap
+     - 0.591
+     - 0.590
+     - -0.001
+     -
+   * - slow
+     - range_low
+     - 5.4633 GHz
+     - 5.4665 GHz
+     - +3.2 MHz
+     - 5.4676 GHz
+   * - slow
+     - range_high
+     - 6.4731 GHz
+     - 6.4788 GHz
+     - +5.7 MHz
+     - 6.4807 GHz
+   * - slow
+     - band_overlap
+     - 0.501
+     - 0.501
+     - 0.000
+     -
+   * - fast
+     - range_low
+     - 5.8128 GHz
+     - 5.8167 GHz
+     - +3.9 MHz
+     - 5.8180 GHz
+   * - fast
+     - range_high
+     - 6.8373 GHz
+     - 6.8441 GHz
+     - +6.8 MHz
+     - 6.8464 GHz
+   * - fast
+     - band_overlap
+     - 0.676
+     - 0.676
+     - 0.000
+     -
+
+Every band read 0.059 to 0.099% higher at half the step, in proportion to the
+square of its frequency. The low end of the range moved up by 3.2 to 3.9 MHz
+and the high end by 5.7 to 6.8 MHz, and the zero-step estimate lies 4.3 to
+5.2 MHz and 7.6 to 9.1 MHz above the bench's reading. The smallest overlap
+moved by 0.001 band at most. Every row is met at half the step, the low end
+at least 183 MHz under its limit and the high end at least 178 MHz over its
+own.
+
+The benches keep 2.94 ps. Half the step doubles the oscillator bench's CPU
+time (101 to 199 s at tt, 102 to 200 s at slow and 113 to 207 s at fast in
+that run, one deck at a time), and the band table and the loop would only
+move together. When you compare the range rows with another simulator or
+with silicon, note that their ends read 0.08 to 0.13% below the zero-step
+estimate.
+
 Model and logic
 ---------------
 

@@ -303,6 +303,7 @@ prescaler --out doc/prescaler_layout.png`.
 | `make prescaler-range` | walks the prescaler's range beyond its row and checks the lowest band's tank swing against every band, at each corner (outside CI) |
 | `make band-check` | runs every band of the model's table against the bank's terms that fill it, at each corner (outside CI) |
 | `make tspc-beyond` | clocks a TSPC stage up to 5 GHz at each corner (outside CI) |
+| `make range-half-step` | runs the oscillator bench at its 2.94 ps step and at half of it at each corner, one deck at a time, prints the range rows at both steps with their difference, and judges them at half the step against the locked limits (outside CI) |
 | `make test` | runs the pytest tests (the test command) |
 | `make lint` | checks the generated register views and lints the logic |
 | `make sw` | builds the C bring-up as `build/sw/libclockgen_bringup.so` with `-Wall -Wextra -Werror` |
