@@ -172,6 +172,113 @@ def sweep(includes, cells, vdd, cases, folder, name, loaded=True, bias_scale=1.0
     return [measure(folder / file_name, SETTLE, min_cycles) for _, _, file_name in named]
 
 
+# Kicked runs with a small current step into one bias pin each, against a baseline
+PUSH_STEPS = {"gate": ("ibias_vco", 1e-6), "prescaler": ("ibias_prescaler", 3e-6),
+              "buffer": ("ibias_buffer", 3e-6)}
+PUSH_NODES = {"gate": tail.GATE_NODE, "prescaler": "ibias_prescaler", "buffer": "xbuffer.ngate"}
+
+# Start the read once the loads' input bias has settled from the kick. In a hand run at tt,
+# band 10, 0.539 V, on the working tree after commit b59478a, the prescaler's and buffer's steps
+# moved the tank by 2.611 and 1.265 MHz read from 1.5 ns, and within 1% of their last reads
+# (2.720 and 1.352 MHz from 5.5 ns) read from 3.5 ns.
+PUSH_SETTLE = 3.5e-9
+PUSH_MEASURE = 3e-9
+
+# A step must move the tank by more than three standard errors of the difference of two reads
+PUSH_SIGMAS = 3
+
+
+def push_deck(includes, cells, vdd, band, vctrl, names, stop):
+    """The oscillator bench's deck with a DC source into each stepped pin, one case by alter for each name.
+
+    names maps each case's file to the path it steps, or to None for the
+    baseline. Each case also writes the sensed nodes' waveforms beside its own.
+    """
+    lines = deck(includes, cells, [(band, vctrl, name) for name in names], vdd, True, 1.0, stop).splitlines()
+    trans = [index for index, line in enumerate(lines) if line.startswith("tran ")]
+    writes = [index for index, line in enumerate(lines) if line.startswith("wrdata ")]
+    if len(trans) != len(names) or len(writes) != len(names) or ".control" not in lines:
+        raise ngspice.SimulationError("the oscillator deck does not run one transient for each case")
+    sensed = " ".join(f"v({node})" for node in PUSH_NODES.values())
+    added = {lines.index(".control"): [f"istep_{path} 0 {pin} dc 0" for path, (pin, _) in PUSH_STEPS.items()]
+             + [f".save {sensed}"]}
+    for (name, stepped), at, write in zip(names.items(), trans, writes):
+        added[at] = [f"alter istep_{path} dc={size if path == stepped else 0:.4e}"
+                     for path, (_, size) in PUSH_STEPS.items()]
+        added[write + 1] = [f"wrdata {Path(name).stem}_nodes.txt {sensed}"]
+    text = []
+    for index, line in enumerate(lines):
+        text += added.get(index, [])
+        text.append(line)
+    return "\n".join(text) + "\n"
+
+
+def fitted_frequency(path, settle):
+    """Tank frequency from a line through the rising crossings after settle, and its standard error."""
+    wave = ngspice.read_wrdata(path, ["outp", "outn", "itank", "gate"])
+    keep = np.concatenate([[True], np.diff(wave["time"]) > 0]) & (wave["time"] >= settle)
+    rising = edges.differential_crossings(wave["time"][keep], wave["outp"][keep], wave["outn"][keep], "rise")
+    if rising.size < MIN_CYCLES + 1:
+        raise edges.MeasurementError(f"{path}: {rising.size - 1} cycles read, {MIN_CYCLES} needed")
+    numbers = np.arange(rising.size)
+    coefficients, residuals, *_ = np.polyfit(numbers, rising, 1, full=True)
+    period = coefficients[0]
+    spread = np.sqrt(float(residuals[0]) / (rising.size - 2)) if residuals.size else 0.0
+    error = spread / np.sqrt(np.sum((numbers - numbers.mean()) ** 2))
+    return 1 / period, error / period ** 2
+
+
+def pushing(includes, cells, vdd, band, vctrl, folder):
+    """Tank frequency per volt on the tail gate and per ampere into the prescaler's and buffer's bias pins.
+
+    One kicked run of the oscillator bench's deck with the real bias cell and
+    loads gives the baseline, and one more for each path a DC step of a few
+    uA into its pin. Each read starts once the loads have settled and ends on
+    the tail gate, as every oscillator read does. The volts that each step
+    moves its sensed node give the pushing per volt there as well.
+    """
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    names = {"baseline.txt": None, **{f"{path}.txt": path for path in PUSH_STEPS}}
+    for name in names:
+        for stale in (name, f"{Path(name).stem}_nodes.txt"):
+            (folder / stale).unlink(missing_ok=True)
+    ngspice.run(push_deck(includes, cells, vdd, band, vctrl, names, PUSH_SETTLE + PUSH_MEASURE), folder, "push")
+
+    # Read each run's frequency and its sensed nodes at the DC solution
+    reads = {}
+    for name, stepped in names.items():
+        checked = measure(folder / name, PUSH_SETTLE)
+        frequency, error = fitted_frequency(folder / name, PUSH_SETTLE)
+        nodes = ngspice.read_wrdata(folder / f"{Path(name).stem}_nodes.txt", list(PUSH_NODES))
+        reads[stepped] = {"frequency": frequency, "error": error, "gate_offset": checked["gate_offset"],
+                          **{path: float(nodes[path][0]) for path in PUSH_NODES}}
+    base = reads[None]
+
+    # Take each path's change against the baseline
+    figures = {"frequency_hz": base["frequency"],
+               "gate_offset_v": max((read["gate_offset"] for read in reads.values()), key=abs)}
+    for path, (pin, size) in PUSH_STEPS.items():
+        read = reads[path]
+        change = read["frequency"] - base["frequency"]
+        resolution = PUSH_SIGMAS * np.hypot(read["error"], base["error"])
+        moved = read[path] - base[path]
+        if not np.isfinite(change) or abs(change) <= resolution:
+            raise edges.MeasurementError(f"a {size * 1e6:.1f} uA step into {pin} moved the tank by "
+                                         f"{change / 1e3:+.1f} kHz, within the read's {resolution / 1e3:.1f} kHz")
+        if not abs(moved) > 1e-5:
+            raise edges.MeasurementError(f"a {size * 1e6:.1f} uA step into {pin} moved {PUSH_NODES[path]} "
+                                         f"by {moved * 1e3:+.4f} mV")
+        figures[f"{path}_hz_per_a"] = change / size
+        figures[f"{path}_hz_per_v"] = change / moved
+        figures[f"{path}_ohm"] = moved / size
+        figures[f"{path}_resolution_hz"] = resolution
+    for name in ("gate_hz_per_v", "prescaler_hz_per_a", "buffer_hz_per_a"):
+        if not np.isfinite(figures.get(name, np.nan)):
+            raise edges.MeasurementError(f"the pushing runs gave no {name}")
+    return figures
+
+
 def prepare(header_text, netlist_text, folder):
     """Write the header and cells beside the decks and return what a sweep needs."""
     folder = Path(folder).resolve()
