@@ -177,6 +177,9 @@ PUSH_STEPS = {"gate": ("ibias_vco", 1e-6), "prescaler": ("ibias_prescaler", 3e-6
               "buffer": ("ibias_buffer", 3e-6)}
 PUSH_NODES = {"gate": tail.GATE_NODE, "prescaler": "ibias_prescaler", "buffer": "xbuffer.ngate"}
 
+# Input gates of each load, whose own move bounds the noise of the devices that bias them alone
+PUSH_INPUTS = {"prescaler": "xprescaler.gate_p", "buffer": "xbuffer.gp"}
+
 # Start the read once the loads' input bias has settled from the kick. In a hand run at tt,
 # band 10, 0.539 V, on the working tree after commit b59478a, the prescaler's and buffer's steps
 # moved the tank by 2.611 and 1.265 MHz read from 1.5 ns, and within 1% of their last reads
@@ -199,7 +202,7 @@ def push_deck(includes, cells, vdd, band, vctrl, names, stop):
     writes = [index for index, line in enumerate(lines) if line.startswith("wrdata ")]
     if len(trans) != len(names) or len(writes) != len(names) or ".control" not in lines:
         raise ngspice.SimulationError("the oscillator deck does not run one transient for each case")
-    sensed = " ".join(f"v({node})" for node in PUSH_NODES.values())
+    sensed = " ".join(f"v({node})" for node in [*PUSH_NODES.values(), *PUSH_INPUTS.values()])
     added = {lines.index(".control"): [f"istep_{path} 0 {pin} dc 0" for path, (pin, _) in PUSH_STEPS.items()]
              + [f".save {sensed}"]}
     for (name, stepped), at, write in zip(names.items(), trans, writes):
@@ -235,7 +238,8 @@ def pushing(includes, cells, vdd, band, vctrl, folder):
     loads gives the baseline, and one more for each path a DC step of a few
     uA into its pin. Each read starts once the loads have settled and ends on
     the tail gate, as every oscillator read does. The volts that each step
-    moves its sensed node give the pushing per volt there as well.
+    moves its sensed node, and a load's input gates, give the pushing per
+    volt there as well.
     """
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
@@ -250,9 +254,10 @@ def pushing(includes, cells, vdd, band, vctrl, folder):
     for name, stepped in names.items():
         checked = measure(folder / name, PUSH_SETTLE)
         frequency, error = fitted_frequency(folder / name, PUSH_SETTLE)
-        nodes = ngspice.read_wrdata(folder / f"{Path(name).stem}_nodes.txt", list(PUSH_NODES))
+        columns = [*PUSH_NODES, *(f"{path}_input" for path in PUSH_INPUTS)]
+        nodes = ngspice.read_wrdata(folder / f"{Path(name).stem}_nodes.txt", columns)
         reads[stepped] = {"frequency": frequency, "error": error, "gate_offset": checked["gate_offset"],
-                          **{path: float(nodes[path][0]) for path in PUSH_NODES}}
+                          **{column: float(nodes[column][0]) for column in columns}}
     base = reads[None]
 
     # Take each path's change against the baseline
@@ -273,6 +278,12 @@ def pushing(includes, cells, vdd, band, vctrl, folder):
         figures[f"{path}_hz_per_v"] = change / moved
         figures[f"{path}_ohm"] = moved / size
         figures[f"{path}_resolution_hz"] = resolution
+        if path in PUSH_INPUTS:
+            moved = read[f"{path}_input"] - base[f"{path}_input"]
+            if not abs(moved) > 1e-5:
+                raise edges.MeasurementError(f"a {size * 1e6:.1f} uA step into {pin} moved {PUSH_INPUTS[path]} "
+                                             f"by {moved * 1e3:+.4f} mV")
+            figures[f"{path}_input_hz_per_v"] = change / moved
     for name in ("gate_hz_per_v", "prescaler_hz_per_a", "buffer_hz_per_a"):
         if not np.isfinite(figures.get(name, np.nan)):
             raise edges.MeasurementError(f"the pushing runs gave no {name}")

@@ -9,7 +9,7 @@ from benchtools.edges import MeasurementError
 
 STEP = osc.TIME_STEP
 BASE_HZ = 6.25e9
-NODES = {"gate": 0.62, "prescaler": 0.71, "buffer": 0.55}
+NODES = {"gate": 0.62, "prescaler": 0.71, "buffer": 0.55, "prescaler_input": 0.71, "buffer_input": 0.68}
 CELLS = set(osc.NEEDED)
 
 
@@ -22,7 +22,7 @@ def write_run(folder, name, frequency, nodes):
     np.savetxt(folder / name, np.column_stack(columns))
     stem = name.removesuffix(".txt")
     np.savetxt(folder / f"{stem}_nodes.txt",
-               np.column_stack([time] + [np.full_like(time, nodes[path]) for path in osc.PUSH_NODES]))
+               np.column_stack([time] + [np.full_like(time, value) for value in nodes.values()]))
 
 
 def fake_runs(monkeypatch, changes, moved):
@@ -34,6 +34,8 @@ def fake_runs(monkeypatch, changes, moved):
         for path in osc.PUSH_STEPS:
             nodes = dict(NODES)
             nodes[path] += moved[path]
+            if path in osc.PUSH_INPUTS:
+                nodes[f"{path}_input"] += moved[path] / 2
             write_run(folder, f"{path}.txt", BASE_HZ + changes[path], nodes)
         return ""
     monkeypatch.setattr(ngspice, "run", run)
@@ -51,7 +53,8 @@ def test_the_deck_steps_one_pin_a_case_and_writes_the_sensed_nodes():
         for path, (_, size) in osc.PUSH_STEPS.items():
             assert f"alter istep_{path} dc={size if path == stepped else 0:.4e}" in alters
         assert any(line.startswith(f"wrdata {name.removesuffix('.txt')}_nodes.txt") for line in lines[at:])
-    assert lines.index(".save v(xvco.gate_tail) v(ibias_prescaler) v(xbuffer.ngate)") < lines.index(".control")
+    assert lines.index(".save v(xvco.gate_tail) v(ibias_prescaler) v(xbuffer.ngate) v(xprescaler.gate_p) "
+                       "v(xbuffer.gp)") < lines.index(".control")
 
 
 def test_pushing_reads_each_step_against_the_baseline(tmp_path, monkeypatch):
@@ -64,6 +67,8 @@ def test_pushing_reads_each_step_against_the_baseline(tmp_path, monkeypatch):
         assert figures[f"{path}_hz_per_a"] == pytest.approx(changes[path] / size, rel=1e-3)
         assert figures[f"{path}_hz_per_v"] == pytest.approx(changes[path] / moved[path], rel=1e-3)
         assert figures[f"{path}_ohm"] == pytest.approx(moved[path] / size, rel=1e-6)
+        if path in osc.PUSH_INPUTS:
+            assert figures[f"{path}_input_hz_per_v"] == pytest.approx(2 * changes[path] / moved[path], rel=1e-3)
     assert figures["frequency_hz"] == pytest.approx(BASE_HZ, rel=1e-6)
 
 
