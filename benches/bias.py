@@ -1,6 +1,7 @@
 #!/usr/bin/env python3
 """Bias cell bench"""
 
+import re
 import sys
 from pathlib import Path
 
@@ -14,7 +15,8 @@ OUTPUTS = ("vco", "prescaler", "divider", "converter", "pump", "buffer")
 RAMP = 100e-9
 ENABLE_FALL = 1.5e-6
 ENABLE_RISE = 2.0e-6
-STOP = 3.0e-6
+# Read the outputs again after the load filter's bypass has released, about 1 us after the enable
+STOP = 4.0e-6
 SETTLE_BAND = 0.05
 
 
@@ -64,6 +66,34 @@ op
 """
 
 
+def filter_pole_deck(includes):
+    """AC run of the load filter: a current probe into the load diode, read on the filtered gate."""
+    outputs = " ".join(f"ibias_{name}" for name in OUTPUTS)
+    return f"""bias load filter pole
+{includes}
+Vdd vdd 0 {{vdd}}
+Venable enable 0 {{vdd}}
+Xbias vdd 0 enable {outputs} bias
+{loads()}
+iprobe 0 xbias.load_diode dc 0 ac 1u
+.control
+op
+ac dec 20 100 100meg
+let ratio = mag(v(xbias.load_gate)/v(xbias.load_diode))
+meas ac pole_hz when ratio=0.7071067812 fall=1
+.endc
+.end
+"""
+
+
+def filter_pole(log_text):
+    """The load filter's pole in Hz from the log of filter_pole_deck."""
+    found = re.findall(r"^\s*pole_hz\s*=\s*([-+0-9.eE]+)", log_text, re.M)
+    if len(found) != 1:
+        raise ngspice.SimulationError(f"the load filter's AC run gives {len(found)} poles, one expected")
+    return float(found[0])
+
+
 def settle_time(time, current, start, final):
     """Last time after start that current lies outside the band around final."""
     window = time >= start
@@ -83,6 +113,7 @@ def main():
     print(f"bias bench at {context.corner or 'sign-off corner'} in {folder}", file=sys.stderr)
     ngspice.run(start_deck(includes), folder, name="bias")
     log = ngspice.run(off_deck(includes), folder, name="bias_off")
+    pole_hz = filter_pole(ngspice.run(filter_pole_deck(includes), folder, name="filter_pole"))
     leakage = {}
     for line in log.splitlines():
         words = line.split()
@@ -124,6 +155,7 @@ def main():
     print(f"ibias_ua = {min(r['on'] for r in results.values()) * 1e6:.3f}")
     print(f"ibias_max_ua = {max(r['on'] for r in results.values()) * 1e6:.3f}")
     print(f"ioff_na = {max(abs(r['off']) for r in results.values()) * 1e9:.4f}")
+    print(f"load_filter_pole_khz = {pole_hz / 1e3:.2f}")
 
 
 if __name__ == "__main__":

@@ -10,6 +10,7 @@ import numpy as np
 
 BENCHES = Path(__file__).resolve().parent
 sys.path.insert(0, str(BENCHES))
+import bias  # noqa: E402
 import fit  # noqa: E402
 import osc  # noqa: E402
 from benchtools import cpu, edges, ngspice, tail  # noqa: E402
@@ -91,17 +92,17 @@ BIAS_BAND = 0.05
 OSC_ENABLE_AT = 1e-9
 OSC_STOP = 25e-9
 OSC_STEP = 3.2e-12
-# Tail start: the oscillator enabled with its bias up and its tank held still by a damping
-# resistor, so that the run can take ns steps; it runs past the bypass's release for
-# TAIL_TIME_CONSTANTS of the gate filter's time constant, which the deck's own AC run gives
-TAIL_ENABLE_AT = 20e-9
-TAIL_STOP = 30e-6
+# Tail start: the bias cell enabled, then the oscillator, as the sequencer enables them, with the
+# tank held still by a damping resistor, so that the run can take ns steps; it runs past the
+# bypasses' releases for TAIL_TIME_CONSTANTS of each filter's time constant, which AC runs give
+TAIL_BIAS_AT = 20e-9
+TAIL_STOP = 35e-6
 TAIL_STEP = 1e-9
-TAIL_MAX_STEP = 5e-9
+TAIL_MAX_STEP = 20e-9
 TAIL_DAMPING = "rppd w=10u l=1u b=0 m=1"
 TAIL_TIME_CONSTANTS = 3
-# Tail bias scaled by +-1% on an ideal source for the tank's frequency per volt on the gate
-PUSH_SCALES = (0.99, 1.01)
+# Paths to the tank in the start-up, each with the figure of the oscillator bench's pushing for it
+PUSHING_FIGURES = {"gate": "gate_hz_per_v", "prescaler": "prescaler_hz_per_a", "buffer": "buffer_hz_per_a"}
 # The loop's quarter count: a sixteenth of the counter's unit is fref / 32, so a quarter is fref / 128
 QUARTER_COUNT = 1 / 128
 BOLTZMANN = 1.380649e-23
@@ -660,41 +661,52 @@ def oscillator_start_deck(ctx, cells, band, vctrl, charge):
     return "\n".join(lines)
 
 
-def tail_start_deck(ctx, cells, band, vctrl):
-    """The oscillator enabled with its bias up and its tank held still, then its gate filter's pole.
+def tail_start_deck(ctx, cells, band, vctrl, lead):
+    """The bias cell and then the oscillator enabled, the tank held still, then the gate filter's pole.
 
-    The transient runs from the enable through the start-up bypass's release
-    to TAIL_STOP. A damping resistor across the tank keeps it from
-    oscillating, so ns steps serve; the tank's pumping of the gate is read in
-    the short kicked runs of the pushing instead. The DC solution with the
-    enable high gives the gate's operating point, and an AC run from the
-    bias input to the gate gives the filter's pole.
+    The bias cell's enable rises lead before the oscillator's, as the
+    sequencer raises them. The transient runs through both start-up bypasses'
+    releases to TAIL_STOP, with the prescaler's and the output buffer's bias
+    pins read on sense sources. A damping resistor across the tank keeps it
+    from oscillating, so ns steps serve; the tank's pumping of the gate is
+    read in the short kicked runs of the pushing instead. The DC solution
+    with every enable high gives the gate's and the pins' final values, and
+    an AC run from the bias input to the gate gives the filter's pole.
     """
     vdd = ctx.vdd
-    lines = ["* oscillator tail start from its enable",
+    enable_at = TAIL_BIAS_AT + lead
+    lines = ["* oscillator tail and load biases started from the bias cell's enable",
              ctx.includes().rstrip(),
              f"vsupply vdd 0 {vdd}",
              f"vtank vdd_tank 0 {vdd}",
-             f"venable_vco enable_vco 0 dc {vdd} pwl(0 0 {TAIL_ENABLE_AT:.3e} 0 {TAIL_ENABLE_AT + 50e-12:.3e} {vdd})",
+             f"venable_bias enable_bias 0 dc {vdd} pwl(0 0 {TAIL_BIAS_AT:.4e} 0 {TAIL_BIAS_AT + 50e-12:.4e} {vdd})",
+             f"venable_vco enable_vco 0 dc {vdd} pwl(0 0 {enable_at:.4e} 0 {enable_at + 50e-12:.4e} {vdd})",
              f"venable enable 0 {vdd}",
              f"vtune vtune 0 {vctrl:.4f}",
              "iprobe 0 ibias_vco dc 0 ac 1u",
              "xcoil outp outn vdd_tank 0 coil",
              f"xdamping outp outn 0 {TAIL_DAMPING}",
-             "xvco vdd_tank 0 ibias_vco enable_vco vtune band0 band1 band2 band3 outp outn vco"]
+             "xvco vdd_tank 0 ibias_vco enable_vco vtune band0 band1 band2 band3 outp outn vco",
+             "xbias vdd 0 enable_bias ibias_vco pin_prescaler ibias_divider ibias_converter ibias_pump pin_buffer bias",
+             "vsense_prescaler pin_prescaler ibias_prescaler 0",
+             "vsense_buffer pin_buffer ibias_buffer 0",
+             *sink_lines(["ibias_converter", "ibias_pump"])]
     lines += [f"vband{bit} band{bit} 0 {vdd * ((band >> bit) & 1):.4f}" for bit in range(4)]
-    lines += osc.bias_lines(cells, 1.0)
     lines += osc.load_lines(cells, True)
+    columns = (f"v({tail.GATE_NODE}) v(xvco.bypass) v(xbias.filter_bypass) i(vsense_prescaler) "
+               "i(vsense_buffer)")
     lines += [".option method=gear",
               ".control",
               "set numdgt=12",
-              f"save v({tail.GATE_NODE}) v(xvco.bypass) v(ibias_vco)",
+              f"save {columns} v(ibias_vco)",
               f"tran {TAIL_STEP:.3g} {TAIL_STOP:.4g} 0 {TAIL_MAX_STEP:.3g}",
               "set wr_singlescale",
-              f"wrdata tail.txt v({tail.GATE_NODE}) v(xvco.bypass) v(ibias_vco)",
+              f"wrdata tail.txt {columns}",
               "op",
               f"let gate_op = v({tail.GATE_NODE})",
-              "print gate_op",
+              "let prescaler_op = i(vsense_prescaler)",
+              "let buffer_op = i(vsense_buffer)",
+              "print gate_op prescaler_op buffer_op",
               "ac dec 20 100 100meg",
               f"let ratio = mag(v({tail.GATE_NODE})/v(ibias_vco))",
               "meas ac pole_hz when ratio=0.7071067812 fall=1",
@@ -702,65 +714,91 @@ def tail_start_deck(ctx, cells, band, vctrl):
     return "\n".join(lines)
 
 
-def tank_pushing(ctx, cells, band, vctrl, folder):
-    """Tank frequency per volt on the tail gate, from two kicked runs with the tail bias 1% apart.
+def path_pushing(ctx, cells, band, vctrl, folder):
+    """Tank frequency per unit on each path to it, from the oscillator bench's kicked runs.
 
-    Each run ends on its gate against its own operating point, as every
-    oscillator read does; the larger of the two offsets is returned beside
-    the slope. It covers the 3 ns of each read only, not the tank's pumping
-    of the gate over R1 C1 (design notes).
+    A path that the runs give no figure for is passed on as None, which the
+    start-up figures refuse.
     """
+    measure_pushing = getattr(osc, "pushing", None)
+    if measure_pushing is None:
+        raise edges.MeasurementError("the oscillator bench has no pushing per bias pin")
     includes = [ctx.header_path.resolve(), ctx.netlist_path.resolve()]
-    runs = [osc.sweep(includes, cells, ctx.vdd, [(band, vctrl)], folder, f"push{index}", True, scale)[0]
-            for index, scale in enumerate(PUSH_SCALES)]
-    gates = [run["gate_v"] for run in runs]
-    if abs(gates[1] - gates[0]) < 1e-4:
-        raise edges.MeasurementError("the tail bias steps moved the gate by under 0.1 mV")
-    slope = (runs[1]["frequency"] - runs[0]["frequency"]) / (gates[1] - gates[0])
-    offset = max((run["gate_offset"] for run in runs), key=abs)
-    return float(slope), float(offset)
+    figures = measure_pushing(includes, cells, ctx.vdd, band, vctrl, folder)
+    return {path: figures.get(name) for path, name in PUSHING_FIGURES.items()}, figures
+
+
+def tail_start_values(ctx, cells, band, folder):
+    """The tail gate and the loads' filtered biases from the bias cell's enable, with the start-up rows' figures.
+
+    Returns the time from the oscillator's enable until the tank lies within
+    a quarter count of its operating point, and the figures to print.
+    """
+    (folder / "tail.txt").unlink(missing_ok=True)
+    first, span, lead = tail.search_windows(registers.SEQUENCER, REFERENCES[-1], REFERENCES[0])
+    pushing, kicked = path_pushing(ctx, cells, band, 0.6, folder / "push")
+    tail_log = ngspice.run(tail_start_deck(ctx, cells, band, 0.6, lead), folder, "tail")
+    finals = {path: tail.logged_value(tail_log, f"{path}_op") for path in PUSHING_FIGURES}
+    pole_hz = tail.logged_value(tail_log, "pole_hz")
+    load_pole_hz = bias.filter_pole(ngspice.run(bias.filter_pole_deck(ctx.includes()), folder, "load_pole"))
+    wave = ngspice.read_wrdata(folder / "tail.txt", ["gate", "bypass", "load_bypass", "prescaler", "buffer"])
+    keep = np.concatenate([[True], np.diff(wave["time"]) > 0])
+    wave = {name: column[keep] for name, column in wave.items()}
+    enable_at = TAIL_BIAS_AT + lead
+    quarter = QUARTER_COUNT * REFERENCES[1]
+    figures = tail.start_figures(wave["time"], {path: (wave[path], finals[path]) for path in PUSHING_FIGURES},
+                                 pushing, {"tail": (wave["bypass"], enable_at, pole_hz),
+                                           "load": (wave["load_bypass"], TAIL_BIAS_AT, load_pole_hz)},
+                                 enable_at, first, span, ctx.vdd, quarter, TAIL_TIME_CONSTANTS)
+    tail_release, load_release = figures["releases"]["tail"], figures["releases"]["load"]
+    shares = figures["shares_hz"]
+    log(f"model: tail gate at {finals['gate']:.5f} V, filter pole {pole_hz / 1e3:.1f} kHz "
+        f"({tail_release['tau_s'] * 1e6:.2f} us), bypass released {tail_release['release_s'] * 1e6:.3f} us after "
+        f"the oscillator's enable; load bias filter pole {load_pole_hz / 1e3:.1f} kHz, released "
+        f"{load_release['release_s'] * 1e6:.3f} us after the bias cell's enable, {lead * 1e9:.1f} ns earlier; "
+        f"prescaler pin {finals['prescaler'] * 1e6:.2f} uA, buffer pin {finals['buffer'] * 1e6:.2f} uA")
+    log(f"model: tank {pushing['gate'] / 1e9:.3f} MHz/mV on the gate, "
+        f"{pushing['prescaler'] / 1e12:.3f} MHz/uA on the prescaler pin, "
+        f"{pushing['buffer'] / 1e12:.3f} MHz/uA on the buffer pin (kicked runs)")
+    log(f"model: tank {figures['error_hz'] / 1e6:+.3f} MHz off at the first search window ({first * 1e6:.2f} us): "
+        f"gate {shares['gate'] / 1e6:+.3f}, prescaler {shares['prescaler'] / 1e6:+.3f}, "
+        f"buffer {shares['buffer'] / 1e6:+.3f} MHz; moving {figures['change_hz'] / 1e6:.3f} MHz over the search "
+        f"and gain windows ({span * 1e6:.2f} us), inside {quarter / 1e6:.2f} MHz from "
+        f"{figures['settle_s'] * 1e9:.0f} ns, {figures['end_hz'] / 1e6:+.3f} MHz at the run's end")
+    startup = {"startup_error_mhz": abs(figures["error_hz"]) / 1e6,
+               "startup_drift_mhz": figures["change_hz"] / 1e6,
+               "startup_gate_mhz": shares["gate"] / 1e6,
+               "startup_prescaler_mhz": shares["prescaler"] / 1e6,
+               "startup_buffer_mhz": shares["buffer"] / 1e6,
+               "startup_release_us": tail_release["release_s"] * 1e6,
+               "load_release_us": load_release["release_s"] * 1e6,
+               "tail_pole_khz": pole_hz / 1e3,
+               "load_pole_khz": load_pole_hz / 1e3}
+    if "gate_offset_v" in kicked:
+        startup["kicked_gate_offset_mv"] = kicked["gate_offset_v"] * 1e3
+    return figures["settle_s"], startup
 
 
 def startup_values(ctx, cells, tank_hz, band):
     """Bias start, tail start and oscillator start, added; with the start-up rows' figures.
 
-    The bias starts from its enable. The tail gate starts from the
-    oscillator's enable with the bias up, until the tank lies within a
-    quarter count of its operating point. The oscillator then starts from a
-    thermal-noise imbalance at that operating point. The three are added,
-    which is longer than the sequencer's overlap of them. The dividers start
-    within a few tank cycles of a full swing and are not counted; the joint
-    zero-state run of bias, oscillator and dividers is a separate bench.
+    The bias starts from its enable. The tail gate and the loads' filtered
+    biases start from the bias cell's enable with the oscillator's enable
+    after it, until the tank lies within a quarter count of its operating
+    point. The oscillator then starts from a thermal-noise imbalance at that
+    operating point. The three are added, which is longer than the
+    sequencer's overlap of them. The dividers start within a few tank cycles
+    of a full swing and are not counted; the joint zero-state run of bias,
+    oscillator and dividers is a separate bench.
     """
     folder = ctx.folder / "startup"
-    for name in ("bias.txt", "start.txt", "tail.txt"):
+    for name in ("bias.txt", "start.txt"):
         (folder / name).unlink(missing_ok=True)
     text, outputs = bias_start_deck(ctx)
     ngspice.run(text, folder, "bias")
     wave = ngspice.read_wrdata(folder / "bias.txt", outputs)
     bias_start = max(fit.settle_time(wave["time"], wave[net], BIAS_ENABLE_AT, BIAS_BAND) for net in outputs)
-
-    # Tail start, with the tank's frequency per volt on the gate from the kicked runs
-    hz_per_volt, read_offset = tank_pushing(ctx, cells, band, 0.6, folder / "push")
-    tail_log = ngspice.run(tail_start_deck(ctx, cells, band, 0.6), folder, "tail")
-    operating_point = tail.logged_value(tail_log, "gate_op")
-    pole_hz = tail.logged_value(tail_log, "pole_hz")
-    wave = ngspice.read_wrdata(folder / "tail.txt", ["gate", "bypass", "diode"])
-    keep = np.concatenate([[True], np.diff(wave["time"]) > 0])
-    first, span = tail.search_windows(registers.SEQUENCER, REFERENCES[-1], REFERENCES[0])
-    quarter = QUARTER_COUNT * REFERENCES[1]
-    figures = tail.start_figures(wave["time"][keep], wave["gate"][keep], wave["bypass"][keep], TAIL_ENABLE_AT,
-                                 operating_point, pole_hz, hz_per_volt, first, span, ctx.vdd, quarter,
-                                 TAIL_TIME_CONSTANTS)
-    log(f"model: tail gate at {operating_point:.5f} V, filter pole {pole_hz / 1e3:.1f} kHz "
-        f"({figures['tau_s'] * 1e6:.2f} us), bypass released {figures['release_s'] * 1e6:.3f} us after the enable; "
-        f"tank {hz_per_volt / 1e9:.3f} MHz/mV on the gate, which lay within {abs(read_offset) * 1e3:.3f} mV of its "
-        "operating point over the kicked reads")
-    log(f"model: tank {figures['error_hz'] / 1e6:+.3f} MHz off at the first search window "
-        f"({first * 1e6:.2f} us), moving {figures['change_hz'] / 1e6:.3f} MHz over the search and gain windows "
-        f"({span * 1e6:.2f} us), inside {quarter / 1e6:.2f} MHz from {figures['settle_s'] * 1e9:.0f} ns, "
-        f"gate {figures['end_offset_v'] * 1e3:+.3f} mV from its operating point at "
-        f"{(TAIL_STOP - TAIL_ENABLE_AT) * 1e6:.0f} us")
+    tail_settle, startup = tail_start_values(ctx, cells, band, folder)
 
     # Size the kick as the kT/C noise at 300 K of the tank's differential capacitance
     capacitance = 1 / ((2 * np.pi * tank_hz) ** 2 * COIL_HENRY)
@@ -770,14 +808,19 @@ def startup_values(ctx, cells, tank_hz, band):
     keep = np.concatenate([[True], np.diff(wave["time"]) > 0])
     osc_start = fit.envelope_rise(wave["time"][keep], wave["outp"][keep], wave["outn"][keep],
                                   OSC_ENABLE_AT, 0.9, 1 / tank_hz)
-    log(f"model: bias starts in {bias_start * 1e9:.1f} ns, tail in {figures['settle_s'] * 1e9:.1f} ns, "
+    log(f"model: bias starts in {bias_start * 1e9:.1f} ns, tail in {tail_settle * 1e9:.1f} ns, "
         f"oscillator in {osc_start * 1e9:.1f} ns from a {kick_v * 1e6:.0f} uV imbalance")
-    startup = {"startup_error_mhz": abs(figures["error_hz"]) / 1e6,
-               "startup_drift_mhz": figures["change_hz"] / 1e6,
-               "startup_release_us": figures["release_s"] * 1e6,
-               "tail_pole_khz": pole_hz / 1e3,
-               "kicked_gate_offset_mv": read_offset * 1e3}
-    return bias_start + figures["settle_s"] + osc_start, startup
+    return bias_start + tail_settle + osc_start, startup
+
+
+def startup_only(ctx):
+    """The start-up rows' figures alone, on the band that the target frequency brackets from above."""
+    cells = osc.cell_names(ctx.netlist)
+    osc.require(cells)
+    band = max(bracketing_bands(ctx, cells, N_DIV * DIVIDER_FREF))
+    log(f"model: start-up alone on band {band}")
+    _, startup = tail_start_values(ctx, cells, band, ctx.folder / "startup")
+    return startup
 
 
 # Parameter set and loop figures
@@ -939,10 +982,16 @@ def main():
     parser.add_argument("--fref", type=float, default=LOOP_FREF, help="reference of the transistor loop in Hz")
     parser.add_argument("--band-check", action="store_true",
                         help="run every band and compare it with the bank's terms, then stop")
+    parser.add_argument("--startup-only", action="store_true",
+                        help="run the tail and load bias start-up alone and print its figures, then stop")
     ctx = Context("model", parser=parser)
     log(f"model: corner {ctx.corner or '?'}, vdd {ctx.vdd} V, work in {ctx.folder}")
     if ctx.args.band_check:
         return band_check(ctx, osc.cell_names(ctx.netlist))
+    if ctx.args.startup_only:
+        for name, value in startup_only(ctx).items():
+            print(f"{name} = {value:.4f}", flush=True)
+        return 0
 
     # Fit the parameter set, over the bands the transistor loop can use where it follows
     params, params_path = fit_parameters(ctx, N_DIV * ctx.args.fref if ctx.args.loop else None)

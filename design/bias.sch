@@ -51,10 +51,10 @@ C {lab_pin.sym} 720 -200 0 0 {name=l31 lab=vdd}
 T {4x unit: 50 uA into the load diode} 740 -190 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1000 -200 0 0 {name=M11 l=1u w=16u ng=8 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1020 -170 0 0 {name=l32 lab=ibias_prescaler}
-C {lab_pin.sym} 980 -200 0 0 {name=l33 lab=pgate}
+C {lab_pin.sym} 980 -200 0 0 {name=l33 lab=load_gate}
 C {lab_pin.sym} 1020 -230 0 0 {name=l34 lab=vdd}
 C {lab_pin.sym} 1020 -200 0 0 {name=l35 lab=vdd}
-T {4x unit: 50 uA into the load diode} 1040 -190 0 0 0.2 0.2 {}
+T {4x unit: 50 uA into the load diode, gate filtered} 1040 -190 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1300 -200 0 0 {name=M12 l=1u w=16u ng=8 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1320 -170 0 0 {name=l36 lab=ibias_divider}
 C {lab_pin.sym} 1280 -200 0 0 {name=l37 lab=pgate}
@@ -75,10 +75,10 @@ C {lab_pin.sym} 1920 -200 0 0 {name=l47 lab=vdd}
 T {4x unit: 50 uA into the load diode} 1940 -190 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 2200 -200 0 0 {name=M15 l=1u w=16u ng=8 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 2220 -170 0 0 {name=l48 lab=ibias_buffer}
-C {lab_pin.sym} 2180 -200 0 0 {name=l49 lab=pgate}
+C {lab_pin.sym} 2180 -200 0 0 {name=l49 lab=load_gate}
 C {lab_pin.sym} 2220 -230 0 0 {name=l50 lab=vdd}
 C {lab_pin.sym} 2220 -200 0 0 {name=l51 lab=vdd}
-T {4x unit: 50 uA into the load diode} 2240 -190 0 0 0.2 0.2 {}
+T {4x unit: 50 uA into the load diode, gate filtered} 2240 -190 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 0 400 0 0 {name=M20 l=10u w=0.15u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 20 430 0 0 {name=l52 lab=kick}
 C {lab_pin.sym} -20 400 0 0 {name=l53 lab=enable_n}
@@ -127,3 +127,82 @@ C {lab_pin.sym} 280 900 0 0 {name=l81 lab=enable_n}
 C {lab_pin.sym} 320 930 0 0 {name=l82 lab=vss}
 C {lab_pin.sym} 320 900 0 0 {name=l83 lab=vss}
 T {disable: ngate to vss} 340 910 0 0 0.2 0.2 {}
+T {Load bias filter for the prescaler and output buffer mirrors} 1200 300 0 0 0.4 0.4 {}
+C {sg13g2_pr/rhigh.sym} 1200 500 0 0 {name=R2 w=0.5e-6 l=370e-6 model=rhigh body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 1200 470 0 0 {name=l100 lab=load_diode}
+C {lab_pin.sym} 1200 530 0 0 {name=l101 lab=load_gate}
+T {1.2 MOhm of rhigh at tt: with C1 a pole of 15.7 to 46.0 kHz over the corners and crossings (25.0 at tt, bias bench's AC run and the start-up's, hand runs on the working tree after commit fc01ec7), far under the loop's 2.4 MHz} 1230 510 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 1500 500 0 0 {name=C1 model=cap_cmim w=57.7e-6 l=57.7e-6 m=1 spiceprefix=X}
+C {lab_pin.sym} 1500 470 0 0 {name=l102 lab=load_gate}
+C {lab_pin.sym} 1500 530 0 0 {name=l103 lab=vdd}
+T {5 pF MIM to vdd, so that supply steps reach both ends of the mirrors' gate-source voltage; it does not leak. Only M11's and M15's gates leak into R2, which puts load_gate 0.04 to 0.57 mV above load_diode} 1530 510 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1800 500 0 0 {name=M40 l=0.13u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1820 470 0 0 {name=l104 lab=load_diode}
+C {lab_pin.sym} 1780 500 0 0 {name=l105 lab=filter_bypass}
+C {lab_pin.sym} 1820 530 0 0 {name=l106 lab=load_gate}
+C {lab_pin.sym} 1820 500 0 0 {name=l107 lab=vss}
+T {n side of the bypass, on while disabled and until the timer releases it} 1840 510 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2100 500 0 0 {name=M41 l=0.13u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 2120 470 0 0 {name=l108 lab=load_gate}
+C {lab_pin.sym} 2080 500 0 0 {name=l109 lab=filter_bypass_b}
+C {lab_pin.sym} 2120 530 0 0 {name=l110 lab=load_diode}
+C {lab_pin.sym} 2120 500 0 0 {name=l111 lab=vdd}
+T {p side, its well on vdd, because load_gate starts at vdd above load_diode and a well on load_diode would forward-bias} 2140 510 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 1200 800 0 0 {name=R3 w=0.5e-6 l=600e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 1200 770 0 0 {name=l112 lab=enable}
+C {lab_pin.sym} 1200 830 0 0 {name=l113 lab=filter_timer}
+T {rppd with C2, as the oscillator's timer: releases 0.87 to 1.33 us after the enable over the corners and crossings (hand runs on the working tree after commit fc01ec7)} 1230 810 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 1500 800 0 0 {name=C2 model=cap_cmim w=56.5e-6 l=56.5e-6 m=1 spiceprefix=X}
+C {lab_pin.sym} 1500 770 0 0 {name=l114 lab=filter_timer}
+C {lab_pin.sym} 1500 830 0 0 {name=l115 lab=vss}
+T {4.8 pF MIM to vss, no leakage while M42 holds the timer low} 1530 810 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1800 800 0 0 {name=M42 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1820 770 0 0 {name=l116 lab=filter_timer}
+C {lab_pin.sym} 1780 800 0 0 {name=l117 lab=enable_n}
+C {lab_pin.sym} 1820 830 0 0 {name=l118 lab=vss}
+C {lab_pin.sym} 1820 800 0 0 {name=l119 lab=vss}
+T {empties the timer while disabled} 1840 810 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1200 1100 0 0 {name=M43 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 1220 1070 0 0 {name=l120 lab=vdd}
+C {lab_pin.sym} 1180 1100 0 0 {name=l121 lab=filter_timer}
+C {lab_pin.sym} 1220 1130 0 0 {name=l122 lab=filter_bypass}
+C {lab_pin.sym} 1220 1100 0 0 {name=l123 lab=vdd}
+T {filter_bypass = not filter_timer} 1240 1110 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1200 1300 0 0 {name=M44 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1220 1270 0 0 {name=l124 lab=filter_bypass}
+C {lab_pin.sym} 1180 1300 0 0 {name=l125 lab=filter_timer}
+C {lab_pin.sym} 1220 1330 0 0 {name=l126 lab=vss}
+C {lab_pin.sym} 1220 1300 0 0 {name=l127 lab=vss}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1500 1100 0 0 {name=M45 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 1520 1070 0 0 {name=l128 lab=vdd}
+C {lab_pin.sym} 1480 1100 0 0 {name=l129 lab=filter_bypass}
+C {lab_pin.sym} 1520 1130 0 0 {name=l130 lab=filter_bypass_b}
+C {lab_pin.sym} 1520 1100 0 0 {name=l131 lab=vdd}
+T {filter_bypass_b for the p side} 1540 1110 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1500 1300 0 0 {name=M46 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1520 1270 0 0 {name=l132 lab=filter_bypass_b}
+C {lab_pin.sym} 1480 1300 0 0 {name=l133 lab=filter_bypass}
+C {lab_pin.sym} 1520 1330 0 0 {name=l134 lab=vss}
+C {lab_pin.sym} 1520 1300 0 0 {name=l135 lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2400 800 0 0 {name=M16 l=2u w=16u ng=8 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 2420 770 0 0 {name=l140 lab=load_diode}
+C {lab_pin.sym} 2380 800 0 0 {name=l141 lab=ngate}
+C {lab_pin.sym} 2420 830 0 0 {name=l142 lab=load_source}
+C {lab_pin.sym} 2420 800 0 0 {name=l143 lab=vss}
+T {copy of M2 and R1 at twice their width, so load_diode sits at pgate's voltage (0.4 to 0.9 mV above it, hand runs on the working tree after commit fc01ec7) and the core never charges C1. With C1 on pgate itself the core's start took 880 ns at tt and 1.2 us at slow against 1000 allowed} 2440 810 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2400 500 0 0 {name=M17 l=1u w=8u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 2420 530 0 0 {name=l144 lab=load_diode}
+C {lab_pin.sym} 2380 500 0 0 {name=l145 lab=load_diode}
+C {lab_pin.sym} 2420 470 0 0 {name=l146 lab=vdd}
+C {lab_pin.sym} 2420 500 0 0 {name=l147 lab=vdd}
+T {diode, twice M4: 15.7 to 42.9 uA more supply current over the corners and crossings, 25.1 at tt} 2440 510 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2700 500 0 0 {name=M18 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 2720 530 0 0 {name=l148 lab=load_diode}
+C {lab_pin.sym} 2680 500 0 0 {name=l149 lab=enable}
+C {lab_pin.sym} 2720 470 0 0 {name=l150 lab=vdd}
+C {lab_pin.sym} 2720 500 0 0 {name=l151 lab=vdd}
+T {disable: load_diode to vdd} 2740 510 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 2420 950 0 0 {name=R4 w=2u l=40.5u model=rppd body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 2420 920 0 0 {name=l152 lab=load_source}
+C {lab_pin.sym} 2420 980 0 0 {name=l153 lab=vss}
+T {half of R1} 2450 960 0 0 0.2 0.2 {}

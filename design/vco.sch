@@ -45,7 +45,7 @@ C {capa.sym} 300 350 0 0 {name=Cw_tail m=1 value=5f footprint=1206 device="wire 
 C {lab_pin.sym} 300 320 0 0 {name=l17 lab=tail}
 C {lab_pin.sym} 300 380 0 0 {name=l18 lab=vss}
 T {wire estimate} 330 360 0 0 0.2 0.2 {}
-T {Tail gate filter after the enable switch: pole 25.4 kHz at tt, 23.3 at slow and 32.1 at fast (model bench's AC run from ibias, clean-clone CI run of e3d6eed), about 100 times under the loop bandwidth} -1400 60 0 0 0.2 0.2 {}
+T {Tail gate filter: pole 16.0 to 46.6 kHz over the corners and crossings (25.4 at tt), time constant 3.4 to 10.0 us, from the start-up's AC run from ibias (hand runs on the working tree after commit fc01ec7); the loop bandwidth is 2.4 to 3.1 MHz} -1400 60 0 0 0.2 0.2 {}
 C {sg13g2_pr/rhigh.sym} -200 150 0 0 {name=R1 w=0.5e-6 l=185e-6 model=rhigh body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} -200 120 0 0 {name=l201 lab=ibias}
 C {lab_pin.sym} -200 180 0 0 {name=l202 lab=gate_tail}
@@ -54,7 +54,7 @@ C {sg13g2_pr/cap_cmim.sym} -200 300 0 0 {name=C1 model=cap_cmim w=81.6e-6 l=81.6
 C {lab_pin.sym} -200 270 0 0 {name=l300 lab=gate_tail}
 C {lab_pin.sym} -200 330 0 0 {name=l301 lab=vss}
 T {10 pF MIM: linear and still a short at twice the tank frequency, where a MOS capacitor's channel is not; no gate leakage into R1} -170 310 0 0 0.2 0.2 {}
-T {Start-up bypass: shorts R1 from enable until the timer releases it, about 1.1 us later} -1400 380 0 0 0.2 0.2 {}
+T {Start-up bypass: shorts R1 while disabled and until the timer releases it after the enable. No device that is off when enabled has a voltage across it on gate_tail, so only the tail's own gate leaks into R1} -1400 380 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} -50 400 0 0 {name=M40 l=0.13u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} -30 370 0 0 {name=l207 lab=ibias}
 C {lab_pin.sym} -70 400 0 0 {name=l208 lab=bypass}
@@ -66,44 +66,32 @@ C {lab_pin.sym} -30 670 0 0 {name=l211 lab=ibias}
 C {lab_pin.sym} -70 700 0 0 {name=l212 lab=bypass_b}
 C {lab_pin.sym} -30 730 0 0 {name=l213 lab=gate_tail}
 C {lab_pin.sym} -30 700 0 0 {name=l214 lab=ibias}
-T {p side, its well on ibias so it has no body effect; the tank is within 1.5 MHz of its final frequency 229 to 375 ns after the enable (model bench, CI run of e3d6eed)} -10 710 0 0 0.2 0.2 {}
-C {sg13g2_pr/rhigh.sym} -1400 550 0 0 {name=R20 w=0.5e-6 l=100e-6 model=rhigh body=vss spiceprefix=X b=0 m=1}
+T {p side, its well on ibias so it has no body effect} -10 710 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} -1400 550 0 0 {name=R20 w=0.5e-6 l=600e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} -1400 520 0 0 {name=l215 lab=enable}
 C {lab_pin.sym} -1400 580 0 0 {name=l216 lab=timer}
-T {324 kOhm with C20's 4.8 pF: releases 1.02 to 1.11 us after the enable over the corners (model bench, CI run of e3d6eed), a microsecond before the first search window} -1370 560 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} -1400 750 0 0 {name=M42 l=20u w=20u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} -1380 720 0 0 {name=l217 lab=vdd}
-C {lab_pin.sym} -1420 750 0 0 {name=l218 lab=timer}
-C {lab_pin.sym} -1380 780 0 0 {name=l219 lab=vdd}
-C {lab_pin.sym} -1380 750 0 0 {name=l220 lab=vdd}
-T {MOS capacitor to vdd, 4.6 to 5.1 pF at 0.3 V over the corners (AC hand runs of the kit model); its leakage is nA against the uA through R20} -1380 760 0 0 0.2 0.2 {}
+T {272 to 342 kOhm of rppd with C20: releases 0.87 to 1.33 us after the enable over the corners and crossings (1.08 at tt), at least 0.77 us before the first search window at 2.10 us (hand runs on the working tree after commit fc01ec7). rppd because 100 um of rhigh with this C20 released at 0.63 us at ff, 1.14 V, 125 C and at 1.79 us at ss, 1.14 V, -40 C} -1370 560 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} -1400 750 0 0 {name=C20 model=cap_cmim w=56.5e-6 l=56.5e-6 m=1 spiceprefix=X}
+C {lab_pin.sym} -1400 720 0 0 {name=l217 lab=timer}
+C {lab_pin.sym} -1400 780 0 0 {name=l218 lab=vss}
+T {4.8 pF MIM to vss, which does not leak while M43 holds the timer low. The thin-oxide MOS capacitor it replaces (M42, 400 um2) leaked 106 nA through M43 at ff, 1.14 V, 125 C (design review)} -1380 760 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} -1100 750 0 0 {name=M43 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} -1080 720 0 0 {name=l221 lab=timer}
 C {lab_pin.sym} -1120 750 0 0 {name=l222 lab=enable_b}
 C {lab_pin.sym} -1080 780 0 0 {name=l223 lab=vss}
 C {lab_pin.sym} -1080 750 0 0 {name=l224 lab=vss}
-T {empties the timer while disabled} -1080 760 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} -800 550 0 0 {name=M44 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} -780 520 0 0 {name=l225 lab=vdd}
-C {lab_pin.sym} -820 550 0 0 {name=l226 lab=enable_b}
-C {lab_pin.sym} -780 580 0 0 {name=l227 lab=bypass_mid}
-C {lab_pin.sym} -780 550 0 0 {name=l228 lab=vdd}
+T {empties the timer while disabled, which turns the bypass on} -1080 760 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} -800 700 0 0 {name=M45 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} -780 670 0 0 {name=l229 lab=bypass_mid}
+C {lab_pin.sym} -780 670 0 0 {name=l229 lab=vdd}
 C {lab_pin.sym} -820 700 0 0 {name=l230 lab=timer}
 C {lab_pin.sym} -780 730 0 0 {name=l231 lab=bypass}
 C {lab_pin.sym} -780 700 0 0 {name=l232 lab=vdd}
-C {sg13g2_pr/sg13_lv_nmos.sym} -800 850 0 0 {name=M46 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} -780 820 0 0 {name=l233 lab=bypass}
-C {lab_pin.sym} -820 850 0 0 {name=l234 lab=enable_b}
-C {lab_pin.sym} -780 880 0 0 {name=l235 lab=vss}
-C {lab_pin.sym} -780 850 0 0 {name=l236 lab=vss}
 C {sg13g2_pr/sg13_lv_nmos.sym} -600 850 0 0 {name=M47 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} -580 820 0 0 {name=l237 lab=bypass}
 C {lab_pin.sym} -620 850 0 0 {name=l238 lab=timer}
 C {lab_pin.sym} -580 880 0 0 {name=l239 lab=vss}
 C {lab_pin.sym} -580 850 0 0 {name=l240 lab=vss}
-T {bypass = enable and not timer (NOR of enable_b and timer)} -780 560 0 0 0.2 0.2 {}
+T {bypass = not timer, so on while disabled} -780 560 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} -400 700 0 0 {name=M48 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} -380 670 0 0 {name=l241 lab=vdd}
 C {lab_pin.sym} -420 700 0 0 {name=l242 lab=bypass}
@@ -115,12 +103,12 @@ C {lab_pin.sym} -420 850 0 0 {name=l246 lab=bypass}
 C {lab_pin.sym} -380 880 0 0 {name=l247 lab=vss}
 C {lab_pin.sym} -380 850 0 0 {name=l248 lab=vss}
 T {bypass_b for the p side} -380 860 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} -50 550 0 0 {name=M6 l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} -30 520 0 0 {name=l27 lab=gate_tail}
+C {sg13g2_pr/sg13_lv_nmos.sym} -50 550 0 0 {name=M6 l=0.13u w=10u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} -30 520 0 0 {name=l27 lab=ibias}
 C {lab_pin.sym} -70 550 0 0 {name=l28 lab=enable_b}
 C {lab_pin.sym} -30 580 0 0 {name=l29 lab=vss}
 C {lab_pin.sym} -30 550 0 0 {name=l30 lab=vss}
-T {holds the tail off when disabled} -10 560 0 0 0.2 0.2 {}
+T {grounds the diode when disabled, and the gate through the bypass; it then sinks the bias cell's 32 to 88 uA, and the tail leaks under 5 uA (every corner and crossing, hand runs on the working tree after commit fc01ec7). 10 um holds the diode at 2 to 7 mV. Its off leakage lands on the 2 kOhm diode, not on gate_tail behind R1, where a 1 um pull-down moved the tank 1.7 MHz at ff, 1.14 V, 125 C} -10 560 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} -400 400 0 0 {name=M7 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} -380 370 0 0 {name=l31 lab=vdd}
 C {lab_pin.sym} -420 400 0 0 {name=l32 lab=enable}

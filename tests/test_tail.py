@@ -44,48 +44,93 @@ def test_logged_value_takes_exactly_one_value():
 
 
 def test_search_windows_follow_the_sequencer():
-    first, span = tail.search_windows(registers.SEQUENCER, 196.875e6, 187.5e6)
+    first, span, lead = tail.search_windows(registers.SEQUENCER, 196.875e6, 187.5e6)
     assert first == pytest.approx((200 - 1 - 16 + 24) * 2 / 196.875e6)
     assert span == pytest.approx((5 * (24 + 64) + 4 * (24 + 128)) * 2 / 187.5e6)
     assert first == pytest.approx(2.1029e-6, rel=1e-4)
+    assert lead == pytest.approx(32 / 196.875e6)
 
 
-def start_run(release=1.0e-6, stop=30e-6, residue=0.3e-3, tau=6e-6, enable=20e-9):
-    """Gate charged through the bypass, then relaxing from residue above its operating point."""
+BIAS_AT = 20e-9
+ENABLE_AT = 182.5e-9
+FIRST, SPAN = 2.1e-6, 11.2e-6
+TAU = 6e-6
+
+
+def start_run(release=1.0e-6, stop=30e-6, residue=0.3e-3, pin_residue=-0.2e-6, tau=TAU):
+    """Gate and a load's pin held by their bypasses, then relaxing from a residue to their final values.
+
+    Both bypasses are on from the start, as they are while disabled, and
+    release once, release after their own enables.
+    """
     time = np.arange(0, stop, 5e-9)
-    point = 0.565
-    gate = np.where(time < enable, 0.0, point * (1 - np.exp(-(time - enable) / 50e-9)))
-    after = time >= release
-    gate = np.where(after, point + residue * np.exp(-(time - release) / tau), gate)
-    bypass = np.where((time > enable) & (time < release), 1.2, 0.0)
-    return time, gate, bypass, point
+    point, pin = 0.565, 50e-6
+    gate = np.where(time < ENABLE_AT, 0.0, point * (1 - np.exp(-(time - ENABLE_AT) / 50e-9)))
+    gate = np.where(time >= ENABLE_AT + release, point + residue * np.exp(-(time - ENABLE_AT - release) / tau),
+                    gate)
+    current = np.where(time < BIAS_AT, 0.0, pin * (1 - np.exp(-(time - BIAS_AT) / 80e-9)))
+    current = np.where(time >= BIAS_AT + release, pin + pin_residue * np.exp(-(time - BIAS_AT - release) / tau),
+                       current)
+    bypass = np.where(time < ENABLE_AT + release, 1.2, 0.0)
+    load_bypass = np.where(time < BIAS_AT + release, 1.2, 0.0)
+    return time, {"gate": (gate, point), "prescaler": (current, pin)}, bypass, load_bypass
 
 
-def test_start_figures_read_the_tank_error_from_the_gate():
-    time, gate, bypass, point = start_run()
-    first, span = 2.1e-6, 11.2e-6
-    tau = 6e-6
-    figures = tail.start_figures(time, gate, bypass, 20e-9, point, 1 / (2 * np.pi * tau), -1.2e9, first, span,
-                                 1.2, 1.5e6, 3)
-    assert figures["release_s"] == pytest.approx(1.0e-6 - 20e-9, abs=5e-9)
-    expected = -1.2e9 * 0.3e-3 * np.exp(-(20e-9 + first - 1.0e-6) / tau)
-    assert figures["error_hz"] == pytest.approx(expected, rel=1e-3)
-    expected_change = 1.2e9 * 0.3e-3 * (np.exp(-(20e-9 + first - 1.0e-6) / tau)
-                                        - np.exp(-(20e-9 + first + span - 1.0e-6) / tau))
-    assert figures["change_hz"] == pytest.approx(expected_change, rel=1e-2)
-    assert 0 < figures["settle_s"] < 1e-6
+def figures_of(time, paths, bypass, load_bypass, pushing, tau=TAU):
+    pole = 1 / (2 * np.pi * tau)
+    return tail.start_figures(time, paths, pushing,
+                              {"tail": (bypass, ENABLE_AT, pole), "load": (load_bypass, BIAS_AT, pole)},
+                              ENABLE_AT, FIRST, SPAN, 1.2, 1.5e6, 3)
 
 
-def test_start_figures_refuse_a_short_run_a_late_release_and_a_far_gate():
-    time, gate, bypass, point = start_run(stop=12e-6)
+def test_start_figures_sum_each_path_with_its_sign():
+    time, paths, bypass, load_bypass = start_run()
+    pushing = {"gate": -1.2e9, "prescaler": -0.8e12}
+    figures = figures_of(time, paths, bypass, load_bypass, pushing)
+    assert figures["releases"]["tail"]["release_s"] == pytest.approx(1.0e-6, abs=5e-9)
+    assert figures["releases"]["load"]["release_s"] == pytest.approx(1.0e-6, abs=5e-9)
+
+    # The gate above its final value lowers the tank; the pin under its final value raises it
+    gate_share = -1.2e9 * 0.3e-3 * np.exp(-(FIRST - 1.0e-6) / TAU)
+    pin_share = -0.8e12 * -0.2e-6 * np.exp(-(ENABLE_AT + FIRST - BIAS_AT - 1.0e-6) / TAU)
+    assert figures["shares_hz"]["gate"] == pytest.approx(gate_share, rel=1e-3)
+    assert figures["shares_hz"]["prescaler"] == pytest.approx(pin_share, rel=1e-3)
+    assert figures["error_hz"] == pytest.approx(gate_share + pin_share, rel=1e-3)
+    assert gate_share < 0 < pin_share
+    assert abs(figures["error_hz"]) < abs(gate_share)
+
+    # Over the windows the two paths' changes partly cancel as well
+    start = ENABLE_AT + FIRST
+    def total(at):
+        return (-1.2e9 * 0.3e-3 * np.exp(-(at - ENABLE_AT - 1.0e-6) / TAU)
+                - 0.8e12 * -0.2e-6 * np.exp(-(at - BIAS_AT - 1.0e-6) / TAU))
+    assert figures["change_hz"] == pytest.approx(abs(total(start) - total(start + SPAN)), rel=1e-2)
+    assert 0 < figures["settle_s"] < 1.5e-6
+
+
+def test_start_figures_fail_on_a_missing_pushing():
+    time, paths, bypass, load_bypass = start_run()
+    for pushing in ({"gate": -1.2e9}, {"gate": -1.2e9, "prescaler": None},
+                    {"gate": -1.2e9, "prescaler": float("nan")}, {"gate": 0.0, "prescaler": -0.8e12}):
+        with pytest.raises(MeasurementError, match="no tank pushing"):
+            figures_of(time, paths, bypass, load_bypass, pushing)
+
+
+def test_start_figures_refuse_a_short_run_a_late_or_missing_release_and_a_far_tank():
+    pushing = {"gate": -1.2e9, "prescaler": -0.8e12}
+    time, paths, bypass, load_bypass = start_run(stop=12e-6)
     with pytest.raises(MeasurementError, match="time constants"):
-        tail.start_figures(time, gate, bypass, 20e-9, point, 1 / (2 * np.pi * 6e-6), -1.2e9, 2.1e-6, 11.2e-6,
-                           1.2, 1.5e6, 3)
-    time, gate, bypass, point = start_run(release=2.5e-6)
+        figures_of(time, paths, bypass, load_bypass, pushing)
+    time, paths, bypass, load_bypass = start_run(release=2.5e-6)
     with pytest.raises(MeasurementError, match="first search window"):
-        tail.start_figures(time, gate, bypass, 20e-9, point, 1 / (2 * np.pi * 6e-6), -1.2e9, 2.1e-6, 11.2e-6,
-                           1.2, 1.5e6, 3)
-    time, gate, bypass, point = start_run(residue=3e-3)
+        figures_of(time, paths, bypass, load_bypass, pushing)
+    time, paths, bypass, load_bypass = start_run(residue=3e-3)
     with pytest.raises(MeasurementError, match="quarter count"):
-        tail.start_figures(time, gate, bypass, 20e-9, point, 1 / (2 * np.pi * 6e-6), -1.2e9, 2.1e-6, 11.2e-6,
-                           1.2, 1.5e6, 3)
+        figures_of(time, paths, bypass, load_bypass, pushing)
+
+    # A bypass that is off at its enable, or never releases, is refused
+    time, paths, bypass, load_bypass = start_run()
+    with pytest.raises(MeasurementError, match="off at its enable"):
+        figures_of(time, paths, np.where(time < ENABLE_AT + 10e-9, 0.0, bypass), load_bypass, pushing)
+    with pytest.raises(MeasurementError, match="one release expected"):
+        figures_of(time, paths, bypass, np.full_like(time, 1.2), pushing)

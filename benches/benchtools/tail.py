@@ -86,70 +86,97 @@ def logged_value(log_text, name):
 
 
 def search_windows(sequencer, fref_fast, fref_slow):
-    """First search window's start after the enable, and the span of the search and gain windows.
+    """First search window's start after the oscillator's enable, the span of the search and gain windows,
+    and the bias cell's lead over the oscillator's enable.
 
-    The sequencer raises enable_vco at bias_cycles and opens the search at
-    startup_cycles - 1, whose window follows settle_cycles later, all in
-    lclk cycles of two reference periods. The span is the longest path
-    without retried windows: four trial bands and band 0, then the low and
-    high checks of two bands. The start is taken at the fastest reference,
-    where it comes soonest, and the span at the slowest, where it lasts
-    longest.
+    The sequencer raises enable_bias, then enable_vco at bias_cycles, and
+    opens the search at startup_cycles - 1, whose window follows
+    settle_cycles later, all in lclk cycles of two reference periods. The
+    span is the longest path without retried windows: four trial bands and
+    band 0, then the low and high checks of two bands. The start and the lead
+    are taken at the fastest reference, where they are shortest, and the span
+    at the slowest, where it lasts longest.
     """
     first = (sequencer["startup_cycles"] - 1 - sequencer["bias_cycles"] + sequencer["settle_cycles"]) * 2 / fref_fast
     span = (5 * (sequencer["settle_cycles"] + sequencer["search_window"])
             + 4 * (sequencer["settle_cycles"] + sequencer["check_window"])) * 2 / fref_slow
-    return first, span
+    lead = sequencer["bias_cycles"] * 2 / fref_fast
+    return first, span, lead
 
 
-def start_figures(time, gate, bypass, enable_at, operating_point, pole_hz, hz_per_volt, first, span, vdd,
-                  quarter_hz, time_constants):
-    """Release, gate error and the tank's frequency error over the search and gain windows.
+def start_figures(time, paths, pushing, bypasses, enable_at, first, span, vdd, quarter_hz, time_constants):
+    """Releases, the tank's frequency error and its change over the search and gain windows, path by path.
 
-    The tank follows its gate within ns, so its error at a time is the gate's
-    offset from its operating point times the tank's frequency per volt on
-    the gate. The run must reach time_constants of the filter past the
-    release, and the gate must be inside the quarter count by the first
-    search window.
+    paths maps each path to the tank (the tail gate, a load's bias pin) to
+    its waveform and final value, and pushing maps it to the tank's
+    frequency per unit of that waveform. The tank follows them within ns, so
+    its error at a time is the sum over the paths of the offset from the
+    final value times the pushing. A path without a finite, non-zero pushing
+    fails the figures. bypasses maps each self-timed bypass to its waveform,
+    its own enable and its filter's pole; each must release once, before the
+    first search window, and the run must reach time_constants of its filter
+    past the release. The tank must be inside the quarter count by the first
+    search window, which lies first after the oscillator's enable_at.
     """
     time = np.asarray(time, dtype=float)
-    gate = np.asarray(gate, dtype=float)
-    bypass = np.asarray(bypass, dtype=float)
-    if time.ndim != 1 or gate.shape != time.shape or bypass.shape != time.shape or time.size < 2:
-        raise MeasurementError("tail start waveforms must be equal 1-D arrays")
-    if not (np.all(np.isfinite(gate)) and np.all(np.isfinite(bypass))):
-        raise MeasurementError("tail start waveform holds a non-finite sample")
-    if not (pole_hz > 0 and np.isfinite(hz_per_volt) and hz_per_volt != 0):
-        raise MeasurementError("the filter's pole and the tank's pushing must be finite and non-zero")
-    tau = 1 / (2 * np.pi * pole_hz)
-
-    # The bypass opens at the enable and releases once
-    falls = crossings(time, bypass, vdd / 2, "fall")
-    rises = crossings(time, bypass, vdd / 2, "rise")
-    falls = falls[falls > enable_at]
-    if rises.size != 1 or rises[0] < enable_at or falls.size != 1 or falls[0] < rises[0]:
-        raise MeasurementError(f"the bypass rose {rises.size} and fell {falls.size} times after the enable, "
-                                     "once each expected")
-    release = float(falls[0])
-    if time[-1] < release + time_constants * tau:
-        raise MeasurementError(f"the run ends {(time[-1] - release) * 1e6:.2f} us after the release, under "
-                                     f"{time_constants} time constants of {tau * 1e6:.2f} us")
+    if time.ndim != 1 or time.size < 2:
+        raise MeasurementError("tail start time must be a 1-D array")
+    if not paths:
+        raise MeasurementError("no path to the tank")
     start = enable_at + first
-    if release >= start:
-        raise MeasurementError(f"the bypass releases {release * 1e6:.3f} us after the enable, at or after "
-                                     f"the first search window at {first * 1e6:.3f} us")
 
-    # The tank's error, from the gate's offset
-    error = hz_per_volt * (gate - operating_point)
+    def release_of(bypass, enabled, name):
+        """Time of a self-timed bypass's one release after its enable; it must be on at the enable."""
+        if float(np.interp(enabled, time, bypass)) < vdd / 2:
+            raise MeasurementError(f"the {name} bypass is off at its enable, where it must hold the filter")
+        falls = crossings(time, bypass, vdd / 2, "fall")
+        rises = crossings(time, bypass, vdd / 2, "rise")
+        falls = falls[falls > enabled]
+        rises = rises[rises > enabled]
+        if falls.size != 1 or rises.size:
+            raise MeasurementError(f"the {name} bypass fell {falls.size} and rose {rises.size} times after its "
+                                   "enable, one release expected")
+        return float(falls[0])
+
+    # Each bypass releases once, before the first search window, and its filter settles within the run
+    releases = {}
+    for name, (wave, enabled, pole_hz) in bypasses.items():
+        wave = np.asarray(wave, dtype=float)
+        if wave.shape != time.shape or not np.all(np.isfinite(wave)):
+            raise MeasurementError(f"the {name} bypass waveform must be finite and as long as the time")
+        if not (np.isfinite(pole_hz) and pole_hz > 0):
+            raise MeasurementError(f"the {name} filter's pole must be finite and positive")
+        release = release_of(wave, enabled, name)
+        tau = 1 / (2 * np.pi * pole_hz)
+        if release >= start:
+            raise MeasurementError(f"the {name} bypass releases {(release - enable_at) * 1e6:.3f} us after the "
+                                   f"oscillator's enable, at or after the first search window at "
+                                   f"{first * 1e6:.3f} us")
+        if time[-1] < release + time_constants * tau:
+            raise MeasurementError(f"the run ends {(time[-1] - release) * 1e6:.2f} us after the {name} release, "
+                                   f"under {time_constants} time constants of {tau * 1e6:.2f} us")
+        releases[name] = {"release_s": release - enabled, "tau_s": tau}
+
+    # The tank's error, summed over the paths with their signs
+    shares = {}
+    for name, (wave, final) in paths.items():
+        wave = np.asarray(wave, dtype=float)
+        if wave.shape != time.shape or not np.all(np.isfinite(wave)) or not np.isfinite(final):
+            raise MeasurementError(f"the {name} waveform and final value must be finite and as long as the time")
+        slope = pushing.get(name)
+        if slope is None or not np.isfinite(slope) or slope == 0:
+            raise MeasurementError(f"no tank pushing for the {name} path")
+        shares[name] = slope * (wave - final)
+    error = sum(shares.values())
     at_first = float(np.interp(start, time, error))
     inside = (time >= start) & (time <= min(start + span, time[-1]))
-    during = error[inside]
-    change = float(np.ptp(np.concatenate([[at_first], during])))
+    change = float(np.ptp(np.concatenate([[at_first], error[inside]])))
     far = np.abs(error) > quarter_hz
     late = time[far & (time > enable_at)]
     settle = float(late[-1] - enable_at) if late.size else 0.0
     if settle >= first:
         raise MeasurementError(f"the tank is outside the quarter count until {settle * 1e6:.3f} us after "
-                                     f"the enable, past the first search window at {first * 1e6:.3f} us")
-    return {"release_s": release - enable_at, "tau_s": tau, "error_hz": at_first, "change_hz": change,
-            "settle_s": settle, "end_offset_v": float(gate[-1] - operating_point)}
+                               f"the oscillator's enable, past the first search window at {first * 1e6:.3f} us")
+    return {"releases": releases, "error_hz": at_first, "change_hz": change, "settle_s": settle,
+            "shares_hz": {name: float(np.interp(start, time, share)) for name, share in shares.items()},
+            "end_hz": float(error[-1])}
