@@ -644,6 +644,245 @@ A tank window past the data at slow
   pause. A window now reads 126 tank periods (254 over the last two windows),
   one period short of what the window always holds.
 
+Tail gate leak at the hot crossing and the loads' bias filter
+--------------------------------------------------------------
+
+At ff, 1.14 V, 125 C the start-up rows failed (design review, V27). The
+enable pull-down on the tail gate leaked 3.9 to 4.4 nA into R1, which held
+the gate's operating point 2.29 mV under the bias diode, and the gate relaxed
+to it over R1 C1 only after the bypass's release: the tank lay 1.735 MHz off
+at the first search window and moved 1.671 MHz over the search and gain
+windows. The pull-down (M6) now sits on the bias diode, whose 2 kOhm turns
+a few nA into microvolts, and the bypass is on whenever the oscillator is
+disabled (bypass = not timer, with M43 holding the timer low), so the gate
+follows the grounded diode through it. When the cell is enabled, no device
+that is off has a voltage across it on the gate, and only the tail's own
+gate leaks into R1. This replaces the pull-down, the bypass's gate and the
+timer that the previous section describes.
+
+The timer's thin-oxide MOS capacitor (M42, about 400 um2) leaked 106 nA
+through M43 whenever the oscillator was disabled at that crossing. A 4.8 pF
+cap_cmim to ground (C20) replaces it, and the timer's resistor R20 is now
+600 um of rppd (272 to 342 kOhm over the corners and crossings), whose small
+temperature coefficient keeps the release 0.87 to 1.33 us after the enable.
+The release then comes at least 0.77 us before the first search window, at
+2.10 us.
+
+Disabled, the cell sinks the bias cell's whole output into M6, and the tank
+supply carries the tail's leakage. Operating points of the oscillator with
+its enable low and the bias cell on (hand runs on the working tree after
+commit fc01ec7, decks not kept):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Current into ibias (uA)
+     - Tank supply (uA)
+     - Diode (mV)
+   * - tt
+     - 51.6
+     - 0.037
+     - 3.2
+   * - slow
+     - 62.8
+     - 0.42
+     - 5.4
+   * - fast
+     - 47.7
+     - 0.023
+     - 2.5
+   * - ff, 1.14 V, 125 C
+     - 87.8
+     - 4.95
+     - 7.1
+   * - ss, 1.14 V, -40 C
+     - 32.4
+     - 0.0007
+     - 2.1
+
+The prescaler's clock-gate bias and tails and the output buffer's input
+bias and tail move the tank through the loads' input capacitance, and took
+their currents from the bias cell unfiltered (design review, V26). In the
+bias cell, M11 and M15, which feed ``ibias_prescaler`` and ``ibias_buffer``,
+now take their gate (``load_gate``) through R2, 1.2 MOhm of rhigh at tt,
+with C1, a 5 pF cap_cmim, to vdd. R2 is fed from ``load_diode``, which a copy
+of the core's right branch at twice its width (M16 with R4, into the diode
+M17) sets at the core's own gate voltage. A transmission gate (M40, M41)
+shorts R2 while the cell is disabled and until a timer like the
+oscillator's (R3, C2) releases it, 0.87 to 1.33 us after the enable. Only
+the gates of M11 and M15 leak into R2, which puts ``load_gate`` 0.04 to
+0.57 mV above ``load_diode``. The copy costs 15.7 to 42.9 uA of supply over
+the corners and crossings (25.1 uA at tt), and the filtered outputs give 0.4
+to 0.7% less than the others (``python3 benches/bias.py`` through
+``signoff sim signoff/clockgen.toml bias --corner C`` on commit aaf7f7b):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Filtered outputs (uA)
+     - Other outputs (uA)
+     - Start (ns)
+     - Load filter pole (kHz)
+   * - tt
+     - 50.28
+     - 50.54
+     - 322.5
+     - 24.98
+   * - slow
+     - 60.85
+     - 61.13
+     - 377.5
+     - 23.00
+   * - fast
+     - 46.48
+     - 46.78
+     - 259.5
+     - 31.53
+
+The start was 168.5, 215.5 and 132.5 ns at tt, slow and fast in the
+clean-clone CI run of commit e3d6eed. The filtered outputs now set it,
+because they follow the copy's gate through the bypass.
+
+The start-up figures now run the bias cell from its own enable, 162.5 ns (32
+periods of the fastest reference) ahead of the oscillator's, as the sequencer
+raises them. The tail gate and the prescaler's and buffer's bias pins move
+together, and the tank's error is the sum over the three paths of each
+offset from its final value times the tank's pushing for that path: per
+volt on the tail gate, and per ampere into each load's pin, from the
+oscillator bench's kicked runs with a DC step into each pin (``osc.pushing``).
+A path without a pushing figure stops the start-up. The final values come
+from the deck's DC solution with every enable high, and the load filter's
+pole from an AC run of the bias cell. ``python3 benches/model.py
+--startup-only`` runs this alone, on the lowest band that reaches 6.15 GHz at
+0.55 V; signoff runs it as the bench ``tail_start`` at the two
+crossings, for the rows ``startup_tank_error_ff_hot``,
+``startup_tank_drift_ff_hot``, ``startup_tank_error_ss_cold`` and
+``startup_tank_drift_ss_cold``.
+
+Figures of the start-up alone on commit aaf7f7b, at the corners by
+``python3 benches/model.py --startup-only --corner C`` and at the crossings
+by ``signoff sim signoff/clockgen.toml tail_start --corner C --at vdd=1.14
+--at temp=T``:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Band
+     - Tail pole (kHz)
+     - Load pole (kHz)
+     - Release (us)
+     - Tank per mV on the gate (MHz)
+     - Tank per uA, prescaler and buffer (MHz)
+     - Gate, prescaler and buffer at the first window (MHz)
+     - Error at the first window (MHz)
+     - Change over the windows (MHz)
+   * - tt
+     - 9
+     - 25.4
+     - 25.0
+     - 1.078
+     - -1.146
+     - -0.872, -0.440
+     - -0.225, +0.020, +0.013
+     - 0.1916
+     - 0.1594
+   * - slow
+     - 12
+     - 23.3
+     - 23.0
+     - 1.332
+     - -0.814
+     - -0.343, -0.268
+     - -0.151, -0.004, -0.020
+     - 0.1749
+     - 0.1404
+   * - fast
+     - 6
+     - 32.1
+     - 31.5
+     - 0.872
+     - -1.457
+     - -0.709, -0.508
+     - -0.314, +0.037, +0.028
+     - 0.2497
+     - 0.2237
+   * - ff, 1.14 V, 125 C
+     - 8
+     - 46.6
+     - 46.0
+     - 0.919
+     - -0.815
+     - -0.190, -0.150
+     - -0.518, -0.003, -0.016
+     - 0.5374
+     - 0.5171
+   * - ss, 1.14 V, -40 C
+     - 10
+     - 16.0
+     - 15.7
+     - 1.265
+     - +0.185
+     - -1.709, -0.699
+     - +0.016, +0.050, +0.022
+     - 0.0889
+     - 0.0593
+
+The tail gate's share at ff, 1.14 V, 125 C is the tail's own gate leakage:
+the gate sits 0.74 mV under the diode there, against 0.03 to 0.16 mV at the
+other corners and crossings. The loads' shares stay under 0.06 MHz, because
+the bypass holds ``load_gate`` on ``load_diode`` until the release and the
+gates' leakage moves it by under 0.6 mV after it.
+
+The ``tail_start`` bench took 39 and 42 s of CPU at the two crossings: about
+12 s for the band search, 20 s for the pushing runs, 2.9 to 3.3 s for the
+tail start and 0.3 s for the load filter's AC run. Without the band search
+the same part of the model bench's start-up takes 23 to 26 s a corner (the
+pushing runs 19 to 22 s, the tail start 3.5 to 3.7 s), where the two kicked
+runs and the tail start took 14 to 15 s before, and the loop bench's fit runs
+it too.
+
+The tail start's largest step is 20 ns, where it was 5 ns. At tt the start-up
+gave 0.1916 and 0.1594 MHz at 20 ns and 0.1932 and 0.1608 MHz at 5 ns (hand
+runs on the working tree after commit fc01ec7), in 3.4 s of CPU against
+about 10.
+
+A pull-down on the diode left the tail on at the hot crossing
+  With M6 moved onto the diode at its old 1 um, the bias cell's 88 uA held
+  the diode at 82 mV at ff, 1.14 V, 125 C, where the 96 um tail leaked
+  24.8 uA (operating point, hand run on the working tree after commit
+  fc01ec7). M6 is now 10 um, which holds the diode at 7 mV and the tail's
+  leakage under 5 uA.
+
+The load filter's capacitor slowed the bias core's start
+  With R2 and C1 fed from the core's gate itself, the bypass hung C1 on a
+  node that approaches its operating point from above with little spare
+  current. The bias bench's start took 1210 ns at tt with 600 kOhm into
+  10 pF, and 878 ns at tt and 1198 ns at slow with 1.2 MOhm into 5 pF, against
+  the 1000 ns of ``bias_start``. A smaller capacitor behind a larger resistor
+  was not an option, because at a given pole both the gates' leakage through
+  R2 and the resistor's own noise above the pole grow with the resistor.
+  A first copy branch, one NMOS mirroring M1 at four times its width, gave
+  the filtered outputs 1.8% more than the others at tt, 7% more at fast and
+  3% less at slow, because its drain sat far from M1's. The copy of M2 and R1 holds its drain
+  at the core's gate voltage. (Hand runs of the bias bench on the working
+  tree after commit fc01ec7.)
+
+The rhigh timer spread over the crossings
+  The timer's 100 um of rhigh released the bypass 0.63 us after the enable
+  at ff, 1.14 V, 125 C and 1.79 us at ss, 1.14 V, -40 C, 0.31 us before the
+  first search window, because rhigh's resistance rises steeply in the cold.
+  600 um of rppd with the same 4.8 pF gives 0.87 to 1.33 us (hand runs of
+  the cell with a 50 uA bias, working tree after commit fc01ec7, decks not
+  kept).
+
+The tail start ended too soon at ss, 1.14 V, -40 C
+  The gate filter's pole is 16.0 kHz there (10.0 us), and the 30 us tail
+  start ended 28 us after the release, under the three time constants that
+  the figures require, so the start-up stopped. The run now lasts 35 us.
+
 Model and logic
 ---------------
 
