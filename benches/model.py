@@ -101,6 +101,9 @@ TAIL_STEP = 1e-9
 TAIL_MAX_STEP = 20e-9
 TAIL_DAMPING = "rppd w=10u l=1u b=0 m=1"
 TAIL_TIME_CONSTANTS = 3
+# Band of the start-up run alone. A search for the band at the target took 12 s of CPU a run and
+# chose band 8 at ff, 1.14 V, 125 C and band 10 at ss, 1.14 V, -40 C (design notes).
+STARTUP_BAND = 10
 # Paths to the tank in the start-up, each with the figure of the oscillator bench's pushing for it
 PUSHING_FIGURES = {"gate": "gate_hz_per_v", "prescaler": "prescaler_hz_per_a", "buffer": "buffer_hz_per_a"}
 # The loop's quarter count: a sixteenth of the counter's unit is fref / 32, so a quarter is fref / 128
@@ -814,12 +817,11 @@ def startup_values(ctx, cells, tank_hz, band):
 
 
 def startup_only(ctx):
-    """The start-up rows' figures alone, on the band that the target frequency brackets from above."""
+    """The start-up rows' figures alone, on STARTUP_BAND."""
     cells = osc.cell_names(ctx.netlist)
     osc.require(cells)
-    band = max(bracketing_bands(ctx, cells, N_DIV * DIVIDER_FREF))
-    log(f"model: start-up alone on band {band}")
-    _, startup = tail_start_values(ctx, cells, band, ctx.folder / "startup")
+    log(f"model: start-up alone on band {STARTUP_BAND}")
+    _, startup = tail_start_values(ctx, cells, STARTUP_BAND, ctx.folder / "startup")
     return startup
 
 
