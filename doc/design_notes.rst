@@ -755,13 +755,18 @@ oscillator bench's kicked runs with a DC step into each pin (``osc.pushing``).
 A path without a pushing figure stops the start-up. The final values come
 from the deck's DC solution with every enable high, and the load filter's
 pole from an AC run of the bias cell. ``python3 benches/model.py
---startup-only`` runs this alone, on the lowest band that reaches 6.15 GHz at
-0.55 V; signoff runs it as the bench ``tail_start`` at the two
-crossings, for the rows ``startup_tank_error_ff_hot``,
+--startup-only`` runs this alone, on band 10; signoff runs it as the bench
+``tail_start`` at the two crossings, for the rows ``startup_tank_error_ff_hot``,
 ``startup_tank_drift_ff_hot``, ``startup_tank_error_ss_cold`` and
-``startup_tank_drift_ss_cold``.
+``startup_tank_drift_ss_cold``. A search for the band that reaches 6.15 GHz at
+0.55 V chose band 8 at ff, 1.14 V, 125 C and band 10 at ss, 1.14 V, -40 C, for
+12 s of CPU a run (commit aaf7f7b). On band 8 the ff, 1.14 V, 125 C crossing
+gave 0.5374 and 0.5171 MHz, with the tank at -0.815 MHz/mV on the gate. At
+tt the tank moved -1.101 MHz/mV on the gate in band 8 (the whole start-up of
+the model bench, hand run on commit 3cc0adc), -1.146 in band 9 (commit
+aaf7f7b) and -1.206 in band 10 (commit 90e0577).
 
-Figures of the start-up alone on commit aaf7f7b, at the corners by
+Figures of the start-up alone on band 10, commit 90e0577, at the corners by
 ``python3 benches/model.py --startup-only --corner C`` and at the crossings
 by ``signoff sim signoff/clockgen.toml tail_start --corner C --at vdd=1.14
 --at temp=T``:
@@ -770,7 +775,6 @@ by ``signoff sim signoff/clockgen.toml tail_start --corner C --at vdd=1.14
    :header-rows: 1
 
    * - Corner
-     - Band
      - Tail pole (kHz)
      - Load pole (kHz)
      - Release (us)
@@ -780,47 +784,42 @@ by ``signoff sim signoff/clockgen.toml tail_start --corner C --at vdd=1.14
      - Error at the first window (MHz)
      - Change over the windows (MHz)
    * - tt
-     - 9
      - 25.4
      - 25.0
      - 1.078
-     - -1.146
-     - -0.872, -0.440
-     - -0.225, +0.020, +0.013
-     - 0.1916
-     - 0.1594
+     - -1.206
+     - -0.937, -0.448
+     - -0.236, +0.022, +0.013
+     - 0.2017
+     - 0.1678
    * - slow
-     - 12
      - 23.3
      - 23.0
      - 1.332
-     - -0.814
-     - -0.343, -0.268
-     - -0.151, -0.004, -0.020
-     - 0.1749
-     - 0.1404
+     - -0.741
+     - -0.290, -0.254
+     - -0.137, -0.004, -0.019
+     - 0.1595
+     - 0.1281
    * - fast
-     - 6
      - 32.1
      - 31.5
      - 0.872
-     - -1.457
-     - -0.709, -0.508
-     - -0.314, +0.037, +0.028
-     - 0.2497
-     - 0.2237
+     - -1.746
+     - -0.808, -0.532
+     - -0.377, +0.042, +0.029
+     - 0.3056
+     - 0.2737
    * - ff, 1.14 V, 125 C
-     - 8
      - 46.6
      - 46.0
      - 0.919
-     - -0.815
-     - -0.190, -0.150
-     - -0.518, -0.003, -0.016
-     - 0.5374
-     - 0.5171
+     - -0.847
+     - -0.198, -0.152
+     - -0.538, -0.003, -0.016
+     - 0.5579
+     - 0.5368
    * - ss, 1.14 V, -40 C
-     - 10
      - 16.0
      - 15.7
      - 1.265
@@ -836,13 +835,12 @@ other corners and crossings. The loads' shares stay under 0.06 MHz, because
 the bypass holds ``load_gate`` on ``load_diode`` until the release and the
 gates' leakage moves it by under 0.6 mV after it.
 
-The ``tail_start`` bench took 39 and 42 s of CPU at the two crossings: about
-12 s for the band search, 20 s for the pushing runs, 2.9 to 3.3 s for the
-tail start and 0.3 s for the load filter's AC run. Without the band search
-the same part of the model bench's start-up takes 23 to 26 s a corner (the
-pushing runs 19 to 22 s, the tail start 3.5 to 3.7 s), where the two kicked
-runs and the tail start took 14 to 15 s before, and the loop bench's fit runs
-it too.
+The ``tail_start`` bench took 24 and 23 s of CPU at the two crossings: 18 to
+20 s for the pushing runs, 3.2 to 3.9 s for the tail start and 0.2 to 0.3 s
+for the load filter's AC run. The same part of the model bench's start-up
+takes 23 to 26 s a corner (the pushing runs 19 to 23 s, the tail start 3.1 to
+3.2 s), where the two kicked runs and the tail start took 14 to 15 s before,
+and the loop bench's fit runs it too.
 
 The tail start's largest step is 20 ns, where it was 5 ns. At tt the start-up
 gave 0.1916 and 0.1594 MHz at 20 ns and 0.1932 and 0.1608 MHz at 5 ns (hand
