@@ -135,7 +135,7 @@ T {1.2 MOhm of rhigh at tt: with C1 a pole of 15.7 to 46.0 kHz over the corners 
 C {sg13g2_pr/cap_cmim.sym} 1500 500 0 0 {name=C1 model=cap_cmim w=57.7e-6 l=57.7e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 1500 470 0 0 {name=l102 lab=load_gate}
 C {lab_pin.sym} 1500 530 0 0 {name=l103 lab=vdd}
-T {5 pF MIM to vdd, so that supply steps reach both ends of the mirrors' gate-source voltage; it does not leak. Only M11's and M15's gates leak into R2, which puts load_gate 0.04 to 0.57 mV above load_diode} 1530 510 0 0 0.2 0.2 {}
+T {5 pF MIM to vdd, so that supply steps reach both ends of the mirrors' gate-source voltage; it does not leak. Only M11's and M15's gates leak into R2, which puts load_gate 0.04 to 0.36 mV above load_diode (hand runs on the working tree after commit 44a722a)} 1530 510 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1800 500 0 0 {name=M40 l=0.13u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1820 470 0 0 {name=l104 lab=load_diode}
 C {lab_pin.sym} 1780 500 0 0 {name=l105 lab=filter_bypass}
@@ -146,8 +146,8 @@ C {sg13g2_pr/sg13_lv_pmos.sym} 2100 500 0 0 {name=M41 l=0.13u w=4u ng=1 m=1 mode
 C {lab_pin.sym} 2120 470 0 0 {name=l108 lab=load_gate}
 C {lab_pin.sym} 2080 500 0 0 {name=l109 lab=filter_bypass_b}
 C {lab_pin.sym} 2120 530 0 0 {name=l110 lab=load_diode}
-C {lab_pin.sym} 2120 500 0 0 {name=l111 lab=vdd}
-T {p side, its well on vdd, because load_gate starts at vdd above load_diode and a well on load_diode would forward-bias} 2140 510 0 0 0.2 0.2 {}
+C {lab_pin.sym} 2120 500 0 0 {name=l111 lab=load_diode}
+T {p side, its well on load_diode, so that once released its drain has no voltage to the well. With the well on vdd it leaked 0.3 nA into R2 at ff, 1.14 V, 125 C. Its channel keeps load_gate within 0.24 V above load_diode from a zero state, under the well diode's turn-on (hand runs on the working tree after commit 44a722a)} 2140 510 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 1200 800 0 0 {name=R3 w=0.5e-6 l=600e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 1200 770 0 0 {name=l112 lab=enable}
 C {lab_pin.sym} 1200 830 0 0 {name=l113 lab=filter_timer}
