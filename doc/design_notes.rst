@@ -710,12 +710,14 @@ with C1, a 5 pF cap_cmim, to vdd. R2 is fed from ``load_diode``, which a copy
 of the core's right branch at twice its width (M16 with R4, into the diode
 M17) sets at the core's own gate voltage. A transmission gate (M40, M41)
 shorts R2 while the cell is disabled and until a timer like the
-oscillator's (R3, C2) releases it, 0.87 to 1.33 us after the enable. Only
-the gates of M11 and M15 leak into R2, which puts ``load_gate`` 0.04 to
-0.57 mV above ``load_diode``. The copy costs 15.7 to 42.9 uA of supply over
-the corners and crossings (25.1 uA at tt), and the filtered outputs give 0.4
-to 0.7% less than the others (``python3 benches/bias.py`` through
-``signoff sim signoff/clockgen.toml bias --corner C`` on commit aaf7f7b):
+oscillator's (R3, C2) releases it, 0.87 to 1.33 us after the enable. The
+p side's well is on ``load_diode``, as the oscillator's is on its diode, and
+only the gates of M11 and M15 leak into R2, which puts ``load_gate`` 0.04 to
+0.36 mV above ``load_diode`` (hand runs on the working tree after commit
+44a722a). The copy costs 15.7 to 42.9 uA of supply over the corners and
+crossings (25.1 uA at tt), and the filtered outputs give 0.5 to 0.7% less
+than the others (``python3 benches/bias.py`` through
+``signoff sim signoff/clockgen.toml bias --corner C`` on commit 8dd5aee):
 
 .. list-table::
    :header-rows: 1
@@ -726,24 +728,24 @@ to 0.7% less than the others (``python3 benches/bias.py`` through
      - Start (ns)
      - Load filter pole (kHz)
    * - tt
-     - 50.28
+     - 50.26
      - 50.54
-     - 322.5
+     - 310.5
      - 24.98
    * - slow
      - 60.85
      - 61.13
-     - 377.5
-     - 23.00
+     - 362.5
+     - 23.03
    * - fast
-     - 46.48
+     - 46.45
      - 46.78
-     - 259.5
+     - 254.5
      - 31.53
 
 The start was 168.5, 215.5 and 132.5 ns at tt, slow and fast in the
 clean-clone CI run of commit e3d6eed. The filtered outputs now set it,
-because they follow the copy's gate through the bypass.
+because they follow the copy's diode through the bypass.
 
 The start-up figures now run the bias cell from its own enable, 162.5 ns (32
 periods of the fastest reference) ahead of the oscillator's, as the sequencer
@@ -766,7 +768,7 @@ tt the tank moved -1.101 MHz/mV on the gate in band 8 (the whole start-up of
 the model bench, hand run on commit 3cc0adc), -1.146 in band 9 (commit
 aaf7f7b) and -1.206 in band 10 (commit 90e0577).
 
-Figures of the start-up alone on band 10, commit 90e0577, at the corners by
+Figures of the start-up alone on band 10, commit 8dd5aee, at the corners by
 ``python3 benches/model.py --startup-only --corner C`` and at the crossings
 by ``signoff sim signoff/clockgen.toml tail_start --corner C --at vdd=1.14
 --at temp=T``:
@@ -788,59 +790,60 @@ by ``signoff sim signoff/clockgen.toml tail_start --corner C --at vdd=1.14
      - 25.0
      - 1.078
      - -1.206
-     - -0.937, -0.448
-     - -0.236, +0.022, +0.013
-     - 0.2017
-     - 0.1678
+     - -0.938, -0.448
+     - -0.236, +0.027, +0.016
+     - 0.1933
+     - 0.1609
    * - slow
      - 23.3
      - 23.0
      - 1.332
      - -0.741
-     - -0.290, -0.254
-     - -0.137, -0.004, -0.019
-     - 0.1595
-     - 0.1281
+     - -0.289, -0.253
+     - -0.137, +0.001, +0.005
+     - 0.1308
+     - 0.1052
    * - fast
      - 32.1
      - 31.5
      - 0.872
      - -1.746
      - -0.808, -0.532
-     - -0.377, +0.042, +0.029
-     - 0.3056
-     - 0.2737
+     - -0.377, +0.051, +0.036
+     - 0.2902
+     - 0.2600
    * - ff, 1.14 V, 125 C
      - 46.6
-     - 46.0
+     - 46.1
      - 0.919
      - -0.847
-     - -0.198, -0.152
-     - -0.538, -0.003, -0.016
-     - 0.5579
-     - 0.5368
+     - -0.197, -0.152
+     - -0.538, -0.001, -0.006
+     - 0.5453
+     - 0.5248
    * - ss, 1.14 V, -40 C
      - 16.0
      - 15.7
      - 1.265
      - +0.185
      - -1.709, -0.699
-     - +0.016, +0.050, +0.022
-     - 0.0889
-     - 0.0593
+     - +0.016, +0.047, +0.021
+     - 0.0850
+     - 0.0567
 
 The tail gate's share at ff, 1.14 V, 125 C is the tail's own gate leakage:
 the gate sits 0.74 mV under the diode there, against 0.03 to 0.16 mV at the
-other corners and crossings. The loads' shares stay under 0.06 MHz, because
+other corners and crossings (operating points, hand runs on the working tree
+after commit fc01ec7). The loads' shares stay under 0.06 MHz, because
 the bypass holds ``load_gate`` on ``load_diode`` until the release and the
-gates' leakage moves it by under 0.6 mV after it.
+gates' leakage moves it by under 0.4 mV after it.
 
-The ``tail_start`` bench took 24 and 23 s of CPU at the two crossings: 18 to
-20 s for the pushing runs, 3.2 to 3.9 s for the tail start and 0.2 to 0.3 s
-for the load filter's AC run. The same part of the model bench's start-up
-takes 23 to 26 s a corner (the pushing runs 19 to 23 s, the tail start 3.1 to
-3.2 s), where the two kicked runs and the tail start took 14 to 15 s before,
-and the loop bench's fit runs it too.
+The ``tail_start`` bench took 25 s of CPU at each crossing: 20 s for the
+pushing runs, 3.6 s for the tail start and 0.4 s for the load filter's AC
+run. The same part of the model bench's start-up takes 24 to 27 s a corner
+(the pushing runs 21 to 23 s, the tail start 3.2 to 3.5 s), where the two
+kicked runs and the tail start took 14 to 15 s before, and the loop bench's
+fit runs it too.
 
 The tail start's largest step is 20 ns, where it was 5 ns. At tt the start-up
 gave 0.1916 and 0.1594 MHz at 20 ns and 0.1932 and 0.1608 MHz at 5 ns (hand
@@ -864,9 +867,17 @@ The load filter's capacitor slowed the bias core's start
   R2 and the resistor's own noise above the pole grow with the resistor.
   A first copy branch, one NMOS mirroring M1 at four times its width, gave
   the filtered outputs 1.8% more than the others at tt, 7% more at fast and
-  3% less at slow, because its drain sat far from M1's. The copy of M2 and R1 holds its drain
-  at the core's gate voltage. (Hand runs of the bias bench on the working
-  tree after commit fc01ec7.)
+  3% less at slow, because its drain sat far from M1's. The copy of M2 and
+  R1 holds its drain at the core's gate voltage. (Hand runs of the bias
+  bench on the working tree after commit fc01ec7.)
+
+The load filter's p-side bypass leaked from its well
+  With the p-side bypass's well on vdd, its drain on ``load_gate`` sat 0.6 V
+  under the well and leaked 0.3 nA into R2 at ff, 1.14 V, 125 C, which put
+  ``load_gate`` 0.57 mV above ``load_diode`` where the gates alone give
+  0.36 mV. The well is now on ``load_diode``. From a zero state its channel
+  keeps ``load_gate`` within 0.24 V above ``load_diode``, under the well
+  diode's turn-on (hand runs on the working tree after commit 44a722a).
 
 The rhigh timer spread over the crossings
   The timer's 100 um of rhigh released the bypass 0.63 us after the enable
