@@ -131,7 +131,7 @@ T {Load bias filter for the prescaler and output buffer mirrors} 1200 300 0 0 0.
 C {sg13g2_pr/rhigh.sym} 1200 500 0 0 {name=R2 w=0.5e-6 l=370e-6 model=rhigh body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 1200 470 0 0 {name=l100 lab=load_diode}
 C {lab_pin.sym} 1200 530 0 0 {name=l101 lab=load_gate}
-T {1.2 MOhm of rhigh at tt: with C1 a pole of 15.7 to 46.0 kHz over the corners and crossings (25.0 at tt, bias bench's AC run and the start-up's, hand runs on the working tree after commit fc01ec7), far under the loop's 2.4 MHz} 1230 510 0 0 0.2 0.2 {}
+T {1.2 MOhm of rhigh at tt: with C1 a pole of 15.7 to 46.1 kHz over the corners and crossings (25.0 at tt, AC runs of the bias and tail_start benches on commit 8dd5aee), far under the loop's 2.4 MHz} 1230 510 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 1500 500 0 0 {name=C1 model=cap_cmim w=57.7e-6 l=57.7e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 1500 470 0 0 {name=l102 lab=load_gate}
 C {lab_pin.sym} 1500 530 0 0 {name=l103 lab=vdd}
