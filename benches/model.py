@@ -723,11 +723,8 @@ def path_pushing(ctx, cells, band, vctrl, folder):
     A path that the runs give no figure for is passed on as None, which the
     start-up figures refuse.
     """
-    measure_pushing = getattr(osc, "pushing", None)
-    if measure_pushing is None:
-        raise edges.MeasurementError("the oscillator bench has no pushing per bias pin")
     includes = [ctx.header_path.resolve(), ctx.netlist_path.resolve()]
-    figures = measure_pushing(includes, cells, ctx.vdd, band, vctrl, folder)
+    figures = osc.pushing(includes, cells, ctx.vdd, band, vctrl, folder)
     return {path: figures.get(name) for path, name in PUSHING_FIGURES.items()}, figures
 
 
