@@ -77,6 +77,21 @@ TANK_CELL = "xvco"
 COIL_CELL = "xcoil"
 BIAS_CELL = "xbias"
 
+# Paths from the shared bias cell into the tank. Each is sensed at the node that its pushing is read
+# on: the tail gate, and the prescaler's and buffer's bias nodes, with each load's instance and pin.
+PATHS = ("gate", "prescaler", "buffer")
+LOADS = {"prescaler": ("xprescaler", "prescaler", "ibias"), "buffer": ("xbuffer", "outbuf", "ibias")}
+
+# Input gates of each load, and the sensed node that moves both of them at DC
+INPUTS = {"prescaler": (("xprescaler.gate_p", "xprescaler.gate_n"), "ibias_prescaler"),
+          "buffer": (("xbuffer.gp", "xbuffer.gn"), "xbuffer.cm")}
+INPUT_SIDES = ("_p", "_n")
+SUPPLIES = {"vdd", "vss", "0"}
+
+# Figures that the benches print, the first the row's
+PRINTED = ("jitter_ps", "jitter_osc_ps", "jitter_tail_ps", "jitter_prescaler_bias_ps", "jitter_buffer_bias_ps",
+           "jitter_bias_paths_ps", "jitter_pump_ps", "jitter_filter_ps")
+
 # Sources in the deck for the pump and filter runs
 BIAS_SINKS = ("ibias_vco", "ibias_prescaler", "ibias_divider", "ibias_converter", "ibias_buffer")
 
@@ -418,17 +433,9 @@ def tank_groups(netlist):
     cap_cmim couples to a tank node.
     """
     devices = subcircuit_devices(netlist, "vco")
-    pair = [item for item in devices.values() if item["nets"][:1] and item["nets"][0] in ("outp", "outn")
-            and item["model"].startswith("sg13_lv_nmos")]
-    if len(pair) != 2 or pair[0]["nets"][2] != pair[1]["nets"][2]:
-        raise ngspice.SimulationError("the vco cell has no cross-coupled pair on one tail")
-    tail = pair[0]["nets"][2]
-    sources = [name for name, item in devices.items() if item["model"].startswith("sg13_lv_nmos")
-               and item["nets"][0] == tail]
-    if len(sources) != 1:
-        raise ngspice.SimulationError(f"the vco cell has {len(sources)} tail devices on {tail}")
+    tail, source = tail_device(devices)
     stop = {"vdd", "vss", tail, "outp", "outn", "vctrl"}
-    path, nets = set(sources), {devices[sources[0]]["nets"][1]}
+    path, nets = {source}, {devices[source]["nets"][1]}
     while True:
         reached = {name for name, item in devices.items() if name not in path and set(item["nets"]) & nets}
         if not reached:
@@ -441,6 +448,95 @@ def tank_groups(netlist):
     if not bank:
         raise ngspice.SimulationError("the vco cell has no bank resistor on a coupled net")
     return path, bank
+
+
+def tail_device(devices):
+    """The net under the oscillator's cross-coupled pair and the one device that sinks it."""
+    pair = [item for item in devices.values() if item["nets"][:1] and item["nets"][0] in ("outp", "outn")
+            and item["model"].startswith("sg13_lv_nmos")]
+    if len(pair) != 2 or pair[0]["nets"][2] != pair[1]["nets"][2]:
+        raise ngspice.SimulationError("the vco cell has no cross-coupled pair on one tail")
+    tail = pair[0]["nets"][2]
+    sources = [name for name, item in devices.items() if item["model"].startswith("sg13_lv_nmos")
+               and item["nets"][0] == tail]
+    if len(sources) != 1:
+        raise ngspice.SimulationError(f"the vco cell has {len(sources)} tail devices on {tail}")
+    return tail, sources[0]
+
+
+def conducting_ends(item):
+    """The two nets between which a device carries DC current: a MOS's drain and source, a resistor's ends."""
+    nets, model = item["nets"], item["model"]
+    if ("nmos" in model or "pmos" in model) and len(nets) >= 3:
+        return nets[0], nets[2]
+    if model in ("rppd", "rhigh", "rsil") and len(nets) >= 2:
+        return nets[0], nets[1]
+    return None
+
+
+def dc_paths(ends, start):
+    """Devices and nets on a DC path from the start nets to a supply, through the conducting ends given.
+
+    A branch to a net that nothing else conducts from (a gate's bias
+    resistor) is no part of it.
+    """
+    nets, grown = set(start), True
+    while grown:
+        reached = {net for pair in ends.values() if set(pair) & nets for net in pair} - SUPPLIES
+        grown = not reached <= nets
+        nets |= reached
+
+    # Drop the dead ends, one layer at a time
+    while True:
+        kept = {name for name, pair in ends.items() if set(pair) <= nets | SUPPLIES}
+        dead = {net for net in nets - set(start) if sum(net in ends[name] for name in kept) < 2}
+        if not dead:
+            return kept, nets
+        nets -= dead
+
+
+def bias_path(netlist, cell, pin, sensed):
+    """Devices of a load that set its bias pin and sensed nodes, by instance name.
+
+    These are the devices on a DC path from the pin or a sensed node to a
+    supply, through drains, sources and resistors, and in turn those on such
+    a path from each net that gates one of them: the load's diode, the
+    devices between the pin and its sensed nodes, and the chain that biases
+    them. Each sensed node must lie on a path.
+    """
+    devices = subcircuit_devices(netlist, cell)
+    ends = {name: conducting_ends(item) for name, item in devices.items()}
+    ends = {name: pair for name, pair in ends.items() if pair and pair[0] != pair[1]}
+    found, nets, start = set(), set(), {pin, *sensed}
+    while start:
+        kept, reached = dc_paths(ends, start)
+        found |= kept
+        nets |= reached
+        start = {devices[name]["nets"][1] for name in kept
+                 if "mos" in devices[name]["model"]} - nets - SUPPLIES
+    missing = [node for node in sensed if node not in nets]
+    if missing:
+        raise ngspice.SimulationError(f"the {cell} cell's nodes {', '.join(missing)} lie on no path from {pin}")
+    return found
+
+
+def carried_devices(netlist):
+    """Devices whose noise the bias paths carry, by deck instance (None for every device of one).
+
+    These are the bias cell's, the oscillator's tail path short of its tail
+    device, and each load's bias path.
+    """
+    devices = subcircuit_devices(netlist, "vco")
+    path, _ = tank_groups(netlist)
+    carried = {BIAS_CELL: None, TANK_CELL: path - {tail_device(devices)[1]}}
+    for load, (instance, cell, pin) in LOADS.items():
+        inside = [node[len(instance) + 1:] for node in osc.PUSH_NODES[load] if node.startswith(f"{instance}.")]
+        carried[instance] = bias_path(netlist, cell, pin, inside)
+    return carried
+
+
+def is_carried(device, carried):
+    return any(in_cell(device, instance, names) for instance, names in carried.items())
 
 
 def in_cell(device, cell, names=None):
@@ -557,15 +653,17 @@ def cycle_means(points, runs, devices):
     return means
 
 
-def oscillator_noise(ctx, cells, band, vctrl, points, folder):
+def oscillator_noise(ctx, cells, band, vctrl, points, folder, carried=None):
     """Drift-rate density of the tank (1/Hz) at every offset, by part.
 
     The white part is the mean of the weighted density at the carrier less
     each device's own squared mean over the cycle there, since the ISF's
     mean takes each device's noise at the offset instead. The low part adds
     each device's squared mean at the offset, every generator but the coil's
-    and the bank resistors'. The tail part is the share of the low part
-    that the bias cell and the oscillator's tail path bring.
+    and the bank resistors' and those that the bias paths carry (carried, by
+    deck instance). The tail part is this run's reading of the bias cell and
+    the oscillator's tail path, and the carried part its reading of the
+    carried devices, both for comparison.
     """
     folder.mkdir(parents=True, exist_ok=True)
     for stale in folder.glob("*.raw"):
@@ -594,25 +692,136 @@ def oscillator_noise(ctx, cells, band, vctrl, points, folder):
     means = cycle_means(points, [run[0] for run in low], kept)
     flicker_means = cycle_means(points, [run[1] for run in low], kept)
     shares = {device: mean ** 2 for device, mean in means.items()}
-    level = np.sum(list(shares.values()), axis=0)
-    flicker = np.sum([mean ** 2 for mean in flicker_means.values()], axis=0)
-    tail = np.sum([share for device, share in shares.items()
-                   if in_cell(device, BIAS_CELL) or in_cell(device, TANK_CELL, tail_devices)], axis=0)
+    held = {device for device in kept if not (carried and is_carried(device, carried))}
+    if not held:
+        raise MeasurementError("the bias paths carry every generator of the held tank")
+    level = np.sum([shares[device] for device in held], axis=0)
+    flicker = np.sum([flicker_means[device] ** 2 for device in held], axis=0)
+    empty = np.zeros(OFFSETS.size)
+    tail_group = {device for device in kept
+                  if in_cell(device, BIAS_CELL) or in_cell(device, TANK_CELL, tail_devices)}
+    tail = np.sum([shares[device] for device in tail_group] + [empty], axis=0)
+    carried_level = np.sum([shares[device] for device in kept - held] + [empty], axis=0)
     if not np.all(level > 0):
         raise MeasurementError("the tank's noise below the carrier came out at zero")
 
-    # Name the leading devices at 100 kHz, below the tail filter's pole, and the pushing the ISF gives for the first
+    # Name the leading devices at 100 kHz, below the tail filter's pole, and the tail pushing that the ISF
+    # gives for the leading device of the tail path
     at = int(np.argmin(np.abs(OFFSETS - 1e5)))
-    top = sorted(shares, key=lambda device: shares[device][at], reverse=True)[:3]
-    weighted, into_p, into_n = (run[0] for run in low)
-    _, agree = signed_terms(points["isf_p"], points["isf_n"], into_p.get(top[0]), into_n.get(top[0]),
-                            weighted.get(top[0]))
-    current = np.mean(np.sqrt(into_p[top[0]][:, at]) + np.sqrt(into_n[top[0]][:, at]))
-    pushing_isf = CARRIER * abs(means[top[0]][at]) / current if agree and current > 0 else None
-    return {"white": white_level, "low": level, "flicker": flicker, "tail": tail,
+    top = sorted(held, key=lambda device: shares[device][at], reverse=True)[:3]
+    pushing_isf = None
+    if tail_group:
+        leader = max(tail_group, key=lambda device: shares[device][at])
+        weighted, into_p, into_n = (run[0] for run in low)
+        _, agree = signed_terms(points["isf_p"], points["isf_n"], into_p[leader], into_n[leader], weighted[leader])
+        current = np.mean(np.sqrt(into_p[leader][:, at]) + np.sqrt(into_n[leader][:, at]))
+        pushing_isf = CARRIER * abs(means[leader][at]) / current if agree and current > 0 else None
+    return {"white": white_level, "low": level, "flicker": flicker, "tail": tail, "carried": carried_level,
             "white_dc_share": dc_share / float(np.mean(weighted_total)),
             "top": {device: float(shares[device][at] / level[at]) for device in top},
-            "left_out": sorted(left_out), "pushing_isf": pushing_isf}
+            "left_out": sorted(left_out), "carried_out": len(kept - held), "pushing_isf": pushing_isf}
+
+
+# Bias noise through every path into the tank
+
+def bias_paths_deck(ctx, cells, band, vctrl, gains):
+    """Bias noise into the held tank as the tank's fractional frequency, through every path and each alone.
+
+    Sources in series add each sensed node times its pushing per volt over
+    the carrier (gains, by path and node), so that each generator reaches
+    the output through every path with its sign before it is squared. Four
+    more runs read the loads' input gates for the generators that no path
+    carries.
+    """
+    lines = ["* bias noise through every path into the held tank",
+             *tank_lines(ctx, cells, band, vctrl, filtered=False),
+             f"vhold_p outp 0 dc {ctx.vdd} ac 1",
+             f"vhold_n outn 0 dc {ctx.vdd}"]
+    previous, names = "0", {}
+    for path in PATHS:
+        for index, node in enumerate(osc.PUSH_NODES[path]):
+            names[path, node] = f"esense_{path}{index}"
+            lines.append(f"{names[path, node]} sense_{path}{index} {previous} {node} 0 {gains[path][node]:.6e}")
+            previous = f"sense_{path}{index}"
+    lines += ["* SPARSE is the solver here, because KLU breaks .noise",
+              ".control",
+              "set filetype=ascii"]
+    for run in ("paths", *PATHS):
+        lines += [f"alter {name} gain={gains[path][node] if run in ('paths', path) else 0.0:.6e}"
+                  for (path, node), name in names.items()]
+        lines += [f"noise v({previous}) vhold_p {sweep_text()} 1",
+                  "setplot noise1",
+                  f"write {run}.raw all",
+                  "destroy all"]
+    for load, (nodes, _) in INPUTS.items():
+        for side, node in zip(INPUT_SIDES, nodes):
+            lines += [f"noise v({node}) vhold_p {sweep_text()} 1",
+                      "setplot noise1",
+                      f"write {load}{side}.raw all",
+                      "destroy all"]
+    lines += [".endc", ".end", ""]
+    return "\n".join(lines)
+
+
+def bias_paths(ctx, cells, band, vctrl, folder):
+    """Drift-rate density (1/Hz) that the bias paths bring to the tank, together and each alone.
+
+    Only the carried devices count here, and the held-tank run drops them,
+    so no device is counted twice. The loads' generators that no path
+    carries are bounded from their noise on the input gates, each side at
+    half the pushing per volt that moving both takes, and left out of the
+    estimate.
+    """
+    folder.mkdir(parents=True, exist_ok=True)
+    includes = [ctx.header_path.resolve(), ctx.netlist_path.resolve()]
+    push = osc.pushing(includes, cells, ctx.vdd, band, vctrl, folder / "push")
+    slopes = push.get("hz_per_v", {})
+    missing = [node for path in PATHS for node in osc.PUSH_NODES[path]
+               if not (np.isfinite(slopes.get(node, np.nan)) and slopes[node] != 0)]
+    if missing:
+        raise MeasurementError(f"the pushing runs gave no figure on {', '.join(missing)}")
+    gains = {path: {node: slopes[node] / CARRIER for node in osc.PUSH_NODES[path]} for path in PATHS}
+    carried = carried_devices(ctx.netlist)
+    for stale in folder.glob("*.raw"):
+        stale.unlink()
+    ngspice.run(bias_paths_deck(ctx, cells, band, vctrl, gains), folder, "bias_paths")
+
+    # Keep the carried devices of each run
+    empty = np.zeros(OFFSETS.size)
+    at = int(np.argmin(np.abs(OFFSETS - 1e5)))
+    levels = {}
+    for run in ("paths", *PATHS):
+        frequency, every, slow = device_noise(*read_raw(folder / f"{run}.raw"))
+        on_grid(frequency)
+        inside = [device for device in every if is_carried(device, carried)]
+        if not inside:
+            raise MeasurementError(f"no carried generator reached the {run} run")
+        levels[run] = np.sum([every[device] for device in inside], axis=0)
+        if run == "paths":
+            flicker = np.sum([slow.get(device, empty) for device in inside], axis=0)
+            outside = np.sum([value for device, value in every.items() if device not in inside] + [empty], axis=0)
+            top = sorted(inside, key=lambda device: every[device][at], reverse=True)[:3]
+            leaders = {device: float(every[device][at] / levels[run][at]) for device in top}
+    if not np.all(levels["paths"] > 0):
+        raise MeasurementError("the bias paths' noise came out at zero")
+
+    # Bound what the loads' input gates take from their other devices
+    bounds = {}
+    for load, (nodes, moved) in INPUTS.items():
+        instance = LOADS[load][0]
+        sides = []
+        for side in INPUT_SIDES:
+            frequency, every, _ = device_noise(*read_raw(folder / f"{load}{side}.raw"))
+            on_grid(frequency)
+            sides.append(every)
+        own = {device for every in sides for device in every
+               if in_cell(device, instance) and not is_carried(device, carried)}
+        gain = push["hz_per_v"][moved] / CARRIER
+        bounds[load] = gain ** 2 * np.sum(
+            [((np.sqrt(sides[0].get(device, empty)) + np.sqrt(sides[1].get(device, empty))) / 2) ** 2
+             for device in own] + [empty], axis=0)
+    return {"levels": levels, "flicker": flicker, "outside": outside, "leaders": leaders, "bounds": bounds,
+            "pushing": push, "carried": carried}
 
 
 # Pump and filter
@@ -759,35 +968,52 @@ def estimate(ctx, params, band, trim, vctrl, folder):
     log(f"jitter: band {band}, trim {trim}, vctrl {vctrl:.4f} V, Icp {icp * 1e6:.2f} uA, "
         f"Kvco {kvco / 1e6:.1f} MHz/V, overlap {params.pfd_reset_s * 1e12:.1f} ps ({duty:.1%} of a period)")
 
-    # Run the pump and the filter beside the kicked tank
-    with ThreadPoolExecutor(max_workers=3) as pool:
+    # Run the pump, the filter and the bias paths beside the kicked tank
+    with ThreadPoolExecutor(max_workers=2) as pool:
         pump_job = pool.submit(pump_noise, ctx, trim, vctrl, folder / "pump")
         filter_job = pool.submit(filter_noise, ctx, band, trim, vctrl, folder / "filter")
+        paths_job = pool.submit(bias_paths, ctx, cells, band, vctrl, folder / "bias_paths")
         measured = measure_isf(ctx, cells, band, vctrl, oscillator.frequency(band, vctrl), folder / "isf")
         pump_white, pump_flicker = pump_job.result()
         filter_density, filter_own = filter_job.result()
+        paths = paths_job.result()
     for node, fit in measured["isf"].items():
         log(f"jitter: {node} ISF peak {fit['peak']:.2f} s/C, mean {fit['coefficients'][0]:+.3f} s/C, "
             f"fit residual {fit['residual'] / fit['peak']:.1%} of the peak")
     log(f"jitter: tank at {measured['frequency'] / 1e9:.4f} GHz, {measured['swing'] * 1e3:.0f} mV swing, "
         f"twice the charge gives {measured['linearity']:.3f} of the shift per charge")
 
-    # Read the oscillator's noise at its bias points
-    tank = oscillator_noise(ctx, cells, band, vctrl, measured["points"], folder / "tank_noise")
-    free_running = noise.oscillator_phase_noise(OFFSETS, CARRIER, tank["white"] + tank["low"])
+    # Read the oscillator's noise at its bias points, less what the bias paths carry
+    tank = oscillator_noise(ctx, cells, band, vctrl, measured["points"], folder / "tank_noise", paths["carried"])
+    bias = paths["levels"]["paths"]
+    low = tank["low"] + bias
+    free_running = noise.oscillator_phase_noise(OFFSETS, CARRIER, tank["white"] + low)
     white_only = noise.oscillator_phase_noise(OFFSETS, CARRIER, tank["white"])
-    corner = noise.corner_on_grid(OFFSETS, tank["flicker"], tank["white"])
-    low_corner = noise.corner_on_grid(OFFSETS, tank["low"], tank["white"])
+    corner = noise.corner_on_grid(OFFSETS, tank["flicker"] + paths["flicker"], tank["white"])
+    low_corner = noise.corner_on_grid(OFFSETS, low, tank["white"])
     at = int(np.argmin(np.abs(OFFSETS - 1e6)))
+    low_at = int(np.argmin(np.abs(OFFSETS - 1e5)))
     log(f"jitter: free-running tank {noise.dbc(free_running[at]):.1f} dBc/Hz at 1 MHz, "
         f"{noise.dbc(white_only[at]):.1f} of it white, {tank['white_dc_share']:.1%} of the carrier reading "
         "moved below the carrier, " + corner_text("flicker", corner) + ", " + corner_text("every low-frequency source", low_corner)
-        + ", led at 100 kHz by " + ", ".join(f"{name} ({share:.0%})" for name, share in tank["top"].items()))
+        + f", {float(bias[low_at] / low[low_at]):.0%} of it from the bias paths at 100 kHz")
+    log("jitter: at 100 kHz the held tank's own share is led by "
+        + ", ".join(f"{name} ({share:.0%})" for name, share in tank["top"].items())
+        + ", the bias paths by " + ", ".join(f"{name} ({share:.0%})" for name, share in paths["leaders"].items()))
     log(f"jitter: below the carrier {len(tank['left_out'])} devices of the coil and the bank are left out, "
-        "because the held nodes make up their noise there")
+        f"because the held nodes make up their noise there, and {tank['carried_out']} devices that the bias "
+        "paths carry are taken from the held tank")
     pushing_isf = tank["pushing_isf"]
+    push = paths["pushing"]
     log(f"jitter: tail pushing {measured['pushing'] / 1e9:+.1f} MHz/mA in the kicked run"
         + ("" if pushing_isf is None else f", {pushing_isf / 1e9:.1f} MHz/mA in size through the ISF"))
+    log(f"jitter: pushing {push['gate_hz_per_v'] / 1e9:+.3f} MHz/mV on the tail gate, "
+        f"{push['prescaler_hz_per_a'] / 1e12:+.3f} MHz/uA into the prescaler's bias pin "
+        f"({push['prescaler_hz_per_v'] / 1e6:+.1f} MHz/V, {push['prescaler_ohm'] / 1e3:.2f} kOhm), "
+        f"{push['buffer_hz_per_a'] / 1e12:+.3f} MHz/uA into the buffer's "
+        f"({push['buffer_hz_per_v'] / 1e6:+.1f} MHz/V on its tail gate, {push['buffer_ohm'] / 1e3:.2f} kOhm, and "
+        f"{push['hz_per_v']['xbuffer.cm'] / 1e6:+.1f} MHz/V on its input common mode); "
+        f"devices outside the paths add {float(paths['outside'][low_at] / bias[low_at]):.2%} to their run at 100 kHz")
 
     # Shape each source by the loop and integrate
     closed = np.abs(transfers["oscillator"]) ** 2
@@ -796,25 +1022,46 @@ def estimate(ctx, params, band, trim, vctrl, folder):
                                                noise.gated_pump_density(pump_white, pump_flicker, duty)),
               "filter": noise.shaped_phase_noise(transfers["filter"], filter_density)}
     levels["total"] = levels["oscillator"] + levels["pump"] + levels["filter"]
-    parts = {"tail": closed * noise.oscillator_phase_noise(OFFSETS, CARRIER, tank["tail"]),
+    shares = {"tail": paths["levels"]["gate"], "prescaler_bias": paths["levels"]["prescaler"],
+              "buffer_bias": paths["levels"]["buffer"], "bias_paths": bias}
+    parts = {**{name: closed * noise.oscillator_phase_noise(OFFSETS, CARRIER, value) for name, value in shares.items()},
              "filter_alone": noise.shaped_phase_noise(transfers["filter"], filter_own)}
+    checks = {"tail_isf": tank["tail"], "carried_isf": tank["carried"],
+              **{f"left_out_{load}": value for load, value in paths["bounds"].items()}}
     jitter = {name: noise.integrated_jitter(OFFSETS, value, CARRIER, *BAND)
               for name, value in {**levels, **parts}.items()}
-    log(f"jitter: {jitter['total'] * 1e12:.4f} ps, oscillator {jitter['oscillator'] * 1e12:.4f} ps with its tail "
-        f"path {jitter['tail'] * 1e12:.4f} ps, pump {jitter['pump'] * 1e12:.4f} ps, filter and idle loads "
-        f"{jitter['filter'] * 1e12:.4f} ps (filter alone {jitter['filter_alone'] * 1e12:.4f} ps)")
+    jitter.update({name: noise.integrated_jitter(OFFSETS, closed * noise.oscillator_phase_noise(OFFSETS, CARRIER, value),
+                                                 CARRIER, *BAND) for name, value in checks.items()})
+    log(f"jitter: {jitter['total'] * 1e12:.4f} ps, oscillator {jitter['oscillator'] * 1e12:.4f} ps with the bias "
+        f"paths {jitter['bias_paths'] * 1e12:.4f} ps together (tail gate {jitter['tail'] * 1e12:.4f} ps, prescaler "
+        f"{jitter['prescaler_bias'] * 1e12:.4f} ps, buffer {jitter['buffer_bias'] * 1e12:.4f} ps alone), pump "
+        f"{jitter['pump'] * 1e12:.4f} ps, filter and idle loads {jitter['filter'] * 1e12:.4f} ps "
+        f"(filter alone {jitter['filter_alone'] * 1e12:.4f} ps)")
+    log(f"jitter: the held tank reads {jitter['tail_isf'] * 1e12:.4f} ps for the bias cell and the tail path "
+        f"through the ISF and {jitter['carried_isf'] * 1e12:.4f} ps for every carried device; left out, the loads' "
+        f"other generators on their input gates give at most {jitter['left_out_prescaler'] * 1e12:.4f} ps "
+        f"(prescaler) and {jitter['left_out_buffer'] * 1e12:.4f} ps (buffer)")
 
     figures = {"jitter_ps": jitter["total"] * 1e12,
                "jitter_osc_ps": jitter["oscillator"] * 1e12,
                "jitter_pump_ps": jitter["pump"] * 1e12,
                "jitter_filter_ps": jitter["filter"] * 1e12,
                "jitter_tail_ps": jitter["tail"] * 1e12,
+               "jitter_prescaler_bias_ps": jitter["prescaler_bias"] * 1e12,
+               "jitter_buffer_bias_ps": jitter["buffer_bias"] * 1e12,
+               "jitter_bias_paths_ps": jitter["bias_paths"] * 1e12,
+               "jitter_tail_isf_ps": jitter["tail_isf"] * 1e12,
+               "jitter_left_out_prescaler_ps": jitter["left_out_prescaler"] * 1e12,
+               "jitter_left_out_buffer_ps": jitter["left_out_buffer"] * 1e12,
                "jitter_free_running_ps": noise.integrated_jitter(OFFSETS, free_running, CARRIER, *BAND) * 1e12,
                "tank_ghz": measured["frequency"] / 1e9,
                "isf_linearity": measured["linearity"],
                "pushing_mhz_ma": measured["pushing"] / 1e9,
                "pushing_isf_mhz_ma": None if pushing_isf is None else pushing_isf / 1e9,
-               "pump_overlap_ps": params.pfd_reset_s * 1e12}
+               "pump_overlap_ps": params.pfd_reset_s * 1e12,
+               "pushing_gate_mhz_mv": push["gate_hz_per_v"] / 1e9,
+               "pushing_prescaler_mhz_ua": push["prescaler_hz_per_a"] / 1e12,
+               "pushing_buffer_mhz_ua": push["buffer_hz_per_a"] / 1e12}
     record = {"label": LABEL,
               "corner": ctx.corner or "unknown",
               "run": str(folder),
@@ -829,6 +1076,12 @@ def estimate(ctx, params, band, trim, vctrl, folder):
               "low_frequency_corner_hz": low_corner,
               "dbc_hz_parts": {name: noise.dbc(value).tolist() for name, value in parts.items()},
               "left_out_below_carrier": tank["left_out"],
+              "bias_paths": {"pushing": push,
+                             "carried": {instance: None if names is None else sorted(names)
+                                         for instance, names in paths["carried"].items()},
+                             "leaders_at_100khz": paths["leaders"],
+                             "left_out_bound_dbc_hz": {load: noise.dbc(closed * noise.oscillator_phase_noise(
+                                 OFFSETS, CARRIER, value)).tolist() for load, value in paths["bounds"].items()}},
               "isf_s_per_c": {node: {"phase": fit["phases"].tolist(), "value": fit["values"].tolist(),
                                      "fourier": fit["coefficients"].tolist()}
                               for node, fit in measured["isf"].items()},
@@ -854,7 +1107,7 @@ def main():
           f"vctrl {lock['final_vctrl']:.4f} V", flush=True)
 
     figures = estimate(ctx, params, lock["band"], lock["trim"], lock["final_vctrl"], ctx.folder)
-    for name in ("jitter_ps", "jitter_osc_ps", "jitter_tail_ps", "jitter_pump_ps", "jitter_filter_ps"):
+    for name in PRINTED:
         print(f"{name} = {figures[name]:.4f}")
     return 0
 

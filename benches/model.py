@@ -928,7 +928,7 @@ def jitter_figures(ctx, params, params_path):
         return [f"no lock at {LOOP_FREF / 1e6:.4f} MHz for the jitter estimate ({lock['failure']})"]
     figures = jitter.estimate(ctx, params, lock["band"], lock["trim"], lock["final_vctrl"], ctx.folder / "jitter")
     log(f"model: jitter estimate at band {lock['band']}, trim {lock['trim']}, vctrl {lock['final_vctrl']:.4f} V")
-    for name in ("jitter_ps", "jitter_osc_ps", "jitter_tail_ps", "jitter_pump_ps", "jitter_filter_ps"):
+    for name in jitter.PRINTED:
         print(f"{name} = {figures[name]:.4f}", flush=True)
     return []
 

@@ -172,29 +172,33 @@ def sweep(includes, cells, vdd, cases, folder, name, loaded=True, bias_scale=1.0
     return [measure(folder / file_name, SETTLE, min_cycles) for _, _, file_name in named]
 
 
-# Kicked runs with a small current step into one bias pin each, against a baseline
-PUSH_STEPS = {"gate": ("ibias_vco", 1e-6), "prescaler": ("ibias_prescaler", 3e-6),
-              "buffer": ("ibias_buffer", 3e-6)}
-PUSH_NODES = {"gate": tail.GATE_NODE, "prescaler": "ibias_prescaler", "buffer": "xbuffer.ngate"}
-
-# Input gates of each load, whose own move bounds the noise of the devices that bias them alone
-PUSH_INPUTS = {"prescaler": "xprescaler.gate_p", "buffer": "xbuffer.gp"}
+# Kicked runs with a small DC current step into one node each, against a baseline. Each path into
+# the tank is sensed at the nodes that its pushing is read on, the buffer's at its tail gate and at
+# the common mode of its input gates, so it takes a step at each.
+PUSH_STEPS = {"gate": ("gate", "ibias_vco", 1e-6), "prescaler": ("prescaler", "ibias_prescaler", 3e-6),
+              "buffer": ("buffer", "ibias_buffer", 3e-6), "buffer_input": ("buffer", "xbuffer.cm", 5e-6)}
+PUSH_NODES = {"gate": (tail.GATE_NODE,), "prescaler": ("ibias_prescaler",), "buffer": ("xbuffer.ngate", "xbuffer.cm")}
 
 # Start the read once the loads' input bias has settled from the kick. In a hand run at tt,
-# band 10, 0.539 V, on the working tree after commit b59478a, the prescaler's and buffer's steps
-# moved the tank by 2.611 and 1.265 MHz read from 1.5 ns, and within 1% of their last reads
-# (2.720 and 1.352 MHz from 5.5 ns) read from 3.5 ns.
-PUSH_SETTLE = 3.5e-9
+# band 10, 0.5394 V, on the working tree after commit fc01ec7, the prescaler's and buffer's pin
+# steps moved the tank by 2.621 and 1.246 MHz from 1.5 to 3 ns, 2.713 and 1.329 MHz from 3 to
+# 6 ns, and 2.722 and 1.327 MHz from 4.5 to 6 ns.
+PUSH_SETTLE = 3e-9
 PUSH_MEASURE = 3e-9
 
 # A step must move the tank by more than three standard errors of the difference of two reads
 PUSH_SIGMAS = 3
+PUSH_CONDITION = 100.0
+
+
+def sensed_nodes():
+    return [node for nodes in PUSH_NODES.values() for node in nodes]
 
 
 def push_deck(includes, cells, vdd, band, vctrl, names, stop):
-    """The oscillator bench's deck with a DC source into each stepped pin, one case by alter for each name.
+    """The oscillator bench's deck with a DC source into each stepped node, one case by alter for each name.
 
-    names maps each case's file to the path it steps, or to None for the
+    names maps each case's file to the step it takes, or to None for the
     baseline. Each case also writes the sensed nodes' waveforms beside its own.
     """
     lines = deck(includes, cells, [(band, vctrl, name) for name in names], vdd, True, 1.0, stop).splitlines()
@@ -202,12 +206,12 @@ def push_deck(includes, cells, vdd, band, vctrl, names, stop):
     writes = [index for index, line in enumerate(lines) if line.startswith("wrdata ")]
     if len(trans) != len(names) or len(writes) != len(names) or ".control" not in lines:
         raise ngspice.SimulationError("the oscillator deck does not run one transient for each case")
-    sensed = " ".join(f"v({node})" for node in [*PUSH_NODES.values(), *PUSH_INPUTS.values()])
-    added = {lines.index(".control"): [f"istep_{path} 0 {pin} dc 0" for path, (pin, _) in PUSH_STEPS.items()]
+    sensed = " ".join(f"v({node})" for node in sensed_nodes())
+    added = {lines.index(".control"): [f"istep_{step} 0 {node} dc 0" for step, (_, node, _) in PUSH_STEPS.items()]
              + [f".save {sensed}"]}
     for (name, stepped), at, write in zip(names.items(), trans, writes):
-        added[at] = [f"alter istep_{path} dc={size if path == stepped else 0:.4e}"
-                     for path, (_, size) in PUSH_STEPS.items()]
+        added[at] = [f"alter istep_{step} dc={size if step == stepped else 0:.4e}"
+                     for step, (_, _, size) in PUSH_STEPS.items()]
         added[write + 1] = [f"wrdata {Path(name).stem}_nodes.txt {sensed}"]
     text = []
     for index, line in enumerate(lines):
@@ -235,15 +239,15 @@ def pushing(includes, cells, vdd, band, vctrl, folder):
     """Tank frequency per volt on the tail gate and per ampere into the prescaler's and buffer's bias pins.
 
     One kicked run of the oscillator bench's deck with the real bias cell and
-    loads gives the baseline, and one more for each path a DC step of a few
-    uA into its pin. Each read starts once the loads have settled and ends on
-    the tail gate, as every oscillator read does. The volts that each step
-    moves its sensed node, and a load's input gates, give the pushing per
-    volt there as well.
+    loads gives the baseline, and one more each step, a DC current of a few
+    uA into a bias pin or into the buffer's input common mode. Each read
+    starts once the loads have settled and ends on the tail gate, as every
+    oscillator read does. The volts that the steps move each path's sensed
+    nodes give its pushing per volt on each (``hz_per_v``, by node).
     """
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
-    names = {"baseline.txt": None, **{f"{path}.txt": path for path in PUSH_STEPS}}
+    names = {"baseline.txt": None, **{f"{step}.txt": step for step in PUSH_STEPS}}
     for name in names:
         for stale in (name, f"{Path(name).stem}_nodes.txt"):
             (folder / stale).unlink(missing_ok=True)
@@ -254,36 +258,43 @@ def pushing(includes, cells, vdd, band, vctrl, folder):
     for name, stepped in names.items():
         checked = measure(folder / name, PUSH_SETTLE)
         frequency, error = fitted_frequency(folder / name, PUSH_SETTLE)
-        columns = [*PUSH_NODES, *(f"{path}_input" for path in PUSH_INPUTS)]
-        nodes = ngspice.read_wrdata(folder / f"{Path(name).stem}_nodes.txt", columns)
+        nodes = ngspice.read_wrdata(folder / f"{Path(name).stem}_nodes.txt", sensed_nodes())
         reads[stepped] = {"frequency": frequency, "error": error, "gate_offset": checked["gate_offset"],
-                          **{column: float(nodes[column][0]) for column in columns}}
+                          "nodes": {node: float(nodes[node][0]) for node in sensed_nodes()}}
     base = reads[None]
 
-    # Take each path's change against the baseline
+    # Take each step's change against the baseline
     figures = {"frequency_hz": base["frequency"],
-               "gate_offset_v": max((read["gate_offset"] for read in reads.values()), key=abs)}
-    for path, (pin, size) in PUSH_STEPS.items():
-        read = reads[path]
+               "gate_offset_v": max((read["gate_offset"] for read in reads.values()), key=abs),
+               "hz_per_v": {}}
+    changes, moves = {}, {}
+    for step, (path, node, size) in PUSH_STEPS.items():
+        read = reads[step]
         change = read["frequency"] - base["frequency"]
         resolution = PUSH_SIGMAS * np.hypot(read["error"], base["error"])
-        moved = read[path] - base[path]
         if not np.isfinite(change) or abs(change) <= resolution:
-            raise edges.MeasurementError(f"a {size * 1e6:.1f} uA step into {pin} moved the tank by "
+            raise edges.MeasurementError(f"a {size * 1e6:.1f} uA step into {node} moved the tank by "
                                          f"{change / 1e3:+.1f} kHz, within the read's {resolution / 1e3:.1f} kHz")
-        if not abs(moved) > 1e-5:
-            raise edges.MeasurementError(f"a {size * 1e6:.1f} uA step into {pin} moved {PUSH_NODES[path]} "
-                                         f"by {moved * 1e3:+.4f} mV")
-        figures[f"{path}_hz_per_a"] = change / size
-        figures[f"{path}_hz_per_v"] = change / moved
-        figures[f"{path}_ohm"] = moved / size
-        figures[f"{path}_resolution_hz"] = resolution
-        if path in PUSH_INPUTS:
-            moved = read[f"{path}_input"] - base[f"{path}_input"]
-            if not abs(moved) > 1e-5:
-                raise edges.MeasurementError(f"a {size * 1e6:.1f} uA step into {pin} moved {PUSH_INPUTS[path]} "
-                                             f"by {moved * 1e3:+.4f} mV")
-            figures[f"{path}_input_hz_per_v"] = change / moved
+        changes[step] = change
+        moves[step] = [read["nodes"][sensed] - base["nodes"][sensed] for sensed in PUSH_NODES[path]]
+        figures[f"{step}_resolution_hz"] = resolution
+        if step == path:
+            figures[f"{step}_hz_per_a"] = change / size
+            figures[f"{step}_ohm"] = moves[step][0] / size
+
+    # Solve each path's pushing per volt on its sensed nodes from its steps
+    for path, nodes in PUSH_NODES.items():
+        steps = [step for step, (owner, _, _) in PUSH_STEPS.items() if owner == path]
+        moved = np.array([moves[step] for step in steps])
+        if moved.shape != (len(nodes), len(nodes)) or not np.all(np.isfinite(moved)):
+            raise edges.MeasurementError(f"the {path} path has {len(steps)} steps for {len(nodes)} sensed nodes")
+        if np.max(np.abs(moved)) < 1e-5 or np.linalg.cond(moved) > PUSH_CONDITION:
+            raise edges.MeasurementError(f"the {path} path's steps moved {', '.join(nodes)} by "
+                                         f"{np.array2string(moved * 1e3, precision=4)} mV, which cannot "
+                                         "tell the nodes apart")
+        slopes = np.linalg.solve(moved, np.array([changes[step] for step in steps]))
+        figures["hz_per_v"].update({node: float(slope) for node, slope in zip(nodes, slopes)})
+        figures[f"{path}_hz_per_v"] = float(slopes[0])
     for name in ("gate_hz_per_v", "prescaler_hz_per_a", "buffer_hz_per_a"):
         if not np.isfinite(figures.get(name, np.nan)):
             raise edges.MeasurementError(f"the pushing runs gave no {name}")

@@ -9,8 +9,13 @@ from benchtools.edges import MeasurementError
 
 STEP = osc.TIME_STEP
 BASE_HZ = 6.25e9
-NODES = {"gate": 0.62, "prescaler": 0.71, "buffer": 0.55, "prescaler_input": 0.71, "buffer_input": 0.68}
 CELLS = set(osc.NEEDED)
+NODES = {"xvco.gate_tail": 0.62, "ibias_prescaler": 0.71, "xbuffer.ngate": 0.55, "xbuffer.cm": 0.68}
+
+# Tank per volt on each sensed node, and the volts each step moves them
+SLOPES = {"xvco.gate_tail": -1.16e9, "ibias_prescaler": -111e6, "xbuffer.ngate": -100e6, "xbuffer.cm": -120e6}
+MOVES = {"gate": {"xvco.gate_tail": 2.8e-3}, "prescaler": {"ibias_prescaler": 24e-3},
+         "buffer": {"xbuffer.ngate": 5e-3, "xbuffer.cm": 8e-3}, "buffer_input": {"xbuffer.cm": 4e-3}}
 
 
 def write_run(folder, name, frequency, nodes):
@@ -22,61 +27,64 @@ def write_run(folder, name, frequency, nodes):
     np.savetxt(folder / name, np.column_stack(columns))
     stem = name.removesuffix(".txt")
     np.savetxt(folder / f"{stem}_nodes.txt",
-               np.column_stack([time] + [np.full_like(time, value) for value in nodes.values()]))
+               np.column_stack([time] + [np.full_like(time, nodes[node]) for node in osc.sensed_nodes()]))
 
 
-def fake_runs(monkeypatch, changes, moved):
-    """Make ngspice.run write the baseline and each step's run with the given tank and node changes."""
+def fake_runs(monkeypatch, moves):
+    """Make ngspice.run write the baseline and each step's run, the tank moved by SLOPES times the nodes' moves."""
     def run(text, folder, name):
-        for path in osc.PUSH_STEPS:
-            assert f"istep_{path} 0 {osc.PUSH_STEPS[path][0]} dc 0" in text
+        for step, (_, node, _) in osc.PUSH_STEPS.items():
+            assert f"istep_{step} 0 {node} dc 0" in text
         write_run(folder, "baseline.txt", BASE_HZ, NODES)
-        for path in osc.PUSH_STEPS:
-            nodes = dict(NODES)
-            nodes[path] += moved[path]
-            if path in osc.PUSH_INPUTS:
-                nodes[f"{path}_input"] += moved[path] / 2
-            write_run(folder, f"{path}.txt", BASE_HZ + changes[path], nodes)
+        for step in osc.PUSH_STEPS:
+            nodes = {node: value + moves[step].get(node, 0.0) for node, value in NODES.items()}
+            change = sum(SLOPES[node] * value for node, value in moves[step].items())
+            write_run(folder, f"{step}.txt", BASE_HZ + change, nodes)
         return ""
     monkeypatch.setattr(ngspice, "run", run)
 
 
-def test_the_deck_steps_one_pin_a_case_and_writes_the_sensed_nodes():
-    names = {"baseline.txt": None, **{f"{path}.txt": path for path in osc.PUSH_STEPS}}
+def test_the_deck_steps_one_node_a_case_and_writes_the_sensed_nodes():
+    names = {"baseline.txt": None, **{f"{step}.txt": step for step in osc.PUSH_STEPS}}
     text = osc.push_deck(["header.spice", "cells.spice"], CELLS, 1.2, 10, 0.539, names, 6.5e-9)
     lines = text.splitlines()
     trans = [index for index, line in enumerate(lines) if line.startswith("tran ")]
     print(f"{len(trans)} transients in the pushing deck")
-    assert len(trans) == 4
+    assert len(trans) == len(names)
     for (name, stepped), at in zip(names.items(), trans):
         alters = lines[at - len(osc.PUSH_STEPS):at]
-        for path, (_, size) in osc.PUSH_STEPS.items():
-            assert f"alter istep_{path} dc={size if path == stepped else 0:.4e}" in alters
+        for step, (_, _, size) in osc.PUSH_STEPS.items():
+            assert f"alter istep_{step} dc={size if step == stepped else 0:.4e}" in alters
         assert any(line.startswith(f"wrdata {name.removesuffix('.txt')}_nodes.txt") for line in lines[at:])
-    assert lines.index(".save v(xvco.gate_tail) v(ibias_prescaler) v(xbuffer.ngate) v(xprescaler.gate_p) "
-                       "v(xbuffer.gp)") < lines.index(".control")
+    assert lines.index(".save v(xvco.gate_tail) v(ibias_prescaler) v(xbuffer.ngate) v(xbuffer.cm)") \
+        < lines.index(".control")
 
 
-def test_pushing_reads_each_step_against_the_baseline(tmp_path, monkeypatch):
-    changes = {"gate": -3.3e6, "prescaler": -2.7e6, "buffer": -1.3e6}
-    moved = {"gate": 2.8e-3, "prescaler": 24e-3, "buffer": 5e-3}
-    fake_runs(monkeypatch, changes, moved)
+def test_pushing_solves_each_path_on_its_sensed_nodes(tmp_path, monkeypatch):
+    fake_runs(monkeypatch, MOVES)
     figures = osc.pushing([], CELLS, 1.2, 10, 0.539, tmp_path)
-    print(", ".join(f"{name} {value:.4g}" for name, value in figures.items()))
-    for path, (_, size) in osc.PUSH_STEPS.items():
-        assert figures[f"{path}_hz_per_a"] == pytest.approx(changes[path] / size, rel=1e-3)
-        assert figures[f"{path}_hz_per_v"] == pytest.approx(changes[path] / moved[path], rel=1e-3)
-        assert figures[f"{path}_ohm"] == pytest.approx(moved[path] / size, rel=1e-6)
-        if path in osc.PUSH_INPUTS:
-            assert figures[f"{path}_input_hz_per_v"] == pytest.approx(2 * changes[path] / moved[path], rel=1e-3)
+    print(", ".join(f"{name} {value:.4g}" for name, value in figures.items() if not isinstance(value, dict)))
+    for node, slope in SLOPES.items():
+        assert figures["hz_per_v"][node] == pytest.approx(slope, rel=2e-3)
+    assert figures["gate_hz_per_v"] == pytest.approx(SLOPES["xvco.gate_tail"], rel=2e-3)
+    for path in ("gate", "prescaler", "buffer"):
+        size = osc.PUSH_STEPS[path][2]
+        change = sum(SLOPES[node] * value for node, value in MOVES[path].items())
+        assert figures[f"{path}_hz_per_a"] == pytest.approx(change / size, rel=2e-3)
     assert figures["frequency_hz"] == pytest.approx(BASE_HZ, rel=1e-6)
 
 
 def test_a_step_within_the_resolution_is_refused_and_never_a_zero(tmp_path, monkeypatch):
-    changes = {"gate": -3.3e6, "prescaler": 0.0, "buffer": -1.3e6}
-    moved = {"gate": 2.8e-3, "prescaler": 24e-3, "buffer": 5e-3}
-    fake_runs(monkeypatch, changes, moved)
+    moves = dict(MOVES, prescaler={"ibias_prescaler": 1e-6})
+    fake_runs(monkeypatch, moves)
     with pytest.raises(MeasurementError, match="ibias_prescaler"):
+        osc.pushing([], CELLS, 1.2, 10, 0.539, tmp_path)
+
+
+def test_steps_that_cannot_tell_two_nodes_apart_are_refused(tmp_path, monkeypatch):
+    moves = dict(MOVES, buffer_input={"xbuffer.ngate": 2.5e-3, "xbuffer.cm": 4e-3})
+    fake_runs(monkeypatch, moves)
+    with pytest.raises(MeasurementError, match="tell the nodes apart"):
         osc.pushing([], CELLS, 1.2, 10, 0.539, tmp_path)
 
 
