@@ -502,7 +502,7 @@ def bias_path(netlist, cell, pin, sensed):
     supply, through drains, sources and resistors, and in turn those on such
     a path from each net that gates one of them: the load's diode, the
     devices between the pin and its sensed nodes, and the chain that biases
-    them. Each sensed node must lie on a path.
+    them. A device must conduct from each sensed node.
     """
     devices = subcircuit_devices(netlist, cell)
     ends = {name: conducting_ends(item) for name, item in devices.items()}
@@ -514,9 +514,9 @@ def bias_path(netlist, cell, pin, sensed):
         nets |= reached
         start = {devices[name]["nets"][1] for name in kept
                  if "mos" in devices[name]["model"]} - nets - SUPPLIES
-    missing = [node for node in sensed if node not in nets]
+    missing = [node for node in sensed if not any(node in ends[name] for name in found)]
     if missing:
-        raise ngspice.SimulationError(f"the {cell} cell's nodes {', '.join(missing)} lie on no path from {pin}")
+        raise ngspice.SimulationError(f"no device of the {cell} cell conducts from {', '.join(missing)}")
     return found
 
 

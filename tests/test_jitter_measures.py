@@ -242,6 +242,12 @@ def test_the_tank_noise_keeps_every_slow_generator_but_the_coil_and_bank(tmp_pat
     assert result["flicker"] == pytest.approx(np.mean(tail_signed) ** 2 * 1e-17 / jitter.OFFSETS, rel=1e-9)
     assert result["left_out"] == [devices["coil"]]
 
+    # A device that the bias paths carry leaves the held tank, and the held tank must keep one
+    same = jitter.oscillator_noise(ctx, set(), 10, 0.54, points, tmp_path, {"xbias": None})
+    assert same["low"] == pytest.approx(expected, rel=1e-9) and not np.any(same["carried"])
+    with pytest.raises(MeasurementError, match="carry every generator"):
+        jitter.oscillator_noise(ctx, set(), 10, 0.54, points, tmp_path, {"xvco": {"xm3"}})
+
     # A missing point or one on another grid is refused
     def cut_runs(deck, folder, name):
         write_runs(deck, folder, name)
