@@ -942,7 +942,10 @@ def estimate(ctx, params, band, trim, vctrl, folder):
     """Random jitter at 6.25 GHz from 10 kHz to 100 MHz, by source, and phase_noise.json in folder.
 
     The oscillator's noise comes from its ISF and .noise at its bias points,
-    read at the carrier and at every offset. The pump's comes from .noise in
+    read at the carrier and at every offset, except below the carrier for
+    the generators that reach the tank through its tail gate and its loads'
+    bias, which come from .noise of those nodes times the tank's pushing per
+    volt on each, added before squaring. The pump's comes from .noise in
     the overlap state, its flicker weighted by the square of the overlap's
     share of a reference period and every other generator by the share
     itself, which overstates the bias chain's slow thermal noise in it. The
