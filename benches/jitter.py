@@ -82,10 +82,14 @@ BIAS_CELL = "xbias"
 PATHS = ("gate", "prescaler", "buffer")
 LOADS = {"prescaler": ("xprescaler", "prescaler", "ibias"), "buffer": ("xbuffer", "outbuf", "ibias")}
 
-# Input gates of each load, and the sensed node that moves both of them at DC
-INPUTS = {"prescaler": (("xprescaler.gate_p", "xprescaler.gate_n"), "ibias_prescaler"),
-          "buffer": (("xbuffer.gp", "xbuffer.gn"), "xbuffer.cm")}
-INPUT_SIDES = ("_p", "_n")
+# Nodes beyond each load's bias path that move its input capacitance, in groups of nodes that a
+# step moves alike: the input gates and the tails. The load's other devices are bounded on each
+# group at the tank's change per volt that the named step moves its first node by, each node of a
+# group taking its share of that, and left out.
+BOUNDS = {"prescaler": (("inputs", ("xprescaler.gate_p", "xprescaler.gate_n"), "prescaler"),
+                        ("tails", ("xprescaler.master_tail", "xprescaler.slave_tail"), "prescaler")),
+          "buffer": (("inputs", ("xbuffer.gp", "xbuffer.gn"), "buffer_input"),
+                     ("tail", ("xbuffer.tail",), "buffer"))}
 SUPPLIES = {"vdd", "vss", "0"}
 
 # Figures that the benches print, the first the row's
@@ -729,9 +733,9 @@ def bias_paths_deck(ctx, cells, band, vctrl, gains):
 
     Sources in series add each sensed node times its pushing per volt over
     the carrier (gains, by path and node), so that each generator reaches
-    the output through every path with its sign before it is squared. Four
-    more runs read the loads' input gates for the generators that no path
-    carries.
+    the output through every path with its sign before it is squared. More
+    runs read the loads' input gates and tails for the generators that no
+    path carries.
     """
     lines = ["* bias noise through every path into the held tank",
              *tank_lines(ctx, cells, band, vctrl, filtered=False),
@@ -753,12 +757,13 @@ def bias_paths_deck(ctx, cells, band, vctrl, gains):
                   "setplot noise1",
                   f"write {run}.raw all",
                   "destroy all"]
-    for load, (nodes, _) in INPUTS.items():
-        for side, node in zip(INPUT_SIDES, nodes):
-            lines += [f"noise v({node}) vhold_p {sweep_text()} 1",
-                      "setplot noise1",
-                      f"write {load}{side}.raw all",
-                      "destroy all"]
+    for load, groups in BOUNDS.items():
+        for group, nodes, _ in groups:
+            for index, node in enumerate(nodes):
+                lines += [f"noise v({node}) vhold_p {sweep_text()} 1",
+                          "setplot noise1",
+                          f"write {load}_{group}{index}.raw all",
+                          "destroy all"]
     lines += [".endc", ".end", ""]
     return "\n".join(lines)
 
@@ -768,9 +773,9 @@ def bias_paths(ctx, cells, band, vctrl, folder):
 
     Only the carried devices count here, and the held-tank run drops them,
     so no device is counted twice. The loads' generators that no path
-    carries are bounded from their noise on the input gates, each side at
-    half the pushing per volt that moving both takes, and left out of the
-    estimate.
+    carries are bounded from their noise on the input gates and tails,
+    each node of a group at its share of the pushing per volt that a step
+    moving the whole group gives, and left out of the estimate.
     """
     folder.mkdir(parents=True, exist_ok=True)
     includes = [ctx.header_path.resolve(), ctx.netlist_path.resolve()]
@@ -805,21 +810,27 @@ def bias_paths(ctx, cells, band, vctrl, folder):
     if not np.all(levels["paths"] > 0):
         raise MeasurementError("the bias paths' noise came out at zero")
 
-    # Bound what the loads' input gates take from their other devices
+    # Bound what the loads' input gates and tails take from their other devices
     bounds = {}
-    for load, (nodes, moved) in INPUTS.items():
+    for load, groups in BOUNDS.items():
         instance = LOADS[load][0]
-        sides = []
-        for side in INPUT_SIDES:
-            frequency, every, _ = device_noise(*read_raw(folder / f"{load}{side}.raw"))
-            on_grid(frequency)
-            sides.append(every)
-        own = {device for every in sides for device in every
-               if in_cell(device, instance) and not is_carried(device, carried)}
-        gain = push["hz_per_v"][moved] / CARRIER
-        bounds[load] = gain ** 2 * np.sum(
-            [((np.sqrt(sides[0].get(device, empty)) + np.sqrt(sides[1].get(device, empty))) / 2) ** 2
-             for device in own] + [empty], axis=0)
+        bounds[load] = {}
+        for group, nodes, step in groups:
+            moved = push.get("moved_v", {}).get(step, {}).get(nodes[0], np.nan)
+            change = push.get("changes_hz", {}).get(step, np.nan)
+            if not (np.isfinite(moved) and np.isfinite(change) and abs(moved) > 1e-6):
+                raise MeasurementError(f"the pushing runs gave no move of {nodes[0]} in the {step} step")
+            sides = []
+            for index in range(len(nodes)):
+                frequency, every, _ = device_noise(*read_raw(folder / f"{load}_{group}{index}.raw"))
+                on_grid(frequency)
+                sides.append(every)
+            own = {device for every in sides for device in every
+                   if in_cell(device, instance) and not is_carried(device, carried)}
+            gain = change / moved / CARRIER
+            bounds[load][group] = gain ** 2 * np.sum(
+                [(sum(np.sqrt(every.get(device, empty)) for every in sides) / len(nodes)) ** 2 for device in own]
+                + [empty], axis=0)
     return {"levels": levels, "flicker": flicker, "outside": outside, "leaders": leaders, "bounds": bounds,
             "pushing": push, "carried": carried}
 
@@ -1030,7 +1041,9 @@ def estimate(ctx, params, band, trim, vctrl, folder):
     parts = {**{name: closed * noise.oscillator_phase_noise(OFFSETS, CARRIER, value) for name, value in shares.items()},
              "filter_alone": noise.shaped_phase_noise(transfers["filter"], filter_own)}
     checks = {"tail_isf": tank["tail"], "carried_isf": tank["carried"],
-              **{f"left_out_{load}": value for load, value in paths["bounds"].items()}}
+              **{f"left_out_{load}_{group}": value for load, groups in paths["bounds"].items()
+                 for group, value in groups.items()},
+              **{f"left_out_{load}": sum(groups.values()) for load, groups in paths["bounds"].items()}}
     jitter = {name: noise.integrated_jitter(OFFSETS, value, CARRIER, *BAND)
               for name, value in {**levels, **parts}.items()}
     jitter.update({name: noise.integrated_jitter(OFFSETS, closed * noise.oscillator_phase_noise(OFFSETS, CARRIER, value),
@@ -1042,8 +1055,9 @@ def estimate(ctx, params, band, trim, vctrl, folder):
         f"(filter alone {jitter['filter_alone'] * 1e12:.4f} ps)")
     log(f"jitter: the held tank reads {jitter['tail_isf'] * 1e12:.4f} ps for the bias cell and the tail path "
         f"through the ISF and {jitter['carried_isf'] * 1e12:.4f} ps for every carried device; left out, the loads' "
-        f"other generators on their input gates give at most {jitter['left_out_prescaler'] * 1e12:.4f} ps "
-        f"(prescaler) and {jitter['left_out_buffer'] * 1e12:.4f} ps (buffer)")
+        "other generators give at most "
+        + ", ".join(f"{jitter[f'left_out_{load}_{group}'] * 1e12:.4f} ps on the {load}'s {group}"
+                    for load, groups in paths["bounds"].items() for group in groups))
 
     figures = {"jitter_ps": jitter["total"] * 1e12,
                "jitter_osc_ps": jitter["oscillator"] * 1e12,
@@ -1083,8 +1097,9 @@ def estimate(ctx, params, band, trim, vctrl, folder):
                              "carried": {instance: None if names is None else sorted(names)
                                          for instance, names in paths["carried"].items()},
                              "leaders_at_100khz": paths["leaders"],
-                             "left_out_bound_dbc_hz": {load: noise.dbc(closed * noise.oscillator_phase_noise(
-                                 OFFSETS, CARRIER, value)).tolist() for load, value in paths["bounds"].items()}},
+                             "left_out_bound_ps": {load: {group: jitter[f"left_out_{load}_{group}"] * 1e12
+                                                          for group in groups}
+                                                   for load, groups in paths["bounds"].items()}},
               "isf_s_per_c": {node: {"phase": fit["phases"].tolist(), "value": fit["values"].tolist(),
                                      "fourier": fit["coefficients"].tolist()}
                               for node, fit in measured["isf"].items()},

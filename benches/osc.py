@@ -179,6 +179,9 @@ PUSH_STEPS = {"gate": ("gate", "ibias_vco", 1e-6), "prescaler": ("prescaler", "i
               "buffer": ("buffer", "ibias_buffer", 3e-6), "buffer_input": ("buffer", "xbuffer.cm", 5e-6)}
 PUSH_NODES = {"gate": (tail.GATE_NODE,), "prescaler": ("ibias_prescaler",), "buffer": ("xbuffer.ngate", "xbuffer.cm")}
 
+# Loads' input gates and tail nodes, whose moves the runs report beside the sensed nodes'
+PUSH_WATCH = ("xprescaler.gate_p", "xprescaler.master_tail", "xprescaler.slave_tail", "xbuffer.gp", "xbuffer.tail")
+
 # Start the read once the loads' input bias has settled from the kick. In a hand run at tt,
 # band 10, 0.5394 V, on the working tree after commit fc01ec7, the prescaler's and buffer's pin
 # steps moved the tank by 2.621 and 1.246 MHz from 1.5 to 3 ns, 2.713 and 1.329 MHz from 3 to
@@ -192,7 +195,7 @@ PUSH_CONDITION = 100.0
 
 
 def sensed_nodes():
-    return [node for nodes in PUSH_NODES.values() for node in nodes]
+    return [node for nodes in PUSH_NODES.values() for node in nodes] + list(PUSH_WATCH)
 
 
 def push_deck(includes, cells, vdd, band, vctrl, names, stop):
@@ -243,7 +246,9 @@ def pushing(includes, cells, vdd, band, vctrl, folder):
     uA into a bias pin or into the buffer's input common mode. Each read
     starts once the loads have settled and ends on the tail gate, as every
     oscillator read does. The volts that the steps move each path's sensed
-    nodes give its pushing per volt on each (``hz_per_v``, by node).
+    nodes give its pushing per volt on each (``hz_per_v``, by node). Each
+    step's change of the tank and the volts it moves every saved node are
+    given as well.
     """
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
@@ -266,7 +271,7 @@ def pushing(includes, cells, vdd, band, vctrl, folder):
     # Take each step's change against the baseline
     figures = {"frequency_hz": base["frequency"],
                "gate_offset_v": max((read["gate_offset"] for read in reads.values()), key=abs),
-               "hz_per_v": {}}
+               "hz_per_v": {}, "changes_hz": {}, "moved_v": {}}
     changes, moves = {}, {}
     for step, (path, node, size) in PUSH_STEPS.items():
         read = reads[step]
@@ -277,6 +282,8 @@ def pushing(includes, cells, vdd, band, vctrl, folder):
                                          f"{change / 1e3:+.1f} kHz, within the read's {resolution / 1e3:.1f} kHz")
         changes[step] = change
         moves[step] = [read["nodes"][sensed] - base["nodes"][sensed] for sensed in PUSH_NODES[path]]
+        figures["changes_hz"][step] = change
+        figures["moved_v"][step] = {sensed: read["nodes"][sensed] - base["nodes"][sensed] for sensed in sensed_nodes()}
         figures[f"{step}_resolution_hz"] = resolution
         if step == path:
             figures[f"{step}_hz_per_a"] = change / size

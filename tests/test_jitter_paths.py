@@ -50,9 +50,10 @@ XRREP rep vss vss rppd w=0.5e-6 l=10e-6 m=1 b=0
 .ends
 """
 
-# Sensed nodes of the deck, and the input gates that the bound reads
-NODES = ("xvco.gate_tail", "ibias_prescaler", "xbuffer.ngate", "xbuffer.cm",
-         "xprescaler.gate_p", "xprescaler.gate_n", "xbuffer.gp", "xbuffer.gn")
+# Each step's change of the tank, and the volts it moves the nodes that the bounds read
+CHANGES = {"prescaler": -2.7e6, "buffer": -1.33e6, "buffer_input": -0.58e6}
+MOVED = {"prescaler": {"xprescaler.gate_p": 24e-3, "xprescaler.master_tail": -9e-3},
+         "buffer": {"xbuffer.tail": -4e-3}, "buffer_input": {"xbuffer.gp": 23e-3}}
 
 
 def test_each_load_carries_its_diode_and_the_chain_to_its_sensed_nodes():
@@ -105,7 +106,8 @@ def paths_of(tmp_path, monkeypatch, transfers, slopes):
     monkeypatch.setattr(jitter.ngspice, "run", fake_deck_runs(transfers))
     monkeypatch.setattr(jitter.osc, "bias_lines", lambda cells, scale: [])
     monkeypatch.setattr(jitter.osc, "load_lines", lambda cells, loaded: [])
-    monkeypatch.setattr(jitter.osc, "pushing", lambda *args: {"hz_per_v": slopes})
+    monkeypatch.setattr(jitter.osc, "pushing",
+                        lambda *args: {"hz_per_v": slopes, "changes_hz": CHANGES, "moved_v": MOVED})
     ctx = type("Ctx", (), {"vdd": 1.2, "netlist": CELLS, "header_path": tmp_path / "header.spice",
                            "netlist_path": tmp_path / "cells.spice", "includes": lambda self: "* models"})()
     return jitter.bias_paths(ctx, set(), 10, 0.54, tmp_path / "paths")
@@ -139,7 +141,8 @@ def test_only_carried_devices_count_and_the_others_are_bounded(tmp_path, monkeyp
                  "onoise_n.xbuffer.xmpcm.nsg13_lv_pmos": {"xbuffer.cm": 3e-4, "xbuffer.gp": 3e-4,
                                                           "xbuffer.gn": 3e-4},
                  "onoise_n.xvco.xm3.nsg13_lv_nmos": {"xvco.gate_tail": 1e-6},
-                 "onoise_r.xbuffer.xrbp.nr1": {"xbuffer.gp": 2e-5}}
+                 "onoise_r.xbuffer.xrbp.nr1": {"xbuffer.gp": 2e-5},
+                 "onoise_n.xbuffer.xmntail.nsg13_lv_nmos": {"xbuffer.tail": 1e-5}}
     result = paths_of(tmp_path, monkeypatch, transfers, SLOPES)
     scale = 1e-15 / jitter.OFFSETS / jitter.CARRIER ** 2
 
@@ -152,8 +155,11 @@ def test_only_carried_devices_count_and_the_others_are_bounded(tmp_path, monkeyp
     assert result["outside"] == pytest.approx((SLOPES["xvco.gate_tail"] * 1e-6) ** 2 * scale, rel=1e-9)
 
     # The bias resistor of one input gate counts at half the pushing of both, outside the estimate
-    assert result["bounds"]["buffer"] == pytest.approx((SLOPES["xbuffer.cm"] * 2e-5 / 2) ** 2 * scale, rel=1e-9)
-    assert not np.any(result["bounds"]["prescaler"])
+    inputs = CHANGES["buffer_input"] / MOVED["buffer_input"]["xbuffer.gp"]
+    assert result["bounds"]["buffer"]["inputs"] == pytest.approx((inputs * 2e-5 / 2) ** 2 * scale, rel=1e-9)
+    tail = CHANGES["buffer"] / MOVED["buffer"]["xbuffer.tail"]
+    assert result["bounds"]["buffer"]["tail"] == pytest.approx((tail * 1e-5) ** 2 * scale, rel=1e-9)
+    assert not np.any(result["bounds"]["prescaler"]["inputs"]) and not np.any(result["bounds"]["prescaler"]["tails"])
 
 
 def test_a_missing_pushing_figure_fails(tmp_path, monkeypatch):
