@@ -768,7 +768,7 @@ tt the tank moved -1.101 MHz/mV on the gate in band 8 (the whole start-up of
 the model bench, hand run on commit 3cc0adc), -1.146 in band 9 (commit
 aaf7f7b) and -1.206 in band 10 (commit 90e0577).
 
-Figures of the start-up alone on band 10, commit 8dd5aee, at the corners by
+Figures of the start-up alone on band 10, commit f2268e2, at the corners by
 ``python3 benches/model.py --startup-only --corner C`` and at the crossings
 by ``signoff sim signoff/clockgen.toml tail_start --corner C --at vdd=1.14
 --at temp=T``:
@@ -789,47 +789,47 @@ by ``signoff sim signoff/clockgen.toml tail_start --corner C --at vdd=1.14
      - 25.4
      - 25.0
      - 1.078
-     - -1.206
-     - -0.938, -0.448
+     - -1.205
+     - -0.934, -0.444
      - -0.236, +0.027, +0.016
      - 0.1933
-     - 0.1609
+     - 0.1608
    * - slow
      - 23.3
      - 23.0
      - 1.332
-     - -0.741
-     - -0.289, -0.253
-     - -0.137, +0.001, +0.005
-     - 0.1308
-     - 0.1052
+     - -0.740
+     - -0.290, -0.252
+     - -0.137, +0.001, +0.006
+     - 0.1307
+     - 0.1051
    * - fast
      - 32.1
      - 31.5
      - 0.872
      - -1.746
-     - -0.808, -0.532
-     - -0.377, +0.051, +0.036
+     - -0.814, -0.528
+     - -0.377, +0.051, +0.035
      - 0.2902
      - 0.2600
    * - ff, 1.14 V, 125 C
      - 46.6
      - 46.1
      - 0.919
-     - -0.847
-     - -0.197, -0.152
-     - -0.538, -0.001, -0.006
-     - 0.5453
-     - 0.5248
+     - -0.854
+     - -0.201, -0.160
+     - -0.543, -0.001, -0.007
+     - 0.5503
+     - 0.5296
    * - ss, 1.14 V, -40 C
      - 16.0
      - 15.7
      - 1.265
-     - +0.185
-     - -1.709, -0.699
+     - +0.182
+     - -1.707, -0.698
      - +0.016, +0.047, +0.021
-     - 0.0850
-     - 0.0567
+     - 0.0846
+     - 0.0565
 
 The tail gate's share at ff, 1.14 V, 125 C is the tail's own gate leakage:
 the gate sits 0.74 mV under the diode there, against 0.03 to 0.16 mV at the
@@ -838,12 +838,13 @@ after commit fc01ec7). The loads' shares stay under 0.06 MHz, because
 the bypass holds ``load_gate`` on ``load_diode`` until the release and the
 gates' leakage moves it by under 0.4 mV after it.
 
-The ``tail_start`` bench took 25 s of CPU at each crossing: 20 s for the
-pushing runs, 3.6 s for the tail start and 0.4 s for the load filter's AC
-run. The same part of the model bench's start-up takes 24 to 27 s a corner
-(the pushing runs 21 to 23 s, the tail start 3.2 to 3.5 s), where the two
-kicked runs and the tail start took 14 to 15 s before, and the loop bench's
-fit runs it too.
+The ``tail_start`` bench took 25 and 26 s of CPU at the two crossings: 21 s
+for the pushing runs, 2.7 to 3.3 s for the tail start and 0.2 to 0.3 s for
+the load filter's AC run. The same part of the model bench's start-up takes
+24 to 28 s a corner (the pushing runs 20 to 24 s, the tail start 2.9 to
+3.1 s), where the two kicked runs and the tail start took 14 to 15 s before,
+and the loop bench's fit runs it too. The pushing runs are the oscillator
+bench's, with five steps since commit 3700dd0.
 
 The tail start's largest step is 20 ns, where it was 5 ns. At tt the start-up
 gave 0.1916 and 0.1594 MHz at 20 ns and 0.1932 and 0.1608 MHz at 5 ns (hand
