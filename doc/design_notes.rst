@@ -844,7 +844,7 @@ the load filter's AC run. The same part of the model bench's start-up takes
 24 to 28 s a corner (the pushing runs 20 to 24 s, the tail start 2.9 to
 3.1 s), where the two kicked runs and the tail start took 14 to 15 s before,
 and the loop bench's fit runs it too. The pushing runs are the oscillator
-bench's, with five steps since commit 3700dd0.
+bench's, a baseline and four steps since commit 3700dd0.
 
 The tail start's largest step is 20 ns, where it was 5 ns. At tt the start-up
 gave 0.1916 and 0.1594 MHz at 20 ns and 0.1932 and 0.1608 MHz at 5 ns (hand
