@@ -172,6 +172,142 @@ def sweep(includes, cells, vdd, cases, folder, name, loaded=True, bias_scale=1.0
     return [measure(folder / file_name, SETTLE, min_cycles) for _, _, file_name in named]
 
 
+# Kicked runs with a small DC current step into one node each, against a baseline. Each path into
+# the tank is sensed at the nodes that its pushing is read on, the buffer's at its tail gate and at
+# the common mode of its input gates, so it takes a step at each.
+PUSH_STEPS = {"gate": ("gate", "ibias_vco", 1e-6), "prescaler": ("prescaler", "ibias_prescaler", 3e-6),
+              "buffer": ("buffer", "ibias_buffer", 3e-6), "buffer_input": ("buffer", "xbuffer.cm", 5e-6)}
+PUSH_NODES = {"gate": (tail.GATE_NODE,), "prescaler": ("ibias_prescaler",), "buffer": ("xbuffer.ngate", "xbuffer.cm")}
+
+# Loads' input gates and tail nodes, whose moves the runs report beside the sensed nodes'
+PUSH_WATCH = ("xprescaler.gate_p", "xprescaler.master_tail", "xprescaler.slave_tail", "xbuffer.gp", "xbuffer.tail")
+
+# Start the read once the loads' input bias has settled from the kick. In a hand run at tt,
+# band 10, 0.5394 V, on the working tree after commit fc01ec7, the prescaler's and buffer's pin
+# steps moved the tank by 2.621 and 1.246 MHz from 1.5 to 3 ns, 2.713 and 1.329 MHz from 3 to
+# 6 ns, and 2.722 and 1.327 MHz from 4.5 to 6 ns.
+PUSH_SETTLE = 3e-9
+PUSH_MEASURE = 3e-9
+
+# A step must move the tank by more than three standard errors of the difference of two reads
+PUSH_SIGMAS = 3
+PUSH_CONDITION = 100.0
+
+
+def sensed_nodes():
+    return [node for nodes in PUSH_NODES.values() for node in nodes] + list(PUSH_WATCH)
+
+
+def push_deck(includes, cells, vdd, band, vctrl, names, stop):
+    """The oscillator bench's deck with a DC source into each stepped node, one case by alter for each name.
+
+    names maps each case's file to the step it takes, or to None for the
+    baseline. Each case also writes the sensed nodes' waveforms beside its own.
+    """
+    lines = deck(includes, cells, [(band, vctrl, name) for name in names], vdd, True, 1.0, stop).splitlines()
+    trans = [index for index, line in enumerate(lines) if line.startswith("tran ")]
+    writes = [index for index, line in enumerate(lines) if line.startswith("wrdata ")]
+    if len(trans) != len(names) or len(writes) != len(names) or ".control" not in lines:
+        raise ngspice.SimulationError("the oscillator deck does not run one transient for each case")
+    sensed = " ".join(f"v({node})" for node in sensed_nodes())
+    added = {lines.index(".control"): [f"istep_{step} 0 {node} dc 0" for step, (_, node, _) in PUSH_STEPS.items()]
+             + [f".save {sensed}"]}
+    for (name, stepped), at, write in zip(names.items(), trans, writes):
+        added[at] = [f"alter istep_{step} dc={size if step == stepped else 0:.4e}"
+                     for step, (_, _, size) in PUSH_STEPS.items()]
+        added[write + 1] = [f"wrdata {Path(name).stem}_nodes.txt {sensed}"]
+    text = []
+    for index, line in enumerate(lines):
+        text += added.get(index, [])
+        text.append(line)
+    return "\n".join(text) + "\n"
+
+
+def fitted_frequency(path, settle):
+    """Tank frequency from a line through the rising crossings after settle, and its standard error."""
+    wave = ngspice.read_wrdata(path, ["outp", "outn", "itank", "gate"])
+    keep = np.concatenate([[True], np.diff(wave["time"]) > 0]) & (wave["time"] >= settle)
+    rising = edges.differential_crossings(wave["time"][keep], wave["outp"][keep], wave["outn"][keep], "rise")
+    if rising.size < MIN_CYCLES + 1:
+        raise edges.MeasurementError(f"{path}: {rising.size - 1} cycles read, {MIN_CYCLES} needed")
+    numbers = np.arange(rising.size)
+    coefficients, residuals, *_ = np.polyfit(numbers, rising, 1, full=True)
+    period = coefficients[0]
+    spread = np.sqrt(float(residuals[0]) / (rising.size - 2)) if residuals.size else 0.0
+    error = spread / np.sqrt(np.sum((numbers - numbers.mean()) ** 2))
+    return 1 / period, error / period ** 2
+
+
+def pushing(includes, cells, vdd, band, vctrl, folder):
+    """Tank frequency per volt on the tail gate and per ampere into the prescaler's and buffer's bias pins.
+
+    One kicked run of the oscillator bench's deck with the real bias cell and
+    loads gives the baseline, and one more each step, a DC current of a few
+    uA into a bias pin or into the buffer's input common mode. Each read
+    starts once the loads have settled and ends on the tail gate, as every
+    oscillator read does. The volts that the steps move each path's sensed
+    nodes give its pushing per volt on each (``hz_per_v``, by node). Each
+    step's change of the tank and the volts it moves every saved node are
+    given as well.
+    """
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    names = {"baseline.txt": None, **{f"{step}.txt": step for step in PUSH_STEPS}}
+    for name in names:
+        for stale in (name, f"{Path(name).stem}_nodes.txt"):
+            (folder / stale).unlink(missing_ok=True)
+    ngspice.run(push_deck(includes, cells, vdd, band, vctrl, names, PUSH_SETTLE + PUSH_MEASURE), folder, "push")
+
+    # Read each run's frequency and its sensed nodes at the DC solution
+    reads = {}
+    for name, stepped in names.items():
+        checked = measure(folder / name, PUSH_SETTLE)
+        frequency, error = fitted_frequency(folder / name, PUSH_SETTLE)
+        nodes = ngspice.read_wrdata(folder / f"{Path(name).stem}_nodes.txt", sensed_nodes())
+        reads[stepped] = {"frequency": frequency, "error": error, "gate_offset": checked["gate_offset"],
+                          "nodes": {node: float(nodes[node][0]) for node in sensed_nodes()}}
+    base = reads[None]
+
+    # Take each step's change against the baseline
+    figures = {"frequency_hz": base["frequency"],
+               "gate_offset_v": max((read["gate_offset"] for read in reads.values()), key=abs),
+               "hz_per_v": {}, "changes_hz": {}, "moved_v": {}}
+    changes, moves = {}, {}
+    for step, (path, node, size) in PUSH_STEPS.items():
+        read = reads[step]
+        change = read["frequency"] - base["frequency"]
+        resolution = PUSH_SIGMAS * np.hypot(read["error"], base["error"])
+        if not np.isfinite(change) or abs(change) <= resolution:
+            raise edges.MeasurementError(f"a {size * 1e6:.1f} uA step into {node} moved the tank by "
+                                         f"{change / 1e3:+.1f} kHz, within the read's {resolution / 1e3:.1f} kHz")
+        changes[step] = change
+        moves[step] = [read["nodes"][sensed] - base["nodes"][sensed] for sensed in PUSH_NODES[path]]
+        figures["changes_hz"][step] = change
+        figures["moved_v"][step] = {sensed: read["nodes"][sensed] - base["nodes"][sensed] for sensed in sensed_nodes()}
+        figures[f"{step}_resolution_hz"] = resolution
+        if step == path:
+            figures[f"{step}_hz_per_a"] = change / size
+            figures[f"{step}_ohm"] = moves[step][0] / size
+
+    # Solve each path's pushing per volt on its sensed nodes from its steps
+    for path, nodes in PUSH_NODES.items():
+        steps = [step for step, (owner, _, _) in PUSH_STEPS.items() if owner == path]
+        moved = np.array([moves[step] for step in steps])
+        if moved.shape != (len(nodes), len(nodes)) or not np.all(np.isfinite(moved)):
+            raise edges.MeasurementError(f"the {path} path has {len(steps)} steps for {len(nodes)} sensed nodes")
+        if np.max(np.abs(moved)) < 1e-5 or np.linalg.cond(moved) > PUSH_CONDITION:
+            raise edges.MeasurementError(f"the {path} path's steps moved {', '.join(nodes)} by "
+                                         f"{np.array2string(moved * 1e3, precision=4)} mV, which cannot "
+                                         "tell the nodes apart")
+        slopes = np.linalg.solve(moved, np.array([changes[step] for step in steps]))
+        figures["hz_per_v"].update({node: float(slope) for node, slope in zip(nodes, slopes)})
+        figures[f"{path}_hz_per_v"] = float(slopes[0])
+    for name in ("gate_hz_per_v", "prescaler_hz_per_a", "buffer_hz_per_a"):
+        if not np.isfinite(figures.get(name, np.nan)):
+            raise edges.MeasurementError(f"the pushing runs gave no {name}")
+    return figures
+
+
 def prepare(header_text, netlist_text, folder):
     """Write the header and cells beside the decks and return what a sweep needs."""
     folder = Path(folder).resolve()
