@@ -82,14 +82,14 @@ BIAS_CELL = "xbias"
 PATHS = ("gate", "prescaler", "buffer")
 LOADS = {"prescaler": ("xprescaler", "prescaler", "ibias"), "buffer": ("xbuffer", "outbuf", "ibias")}
 
-# Nodes beyond each load's bias path that move its input capacitance, in groups of nodes that a
-# step moves alike: the input gates and the tails. The load's other devices are bounded on each
-# group at the tank's change per volt that the named step moves its first node by, each node of a
-# group taking its share of that, and left out.
-BOUNDS = {"prescaler": (("inputs", ("xprescaler.gate_p", "xprescaler.gate_n"), "prescaler"),
-                        ("tails", ("xprescaler.master_tail", "xprescaler.slave_tail"), "prescaler")),
-          "buffer": (("inputs", ("xbuffer.gp", "xbuffer.gn"), "buffer_input"),
-                     ("tail", ("xbuffer.tail",), "buffer"))}
+# Nodes beyond each load's bias path that move its input capacitance, in groups that the steps move
+# alike: the input gates and the tails. The load's other devices are bounded on each group as if
+# its voltage came from the sensed node named, at that node's pushing per volt over the group's own
+# move per volt of it, each node of a group taking its share, and left out.
+BOUNDS = {"prescaler": (("inputs", ("xprescaler.gate_p", "xprescaler.gate_n"), "ibias_prescaler"),
+                        ("tails", ("xprescaler.master_tail", "xprescaler.slave_tail"), "ibias_prescaler")),
+          "buffer": (("inputs", ("xbuffer.gp", "xbuffer.gn"), "xbuffer.cm"),
+                     ("tail", ("xbuffer.tail",), "xbuffer.ngate"))}
 SUPPLIES = {"vdd", "vss", "0"}
 
 # Figures that the benches print, the first the row's
@@ -815,11 +815,8 @@ def bias_paths(ctx, cells, band, vctrl, folder):
     for load, groups in BOUNDS.items():
         instance = LOADS[load][0]
         bounds[load] = {}
-        for group, nodes, step in groups:
-            moved = push.get("moved_v", {}).get(step, {}).get(nodes[0], np.nan)
-            change = push.get("changes_hz", {}).get(step, np.nan)
-            if not (np.isfinite(moved) and np.isfinite(change) and abs(moved) > 1e-6):
-                raise MeasurementError(f"the pushing runs gave no move of {nodes[0]} in the {step} step")
+        for group, nodes, through in groups:
+            gain = slopes[through] / follows(push, load, nodes[0], through) / CARRIER
             sides = []
             for index in range(len(nodes)):
                 frequency, every, _ = device_noise(*read_raw(folder / f"{load}_{group}{index}.raw"))
@@ -827,12 +824,28 @@ def bias_paths(ctx, cells, band, vctrl, folder):
                 sides.append(every)
             own = {device for every in sides for device in every
                    if in_cell(device, instance) and not is_carried(device, carried)}
-            gain = change / moved / CARRIER
             bounds[load][group] = gain ** 2 * np.sum(
                 [(sum(np.sqrt(every.get(device, empty)) for every in sides) / len(nodes)) ** 2 for device in own]
                 + [empty], axis=0)
     return {"levels": levels, "flicker": flicker, "outside": outside, "leaders": leaders, "bounds": bounds,
             "pushing": push, "carried": carried}
+
+
+def follows(push, path, node, sensed):
+    """Volts that a node moves per volt of one of its path's sensed nodes, the others held, from the path's steps."""
+    steps = [step for step, (owner, _, _) in osc.PUSH_STEPS.items() if owner == path]
+    moved = push.get("moved_v", {})
+    try:
+        matrix = np.array([[moved[step][each] for each in osc.PUSH_NODES[path]] for step in steps])
+        moves = np.array([moved[step][node] for step in steps])
+    except KeyError as error:
+        raise MeasurementError(f"the pushing runs gave no move of {error} for the {path} path") from None
+    if matrix.shape[0] != matrix.shape[1] or not (np.all(np.isfinite(matrix)) and np.all(np.isfinite(moves))):
+        raise MeasurementError(f"the {path} path's steps do not give {node}'s move per volt")
+    ratio = dict(zip(osc.PUSH_NODES[path], np.linalg.solve(matrix, moves)))[sensed]
+    if not abs(ratio) > 1e-3:
+        raise MeasurementError(f"{node} moves {ratio:.2e} V per volt of {sensed}, too little to bound on")
+    return float(ratio)
 
 
 # Pump and filter

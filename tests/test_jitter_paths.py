@@ -50,10 +50,11 @@ XRREP rep vss vss rppd w=0.5e-6 l=10e-6 m=1 b=0
 .ends
 """
 
-# Each step's change of the tank, and the volts it moves the nodes that the bounds read
-CHANGES = {"prescaler": -2.7e6, "buffer": -1.33e6, "buffer_input": -0.58e6}
-MOVED = {"prescaler": {"xprescaler.gate_p": 24e-3, "xprescaler.master_tail": -9e-3},
-         "buffer": {"xbuffer.tail": -4e-3}, "buffer_input": {"xbuffer.gp": 23e-3}}
+# Volts that each step moves the sensed nodes and the nodes that the bounds read
+MOVED = {"gate": {"xvco.gate_tail": 2.4e-3},
+         "prescaler": {"ibias_prescaler": 24e-3, "xprescaler.gate_p": 24e-3, "xprescaler.master_tail": 12e-3},
+         "buffer": {"xbuffer.ngate": 4.6e-3, "xbuffer.cm": 14.8e-3, "xbuffer.gp": 14.8e-3, "xbuffer.tail": 3.2e-3},
+         "buffer_input": {"xbuffer.ngate": 0.0, "xbuffer.cm": 31e-3, "xbuffer.gp": 31e-3, "xbuffer.tail": 29e-3}}
 
 
 def test_each_load_carries_its_diode_and_the_chain_to_its_sensed_nodes():
@@ -107,7 +108,7 @@ def paths_of(tmp_path, monkeypatch, transfers, slopes):
     monkeypatch.setattr(jitter.osc, "bias_lines", lambda cells, scale: [])
     monkeypatch.setattr(jitter.osc, "load_lines", lambda cells, loaded: [])
     monkeypatch.setattr(jitter.osc, "pushing",
-                        lambda *args: {"hz_per_v": slopes, "changes_hz": CHANGES, "moved_v": MOVED})
+                        lambda *args: {"hz_per_v": slopes, "moved_v": MOVED})
     ctx = type("Ctx", (), {"vdd": 1.2, "netlist": CELLS, "header_path": tmp_path / "header.spice",
                            "netlist_path": tmp_path / "cells.spice", "includes": lambda self: "* models"})()
     return jitter.bias_paths(ctx, set(), 10, 0.54, tmp_path / "paths")
@@ -155,9 +156,13 @@ def test_only_carried_devices_count_and_the_others_are_bounded(tmp_path, monkeyp
     assert result["outside"] == pytest.approx((SLOPES["xvco.gate_tail"] * 1e-6) ** 2 * scale, rel=1e-9)
 
     # The bias resistor of one input gate counts at half the pushing of both, outside the estimate
-    inputs = CHANGES["buffer_input"] / MOVED["buffer_input"]["xbuffer.gp"]
+    inputs = SLOPES["xbuffer.cm"]
     assert result["bounds"]["buffer"]["inputs"] == pytest.approx((inputs * 2e-5 / 2) ** 2 * scale, rel=1e-9)
-    tail = CHANGES["buffer"] / MOVED["buffer"]["xbuffer.tail"]
+
+    # The buffer's tail device moves its tail as a move of its gate would, with the input gates held
+    per_gate = (3.2e-3 - 14.8e-3 * 29e-3 / 31e-3) / 4.6e-3
+    tail = SLOPES["xbuffer.ngate"] / per_gate
+    print(f"buffer's tail moves {per_gate:.3f} V per volt of its gate")
     assert result["bounds"]["buffer"]["tail"] == pytest.approx((tail * 1e-5) ** 2 * scale, rel=1e-9)
     assert not np.any(result["bounds"]["prescaler"]["inputs"]) and not np.any(result["bounds"]["prescaler"]["tails"])
 
