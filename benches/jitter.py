@@ -82,14 +82,11 @@ BIAS_CELL = "xbias"
 PATHS = ("gate", "prescaler", "buffer")
 LOADS = {"prescaler": ("xprescaler", "prescaler", "ibias"), "buffer": ("xbuffer", "outbuf", "ibias")}
 
-# Nodes beyond each load's bias path that move its input capacitance, in groups that the steps move
-# alike: the input gates and the tails. The load's other devices are bounded on each group as if
-# its voltage came from the sensed node named, at that node's pushing per volt over the group's own
-# move per volt of it, each node of a group taking its share, and left out.
-BOUNDS = {"prescaler": (("inputs", ("xprescaler.gate_p", "xprescaler.gate_n"), "ibias_prescaler"),
-                        ("tails", ("xprescaler.master_tail", "xprescaler.slave_tail"), "ibias_prescaler")),
-          "buffer": (("inputs", ("xbuffer.gp", "xbuffer.gn"), "xbuffer.cm"),
-                     ("tail", ("xbuffer.tail",), "xbuffer.ngate"))}
+# Input gates of each load, beyond its bias path. The load's other devices are bounded on them as
+# if their voltage came from the sensed node named, at that node's pushing per volt over the gates'
+# own move per volt of it, each gate taking half, and left out.
+BOUNDS = {"prescaler": (("inputs", ("xprescaler.gate_p", "xprescaler.gate_n"), "ibias_prescaler"),),
+          "buffer": (("inputs", ("xbuffer.gp", "xbuffer.gn"), "xbuffer.cm"),)}
 SUPPLIES = {"vdd", "vss", "0"}
 
 # Figures that the benches print, the first the row's
@@ -424,8 +421,21 @@ def subcircuit_devices(netlist, name):
     for words in ngspice.subcircuit(netlist, name):
         plain = [word for word in words[1:] if "=" not in word]
         nets = plain[:-1] if words[0][0].lower() == "x" else plain[:2]
-        devices[words[0].lower()] = {"nets": [net.lower() for net in nets], "model": plain[-1].lower()}
+        sizes = dict(word.lower().split("=", 1) for word in words[1:] if "=" in word)
+        devices[words[0].lower()] = {"nets": [net.lower() for net in nets], "model": plain[-1].lower(),
+                                     "ratio": aspect(sizes)}
     return devices
+
+
+def aspect(sizes):
+    """W over L of a device from its parameters, or None."""
+    scale = {"u": 1e-6, "n": 1e-9, "p": 1e-12}
+    try:
+        width, length = (float(sizes[key][:-1]) * scale[sizes[key][-1]] if sizes[key][-1] in scale
+                         else float(sizes[key]) for key in ("w", "l"))
+    except (KeyError, ValueError):
+        return None
+    return width / length if length > 0 else None
 
 
 def tank_groups(netlist):
@@ -794,7 +804,7 @@ def bias_paths(ctx, cells, band, vctrl, folder):
     # Keep the carried devices of each run
     empty = np.zeros(OFFSETS.size)
     at = int(np.argmin(np.abs(OFFSETS - 1e5)))
-    levels = {}
+    levels, alone = {}, {}
     for run in ("paths", *PATHS):
         frequency, every, slow = device_noise(*read_raw(folder / f"{run}.raw"))
         on_grid(frequency)
@@ -802,6 +812,7 @@ def bias_paths(ctx, cells, band, vctrl, folder):
         if not inside:
             raise MeasurementError(f"no carried generator reached the {run} run")
         levels[run] = np.sum([every[device] for device in inside], axis=0)
+        alone[run] = every
         if run == "paths":
             flicker = np.sum([slow.get(device, empty) for device in inside], axis=0)
             outside = np.sum([value for device, value in every.items() if device not in inside] + [empty], axis=0)
@@ -827,8 +838,39 @@ def bias_paths(ctx, cells, band, vctrl, folder):
             bounds[load][group] = gain ** 2 * np.sum(
                 [(sum(np.sqrt(every.get(device, empty)) for every in sides) / len(nodes)) ** 2 for device in own]
                 + [empty], axis=0)
+
+    # Take the tails' own noise from their diode's share, by the mirror ratio
+    for load, (instance, cell, pin) in LOADS.items():
+        diode, tails = mirror_of(ctx.netlist, cell, pin, carried[instance])
+        share = [density for device, density in alone[load].items() if in_cell(device, instance, {diode})]
+        if not share:
+            raise MeasurementError(f"the {load} run holds no generator of its diode {diode}")
+        bounds[load]["tails"] = np.sum(share, axis=0) / sum(tails.values())
     return {"levels": levels, "flicker": flicker, "outside": outside, "leaders": leaders, "bounds": bounds,
             "pushing": push, "carried": carried}
+
+
+def mirror_of(netlist, cell, pin, chain):
+    """The diode on a load's bias pin and the tails that mirror it, each with its W/L over the diode's.
+
+    The tails' own noise is about their diode's share over the sum of these
+    ratios: a tail's noise current grows as its width at the diode's current
+    density, the diode's mirrored noise as the square of the ratio, and the
+    diode's share is taken as the tails' alone.
+    """
+    devices = subcircuit_devices(netlist, cell)
+    ends = {name: conducting_ends(item) for name, item in devices.items()}
+    kept, nets = dc_paths({name: pair for name, pair in ends.items() if pair and pair[0] != pair[1]}, {pin})
+    diodes = [name for name in kept if "mos" in devices[name]["model"]
+              and devices[name]["nets"][0] == devices[name]["nets"][1]]
+    if len(diodes) != 1 or not devices[diodes[0]]["ratio"]:
+        raise ngspice.SimulationError(f"the {cell} cell has {len(diodes)} sized diodes on its bias pin")
+    diode = devices[diodes[0]]
+    tails = {name: item["ratio"] / diode["ratio"] for name, item in devices.items()
+             if name not in chain and item["model"] == diode["model"] and item["nets"][1] in nets - SUPPLIES}
+    if not tails or not all(ratio and ratio > 0 for ratio in tails.values()):
+        raise ngspice.SimulationError(f"no sized device of the {cell} cell mirrors its diode {diodes[0]}")
+    return diodes[0], tails
 
 
 def follows(push, path, node, sensed):

@@ -113,7 +113,7 @@ def test_noise_parts_sum_generators_and_group_flicker_by_device(tmp_path):
     path = rawfile(tmp_path / "noise.raw", names, [row])
     frequency, density, flicker, generators = jitter.noise_parts(*jitter.read_raw(path))
     assert frequency == pytest.approx([1e4])
-    assert density == pytest.approx([total ** 2])
+    assert density == pytest.approx([total ** 2], rel=1e-6, abs=0)
     assert flicker["onoise_n.xa.nmos"] == pytest.approx([parts["flicker"] ** 2 + parts["flicker_edge"] ** 2])
     assert flicker["onoise_n.xr.nr1"] == pytest.approx([parts["resistor_slow"] ** 2])
     assert "onoise_r.xcoil.r_p" in generators and "onoise_n.xa.nmos" not in generators
@@ -235,16 +235,16 @@ def test_the_tank_noise_keeps_every_slow_generator_but_the_coil_and_bank(tmp_pat
     carrier = tail(jitter.CARRIER)
     weighted = np.mean(tail_signed ** 2) * sum(carrier.values()) + np.mean(points["isf_p"] ** 2) * coil
     moved = np.mean(tail_signed) ** 2 * sum(carrier.values()) + np.mean(points["isf_p"]) ** 2 * coil
-    assert result["white"] == pytest.approx(weighted - moved, rel=1e-9)
+    assert result["white"] == pytest.approx(weighted - moved, rel=1e-9, abs=0)
     expected = np.mean(tail_signed) ** 2 * np.array([sum(tail(f).values()) for f in jitter.OFFSETS])
-    assert result["low"] == pytest.approx(expected, rel=1e-9)
-    assert result["tail"] == pytest.approx(expected, rel=1e-9)
-    assert result["flicker"] == pytest.approx(np.mean(tail_signed) ** 2 * 1e-17 / jitter.OFFSETS, rel=1e-9)
+    assert result["low"] == pytest.approx(expected, rel=1e-9, abs=0)
+    assert result["tail"] == pytest.approx(expected, rel=1e-9, abs=0)
+    assert result["flicker"] == pytest.approx(np.mean(tail_signed) ** 2 * 1e-17 / jitter.OFFSETS, rel=1e-9, abs=0)
     assert result["left_out"] == [devices["coil"]]
 
     # A device that the bias paths carry leaves the held tank, and the held tank must keep one
     same = jitter.oscillator_noise(ctx, set(), 10, 0.54, points, tmp_path, {"xbias": None})
-    assert same["low"] == pytest.approx(expected, rel=1e-9) and not np.any(same["carried"])
+    assert same["low"] == pytest.approx(expected, rel=1e-9, abs=0) and not np.any(same["carried"])
     with pytest.raises(MeasurementError, match="carry every generator"):
         jitter.oscillator_noise(ctx, set(), 10, 0.54, points, tmp_path, {"xvco": {"xm3"}})
 

@@ -28,6 +28,7 @@ X4 ibias gate_p vss rppd l=19u w=0.5u
 X5 ibias mirror vss rppd l=12.5u w=0.5u
 X44 mirror mirror vss vss sg13_lv_nmos w=1.5u l=0.5u ng=2
 X14 master_tail mirror vss vss sg13_lv_nmos w=48u l=0.5u ng=48
+X8 slave_tail mirror vss vss sg13_lv_nmos w=48u l=0.5u ng=48
 X35 master_sample gate_p master_tail vss sg13_lv_nmos w=24u l=0.13u ng=12
 .ends
 .subckt outbuf vdd vss ibias enable inp inn outp outn
@@ -103,8 +104,13 @@ def fake_deck_runs(transfers, flicker=1e-15):
     return run
 
 
+# The loads' diodes, whose shares give their tails' own noise
+DIODES = {"onoise_n.xprescaler.x44.nsg13_lv_nmos": {"ibias_prescaler": 4e-4},
+          "onoise_n.xbuffer.xmnbias.nsg13_lv_nmos": {"xbuffer.ngate": 3e-4}}
+
+
 def paths_of(tmp_path, monkeypatch, transfers, slopes):
-    monkeypatch.setattr(jitter.ngspice, "run", fake_deck_runs(transfers))
+    monkeypatch.setattr(jitter.ngspice, "run", fake_deck_runs({**DIODES, **transfers}))
     monkeypatch.setattr(jitter.osc, "bias_lines", lambda cells, scale: [])
     monkeypatch.setattr(jitter.osc, "load_lines", lambda cells, loaded: [])
     monkeypatch.setattr(jitter.osc, "pushing",
@@ -117,6 +123,14 @@ def paths_of(tmp_path, monkeypatch, transfers, slopes):
 SLOPES = {"xvco.gate_tail": -1.16e9, "ibias_prescaler": -111e6, "xbuffer.ngate": -225e6, "xbuffer.cm": -25e6}
 
 
+def diodes(run, slopes):
+    """The diodes' own level in a run, each through its load's path alone."""
+    scale = 1e-15 / jitter.OFFSETS / jitter.CARRIER ** 2
+    prescaler = (slopes["ibias_prescaler"] * 4e-4) ** 2 * scale
+    buffer = (slopes["xbuffer.ngate"] * 3e-4) ** 2 * scale
+    return {"paths": prescaler + buffer, "prescaler": prescaler, "buffer": buffer, "gate": 0 * scale}[run]
+
+
 def test_two_equal_coherent_paths_give_four_times_the_power_of_one(tmp_path, monkeypatch):
     # The bias mirror moves the prescaler's pin and the buffer's tail gate alike, with equal pushing per volt
     slopes = dict(SLOPES, **{"xbuffer.ngate": SLOPES["ibias_prescaler"]})
@@ -124,15 +138,17 @@ def test_two_equal_coherent_paths_give_four_times_the_power_of_one(tmp_path, mon
     result = paths_of(tmp_path, monkeypatch, {"onoise_n.xbias.xm4.nsg13_lv_pmos": mirror}, slopes)
     levels = result["levels"]
     print(f"one path {levels['prescaler'][0]:.4g}, both {levels['paths'][0]:.4g} per Hz at 10 kHz")
-    assert levels["buffer"] == pytest.approx(levels["prescaler"], rel=1e-9)
-    assert levels["paths"] == pytest.approx(4 * levels["prescaler"], rel=1e-9)
+    levels = {name: value - diodes(name, slopes) for name, value in levels.items()}
+    assert levels["buffer"] == pytest.approx(levels["prescaler"], rel=1e-9, abs=0)
+    assert levels["paths"] == pytest.approx(4 * levels["prescaler"], rel=1e-9, abs=0)
     expected = (slopes["ibias_prescaler"] * 1e-3 / jitter.CARRIER) ** 2 * 1e-15 / jitter.OFFSETS
-    assert levels["prescaler"] == pytest.approx(expected, rel=1e-9)
+    assert levels["prescaler"] == pytest.approx(expected, rel=1e-9, abs=0)
 
     # Opposite pushing on the buffer leaves a quarter where it cancels half
     slopes["xbuffer.ngate"] = -slopes["ibias_prescaler"] / 2
     levels = paths_of(tmp_path, monkeypatch, {"onoise_n.xbias.xm4.nsg13_lv_pmos": mirror}, slopes)["levels"]
-    assert levels["paths"] == pytest.approx(levels["prescaler"] / 4, rel=1e-9)
+    levels = {name: value - diodes(name, slopes) for name, value in levels.items()}
+    assert levels["paths"] == pytest.approx(levels["prescaler"] / 4, rel=1e-9, abs=0)
 
 
 def test_only_carried_devices_count_and_the_others_are_bounded(tmp_path, monkeypatch):
@@ -151,20 +167,19 @@ def test_only_carried_devices_count_and_the_others_are_bounded(tmp_path, monkeyp
     mirror = (SLOPES["xvco.gate_tail"] * 2e-4 + SLOPES["ibias_prescaler"] * 1e-3
               + SLOPES["xbuffer.ngate"] * 5e-4 + SLOPES["xbuffer.cm"] * 8e-4)
     chain = SLOPES["xbuffer.cm"] * 3e-4
-    assert result["levels"]["paths"] == pytest.approx((mirror ** 2 + chain ** 2) * scale, rel=1e-9)
-    assert result["levels"]["gate"] == pytest.approx((SLOPES["xvco.gate_tail"] * 2e-4) ** 2 * scale, rel=1e-9)
-    assert result["outside"] == pytest.approx((SLOPES["xvco.gate_tail"] * 1e-6) ** 2 * scale, rel=1e-9)
+    assert result["levels"]["paths"] - diodes("paths", SLOPES) == pytest.approx((mirror ** 2 + chain ** 2) * scale,
+                                                                               rel=1e-9, abs=0)
+    assert result["levels"]["gate"] == pytest.approx((SLOPES["xvco.gate_tail"] * 2e-4) ** 2 * scale, rel=1e-9, abs=0)
+    assert result["outside"] == pytest.approx((SLOPES["xvco.gate_tail"] * 1e-6) ** 2 * scale, rel=1e-9, abs=0)
 
     # The bias resistor of one input gate counts at half the pushing of both, outside the estimate
     inputs = SLOPES["xbuffer.cm"]
-    assert result["bounds"]["buffer"]["inputs"] == pytest.approx((inputs * 2e-5 / 2) ** 2 * scale, rel=1e-9)
+    assert result["bounds"]["buffer"]["inputs"] == pytest.approx((inputs * 2e-5 / 2) ** 2 * scale, rel=1e-9, abs=0)
 
-    # The buffer's tail device moves its tail as a move of its gate would, with the input gates held
-    per_gate = (3.2e-3 - 14.8e-3 * 29e-3 / 31e-3) / 4.6e-3
-    tail = SLOPES["xbuffer.ngate"] / per_gate
-    print(f"buffer's tail moves {per_gate:.3f} V per volt of its gate")
-    assert result["bounds"]["buffer"]["tail"] == pytest.approx((tail * 1e-5) ** 2 * scale, rel=1e-9)
-    assert not np.any(result["bounds"]["prescaler"]["inputs"]) and not np.any(result["bounds"]["prescaler"]["tails"])
+    # The tails' own noise is their diode's share over the sum of their mirror ratios
+    assert result["bounds"]["buffer"]["tails"] == pytest.approx(diodes("buffer", SLOPES) / 80, rel=1e-9, abs=0)
+    assert result["bounds"]["prescaler"]["tails"] == pytest.approx(diodes("prescaler", SLOPES) / 64, rel=1e-9, abs=0)
+    assert not np.any(result["bounds"]["prescaler"]["inputs"])
 
 
 def test_a_missing_pushing_figure_fails(tmp_path, monkeypatch):
