@@ -179,8 +179,8 @@ PUSH_STEPS = {"gate": ("gate", "ibias_vco", 1e-6), "prescaler": ("prescaler", "i
               "buffer": ("buffer", "ibias_buffer", 3e-6), "buffer_input": ("buffer", "xbuffer.cm", 5e-6)}
 PUSH_NODES = {"gate": (tail.GATE_NODE,), "prescaler": ("ibias_prescaler",), "buffer": ("xbuffer.ngate", "xbuffer.cm")}
 
-# Loads' input gates and tail nodes, whose moves the runs report beside the sensed nodes'
-PUSH_WATCH = ("xprescaler.gate_p", "xprescaler.master_tail", "xprescaler.slave_tail", "xbuffer.gp", "xbuffer.tail")
+# Loads' input gates, whose moves the runs report beside the sensed nodes'
+PUSH_WATCH = ("xprescaler.gate_p", "xbuffer.gp")
 
 # Start the read once the loads' input bias has settled from the kick. In a hand run at tt,
 # band 10, 0.5394 V, on the working tree after commit fc01ec7, the prescaler's and buffer's pin

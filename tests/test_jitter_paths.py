@@ -53,9 +53,9 @@ XRREP rep vss vss rppd w=0.5e-6 l=10e-6 m=1 b=0
 
 # Volts that each step moves the sensed nodes and the nodes that the bounds read
 MOVED = {"gate": {"xvco.gate_tail": 2.4e-3},
-         "prescaler": {"ibias_prescaler": 24e-3, "xprescaler.gate_p": 24e-3, "xprescaler.master_tail": 12e-3},
-         "buffer": {"xbuffer.ngate": 4.6e-3, "xbuffer.cm": 14.8e-3, "xbuffer.gp": 14.8e-3, "xbuffer.tail": 3.2e-3},
-         "buffer_input": {"xbuffer.ngate": 0.0, "xbuffer.cm": 31e-3, "xbuffer.gp": 31e-3, "xbuffer.tail": 29e-3}}
+         "prescaler": {"ibias_prescaler": 24e-3, "xprescaler.gate_p": 24e-3},
+         "buffer": {"xbuffer.ngate": 4.6e-3, "xbuffer.cm": 14.8e-3, "xbuffer.gp": 14.8e-3},
+         "buffer_input": {"xbuffer.ngate": 0.0, "xbuffer.cm": 31e-3, "xbuffer.gp": 31e-3}}
 
 
 def test_each_load_carries_its_diode_and_the_chain_to_its_sensed_nodes():

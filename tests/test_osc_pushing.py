@@ -11,8 +11,7 @@ STEP = osc.TIME_STEP
 BASE_HZ = 6.25e9
 CELLS = set(osc.NEEDED)
 NODES = {"xvco.gate_tail": 0.62, "ibias_prescaler": 0.71, "xbuffer.ngate": 0.55, "xbuffer.cm": 0.68,
-         "xprescaler.gate_p": 0.71, "xprescaler.master_tail": 0.21, "xprescaler.slave_tail": 0.21, "xbuffer.gp": 0.68,
-         "xbuffer.tail": 0.25}
+         "xprescaler.gate_p": 0.71, "xbuffer.gp": 0.68}
 
 # Tank per volt on each sensed node, and the volts each step moves them
 SLOPES = {"xvco.gate_tail": -1.16e9, "ibias_prescaler": -111e6, "xbuffer.ngate": -100e6, "xbuffer.cm": -120e6}
@@ -59,8 +58,7 @@ def test_the_deck_steps_one_node_a_case_and_writes_the_sensed_nodes():
             assert f"alter istep_{step} dc={size if step == stepped else 0:.4e}" in alters
         assert any(line.startswith(f"wrdata {name.removesuffix('.txt')}_nodes.txt") for line in lines[at:])
     assert lines.index(".save v(xvco.gate_tail) v(ibias_prescaler) v(xbuffer.ngate) v(xbuffer.cm) "
-                       "v(xprescaler.gate_p) v(xprescaler.master_tail) v(xprescaler.slave_tail) v(xbuffer.gp) "
-                       "v(xbuffer.tail)") < lines.index(".control")
+                       "v(xprescaler.gate_p) v(xbuffer.gp)") < lines.index(".control")
 
 
 def test_pushing_solves_each_path_on_its_sensed_nodes(tmp_path, monkeypatch):
@@ -76,7 +74,7 @@ def test_pushing_solves_each_path_on_its_sensed_nodes(tmp_path, monkeypatch):
         assert figures[f"{path}_hz_per_a"] == pytest.approx(change / size, rel=2e-3)
     assert figures["frequency_hz"] == pytest.approx(BASE_HZ, rel=1e-6)
     assert figures["moved_v"]["buffer"]["xbuffer.cm"] == pytest.approx(8e-3)
-    assert figures["moved_v"]["buffer"]["xbuffer.tail"] == pytest.approx(0.0, abs=1e-12)
+    assert figures["moved_v"]["buffer"]["xbuffer.gp"] == pytest.approx(0.0, abs=1e-12)
 
 
 def test_a_step_within_the_resolution_is_refused_and_never_a_zero(tmp_path, monkeypatch):
