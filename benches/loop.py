@@ -5,6 +5,7 @@ import argparse
 import importlib.util
 import re
 import sys
+from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass
 from pathlib import Path
 
@@ -60,6 +61,8 @@ MODEL_CYCLES = 200
 
 # Transistor run: ten reference cycles of the whole loop, started in lock
 TRANSISTOR_CYCLES = 10
+# Its tank starts from a smaller kick than the kicked decks' and reaches its swing later
+GATE_START_READ = (2.5e-9, 3.5e-9)
 HOLD = 40e-9
 HOLD_CYCLES = 30
 STEPS_PER_CYCLE = 50
@@ -92,6 +95,18 @@ START_AGREEMENT = 1e-12          # a window's reported first crossing against th
 SUBSTITUTION_ROUNDING = 5e-6     # ngspice's $& text keeps six digits
 STEP_AGREEMENT = 2e-12           # placed reference moves against the waveform's
 CORRECTION_LIMIT = 0.2           # a correction moving the offset more than this share of a period is refused
+
+# Released tail gate's drift at the transistor run's step, read at one corner. The tank's options must
+# hold it within the bound over the run, and ngspice's default options must not, or the check could not
+# tell them apart (design notes, "Tail gate free in every judged run").
+DRIFT_CORNER = "slow"
+DRIFT_BAND = 10
+DRIFT_VCTRL = 0.6
+DRIFT_STOP = 45e-9
+DRIFT_FROM = 10e-9
+DRIFT_WINDOW = 5e-9
+DRIFT_BOUND = 0.25e-3 / 1e-6
+DEFAULT_OPTIONS = "method=trap"
 
 # Detector and pump balance, driven as in the loop
 STATIC_SETTLE = 2
@@ -216,10 +231,11 @@ def tank_deck(ctx, band, levels):
     lines += [f"vband{bit} band{bit} 0 {vdd * ((band >> bit) & 1)}" for bit in range(4)]
     lines += osc.bias_lines(cells, 1.0)
     lines += osc.load_lines(cells, True)
-    lines += tail.bypass_lines(tail.GATE_NODE, None)
+    lines += tail.start_lines(tail.GATE_NODE)
     lines += [f".ic v(outp)={vdd + osc.KICK:.4f} v(outn)={vdd - osc.KICK:.4f}",
-              ".option method=trap",
+              f".options {ngspice.TANK_OPTIONS}",
               ".control",
+              *tail.start_control(tail.GATE_NODE, TANK_STEP),
               f"save v(outp) v(outn) v({tail.GATE_NODE})",
               f"stop after {step_bound(stop, TANK_STEP)}",
               f"tran {TANK_STEP:.3g} {stop:.6e} 0 {TANK_STEP:.3g}",
@@ -243,7 +259,7 @@ def tank_points(ctx, band, vctrl):
 def settled_frequencies(ctx, band, levels, folder):
     """Tank frequency over the last TANK_WINDOW of each level, the first held TANK_SETTLE."""
     deck_text, stop = tank_deck(ctx, band, levels)
-    ngspice.run(deck_text, folder, "tank")
+    log = ngspice.run(deck_text, folder, "tank")
     wave = ngspice.read_wrdata(folder / "tank.dat", ("outp", "outn", "gate"))
     if wave["time"][-1] < stop - TANK_STEP:
         raise ngspice.SimulationError(f"the tank run ended at {wave['time'][-1]:.4e} s of {stop:.4e} s")
@@ -253,7 +269,7 @@ def settled_frequencies(ctx, band, levels, folder):
     # The last level ends at the run's stop, which the last sample may miss by a rounding
     last = wave["time"][-1]
     offset = tail.gate_offset(wave["time"], wave["gate"], [(end - TANK_WINDOW, min(end, last)) for end in ends],
-                              what=f"settled tank run of band {band}")
+                              tail.gate_point(log), what=f"settled tank run of band {band}")
     ctx.log(f"settled tank, band {band}: tail gate within {abs(offset) * 1e3:.3f} mV of its operating point")
     frequencies = []
     for index in range(len(levels)):
@@ -794,7 +810,7 @@ def transistor_deck(ctx, setup, preset, fb_late, cycles, filter_terms):
         f".include {top}",
         "* Raise gmin and the iteration limit, so the DC operating point converges and the slow bias",
         "* nodes start settled, where the transient operating point leaves them moving for tens of ns",
-        ".options method=trap rshunt=1e11 gmin=1e-11 itl1=500",
+        f".options {ngspice.TANK_OPTIONS} rshunt=1e11 gmin=1e-11 itl1=500",
         "",
         *source_lines(ctx, setup),
         f"ven_vco enable_vco 0 {vdd}",
@@ -823,14 +839,16 @@ def transistor_deck(ctx, setup, preset, fb_late, cycles, filter_terms):
         "",
         "* Kick tank and latches off their balanced operating point",
         "ikick_tank 0 tankp pulse(0 2m 5p 5p 5p 20p 1)",
-        *tail.bypass_lines(f"xtop.{tail.GATE_NODE}", None),
         "ikick_half 0 xtop.div2p pulse(0 0.2m 5p 5p 5p 20p 1)",
         "ikick_quarter 0 xtop.div4p pulse(0 0.2m 5p 5p 5p 20p 1)",
+        *tail.start_lines(f"xtop.{tail.GATE_NODE}"),
         "",
         ".control",
         "* Bound the transient operating point, which ngspice tries when gmin and source stepping fail",
         f"optran 1 1 1 {OPTRAN_STEP:.3e} {OPTRAN_STOP:.3e} 0",
         "set numdgt=12",
+        *tail.start_control(f"xtop.{tail.GATE_NODE}", max_step, read=GATE_START_READ),
+        f"optran 1 1 1 {OPTRAN_STEP:.3e} {OPTRAN_STOP:.3e} 0",
         f"save {saved} v(tank_diff)",
         f"stop when time > {setup.align_at:.6e}",
         f"stop after {step_bound(stop, max_step)}",
@@ -845,6 +863,49 @@ def transistor_deck(ctx, setup, preset, fb_late, cycles, filter_terms):
         "",
     ]
     return "\n".join(lines), stop
+
+
+def gate_drift(ctx, options, folder):
+    """Slope of the released tail gate over a kicked tank run at the transistor run's step, in V/s.
+
+    The tank runs with the oscillator bench's loads, and the gate starts
+    below its operating point as in every kicked run. The slope is fitted to
+    the gate's means over DRIFT_WINDOW from DRIFT_FROM to the end.
+    """
+    step = 1 / (NDIV * FREF) / STEPS_PER_CYCLE
+    includes = [ctx.header_path.resolve(), ctx.netlist_path.resolve()]
+    deck_text = osc.deck(includes, osc.cell_names(ctx.netlist), [(DRIFT_BAND, DRIFT_VCTRL, "drift.txt")], ctx.vdd,
+                         stop=DRIFT_STOP, step=step, options=options)
+    log = ngspice.run(deck_text, folder, "drift")
+    wave = ngspice.read_wrdata(folder / "drift.txt", ("outp", "outn", "itank", "gate"))
+    time, gate = wave["time"], wave["gate"]
+    if time[-1] < DRIFT_STOP * (1 - SUBSTITUTION_ROUNDING):
+        raise ngspice.SimulationError(f"the drift run ended at {time[-1]:.4e} s of {DRIFT_STOP:.4e} s")
+    starts = np.arange(DRIFT_FROM, time[-1] - DRIFT_WINDOW * 1.001, DRIFT_WINDOW)
+    if starts.size < 4:
+        raise edges.MeasurementError(f"{starts.size} gate windows in the drift run, at least 4 needed")
+    means = [edges.window_mean(time, gate, start, start + DRIFT_WINDOW) for start in starts]
+    slope = float(np.polyfit(starts + DRIFT_WINDOW / 2, means, 1)[0])
+    offset = float(means[0] - tail.gate_point(log))
+    ctx.log(f"loop: released gate with options '{options}' drifts {slope * 1e-3:+.3f} mV/us, "
+            f"{offset * 1e3:+.3f} mV from its operating point at {DRIFT_FROM * 1e9:.0f} ns")
+    return slope
+
+
+def drift_check(ctx):
+    """Drift under the tank's options and under the default ones, held to DRIFT_BOUND, in mV/us."""
+    folder = ctx.folder / "drift"
+    with ThreadPoolExecutor(max_workers=2) as pool:
+        jobs = [pool.submit(gate_drift, ctx, options, folder / name)
+                for name, options in (("tank", ngspice.TANK_OPTIONS), ("default", DEFAULT_OPTIONS))]
+        chosen, default = (job.result() for job in jobs)
+    if abs(chosen) > DRIFT_BOUND:
+        raise edges.MeasurementError(f"the released gate drifts {chosen * 1e-3:+.3f} mV/us with the tank's options, "
+                                     f"over the {DRIFT_BOUND * 1e-3:.2f} mV/us allowed")
+    if abs(default) <= DRIFT_BOUND:
+        raise edges.MeasurementError(f"the released gate drifts only {default * 1e-3:+.3f} mV/us with the default "
+                                     f"options, within the {DRIFT_BOUND * 1e-3:.2f} mV/us bound that they must fail")
+    return {"gate_drift_mv_us": round(chosen * 1e-3, 4), "gate_drift_default_mv_us": round(default * 1e-3, 4)}
 
 
 # The two runs
@@ -908,6 +969,7 @@ class TransistorRun:
     preset_shift: float
     held_hz: float
     holds: int
+    gate_offset: float
 
 
 def logged(log, name):
@@ -1011,29 +1073,29 @@ def transistor_run(ctx, setup, preset, fb_late, filter_terms):
     wave = ngspice.read_wrdata(folder / "transistor.dat", names)
     check_preset(wave, setup, preset, "transistor run")
     check_end(wave, log, "transistor run")
-    offset = gate_check(wave, setup.fref)
+    offset = gate_check(wave, setup.fref, tail.gate_point(log))
     ctx.log(f"loop: transistor run, tail gate within {abs(offset) * 1e3:.3f} mV of its operating point "
-            f"in every {WINDOW_CYCLES}-cycle window, held on the bench's store")
+            f"in every {WINDOW_CYCLES}-cycle window")
     return TransistorRun(wave, first_reference(log), windows["step_reference"], windows, shifts[-1], held[-1],
-                         len(held))
+                         len(held), offset)
 
 
-def gate_check(wave, fref):
+def gate_check(wave, fref, point):
     """Worst offset of the tail gate from its operating point over consecutive windows of the run.
 
-    The run holds the gate on the bench's store throughout (see
-    tail.bypass_lines), so this confirms that the store held it: the windows
-    are WINDOW_CYCLES reference periods long, from one period after the
-    bench's kick to the end of the run, and every hold and window that the run
+    The gate runs free from a start below its operating point that lands it
+    there once the kicked tank has started (see tail.start_control). The
+    windows are WINDOW_CYCLES reference periods long, from one period after
+    the kick to the end of the run, so every hold and window that the run
     reads ends inside the gate's tolerance.
     """
     time = wave["time"]
     width = WINDOW_CYCLES / fref
-    starts = np.arange(tail.BYPASS_RELEASE + 1 / fref, time[-1] - width, width)
+    starts = np.arange(1 / fref, time[-1] - width, width)
     if starts.size == 0:
-        raise edges.MeasurementError("the run is shorter than one window after the bypass opens")
+        raise edges.MeasurementError("the run is shorter than one window after the kick")
     return tail.gate_offset(time, wave[f"xtop.{tail.GATE_NODE}"], [(start, start + width) for start in starts],
-                            what="transistor run")
+                            point, what="transistor run")
 
 
 def window_tank(tank, start, periods=TANK_PERIODS):
@@ -1167,6 +1229,9 @@ def run(ctx, params, params_path, fref=None):
     fref = fref or getattr(ctx.args, "fref", None) or FREF
     c1_net, well_nets = preset_nets(ctx.netlist)
     ctx.log(f"loop: corner {ctx.corner}, reference {fref / 1e6:.4f} MHz, parameters {params_path}")
+
+    # Check the released gate's drift against the default options at one corner
+    gate_drifts = drift_check(ctx) if ctx.corner == DRIFT_CORNER else {}
 
     # Move the model's band table onto the settled tank of its band at its lock point
     band, state, oscillator = model_start(params, fref)
@@ -1358,6 +1423,8 @@ def run(ctx, params, params_path, fref=None):
         "transistor_holds": result.holds,
         "transistor_preset_shift_mv": round(result.preset_shift * 1e3, 2),
         "held_tank_error_mhz": round((result.held_hz - setup.target) / 1e6, 3),
+        "transistor_gate_offset_mv": round(result.gate_offset * 1e3, 4),
+        **gate_drifts,
         **{f"first_window_{index + 1}_ps": round(value * 1e12, 2)
            for index, value in enumerate(readings_log["first_offsets"])},
         "correction_level_v": round(readings_log["equilibrium"], 5),

@@ -143,14 +143,20 @@ def stair_deck(ctx, cells, bands, levels, prefix):
     lines += [f"vband{bit} band{bit} 0 0" for bit in range(4)]
     lines += osc.bias_lines(cells, 1.0)
     lines += osc.load_lines(cells, True)
-    lines += tail.bypass_lines(tail.GATE_NODE)
+    lines += tail.start_lines(tail.GATE_NODE)
     lines += [f".ic v(outp)={vdd + osc.KICK:.4f} v(outn)={vdd - osc.KICK:.4f}",
-              ".option method=trap",
+              f".options {ngspice.TANK_OPTIONS}",
               f".save v(outp) v(outn) i(vtune) v({tail.GATE_NODE})",
               ".control",
               "set wr_singlescale"]
+
+    # Take the gate's start from the middle band's first level
+    def band_lines(band):
+        return [f"alter vband{bit} dc={vdd * ((band >> bit) & 1):.4f}" for bit in range(4)]
+
+    lines += tail.start_control(tail.GATE_NODE, STAIR_STEP, band_lines(bands[len(bands) // 2]))
     for band in bands:
-        lines += [f"alter vband{bit} dc={vdd * ((band >> bit) & 1):.4f}" for bit in range(4)]
+        lines += band_lines(band)
         lines += [f"tran {STAIR_STEP:.3g} {stop:.4g} 0 {STAIR_STEP:.3g}",
                   f"wrdata {prefix}_band{band:02d}.txt v(outp) v(outn) i(vtune) v({tail.GATE_NODE})",
                   "destroy all"]
@@ -164,7 +170,8 @@ def stair_run(ctx, cells, bands, levels, folder, prefix):
     folder.mkdir(parents=True, exist_ok=True)
     for band in bands:
         (folder / f"{prefix}_band{band:02d}.txt").unlink(missing_ok=True)
-    ngspice.run(stair_deck(ctx, cells, bands, levels, prefix), folder, prefix)
+    log_text = ngspice.run(stair_deck(ctx, cells, bands, levels, prefix), folder, prefix)
+    point = tail.gate_point(log_text)
     windows = stair_windows(levels)
     results = {}
     for band in bands:
@@ -176,7 +183,7 @@ def stair_run(ctx, cells, bands, levels, folder, prefix):
 
         # End every level's read on the tail gate against its DC operating point
         try:
-            tail.gate_offset(time, gate, windows, what=f"staircase of band {band}")
+            tail.gate_offset(time, gate, windows, point, what=f"staircase of band {band}")
         except edges.MeasurementError as error:
             raise edges.MeasurementError(f"{path}: {error}") from error
         points = fit.level_frequencies(time, outp, outn, windows)
@@ -627,9 +634,10 @@ def bias_start_deck(ctx):
 def oscillator_start_deck(ctx, cells, band, vctrl, charge):
     """Tank with real loads and bias at its operating point, started by a thermal-noise imbalance.
 
-    The oscillator is enabled from the start, so its tail gate begins at its
-    DC operating point; the time the gate takes to get there from the enable
-    is the tail start's, which is added to this one.
+    The oscillator is enabled from the start with its timer empty, so the
+    cell's bypass ties the tail gate to the bias diode through the start, as
+    in the loop; the time the gate takes to settle from the enable is the
+    tail start's, which is added to this one.
     """
     vdd = ctx.vdd
     stop = OSC_STOP
@@ -645,12 +653,13 @@ def oscillator_start_deck(ctx, cells, band, vctrl, charge):
     lines += osc.bias_lines(cells, 1.0)
     lines += osc.load_lines(cells, True)
 
-    # The cell's bypass holds the gate through the whole start, as it does until about 1 us after the enable
-    lines += tail.bypass_lines(tail.GATE_NODE, stop)
+    # Empty the timer, so that the cell's own bypass holds the gate through the start as it does in the loop,
+    # where the tank starts about 100 ns after the enable and the bypass releases about 1 us after it
+    lines += [".ic v(xvco.timer)=0"]
 
     # Unbalance the tank by its thermal-noise voltage, because an exactly balanced tank never starts in simulation
     lines += [f"ikick 0 outp pulse(0 {charge / 20e-12:.4e} {OSC_ENABLE_AT:.3e} 5p 5p 15p 1)",
-              ".option method=trap",
+              f".options {ngspice.TANK_OPTIONS}",
               ".save v(outp) v(outn)",
               ".control",
               f"tran {OSC_STEP:.3g} {stop:.4g} 0 {OSC_STEP:.3g}",

@@ -88,7 +88,8 @@ def bias_lines(cells, bias_scale):
     return lines
 
 
-def deck(includes, cells, cases, vdd, loaded=True, bias_scale=1.0, stop=SETTLE + MEASURE):
+def deck(includes, cells, cases, vdd, loaded=True, bias_scale=1.0, stop=SETTLE + MEASURE, step=TIME_STEP,
+         options=ngspice.TANK_OPTIONS):
     """One deck that runs a transient for each (band, vctrl, file) case."""
     lines = ["* oscillator bench"]
     lines += [f'.include "{path}"' for path in includes]
@@ -102,25 +103,35 @@ def deck(includes, cells, cases, vdd, loaded=True, bias_scale=1.0, stop=SETTLE +
     lines += bias_lines(cells, bias_scale)
     lines += load_lines(cells, loaded)
 
-    # Kick the tank so every run starts the same way, its tail gate held as the cell's bypass holds it
-    lines += tail.bypass_lines(tail.GATE_NODE)
+    # Kick the tank so every run starts the same way, its tail gate started below its operating point
+    lines += tail.start_lines(tail.GATE_NODE)
     lines += [f".ic v(outp)={vdd + KICK:.4f} v(outn)={vdd - KICK:.4f}",
-              ".option method=trap",
+              f".options {options}",
               f".save v(outp) v(outn) i(vtank) v({tail.GATE_NODE})",
               ".control",
               "set wr_singlescale"]
+
+    # Take the gate's start from the middle case
+    def case_lines(band, vctrl):
+        return [f"alter vband{bit} dc={vdd * ((band >> bit) & 1):.4f}" for bit in range(4)] + [
+            f"alter vtune dc={vctrl:.5f}"]
+
+    middle = cases[len(cases) // 2]
+    lines += tail.start_control(tail.GATE_NODE, step, case_lines(*middle[:2]))
     for band, vctrl, name in cases:
-        lines += [f"alter vband{bit} dc={vdd * ((band >> bit) & 1):.4f}" for bit in range(4)]
-        lines += [f"alter vtune dc={vctrl:.5f}",
-                  f"tran {TIME_STEP:.3g} {stop:.4g} 0 {TIME_STEP:.3g}",
+        lines += case_lines(band, vctrl)
+        lines += [f"tran {step:.3g} {stop:.4g} 0 {step:.3g}",
                   f"wrdata {name} v(outp) v(outn) i(vtank) v({tail.GATE_NODE})",
                   "destroy all"]
     lines += [".endc", ".end"]
     return "\n".join(lines) + "\n"
 
 
-def measure(path, settle=SETTLE, min_cycles=MIN_CYCLES):
-    """Frequency, single-ended peak swing, tank supply current and tail gate offset of one run."""
+def measure(path, point, settle=SETTLE, min_cycles=MIN_CYCLES):
+    """Frequency, single-ended peak swing, tank supply current and tail gate offset of one run.
+
+    point is the gate's operating point from the deck's DC solution.
+    """
     wave = ngspice.read_wrdata(path, ["outp", "outn", "itank", "gate"])
     time = wave["time"]
     keep = np.concatenate([[True], np.diff(time) > 0])
@@ -128,9 +139,9 @@ def measure(path, settle=SETTLE, min_cycles=MIN_CYCLES):
     if not all(np.all(np.isfinite(column)) for column in (time, outp, outn, itank, gate)):
         raise edges.MeasurementError(f"{path}: non-finite sample")
 
-    # End the read on the tail gate against its DC operating point at time zero
+    # End the read on the tail gate against its DC operating point
     try:
-        gate_offset = tail.gate_offset(time, gate, [(settle, time[-1])])
+        gate_offset = tail.gate_offset(time, gate, [(settle, time[-1])], point)
     except edges.MeasurementError as error:
         raise edges.MeasurementError(f"{path}: {error}") from error
     window = time >= settle
@@ -154,7 +165,7 @@ def measure(path, settle=SETTLE, min_cycles=MIN_CYCLES):
     swing = max(np.ptp(outp[span]), np.ptp(outn[span])) / 2
     current = -np.trapezoid(itank[span], time[span]) / (time[span][-1] - time[span][0])
     return {"frequency": frequency, "swing": swing, "current": current, "gate_offset": gate_offset,
-            "gate_v": float(gate[0])}
+            "gate_v": float(point)}
 
 
 def sweep(includes, cells, vdd, cases, folder, name, loaded=True, bias_scale=1.0, measure_time=MEASURE,
@@ -168,8 +179,9 @@ def sweep(includes, cells, vdd, cases, folder, name, loaded=True, bias_scale=1.0
     named = [(band, vctrl, f"{name}_band{band:02d}_v{vctrl * 1000:.0f}.txt") for band, vctrl in cases]
     for _, _, file_name in named:
         (folder / file_name).unlink(missing_ok=True)
-    ngspice.run(deck(includes, cells, named, vdd, loaded, bias_scale, SETTLE + measure_time), folder, name)
-    return [measure(folder / file_name, SETTLE, min_cycles) for _, _, file_name in named]
+    log = ngspice.run(deck(includes, cells, named, vdd, loaded, bias_scale, SETTLE + measure_time), folder, name)
+    point = tail.gate_point(log)
+    return [measure(folder / file_name, point, SETTLE, min_cycles) for _, _, file_name in named]
 
 
 def prepare(header_text, netlist_text, folder):

@@ -38,7 +38,7 @@ def tank_file(folder, frequency=6.1e9, peak_p=0.4, peak_n=0.4, current=5e-3, dec
     time = np.arange(0, stop, 2e-12)
     envelope = np.ones_like(time) if decay is None else np.exp(-time / decay)
     phase = 2 * np.pi * frequency * time
-    gate = 0.565 + 0.3e-3 * np.sin(2 * phase) + gate_step * (time > 1.5e-9)
+    gate = 0.565 - 0.4e-3 * (time < 0.5e-9) + 0.3e-3 * np.sin(2 * phase) + gate_step * (time > 1.5e-9)
     data = np.column_stack([time, 1.2 + peak_p * envelope * np.sin(phase),
                             1.2 - peak_n * envelope * np.sin(phase), np.full_like(time, -current), gate])
     path = folder / "tank.txt"
@@ -59,59 +59,72 @@ def square(period, duty, stop, step=1e-12, high=1.2):
 
 # Oscillator run files
 
+# Operating point of the tail gate in the files above; each starts 0.4 mV below it, as a kicked run does
+GATE_POINT = 0.565
+
+
 def test_osc_measures_frequency_swing_and_current(tmp_path):
-    figures = osc.measure(tank_file(tmp_path))
+    figures = osc.measure(tank_file(tmp_path), GATE_POINT)
     assert figures["frequency"] == pytest.approx(6.1e9, rel=1e-4)
-    assert figures["swing"] == pytest.approx(0.4, rel=1e-3)
+    assert figures["swing"] == pytest.approx(
+        0.4, rel=1e-3)
     assert figures["current"] == pytest.approx(5e-3, rel=1e-6)
     assert figures["gate_offset"] == pytest.approx(0, abs=0.01e-3)
+    assert figures["gate_v"] == GATE_POINT
 
 
 def test_osc_refuses_a_read_whose_tail_gate_left_its_operating_point(tmp_path):
-    assert osc.measure(tank_file(tmp_path, gate_step=0.1e-3))["gate_offset"] == pytest.approx(0.1e-3, abs=0.01e-3)
+    assert osc.measure(tank_file(tmp_path, gate_step=0.1e-3), GATE_POINT)["gate_offset"] == pytest.approx(
+        0.1e-3, abs=0.01e-3)
     with pytest.raises(MeasurementError, match="tail gate"):
-        osc.measure(tank_file(tmp_path, gate_step=0.2e-3))
+        osc.measure(tank_file(tmp_path, gate_step=0.2e-3), GATE_POINT)
+
+    # The gate is read against the deck's operating point, not against its first sample
+    with pytest.raises(MeasurementError, match="tail gate"):
+        osc.measure(tank_file(tmp_path), GATE_POINT + 0.2e-3)
 
 
 def test_osc_swing_is_the_larger_side_in_either_order(tmp_path):
-    assert osc.measure(tank_file(tmp_path, peak_p=0.4, peak_n=0.3))["swing"] == pytest.approx(0.4, rel=1e-3)
-    assert osc.measure(tank_file(tmp_path, peak_p=0.3, peak_n=0.4))["swing"] == pytest.approx(0.4, rel=1e-3)
+    assert osc.measure(tank_file(tmp_path, peak_p=0.4, peak_n=0.3), GATE_POINT)["swing"] == pytest.approx(
+        0.4, rel=1e-3)
+    assert osc.measure(tank_file(tmp_path, peak_p=0.3, peak_n=0.4), GATE_POINT)["swing"] == pytest.approx(
+        0.4, rel=1e-3)
 
 
 def test_osc_current_is_positive_when_the_supply_delivers(tmp_path):
-    assert osc.measure(tank_file(tmp_path, current=-2e-3))["current"] == pytest.approx(-2e-3, rel=1e-6)
+    assert osc.measure(tank_file(tmp_path, current=-2e-3), GATE_POINT)["current"] == pytest.approx(-2e-3, rel=1e-6)
 
 
 @pytest.mark.parametrize("decay", [2e-9, 20e-9])
 def test_osc_refuses_a_dying_tank(tmp_path, decay):
     with pytest.raises(MeasurementError, match="no sustained oscillation"):
-        osc.measure(tank_file(tmp_path, decay=decay))
+        osc.measure(tank_file(tmp_path, decay=decay), GATE_POINT)
 
 
 def test_osc_refuses_a_small_swing_and_a_short_run(tmp_path):
     with pytest.raises(MeasurementError):
-        osc.measure(tank_file(tmp_path, peak_p=0.05, peak_n=0.05))
+        osc.measure(tank_file(tmp_path, peak_p=0.05, peak_n=0.05), GATE_POINT)
     with pytest.raises(MeasurementError):
-        osc.measure(tank_file(tmp_path, stop=3.1e-9))
+        osc.measure(tank_file(tmp_path, stop=3.1e-9), GATE_POINT)
     with pytest.raises(MeasurementError):
-        osc.measure(tank_file(tmp_path, frequency=2e9))
+        osc.measure(tank_file(tmp_path, frequency=2e9), GATE_POINT)
 
 
 def test_osc_refuses_missing_and_garbled_files(tmp_path):
     with pytest.raises(SimulationError):
-        osc.measure(tmp_path / "absent.txt")
+        osc.measure(tmp_path / "absent.txt", GATE_POINT)
     path = tank_file(tmp_path)
     data = np.loadtxt(path)
     np.savetxt(path, data[:, :4])
     with pytest.raises(SimulationError):
-        osc.measure(path)
+        osc.measure(path, GATE_POINT)
     data[2000, 3] = np.nan
     np.savetxt(path, data)
     with pytest.raises(MeasurementError):
-        osc.measure(path)
+        osc.measure(path, GATE_POINT)
     path.write_text("0 1.2 1.2 -0.005 0.565\n1e-12 oops 1.2 -0.005 0.565\n")
     with pytest.raises(FAILED):
-        osc.measure(path)
+        osc.measure(path, GATE_POINT)
 
 
 # Prescaler and divider cycle count

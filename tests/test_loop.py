@@ -388,16 +388,19 @@ def test_window_lines_refuse_the_run_when_fb_gives_no_edge(tmp_path):
     assert "window measure failed" in log and not loop.logged(log, "window_offset_s")
 
 
-def test_gate_check_reads_every_window_of_the_run_against_the_first_sample():
+def test_gate_check_reads_every_window_of_the_run_against_the_operating_point():
     fref = 195.3125e6
     time = np.arange(0, 200e-9, 2e-12)
-    gate = 0.661 + 0.3e-3 * np.sin(2 * np.pi * 12.5e9 * time)
+    point = 0.661
+    gate = point - 0.4e-3 * (time < 0.5e-9) + 0.3e-3 * np.sin(2 * np.pi * 12.5e9 * time)
     name = "xtop.xvco.gate_tail"
-    assert abs(loop.gate_check({"time": time, name: gate}, fref)) < 0.01e-3
+    assert abs(loop.gate_check({"time": time, name: gate}, fref, point)) < 0.01e-3
 
-    # A gate that drifts as a released one does under the solver leaves the tolerance late in the run
+    # A gate that drifts as a released one does under the default tolerances leaves the tolerance late in the run
     drifting = gate + 1.1e3 * time
     with pytest.raises(MeasurementError, match="transistor run"):
-        loop.gate_check({"time": time, name: drifting}, fref)
+        loop.gate_check({"time": time, name: drifting}, fref, point)
+    with pytest.raises(MeasurementError, match="transistor run"):
+        loop.gate_check({"time": time, name: gate}, fref, point + 0.2e-3)
     with pytest.raises(MeasurementError, match="shorter than one window"):
-        loop.gate_check({"time": time[:5000], name: gate[:5000]}, fref)
+        loop.gate_check({"time": time[:5000], name: gate[:5000]}, fref, point)

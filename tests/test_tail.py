@@ -1,36 +1,73 @@
 import numpy as np
 import pytest
 
-from benchtools import tail
+from benchtools import ngspice, tail
 from benchtools.edges import MeasurementError
 from model import registers
 
 
-def test_gate_offset_reads_against_the_first_sample_and_refuses_a_moved_gate():
+def test_gate_offset_reads_against_the_operating_point_and_refuses_a_moved_gate():
     time = np.linspace(0, 5e-9, 501)
     ripple = 0.5e-3 * np.sin(2 * np.pi * 12e9 * time)
-    gate = 0.6 + ripple + 0.1e-3 * (time > 1e-9)
-    assert tail.gate_offset(time, gate, [(2e-9, 5e-9)]) == pytest.approx(0.1e-3, abs=0.02e-3)
+    point = 0.6
+    gate = point - 0.4e-3 * (time < 1e-9) + ripple + 0.1e-3 * (time > 1e-9)
+    assert tail.gate_offset(time, gate, [(2e-9, 5e-9)], point) == pytest.approx(0.1e-3, abs=0.02e-3)
     with pytest.raises(MeasurementError, match="from its operating point"):
-        tail.gate_offset(time, gate + 0.2e-3 * (time > 1e-9), [(2e-9, 5e-9)])
+        tail.gate_offset(time, gate + 0.2e-3 * (time > 1e-9), [(2e-9, 5e-9)], point)
+    with pytest.raises(MeasurementError, match="from its operating point"):
+        tail.gate_offset(time, gate, [(2e-9, 5e-9)], gate[0])
+    with pytest.raises(MeasurementError, match="no operating point"):
+        tail.gate_offset(time, gate, [(2e-9, 5e-9)], float("nan"))
 
     with pytest.raises(MeasurementError):
-        tail.gate_offset(time, gate, [])
+        tail.gate_offset(time, gate, [], point)
     with pytest.raises(MeasurementError, match="outside the waveform"):
-        tail.gate_offset(time, gate, [(2e-9, 6e-9)])
+        tail.gate_offset(time, gate, [(2e-9, 6e-9)], point)
 
 
-def test_bypass_lines_hold_the_gate_on_a_store_until_the_release():
-    lines = tail.bypass_lines("xtop.xvco.gate_tail", 2e-9)
-    text = "\n".join(lines)
-    assert "stail_bypass xtop.xvco.gate_tail tail_store tail_bypass_on 0 tail_bypass_switch" in text
-    assert "ctail_store tail_store 0 1u" in text
-    assert "pwl(0 1 2.0000e-09 1 2.0010e-09 0)" in text
+def test_start_lines_hold_nothing_on_the_gate():
+    text = "\n".join(tail.start_lines("xtop.xvco.gate_tail"))
+    assert ".ic v(xtop.xvco.gate_tail)={tail_gate_start}" in text
+    assert not any(line.split()[0][0].lower() in "scvirb" for line in text.splitlines())
 
-    # A long run keeps the store on throughout
-    held = "\n".join(tail.bypass_lines("xvco.gate_tail", None))
-    assert "vtail_bypass tail_bypass_on 0 1\n" in held
-    assert "pwl" not in held
+
+def test_start_control_takes_the_step_from_the_first_case(tmp_path):
+    setup = ["alter vstep dc=0"]
+    lines = tail.start_control("xvco.gate_tail", 2e-12, setup)
+    assert lines.count(setup[0]) == 2
+    assert lines.index("op") < lines.index("reset") < lines.index("meas tran tail_step_mean avg v(xvco.gate_tail) "
+                                                                   "from=1.5e-09 to=2.5e-09")
+    assert lines[-3:] == ["reset", "destroy all", ""]
+
+
+# A gate behind a large resistor and capacitor, onto which a coupling capacitor puts a step at 0.2 ns
+STEP_DECK = """* gate step
+.subckt vco bias kick
+rfilter bias gate_tail 600k
+cfilter gate_tail 0 10p
+ccouple kick gate_tail 40f
+.ends
+vbias bias 0 0.6
+vkick kick 0 pwl(0 0 0.2n 0 0.3n 0.1)
+xvco bias kick vco
+{start}
+.control
+{control}
+tran 2p 3n 0 2p
+meas tran gate_late avg v(xvco.gate_tail) from=2n to=3n
+.endc
+.end
+"""
+
+
+def test_start_control_lands_the_gate_on_its_operating_point(tmp_path):
+    deck = STEP_DECK.format(start="\n".join(tail.start_lines("xvco.gate_tail")),
+                            control="\n".join(tail.start_control("xvco.gate_tail", 2e-12)))
+    log = ngspice.run(deck, tmp_path, "step")
+    assert tail.gate_point(log) == pytest.approx(0.6, abs=1e-6)
+    step = 0.1 * 40e-15 / (10e-12 + 40e-15)
+    assert tail.logged_value(log, "tail_gate_start") == pytest.approx(0.6 - step, abs=2e-6)
+    assert tail.logged_value(log, "gate_late") == pytest.approx(0.6, abs=2e-6)
 
 
 def test_logged_value_takes_exactly_one_value():

@@ -11,6 +11,12 @@ import numpy as np
 
 OSDI_MODELS = ("psp103.osdi", "psp103_nqs.osdi", "r3_cmc.osdi", "mosvar.osdi")
 
+# Options of every run that reads or compares the oscillator's tank. At steps of about 3 ps the
+# default reltol of 1e-3 pumps the tank's tail gate, whose ripple currents are large, and the
+# tighter tolerance must hold wherever frequencies are compared, because it moves the tank too
+# (design notes, "Tail gate free in every judged run").
+TANK_OPTIONS = "method=trap reltol=1e-4"
+
 
 class SimulationError(RuntimeError):
     pass

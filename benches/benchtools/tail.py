@@ -4,7 +4,7 @@ The tail gate's filter (R1 C1 in the oscillator cell) is the slowest time
 constant of the tank, 5.0 to 6.8 us over the corners. A bench that reads the
 tank for a few ns cannot wait for it, so it ends each read on the gate
 instead: the gate's mean over the read must lie within GATE_TOLERANCE of the
-operating point that the deck's own DC solution gives it at time zero.
+operating point that the deck's own DC solution gives it.
 """
 
 import re
@@ -22,20 +22,20 @@ GATE_NODE = "xvco.gate_tail"
 GATE_TOLERANCE = 0.15e-3
 
 
-def gate_offset(time, gate, windows, tolerance=GATE_TOLERANCE, what="read"):
+def gate_offset(time, gate, windows, point, tolerance=GATE_TOLERANCE, what="read"):
     """Largest offset of the gate's mean in any window from its operating point.
 
-    The operating point is the gate's value at the first sample, the DC
-    solution of the deck, which the bench's store holds until the tank has
-    started. A read whose gate lies further than tolerance from it is
-    refused, because its tank ran on another tail current than the one that
-    the bias sets.
+    The operating point is the gate's DC solution in the deck itself, which
+    the deck prints (see start_control). A read whose gate lies further than
+    tolerance from it is refused, because its tank ran on another tail
+    current than the one that the bias sets.
     """
     time = np.asarray(time, dtype=float)
     gate = np.asarray(gate, dtype=float)
     if time.size < 2 or gate.shape != time.shape:
         raise MeasurementError("no tail gate waveform to check")
-    point = float(gate[0])
+    if not np.isfinite(point):
+        raise MeasurementError("no operating point to check the tail gate against")
     offsets = [window_mean(time, gate, start, end) - point for start, end in windows]
     if not offsets:
         raise MeasurementError("no window to check the tail gate in")
@@ -46,35 +46,57 @@ def gate_offset(time, gate, windows, tolerance=GATE_TOLERANCE, what="read"):
     return worst
 
 
-# The bench's stand-in for the oscillator's start-up bypass. In the loop the tank
-# starts about 100 ns after the enable, while the cell's bypass ties the gate to
-# the bias diode for about 1 us, so the step that the starting tank couples onto
-# the gate through the tail's gate-drain capacitance has settled long before the
-# release. A bench that kicks the tank at the DC operating point cannot wait so
-# long; it holds the gate on a 1 uF store, which the DC solution charges to the
-# gate's operating point, through 10 Ohm until the swing has built up, then
-# opens before its first read.
-BYPASS_RELEASE = 1.5e-9
-BYPASS_MODEL = ".model tail_bypass_switch sw vt=0.5 vh=0.2 ron=10 roff=1e12"
+# Start of the gate in a kicked run. In the loop the tank starts about 100 ns after the enable, while
+# the cell's bypass ties the gate to the bias diode for about 1 us, so the step that the starting tank
+# couples onto the gate through the tail's gate-drain capacitance has gone long before the release. A
+# kicked tank starts at its DC operating point instead, and the step, 0.34 to 0.46 mV, would then stay
+# for the filter's time constant. The deck therefore starts the gate that far below its operating
+# point, from a short run of its own tank, so that the gate lands on it once the tank has started.
+START_PARAMETER = "tail_gate_start"
+START_READ = (1.5e-9, 2.5e-9)
 
 
-def bypass_lines(gate, release=BYPASS_RELEASE):
-    """Deck lines of a store that holds the gate at its operating point until release, or throughout.
+def start_lines(gate):
+    """Deck lines that start the gate from the value that start_control sets."""
+    return [f".param {START_PARAMETER}=0",
+            f".ic v({gate})={{{START_PARAMETER}}}"]
 
-    A run of hundreds of ns keeps the store on throughout (release None):
-    at the benches' steps of about 3 ps, ngspice's Newton tolerance on the
-    gate's large ripple currents pumps the released gate by 0.75 mV/us at
-    slow (1.1 mV/us in the whole loop run), where a run at half the step moves
-    it by 0.03 mV/us (design notes), so a long run would read that error and
-    not the circuit. Over such a run the gate's own R1 C1 (5 to 7 us) holds it
-    as stiffly as the store does.
+
+def start_control(gate, step, setup=(), read=START_READ):
+    """Control lines that print the gate's operating point and set its start from a short run of the deck.
+
+    setup holds the alter lines of the case that the short run takes; the
+    deck sets its own cases again after these lines, because the reset that
+    takes the new start also drops every alter. The short run starts the
+    gate at its operating point and reads the step over read, which must
+    begin once the tank has reached its swing.
     """
-    control = "1" if release is None else f"pwl(0 1 {release:.4e} 1 {release + 1e-12:.4e} 0)"
-    return ["* Tail gate held at its operating point while the kicked tank starts, as the cell's bypass holds it",
-            f"stail_bypass {gate} tail_store tail_bypass_on 0 tail_bypass_switch",
-            "ctail_store tail_store 0 1u",
-            f"vtail_bypass tail_bypass_on 0 {control}",
-            BYPASS_MODEL]
+    step_text = f"{step:.4g}"
+    return ["* Print the gate's operating point and start it there",
+            *setup,
+            "op",
+            f"let tail_point = v({gate})",
+            'echo "tail_gate_op = $&tail_point"',
+            'set tail_gate_op = "$&tail_point"',
+            f"alterparam {START_PARAMETER} = $tail_gate_op",
+            "reset",
+            "",
+            "* Read the step that the starting tank puts on the gate, and start the gate below by as much",
+            *setup,
+            f"tran {step_text} {read[1]:.4g} 0 {step_text}",
+            f"meas tran tail_step_mean avg v({gate}) from={read[0]:.4g} to={read[1]:.4g}",
+            "let tail_start = 2 * $tail_gate_op - tail_step_mean",
+            'echo "tail_gate_start = $&tail_start"',
+            'set tail_gate_start = "$&tail_start"',
+            f"alterparam {START_PARAMETER} = $tail_gate_start",
+            "reset",
+            "destroy all",
+            ""]
+
+
+def gate_point(log_text):
+    """The gate's operating point that a deck with start_control printed."""
+    return logged_value(log_text, "tail_gate_op")
 
 
 def logged_value(log_text, name):
