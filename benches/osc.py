@@ -89,8 +89,15 @@ def bias_lines(cells, bias_scale):
 
 
 def deck(includes, cells, cases, vdd, loaded=True, bias_scale=1.0, stop=SETTLE + MEASURE, step=TIME_STEP,
-         options=ngspice.TANK_OPTIONS):
-    """One deck that runs a transient for each (band, vctrl, file) case."""
+         options=ngspice.TANK_OPTIONS, setups=None):
+    """One deck that runs a transient for each (band, vctrl, file) case.
+
+    The cases share the middle one's gate start, which serves cases that
+    differ in band and control voltage only, since neither moves the gate's
+    operating point. setups gives each case control lines of its own (alter
+    lines); each case then prints its own operating point and takes its own
+    start, in the order of the cases.
+    """
     lines = ["* oscillator bench"]
     lines += [f'.include "{path}"' for path in includes]
     lines += ["vsupply vdd 0 {vdd}",
@@ -116,10 +123,17 @@ def deck(includes, cells, cases, vdd, loaded=True, bias_scale=1.0, stop=SETTLE +
         return [f"alter vband{bit} dc={vdd * ((band >> bit) & 1):.4f}" for bit in range(4)] + [
             f"alter vtune dc={vctrl:.5f}"]
 
-    middle = cases[len(cases) // 2]
-    lines += tail.start_control(tail.GATE_NODE, step, case_lines(*middle[:2]))
-    for band, vctrl, name in cases:
-        lines += case_lines(band, vctrl)
+    if setups is None:
+        middle = cases[len(cases) // 2]
+        lines += tail.start_control(tail.GATE_NODE, step, case_lines(*middle[:2]))
+    elif len(setups) != len(cases):
+        raise ValueError(f"{len(setups)} setups for {len(cases)} cases")
+    for index, (band, vctrl, name) in enumerate(cases):
+        setup = case_lines(band, vctrl)
+        if setups is not None:
+            setup += list(setups[index])
+            lines += tail.start_control(tail.GATE_NODE, step, setup)
+        lines += setup
         lines += [f"tran {step:.3g} {stop:.4g} 0 {step:.3g}",
                   f"wrdata {name} v(outp) v(outn) i(vtank) v({tail.GATE_NODE})",
                   "destroy all"]
@@ -214,19 +228,21 @@ def push_deck(includes, cells, vdd, band, vctrl, names, stop):
     """The oscillator bench's deck with a DC source into each stepped node, one case by alter for each name.
 
     names maps each case's file to the step it takes, or to None for the
-    baseline. Each case also writes the sensed nodes' waveforms beside its own.
+    baseline. A step into the tail's bias moves the gate's operating point, so
+    each case prints its own and starts its gate from it. Each case also
+    writes the sensed nodes' waveforms beside its own.
     """
-    lines = deck(includes, cells, [(band, vctrl, name) for name in names], vdd, True, 1.0, stop).splitlines()
-    trans = [index for index, line in enumerate(lines) if line.startswith("tran ")]
+    setups = [[f"alter istep_{step} dc={size if step == stepped else 0:.4e}"
+               for step, (_, _, size) in PUSH_STEPS.items()] for stepped in names.values()]
+    lines = deck(includes, cells, [(band, vctrl, name) for name in names], vdd, True, 1.0, stop,
+                 setups=setups).splitlines()
     writes = [index for index, line in enumerate(lines) if line.startswith("wrdata ")]
-    if len(trans) != len(names) or len(writes) != len(names) or ".control" not in lines:
-        raise ngspice.SimulationError("the oscillator deck does not run one transient for each case")
+    if len(writes) != len(names) or ".control" not in lines:
+        raise ngspice.SimulationError("the oscillator deck does not write one transient for each case")
     sensed = " ".join(f"v({node})" for node in sensed_nodes())
     added = {lines.index(".control"): [f"istep_{step} 0 {node} dc 0" for step, (_, node, _) in PUSH_STEPS.items()]
              + [f".save {sensed}"]}
-    for (name, stepped), at, write in zip(names.items(), trans, writes):
-        added[at] = [f"alter istep_{step} dc={size if step == stepped else 0:.4e}"
-                     for step, (_, _, size) in PUSH_STEPS.items()]
+    for name, write in zip(names, writes):
         added[write + 1] = [f"wrdata {Path(name).stem}_nodes.txt {sensed}"]
     text = []
     for index, line in enumerate(lines):
@@ -268,16 +284,23 @@ def pushing(includes, cells, vdd, band, vctrl, folder):
     for name in names:
         for stale in (name, f"{Path(name).stem}_nodes.txt"):
             (folder / stale).unlink(missing_ok=True)
-    ngspice.run(push_deck(includes, cells, vdd, band, vctrl, names, PUSH_SETTLE + PUSH_MEASURE), folder, "push")
+    log_text = ngspice.run(push_deck(includes, cells, vdd, band, vctrl, names, PUSH_SETTLE + PUSH_MEASURE),
+                           folder, "push")
+    points = tail.gate_points(log_text)
+    if len(points) != len(names):
+        raise ngspice.SimulationError(f"the pushing deck printed {len(points)} gate operating points for "
+                                      f"{len(names)} cases")
 
-    # Read each run's frequency and its sensed nodes at the DC solution
+    # Read each run's frequency and its sensed nodes at the DC solution, the gate at its printed operating
+    # point because the run starts it below
     reads = {}
-    for name, stepped in names.items():
-        checked = measure(folder / name, PUSH_SETTLE)
+    for (name, stepped), point in zip(names.items(), points):
+        checked = measure(folder / name, point, PUSH_SETTLE)
         frequency, error = fitted_frequency(folder / name, PUSH_SETTLE)
         nodes = ngspice.read_wrdata(folder / f"{Path(name).stem}_nodes.txt", sensed_nodes())
-        reads[stepped] = {"frequency": frequency, "error": error, "gate_offset": checked["gate_offset"],
-                          "nodes": {node: float(nodes[node][0]) for node in sensed_nodes()}}
+        dc = {node: float(nodes[node][0]) for node in sensed_nodes()}
+        dc[tail.GATE_NODE] = point
+        reads[stepped] = {"frequency": frequency, "error": error, "gate_offset": checked["gate_offset"], "nodes": dc}
     base = reads[None]
 
     # Take each step's change against the baseline

@@ -19,16 +19,23 @@ MOVES = {"gate": {"xvco.gate_tail": 2.8e-3}, "prescaler": {"ibias_prescaler": 24
          "buffer": {"xbuffer.ngate": 5e-3, "xbuffer.cm": 8e-3}, "buffer_input": {"xbuffer.cm": 4e-3}}
 
 
+# Gate start that the deck forces at time zero, below the baseline's operating point
+FORCED_GATE = 0.62 - 0.4e-3
+
+
 def write_run(folder, name, frequency, nodes):
-    """A sustained tank and a still tail gate, as osc.measure reads them, and the sensed nodes."""
+    """A sustained tank and a tail gate still at its own operating point, and the sensed nodes at time zero."""
     time = np.arange(0, osc.PUSH_SETTLE + osc.PUSH_MEASURE, STEP)
     phase = 2 * np.pi * frequency * time
     outp, outn = 1.2 + 0.3 * np.sin(phase), 1.2 - 0.3 * np.sin(phase)
-    columns = [time, outp, outn, np.full_like(time, -5e-3), np.full_like(time, 0.62)]
+    gate = nodes["xvco.gate_tail"]
+    columns = [time, outp, outn, np.full_like(time, -5e-3), np.full_like(time, gate)]
     np.savetxt(folder / name, np.column_stack(columns))
     stem = name.removesuffix(".txt")
+    started = dict(nodes, **{"xvco.gate_tail": FORCED_GATE})
     np.savetxt(folder / f"{stem}_nodes.txt",
-               np.column_stack([time] + [np.full_like(time, nodes[node]) for node in osc.sensed_nodes()]))
+               np.column_stack([time] + [np.full_like(time, started[node]) for node in osc.sensed_nodes()]))
+    return f"tail_gate_op = {gate:.9e}\ntail_gate_start = {FORCED_GATE:.9e}\n"
 
 
 def fake_runs(monkeypatch, moves):
@@ -36,12 +43,12 @@ def fake_runs(monkeypatch, moves):
     def run(text, folder, name):
         for step, (_, node, _) in osc.PUSH_STEPS.items():
             assert f"istep_{step} 0 {node} dc 0" in text
-        write_run(folder, "baseline.txt", BASE_HZ, NODES)
+        log_text = write_run(folder, "baseline.txt", BASE_HZ, NODES)
         for step in osc.PUSH_STEPS:
             nodes = {node: value + moves[step].get(node, 0.0) for node, value in NODES.items()}
             change = sum(SLOPES[node] * value for node, value in moves[step].items())
-            write_run(folder, f"{step}.txt", BASE_HZ + change, nodes)
-        return ""
+            log_text += write_run(folder, f"{step}.txt", BASE_HZ + change, nodes)
+        return log_text
     monkeypatch.setattr(ngspice, "run", run)
 
 
@@ -50,13 +57,19 @@ def test_the_deck_steps_one_node_a_case_and_writes_the_sensed_nodes():
     text = osc.push_deck(["header.spice", "cells.spice"], CELLS, 1.2, 10, 0.539, names, 6.5e-9)
     lines = text.splitlines()
     trans = [index for index, line in enumerate(lines) if line.startswith("tran ")]
-    print(f"{len(trans)} transients in the pushing deck")
-    assert len(trans) == len(names)
-    for (name, stepped), at in zip(names.items(), trans):
-        alters = lines[at - len(osc.PUSH_STEPS):at]
-        for step, (_, _, size) in osc.PUSH_STEPS.items():
-            assert f"alter istep_{step} dc={size if step == stepped else 0:.4e}" in alters
-        assert any(line.startswith(f"wrdata {name.removesuffix('.txt')}_nodes.txt") for line in lines[at:])
+    points = [index for index, line in enumerate(lines) if line.startswith("op")]
+    print(f"{len(trans)} transients and {len(points)} operating points in the pushing deck")
+    assert len(trans) == 2 * len(names) and len(points) == len(names)
+
+    # Each case takes its own operating point, its own start run and its own read, all with its own step
+    for (name, stepped), at, start, read in zip(names.items(), points, trans[::2], trans[1::2]):
+        for end in (at, start, read):
+            alters = lines[end - len(osc.PUSH_STEPS):end]
+            for step, (_, _, size) in osc.PUSH_STEPS.items():
+                assert f"alter istep_{step} dc={size if step == stepped else 0:.4e}" in alters
+        assert at < start < read
+        assert lines[read + 1].startswith(f"wrdata {name} ")
+        assert lines[read + 2].startswith(f"wrdata {name.removesuffix('.txt')}_nodes.txt")
     assert lines.index(".save v(xvco.gate_tail) v(ibias_prescaler) v(xbuffer.ngate) v(xbuffer.cm) "
                        "v(xprescaler.gate_p) v(xbuffer.gp)") < lines.index(".control")
 
@@ -75,6 +88,8 @@ def test_pushing_solves_each_path_on_its_sensed_nodes(tmp_path, monkeypatch):
     assert figures["frequency_hz"] == pytest.approx(BASE_HZ, rel=1e-6)
     assert figures["moved_v"]["buffer"]["xbuffer.cm"] == pytest.approx(8e-3)
     assert figures["moved_v"]["buffer"]["xbuffer.gp"] == pytest.approx(0.0, abs=1e-12)
+    assert figures["moved_v"]["gate"]["xvco.gate_tail"] == pytest.approx(MOVES["gate"]["xvco.gate_tail"])
+    assert figures["gate_offset_v"] == pytest.approx(0.0, abs=1e-9)
 
 
 def test_a_step_within_the_resolution_is_refused_and_never_a_zero(tmp_path, monkeypatch):

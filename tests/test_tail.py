@@ -70,6 +70,23 @@ def test_start_control_lands_the_gate_on_its_operating_point(tmp_path):
     assert tail.logged_value(log, "gate_late") == pytest.approx(0.6, abs=2e-6)
 
 
+def test_each_case_lands_on_its_own_operating_point(tmp_path):
+    control = []
+    for index, bias in enumerate((0.6, 0.65)):
+        setup = [f"alter vbias dc={bias}"]
+        control += [*tail.start_control("xvco.gate_tail", 2e-12, setup), *setup,
+                    "tran 2p 3n 0 2p", f"meas tran gate_late{index} avg v(xvco.gate_tail) from=2n to=3n",
+                    "destroy all"]
+    deck = STEP_DECK.format(start="\n".join(tail.start_lines("xvco.gate_tail")), control="\n".join(control))
+    deck = deck.replace("tran 2p 3n 0 2p\nmeas tran gate_late avg v(xvco.gate_tail) from=2n to=3n\n", "")
+    log = ngspice.run(deck, tmp_path, "cases")
+    points = tail.gate_points(log)
+    print(f"operating points {points}")
+    assert points == pytest.approx([0.6, 0.65], abs=1e-6)
+    assert tail.logged_value(log, "gate_late0") == pytest.approx(0.6, abs=2e-6)
+    assert tail.logged_value(log, "gate_late1") == pytest.approx(0.65, abs=2e-6)
+
+
 def test_logged_value_takes_exactly_one_value():
     log = "gate_op = 5.651349557143e-01\npole_hz             =  2.537021e+04\n"
     assert tail.logged_value(log, "gate_op") == pytest.approx(0.5651349557143)

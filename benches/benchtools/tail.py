@@ -99,6 +99,11 @@ def gate_point(log_text):
     return logged_value(log_text, "tail_gate_op")
 
 
+def gate_points(log_text):
+    """Every operating point of the gate that a deck printed, in the order of its start_control lines."""
+    return [float(value) for value in re.findall(r"^\s*tail_gate_op\s*=\s*([-+0-9.eE]+)", log_text, re.M)]
+
+
 def logged_value(log_text, name):
     """The one value that an ngspice log gives for name, by print or meas."""
     found = re.findall(rf"^\s*{re.escape(name)}\s*=\s*([-+0-9.eE]+)", log_text, re.M)
