@@ -597,12 +597,11 @@ The kicked benches saw the tank start on the gate
   above its operating point in the oscillator bench's read and were refused.
   A bench switch of 10 Ohm from the gate to the bias diode, opened at 1.2 ns,
   kept 0.38 mV, because gate and diode then share C1 behind the diode's 2 kOhm
-  (20 ns). The benches now hold the gate through 10 Ohm on a 1 uF store that
-  the DC solution charges to the gate's operating point, and open it at
-  1.5 ns (``benchtools/tail.py``): the oscillator, model and jitter benches'
-  kicked runs. After that, the oscillator bench at slow read the gate within
-  0.031 mV of its operating point in every read (hand run on the working tree
-  after commit 995959b).
+  (20 ns). The benches then held the gate through 10 Ohm on a 1 uF store until
+  1.5 ns. No bench element touches the gate now: each kicked deck starts it
+  below its operating point by the step that a short run of the same deck
+  finds, so that it lands there once the tank has started (see "Tail gate
+  free in every judged run").
 
 The solver pumped the released gate in long runs
   The whole transistor loop at slow then stopped on its gate check: the gate
@@ -613,10 +612,11 @@ The solver pumped the released gate in long runs
   deck moved 0.03 mV/us, and at reltol 1e-4 0.17 mV/us; gear at the bench's
   step drifted like trap (hand runs at slow, decks not kept). The drift is
   ngspice's Newton tolerance on the gate's ripple currents, 0.1% of about
-  0.2 mA, and not the circuit. The runs of hundreds of ns, the whole loop and
-  the loop bench's settled tank, therefore keep the gate on the store
-  throughout: over them the cell's own R1 C1 (5 to 7 us) holds it as stiffly,
-  and the real drift, 0.03 mV/us, moves it under 10 uV.
+  0.2 mA, and not the circuit. The long runs first kept the gate on the
+  store throughout, which hid the solver's error and the circuit alike, so
+  the gate check could not fail there. Every run that reads the tank now runs with reltol 1e-4, which holds
+  the released gate within 0.25 mV/us, and the gate runs free (see "Tail gate
+  free in every judged run").
 
 Reads ended on the tail gate
   R1 C1 is the slowest time constant of the tank (5.0 to 6.8 us over the
@@ -626,8 +626,8 @@ Reads ended on the tail gate
   that the deck's own DC solution gives it, 0.1 to 0.27 MHz of the tank over
   the corners, or the bench stops. Each is one check a read. The loop bench's
   settled tank levels and every four-cycle window of the transistor loop run
-  are checked the same way, which there confirms that the store held the
-  gate.
+  are checked the same way, and there the check shows that the free gate
+  stayed on its operating point over the whole run.
 
 A gate window past the data
   When the gate's reads moved onto the project's window mean, which refuses a
@@ -643,6 +643,263 @@ A tank window past the data at slow
   start while the tank ran 70 kHz slow, so the 128th crossing lay beyond the
   pause. A window now reads 126 tank periods (254 over the last two windows),
   one period short of what the window always holds.
+
+Tail gate free in every judged run
+----------------------------------
+
+No bench element touches the oscillator's tail gate in a run that a row
+reads. Every kicked run starts the gate by an initial condition, and every
+run that reads or compares the tank uses the same solver options,
+``TANK_OPTIONS`` in ``benches/benchtools/ngspice.py`` (trap with reltol 1e-4).
+These are the oscillator bench and the benches that use its deck (prescaler
+drive and spur gain), the model bench's staircase, band search, kicked
+pushing runs and oscillator start, the jitter bench's kicked deck, and the
+loop bench's settled tank and whole transistor loop.
+
+Start of the gate in a kicked run
+  In the loop the tank starts about 100 ns after the enable, while the cell's
+  bypass ties the gate to the bias diode for about 1 us, so the step that the
+  starting tank couples onto the gate through the tail's gate-drain
+  capacitance has gone long before the release. A kicked tank starts at its
+  DC operating point instead, and the step then stays for the filter's time
+  constant (3.4 to 10 us). Each kicked deck therefore solves its DC operating
+  point and prints the gate's value there (``tail_gate_op``), runs a short
+  transient of its own tank from it, and reads the gate's mean from 1.5 to
+  2.5 ns. It then starts the gate by ``.ic`` that far below its operating
+  point (``tail_gate_start``, set by ``alterparam`` and ``reset``), so that the
+  gate lands on its operating point once the tank has started. A deck of
+  several cases takes the step from its middle case. The whole transistor
+  loop reads its step from 2.5 to 3.5 ns, because its tank starts from a
+  smaller kick. The model bench's oscillator start, which reads no gate,
+  empties the cell's timer by ``.ic`` instead, so that the cell's own bypass
+  holds the gate through the start as it does in the loop.
+
+  Hand runs of the oscillator bench's deck with the gate started at its
+  operating point (on the working tree after commit b59478a, decks not kept)
+  gave steps of 0.34 to 0.41 mV at slow, 0.37 to 0.41 mV at tt and 0.40 to
+  0.46 mV at fast, over bands 0, 4, 8, 12 and 15 at 0.3 and 0.85 V (tt at
+  0.85 V only). At slow, band 10, 0.6 V, a start 0.38 mV below the operating
+  point left the gate within 6 uV of it from 0.5 to 5 ns.
+
+Solver options
+  The released gate drifts because ngspice's tolerance on its large ripple
+  currents pumps it, so the drift falls with reltol. Hand runs of the
+  oscillator bench's deck with the gate started below its operating point
+  (working tree after commit b59478a, decks not kept), with the drift fitted
+  to 5 ns means from 10 ns on, gave:
+
+  .. list-table::
+     :header-rows: 1
+
+     * - reltol
+       - slow, band 10, 0.6 V, 2.94 ps steps, 100 ns: drift (mV/us), CPU (s), tank (MHz)
+       - fast, band 10, 0.55 V, 3.2 ps steps, 65 ns: drift (mV/us), CPU (s), tank (MHz)
+     * - 1e-3 (default)
+       - 0.78, 59.3, 6083.914
+       - 0.29, 36.9, 6423.614
+     * - 1e-4
+       - 0.17, 66.1, 6083.942
+       - 0.145, 39.7, 6423.635
+     * - 5e-5
+       - not run
+       - 0.10, 47.1, 6424.386
+     * - 1e-5
+       - 0.04, 109.0, 6085.925
+       - not run
+
+  A reltol of 1e-4 costs 1.07 to 1.11 times the CPU and moves the tank by
+  0.02 to 0.03 MHz, where 5e-5 and 1e-5 move it by 0.75 and 2.0 MHz for 1.28
+  and 1.84 times the CPU. The bound is 0.25 mV/us. Over the longest
+  transistor run, 0.44 us when all twelve windows run unsettled, it moves the
+  gate 0.11 mV, inside the gate check's 0.15 mV. The whole loop drifted 0.08
+  to 0.22 mV/us at the three corners (table below), and 0.49 mV/us at ff,
+  1.14 V, 125 C, where the bound does not hold (see the last note). The bare
+  tank drifts more (1.8 mV/us at the default and 0.26 to 0.30 mV/us at 1e-4
+  at slow, 3.2 ps, 60 ns), so the bound is given for the loaded tank that
+  every judged run reads.
+
+Known answer
+  The loop bench at slow first runs the oscillator bench's deck for 45 ns at
+  band 10, 0.6 V and the transistor run's step (3.2 ps), once with
+  ``TANK_OPTIONS`` and once with ngspice's defaults, fits the gate's drift
+  from 10 ns on, and stops unless the first lies within 0.25 mV/us and the
+  second does not. Its hand run on the code of commit 960df14 (``python3
+  benches/model.py --loop --corner slow``) printed ``gate_drift_mv_us =
+  0.1226`` and ``gate_drift_default_mv_us = 0.9744``, for 36.5 and 32.6 s of
+  CPU.
+
+What the gate check proves now
+  Each read, each settled tank level and each four-cycle window of the
+  transistor run must hold the gate's mean within 0.15 mV of the DC solution
+  of the same deck, with nothing but the circuit on the gate. It fails when
+  the start is missing (the 0.34 to 0.46 mV step), when the step was read
+  too early (the first two failures below) and when the solver pumps the gate
+  over a long run (0.78 to 0.97 mV/us at the default options moves it 0.16 to
+  0.43 mV over 0.2 to 0.44 us). ``tests/test_tail.py`` lands a stepped node
+  of a small deck on its operating point through the same control lines, and
+  ``tests/test_loop.py`` refuses a gate read against a moved operating point.
+
+Failures met on the way, each with its cause and fix:
+
+- The first start read the step from 0.5 to 1 ns. In the whole transistor
+  loop, whose tank starts from a 40 fC current kick and not from a 50 mV
+  initial condition, the swing was still growing then, and the gate landed
+  0.096 mV high at tt and 0.075 mV at slow and reached 0.121 and 0.115 mV by
+  the end (hand runs of ``python3 benches/model.py --loop``, working tree
+  after commit b59478a). The transistor run now reads the step from 2.5 to
+  3.5 ns, and at tt the gate then stayed within 0.023 mV.
+- ``make loop-crossing`` then stopped again on the staircase of band 10 at
+  ff, 1.14 V, 125 C, at -0.167 mV (-0.178 mV with the store). There the step
+  is negative (the start lay 0.09 mV above the operating point), the tank
+  reaches its swing only after about 1.5 ns and the gate moves a further
+  -0.1 mV after 1 ns, and each level of the staircase adds -0.01 to -0.02 mV.
+  The kicked decks now read the step from 1.5 to 2.5 ns, and the staircase
+  passed at that crossing.
+- In the first small deck of the start lines, the control script kept the
+  operating point as a vector, which belongs to the plot that was current,
+  so the transient that followed lost it. It is now an ngspice variable
+  (``set``).
+- ``make loop-crossing`` then stopped in the model bench's start-up, on the
+  start-up rows' quarter count (design review, V27): the tank lies outside
+  1.5 MHz until 2.581 us after the enable, past the first search window at
+  2.103 us. That check is not changed here, so the crossing's loop figures
+  below come from a hand run of the same command with that one check turned
+  into a log line (script kept outside the repository) and the start-up time
+  taken as 1 us, which no loop figure uses.
+
+Lock rows with the gate free
+  Hand runs of ``python3 benches/model.py --loop --corner C`` on the code of
+  commit 960df14, and the crossing as above at a 196.6 MHz reference,
+  gave the figures below. Every transistor run settled after five windows,
+  and every fb period held 32 tank cycles. The gate's step is its start's
+  distance below the operating point, and its drift is the slope over the
+  run's four-cycle windows.
+
+  .. list-table::
+     :header-rows: 1
+
+     * - Figure
+       - tt
+       - slow
+       - fast
+       - ff, 1.14 V, 125 C
+     * - band
+       - 10
+       - 13
+       - 7
+       - 10
+     * - settling run: cycles, offset, spread, drift (ps)
+       - 86, -2.92, 1.66, 0.64
+       - 92, -14.65, 2.07, 0.74
+       - 78, -0.49, 1.59, 0.81
+       - 111, -3.73, 1.96, 0.89
+     * - pump's own balance (ps), its distance from the settling run (ps)
+       - +3.92, 6.84
+       - -5.73, 8.92
+       - +4.32, 4.82
+       - +4.71, 8.45
+     * - first windows, final offset of the correction (ps)
+       - -2.75, -2.64; +2.53
+       - -15.97, -15.90; -6.62
+       - -0.54, -0.56; +4.46
+       - -5.10, -5.13; +3.79
+     * - lock offset, spread (ps)
+       - 2.94, 1.35
+       - -6.64, 1.86
+       - 4.70, 1.14
+       - 3.78, 1.84
+     * - vctrl ripple (mV), reference spur (dBc), power (mW)
+       - 11.83, -82.74, 13.459
+       - 9.58, -82.59, 12.711
+       - 14.75, -81.98, 13.899
+       - 28.21, -84.16, 17.753
+     * - error corrected in ten cycles, transistors and model (%)
+       - 31.8, 29.0
+       - 20.0, 21.4
+       - 41.8, 39.2
+       - 21.8, 24.7
+     * - model's difference from the settling and transistor runs (%)
+       - 8.86, 1.60
+       - 6.45, 2.34
+       - 10.67, 1.58
+       - 20.31, 6.65
+     * - gate: step (mV), worst window (mV), drift (mV/us)
+       - 0.436, 0.023, 0.11
+       - 0.404, 0.046, 0.22
+       - 0.491, 0.014, 0.08
+       - -0.171, 0.082, 0.49
+     * - settled tank's gate (mV)
+       - 0.007
+       - 0.010
+       - 0.003
+       - 0.035
+     * - transistor run, whole bench (CPU, s)
+       - 470, 826
+       - 495, 927
+       - 480, 832
+       - 529, 905
+
+  Against the clean-clone CI run of commit e3d6eed, with the gate on the
+  store, the lock offset moved from 3.82, 5.7 and 5.71 ps to 2.94, 6.64 and
+  4.70 ps, and the spread, ripple, spur, correction and agreement by at most
+  0.09 ps, 0.02 mV, 0.58 dB, 0.3 points and 0.03 points. At ff, 1.14 V, 125 C
+  the ripple (28.21 mV) stays over the 25 mV of its project row, as listed in
+  ``signoff/pending``, and the model's difference from the settling run
+  (20.31%) lies over the 20% of its row there (18.69% in the run of commit
+  c099905, see "Loop bench in two runs").
+
+The released gate at ff, 1.14 V, 125 C
+  At that crossing reltol 1e-4 does not hold the bound. The drift deck of the
+  known answer drifted 0.538 mV/us there and 0.129 mV/us with reltol 1e-5
+  (42.0 s of CPU at 1e-4, hand runs on the code of commit 960df14),
+  and the whole loop 0.49 mV/us. Its run settled after five windows with the
+  gate 0.082 mV off; a run of all twelve windows would leave the 0.15 mV, and
+  its gate check would stop it. The crossing is not in CI, and reltol 1e-5
+  everywhere would cost about 1.5 to 1.8 times the CPU of every tank run.
+
+CPU time
+  Hand runs on this host while other work shared it, so that a single run
+  varies by up to a third (the model bench's divider chain deck, which this
+  change does not touch, took 14.4 and 18.8 s in the two model runs below).
+  Before is commit b59478a, after is the code of commit 960df14;
+  each cell is the bench's ``cpu_s``.
+
+  .. list-table::
+     :header-rows: 1
+
+     * - Bench and corner
+       - Before (s)
+       - After (s)
+     * - osc, tt
+       - 109
+       - 121
+     * - osc, slow
+       - 117
+       - 146
+     * - osc, fast
+       - 135
+       - 142
+     * - model, tt
+       - 392
+       - 435
+     * - loop (``model.py --loop``), tt
+       - 733
+       - 826
+     * - loop, slow (with the known answer)
+       - not run
+       - 927
+     * - loop, fast
+       - not run
+       - 832
+
+  The transistor run at tt took 407 s before and 470 s after, and the jitter
+  bench's kicked deck 168.5 and 176.9 s. Each kicked deck spends about 2 s
+  more on its DC solution, two resets and the short run (0.18 s a reset in a
+  hand run of the oscillator deck), the known answer takes 61 to 69 s at
+  slow, and reltol 1e-4 costs about 1.1 times the CPU of every tank run. From
+  these, CI grows by an estimated 8 to 12 CPU minutes, most of it in the
+  loop bench (about 90 s a corner and the known answer) and the model bench
+  with its fault's rerun (about 40 s a run).
 
 Model and logic
 ---------------
