@@ -69,6 +69,10 @@ def test_start_control_lands_the_gate_on_its_operating_point(tmp_path):
     assert tail.logged_value(log, "tail_gate_start") == pytest.approx(0.6 - step, abs=2e-6)
     assert tail.logged_value(log, "gate_late") == pytest.approx(0.6, abs=2e-6)
 
+    # A log that never set the start gives no operating point
+    with pytest.raises(MeasurementError):
+        tail.gate_point(log.replace("tail_gate_start", "tail_gate_unset"))
+
 
 def test_logged_value_takes_exactly_one_value():
     log = "gate_op = 5.651349557143e-01\npole_hz             =  2.537021e+04\n"

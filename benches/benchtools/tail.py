@@ -49,9 +49,10 @@ def gate_offset(time, gate, windows, point, tolerance=GATE_TOLERANCE, what="read
 # Start of the gate in a kicked run. In the loop the tank starts about 100 ns after the enable, while
 # the cell's bypass ties the gate to the bias diode for about 1 us, so the step that the starting tank
 # couples onto the gate through the tail's gate-drain capacitance has gone long before the release. A
-# kicked tank starts at its DC operating point instead, and the step, 0.34 to 0.46 mV, would then stay
-# for the filter's time constant. The deck therefore starts the gate that far below its operating
-# point, from a short run of its own tank, so that the gate lands on it once the tank has started.
+# kicked tank starts at its DC operating point instead, and the step, 0.34 to 0.46 mV over the corners
+# (design notes, "Tail gate free in every judged run"), would then stay for the filter's time constant.
+# The deck therefore starts the gate that far below its operating point, from a short run of its own
+# tank, so that the gate lands on it once the tank has started.
 START_PARAMETER = "tail_gate_start"
 START_READ = (1.5e-9, 2.5e-9)
 
@@ -95,8 +96,10 @@ def start_control(gate, step, setup=(), read=START_READ):
 
 
 def gate_point(log_text):
-    """The gate's operating point that a deck with start_control printed."""
-    return logged_value(log_text, "tail_gate_op")
+    """The gate's operating point that a deck with start_control printed, once it has set the start too."""
+    point = logged_value(log_text, "tail_gate_op")
+    logged_value(log_text, "tail_gate_start")
+    return point
 
 
 def logged_value(log_text, name):
