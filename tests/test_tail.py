@@ -90,6 +90,10 @@ def test_each_case_lands_on_its_own_operating_point(tmp_path):
     assert tail.logged_value(log, "gate_late0") == pytest.approx(0.6, abs=2e-6)
     assert tail.logged_value(log, "gate_late1") == pytest.approx(0.65, abs=2e-6)
 
+    # A case that never set its start gives no operating points
+    with pytest.raises(MeasurementError):
+        tail.gate_points(log.replace("tail_gate_start", "tail_gate_unset", 1))
+
 
 def test_logged_value_takes_exactly_one_value():
     log = "gate_op = 5.651349557143e-01\npole_hz             =  2.537021e+04\n"

@@ -103,8 +103,15 @@ def gate_point(log_text):
 
 
 def gate_points(log_text):
-    """Every operating point of the gate that a deck printed, in the order of its start_control lines."""
-    return [float(value) for value in re.findall(r"^\s*tail_gate_op\s*=\s*([-+0-9.eE]+)", log_text, re.M)]
+    """Every operating point of the gate that a deck printed, in the order of its start_control lines.
+
+    Each point must be followed by the start that it set, as in gate_point.
+    """
+    found = re.findall(r"^\s*(tail_gate_op|tail_gate_start)\s*=\s*([-+0-9.eE]+)", log_text, re.M)
+    names = [name for name, _ in found]
+    if names != ["tail_gate_op", "tail_gate_start"] * (len(names) // 2):
+        raise MeasurementError("the log does not give each gate operating point with the start it set")
+    return [float(value) for name, value in found if name == "tail_gate_op"]
 
 
 def logged_value(log_text, name):
