@@ -20,6 +20,9 @@ def test_every_row_of_the_configuration_names_the_source_its_bench_holds():
     for row in rows:
         bench = row["figure"].split(".")[0]
         source = results_table.source_of(row["figure"], cells)
+        if row["figure"].split(".")[1].startswith("startup_"):
+            assert source == "schematic, extracted prescaler (start-up runs)"
+            continue
         assert source.startswith("model") == (bench == "model" or row["figure"] in results_table.BOTH_RUNS)
         assert ("extracted prescaler" in source) == ("prescaler" in cells.get(bench, []) and bench != "model"
                                                      and row["figure"] not in results_table.SETTLING_RUN
@@ -35,6 +38,15 @@ def test_every_row_of_the_configuration_names_the_source_its_bench_holds():
     assert cells["bias"] == ["bias"]
     with pytest.raises(results_table.TableError):
         results_table.source_of("nobench.figure", cells)
+
+
+def test_a_row_at_a_crossing_names_its_supply_and_temperature():
+    assert results_table.row_label({"name": "jitter"}) == "jitter"
+    row = {"name": "startup_tank_error_ff_hot", "at": {"vdd": 1.14, "temp": 125}}
+    assert results_table.row_label(row) == "startup_tank_error_ff_hot (at 1.14 V, 125 C)"
+    assert results_table.row_label({"name": "cold", "at": {"temp": -40}}) == "cold (at -40 C)"
+    with pytest.raises(results_table.TableError):
+        results_table.row_label({"name": "load", "at": {"cload": "1p"}})
 
 
 def test_flat_benches_are_those_with_no_corners():

@@ -13,7 +13,8 @@ from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 from results_table import (TableError, bench_cells, bench_lines, corner_cell, flat_benches,  # noqa: E402
-                           printed_figures, read_values, source_of, spec_rows, stretch_verdict)
+                           printed_figures, read_values, row_label, source_of, spec_rows,
+                           stretch_verdict)
 
 ROOT = Path(__file__).resolve().parents[2]
 TEMPLATE = ROOT / "doc" / "datasheet_template.rst"
@@ -184,7 +185,7 @@ def rows_table(rows, values, status, cells, drawn_values, flat=()):
         drawn = name in drawn_values
         figures = drawn_values.get(name) or values.get(name, {})
         source = source_of(row["figure"], cells, drawn)
-        body.append([name, limit_text(row), row.get("unit", ""),
+        body.append([row_label(row), limit_text(row), row.get("unit", ""),
                      *[corner_cell(row, figures, corner, flat) for corner in CORNERS],
                      source, status_text(status.get(name), row, figures)])
     return table(["Row", "Limit", "Unit", "tt", "slow", "fast", "From", "Status"], body)

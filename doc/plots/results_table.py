@@ -110,6 +110,8 @@ def source_of(figure, cells, drawn=False):
         return "extracted layout"
     if bench not in cells and bench not in ("model", "logic", "flow"):
         raise TableError(f"no bench {bench} holds the figure {figure}")
+    if figure.split(".")[1].startswith("startup_"):
+        return "schematic, extracted prescaler (start-up runs)"
     if bench == "model":
         return "model, estimate" if "jitter" in figure else "model"
     if bench == "logic":
@@ -123,6 +125,20 @@ def source_of(figure, cells, drawn=False):
     extracted = "prescaler" in cells.get(bench, [])
     text = "schematic, extracted prescaler" if extracted else "schematic"
     return f"{text} (transistor run)" if bench == "loop" else text
+
+
+def row_label(row):
+    """A row's name, with the supply and temperature that its at key sets in place of its corner's."""
+    at = row.get("at", {})
+    parts = []
+    if "vdd" in at:
+        parts.append(f"{at['vdd']:g} V")
+    if "temp" in at:
+        parts.append(f"{at['temp']:g} C")
+    unknown = set(at) - {"vdd", "temp"}
+    if unknown:
+        raise TableError(f"the row {row['name']} sets {', '.join(sorted(unknown))}, which the table cannot name")
+    return f"{row['name']} (at {', '.join(parts)})" if parts else row["name"]
 
 
 def stretch_verdict(row, figures):
@@ -161,7 +177,9 @@ def table_lines(rows, values, cells, flat):
         figures = values.get(name)
         if figures is None:
             raise TableError(f"the run gave no figure for the row {name}")
-        label = f"{name} (stretch: {stretch_verdict(row, figures)})" if row.get("stretch") else name
+        label = row_label(row)
+        if row.get("stretch"):
+            label = f"{label} (stretch: {stretch_verdict(row, figures)})"
         lines.append(f"| {label} | " + " | ".join(corner_cell(row, figures, corner, flat) for corner in CORNERS)
                      + f" | {figures['unit']} | {source_of(row['figure'], cells)} |")
     return lines
