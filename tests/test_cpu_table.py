@@ -46,3 +46,16 @@ def test_a_log_without_cpu_time_fails(tmp_path):
 def test_an_unknown_corner_fails(tmp_path):
     write_log(tmp_path / "clockgen" / "spec" / "osc" / "hot", "cpu_s = 1\n")
     assert table(tmp_path).returncode != 0
+
+
+def test_a_crossing_is_a_row_of_its_own_under_its_corner(tmp_path):
+    spec = tmp_path / "clockgen" / "spec"
+    write_log(spec / "tail_start" / "fast_temp_125.0_vdd_1.14", "cpu_s = 48\n")
+    write_log(spec / "tail_start" / "slow_temp_-40.0", "cpu_s = 26\n")
+    result = table(tmp_path)
+    assert result.returncode == 0, result.stderr
+    cells = [line.strip() for line in result.stdout.splitlines() if line.strip().startswith(("* -", "-"))]
+    assert cells[cells.index("* - clockgen: tail_start (1.14 V, 125 C)") + 1:][:3] == ["-", "-", "- 48"]
+    assert cells[cells.index("* - clockgen: tail_start (-40 C)") + 1:][:3] == ["-", "- 26", "-"]
+    write_log(spec / "tail_start" / "fast_cload_1p", "cpu_s = 1\n")
+    assert table(tmp_path).returncode != 0

@@ -49,6 +49,13 @@ def test_a_row_at_a_crossing_names_its_supply_and_temperature():
         results_table.row_label({"name": "load", "at": {"cload": "1p"}})
 
 
+def test_a_crossing_is_read_under_its_corner(tmp_path):
+    values = tmp_path / "values.csv"
+    values.write_text("row,where,value,unit,netlist\n"
+                      "startup_tank_error_ff_hot,fast temp=125.0 vdd=1.14,0.5517,MHz,schematic\n")
+    assert results_table.read_values(values)["startup_tank_error_ff_hot"]["fast"] == [0.5517]
+
+
 def test_flat_benches_are_those_with_no_corners():
     assert results_table.flat_benches(results_table.CONFIG) >= {"logic"}
     assert "loop" not in results_table.flat_benches(results_table.CONFIG)

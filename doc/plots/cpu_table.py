@@ -19,12 +19,28 @@ def cpu_of(log):
     return float(found[-1])
 
 
+def crossing_text(name):
+    """Supply and temperature of a run held at a crossing, from its folder's name (temp_125.0_vdd_1.14)."""
+    words = name.split("_")
+    if len(words) % 2:
+        raise SystemExit(f"crossing folder {name} is not pairs of key and value")
+    units = {"temp": "C", "vdd": "V"}
+    pairs = dict(zip(words[::2], words[1::2]))
+    unknown = set(pairs) - set(units)
+    if unknown:
+        raise SystemExit(f"crossing folder {name} sets {', '.join(sorted(unknown))}")
+    return ", ".join(f"{float(pairs[key]):g} {units[key]}" for key in ("vdd", "temp") if key in pairs)
+
+
 def collect(spec):
     """CPU time of every run under one spec folder, as bench to {corner: [nominal, samples]}."""
     table = defaultdict(lambda: {corner: [None, []] for corner in CORNERS})
     for log in sorted(Path(spec).glob("*/*/command.log")):
         bench, where = log.parent.parent.name, log.parent.name
-        corner, _, sample = where.partition("_sample_")
+        place, _, sample = where.partition("_sample_")
+        corner, _, crossing = place.partition("_")
+        if crossing:
+            bench = f"{bench} ({crossing_text(crossing)})"
         if corner not in CORNERS:
             raise SystemExit(f"{log}: corner {corner} is none of {', '.join(CORNERS)}")
         if sample:

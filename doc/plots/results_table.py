@@ -31,7 +31,8 @@ def read_values(path):
         if missing:
             raise SystemExit(f"{path}: columns missing: {', '.join(sorted(missing))}")
         for record in reader:
-            corner = record["where"].split(" sample")[0].split("_sample")[0]
+            # Take the corner's name alone, because a row held at a crossing adds its supply and temperature
+            corner = record["where"].split(" sample")[0].split("_sample")[0].split()[0]
             value = float(record["value"])
             entry = rows.setdefault(record["row"], {"unit": record["unit"], "netlist": record["netlist"]})
             entry.setdefault(corner, []).append(value)
