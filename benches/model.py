@@ -726,6 +726,10 @@ def tail_start_deck(ctx, cells, band, vctrl, lead):
     return "\n".join(lines)
 
 
+# The start-up reads the tank per unit on each pin, which needs no step of the buffer's input common mode
+START_STEPS = ("gate", "prescaler", "buffer")
+
+
 def path_pushing(ctx, cells, band, vctrl, folder):
     """Tank frequency per unit on each path to it, from the oscillator bench's kicked runs.
 
@@ -733,7 +737,7 @@ def path_pushing(ctx, cells, band, vctrl, folder):
     start-up figures refuse.
     """
     includes = [ctx.header_path.resolve(), ctx.netlist_path.resolve()]
-    figures = osc.pushing(includes, cells, ctx.vdd, band, vctrl, folder)
+    figures = osc.pushing(includes, cells, ctx.vdd, band, vctrl, folder, steps=START_STEPS)
     return {path: figures.get(name) for path, name in PUSHING_FIGURES.items()}, figures
 
 

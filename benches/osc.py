@@ -95,8 +95,8 @@ def deck(includes, cells, cases, vdd, loaded=True, bias_scale=1.0, stop=SETTLE +
     The cases share the middle one's gate start, which serves cases that
     differ in band and control voltage only, since neither moves the gate's
     operating point. setups gives each case control lines of its own (alter
-    lines); each case then prints its own operating point and takes its own
-    start, in the order of the cases.
+    lines); each case then prints its own operating point and starts its gate
+    below it by the step that the first case's short run reads.
     """
     lines = ["* oscillator bench"]
     lines += [f'.include "{path}"' for path in includes]
@@ -132,7 +132,10 @@ def deck(includes, cells, cases, vdd, loaded=True, bias_scale=1.0, stop=SETTLE +
         setup = case_lines(band, vctrl)
         if setups is not None:
             setup += list(setups[index])
-            lines += tail.start_control(tail.GATE_NODE, step, setup)
+            if index == 0:
+                lines += tail.start_control(tail.GATE_NODE, step, setup)
+            else:
+                lines += tail.start_again(tail.GATE_NODE, setup)
         lines += setup
         lines += [f"tran {step:.3g} {stop:.4g} 0 {step:.3g}",
                   f"wrdata {name} v(outp) v(outn) i(vtank) v({tail.GATE_NODE})",
@@ -266,7 +269,7 @@ def fitted_frequency(path, settle):
     return 1 / period, error / period ** 2
 
 
-def pushing(includes, cells, vdd, band, vctrl, folder):
+def pushing(includes, cells, vdd, band, vctrl, folder, steps=None):
     """Tank frequency per volt on the tail gate and per ampere into the prescaler's and buffer's bias pins.
 
     One kicked run of the oscillator bench's deck with the real bias cell and
@@ -276,11 +279,16 @@ def pushing(includes, cells, vdd, band, vctrl, folder):
     oscillator read does. The volts that the steps move each path's sensed
     nodes give its pushing per volt on each (``hz_per_v``, by node). Each
     step's change of the tank and the volts it moves every saved node are
-    given as well.
+    given as well. steps names the steps to run, all of them by default; a
+    path whose sensed nodes outnumber its steps then gets no pushing per volt.
     """
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
-    names = {"baseline.txt": None, **{f"{step}.txt": step for step in PUSH_STEPS}}
+    steps = list(PUSH_STEPS) if steps is None else list(steps)
+    unknown = set(steps) - set(PUSH_STEPS)
+    if unknown:
+        raise ValueError(f"no pushing step {', '.join(sorted(unknown))}")
+    names = {"baseline.txt": None, **{f"{step}.txt": step for step in steps}}
     for name in names:
         for stale in (name, f"{Path(name).stem}_nodes.txt"):
             (folder / stale).unlink(missing_ok=True)
@@ -308,7 +316,8 @@ def pushing(includes, cells, vdd, band, vctrl, folder):
                "gate_offset_v": max((read["gate_offset"] for read in reads.values()), key=abs),
                "hz_per_v": {}, "changes_hz": {}, "moved_v": {}}
     changes, moves = {}, {}
-    for step, (path, node, size) in PUSH_STEPS.items():
+    for step in steps:
+        path, node, size = PUSH_STEPS[step]
         read = reads[step]
         change = read["frequency"] - base["frequency"]
         resolution = PUSH_SIGMAS * np.hypot(read["error"], base["error"])
@@ -326,15 +335,17 @@ def pushing(includes, cells, vdd, band, vctrl, folder):
 
     # Solve each path's pushing per volt on its sensed nodes from its steps
     for path, nodes in PUSH_NODES.items():
-        steps = [step for step, (owner, _, _) in PUSH_STEPS.items() if owner == path]
-        moved = np.array([moves[step] for step in steps])
+        owned = [step for step in steps if PUSH_STEPS[step][0] == path]
+        if len(owned) < len(nodes) and len(steps) < len(PUSH_STEPS):
+            continue
+        moved = np.array([moves[step] for step in owned])
         if moved.shape != (len(nodes), len(nodes)) or not np.all(np.isfinite(moved)):
-            raise edges.MeasurementError(f"the {path} path has {len(steps)} steps for {len(nodes)} sensed nodes")
+            raise edges.MeasurementError(f"the {path} path has {len(owned)} steps for {len(nodes)} sensed nodes")
         if np.max(np.abs(moved)) < 1e-5 or np.linalg.cond(moved) > PUSH_CONDITION:
             raise edges.MeasurementError(f"the {path} path's steps moved {', '.join(nodes)} by "
                                          f"{np.array2string(moved * 1e3, precision=4)} mV, which cannot "
                                          "tell the nodes apart")
-        slopes = np.linalg.solve(moved, np.array([changes[step] for step in steps]))
+        slopes = np.linalg.solve(moved, np.array([changes[step] for step in owned]))
         figures["hz_per_v"].update({node: float(slope) for node, slope in zip(nodes, slopes)})
         figures[f"{path}_hz_per_v"] = float(slopes[0])
     for name in ("gate_hz_per_v", "prescaler_hz_per_a", "buffer_hz_per_a"):

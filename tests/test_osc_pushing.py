@@ -38,13 +38,13 @@ def write_run(folder, name, frequency, nodes):
     return f"tail_gate_op = {gate:.9e}\ntail_gate_start = {FORCED_GATE:.9e}\n"
 
 
-def fake_runs(monkeypatch, moves):
+def fake_runs(monkeypatch, moves, steps=tuple(osc.PUSH_STEPS)):
     """Make ngspice.run write the baseline and each step's run, the tank moved by SLOPES times the nodes' moves."""
     def run(text, folder, name):
         for step, (_, node, _) in osc.PUSH_STEPS.items():
             assert f"istep_{step} 0 {node} dc 0" in text
         log_text = write_run(folder, "baseline.txt", BASE_HZ, NODES)
-        for step in osc.PUSH_STEPS:
+        for step in steps:
             nodes = {node: value + moves[step].get(node, 0.0) for node, value in NODES.items()}
             change = sum(SLOPES[node] * value for node, value in moves[step].items())
             log_text += write_run(folder, f"{step}.txt", BASE_HZ + change, nodes)
@@ -59,17 +59,20 @@ def test_the_deck_steps_one_node_a_case_and_writes_the_sensed_nodes():
     trans = [index for index, line in enumerate(lines) if line.startswith("tran ")]
     points = [index for index, line in enumerate(lines) if line.startswith("op")]
     print(f"{len(trans)} transients and {len(points)} operating points in the pushing deck")
-    assert len(trans) == 2 * len(names) and len(points) == len(names)
+    assert len(trans) == len(names) + 1 and len(points) == len(names)
 
-    # Each case takes its own operating point, its own start run and its own read, all with its own step
-    for (name, stepped), at, start, read in zip(names.items(), points, trans[::2], trans[1::2]):
-        for end in (at, start, read):
+    # The first case reads the start step in a short run; every case takes its own operating point and read
+    start, reads = trans[0], trans[1:]
+    assert points[0] < start < reads[0] < points[1]
+    for (name, stepped), at, read in zip(names.items(), points, reads):
+        for end in (at, read):
             alters = lines[end - len(osc.PUSH_STEPS):end]
             for step, (_, _, size) in osc.PUSH_STEPS.items():
                 assert f"alter istep_{step} dc={size if step == stepped else 0:.4e}" in alters
-        assert at < start < read
+        assert at < read
         assert lines[read + 1].startswith(f"wrdata {name} ")
         assert lines[read + 2].startswith(f"wrdata {name.removesuffix('.txt')}_nodes.txt")
+    assert "let tail_start = $tail_gate_op - ($tail_gate_step)" in lines
     assert lines.index(".save v(xvco.gate_tail) v(ibias_prescaler) v(xbuffer.ngate) v(xbuffer.cm) "
                        "v(xprescaler.gate_p) v(xbuffer.gp)") < lines.index(".control")
 
@@ -110,3 +113,14 @@ def test_a_missing_run_is_refused(tmp_path, monkeypatch):
     monkeypatch.setattr(ngspice, "run", lambda text, folder, name: "")
     with pytest.raises(ngspice.SimulationError):
         osc.pushing([], CELLS, 1.2, 10, 0.539, tmp_path)
+
+
+def test_a_subset_of_steps_gives_the_pins_and_no_pushing_per_volt_for_a_path_it_leaves_short(tmp_path, monkeypatch):
+    steps = ("gate", "prescaler", "buffer")
+    fake_runs(monkeypatch, MOVES, steps)
+    figures = osc.pushing([], CELLS, 1.2, 10, 0.539, tmp_path, steps=steps)
+    for name in ("gate_hz_per_v", "prescaler_hz_per_a", "buffer_hz_per_a"):
+        assert np.isfinite(figures[name])
+    assert "buffer_hz_per_v" not in figures and "buffer_input" not in figures["changes_hz"]
+    with pytest.raises(ValueError):
+        osc.pushing([], CELLS, 1.2, 10, 0.539, tmp_path, steps=("gate", "nostep"))

@@ -87,6 +87,31 @@ def start_control(gate, step, setup=(), read=START_READ):
             f"tran {step_text} {read[1]:.4g} 0 {step_text}",
             f"meas tran tail_step_mean avg v({gate}) from={read[0]:.4g} to={read[1]:.4g}",
             "let tail_start = 2 * $tail_gate_op - tail_step_mean",
+            "let tail_step = tail_step_mean - $tail_gate_op",
+            'set tail_gate_step = "$&tail_step"',
+            'echo "tail_gate_start = $&tail_start"',
+            'set tail_gate_start = "$&tail_start"',
+            f"alterparam {START_PARAMETER} = $tail_gate_start",
+            "reset",
+            "destroy all",
+            ""]
+
+
+def start_again(gate, setup=()):
+    """Control lines of a later case that starts the gate below its own operating point by the step that
+    an earlier start_control of the same deck read.
+
+    A case that steps the bias moves the gate's operating point (2.8 mV for 1 uA into the tail's bias at
+    tt) but not the step, which differed by 2 uV at tt and 19 uV at ff, 1.14 V, 125 C when each case read
+    its own (design notes), so one short run serves every case of a deck.
+    """
+    return ["* Print this case's operating point and start the gate below it by the step read before",
+            *setup,
+            "op",
+            f"let tail_point = v({gate})",
+            'echo "tail_gate_op = $&tail_point"',
+            'set tail_gate_op = "$&tail_point"',
+            "let tail_start = $tail_gate_op - ($tail_gate_step)",
             'echo "tail_gate_start = $&tail_start"',
             'set tail_gate_start = "$&tail_start"',
             f"alterparam {START_PARAMETER} = $tail_gate_start",
