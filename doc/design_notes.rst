@@ -496,7 +496,9 @@ capacitor from AC runs of the kit's models at each corner (hand runs, decks
 not kept). The cell keeps its ports. The sequencer could have
 released the bypass instead, but that changes the oscillator's ports in every
 deck that places the cell by position, and the timer's release leaves a
-microsecond before the first search window at every corner.
+microsecond before the first search window at every corner. The pull-down,
+the NOR and the MOS capacitor described here were replaced later (section
+"Tail gate leak at the hot crossing and the loads' bias filter").
 
 Figures of the model bench's start-up runs, in hand runs on the working tree
 after commit 995959b (``python3 benches/model.py --corner C``):
@@ -1704,7 +1706,7 @@ With the tail gate's filter below the loop
   tank reads -108.8, -110.0 and -107.7 dBc/Hz at 1 MHz, against -86.6 dBc/Hz at
   tt before, its flicker corner 0.85, 0.70 and 1.12 MHz. At 100 kHz the bias
   cell's mirror still leads the tank's low-frequency noise (36 to 43%), with
-  the filter's own R1 next (24 to 33%). The pump is now the largest share at
+  the tail gate filter's 600 kOhm next (24 to 33%). The pump is now the largest share at
   tt and slow.
 
 In the clean-clone CI run of commit 2d9419c the estimate was 1.6429, 1.6199
