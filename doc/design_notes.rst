@@ -885,21 +885,22 @@ CPU time
      * - loop (``model.py --loop``), tt
        - 733
        - 826
-     * - loop, slow (with the known answer)
-       - not run
+     * - loop, slow (after: with the known answer)
+       - 863
        - 927
      * - loop, fast
-       - not run
+       - 767
        - 832
 
-  The transistor run at tt took 407 s before and 470 s after, and the jitter
-  bench's kicked deck 168.5 and 176.9 s. Each kicked deck spends about 2 s
-  more on its DC solution, two resets and the short run (0.18 s a reset in a
-  hand run of the oscillator deck), the known answer takes 61 to 69 s at
-  slow, and reltol 1e-4 costs about 1.1 times the CPU of every tank run. From
-  these, CI grows by an estimated 8 to 12 CPU minutes, most of it in the
-  loop bench (about 90 s a corner and the known answer) and the model bench
-  with its fault's rerun (about 40 s a run).
+  The transistor run took 407, 502 and 439 s before and 470, 494 and 480 s
+  after at tt, slow and fast, and the jitter bench's kicked deck 168.5 and
+  176.9 s at tt. Each kicked deck spends about 2 s more on its DC solution,
+  two resets and the short run (0.18 s a reset in a hand run of the
+  oscillator deck), the known answer takes 61 to 69 s at slow, and reltol
+  1e-4 costs about 1.1 times the CPU of a tank run. The loop bench grew by
+  222 s over the three corners and the oscillator bench by 48 s. With the
+  model bench's 43 s at tt taken for each of its six runs in CI (three
+  corners and the fault's rerun), CI grows by about 9 CPU minutes.
 
 Model and logic
 ---------------
