@@ -155,7 +155,7 @@ def search_windows(sequencer, fref_fast, fref_slow):
     opens the search at startup_cycles - 1, whose window follows
     settle_cycles later, all in lclk cycles of two reference periods. The
     span is the longest path without retried windows: four trial bands and
-    band 0, then the low and high checks of two bands. The start and the lead
+    band 0, then the low and high checks of two bands. The start and the bias cell's lead
     are taken at the fastest reference, where they are shortest, and the span
     at the slowest, where it lasts longest.
     """
