@@ -16,8 +16,8 @@ import prescaler  # noqa: E402
 from prescaler import BenchError  # noqa: E402
 
 # Smallest tank swing found at any corner or crossing (ss, 1.14 V, -40 C), from the make crossings run
-# on the extracted prescaler recorded with commit c099905
-DRIVE = 290.7e-3
+# on the extracted prescaler of commit 3c8273d (290.7 mV in that of commit c099905)
+DRIVE = 282.9e-3
 
 DIVIDER_NETLIST = ROOT / "build" / "netlist" / "cml_divider.spice"
 BIAS_NETLIST = ROOT / "build" / "netlist" / "bias.spice"

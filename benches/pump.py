@@ -130,9 +130,16 @@ def r1_lines():
     return "\n".join(lines)
 
 
+# Start both TSPC stages ahead of fb in one state, because the operating point of each transient
+# otherwise picks either phase of fb (mismatch sample 6 at tt put fb half a period late in the second and
+# third charge runs, so that it missed the edges that the free-running run had found)
+TSPC_START = ".ic v(xtspc16.q)=0 v(xtspc32.q)=0"
+
+
 def held_lines(includes, pump_inputs, level, ref_times, enable_at, stop):
     """Shared lines of the pump decks, with out held by a source and R1 beside them."""
     return f"""{drive_lines(includes, pump_inputs, "out", ref_times, enable_at, stop)}
+{TSPC_START}
 Vout out 0 {level}
 {r1_lines()}
 """

@@ -1258,6 +1258,56 @@ CPU time
   model bench's 43 s at tt taken for each of its six runs in CI (three
   corners and the fault's rerun), CI grows by about 9 CPU minutes.
 
+Crossings with the free tail gate and the filtered loads
+--------------------------------------------------------
+
+``make crossings JOBS=2`` ran on the extracted prescaler of commit 3c8273d,
+beside a CI run, and took 2,246 s of CPU over 44 bench runs. Every row held
+at ss, 1.14 V, -40 C and with slow and with fast passives. At ff, 1.14 V,
+125 C the prescaler's sensitivity read 546.4 mV against its row (549.9 mV in
+the run of commit c099905) and the second divider's bench, which drives the
+prescaler at a fixed 350 mV a side, miscounted at 6 of 8 points, as before.
+
+The oscillator bench stopped at ff, 1.14 V, 125 C on its gate check: band 0
+at 0.3 V read the tail gate +0.186 mV from its operating point, over the
+0.15 mV allowed. Every case of that deck starts the gate below its
+operating point by the step that a short run of its middle case reads, and
+at that crossing the step varies with the band more than at the corners
+(section "Tail gate free in every judged run"). The range rows were not read
+there. A start run for every case would cost about 3 s of CPU a case, about
+100 s an oscillator run, so the miss is listed in ``signoff/pending``
+instead.
+
+The smallest tank swing is now 282.9 mV a side, at ss, 1.14 V, -40 C (the
+prescaler bench's drive of band 0 at 0.3 V, 283 mV in the oscillator bench),
+against 290.7 mV in the run of commit c099905. The drawn prescaler's own
+bench now drives it at 282.9 mV, and the project row
+``prescaler_sensitivity``, 3 dB under that swing, is tightened from 205 to
+200 mV. The swings with slow and with fast passives read 390.8 and 545.9 mV.
+
+``make loop-crossing`` on commit 3c8273d (the loop bench at ff, 1.14 V,
+125 C with a 196.6 MHz reference) ran through its start-up, which now holds
+the quarter count there, and its transistor run settled after five windows
+with the tail gate free (largest window offset 0.028 mV). It read a lock
+offset of 3.72 ps with a spread of 1.79 ps, a reference spur of -84.05 dBc,
+17.8 mW, 32 tank cycles in every fb period and 21.6% of the step corrected
+(24.5% in the model). The control-node ripple, 28.44 mV, stays over the
+25 mV of ``vctrl_ripple``, and the model's agreement, 20.63%, now lies over
+the 20% of ``model_agreement`` (18.69% in the run of commit c099905). Both are
+listed in ``signoff/pending``. The run took 938 s of CPU.
+
+The pump bench's divider phase under new mismatch draws
+  The clean-clone CI run of commit 3c8273d stopped the pump bench at mismatch
+  samples 6 at tt and 12 at slow: in the second and third charge runs fb came
+  half a reference period after the edges that the free-running run had
+  found, so its measures fell outside the run. Each transient's operating
+  point picks either phase of the two TSPC stages ahead of fb, and the bias
+  cell's new devices changed every later device's mismatch draw, so other
+  samples met it. Both decks now start those stages by ``.ic`` in one state.
+  Hand runs of the failing samples' decks then passed (tt sample 6: 24.955 ps;
+  slow sample 12: 22.045 ps), and the nominal tt run read 16.938 ps against
+  17.123 ps in that CI run.
+
 Model and logic
 ---------------
 

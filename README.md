@@ -186,7 +186,7 @@ match. `make lint` runs Verilator with `-Wall`.
 | `logic` | the cocotb cases that close the logic around the model on committed test parameter sets in `tests/cases/`, among them the C bring-up driving the register bus cycle by cycle (a normal bring-up, a reference beyond the range and refused writes), the loss of lock for each reason and the flags after an automatic relock, and the Icarus reset test; prints `failures` over the cases that `signoff/pending` does not list as misses (rows `logic_case_NAME`), `listed_misses` and `reset_unknowns` |
 | `flow` | runs the logic through the kit's stock OpenROAD flow (`flow/run.sh`) and prints `setup_slack_ns`, `hold_slack_ns`, `route_violations` and `area_um2` from the flow's own reports |
 | `prescaler` | in `signoff/clockgen.toml`, sweeps the prescaler from 5.5 to 6.8 GHz at the smallest tank swing of band 0 at the corner, with the second divider, converter and TSPC stage as its load, and prints `miscounts` |
-| `prescaler` (drawn alone) | in `signoff/prescaler.toml`, `benches/prescaler_alone.py` sweeps the same 14 points with the extracted prescaler as the deck's only cell: driven at 290.7 mV a side, the smallest tank swing found at any corner or crossing, through 200 Ohm rppd resistors, and fed and loaded by the bias cell's and the second divider's devices written flat into the deck from their netlists; prints `miscounts` |
+| `prescaler` (drawn alone) | in `signoff/prescaler.toml`, `benches/prescaler_alone.py` sweeps the same 14 points with the extracted prescaler as the deck's only cell: driven at 282.9 mV a side, the smallest tank swing found at any corner or crossing (ss, 1.14 V, -40 C in `make crossings` on commit 3c8273d), through 200 Ohm rppd resistors, and fed and loaded by the bias cell's and the second divider's devices written flat into the deck from their netlists; prints `miscounts` |
 | `sensitivity` | the same script with `--sensitivity-only`: the smallest drive at which all 14 points divide, from a four-step bisection on the row's ends confirmed at every point |
 | `osc`, `pump`, `spur` and the block benches | as in `signoff/benches/` |
 
