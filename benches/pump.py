@@ -93,6 +93,13 @@ def divider_clock():
             f"XRclock clock_source div8 0 rppd {SOURCE_RESISTOR} b=0 m=1")
 
 
+# Start both TSPC stages ahead of fb in one state, because the operating point of each transient
+# otherwise picks either phase of fb (mismatch sample 6 at tt put fb half a period late in the second and
+# third charge runs, so that it missed the edges that the free-running run had found, and the
+# spur bench's run, which once lacked this line, put fb half a period late at every corner)
+TSPC_START = ".ic v(xtspc16.q)=0 v(xtspc32.q)=0"
+
+
 def drive_lines(includes, pump_inputs, out, ref_times, enable_at, stop):
     """Bias, clocks, detector and pump as wired in the loop.
 
@@ -110,6 +117,7 @@ Venable enable 0 pwl(0 0 {enable_at:.6e} 0 {enable_at + EDGE:.6e} {{vdd}})
 {divider_clock()}
 Xtspc16 vdd 0 div8 div16 tspc_divider
 Xtspc32 vdd 0 div16 fb tspc_divider
+{TSPC_START}
 Xtspc64 vdd 0 fb fcount tspc_divider
 Xtspclogic vdd 0 ref lclk tspc_divider
 Xpfd vdd 0 enable ref fb up upb dn dnb pfd
@@ -130,16 +138,9 @@ def r1_lines():
     return "\n".join(lines)
 
 
-# Start both TSPC stages ahead of fb in one state, because the operating point of each transient
-# otherwise picks either phase of fb (mismatch sample 6 at tt put fb half a period late in the second and
-# third charge runs, so that it missed the edges that the free-running run had found)
-TSPC_START = ".ic v(xtspc16.q)=0 v(xtspc32.q)=0"
-
-
 def held_lines(includes, pump_inputs, level, ref_times, enable_at, stop):
     """Shared lines of the pump decks, with out held by a source and R1 beside them."""
     return f"""{drive_lines(includes, pump_inputs, "out", ref_times, enable_at, stop)}
-{TSPC_START}
 Vout out 0 {level}
 {r1_lines()}
 """

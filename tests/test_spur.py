@@ -33,3 +33,15 @@ def test_missing_or_garbled_inputs_fail():
         tone_amplitude(np.arange(3.0), np.arange(3.0), 1.0, 1)
     with pytest.raises(MeasurementError):
         tone_amplitude(np.linspace(0, 1e-9, 100), np.zeros(100), 195e6, 4)
+
+
+def test_spur_run_starts_the_tspc_stages_as_the_pump_runs_do():
+    # The spur run places ref on the fb edges that the pump bench's runs found, so its TSPC stages must
+    # start in the same state, or fb runs half a period late (CI run of commit 0eac86e, every corner)
+    import pump
+    import spur as spur_bench
+
+    deck = spur_bench.spur_deck("", ["zero"], [1e-9, 6e-9], 0.5e-9)
+    held = pump.held_lines("", "up upb dn dnb", 0.6, [1e-9], 0.5e-9, 10e-9)
+    assert pump.TSPC_START in deck and pump.TSPC_START in held
+    assert deck.index(pump.TSPC_START) > deck.index("Xtspc32 ")
