@@ -1894,6 +1894,84 @@ With the tail gate filtered below the loop (review item V18), the clean-clone
 CI run of commit e3d6eed settled every corner after five windows: 3.82, 5.7
 and 5.71 ps with spreads of 1.26, 1.8 and 1.09 ps at tt, slow and fast.
 
+Lock runs started by initial conditions
+---------------------------------------
+
+The transistor run holds C1, the pump node, vctrl and the varactor wells on
+10 Ohm bench switches from sources while the tank starts and a secant search
+brings the held tank onto its target, and holds C1 and the pump node once
+more for one reference cycle at the equilibrium after the first two windows.
+Those are bench elements on nodes inside blocks in the run that the lock
+rows read (design review, V28), and ``signoff/pending`` lists them
+(``review_v28_preset_holds``). Three attempts to replace them were made and
+recorded here; none is in the bench yet, because the last of them did not
+settle at slow.
+
+Each attempt made two runs of the whole loop, each started by ``.ic`` alone,
+with the detector parked and the forcing cell off while the tank started,
+the parked tank read over the last two reference periods before the
+release, and the reference then placed on the parked fb edges. The first
+run started from the settling run's filter voltages, searched its parked
+tank onto the target within 1 MHz by starting again with every net shifted
+by a secant step, took two four-cycle windows and read the equilibrium and
+the final offset from them, as the held run does. The lock run started
+from that equilibrium with the reference on the final offset. Hand runs of
+``python3 benches/loop.py --corner C`` (with ``--params`` of the same
+corner's fit after the first) on a working tree branched from commit 0eac86e, whose loop bench changes are not merged:
+
+- The parked tank ran 0.98 MHz fast at tt and 1.32 MHz fast at slow at the
+  settling run's levels, where the held tank runs 0.36 and 0.57 MHz fast.
+  The starting tank lifts vctrl and the pump node within its first few ns,
+  as the varactors' mean charge follows the growing swing: +5.5 and +5.3 mV
+  at 5 ns in the first run at slow, which R1 then spreads onto C1 (the pump
+  node still 2.1 mV over C1 at 38 ns; a time constant of about 37 ns from
+  two runs). The held run's sources take that charge. At slow the first
+  run needed a second start.
+- First attempt: the lock run searched its parked tank as the first run
+  does. At slow the search moved every net, C1 with them, 3.2 mV under the
+  equilibrium, and the lock run did not settle in twelve windows (offsets
+  -9.17 to +5.76 ps, the tank -0.78 to +0.05 MHz off; 883 s of CPU for the
+  two runs).
+- Second attempt: every net started at the equilibrium with no search. tt
+  settled after six windows (lock offset 1.53 ps, spread 1.34 ps, ripple
+  11.78 mV, -81.99 dBc, 13.462 mW, correction 28.5% against the model's
+  29.1%, 487 s of CPU for both runs, against 2.94 ps, 1.29 ps, 11.86 mV,
+  -82.76 dBc and 13.463 mW from the held run in the clean-clone CI run of
+  commit 3c8273d). At slow the lifted charge left the lock run unsettled:
+  offsets -10.44 to -12.56 and then -7.10 ps after twelve windows, the tank
+  +0.667 to -0.074 MHz off (948 s).
+- Third attempt: each net started below the equilibrium by its own lift,
+  read over 4 to 6 ns of the first run (+0.01 mV on C1, +5.32 mV on the pump
+  node, +5.43 mV on vctrl). The parked tank then ran 0.26 MHz fast, but the
+  lift goes on after 5 ns and the pump node still sat 0.89 mV over C1 at
+  the release, so the lock run at slow was unsettled again: offsets -9.96
+  to -6.23 ps, the tank +0.208 to -0.053 MHz off (865 s).
+- Fourth attempt: the lock run parked for 160 ns, over four of those time
+  constants, with every net started below the equilibrium by the charge
+  that the first run's park gained, shared over the filter's whole
+  capacitance (C1 +0.143 mV and the pump node +4.223 mV over that park,
+  +0.477 mV once shared). At slow the parked tank still ran 0.26 MHz fast
+  and the lock run was unsettled again: offsets -9.03 to -6.10 ps, the tank
+  +0.260 to -0.047 MHz off after twelve windows (992 s for both runs).
+
+In every unsettled case the lock run's tank started a few tenths of a MHz
+off the loop's own equilibrium, and the slow R1 C1 mode that the error left
+outlasted the twelve windows. The held run avoids it by holding C1 and the
+pump node at the equilibrium for one cycle with the detector on. A start
+that reproduces that state without a bench element is not found yet, so
+the held run stays, and the pending row ``review_v28_preset_holds`` holds
+these figures.
+
+The same attempts found a fault of the spur bench: the clean-clone CI run of
+commit 0eac86e lost the reference spur row at every corner, because its spur
+run put fb half a period late (-1,276.47 ps at tt against +3.76 ps placed).
+The pump bench's runs have started their TSPC stages in one state since
+commit 2503f8a, but the spur run, which places the reference on the fb edges
+that those runs found, did not. The start line now sits in the drive lines
+that every deck of both benches shares, and ``tests/test_spur.py`` checks
+that the spur run holds it. A hand run at tt after the change gave
+-83.52 dBc with fb 3.55 ps behind ref against 3.76 ps placed.
+
 Supply meters in the transistor run
 -----------------------------------
 
@@ -2327,7 +2405,17 @@ CPU time of each bench
   449, 437 and 433 s (303, 298 and 303 s). The prescaler's two layout faults
   are judged by LVS, which prints no CPU time.
 
-Made by ``doc/plots/cpu_table.py`` from the clean-clone CI run of commit e3d6eed. Each cell is the ``cpu_s`` that
+The clean-clone CI run of commit 98db06e, with the loads' bias filter, the
+oscillator's pushing runs, the jitter's bias paths, the tail gate free under
+``reltol=1e-4`` in every run that reads the tank, and the start-up bench at
+both crossings, took 122.1 CPU minutes (120 min 50.8 s user, 1 min 15.6 s
+system) and 31.7 minutes of wall time on 8 cores, alone on the host. Its
+benches add up to the total in the table below; the start-up bench took 24 s
+at each crossing. The clean-clone CI run of commit 3c8273d, which had
+``make crossings`` and ``make loop-crossing`` running beside it, took 138.5
+CPU minutes.
+
+Made by ``doc/plots/cpu_table.py`` from the clean-clone CI run of commit 98db06e. Each cell is the ``cpu_s`` that
 the bench printed (user and system time of the bench and its simulations, in s).
 
 .. list-table::
@@ -2342,82 +2430,90 @@ the bench printed (user and system time of the bench and its simulations, in s).
      - 2
      - 2
    * - clockgen: cml_divider
-     - 62
-     - 64
-     - 64
+     - 53
+     - 53
+     - 55
    * - clockgen: cml_to_cmos
      - 19
      - 18
-     - 21
+     - 20
    * - clockgen: flow
-     - 576
+     - 424
      -
      -
    * - clockgen: logic
-     - 112
+     - 105
      -
      -
    * - clockgen: loop
-     - 737
-     - 770
-     - 723
+     - 685
+     - 776
+     - 687
    * - clockgen: loopfilter
-     - 2
-     - 2
-     - 2
+     - 1
+     - 1
+     - 1
    * - clockgen: model
-     - 449
-     - 437
-     - 433
+     - 378
+     - 396
+     - 383
    * - clockgen: osc
-     - 145
-     - 141
-     - 137
+     - 121
+     - 125
+     - 122
    * - clockgen: outbuf
-     - 6
-     - 6
      - 7
+     - 7
+     - 6
    * - clockgen: prescaler
      -
-     - 135
+     - 107
      -
    * - clockgen: pump
-     - 22
-     - 30
+     - 18
+     - 16
      - 18
    * - clockgen: pump, 12 mismatch samples (sum)
-     - 330
-     - 268
-     - 219
+     - 240
+     - 214
+     - 245
    * - clockgen: sensitivity
-     - 180
-     - 168
-     - 185
+     - 137
+     - 139
+     - 141
    * - clockgen: spur
-     - 56
-     - 74
-     - 62
+     - 48
+     - 51
+     - 51
+   * - clockgen: tail_start (1.14 V, 125 C)
+     -
+     -
+     - 24
+   * - clockgen: tail_start (1.14 V, -40 C)
+     -
+     - 24
+     -
    * - clockgen: tspc_divider
-     - 21
-     - 23
-     - 22
+     - 17
+     - 17
+     - 18
    * - clockgen: vforce
-     - 9
-     - 9
-     - 9
+     - 7
+     - 7
+     - 7
    * - clockgen: fault pump_trim_bits_swapped, model
-     - 393
-     - 383
-     - 374
+     - 379
+     - 391
+     - 385
    * - clockgen: fault logic_coarse_select, its command
-     - 20
+     - 11
      -
      -
    * - prescaler: prescaler
      -
-     - 89
+     - 68
      -
    * - all bench runs above
-     - 8,038 in all
+     - 7,229 in all
      -
      -

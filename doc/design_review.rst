@@ -479,3 +479,95 @@ and cocotb runs beside them, and its CI was run on a clean clone. Each open item
        extracted prescaler, or the drawn prescaler alone, and each loop row names its run.
      - ``tests/test_results_table.py`` holds the table's source of every row of
        ``signoff/clockgen.toml`` against its bench's cells (``make test``).
+
+Review of the tail gate's filter
+--------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - Item
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - V26
+     - The prescaler's clock-gate bias and the output buffer's input bias and tail came from the
+       bias cell without a filter. At tt, band 10, a 3 uA step into ``ibias_prescaler`` moved the
+       tank by -2.45 MHz and into ``ibias_buffer`` by about -1.65 MHz, and the bias cell puts
+       18.9 and 23.7 pA/rtHz into those pins at 1 MHz. The estimate held the tank nodes at DC
+       and could not see the path: counted, it brings the tt jitter from 0.34 ps to 0.60 to
+       0.78 ps.
+     - high
+     - The bias cell's copy branch (M16, R4, M17) feeds a diode whose gate reaches the
+       prescaler's and buffer's mirrors through 1.2 MOhm of rhigh and 5 pF to vdd, a pole of
+       15.7 to 46.1 kHz over the corners and crossings, with a self-timed bypass that settles it
+       by the first search window. The oscillator bench measures each load's pushing per bias pin
+       from small DC steps in kicked runs (``osc.pushing``), and the jitter estimate carries each
+       generator of the shared bias cell through the tail gate, the prescaler's bias and the
+       buffer's bias with its sign, adds the paths before squaring, and prints each path's share.
+     - Rows ``jitter`` and ``jitter_stretch`` with ``jitter_bias_paths_ps``,
+       ``jitter_tail_ps``, ``jitter_prescaler_bias_ps`` and ``jitter_buffer_bias_ps`` at every
+       corner: 0.3918, 0.4299 and 0.3217 ps at tt, slow and fast, the bias paths 0.2311, 0.1898 and 0.2219 ps within it (tail gate 0.1390, 0.1420 and 0.1513 ps, prescaler's bias 0.1127, 0.0499 and 0.0803 ps, buffer's bias 0.1199, 0.1000 and 0.1179 ps), in the clean-clone CI run of commit 98db06e. Before the filter, with the paths counted: 0.8565, 0.5441 and 0.6964 ps
+       (hand runs, design notes). ``tests/test_jitter_paths.py`` gives four times the power for
+       two equal coherent paths and refuses a missing pushing figure; the start-up rows run with
+       every filtered bias moving (V27) (``make test``, ``signoff run``).
+   * - V27
+     - At ff, 1.14 V, 125 C the enable pull-down M6 leaked 3.9 to 4.4 nA and the tail's gate
+       oxide 0.9 nA into the tail gate filter's resistor, which held the gate 2.29 mV under the
+       diode: the tank lay -1.735 MHz off at the first search window and moved 1.671 MHz over
+       the windows, against 1.5 MHz for both rows. The timer's thin-oxide MOS capacitor leaked
+       106 nA whenever the oscillator was disabled there.
+     - high
+     - M6 pulls the bias diode down instead of the gate, and the bypass is on whenever the cell
+       is disabled, so no device that is off has a voltage across it on the gate. The timer is
+       600 um of rppd into a 4.8 pF cap_cmim (C20), which releases the bypass 0.87 to 1.33 us
+       after the enable; the disabled cell sinks the bias cell's output, 47.7 to 87.8 uA over
+       the corners and that crossing (design notes). A start-up bench of its own
+       (``tail_start``) holds both start-up rows at ff, 1.14 V, 125 C and at ss, 1.14 V, -40 C.
+     - Rows ``startup_tank_error_ff_hot``, ``startup_tank_drift_ff_hot``,
+       ``startup_tank_error_ss_cold`` and ``startup_tank_drift_ss_cold`` (``corners`` and ``at``
+       keys): 0.5483 and 0.5277 MHz at ff, 1.14 V, 125 C and 0.0847 and 0.0566 MHz at ss, 1.14 V, -40 C, against 1.5 MHz, in the clean-clone CI run of commit 98db06e. ``tests/test_tail.py`` (``make test``).
+   * - V28
+     - Every long run held the tail gate through 10 Ohm on 1 uF, so the gate check could not
+       fail; the pumping that the store hid was the solver's (+0.823 mV/us at the bench's
+       2.94 ps step). The loop bench's transistor run also held C1, the pump node, vctrl and the
+       varactor wells on bench switches until the held tank ran on target, and C1 and the pump
+       node once more at the equilibrium.
+     - medium
+     - The tail gate starts by an initial condition below its operating point by the step that
+       a short run of the same deck reads, with no store, and every run that reads the tank uses
+       ``method=trap reltol=1e-4``, which holds the released gate within 0.25 mV/us; a kicked
+       tank at slow must drift within that bound with these options and beyond it with
+       ngspice's defaults. Open: the transistor run's holds of C1, the pump node, vctrl and the
+       wells on bench switches. Two runs started by ``.ic`` alone settled at tt but not at slow,
+       because the starting tank lifts vctrl and the pump node by about 5.3 mV, which R1 spreads
+       onto C1 (design notes, "Lock runs started by initial conditions").
+     - Loop bench at every corner with the tail gate free: lock offset 2.94, 6.71 and 4.69 ps with spreads of 1.29, 1.87 and 1.14 ps at tt, slow and fast, every corner settled after five windows, the gate within 0.0277, 0.0438 and 0.0128 mV of its operating point, in the clean-clone CI run of commit 98db06e. ``gate_drift_mv_us``
+       against ``gate_drift_default_mv_us`` at slow: 0.1283 against 0.968 mV/us, in the clean-clone CI run of commit 98db06e. ``make loop-crossing`` and
+       ``make crossings`` ran through once on commit 3c8273d (design notes, ``signoff/pending``
+       row ``crossings_ff_hot``). Open: ``review_v28_preset_holds`` in ``signoff/pending``.
+   * - V29
+     - The same held tank read 6137.16, 6141.88 and 6143.05 MHz at 2.94, 1.47 and 0.735 ps,
+       about 0.1% under the 6143.45 MHz that a fit in the square of the step gives at zero
+       step, and the design notes did not say so.
+     - low
+     - The error is stated in the design notes ("The tank read at 50 steps a cycle"), and
+       ``make range-half-step`` runs the oscillator bench's range rows at the step and at half
+       of it at each corner.
+     - ``make range-half-step`` on commit b3984ce: the range rows' ends rose by 3.2 to 3.9 MHz
+       (low end) and 5.7 to 6.8 MHz (high end) at half the step, and every row held (922 s of
+       CPU, design notes). ``tests/test_range_half_step.py`` (``make test``).
+   * - V30
+     - ``vco.sch`` named C20 for the timer's capacitor, which was M42, put the release a
+       microsecond before the first search window, said M42 leaked nA, and gave the tail gate
+       filter's pole as 23 to 32 kHz; the design notes called the tail gate filter's 600 kOhm
+       "the filter's own R1".
+     - low
+     - Comments rewritten from measured figures: the timer's capacitor is now C20, a cap_cmim;
+       the release comes 0.87 to 1.33 us after the enable, at least 0.77 us before the first
+       search window; the pole is 16.0 to 46.6 kHz and the time constant 3.4 to 10 us over the
+       corners and crossings; the note names the tail gate filter's 600 kOhm.
+     - The model bench prints ``tail_pole_khz`` and ``startup_release_us`` at every corner and
+       both crossings: 16.0 to 46.6 kHz and 0.87 to 1.33 us over tt, slow, fast and the two crossings, in the clean-clone CI run of commit 98db06e.

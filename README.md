@@ -55,59 +55,69 @@ and the project's own follow from bias_start. The crossings are in the design
 notes, each with the run that made it. The datasheet (`doc/datasheet.rst`)
 gives the same rows with their limits, power by block and area.
 
-Made by `doc/plots/results_table.py` from `signoff run signoff/clockgen.toml, in .ci/run on a clean clone of commit e3d6eed`. A range is the least and greatest of the mismatch samples, a blank cell is a corner that the row does not cover, and "not given" is a corner where the bench withheld the figure.
+Made by `doc/plots/results_table.py` from `signoff run signoff/clockgen.toml, in .ci/run on a clean clone of commit 98db06e`. A range is the least and greatest of the mismatch samples, a blank cell is a corner that the row does not cover, and "not given" is a corner where the bench withheld the figure.
 
 | Row | tt | slow | fast | Unit | Source |
 |---|---|---|---|---|---|
-| range_low | 5.6413 | 5.4633 | 5.8128 | GHz | schematic, extracted prescaler |
-| range_high | 6.6671 | 6.4731 | 6.8373 | GHz | schematic, extracted prescaler |
+| range_low | 5.6415 | 5.4633 | 5.813 | GHz | schematic, extracted prescaler |
+| range_high | 6.6675 | 6.4733 | 6.8377 | GHz | schematic, extracted prescaler |
 | band_overlap | 0.591 | 0.501 | 0.676 | band | schematic, extracted prescaler |
 | prescaler_range |  | 0 |  | points | schematic, extracted prescaler |
-| jitter | 0.3412 | 0.4059 | 0.2727 | ps | model, estimate |
-| jitter_stretch (stretch: met, gates nothing) | 0.3412 | 0.4059 | 0.2727 | ps | model, estimate |
-| bandwidth | 2.5483 to 3.1202 | 2.4126 to 2.8924 | 2.6428 to 3.1083 | MHz | model |
-| phase_margin | 58.38 to 60.03 | 57.74 to 59.69 | 59.27 to 60.02 | deg | model |
-| lock_time | 10.53 to 11.397 | 10.855 to 11.119 | 10.786 to 11.056 | us | model |
-| ref_spur | -83.51 | -84.84 | -81.94 | dBc | schematic, extracted prescaler |
-| ref_spur_stretch (stretch: met, gates nothing) | -83.51 | -84.84 | -81.94 | dBc | schematic, extracted prescaler |
-| static_error | 17.14 | 16.67 | 14.293 | ps | schematic |
-| static_error_mismatch | 12.093 to 27.08 | 10.223 to 25.261 | 8.792 to 24.711 | ps | schematic |
-| power | 13.459 |  |  | mW | schematic, extracted prescaler (transistor run) |
-| lock_typical | 3.82 |  |  | ps | schematic, extracted prescaler (transistor run) |
-| settle_typical | 1.26 |  |  | ps | schematic, extracted prescaler (transistor run) |
-| lock_corners | 3.82 | 5.7 | 5.71 | ps | schematic, extracted prescaler (transistor run) |
-| settle_corners | 1.26 | 1.8 | 1.09 | ps | schematic, extracted prescaler (transistor run) |
-| model_agreement | 8.85 | 6.48 | 10.68 | % | model against both loop runs |
+| jitter | 0.3918 | 0.4299 | 0.3217 | ps | model, estimate |
+| jitter_stretch (stretch: met, gates nothing) | 0.3918 | 0.4299 | 0.3217 | ps | model, estimate |
+| bandwidth | 2.481 to 3.058 | 2.4141 to 2.8925 | 2.6529 to 3.1148 | MHz | model |
+| phase_margin | 58.55 to 60.26 | 57.75 to 59.68 | 59.25 to 60.01 | deg | model |
+| lock_time | 10.855 to 11.397 | 10.855 to 11.119 | 10.53 to 11.397 | us | model |
+| ref_spur | -83.52 | -84.92 | -81.97 | dBc | schematic, extracted prescaler |
+| ref_spur_stretch (stretch: met, gates nothing) | -83.52 | -84.92 | -81.97 | dBc | schematic, extracted prescaler |
+| static_error | 16.938 | 16.651 | 14.206 | ps | schematic |
+| static_error_mismatch | 12.036 to 31.988 | 12.765 to 32.213 | 8.895 to 26.569 | ps | schematic |
+| power | 13.463 |  |  | mW | schematic, extracted prescaler (transistor run) |
+| lock_typical | 2.94 |  |  | ps | schematic, extracted prescaler (transistor run) |
+| settle_typical | 1.29 |  |  | ps | schematic, extracted prescaler (transistor run) |
+| lock_corners | 2.94 | 6.71 | 4.69 | ps | schematic, extracted prescaler (transistor run) |
+| settle_corners | 1.29 | 1.87 | 1.14 | ps | schematic, extracted prescaler (transistor run) |
+| model_agreement | 8.82 | 6.44 | 10.68 | % | model against both loop runs |
 | logic_bench | 0 |  |  | tests | RTL |
 | logic_reset | 0 |  |  | outputs | RTL |
 | flow_setup | 0.06 |  |  | ns | routed logic |
 | flow_hold | 0.1 |  |  | ns | routed logic |
 | flow_drc | 0 |  |  | violations | routed logic |
-| bias_start | 168.5 | 215.5 | 132.5 | ns | schematic |
-| startup_tank_error | 0.2488 | 0.1658 | 0.4096 | MHz | model |
-| startup_tank_drift | 0.2067 | 0.1333 | 0.3664 | MHz | model |
+| bias_start | 310.5 | 362.5 | 254.5 | ns | schematic |
+| startup_tank_error | 0.1767 | 0.1206 | 0.2147 | MHz | schematic, extracted prescaler (start-up runs) |
+| startup_tank_drift | 0.1471 | 0.097 | 0.1924 | MHz | schematic, extracted prescaler (start-up runs) |
+| startup_tank_error_ff_hot (at 1.14 V, 125 C) |  |  | 0.5483 | MHz | schematic, extracted prescaler (start-up runs) |
+| startup_tank_drift_ff_hot (at 1.14 V, 125 C) |  |  | 0.5277 | MHz | schematic, extracted prescaler (start-up runs) |
+| startup_tank_error_ss_cold (at 1.14 V, -40 C) |  | 0.0847 |  | MHz | schematic, extracted prescaler (start-up runs) |
+| startup_tank_drift_ss_cold (at 1.14 V, -40 C) |  | 0.0566 |  | MHz | schematic, extracted prescaler (start-up runs) |
 | vforce_settle | 34.94 | 38.91 | 49.19 | ns | schematic |
 | divider_count | 0 | 0 | 0 | points | schematic, extracted prescaler |
-| converter_duty | 49.99 | 49.48 | 50.07 | % | schematic |
+| converter_duty | 49.99 | 49.47 | 50.07 | % | schematic |
 | tspc_count | 0 | 0 | 0 | points | schematic |
-| buffer_swing | 424.2 | 397.5 | 418.5 | mV | schematic |
+| buffer_swing | 423.4 | 397.2 | 417.4 | mV | schematic |
 | filter_r1 | 15.0014 | 16.7494 | 13.444 | kOhm | schematic |
 | filter_c1 | 35.0671 | 38.5806 | 31.5605 | pF | schematic |
 | pump_node | 1.0376 | 1.0763 | 1.0055 | pF | schematic |
 | control_node | 1.1091 | 1.2123 | 1.0096 | pF | schematic |
-| lock_drift | 0.65 | 0.74 | 0.81 | ps | schematic, behavioural oscillator and dividers (settling run) |
-| offset_vs_pump | 6.55 | 8.78 | 4.97 | ps | schematic, behavioural oscillator and dividers (settling run) |
-| vctrl_ripple | 11.81 | 9.58 | 14.77 | mV | schematic, extracted prescaler (transistor run) |
-| loop_spur | -82.79 | -83.17 | -81.93 | dBc | schematic, extracted prescaler (transistor run) |
+| lock_drift | 0.64 | 0.74 | 0.81 | ps | schematic, behavioural oscillator and dividers (settling run) |
+| offset_vs_pump | 7.01 | 8.91 | 5 | ps | schematic, behavioural oscillator and dividers (settling run) |
+| vctrl_ripple | 11.86 | 9.59 | 14.8 | mV | schematic, extracted prescaler (transistor run) |
+| loop_spur | -82.76 | -82.59 | -81.98 | dBc | schematic, extracted prescaler (transistor run) |
 | transistor_count | 0 | 0 | 0 | periods | schematic, extracted prescaler (transistor run) |
-| transistor_correction | 31.8 | 20 | 42.1 | % | schematic, extracted prescaler (transistor run) |
-| prescaler_sensitivity | 143.8 | 212.2 | 260.3 | mV | schematic, extracted prescaler |
+| transistor_correction | 31.7 | 20 | 41.9 | % | schematic, extracted prescaler (transistor run) |
+| prescaler_sensitivity | 143.8 | 212.3 | 260.3 | mV | schematic, extracted prescaler |
 | bringup | 0 | 0 | 0 | runs | model |
 
 In that run the whole transistor loop settled at every corner after five
-windows, with the oscillator's tail gate filtered below the loop (design
-review, V18). The start-up rows hold the tank within a quarter count (1.5 MHz)
-at the first search window and over the search and gain windows.
+windows, with the oscillator's tail gate filtered below the loop and free of
+any bench store, and the prescaler's and buffer's bias filtered too (design
+review, V18 and V26 to V28). The start-up rows hold the tank within a quarter
+count (1.5 MHz) at the first search window and over the search and gain
+windows at every corner and at ff, 1.14 V, 125 C and ss, 1.14 V, -40 C. The
+transistor run still presets the filter and the varactor wells on bench
+switches; `signoff/pending` lists it (`review_v28_preset_holds`), with four
+attempts at runs started by initial conditions alone that did not settle at
+slow (design notes).
 
 The loop rows come from the loop bench's two runs. The whole loop on
 transistors is released with its filter preset from the settling run and no
@@ -222,13 +232,22 @@ the clock synthesiser's configuration fails on the one row that the CI run of
 
 Beside those rows, `signoff/pending` holds the project's own open items: the
 logic bench's listed miss band_shift, the misses at the fast hot crossing,
-and review items V8, V9, V12, V13 and V21 to V24. No row has yet been
+the transistor run's preset holds (review item V28), and review items V8, V9,
+V12, V13 and V21 to V24. No row has yet been
 shown out of reach by analysis and three recorded attempts, so none carries
 `out_of_reach`.
 
 CI has 120 minutes of wall time and must fit a two-core machine, which gives
 at most 240 CPU minutes in them; the ceiling for the whole `.ci/run` is 170
-CPU minutes. A clean-clone `time bash .ci/run` of commit e3d6eed, with the
+CPU minutes. A clean-clone `time bash .ci/run` of commit 98db06e, with the
+loads' bias filter, the tail gate free in every run that reads the tank and
+the start-up bench at both crossings, took 122.1 CPU minutes (120 min 50.8 s
+user, 1 min 15.6 s system) and 31.7 minutes of wall time on 8 cores, and
+ended SIGNOFF OPEN for `signoff/clockgen.toml` (spec 45 of 46: the listed
+`prescaler_sensitivity`, 212.3 mV at slow and 260.3 mV at fast against 200)
+and SIGNOFF PASS for `signoff/prescaler.toml`; the results table, the
+datasheet, the plots and the design notes' CPU table come from that run. A
+clean-clone `time bash .ci/run` of commit e3d6eed, with the
 oscillator's tail gate filtered below the loop and the model bench's start-up
 runs, took 135.7 CPU minutes (134 min 6.0 s user, 1 min 34.6 s system) and
 35.4 minutes of wall time on 8 cores, and ended SIGNOFF OPEN for
@@ -240,8 +259,7 @@ pump's mismatch samples 219 to 330 s against 194 to 248 s, the drawn
 prescaler alone 89 s against 63 s, the flow 576 s against 491 s). The start-up's new ngspice runs took 177 s of CPU over the
 nine fits (model and loop benches and the pump fault's rerun of the model
 bench at each corner), and the loop bench at slow fell from 860 to 770 s, its
-transistor run now settling after five windows. The results table, the
-datasheet, the plots and the design notes' CPU table come from that run. A
+transistor run now settling after five windows. A
 clean-clone `time bash .ci/run` of commit e699942 took 120.4
 CPU minutes (119 min 1.3 s user, 1 min 25.3 s system) and 32.8 minutes of
 wall time on 8 cores, with the same verdicts as the run of 2efe063 below. A clean-clone `time bash .ci/run` of commit 2efe063, with the
