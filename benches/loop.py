@@ -35,8 +35,6 @@ LAST = 8
 NEVER = 1.0
 FB_FIRST = 0.6
 ALIGN_LEAD = 0.25
-CONTROL_FREE = 2.5
-SWITCH_OHMS = 10
 OPTRAN_STEP = 10e-12
 OPTRAN_STOP = 2e-9
 STEP_MARGIN = 1.5
@@ -51,7 +49,8 @@ TANK_STEP = 3.2e-12
 TABLE_SPAN = 0.3
 TABLE_POINTS = 61
 
-# Settling run: detector, pump, filter and the last TSPC stages on transistors
+# Settling run: detector, pump, filter and the last TSPC stages on transistors, its detector parked
+# for the first cycles
 SETTLING_HOLD_CYCLES = 3
 SETTLING_STEP = 10e-12
 DIV8_EDGE = 30e-12
@@ -59,26 +58,23 @@ MIN_CYCLES = 40
 MAX_CYCLES = 160
 MODEL_CYCLES = 200
 
-# Transistor run: ten reference cycles of the whole loop, started in lock
+# Transistor run: the whole loop, started near lock by initial conditions alone. It starts C1's node,
+# the pump node, vctrl and the varactor wells at the settling run's control voltage by .ic, parks the
+# detector for HOLD while the tank starts, places the reference on the pump's balance ahead of the
+# parked fb edges and runs until it has settled; nothing holds a node after the operating point.
 TRANSISTOR_CYCLES = 10
 # Its tank starts from a smaller kick than the kicked decks' and reaches its swing later
 GATE_START_READ = (2.5e-9, 3.5e-9)
 HOLD = 40e-9
 HOLD_CYCLES = 30
 STEPS_PER_CYCLE = 50
-FREQUENCY_TOLERANCE = 1e6
 HOLD_SETTLE_LIMIT = 0.5e6
-PRESET_TRIES = 4
-REHOLD_CYCLES = 3
-PRESET_STEP_LIMIT = 0.05
 
-# Settled windows on transistors, ahead of the step. Two windows after the release give the slow
-# mode's residue, the filter is held once more at the equilibrium they point to, and the run goes
-# on in windows until offsets 16 cycles apart agree and the tank runs on target and steady.
+# Settled windows on transistors, ahead of the step: the run goes on in windows until offsets 16
+# cycles apart agree and the tank runs on target and steady. The slow mode that the start leaves
+# decays by about a fifth a window at slow (design notes, "Lock runs started by initial conditions").
 WINDOW_CYCLES = 4                # reference cycles a window
-FIRST_WINDOWS = 2                # windows before the correction; the second gives the residue
-REHOLD_WINDOW_CYCLES = 1         # cycles held at the equilibrium; R3 C3 is about a quarter of one
-SETTLE_WINDOWS = 12              # bound after the correction: 48 cycles
+SETTLE_WINDOWS = 20              # bound of the run: 80 cycles
 SETTLE_APART = 4                 # windows compared, 16 cycles apart
 SETTLE_TOLERANCE = 1e-12         # their means agree within this
 TANK_TOLERANCE = 0.1e6           # tank off its target over the last eight periods, at most
@@ -88,13 +84,11 @@ WINDOW_PAUSE = 0.75              # a window ends this share of a period after it
 # the window's start and the tank may run slow, so two of its periods are left out
 TANK_PERIODS = NDIV * WINDOW_CYCLES - 2
 EIGHT_PERIODS = 2 * NDIV * WINDOW_CYCLES - 2  # the same over the last two windows
-SWITCH_DELAY = 10e-12            # the second holds close this long after the pause
 WINDOW_AGREEMENT = 0.1e-12       # run's window means against the waveform's
 TANK_AGREEMENT = 0.01e6          # run's tank readings against the waveform's
 START_AGREEMENT = 1e-12          # a window's reported first crossing against the waveform's
 SUBSTITUTION_ROUNDING = 5e-6     # ngspice's $& text keeps six digits
 STEP_AGREEMENT = 2e-12           # placed reference moves against the waveform's
-CORRECTION_LIMIT = 0.2           # a correction moving the offset more than this share of a period is refused
 
 # Released tail gate's drift at the transistor run's step, read at one corner. The tank's options must
 # hold it within the bound over the run, and ngspice's default options must not, or the check could not
@@ -159,6 +153,7 @@ class Setup:
 
     @property
     def release(self):
+        """Earliest time at which the detector may act; the parked tank is read before it."""
         return self.hold
 
     @property
@@ -166,11 +161,10 @@ class Setup:
         """Time at which a run pauses to place the reference on the divided clock."""
         return self.release - ALIGN_LEAD / self.fref
 
-    def holds(self):
-        """Held nets and the time at which each is let go."""
-        free = self.release - CONTROL_FREE / self.fref
-        control = [("vctrl", free)] + [(net, free) for net in self.well_nets]
-        return [(self.c1_net, self.release), ("pump", self.release)] + control
+    def nets(self):
+        """Nets that a run starts at the preset by initial conditions: C1's node, the pump node, vctrl and
+        the varactor wells."""
+        return [self.c1_net, "pump", "vctrl", *self.well_nets]
 
     def stop(self, cycles):
         """Latest end of a run whose first reference edge comes up to one fb period after FB_FIRST."""
@@ -340,15 +334,18 @@ def reference_pulse(ctx, setup, delay):
             f"{0.5 / setup.fref - EDGE:.6e} {1 / setup.fref:.12e})")
 
 
-def hold_lines(setup, preset, prefix=""):
-    """Switches that hold the filter nodes at the preset until each is let go."""
-    lines = ["* Preset holds, opened before the detector is enabled",
-             f".model preset_switch sw(vt=0.5 vh=0 ron={SWITCH_OHMS} roff=1e12)"]
-    for index, (net, release) in enumerate(setup.holds()):
-        lines += [f"vpreset{index} preset{index} 0 {preset[net]:.6f}",
-                  f"shold{index} preset{index} {prefix}{net} hold{index} 0 preset_switch",
-                  f"vhold{index} hold{index} 0 pwl(0 1 {release:.6e} 1 {release + 1e-12:.6e} 0)"]
-    return lines
+def start_ic_lines(setup, preset):
+    """Initial conditions that start each preset net; nothing holds the nets once the run begins.
+
+    The detector stays parked and the forcing cell off until the run places
+    the reference, so the filter keeps the charge that the operating point
+    gave it, less what the idle pump and forcing switches leak.
+    """
+    missing = [net for net in setup.nets() if net not in preset]
+    if missing:
+        raise edges.MeasurementError(f"no preset for {', '.join(missing)}")
+    return ["* Filter and varactor wells started at the preset, free from the first time point",
+            ".ic " + " ".join(f"v({net})={preset[net]:.6f}" for net in setup.nets())]
 
 
 def reference_vector(ctx, setup, delay):
@@ -396,7 +393,7 @@ def report(name, value, pad=""):
     return [f"{pad}let {name} = {value}", f"{pad}print {name}"]
 
 
-def window_lines(setup, level, name, indent, step_limit):
+def window_lines(setup, level, name, indent, step_limit, slack):
     """Run one window of WINDOW_CYCLES reference periods from edge window_first after base, then read it.
 
     Each reference edge is paired with the fb edge nearest it, as a trig and
@@ -405,6 +402,9 @@ def window_lines(setup, level, name, indent, step_limit):
     difference node. Spans keep the digits that a measure of absolute time
     loses late in the run. Every reading is set first to a value no span can
     give, so that a failed measure, which keeps the old value, ends the run.
+    A window starts where the last one paused, so a time point lies there and
+    ngspice may interpolate the first crossing up to one time step, slack,
+    before it: such a crossing is the window's own.
     """
     period = 1 / setup.fref
     pad = " " * indent
@@ -440,7 +440,7 @@ def window_lines(setup, level, name, indent, step_limit):
         "meas tran tank_first when v(tank_diff)=0 rise=1 td=$&window_start",
         f"meas tran tank_span trig v(tank_diff) val=0 rise=1 td=$&window_start targ v(tank_diff) val=0 "
         f"rise={TANK_PERIODS + 1} td=$&window_start",
-        "if tank_first < window_start | tank_span <= 0",
+        f"if tank_first < window_start - {slack:.3e} | tank_span <= 0",
         '  echo "tank measure failed"',
         "  quit",
         "end",
@@ -452,86 +452,19 @@ def window_lines(setup, level, name, indent, step_limit):
     return [pad + line if line else line for line in lines]
 
 
-def settle_lines(ctx, setup, filter_terms, cycles, stop, max_step):
-    """Release, take FIRST_WINDOWS windows, hold the filter at the equilibrium they point to, settle, then step.
+def settle_lines(ctx, setup, cycles, stop, max_step):
+    """Run windows from the release until the loop has settled, then step the reference and run on.
 
-    At the pause after the first windows the charge that the last window left
-    on C1, C2 and C3 gives the offset at which the pump would store none, the
-    final offset, and the tank's frequency error there gives the pump level
-    that runs it on target. Since the filter's slow mode is the charge still
-    moving onto C1, both C1 and the pump node are held at that level for
-    REHOLD_WINDOW_CYCLES periods, and the reference is moved so that the
-    next edge meets fb at the final offset. The windows that follow stop
-    once settle_test holds, or after SETTLE_WINDOWS. The reference delay is
-    then moved STEP earlier and the run goes on for cycles periods.
+    The windows stop once settle_test holds, or after SETTLE_WINDOWS. The
+    reference delay is then moved STEP earlier and the run goes on for
+    cycles periods.
     """
     period = 1 / setup.fref
     level = ctx.vdd / 2
-    c1_net, pump_net = (vector(net) for net, _ in setup.holds()[:2])
     apart = SETTLE_APART
     limit = step_bound(stop, max_step)
-    held = WINDOW_CYCLES * FIRST_WINDOWS + REHOLD_WINDOW_CYCLES
-    lines = [
+    return [
         "let base = ref_delay",
-        "",
-        "* Take the first windows after the release",
-        "let window_index = 0",
-        f"while window_index < {FIRST_WINDOWS}",
-        f"  let window_first = {WINDOW_CYCLES} * window_index",
-        *window_lines(setup, level, "first_window", 2, limit),
-        "  let window_index = window_index + 1",
-        "end",
-        "",
-        "* Read the charge that the last window stored and the level that runs the tank on target",
-        "let first_mean = window_offset",
-        "let first_tank = window_tank",
-        f"meas tran c1_begin find {c1_net} at=$&window_start",
-        f"meas tran c1_end find {c1_net} at=$&window_end",
-        f"meas tran pump_begin find {pump_net} at=$&window_start",
-        f"meas tran pump_end find {pump_net} at=$&window_end",
-        "meas tran vctrl_begin find v(vctrl) at=$&window_start",
-        "meas tran vctrl_end find v(vctrl) at=$&window_end",
-        f"meas tran pump_mean avg {pump_net} from=$&window_start to=$&window_end",
-        *report("stored_charge_c", f"{filter_terms['c1']:.6e} * (c1_end - c1_begin) + {filter_terms['c2']:.6e} "
-                f"* (pump_end - pump_begin) + {filter_terms['c3']:.6e} * (vctrl_end - vctrl_begin)"),
-        *report("final_offset_s", f"first_mean - stored_charge_c / ({WINDOW_CYCLES} * {filter_terms['icp']:.6e})"),
-        *report("equilibrium_v", f"pump_mean - (first_tank - {setup.target:.12e}) / {filter_terms['gain']:.6e}"),
-        *report("pump_mean_v", "pump_mean"),
-        f"if abs(final_offset_s - first_mean) > {CORRECTION_LIMIT * period:.6e} | "
-        f"abs(equilibrium_v - pump_mean) > {PRESET_STEP_LIMIT}",
-        '  echo "correction rejected"',
-        "  quit",
-        "end",
-        "",
-        "* Hold C1 and the pump node at the equilibrium, from just after the pause until the last held edge",
-        f"let closed = window_end + {SWITCH_DELAY:.3e}",
-        f"let reopen = base + ({held - 1 + WINDOW_PAUSE}) * {period:.12e}",
-        "let reopened = reopen + 1e-12",
-        "let closed_edge = closed + 1e-12",
-    ]
-    for index in range(2):
-        lines += [f"alter vpreset{index} dc = $&equilibrium_v",
-                  f"alter @vagain{index}[pwl] = [ 0 0 $&closed 0 $&closed_edge 1 $&reopen 1 $&reopened 0 ]"]
-    lines += [
-        "delete all",
-        "stop when time > $&reopen",
-        f"stop after {limit}",
-        "resume",
-        "",
-        "* Move the reference, while it is low, so that its next edge meets fb at the final offset",
-        f"let ref_from = base + ({held - 1} - 0.25) * {period:.12e}",
-        f"let fb_from = base + {EDGE / 2:.6e} + ({held - 1} - 0.5) * {period:.12e}",
-        "let held_span = 1",
-        f"meas tran held_span trig v(ref) val={level} rise=1 td=$&ref_from targ v(fb) val={level} rise=1 "
-        "td=$&fb_from",
-        f"if abs(held_span) > {0.5 * period:.6e}",
-        '  echo "window measure failed"',
-        "  quit",
-        "end",
-        *report("held_offset_s", "held_span"),
-        "let base = base + held_offset_s - final_offset_s",
-        f"alter @vref_src[pulse] = {reference_vector(ctx, setup, 'base')}",
-        *report("corrected_delay_s", "base"),
         "",
         "* Run windows until offsets 16 cycles apart agree and the tank runs on target and steady",
         "let window_index = 0",
@@ -539,8 +472,8 @@ def settle_lines(ctx, setup, filter_terms, cycles, stop, max_step):
         *[f"let back{index} = 0" for index in range(1, apart + 1)],
         "let tank_back = 0",
         f"while window_index < {SETTLE_WINDOWS}",
-        f"  let window_first = {held} + {WINDOW_CYCLES} * window_index",
-        *window_lines(setup, level, "window", 2, limit),
+        f"  let window_first = {WINDOW_CYCLES} * window_index",
+        *window_lines(setup, level, "window", 2, limit, max_step),
         "",
         "  * Read the tank over the last eight periods",
         "  let eight_tank = 0",
@@ -551,7 +484,7 @@ def settle_lines(ctx, setup, filter_terms, cycles, stop, max_step):
         "    meas tran eight_first when v(tank_diff)=0 rise=1 td=$&eight_start",
         f"    meas tran eight_span trig v(tank_diff) val=0 rise=1 td=$&eight_start targ v(tank_diff) val=0 "
         f"rise={EIGHT_PERIODS + 1} td=$&eight_start",
-        "    if eight_first < eight_start | eight_span <= 0",
+        f"    if eight_first < eight_start - {max_step:.3e} | eight_span <= 0",
         '      echo "tank measure failed"',
         "      quit",
         "    end",
@@ -576,7 +509,7 @@ def settle_lines(ctx, setup, filter_terms, cycles, stop, max_step):
         "",
         f"* Move the reference {STEP * 1e12:.0f} ps earlier while it is low",
         f"let step_delay = base - {STEP:.6e}",
-        f"let step_first = step_delay + ({held} + {WINDOW_CYCLES} * window_index) * {period:.12e}",
+        f"let step_first = step_delay + {WINDOW_CYCLES} * window_index * {period:.12e}",
         f"let end_at = step_first + {(cycles - 0.5) * period:.12e}",
         f"alter @vref_src[pulse] = {reference_vector(ctx, setup, 'step_delay')}",
         *report("step_reference_s", "step_first"),
@@ -586,76 +519,28 @@ def settle_lines(ctx, setup, filter_terms, cycles, stop, max_step):
         f"stop after {limit}",
         "resume",
     ]
-    return lines
 
 
-def preset_search_lines(setup, preset, gain, saved, stop, max_step):
-    """Secant search on the held pump and C1 nodes, in the paused run, until the held tank runs on target.
+def parked_lines(setup):
+    """Read the parked tank over the last reference period before the pause and the one before it.
 
-    Each try measures the tank over the last reference period before the
-    pause and the one before it. A tank still moving by more than
-    HOLD_SETTLE_LIMIT ends the run, and so does a tank off target after
-    PRESET_TRIES tries. Otherwise both holds are moved REHOLD_CYCLES reference
-    periods on, with the nodes shifted by a secant step, and the run resumes.
-    The vctrl and well holds stay open, so vctrl follows the pump node
-    through R3.
+    A tank still moving by more than HOLD_SETTLE_LIMIT ends the run with
+    'hold unsettled'.
     """
     period = 1 / setup.fref
     cycles = HOLD_CYCLES
-    give_up = ["  set wr_singlescale", f"  wrdata transistor.dat {saved}"]
-    lines = [f"let release = {setup.release:.12e}",
-             f"let align = {setup.align_at:.12e}",
-             "let shift = 0", "let last_shift = 0", "let last_error = 0", "let tries = 1",
-             f"while tries <= {PRESET_TRIES}",
-             f"  let begin = align - {period:.12e}",
-             f"  let early = begin - {period:.12e}",
-             "  meas tran hold_first when v(tankp)=v(tankn) rise=1 td=$&begin",
-             f"  meas tran hold_last when v(tankp)=v(tankn) rise={cycles + 1} td=$&begin",
-             "  meas tran early_first when v(tankp)=v(tankn) rise=1 td=$&early",
-             f"  meas tran early_last when v(tankp)=v(tankn) rise={cycles + 1} td=$&early",
-             f"  let tank_hz = {cycles} / (hold_last - hold_first)",
-             f"  let tank_change = tank_hz - {cycles} / (early_last - early_first)",
-             f"  let error = tank_hz - {setup.target:.6e}",
-             '  echo "held_tank_hz = $&tank_hz"',
-             '  echo "held_tank_change_hz = $&tank_change"',
-             '  echo "preset_shift_v = $&shift"',
-             f"  if abs(tank_change) > {HOLD_SETTLE_LIMIT:.4e}",
-             *give_up, '    echo "hold unsettled"', "    quit", "  end",
-             f"  if abs(error) <= {FREQUENCY_TOLERANCE:.4e}",
-             "    break", "  end",
-             f"  if tries >= {PRESET_TRIES}",
-             *give_up, '    echo "hold rejected"', "    quit", "  end",
-             "",
-             "  * Take the secant slope, or the settled tank's gain until there are two points",
-             f"  let slope = {gain:.6e}",
-             "  if tries > 1",
-             "    let slope = (error - last_error) / (shift - last_shift)",
-             "  end",
-             f"  if slope < {0.25 * gain:.6e} | slope > {4 * gain:.6e}",
-             f"    let slope = {gain:.6e}",
-             "  end",
-             "  let step = -error / slope",
-             f"  if abs(step) > {PRESET_STEP_LIMIT}",
-             f"    let step = {PRESET_STEP_LIMIT} * step / abs(step)",
-             "  end",
-             "  let last_shift = shift", "  let last_error = error", "  let shift = shift + step",
-             "",
-             "  * Move the pump and C1 holds on, shifted by the step",
-             f"  let release = release + {REHOLD_CYCLES * period:.12e}",
-             f"  let align = align + {REHOLD_CYCLES * period:.12e}",
-             "  let opened = release + 1e-12"]
-    for index, (net, _) in enumerate(setup.holds()[:2]):
-        lines += [f"  let level{index} = {preset[net]:.6f} + shift",
-                  f"  alter vpreset{index} dc = $&level{index}",
-                  f"  alter @vhold{index}[pwl] = [ 0 1 $&release 1 $&opened 0 ]"]
-    lines += ["  delete all",
-              "  stop when time > $&align",
-              f"  stop after {step_bound(stop, max_step)}",
-              "  resume",
-              "  let tries = tries + 1",
-              "end",
-              'echo "preset_tries = $&tries"']
-    return lines
+    return [f"let begin = {setup.align_at - period:.12e}",
+            f"let early = begin - {period:.12e}",
+            "meas tran hold_first when v(tankp)=v(tankn) rise=1 td=$&begin",
+            f"meas tran hold_last when v(tankp)=v(tankn) rise={cycles + 1} td=$&begin",
+            "meas tran early_first when v(tankp)=v(tankn) rise=1 td=$&early",
+            f"meas tran early_last when v(tankp)=v(tankn) rise={cycles + 1} td=$&early",
+            f"let tank_hz = {cycles} / (hold_last - hold_first)",
+            f"let tank_change = tank_hz - {cycles} / (early_last - early_first)",
+            'echo "held_tank_hz = $&tank_hz"',
+            'echo "held_tank_change_hz = $&tank_change"',
+            f"if abs(tank_change) > {HOLD_SETTLE_LIMIT:.4e}",
+            '  echo "hold unsettled"', "  quit", "end"]
 
 
 def settling_deck(ctx, setup, table, varactor_f, preset, fb_late, cycles):
@@ -702,7 +587,7 @@ def settling_deck(ctx, setup, table, varactor_f, preset, fb_late, cycles):
         "rdiv8 div8_src div8 100",
         ".ic v(excess)=0",
         "",
-        *hold_lines(setup, preset),
+        *start_ic_lines(setup, preset),
         "",
         ".control",
         f"optran 1 1 1 {OPTRAN_STEP:.3e} {OPTRAN_STOP:.3e} 0",
@@ -788,21 +673,25 @@ def settled_figures(vdd, wave, reference, window_offsets, settled, release, gain
     return figures
 
 
-def transistor_deck(ctx, setup, preset, fb_late, cycles, filter_terms):
-    """The whole loop on transistors, held at the preset until the tank has settled and runs on target.
+def saved_names(setup):
+    """Vectors that the transistor run writes, the supply meters among them."""
+    return TRANSISTOR_SAVED + (setup.c1_net,) + setup.well_nets + METER_SAVED
 
-    The run pauses before the release, corrects the held pump and C1 nodes
-    until the held tank lies within tolerance of the target, then places the
-    reference on the held fb edges, runs on until the loop has settled and
-    steps the reference for cycles periods.
+
+def transistor_deck(ctx, setup, preset, fb_late, cycles=TRANSISTOR_CYCLES):
+    """The whole loop on transistors, started at the preset by initial conditions alone.
+
+    The detector is parked while the tank starts. The run pauses before the
+    release and reads the parked tank, and ends there when the tank is still
+    moving (see parked_lines). Otherwise it places the reference fb_late
+    ahead of the parked fb edges, enables the detector, runs on until the
+    loop has settled and steps the reference for cycles periods.
     """
     vdd = ctx.vdd
     max_step = 1 / setup.target / STEPS_PER_CYCLE
-    gain = filter_terms["gain"]
-    longest = WINDOW_CYCLES * (FIRST_WINDOWS + SETTLE_WINDOWS) + REHOLD_WINDOW_CYCLES + cycles
-    stop = setup.stop(longest) + (PRESET_TRIES - 1) * REHOLD_CYCLES / setup.fref
-    saved = " ".join(vector(name) for name in TRANSISTOR_SAVED + (setup.c1_net,) + setup.well_nets
-                     + METER_SAVED)
+    stop = setup.stop(WINDOW_CYCLES * SETTLE_WINDOWS + cycles)
+    after = settle_lines(ctx, setup, cycles, stop, max_step)
+    saved = " ".join(vector(name) for name in saved_names(setup))
     top = metered_top(ctx.folder / "transistor")
     lines = [
         "* clock synthesiser loop, transistor run",
@@ -827,12 +716,7 @@ def transistor_deck(ctx, setup, preset, fb_late, cycles, filter_terms):
         "xload_n clkoutn 0 cap_cmim w=8.13u l=8.13u",
         "xterm clkoutp clkoutn 0 rppd w=1u l=7.47u",
         "",
-        *hold_lines(setup, preset),
-        "* Second holds of C1 and the pump node, parked until the run sets them at its equilibrium",
-        *[f"sagain{index} preset{index} {net} again{index} 0 preset_switch" for index, (net, _) in
-          enumerate(setup.holds()[:2])],
-        *[f"vagain{index} again{index} 0 pwl(0 0 {NEVER} 0 {NEVER + 1e-3} 1 {NEVER + 2e-3} 1 {NEVER + 3e-3} 0)"
-          for index in range(2)],
+        *start_ic_lines(setup, preset),
         "",
         "* The tank's difference, an unloaded probe on which the windows read whole tank periods",
         "btank_diff tank_diff 0 v=v(tankp)-v(tankn)",
@@ -853,9 +737,10 @@ def transistor_deck(ctx, setup, preset, fb_late, cycles, filter_terms):
         f"stop when time > {setup.align_at:.6e}",
         f"stop after {step_bound(stop, max_step)}",
         f"tran {max_step:.4e} {stop:.6e} 0 {max_step:.4e}",
-        *preset_search_lines(setup, preset, gain, saved, stop, max_step),
+        *parked_lines(setup),
+        f"let release = {setup.release:.12e}",
         *place_lines(ctx, setup, fb_late, f"{NDIV} / tank_hz"),
-        *settle_lines(ctx, setup, filter_terms, cycles, stop, max_step),
+        *after,
         "set wr_singlescale",
         f"wrdata transistor.dat {saved}",
         ".endc",
@@ -940,7 +825,8 @@ def check_end(wave, log, name):
 
 
 def check_preset(wave, setup, preset, name):
-    for net, _ in setup.holds():
+    """Refuse a run whose preset nets do not start at their initial conditions."""
+    for net in setup.nets():
         error = abs(wave[net][0] - preset[net])
         if error > 1e-3:
             raise edges.MeasurementError(f"{name}: {net} starts {error * 1e3:.1f} mV off its preset")
@@ -960,15 +846,12 @@ def settling_run(ctx, setup, table, varactor_f, preset, cycles):
 
 @dataclass
 class TransistorRun:
-    """Waveforms and log readings of the transistor run."""
+    """Waveforms and log of the transistor run, with its parked tank and tail gate readings."""
 
     wave: dict
+    log: str
     first_reference: float
-    step_reference: float
-    windows: dict
-    preset_shift: float
-    held_hz: float
-    holds: int
+    parked_hz: float
     gate_offset: float
 
 
@@ -978,7 +861,7 @@ def logged(log, name):
 
 
 def settle_test(offsets, tank_hz, eight_hz, target):
-    """Windows after the correction that the run takes to settle, or None.
+    """Windows of the lock run that it takes to settle, or None.
 
     A window settles the run when its mean offset lies within SETTLE_TOLERANCE
     of the window SETTLE_APART before it, the tank over the last eight periods
@@ -996,88 +879,66 @@ def settle_test(offsets, tank_hz, eight_hz, target):
     return None
 
 
-def residue(stored, offset, icp):
-    """Offset at which the pump would store no charge, from the charge a window of WINDOW_CYCLES stored.
-
-    Each cycle the pump stores about icp times the offset's distance from
-    that balance, so the balance lies the window's mean charge per cycle
-    over icp before the window's mean offset.
-    """
-    if not icp > 0:
-        raise edges.MeasurementError(f"pump current {icp!r} must be positive")
-    return offset - stored / (WINDOW_CYCLES * icp)
+def single_readings(log, names, what):
+    """The one value that the log gives under each name, without the unit's suffix."""
+    single = {name: logged(log, name) for name in names}
+    missing = [name for name, values in single.items() if len(values) != 1]
+    if missing:
+        raise edges.MeasurementError(f"{what}: the log does not give {', '.join(missing)} once")
+    return {name.removesuffix("_s").removesuffix("_v").removesuffix("_c"): values[0] for name, values in single.items()}
 
 
 def check_windows(log, target):
-    """Window readings of the run, once the counts and the settle decision it reports agree with them."""
+    """Window readings of the lock run, once the counts and the settle decision it reports agree with them."""
     # Take the tank readings as errors from the target, because echo gives six digits
-    windows = {"first_offsets": logged(log, "first_window_offset_s"),
-               "first_tanks": [target + value for value in logged(log, "first_window_tank_error_hz")],
-               "offsets": logged(log, "window_offset_s"),
+    windows = {"offsets": logged(log, "window_offset_s"),
                "tanks": [target + value for value in logged(log, "window_tank_error_hz")],
                "eights": [target + value for value in logged(log, "eight_tank_error_hz")],
-               "first_starts": logged(log, "first_window_tank_start_s"), "starts": logged(log, "window_tank_start_s"),
+               "starts": logged(log, "window_tank_start_s"),
                "eight_starts": logged(log, "eight_tank_start_s")}
-    single = {name: logged(log, name) for name in ("stored_charge_c", "final_offset_s", "equilibrium_v", "pump_mean_v",
-                                                   "held_offset_s", "corrected_delay_s", "windows_run",
-                                                   "windows_settled", "step_reference_s")}
-    if any(len(values) != 1 for values in single.values()):
-        raise edges.MeasurementError("transistor run: the log does not report the correction, every settle window "
-                                     "and the step")
-    if len(windows["first_offsets"]) != FIRST_WINDOWS or len(windows["first_tanks"]) != FIRST_WINDOWS:
-        raise edges.MeasurementError(f"transistor run: {len(windows['first_offsets'])} first windows reported, "
-                                     f"{FIRST_WINDOWS} run")
-    count = int(single["windows_run"][0])
-    if (len(windows["first_starts"]) != FIRST_WINDOWS or len(windows["starts"]) != count
-            or len(windows["eight_starts"]) != len(windows["eights"])):
+    single = single_readings(log, ("windows_run", "windows_settled", "step_reference_s"), "lock run")
+    count = int(single["windows_run"])
+    if len(windows["starts"]) != count or len(windows["eight_starts"]) != len(windows["eights"]):
         raise edges.MeasurementError("transistor run: the log does not give every window's tank start")
-    if len(windows["offsets"]) != count:
+    if len(windows["offsets"]) != count or len(windows["tanks"]) != count:
         raise edges.MeasurementError(f"transistor run: {len(windows['offsets'])} window offsets for {count} windows")
     expected = settle_test(windows["offsets"], windows["tanks"], windows["eights"], target)
-    done = bool(single["windows_settled"][0])
+    done = bool(single["windows_settled"])
     if done != (expected is not None) or (expected is not None and expected != count):
         raise edges.MeasurementError(f"transistor run: {count} windows run, settled {int(done)}, which the window "
                                      "readings do not give")
     if expected is None and count != SETTLE_WINDOWS:
         raise edges.MeasurementError(f"transistor run: stopped after {count} unsettled windows")
-    windows.update({name.removesuffix("_s").removesuffix("_v").removesuffix("_c"): values[0]
-                    for name, values in single.items()})
+    windows.update(single)
     windows["settled"] = done
     return windows
 
 
-def transistor_run(ctx, setup, preset, fb_late, filter_terms):
-    """The whole loop, held until the tank runs on target, then corrected once, settled in windows and stepped."""
-    names = TRANSISTOR_SAVED + (setup.c1_net,) + setup.well_nets + METER_SAVED
+def transistor_run(ctx, setup, preset, fb_late):
+    """The transistor run, refused when its parked tank still moves or a window's measure fails."""
+    names = saved_names(setup)
     folder = ctx.folder / "transistor"
-    deck_text, _ = transistor_deck(ctx, setup, preset, fb_late, TRANSISTOR_CYCLES, filter_terms)
+    deck_text, _ = transistor_deck(ctx, setup, preset, fb_late)
     log = ngspice.run(deck_text, folder, "transistor")
-    held = [float(value) for value in re.findall(r"held_tank_hz = (\S+)", log)]
-    shifts = [float(value) for value in re.findall(r"preset_shift_v = (\S+)", log)]
-    changes = [float(value) for value in re.findall(r"held_tank_change_hz = (\S+)", log)]
-    if not held or len(held) != len(shifts) or len(held) != len(changes):
-        raise edges.MeasurementError("transistor run: the log does not report every held tank")
-    for index, (frequency, shift) in enumerate(zip(held, shifts)):
-        ctx.log(f"loop: transistor run, hold {index}, pump preset {preset['pump'] + shift:.4f} V, held tank "
-                f"{(frequency - setup.target) / 1e6:+.3f} MHz off the target")
+    held, changes = logged(log, "held_tank_hz"), logged(log, "held_tank_change_hz")
+    if len(held) != 1 or len(changes) != 1:
+        raise edges.MeasurementError("transistor run: the log does not report the parked tank")
+    ctx.log(f"loop: transistor run, every preset net at {preset['pump']:.4f} V, parked tank "
+            f"{(held[0] - setup.target) / 1e6:+.3f} MHz off the target, moving {changes[0] / 1e6:+.3f} MHz "
+            "over the last reference period")
     if "hold unsettled" in log:
-        raise edges.MeasurementError(f"transistor run: the held tank still moved {changes[-1] / 1e6:+.3f} MHz "
-                                     "over the last reference period of the hold")
-    if "hold rejected" in log:
-        raise edges.MeasurementError(f"the held tank stayed {(held[-1] - setup.target) / 1e6:+.2f} MHz off "
-                                     f"{setup.target / 1e9:.4f} GHz after {len(held)} presets")
-    for failure in ("window measure failed", "tank measure failed", "correction rejected"):
+        raise edges.MeasurementError(f"transistor run: the parked tank still moved {changes[0] / 1e6:+.3f} MHz "
+                                     "over the last reference period before the release")
+    for failure in ("window measure failed", "tank measure failed"):
         if failure in log:
             raise edges.MeasurementError(f"transistor run: {failure}")
-    windows = check_windows(log, setup.target)
     wave = ngspice.read_wrdata(folder / "transistor.dat", names)
     check_preset(wave, setup, preset, "transistor run")
     check_end(wave, log, "transistor run")
     offset = gate_check(wave, setup.fref, tail.gate_point(log))
     ctx.log(f"loop: transistor run, tail gate within {abs(offset) * 1e3:.3f} mV of its operating point "
             f"in every {WINDOW_CYCLES}-cycle window")
-    return TransistorRun(wave, first_reference(log), windows["step_reference"], windows, shifts[-1], held[-1],
-                         len(held), offset)
+    return TransistorRun(wave, log, first_reference(log), held[0], offset)
 
 
 def gate_check(wave, fref, point):
@@ -1296,64 +1157,41 @@ def run(ctx, params, params_path, fref=None):
     static, static_current = static_error(ctx, fref, TRIM, settled["pump"])
     ctx.log(f"loop: settled offset {signed * 1e12:+.2f} ps against the pump's balance at {static * 1e12:+.2f} ps")
 
-    # Run the whole loop on transistors from the settled filter voltages, the reference on the settled offset
+    # Run the whole loop on transistors, every filter and well net started at the settled control voltage,
+    # the reference on the pump's balance
     setup = Setup(fref, band, TRIM, c1_net, well_nets, getattr(ctx.args, "hold", None) or HOLD)
-    preset = {c1_net: settled[settling_setup.c1_net], "pump": settled["pump"], "vctrl": settled["vctrl"]}
-    preset.update({net: settled["vctrl"] for net in well_nets})
-    # The charge per cycle for each second of offset is the static run's slope on transistors
-    filter_terms = {"icp": static_current, "gain": gain,
-                    "c1": params.c1_f, "c2": params.c2_f, "c3": params.c3_f}
+    preset = {net: settled["vctrl"] for net in setup.nets()}
     began = cpu.seconds()
-    result = transistor_run(ctx, setup, preset, signed, filter_terms)
+    result = transistor_run(ctx, setup, preset, static)
     transistor_cpu = cpu.seconds() - began
-    wave, readings_log = result.wave, result.windows
+    wave, readings_log = result.wave, check_windows(result.log, setup.target)
     window_offsets = np.array(readings_log["offsets"])
     time = wave["time"]
     tank = edges.differential_crossings(time, wave["tankp"], wave["tankn"])
 
-    # Check every window and the correction against the waveform
+    # Check every window of the run against its waveform
     windows = len(window_offsets)
-    first_edges = WINDOW_CYCLES * FIRST_WINDOWS
-    count = first_edges + REHOLD_WINDOW_CYCLES + WINDOW_CYCLES * windows
-    all_reference, all_offsets = offsets_of(ctx, wave, setup, result.first_reference, count)
-    window_reference = all_reference[first_edges + REHOLD_WINDOW_CYCLES:]
-    offsets_after = all_offsets[first_edges + REHOLD_WINDOW_CYCLES:]
-    first_means = all_offsets[:first_edges].reshape(FIRST_WINDOWS, WINDOW_CYCLES).mean(axis=1)
+    window_reference, offsets_after = offsets_of(ctx, wave, setup, result.first_reference, WINDOW_CYCLES * windows)
     means = offsets_after.reshape(windows, WINDOW_CYCLES).mean(axis=1)
-    apart = max(np.max(np.abs(first_means - readings_log["first_offsets"])), np.max(np.abs(means - window_offsets)))
+    apart = np.max(np.abs(means - window_offsets))
     if apart > WINDOW_AGREEMENT:
         raise edges.MeasurementError(f"transistor run: the window offsets of the run and of its waveform differ by "
                                      f"{apart * 1e12:.2f} ps")
-    period = 1 / fref
-    starts = readings_log["first_starts"] + readings_log["starts"]
-    tanks = [window_tank(tank, start) for start in starts]
+    tanks = [window_tank(tank, start) for start in readings_log["starts"]]
     eights = [window_tank(tank, start, EIGHT_PERIODS) for start in readings_log["eight_starts"]]
-    apart = np.max(np.abs(np.concatenate([np.array(tanks) - np.concatenate([readings_log["first_tanks"],
-                                                                             readings_log["tanks"]]),
+    apart = np.max(np.abs(np.concatenate([np.array(tanks) - readings_log["tanks"],
                                           np.array(eights) - readings_log["eights"]])))
     if apart > TANK_AGREEMENT:
         raise edges.MeasurementError(f"transistor run: the window tank frequencies of the run and of its waveform "
                                      f"differ by {apart / 1e6:.3f} MHz")
-    final = residue(readings_log["stored_charge"], readings_log["first_offsets"][-1], filter_terms["icp"])
-    moved = (all_reference[first_edges + REHOLD_WINDOW_CYCLES] - all_reference[first_edges + REHOLD_WINDOW_CYCLES - 1]
-             - period)
-    if abs(final - readings_log["final_offset"]) > WINDOW_AGREEMENT or abs(
-            moved - (readings_log["held_offset"] - readings_log["final_offset"])) > STEP_AGREEMENT:
-        raise edges.MeasurementError(f"transistor run: the correction to {readings_log['final_offset'] * 1e12:+.2f} ps "
-                                     f"does not follow from its charge, or the reference moved {moved * 1e12:+.2f} ps")
-    np.savetxt(ctx.folder / "settle_offsets.csv", np.column_stack([all_reference, all_offsets]),
+    np.savetxt(ctx.folder / "settle_offsets.csv",
+               np.column_stack([window_reference, offsets_after]),
                delimiter=",", header="reference_edge_s,offset_s", comments="")
     settled_run = readings_log["settled"]
     readings = settled_figures(ctx.vdd, wave, window_reference, window_offsets, settled_run, setup.release, gain, fref,
                                setup.target)
     eights = readings_log["eights"]
-    ctx.log(f"loop: transistor run, first windows {', '.join(f'{v * 1e12:+.2f}' for v in readings_log['first_offsets'])}"
-            f" ps with the tank {', '.join(f'{(f - setup.target) / 1e6:+.3f}' for f in readings_log['first_tanks'])} MHz "
-            f"off; {readings_log['stored_charge'] * 1e15:+.2f} fC stored in the last, so C1 and the pump node held at "
-            f"{readings_log['equilibrium']:.4f} V (pump mean {readings_log['pump_mean']:.4f} V) and the reference "
-            f"moved from {readings_log['held_offset'] * 1e12:+.2f} to the final offset "
-            f"{readings_log['final_offset'] * 1e12:+.2f} ps")
-    ctx.log(f"loop: transistor run, {windows} windows of {WINDOW_CYCLES} cycles after the correction, mean offsets "
+    ctx.log(f"loop: transistor run, {windows} windows of {WINDOW_CYCLES} cycles, mean offsets "
             + " ".join(f"{value * 1e12:+.2f}" for value in window_offsets) + " ps, tank "
             + " ".join(f"{(value - setup.target) / 1e6:+.3f}" for value in readings_log["tanks"]) + " MHz off, "
             + (f"settled after {windows} windows" if settled_run
@@ -1377,7 +1215,7 @@ def run(ctx, params, params_path, fref=None):
                 f"{readings['ref_spur_dbc']:.2f} dBc with {gain / 1e6:.0f} MHz/V")
 
     # Read the ten cycles after the step, whose first edge must come one step early
-    reference, transistor_offsets = offsets_of(ctx, wave, setup, result.step_reference, TRANSISTOR_CYCLES)
+    reference, transistor_offsets = offsets_of(ctx, wave, setup, readings_log["step_reference"], TRANSISTOR_CYCLES)
     moved = 1 / fref - (reference[0] - window_reference[-1])
     if abs(moved - STEP) > STEP_AGREEMENT:
         raise edges.MeasurementError(f"transistor run: the reference moved {moved * 1e12:.1f} ps at the step, "
@@ -1420,16 +1258,10 @@ def run(ctx, params, params_path, fref=None):
         "static_error_ps": round(static * 1e12, 2),
         "static_icp_ua": round(static_current * 1e6, 2),
         "offset_vs_pump_ps": round(abs(signed - static) * 1e12, 2),
-        "transistor_holds": result.holds,
-        "transistor_preset_shift_mv": round(result.preset_shift * 1e3, 2),
-        "held_tank_error_mhz": round((result.held_hz - setup.target) / 1e6, 3),
+        "start_level_v": round(settled["vctrl"], 5),
+        "parked_tank_error_mhz": round((result.parked_hz - setup.target) / 1e6, 3),
         "transistor_gate_offset_mv": round(result.gate_offset * 1e3, 4),
         **gate_drifts,
-        **{f"first_window_{index + 1}_ps": round(value * 1e12, 2)
-           for index, value in enumerate(readings_log["first_offsets"])},
-        "correction_level_v": round(readings_log["equilibrium"], 5),
-        "correction_moved_mv": round((readings_log["equilibrium"] - readings_log["pump_mean"]) * 1e3, 3),
-        "final_offset_ps": round(readings_log["final_offset"] * 1e12, 2),
         **lock,
         "transistor_first_offset_ps": round(transistor_offsets[0] * 1e12, 2),
         "transistor_last_offset_ps": round(transistor_offsets[-1] * 1e12, 2),

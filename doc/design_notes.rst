@@ -1897,27 +1897,25 @@ and 5.71 ps with spreads of 1.26, 1.8 and 1.09 ps at tt, slow and fast.
 Lock runs started by initial conditions
 ---------------------------------------
 
-The transistor run holds C1, the pump node, vctrl and the varactor wells on
-10 Ohm bench switches from sources while the tank starts and a secant search
-brings the held tank onto its target, and holds C1 and the pump node once
-more for one reference cycle at the equilibrium after the first two windows.
-Those are bench elements on nodes inside blocks in the run that the lock
-rows read (design review, V28), and ``signoff/pending`` lists them
-(``review_v28_preset_holds``). Three attempts to replace them were made and
-recorded here; none is in the bench yet, because the last of them did not
-settle at slow.
+Until this change the transistor run held C1, the pump node, vctrl and the
+varactor wells on 10 Ohm bench switches from sources while the tank started
+and a secant search brought the held tank onto its target, and held C1 and
+the pump node once more for one reference cycle at the equilibrium after
+the first two windows. Those were bench elements on nodes inside blocks in
+the run that the lock rows read (design review, V28).
 
-Each attempt made two runs of the whole loop, each started by ``.ic`` alone,
-with the detector parked and the forcing cell off while the tank started,
-the parked tank read over the last two reference periods before the
-release, and the reference then placed on the parked fb edges. The first
-run started from the settling run's filter voltages, searched its parked
-tank onto the target within 1 MHz by starting again with every net shifted
-by a secant step, took two four-cycle windows and read the equilibrium and
-the final offset from them, as the held run does. The lock run started
-from that equilibrium with the reference on the final offset. Hand runs of
-``python3 benches/loop.py --corner C`` (with ``--params`` of the same
-corner's fit after the first) on a working tree branched from commit 0eac86e, whose loop bench changes are not merged:
+Four attempts made two runs of the whole loop, each started by ``.ic``
+alone, with the detector parked and the forcing cell off while the tank
+started, the parked tank read over the last two reference periods before
+the release, and the reference then placed on the parked fb edges. The
+first run started from the settling run's filter voltages, searched its
+parked tank onto the target within 1 MHz by starting again with every net
+shifted by a secant step, took two four-cycle windows and read the
+equilibrium and the final offset from them, as the held run did. The lock
+run started from that equilibrium with the reference on the final offset.
+Hand runs of ``python3 benches/loop.py --corner C`` (with ``--params`` of
+the same corner's fit after the first) on a working tree branched from
+commit 0eac86e, not merged:
 
 - The parked tank ran 0.98 MHz fast at tt and 1.32 MHz fast at slow at the
   settling run's levels, where the held tank runs 0.36 and 0.57 MHz fast.
@@ -1925,42 +1923,76 @@ corner's fit after the first) on a working tree branched from commit 0eac86e, wh
   as the varactors' mean charge follows the growing swing: +5.5 and +5.3 mV
   at 5 ns in the first run at slow, which R1 then spreads onto C1 (the pump
   node still 2.1 mV over C1 at 38 ns; a time constant of about 37 ns from
-  two runs). The held run's sources take that charge. At slow the first
-  run needed a second start.
+  two runs). At slow the first run needed a second start.
 - First attempt: the lock run searched its parked tank as the first run
   does. At slow the search moved every net, C1 with them, 3.2 mV under the
   equilibrium, and the lock run did not settle in twelve windows (offsets
   -9.17 to +5.76 ps, the tank -0.78 to +0.05 MHz off; 883 s of CPU for the
   two runs).
 - Second attempt: every net started at the equilibrium with no search. tt
-  settled after six windows (lock offset 1.53 ps, spread 1.34 ps, ripple
-  11.78 mV, -81.99 dBc, 13.462 mW, correction 28.5% against the model's
-  29.1%, 487 s of CPU for both runs, against 2.94 ps, 1.29 ps, 11.86 mV,
-  -82.76 dBc and 13.463 mW from the held run in the clean-clone CI run of
-  commit 3c8273d). At slow the lifted charge left the lock run unsettled:
-  offsets -10.44 to -12.56 and then -7.10 ps after twelve windows, the tank
-  +0.667 to -0.074 MHz off (948 s).
+  settled after six windows (lock offset 1.53 ps, spread 1.34 ps, 487 s of
+  CPU for both runs). At slow the lock run was unsettled: offsets -10.44 to
+  -12.56 and then -7.10 ps after twelve windows, the tank +0.667 to
+  -0.074 MHz off (948 s).
 - Third attempt: each net started below the equilibrium by its own lift,
   read over 4 to 6 ns of the first run (+0.01 mV on C1, +5.32 mV on the pump
-  node, +5.43 mV on vctrl). The parked tank then ran 0.26 MHz fast, but the
-  lift goes on after 5 ns and the pump node still sat 0.89 mV over C1 at
-  the release, so the lock run at slow was unsettled again: offsets -9.96
-  to -6.23 ps, the tank +0.208 to -0.053 MHz off (865 s).
-- Fourth attempt: the lock run parked for 160 ns, over four of those time
-  constants, with every net started below the equilibrium by the charge
-  that the first run's park gained, shared over the filter's whole
-  capacitance (C1 +0.143 mV and the pump node +4.223 mV over that park,
-  +0.477 mV once shared). At slow the parked tank still ran 0.26 MHz fast
-  and the lock run was unsettled again: offsets -9.03 to -6.10 ps, the tank
-  +0.260 to -0.047 MHz off after twelve windows (992 s for both runs).
+  node, +5.43 mV on vctrl). At slow the lock run was unsettled again:
+  offsets -9.96 to -6.23 ps, the tank +0.208 to -0.053 MHz off (865 s).
+- Fourth attempt: the lock run parked for 160 ns with every net started
+  below the equilibrium by the charge that the first run's park gained,
+  shared over the filter's whole capacitance (+0.477 mV). At slow the lock
+  run was unsettled again: offsets -9.03 to -6.10 ps, the tank +0.260 to
+  -0.047 MHz off after twelve windows (992 s for both runs).
 
-In every unsettled case the lock run's tank started a few tenths of a MHz
-off the loop's own equilibrium, and the slow R1 C1 mode that the error left
-outlasted the twelve windows. The held run avoids it by holding C1 and the
-pump node at the equilibrium for one cycle with the detector on. A start
-that reproduces that state without a bench element is not found yet, so
-the held run stays, and the pending row ``review_v28_preset_holds`` holds
-these figures.
+The fourth attempt's waveform at slow, read afresh, gave the cause. Over the
+160 ns park the pump node sat 1.23 mV over C1 (530.49 against 529.26 mV at
+155 ns), and C1 rose by about 2 uV/ns: with the detector parked, about
+73 nA (1.23 mV over R1's 16.75 kOhm; the fit gives the forcing cell's off
+current at slow as 0.10 uA) flows through R1 into C1, where in lock the
+pump carries it. In the settled windows of the
+same run C1, the pump node and vctrl met at 529.21 mV with the tank
+0.048 MHz slow, which puts the loop's own equilibrium near 529.5 mV, against
+the 529.22 mV that the first run read: the first run's estimate was close,
+but the park both moved C1 and left the pump node and vctrl 1.2 mV over it,
+so every start left the slow mode that C1's error excites. That mode decays
+by about a fifth a four-cycle window at slow (window means -7.17, -6.80,
+-6.50, -6.27 and -6.10 ps at the end of the fourth attempt), so a bound of
+twelve windows could not see it out from any of these starts, while the
+first run cost 250 s of CPU there and gained nothing that a start at the
+settling run's level does not.
+
+Fifth attempt, now the bench: one run of the whole loop. C1's node, the
+pump node, vctrl and the wells all start at the settling run's control
+voltage by ``.ic``, the detector is parked for the 40 ns that the held run
+parked too, and the reference is placed on the pump's balance from the
+static run, the offset at which the pump stores no charge, which lay within
+1.2 ps of the held run's settled offsets at every corner in the clean-clone
+CI run of commit 98db06e (+4.08, -5.75 and +4.51 ps against +2.93, -6.62
+and +4.69 ps). The windows run until the settle test holds, at most twenty
+(80 cycles). Hand runs of ``python3 benches/loop.py --corner C --params``
+with the fits of the clean-clone CI run of commit 6d60750, on the working
+tree of this change:
+
+- tt: parked tank +0.590 MHz off, settled after six windows (+3.74 to
+  +2.26 ps), lock offset 2.21 ps, spread 1.44 ps, ripple 11.86 mV,
+  -82.38 dBc, 13.463 mW, correction 28.4% against the model's 29.1%;
+  362 s of CPU for the transistor run.
+- slow: parked tank +0.940 MHz off, settled after fourteen windows (-7.95,
+  down to -10.31, then up to -6.35 ps), lock offset 6.42 ps, spread
+  1.74 ps, ripple 9.60 mV, -82.86 dBc, 12.735 mW, correction 23.8% against
+  21.4%, the tail gate within 0.082 mV of its operating point; 661 s.
+- fast: parked tank +0.660 MHz off, settled after five windows, lock offset
+  2.86 ps, spread 1.44 ps, ripple 14.79 mV, -81.03 dBc, 13.894 mW,
+  correction 38.8% against 39.2%; 314 s.
+
+The held run took 384, 408 and 403 s in the clean-clone CI run of commit
+98db06e, so the change adds about 2.4 CPU minutes over the three corners.
+At slow the first hand run of this change stopped in its tenth window on
+"tank measure failed": each window starts where the last one paused, a time
+point lies there, and ngspice interpolated the tank's first crossing at
+229.5761 ns, at that pause and just ahead of the window's start, which the
+window's check refused as a failed measure. A crossing up to one time step before the start is now
+taken as the window's own (``window_lines``), and the run went through.
 
 The same attempts found a fault of the spur bench: the clean-clone CI run of
 commit 0eac86e lost the reference spur row at every corner, because its spur

@@ -1,7 +1,5 @@
 # Loop bench preset, search and alignment
 
-import re
-
 import numpy as np
 import pytest
 
@@ -133,14 +131,13 @@ def test_start_lines_place_the_reference_ahead_of_an_fb_edge(tmp_path, fb_phase)
 
 
 def tank_deck(setup, preset, gain, curve, stop, max_step):
-    """A tank whose frequency follows the held pump node, around the preset search."""
-    saved = "v(tankp) v(tankn) v(pump)"
+    """A tank whose frequency follows the pump node, started at the preset and read parked."""
     return "\n".join([
-        "* preset search on a behavioural tank",
-        *loop.hold_lines(setup, preset),
-        "rc1 zero 0 1meg",
-        "rpump pump 0 1meg",
-        "rctrl vctrl 0 1meg",
+        "* parked tank on a behavioural oscillator",
+        *loop.start_ic_lines(setup, preset),
+        "czero zero 0 1",
+        "cpump pump 0 1",
+        "cctrl vctrl 0 1",
         "cphase phase 0 1",
         f"bphase 0 phase i = 6.25e9 + {gain:.4e} * (v(pump) - 0.62) + {curve:.4e} * (v(pump) - 0.62)^2",
         "btankp tankp 0 v = sin(2 * pi * v(phase))",
@@ -149,34 +146,41 @@ def tank_deck(setup, preset, gain, curve, stop, max_step):
         ".control",
         f"stop when time > {setup.align_at:.6e}",
         f"tran {max_step:.3e} {stop:.6e} 0 {max_step:.3e}",
-        *loop.preset_search_lines(setup, preset, 300e6, saved, stop, max_step),
-        "set wr_singlescale",
-        f"wrdata tank.dat {saved}",
+        *loop.parked_lines(setup),
+        'echo "parked run went on"',
         ".endc", ".end", ""])
 
 
-@pytest.mark.parametrize("start, gain, curve", [(0.65, 330e6, -200e6), (0.60, 250e6, 0.0), (0.63, 420e6, 300e6)])
-def test_preset_search_brings_the_held_tank_onto_the_target(tmp_path, start, gain, curve):
+@pytest.mark.parametrize("start", [0.62, 0.65, 0.60])
+def test_parked_lines_read_the_tank_and_go_on_off_the_target(tmp_path, start):
     setup = loop.Setup(195.3125e6, 9, 4, "zero", (), 12e-9)
     preset = {"zero": start, "pump": start, "vctrl": start}
-    stop = setup.stop(1) + (loop.PRESET_TRIES - 1) * loop.REHOLD_CYCLES / setup.fref
-    log = ngspice.run(tank_deck(setup, preset, gain, curve, stop, 3.2e-12), tmp_path, "tank")
-    held = [float(value) for value in re.findall(r"held_tank_hz = (\S+)", log)]
-    shift = float(re.findall(r"preset_shift_v = (\S+)", log)[-1])
-    assert "hold rejected" not in log and "hold unsettled" not in log
-    assert abs(held[-1] - 6.25e9) < loop.FREQUENCY_TOLERANCE
-    assert 2 <= len(held) <= loop.PRESET_TRIES
-    assert start + shift == pytest.approx(0.62, abs=loop.FREQUENCY_TOLERANCE / gain)
+    log = ngspice.run(tank_deck(setup, preset, 300e6, 0.0, setup.stop(1), 3.2e-12), tmp_path, "tank")
+    held = loop.logged(log, "held_tank_hz")
+    assert held[0] == pytest.approx(6.25e9 + 300e6 * (start - 0.62), abs=0.02e6)
+    assert "parked run went on" in log
+    assert "hold unsettled" not in log
 
 
-def test_preset_search_gives_up_on_a_tank_out_of_reach(tmp_path):
+def test_parked_lines_end_a_run_whose_tank_still_moves(tmp_path):
     setup = loop.Setup(195.3125e6, 9, 4, "zero", (), 12e-9)
-    preset = {"zero": 0.6, "pump": 0.6, "vctrl": 0.6}
-    stop = setup.stop(1) + (loop.PRESET_TRIES - 1) * loop.REHOLD_CYCLES / setup.fref
-    log = ngspice.run(tank_deck(setup, preset, 1e6, 0.0, stop, 3.2e-12).replace("6.25e9 +", "6.45e9 +"),
-                      tmp_path, "tank")
-    assert "hold rejected" in log
-    assert len(re.findall(r"held_tank_hz = ", log)) == loop.PRESET_TRIES
+    preset = {"zero": 0.62, "pump": 0.62, "vctrl": 0.62}
+    deck = tank_deck(setup, preset, 300e6, 0.0, setup.stop(1), 3.2e-12).replace("cpump pump 0 1", "cpump pump 0 1n\n"
+                                                                                   "ipump 0 pump 1")
+    log = ngspice.run(deck, tmp_path, "tank")
+    assert "hold unsettled" in log
+
+
+def test_start_ic_lines_start_every_preset_net_and_refuse_a_missing_one():
+    setup = loop.Setup(195.3125e6, 9, 4, "xtop.xfilter.zero", ("xtop.xvco.well",))
+    preset = {"xtop.xfilter.zero": 0.61, "pump": 0.62, "vctrl": 0.63, "xtop.xvco.well": 0.64}
+    lines = loop.start_ic_lines(setup, preset)
+    assert lines[-1] == ".ic v(xtop.xfilter.zero)=0.610000 v(pump)=0.620000 v(vctrl)=0.630000 v(xtop.xvco.well)=0.640000"
+    assert not any(" sw" in line or "switch" in line for line in lines)
+    del preset["xtop.xvco.well"]
+    with pytest.raises(MeasurementError):
+        loop.start_ic_lines(setup, preset)
+
 
 
 def test_first_reference_must_be_reported():
@@ -236,22 +240,10 @@ def test_settle_test_needs_offsets_16_cycles_apart_and_a_steady_tank_on_target()
         loop.settle_test(offsets, tanks, eights + [TARGET], TARGET)
 
 
-def test_residue_puts_the_balance_where_the_pump_stores_no_charge():
-    # fb 10 ps late of the balance for four cycles at 70 uA stores 2.8 fC
-    assert loop.residue(2.8e-15, 25e-12, 70e-6) == pytest.approx(15e-12, rel=1e-9)
-    assert loop.residue(-2.8e-15, 5e-12, 70e-6) == pytest.approx(15e-12, rel=1e-9)
-    with pytest.raises(MeasurementError):
-        loop.residue(2.8e-15, 25e-12, 0.0)
-
-
 def settle_log(offsets, settled, tanks=None, eights=None, drop=None):
     tanks = tanks or [TARGET] * len(offsets)
     eights = eights or [TARGET] * (len(offsets) - 1)
-    lines = [f"first_window_offset_s = {value:.6e}" for value in (40e-12, 30e-12)]
-    lines += [f"first_window_tank_error_hz = {value:.6e}" for value in (0.3e6, 0.1e6)]
-    lines += [f"first_window_tank_start_s = {value:.6e}" for value in (40e-9, 60e-9)]
-    lines += ["stored_charge_c = 2.8e-15", "final_offset_s = 2e-11", "equilibrium_v = 0.54", "pump_mean_v = 0.5403",
-              "held_offset_s = 3.1e-11", "corrected_delay_s = 4.5e-08"]
+    lines = []
     for index, value in enumerate(offsets):
         lines += [f"window_offset_s = {value:.6e}", f"window_tank_error_hz = {tanks[index] - TARGET:.6e}",
                   f"window_tank_start_s = {100e-9 + 20e-9 * index:.6e}"]
@@ -262,10 +254,9 @@ def settle_log(offsets, settled, tanks=None, eights=None, drop=None):
     return "\n".join(line for line in lines if not (drop and line.startswith(drop)))
 
 
-def test_check_windows_takes_counts_and_a_verdict_that_its_readings_give():
+def test_check_windows_take_counts_and_a_verdict_that_their_readings_give():
     windows = loop.check_windows(settle_log([20e-12] * 5, 1), TARGET)
     assert windows["settled"] and windows["step_reference"] == 1.2e-07
-    assert windows["final_offset"] == 2e-11 and windows["first_offsets"] == [40e-12, 30e-12]
     offsets = [2e-12 * index for index in range(loop.SETTLE_WINDOWS)]
     assert not loop.check_windows(settle_log(offsets, 0), TARGET)["settled"]
 
@@ -276,7 +267,7 @@ def test_check_windows_takes_counts_and_a_verdict_that_its_readings_give():
         loop.check_windows(settle_log(offsets[:6], 0), TARGET)
     with pytest.raises(MeasurementError):
         loop.check_windows(settle_log([20e-12] * 5, 1, eights=[TARGET + 0.2e6] * 4), TARGET)
-    for line in ("step_reference_s", "final_offset_s", "first_window_tank_error_hz", "eight_tank_error_hz",
+    for line in ("step_reference_s", "windows_run", "window_tank_error_hz", "eight_tank_error_hz",
                  "window_tank_start_s", "eight_tank_start_s"):
         with pytest.raises(MeasurementError):
             loop.check_windows(settle_log([20e-12] * 5, 1, drop=line), TARGET)
@@ -335,7 +326,7 @@ def test_settled_figures_give_nothing_before_the_loop_settles():
                        "settled_offset_ps": round(offsets[-1] * 1e12, 2)}
 
 
-def test_settled_figures_are_never_read_while_the_filter_is_held():
+def test_settled_figures_are_never_read_before_the_release():
     fref = 195.3125e6
     wave, reference = settled_wave(fref, 2)
     with pytest.raises(MeasurementError):
@@ -360,7 +351,7 @@ def window_deck(setup, base, late, tank):
         f"tran 2p {base + 6 * period:.6e} 0 2p",
         f"let base = {base:.15e}",
         "let window_first = 0",
-        *loop.window_lines(setup, 0.6, "window", 0, 10 ** 7),
+        *loop.window_lines(setup, 0.6, "window", 0, 10 ** 7, 2e-12),
         ".endc", ".end", ""])
 
 
@@ -404,3 +395,30 @@ def test_gate_check_reads_every_window_of_the_run_against_the_operating_point():
         loop.gate_check({"time": time, name: gate}, fref, point + 0.2e-3)
     with pytest.raises(MeasurementError, match="shorter than one window"):
         loop.gate_check({"time": time[:5000], name: gate[:5000]}, fref, point)
+
+
+class DeckContext:
+    """The few parts of a bench context that the transistor deck reads."""
+
+    vdd = 1.2
+
+    def __init__(self, folder):
+        self.folder = folder
+
+    def includes(self):
+        return "* models and cells"
+
+
+def test_transistor_deck_starts_the_preset_nets_by_initial_conditions_alone(tmp_path):
+    # No switch, source, capacitor or resistor of the bench may touch a net that the run starts at the preset
+    setup = loop.Setup(195.3125e6, 9, 4, "xtop.xfilter.zero", ("xtop.xvco.well",))
+    preset = {net: 0.55 for net in setup.nets()}
+    text, _ = loop.transistor_deck(DeckContext(tmp_path), setup, preset, 3e-12)
+    deck = text.split(".control")[0].lower()
+    assert " sw(" not in deck and "switch" not in deck
+    starts = [line for line in deck.splitlines() if line.startswith(".ic") and "v(pump)" in line]
+    assert starts == [".ic v(xtop.xfilter.zero)=0.550000 v(pump)=0.550000 v(vctrl)=0.550000 v(xtop.xvco.well)=0.550000"]
+    elements = [line.split() for line in deck.splitlines() if line[:1].isalpha()]
+    for net in setup.nets():
+        touching = [words[0] for words in elements if net in words[1:] and words[0] != "xtop"]
+        assert touching == [], net

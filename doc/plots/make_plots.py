@@ -77,9 +77,9 @@ def lock_transient(folder, run):
     top.set_ylabel("fb - ref (ps)")
     top.set_xlabel("reference cycle after the phase step", fontsize=8)
 
-    # Show the transistor run from its release, through its correction, to its settled windows
+    # Show the transistor run from its release to its settled windows
     middle.plot(np.arange(len(settle)), settle[:, 1] * 1e12, ".-", markersize=3, color="tab:green",
-                label="whole loop on transistors from its release, held again after two windows")
+                label="whole loop on transistors from its release, started by initial conditions")
     middle.legend(fontsize=7)
     middle.set_ylabel("fb - ref (ps)")
     middle.set_xlabel("reference cycle after the release", fontsize=8)
