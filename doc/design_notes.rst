@@ -1987,12 +1987,24 @@ tree of this change:
 
 The held run took 384, 408 and 403 s in the clean-clone CI run of commit
 98db06e, so the change adds about 2.4 CPU minutes over the three corners.
+The clean-clone CI run of commit 4e81036, with its own fits, gave the same
+window counts and figures to the printed digit (lock offset 2.21, 6.42 and
+2.86 ps, spread 1.44, 1.74 and 1.44 ps); its transistor runs took 500, 801
+and 441 s on a host that ``make loop-crossing`` shared for its first
+16 minutes (CPU table below).
 At slow the first hand run of this change stopped in its tenth window on
 "tank measure failed": each window starts where the last one paused, a time
 point lies there, and ngspice interpolated the tank's first crossing at
 229.5761 ns, at that pause and just ahead of the window's start, which the
 window's check refused as a failed measure. A crossing up to one time step before the start is now
 taken as the window's own (``window_lines``), and the run went through.
+
+``make loop-crossing`` on commit 4e81036 (ff, 1.14 V, 125 C, 196.6 MHz
+reference) ran the new start through once: settled after six windows, lock
+offset 0.90 ps, spread 1.79 ps, -81.5 dBc, 17.799 mW, correction 24.6%, and
+the same two misses as with the held start, the control-node ripple at
+28.42 mV against 25 mV and the model's agreement at 20.58% against 20%
+(28.44 mV and 20.63% in that of commit 3c8273d); 870 s of CPU with its fit.
 
 The same attempts found a fault of the spur bench: the clean-clone CI run of
 commit 0eac86e lost the reference spur row at every corner, because its spur
@@ -2447,7 +2459,21 @@ at each crossing. The clean-clone CI run of commit 3c8273d, which had
 ``make crossings`` and ``make loop-crossing`` running beside it, took 138.5
 CPU minutes.
 
-Made by ``doc/plots/cpu_table.py`` from the clean-clone CI run of commit 98db06e. Each cell is the ``cpu_s`` that
+The clean-clone CI run of commit 4e81036, whose transistor run starts by
+initial conditions alone, took 156.0 CPU minutes (154 min 17.6 s user,
+1 min 40.5 s system) and 42.5 minutes of wall time on 8 cores, with
+``make loop-crossing`` (870 s of CPU) running beside it for its first
+16 minutes. Decks that the change does not touch took 1.2 to 1.4 times
+their CPU in the run of commit 98db06e (the loop bench's tank run 59.5 to
+64.0 s against 47.6 to 50.8 s, its settling run 152.8 to 173.8 s against
+109.8 to 136.2 s, the model bench 421 to 440 s against 384 to 400 s). The
+transistor runs took 500, 801 and 441 s at tt, slow and fast against 384,
+408 and 403 s; over the settling run of the same bench, the ratio that the
+host's load leaves out, they took 3.3, 4.6 and 2.9 times against 3.1, 3.0
+and 3.7 times, where slow now runs fourteen windows. The table below comes
+from that run.
+
+Made by ``doc/plots/cpu_table.py`` from signoff run signoff/clockgen.toml, in .ci/run on a clean clone of commit 4e81036. Each cell is the ``cpu_s`` that
 the bench printed (user and system time of the bench and its simulations, in s).
 
 .. list-table::
@@ -2458,94 +2484,94 @@ the bench printed (user and system time of the bench and its simulations, in s).
      - slow
      - fast
    * - clockgen: bias
-     - 2
-     - 2
-     - 2
+     - 5
+     - 4
+     - 4
    * - clockgen: cml_divider
-     - 53
-     - 53
-     - 55
+     - 57
+     - 75
+     - 76
    * - clockgen: cml_to_cmos
-     - 19
-     - 18
-     - 20
+     - 21
+     - 21
+     - 21
    * - clockgen: flow
-     - 424
+     - 637
      -
      -
    * - clockgen: logic
-     - 105
+     - 151
      -
      -
    * - clockgen: loop
-     - 685
-     - 776
-     - 687
+     - 891
+     - 1,293
+     - 849
    * - clockgen: loopfilter
-     - 1
-     - 1
-     - 1
+     - 2
+     - 2
+     - 2
    * - clockgen: model
-     - 378
-     - 396
-     - 383
+     - 423
+     - 440
+     - 421
    * - clockgen: osc
-     - 121
-     - 125
-     - 122
+     - 132
+     - 135
+     - 133
    * - clockgen: outbuf
-     - 7
-     - 7
-     - 6
+     - 11
+     - 13
+     - 10
    * - clockgen: prescaler
      -
-     - 107
+     - 121
      -
    * - clockgen: pump
-     - 18
-     - 16
-     - 18
+     - 21
+     - 20
+     - 21
    * - clockgen: pump, 12 mismatch samples (sum)
-     - 240
-     - 214
-     - 245
+     - 303
+     - 265
+     - 281
    * - clockgen: sensitivity
-     - 137
-     - 139
-     - 141
+     - 161
+     - 168
+     - 161
    * - clockgen: spur
-     - 48
      - 51
-     - 51
+     - 53
+     - 56
    * - clockgen: tail_start (1.14 V, 125 C)
      -
      -
-     - 24
+     - 44
    * - clockgen: tail_start (1.14 V, -40 C)
      -
-     - 24
+     - 29
      -
    * - clockgen: tspc_divider
-     - 17
-     - 17
-     - 18
+     - 31
+     - 31
+     - 27
    * - clockgen: vforce
-     - 7
-     - 7
-     - 7
+     - 10
+     - 8
+     - 8
    * - clockgen: fault pump_trim_bits_swapped, model
-     - 379
-     - 391
-     - 385
+     - 484
+     - 525
+     - 462
    * - clockgen: fault logic_coarse_select, its command
-     - 11
+     - 15
      -
      -
    * - prescaler: prescaler
      -
-     - 68
+     - 74
      -
    * - all bench runs above
-     - 7,229 in all
+     - 9,259 in all
      -
      -

@@ -545,9 +545,15 @@ Review of the tail gate's filter
        tank starts, places the reference on the pump's balance and runs windows until it has
        settled, at most twenty; four attempts at two runs each were unsettled at slow within
        twelve windows (design notes, "Lock runs started by initial conditions").
-     - Loop bench at every corner with the tail gate free: lock offset 2.94, 6.71 and 4.69 ps with spreads of 1.29, 1.87 and 1.14 ps at tt, slow and fast, every corner settled after five windows, the gate within 0.0277, 0.0438 and 0.0128 mV of its operating point, in the clean-clone CI run of commit 98db06e. ``gate_drift_mv_us``
-       against ``gate_drift_default_mv_us`` at slow: 0.1283 against 0.968 mV/us, in the clean-clone CI run of commit 98db06e. ``make loop-crossing`` and
-       ``make crossings`` ran through once on commit 3c8273d (design notes, ``signoff/pending``
+     - Loop bench at every corner with the tail gate free and the run started by initial
+       conditions alone: lock offset 2.21, 6.42 and 2.86 ps with spreads of 1.44, 1.74 and
+       1.44 ps at tt, slow and fast, settled after six, fourteen and five windows, the gate
+       within 0.0245, 0.0822 and 0.0097 mV of its operating point, in the clean-clone CI run of
+       commit 4e81036 (2.94, 6.71 and 4.69 ps with the held start in that of commit 98db06e).
+       ``gate_drift_mv_us`` against ``gate_drift_default_mv_us`` at slow: 0.1282 against
+       0.9678 mV/us, in the clean-clone CI run of commit 4e81036. ``make loop-crossing`` and
+       ``make crossings`` ran through once on commit 3c8273d, and ``make loop-crossing`` again
+       on commit 4e81036 with the start by initial conditions (design notes, ``signoff/pending``
        row ``crossings_ff_hot``). ``tests/test_loop.py`` checks that no element of the
        transistor deck touches a net that the run starts by ``.ic``.
    * - V29

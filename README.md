@@ -55,7 +55,7 @@ and the project's own follow from bias_start. The crossings are in the design
 notes, each with the run that made it. The datasheet (`doc/datasheet.rst`)
 gives the same rows with their limits, power by block and area.
 
-Made by `doc/plots/results_table.py` from `signoff run signoff/clockgen.toml, in .ci/run on a clean clone of commit 98db06e`. A range is the least and greatest of the mismatch samples, a blank cell is a corner that the row does not cover, and "not given" is a corner where the bench withheld the figure.
+Made by `doc/plots/results_table.py` from `signoff run signoff/clockgen.toml, in .ci/run on a clean clone of commit 4e81036`. A range is the least and greatest of the mismatch samples, a blank cell is a corner that the row does not cover, and "not given" is a corner where the bench withheld the figure.
 
 | Row | tt | slow | fast | Unit | Source |
 |---|---|---|---|---|---|
@@ -73,11 +73,11 @@ Made by `doc/plots/results_table.py` from `signoff run signoff/clockgen.toml, in
 | static_error | 16.938 | 16.651 | 14.206 | ps | schematic |
 | static_error_mismatch | 12.036 to 31.988 | 12.765 to 32.213 | 8.895 to 26.569 | ps | schematic |
 | power | 13.463 |  |  | mW | schematic, extracted prescaler (transistor run) |
-| lock_typical | 2.94 |  |  | ps | schematic, extracted prescaler (transistor run) |
-| settle_typical | 1.29 |  |  | ps | schematic, extracted prescaler (transistor run) |
-| lock_corners | 2.94 | 6.71 | 4.69 | ps | schematic, extracted prescaler (transistor run) |
-| settle_corners | 1.29 | 1.87 | 1.14 | ps | schematic, extracted prescaler (transistor run) |
-| model_agreement | 8.82 | 6.44 | 10.68 | % | model against both loop runs |
+| lock_typical | 2.21 |  |  | ps | schematic, extracted prescaler (transistor run) |
+| settle_typical | 1.44 |  |  | ps | schematic, extracted prescaler (transistor run) |
+| lock_corners | 2.21 | 6.42 | 2.86 | ps | schematic, extracted prescaler (transistor run) |
+| settle_corners | 1.44 | 1.74 | 1.44 | ps | schematic, extracted prescaler (transistor run) |
+| model_agreement | 7.58 | 7 | 11.13 | % | model against both loop runs |
 | logic_bench | 0 |  |  | tests | RTL |
 | logic_reset | 0 |  |  | outputs | RTL |
 | flow_setup | 0.06 |  |  | ns | routed logic |
@@ -86,10 +86,10 @@ Made by `doc/plots/results_table.py` from `signoff run signoff/clockgen.toml, in
 | bias_start | 310.5 | 362.5 | 254.5 | ns | schematic |
 | startup_tank_error | 0.1767 | 0.1206 | 0.2147 | MHz | schematic, extracted prescaler (start-up runs) |
 | startup_tank_drift | 0.1471 | 0.097 | 0.1924 | MHz | schematic, extracted prescaler (start-up runs) |
-| startup_tank_error_ff_hot (at 1.14 V, 125 C) |  |  | 0.5483 | MHz | schematic, extracted prescaler (start-up runs) |
-| startup_tank_drift_ff_hot (at 1.14 V, 125 C) |  |  | 0.5277 | MHz | schematic, extracted prescaler (start-up runs) |
+| startup_tank_error_ff_hot (at 1.14 V, 125 C) |  |  | 0.5479 | MHz | schematic, extracted prescaler (start-up runs) |
+| startup_tank_drift_ff_hot (at 1.14 V, 125 C) |  |  | 0.5272 | MHz | schematic, extracted prescaler (start-up runs) |
 | startup_tank_error_ss_cold (at 1.14 V, -40 C) |  | 0.0847 |  | MHz | schematic, extracted prescaler (start-up runs) |
-| startup_tank_drift_ss_cold (at 1.14 V, -40 C) |  | 0.0566 |  | MHz | schematic, extracted prescaler (start-up runs) |
+| startup_tank_drift_ss_cold (at 1.14 V, -40 C) |  | 0.0565 |  | MHz | schematic, extracted prescaler (start-up runs) |
 | vforce_settle | 34.94 | 38.91 | 49.19 | ns | schematic |
 | divider_count | 0 | 0 | 0 | points | schematic, extracted prescaler |
 | converter_duty | 49.99 | 49.47 | 50.07 | % | schematic |
@@ -99,25 +99,23 @@ Made by `doc/plots/results_table.py` from `signoff run signoff/clockgen.toml, in
 | filter_c1 | 35.0671 | 38.5806 | 31.5605 | pF | schematic |
 | pump_node | 1.0376 | 1.0763 | 1.0055 | pF | schematic |
 | control_node | 1.1091 | 1.2123 | 1.0096 | pF | schematic |
-| lock_drift | 0.64 | 0.74 | 0.81 | ps | schematic, behavioural oscillator and dividers (settling run) |
-| offset_vs_pump | 7.01 | 8.91 | 5 | ps | schematic, behavioural oscillator and dividers (settling run) |
-| vctrl_ripple | 11.86 | 9.59 | 14.8 | mV | schematic, extracted prescaler (transistor run) |
-| loop_spur | -82.76 | -82.59 | -81.98 | dBc | schematic, extracted prescaler (transistor run) |
+| lock_drift | 0.79 | 0.75 | 0.61 | ps | schematic, behavioural oscillator and dividers (settling run) |
+| offset_vs_pump | 7.45 | 8.32 | 4.9 | ps | schematic, behavioural oscillator and dividers (settling run) |
+| vctrl_ripple | 11.86 | 9.6 | 14.79 | mV | schematic, extracted prescaler (transistor run) |
+| loop_spur | -82.38 | -82.86 | -81.03 | dBc | schematic, extracted prescaler (transistor run) |
 | transistor_count | 0 | 0 | 0 | periods | schematic, extracted prescaler (transistor run) |
-| transistor_correction | 31.7 | 20 | 41.9 | % | schematic, extracted prescaler (transistor run) |
+| transistor_correction | 28.4 | 23.8 | 38.8 | % | schematic, extracted prescaler (transistor run) |
 | prescaler_sensitivity | 143.8 | 212.3 | 260.3 | mV | schematic, extracted prescaler |
 | bringup | 0 | 0 | 0 | runs | model |
 
-In that run the whole transistor loop settled at every corner after five
-windows, with the oscillator's tail gate filtered below the loop and free of
-any bench store, and the prescaler's and buffer's bias filtered too (design
-review, V18 and V26 to V28). The start-up rows hold the tank within a quarter
-count (1.5 MHz) at the first search window and over the search and gain
-windows at every corner and at ff, 1.14 V, 125 C and ss, 1.14 V, -40 C. The
-transistor run still presets the filter and the varactor wells on bench
-switches; `signoff/pending` lists it (`review_v28_preset_holds`), with four
-attempts at runs started by initial conditions alone that did not settle at
-slow (design notes).
+In that run the whole transistor loop settled after six, fourteen and five
+windows at tt, slow and fast, started by initial conditions alone with no
+bench switch, source or capacitor on any node of the loop, with the
+oscillator's tail gate filtered below the loop and free of any bench store,
+and the prescaler's and buffer's bias filtered too (design review, V18 and
+V26 to V28). The start-up rows hold the tank within a quarter count
+(1.5 MHz) at the first search window and over the search and gain windows at
+every corner and at ff, 1.14 V, 125 C and ss, 1.14 V, -40 C.
 
 The loop rows come from the loop bench's two runs. No bench switch, source
 or capacitor holds a node of the loop in either. The whole loop on
@@ -217,10 +215,11 @@ bench that uses it.
 
 The design is not released. `signoff run --release` on the clean clone of
 commit 1925c1d, after its CI run, ended as follows (the same as on that of
-commit bebce4a). It was not run again on commits 2d9419c, 2efe063 or e3d6eed.
+commit bebce4a). It was not run again on commits 2d9419c, 2efe063, e3d6eed, 98db06e or 4e81036.
 In the CI run of e3d6eed, with the oscillator's tail gate filtered below the
 loop, the same single row stands open (spec 41 of 42, `prescaler_sensitivity`
-at 212.2 mV at slow and 260.3 mV at fast). A release allows nothing open, so
+at 212.2 mV at slow and 260.3 mV at fast), as in that of 4e81036 (spec 45 of
+46, 212.3 and 260.3 mV against 200). A release allows nothing open, so
 the clock synthesiser's configuration fails on the one row that the CI run of
 1925c1d left open:
 
@@ -238,14 +237,24 @@ shown out of reach by analysis and three recorded attempts, so none carries
 
 CI has 120 minutes of wall time and must fit a two-core machine, which gives
 at most 240 CPU minutes in them; the ceiling for the whole `.ci/run` is 170
-CPU minutes. A clean-clone `time bash .ci/run` of commit 98db06e, with the
+CPU minutes. A clean-clone `time bash .ci/run` of commit 4e81036, whose
+transistor loop starts by initial conditions alone, took 156.0 CPU minutes
+(154 min 17.6 s user, 1 min 40.5 s system) and 42.5 minutes of wall time on 8
+cores, with `make loop-crossing` running beside it for its first 16 minutes,
+which left decks that the change does not touch 1.2 to 1.4 times slower than
+in the run of 98db06e (design notes); it ended SIGNOFF OPEN for
+`signoff/clockgen.toml` (spec 45 of 46: the listed `prescaler_sensitivity`,
+212.3 mV at slow and 260.3 mV at fast against 200) and SIGNOFF PASS for
+`signoff/prescaler.toml`, and the results table, the datasheet, the plots and
+the design notes' CPU table come from it. A clean-clone `time bash .ci/run`
+of commit 98db06e, with the
 loads' bias filter, the tail gate free in every run that reads the tank and
 the start-up bench at both crossings, took 122.1 CPU minutes (120 min 50.8 s
 user, 1 min 15.6 s system) and 31.7 minutes of wall time on 8 cores, and
 ended SIGNOFF OPEN for `signoff/clockgen.toml` (spec 45 of 46: the listed
 `prescaler_sensitivity`, 212.3 mV at slow and 260.3 mV at fast against 200)
 and SIGNOFF PASS for `signoff/prescaler.toml`; the results table, the
-datasheet, the plots and the design notes' CPU table come from that run. A
+datasheet, the plots and the design notes' CPU table came from that run. A
 clean-clone `time bash .ci/run` of commit e3d6eed, with the
 oscillator's tail gate filtered below the loop and the model bench's start-up
 runs, took 135.7 CPU minutes (134 min 6.0 s user, 1 min 34.6 s system) and
