@@ -861,7 +861,7 @@ def logged(log, name):
 
 
 def settle_test(offsets, tank_hz, eight_hz, target):
-    """Windows of the lock run that it takes to settle, or None.
+    """Windows of the transistor run that it takes to settle, or None.
 
     A window settles the run when its mean offset lies within SETTLE_TOLERANCE
     of the window SETTLE_APART before it, the tank over the last eight periods
@@ -889,14 +889,14 @@ def single_readings(log, names, what):
 
 
 def check_windows(log, target):
-    """Window readings of the lock run, once the counts and the settle decision it reports agree with them."""
+    """Window readings of the transistor run, once the counts and the settle decision it reports agree with them."""
     # Take the tank readings as errors from the target, because echo gives six digits
     windows = {"offsets": logged(log, "window_offset_s"),
                "tanks": [target + value for value in logged(log, "window_tank_error_hz")],
                "eights": [target + value for value in logged(log, "eight_tank_error_hz")],
                "starts": logged(log, "window_tank_start_s"),
                "eight_starts": logged(log, "eight_tank_start_s")}
-    single = single_readings(log, ("windows_run", "windows_settled", "step_reference_s"), "lock run")
+    single = single_readings(log, ("windows_run", "windows_settled", "step_reference_s"), "transistor run")
     count = int(single["windows_run"])
     if len(windows["starts"]) != count or len(windows["eight_starts"]) != len(windows["eights"]):
         raise edges.MeasurementError("transistor run: the log does not give every window's tank start")

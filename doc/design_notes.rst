@@ -1991,7 +1991,11 @@ The clean-clone CI run of commit 4e81036, with its own fits, gave the same
 window counts and figures to the printed digit (lock offset 2.21, 6.42 and
 2.86 ps, spread 1.44, 1.74 and 1.44 ps); its transistor runs took 500, 801
 and 441 s on a host that ``make loop-crossing`` shared for its first
-16 minutes (CPU table below).
+16 minutes (CPU table below). Alone on the host, in the clean-clone CI run
+of commit 22ed362 (the same code), they took 346, 629 and 329 s against
+the held run's 384, 408 and 403 s in that of commit 98db06e, about 1.8 CPU
+minutes more over the three corners, and the whole CI took 127.2 CPU
+minutes.
 At slow the first hand run of this change stopped in its tenth window on
 "tank measure failed": each window starts where the last one paused, a time
 point lies there, and ngspice interpolated the tank's first crossing at

@@ -237,7 +237,11 @@ shown out of reach by analysis and three recorded attempts, so none carries
 
 CI has 120 minutes of wall time and must fit a two-core machine, which gives
 at most 240 CPU minutes in them; the ceiling for the whole `.ci/run` is 170
-CPU minutes. A clean-clone `time bash .ci/run` of commit 4e81036, whose
+CPU minutes. A clean-clone `time bash .ci/run` of commit 22ed362, which keeps
+the code of 4e81036 and adds its documents, took 127.2 CPU minutes (125 min
+53.0 s user, 1 min 19.6 s system) and 35.4 minutes of wall time on 8 cores,
+alone on the host, and ended with the same verdicts and loop figures as the
+run of 4e81036 below. A clean-clone `time bash .ci/run` of commit 4e81036, whose
 transistor loop starts by initial conditions alone, took 156.0 CPU minutes
 (154 min 17.6 s user, 1 min 40.5 s system) and 42.5 minutes of wall time on 8
 cores, with `make loop-crossing` running beside it for its first 16 minutes,
