@@ -1967,7 +1967,7 @@ voltage by ``.ic``, the detector is parked for the 40 ns that the held run
 parked too, and the reference is placed on the pump's balance from the
 static run, the offset at which the pump stores no charge, which lay within
 1.2 ps of the held run's settled offsets at every corner in the clean-clone
-CI run of commit 98db06e (+4.08, -5.75 and +4.51 ps against +2.93, -6.62
+CI run of commit 6d60750 (+4.08, -5.75 and +4.51 ps against +2.93, -6.62
 and +4.69 ps). The windows run until the settle test holds, at most twenty
 (80 cycles). Hand runs of ``python3 benches/loop.py --corner C --params``
 with the fits of the clean-clone CI run of commit 6d60750, on the working
@@ -1986,14 +1986,14 @@ tree of this change:
   correction 38.8% against 39.2%; 314 s.
 
 The held run took 384, 408 and 403 s in the clean-clone CI run of commit
-98db06e, so the change adds about 2.4 CPU minutes over the three corners.
+6d60750, so the change adds about 2.4 CPU minutes over the three corners.
 The clean-clone CI run of commit 4e81036, with its own fits, gave the same
 window counts and figures to the printed digit (lock offset 2.21, 6.42 and
 2.86 ps, spread 1.44, 1.74 and 1.44 ps); its transistor runs took 500, 801
 and 441 s on a host that ``make loop-crossing`` shared for its first
 16 minutes (CPU table below). Alone on the host, in the clean-clone CI run
 of commit 22ed362 (the same code), they took 346, 629 and 329 s against
-the held run's 384, 408 and 403 s in that of commit 98db06e, about 1.8 CPU
+the held run's 384, 408 and 403 s in that of commit 6d60750, about 1.8 CPU
 minutes more over the three corners, and the whole CI took 127.2 CPU
 minutes.
 At slow the first hand run of this change stopped in its tenth window on
@@ -2468,7 +2468,7 @@ initial conditions alone, took 156.0 CPU minutes (154 min 17.6 s user,
 1 min 40.5 s system) and 42.5 minutes of wall time on 8 cores, with
 ``make loop-crossing`` (870 s of CPU) running beside it for its first
 16 minutes. Decks that the change does not touch took 1.2 to 1.4 times
-their CPU in the run of commit 98db06e (the loop bench's tank run 59.5 to
+their CPU in the run of commit 6d60750 (the loop bench's tank run 59.5 to
 64.0 s against 47.6 to 50.8 s, its settling run 152.8 to 173.8 s against
 109.8 to 136.2 s, the model bench 421 to 440 s against 384 to 400 s). The
 transistor runs took 500, 801 and 441 s at tt, slow and fast against 384,

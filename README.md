@@ -246,7 +246,7 @@ transistor loop starts by initial conditions alone, took 156.0 CPU minutes
 (154 min 17.6 s user, 1 min 40.5 s system) and 42.5 minutes of wall time on 8
 cores, with `make loop-crossing` running beside it for its first 16 minutes,
 which left decks that the change does not touch 1.2 to 1.4 times slower than
-in the run of 98db06e (design notes); it ended SIGNOFF OPEN for
+in the run of 6d60750 (design notes); it ended SIGNOFF OPEN for
 `signoff/clockgen.toml` (spec 45 of 46: the listed `prescaler_sensitivity`,
 212.3 mV at slow and 260.3 mV at fast against 200) and SIGNOFF PASS for
 `signoff/prescaler.toml`, and the results table, the datasheet, the plots and
