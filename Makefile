@@ -118,6 +118,22 @@ tspc-beyond: netlist
 range-half-step: netlist extract
 	$(PYTHON) benches/range_half_step.py --folder build/checks/half_step
 
+# The drawn prescaler's sensitivity over mismatch samples at one condition (outside CI). The defaults
+# are the fast hot crossing at the row's top frequency. FREQUENCIES is in GHz and may hold several.
+CONDITION ?= ff_hot
+FREQUENCIES ?= 6.8
+SAMPLES ?= 10
+
+.PHONY: prescaler-mismatch
+prescaler-mismatch: netlist extract
+	$(PYTHON) benches/prescaler_mismatch.py --condition $(CONDITION) --frequencies $(FREQUENCIES) \
+	  --samples $(SAMPLES) --folder build/checks/prescaler_mismatch
+
+# The drawn prescaler's sensitivity at five points of the row, at every corner and crossing (outside CI)
+.PHONY: prescaler-window
+prescaler-window: netlist extract
+	$(PYTHON) benches/prescaler_window.py $(if $(JOBS),--jobs $(JOBS)) --folder build/checks/prescaler_window
+
 # The loop bench at the fast hot crossing with the review's 196.6 MHz reference (outside CI)
 loop-crossing: netlist extract
 	$(PYTHON) benches/crossings.py --crossing ff_hot --bench loop --fref 196.6e6 --folder build/crossings/loop

@@ -36,7 +36,7 @@ CROSSINGS = {
 
 # The shortest bench of each block, longest first so that the slow ones start early
 BENCHES = ("prescaler", "sensitivity", "osc", "pump", "cml_divider", "cml_to_cmos", "outbuf", "tspc_divider",
-           "loopfilter", "bias", "vforce")
+           "loopfilter", "bias", "bias_delivery", "vforce")
 
 # Benches run only when named, because each takes about 20 CPU minutes
 NAMED_ONLY = ("loop",)

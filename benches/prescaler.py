@@ -95,8 +95,8 @@ def transient_deck(title, header, netlist, chain, source, frequency, amplitude, 
     period = 1.0 / frequency
     stop = (SETTLE_CYCLES + COUNT_CYCLES + SPARE_CYCLES) * period
     step = period / STEPS_PER_CYCLE
-    # Size a 2 um rppd from its typical 260.5 Ohm/sq and 17.5 Ohm of contact heads
-    resistor_length = (resistance - 17.5) * 2.006 / 260.5 * 1e-6
+    # Size a 2 um rppd from its typical 260.5 Ohm/sq and 17.5 Ohm at each contact head
+    resistor_length = (resistance - 35.0) * 2.006 / 260.5 * 1e-6
     return "\n".join([
         title,
         f".include {header}",

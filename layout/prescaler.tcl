@@ -126,8 +126,9 @@ proc link {x0 x1 y} {
 # fingers of a unit and the sources shared between units. pattern gives the
 # device of each unit, devices maps it to {gate drain}. Gates drop to metal2
 # rails below the strip, drains and a source that is not the body net rise to
-# rails above it. Sources on the body net go straight down to the tap.
-proc row {kind x0 y0 l w pattern devices source left right} {
+# rails above it. Sources on the body net go straight down to the tap. order
+# may set the gate and drain rails' order from the strip outward.
+proc row {kind x0 y0 l w pattern devices source left right {order {}}} {
     global railpitch
     if {$kind eq "n"} {
         set diff ndiff; set contact ndc; set tap psd; set tapcontact psc; set body vss
@@ -148,6 +149,8 @@ proc row {kind x0 y0 l w pattern devices source left right} {
     }
     set gates [lsort -unique $gates]
     set tops [lsort -unique $drains]
+    if {[dict exists $order gates]} { set gates [dict get $order gates] }
+    if {[dict exists $order tops]} { set tops [dict get $order tops] }
     if {$source ne $body} { set tops [linsert $tops 0 $source] }
     set gatey {}
     set index 0
@@ -238,8 +241,9 @@ proc passive {device name x y args} {
 set railpitch 1.2
 
 # Floorplan: tails at the bottom, then clock, hold and sample pairs, loads on
-# top; the master latch on the left, the slave on the right, the clock and
-# bias network left of both
+# top; the master latch on the left, the slave on the right. The bias devices
+# stand in a column left of the latches, the resistors and capacitors left of
+# that, joined to the column's trunks on metal4.
 set gap 0.4
 proc below {gates} { global railpitch; return [expr {1.73 + $railpitch * ($gates - 1)}] }
 proc above {w tops} { global railpitch; return [expr {$w + 0.63 + $railpitch * ($tops - 1)}] }
@@ -247,9 +251,21 @@ proc above {w tops} { global railpitch; return [expr {$w + 0.63 + $railpitch * (
 set master 0.0
 set slave 14.6
 
+# Bias column, and the trunk of each of its nets
+set biasleft -12.4
+set biasright -2.8
+set biasx -11.9
+set column {
+    vss -12.2 vdd -11.55 ibias -10.9 level -10.25 level_mirror -9.6 level_foot -8.95
+    replica_tail -8.3 load_gate -7.65 error -7.0 replica_sense -6.35 sense_gate -5.7
+    sense_top -5.05 replica_drain -4.4 reference_drain -3.75
+}
+
 # Trunk columns of each inner net, which the rails reach out to
 set reach {
-    mirror {-0.4 3.0 23.0}
+    ibias {3.0 23.0}
+    replica_tail {1.0}
+    load_gate {-0.6}
     master_tail {4.2 10.0}
     slave_tail {16.1 21.8}
     master_sample {1.2}
@@ -261,27 +277,35 @@ set reach {
     outp {11.0 19.6}
     outn {11.8 20.8}
 }
+foreach {net x} $column {
+    if {$net in {vss vdd}} { continue }
+    dict lappend reach $net $x
+}
 set mleft [expr {$master - 0.3}]
 set mright [expr {$master + 12.84}]
 set sleft [expr {$slave - 0.3}]
 set sright [expr {$slave + 12.84}]
 
-# Tails and mirror diode, l = 0.5 um, 1 um fingers as in the schematic. The
-# two tails are split into four rows of twelve units, in an ABBA order that
-# alternates from row to row, so both share one centroid.
-set tails {A {mirror master_tail} B {mirror slave_tail}}
+# Tails and M_mirror, l = 0.5 um, 1 um fingers. The two tails are split into
+# four rows of twelve units, in an ABBA order that alternates from row to row,
+# so both share one centroid; M_mirror is the middle unit of the second row.
+set tails {A {ibias master_tail} B {ibias slave_tail} D {ibias replica_tail}}
 set tailx 2.86
 set tailleft [expr {$tailx - 0.3}]
 set tailright [expr {$tailx + 21.72}]
 set taily {}
 set y0 [below 1]
-foreach pattern {ABBAABBAABBA BAABBAABBAAB ABBAABBAABBA BAABBAABBAAB} {
+foreach pattern {ABBAABBAABBA BAABBADABBAAB ABBAABBAABBA BAABBAABBAAB} {
     lappend taily $y0
-    row n $tailx $y0 0.5 1.0 $pattern $tails vss $tailleft $tailright
-    set y0 [expr {$y0 + [above 1.0 2] + $gap + [below 1]}]
+    set tops 2
+    if {[string length $pattern] == 13} {
+        row n [expr {$tailx - 0.88}] $y0 0.5 1.0 $pattern $tails vss 0.7 [expr {$tailright + 0.88}]
+        set tops 3
+    } else {
+        row n $tailx $y0 0.5 1.0 $pattern $tails vss $tailleft $tailright
+    }
+    set y0 [expr {$y0 + [above 1.0 $tops] + $gap + [below 1]}]
 }
-set diodex -1.4
-row n $diodex [lindex $taily 0] 0.5 0.75 D {D {mirror mirror}} vss [expr {$diodex - 0.3}] [expr {$diodex + 2.36}]
 set tailtop [expr {[lindex $taily end] + [above 1.0 2]}]
 
 # Clock pairs: 24 um each, twelve 2 um fingers
@@ -294,133 +318,231 @@ set holdy [expr {$clocky + [above 2.0 3] + $gap + [below 2]}]
 row n [expr {$master + 3.06}] $holdy 0.13 2.0 ABABAB {A {master_q master_qb} B {master_qb master_q}} master_hold $mleft $mright
 row n [expr {$slave + 3.06}] $holdy 0.13 2.0 ABABAB {A {outp outn} B {outn outp}} slave_hold $sleft $sright
 
-# Sample pairs: 24 um each, driven by the other latch
+# Sample pairs: 24 um each, driven by the other latch. Their rails run in the
+# hold rows' order reversed, so each net of a pair lies next to the tap once.
 set sampley [expr {$holdy + [above 2.0 3] + $gap + [below 2]}]
-row n $master $sampley 0.13 2.0 ABBAABBAABBA {A {outn master_qb} B {outp master_q}} master_sample $mleft $mright
-row n $slave $sampley 0.13 2.0 ABBAABBAABBA {A {master_q outn} B {master_qb outp}} slave_sample $sleft $sright
+row n $master $sampley 0.13 2.0 ABBAABBAABBA {A {outn master_qb} B {outp master_q}} master_sample $mleft $mright \
+    {gates {outp outn} tops {master_qb master_q}}
+row n $slave $sampley 0.13 2.0 ABBAABBAABBA {A {master_q outn} B {master_qb outp}} slave_sample $sleft $sright \
+    {gates {master_qb master_q} tops {outp outn}}
 
-# PMOS loads in one well, gates at vss
+# PMOS loads in one well, in ABBA order, gates on load_gate. The master row's
+# tap runs out left to the vdd trunk of the bias column's link.
 set loady [expr {$sampley + [above 2.0 3] + $gap + 0.3 + [below 1]}]
-row p [expr {$master + 5.1}] $loady 0.13 3.35 AB {A {vss master_q} B {vss master_qb}} vdd $mleft $mright
-row p [expr {$slave + 5.1}] $loady 0.13 3.35 AB {A {vss outp} B {vss outn}} vdd $sleft $sright
+row p [expr {$master + 4.2}] $loady 0.13 3.35 ABBA {A {load_gate master_q} B {load_gate master_qb}} vdd -1.5 $mright
+row p [expr {$slave + 4.2}] $loady 0.13 3.35 ABBA {A {load_gate outp} B {load_gate outn}} vdd $sleft $sright
 set loadtap [expr {$loady - 1.55}]
 rect metal1 $mright [expr {$loadtap - 0.18}] $sleft [expr {$loadtap + 0.18}]
-rect nwell [expr {$master + 4.6}] [expr {$loadtap - 0.5}] [expr {$slave + 7.94}] [expr {$loady + 3.85}]
-rect metal2 $mright [expr {$loadtap + 0.55}] $sleft [expr {$loadtap + 0.85}]
+rect nwell [expr {$master + 3.7}] [expr {$loadtap - 0.5}] [expr {$slave + 9.08}] [expr {$loady + 3.85}]
+rect metal2 [expr {$master + 8.5}] [expr {$loadtap + 0.55}] [expr {$slave + 4.2}] [expr {$loadtap + 0.85}]
 
-# Clock gate rails run across both latches and out to the coupling network
+# Clock gate rails run across both latches and out left to their metal4 lines
 set gaten [expr {$clocky - 0.85}]
 set gatep [expr {$clocky - 0.85 - $railpitch}]
 rect metal2 $mright [expr {$gaten - 0.15}] $sleft [expr {$gaten + 0.15}]
 rect metal2 $mright [expr {$gatep - 0.15}] $sleft [expr {$gatep + 0.15}]
-rect metal2 -8.15 [expr {$gaten - 0.15}] $mleft [expr {$gaten + 0.15}]
-rect metal2 -9.15 [expr {$gatep - 0.15}] $mleft [expr {$gatep + 0.15}]
+rect metal2 -1.5 [expr {$gaten - 0.15}] $mleft [expr {$gaten + 0.15}]
+rect metal2 -2.1 [expr {$gatep - 0.15}] $mleft [expr {$gatep + 0.15}]
+via23 -1.3 $gaten
+via34 -1.3 $gaten
+via23 -1.9 $gatep
+via34 -1.9 $gatep
 name gate_n metal2 -1.0 $gaten
 name gate_p metal2 -1.0 $gatep
 
 # Ground bus along the first tail row's tap, out under the passives
 set bus [expr {[lindex $taily 0] - 1.55}]
-rect metal1 -21.5 [expr {$bus - 0.18}] $sright [expr {$bus + 0.18}]
-rail vss metal1 -21.5 $sright $bus
+set busleft -52.0
+rect metal1 $busleft [expr {$bus - 0.18}] $sright [expr {$bus + 0.18}]
+rail vss metal1 $busleft $sright $bus
 
-# Mirror: diode rails joined to the first tail row and out to R_level
-set mirror [expr {[lindex $taily 0] - 0.85}]
-rect metal2 [expr {$diodex + 2.36}] [expr {$mirror - 0.15}] $tailleft [expr {$mirror + 0.15}]
-rect metal2 -4.25 [expr {$mirror - 0.15}] [expr {$diodex - 0.3}] [expr {$mirror + 0.15}]
-trunk mirror -0.4
-trunk mirror 3.0
-trunk mirror 23.0
+# Bias column, NMOS rows from the ground bus up, then the PMOS rows in one well
+proc stack {kind l w pattern devices source gates tops} {
+    global biasy biasx biasleft biasright gap
+    set y0 [expr {$biasy + [below $gates]}]
+    row $kind $biasx $y0 $l $w $pattern $devices $source $biasleft $biasright
+    set biasy [expr {$y0 + [above $w $tops] + $gap}]
+    return $y0
+}
+set biasy 0.0
+stack n 0.13 1.0 C {C {level ibias}} replica_tail 1 2
+stack n 0.5 0.5 SF {S {ibias level_mirror} F {level_foot level_foot}} vss 2 2
+stack n 0.5 1.0 P {P {error load_gate}} vss 1 1
+stack n 1.0 2.0 SDC {S {ibias sense_gate} D {replica_sense replica_sense} C {replica_sense error}} vss 2 3
+set biasy [expr {$biasy + 0.3}]
+set wellbottom [expr {$biasy + 0.18 - 0.5}]
+stack p 0.5 2.0 DS {D {level_mirror level_mirror} S {level_mirror level}} vdd 1 2
+stack p 0.13 3.35 R {R {load_gate replica_drain}} vdd 1 1
+stack p 0.13 4.0 SS {S {sense_gate sense_gate}} sense_top 1 2
+stack p 0.13 4.0 RR {R {sense_gate replica_sense}} replica_drain 1 2
+set last [stack p 0.13 4.0 FF {F {sense_gate error}} reference_drain 1 2]
+rect nwell [expr {$biasx - 0.5}] $wellbottom [expr {$biasx + 4.88}] [expr {$last + 4.5}]
+
+# Resistor heads and capacitor plates rise to metal4 lines
+proc head {x y} {
+    via23 $x $y
+    via34 $x $y
+}
+proc line {x0 x1 y} {
+    rect metal4 [expr {min($x0, $x1) - 0.18}] [expr {$y - 0.15}] [expr {max($x0, $x1) + 0.18}] [expr {$y + 0.15}]
+}
+proc plate {xcap ycap size xvia} {
+    rect metal6 [expr {$xcap + $size / 2.0 - 1.0}] [expr {$ycap - 0.82}] $xvia [expr {$ycap + 0.82}]
+    via56 $xvia $ycap
+    via45 $xvia $ycap
+}
+
+# Lines of each net: {x_from y}, to the net's trunk in the bias column
+set lines {}
+proc reachline {net x y} {
+    global lines column
+    set trunkx [dict get $column $net]
+    line $x $trunkx $y
+    via34 $trunkx $y
+    dict lappend lines $net $y
+}
+
+# Gate resistors, mirrored about the clock rails: R_gate_p hangs down from
+# gate_p, R_gate_n stands up from gate_n
+set rgate 9.78
+set xgatep -15.0
+set xgaten -17.6
+passive rppd R_gate_p $xgatep [expr {$gatep - $rgate}] w 0.5 l 19 bar 0
+passive rppd R_gate_n $xgaten [expr {$gaten + $rgate}] w 0.5 l 19 bar 0
+head $xgatep $gatep
+head $xgaten $gaten
+head $xgatep [expr {$gatep - 2 * $rgate}]
+head $xgaten [expr {$gaten + 2 * $rgate}]
+reachline level $xgatep [expr {$gatep - 2 * $rgate}]
+reachline level $xgaten [expr {$gaten + 2 * $rgate}]
+
+# R_level, 24 um, level_foot at the bottom
+set rlevel 12.28
+set xlevel -20.2
+set footy 5.0
+passive rppd R_level $xlevel [expr {$footy + $rlevel}] w 0.5 l 24 bar 0
+head $xlevel $footy
+head $xlevel [expr {$footy + 2 * $rlevel}]
+reachline level_foot $xlevel $footy
+reachline level $xlevel [expr {$footy + 2 * $rlevel}]
+
+# R_pull, 38.4 um, load_gate at the bottom
+set rpull 19.48
+set xpull -22.8
+set pully 6.0
+passive rppd R_pull $xpull [expr {$pully + $rpull}] w 0.5 l 38.4 bar 0
+head $xpull $pully
+head $xpull [expr {$pully + 2 * $rpull}]
+reachline load_gate $xpull $pully
+reachline vdd $xpull [expr {$pully + 2 * $rpull}]
+
+# R_sense and R_reference, stacked in one column
+set rshort 2.215
+set xshort -26.0
+foreach {name net y} {R_sense sense_top 7.0 R_reference reference_drain 14.0} {
+    passive rppd $name $xshort [expr {$y + $rshort}] w 2 l 3.87 bar 0
+    head $xshort $y
+    head $xshort [expr {$y + 2 * $rshort}]
+    reachline $net $xshort $y
+    reachline vdd $xshort [expr {$y + 2 * $rshort}]
+}
+
+# Coupling capacitors, mirrored about the clock rails, plates down straps to their lines
+set capx -36.0
+set strapx -29.6
+set middle [expr {0.5 * ($gatep + $gaten)}]
+set couplepy [expr {$middle - 6.5}]
+set coupleny [expr {$middle + 6.5}]
+passive cap_cmim C_couple_p $capx $couplepy w 10 l 10
+passive cap_cmim C_couple_n $capx $coupleny w 10 l 10
+plate $capx $couplepy 10.0 $strapx
+plate $capx $coupleny 10.0 $strapx
+rect metal4 [expr {$strapx - 0.2}] [expr {$couplepy}] [expr {$strapx + 0.2}] [expr {$gatep + 0.15}]
+rect metal4 [expr {$strapx - 0.2}] [expr {$gaten - 0.15}] [expr {$strapx + 0.2}] [expr {$coupleny}]
+line $strapx -1.9 $gatep
+line $strapx -1.3 $gaten
+
+# C_level and C_error below the ground bus, bottom plates up to it
+set levelx -21.0
+set levely -6.5
+set errorx -41.0
+set errory -11.0
+passive cap_cmim C_level $levelx $levely w 10 l 10
+passive cap_cmim C_error $errorx $errory w 20 l 20
+plate $levelx $levely 10.0 [expr {$levelx + 6.4}]
+plate $errorx $errory 20.0 [expr {$errorx + 11.4}]
+reachline level [expr {$levelx + 6.4}] $levely
+reachline error [expr {$errorx + 11.4}] $errory
+foreach {x top} [list $levelx [expr {$levely + 5.6}] $errorx [expr {$errory + 10.6}]] {
+    rect metal5 [expr {$x - 0.2}] [expr {$top - 0.1}] [expr {$x + 0.2}] $bus
+    via45 $x $bus
+    via34 $x $bus
+    via23 $x $bus
+    via12 $x $bus
+    square metal2 $x $bus 0.4
+}
+
+# Links from the bias column to the latches' trunks
+set ibiasy 3.3
+set replicay 4.1
+set vddy 32.5
+set loadgatey 33.3
+link [dict get $column ibias] 3.0 $ibiasy
+link [dict get $column replica_tail] 1.0 $replicay
+link [dict get $column vdd] -1.2 $vddy
+link [dict get $column load_gate] -0.6 $loadgatey
+foreach {net y} [list ibias $ibiasy replica_tail $replicay vdd $vddy load_gate $loadgatey] {
+    dict lappend lines $net $y
+}
+
+# Trunks of the bias column, out to their lines
+foreach {net x} $column {
+    set ys {}
+    if {[dict exists $lines $net]} { set ys [dict get $lines $net] }
+    if {$ys eq ""} {
+        trunk $net $x
+    } else {
+        trunk $net $x [tcl::mathfunc::min {*}$ys] [tcl::mathfunc::max {*}$ys]
+    }
+}
+
+# Tails' gates and drains, the replica tail out to the cascode
+trunk ibias 3.0 $ibiasy
+trunk ibias 23.0
 trunk vss 3.6
 trunk vss 22.4
-
-# Tail drains up to the clock pairs
+trunk replica_tail 1.0 $replicay
 trunk master_tail 4.2
 trunk master_tail 10.0
 trunk slave_tail 16.1
 trunk slave_tail 21.8
 
-# Latch nodes inside each column
+# Latch nodes inside each column, loads' gate and supply out to the bias column
 trunk vss 0.4
 trunk vss 26.8
 trunk master_sample 1.2
 trunk master_hold 2.0
 trunk slave_sample 26.0
 trunk slave_hold 25.2
+trunk load_gate -0.6 $loadgatey
+trunk vdd -1.2 $vddy
 
-# Cross-coupling between the latches on metal4
+# Cross-coupling between the latches on metal4, the two latches' pairs in the
+# middle tracks, so that each net has one neighbour of the other latch
 set link [expr {$sampley - 0.85}]
 set links [list $link [expr {$link - 0.6}] [expr {$link - 1.2}] [expr {$link - 1.8}]]
-trunk master_q 5.6 [lindex $links 0]
-trunk outp 11.0 [lindex $links 1]
+trunk outp 11.0 [lindex $links 0]
+trunk master_q 5.6 [lindex $links 1]
 trunk master_qb 6.8 [lindex $links 2]
 trunk outn 11.8 [lindex $links 3]
-trunk master_q 14.9 [lindex $links 0]
-trunk outp 19.6 [lindex $links 1]
+trunk outp 19.6 [lindex $links 0]
+trunk master_q 14.9 [lindex $links 1]
 trunk master_qb 15.5 [lindex $links 2]
 trunk outn 20.8 [lindex $links 3]
-link 5.6 14.9 [lindex $links 0]
-link 19.6 11.0 [lindex $links 1]
+link 19.6 11.0 [lindex $links 0]
+link 5.6 14.9 [lindex $links 1]
 link 6.8 15.5 [lindex $links 2]
 link 20.8 11.8 [lindex $links 3]
-
-# Bias resistors: each gate resistor ends on its clock rail, R_level on the
-# mirror rail; the far ends gather on the ibias line
-set rgate 9.78
-set rlevel 6.53
-passive rppd R_gate_p -3.0 [expr {$gatep + $rgate}] w 0.5 l 19 bar 0
-passive rppd R_gate_n -5.5 [expr {$gaten + $rgate}] w 0.5 l 19 bar 0
-passive rppd R_level -4.25 [expr {$mirror + $rlevel}] w 0.5 l 12.5 bar 0
-
-set ibias -1.5
-set topp [expr {$gatep + 2 * $rgate}]
-set topn [expr {$gaten + 2 * $rgate}]
-set toplevel [expr {$mirror + 2 * $rlevel}]
-rect metal2 -5.5 [expr {$topn - 0.15}] [expr {$ibias + 0.15}] [expr {$topn + 0.15}]
-rect metal2 -3.0 [expr {$topp - 0.15}] [expr {$ibias + 0.15}] [expr {$topp + 0.15}]
-rect metal2 [expr {$ibias - 0.15}] [expr {$topp - 0.15}] [expr {$ibias + 0.15}] [expr {$topn + 0.15}]
-rect metal2 -4.25 [expr {$toplevel - 0.15}] [expr {$ibias + 0.15}] [expr {$toplevel + 0.15}]
-foreach y [list $topp $toplevel] {
-    via23 $ibias $y
-    via34 $ibias $y
-}
-
-# Coupling and level capacitors, bottom plates on metal5 to the left
-set capx -15.4
-set couplepy $gatep
-set levely [expr {$couplepy - 12.0}]
-set coupleny [expr {$couplepy + 12.0}]
-passive cap_cmim C_level $capx $levely w 10 l 10
-passive cap_cmim C_couple_p $capx $couplepy w 10 l 10
-passive cap_cmim C_couple_n $capx $coupleny w 10 l 10
-
-# C_level: bottom plate to the ground bus, top plate to the ibias line
-rect metal5 [expr {$capx - 0.2}] -0.7 [expr {$capx + 0.2}] [expr {$levely - 5.0}]
-via45 $capx -0.5
-via34 $capx -0.5
-via23 $capx -0.5
-via12 $capx -0.5
-square metal2 $capx -0.5 0.4
-rect metal1 [expr {$capx - 0.13}] -0.5 [expr {$capx + 0.13}] $bus
-rect metal6 -11.0 [expr {$levely - 0.82}] -9.0 [expr {$levely + 0.82}]
-via56 -9.0 $levely
-via45 -9.0 $levely
-rect metal4 -9.18 [expr {$levely - 0.15}] [expr {$ibias + 0.18}] [expr {$levely + 0.15}]
-rect metal4 [expr {$ibias - 0.18}] [expr {$levely - 0.15}] [expr {$ibias + 0.18}] [expr {$topp + 0.18}]
-
-# C_couple_p: top plate straight down onto the gate_p rail
-rect metal6 -11.0 [expr {$gatep - 0.82}] -9.0 [expr {$couplepy + 0.82}]
-via56 -9.0 $gatep
-via45 -9.0 $gatep
-via34 -9.0 $gatep
-via23 -9.0 $gatep
-
-# C_couple_n: top plate down a metal3 strap to the gate_n rail
-rect metal6 -11.0 [expr {$coupleny - 0.82}] -8.0 [expr {$coupleny + 0.82}]
-via56 -8.0 $coupleny
-via45 -8.0 $coupleny
-via34 -8.0 $coupleny
-rect metal3 -8.15 $gaten -7.85 $coupleny
-via23 -8.0 $gaten
 
 # Ports on metal in the top cell, in the schematic's order
 proc pin {name index layer x y} {
@@ -428,15 +550,17 @@ proc pin {name index layer x y} {
     label $name FreeSans 0.3 0 0 0 c $layer
     port make $index
 }
-rect metal5 -21.4 [expr {$couplepy - 0.5}] -20.6 [expr {$couplepy + 0.5}]
-rect metal5 -21.4 [expr {$coupleny - 0.5}] -20.6 [expr {$coupleny + 0.5}]
+set pinx [expr {$capx - 5.4}]
+rect metal5 [expr {$pinx - 0.4}] [expr {$couplepy - 0.5}] [expr {$pinx + 0.4}] [expr {$couplepy + 0.5}]
+rect metal5 [expr {$pinx - 0.4}] [expr {$coupleny - 0.5}] [expr {$pinx + 0.4}] [expr {$coupleny + 0.5}]
 pin vdd 1 metal1 13.6 $loadtap
 pin vss 2 metal1 -18.0 $bus
-pin ibias 3 metal4 $ibias 10.0
-pin clkp 4 metal5 -21.0 $couplepy
-pin clkn 5 metal5 -21.0 $coupleny
-pin outp 6 metal3 19.6 [lindex $links 1]
+pin ibias 3 metal4 -4.0 $ibiasy
+pin clkp 4 metal5 $pinx $couplepy
+pin clkn 5 metal5 $pinx $coupleny
+pin outp 6 metal3 19.6 [lindex $links 0]
 pin outn 7 metal3 20.8 [lindex $links 3]
+puts "prescaler layout: gate_p $gatep, gate_n $gaten, load rail [expr {$loady - 0.85}], bias column top $biasy"
 
 # Write the cell and its GDS
 select top cell
