@@ -119,15 +119,17 @@ range-half-step: netlist extract
 	$(PYTHON) benches/range_half_step.py --folder build/checks/half_step
 
 # The drawn prescaler's sensitivity over mismatch samples at one condition (outside CI). The defaults
-# are the fast hot crossing at the row's top frequency. FREQUENCIES is in GHz and may hold several.
+# are the point of least margin: ff, 1.14 V, 125 C at 5.5 GHz, searched down from that crossing's
+# tank swing (make crossings on commit d298c6a). FREQUENCIES is in GHz and may hold several.
 CONDITION ?= ff_hot
-FREQUENCIES ?= 6.8
+FREQUENCIES ?= 5.5
 SAMPLES ?= 10
+START_MV ?= 671.7
 
 .PHONY: prescaler-mismatch
 prescaler-mismatch: netlist extract
 	$(PYTHON) benches/prescaler_mismatch.py --condition $(CONDITION) --frequencies $(FREQUENCIES) \
-	  --samples $(SAMPLES) --folder build/checks/prescaler_mismatch
+	  --samples $(SAMPLES) --start-mv $(START_MV) $(if $(JOBS),--jobs $(JOBS)) --folder build/checks/prescaler_mismatch
 
 # The drawn prescaler's sensitivity at five points of the row, at every corner and crossing (outside CI)
 .PHONY: prescaler-window

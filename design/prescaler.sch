@@ -76,16 +76,16 @@ C {lab_pin.sym} 4700 490 0 1 {name=l121 lab=vss}
 C {lab_pin.sym} 4700 460 0 1 {name=l122 lab=vss}
 T {a tail finger at the tails' density} 4720 500 0 0 0.2 0.2 {}
 T {Load replica: half a load held at the resistance of R_reference} 3000 620 0 0 0.4 0.4 {}
-C {sg13g2_pr/rppd.sym} 3000 720 0 0 {name=R_sense w=2e-6 l=3.87e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 3000 720 0 0 {name=R_sense w=2e-6 l=3.72e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 3000 690 0 0 {name=l123 lab=vdd}
 C {lab_pin.sym} 3000 750 0 0 {name=l124 lab=sense_top}
 T {copy of R_reference, sets the sense gate} 3040 760 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 3420 720 0 0 {name=M_sense_diode l=0.13u w=16u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 3420 720 0 0 {name=M_sense_diode l=1u w=16u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 3440 690 0 1 {name=l125 lab=sense_top}
 C {lab_pin.sym} 3400 720 0 0 {name=l126 lab=sense_gate}
 C {lab_pin.sym} 3440 750 0 1 {name=l127 lab=sense_gate}
 C {lab_pin.sym} 3440 720 0 1 {name=l128 lab=vdd}
-T {wide, so the sense gate stays high enough for the sinks} 3460 760 0 0 0.2 0.2 {}
+T {1 um long against offset and flicker noise, wide so that the sense gate stays high enough for the sinks} 3460 760 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 3840 720 0 0 {name=M_sense_sink l=1u w=4u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 3860 690 0 1 {name=l129 lab=sense_gate}
 C {lab_pin.sym} 3820 720 0 0 {name=l130 lab=ibias}
@@ -97,7 +97,7 @@ C {lab_pin.sym} 4240 720 0 0 {name=l134 lab=load_gate}
 C {lab_pin.sym} 4280 750 0 1 {name=l135 lab=replica_drain}
 C {lab_pin.sym} 4280 720 0 1 {name=l136 lab=vdd}
 T {one unit of a load, half its width} 4300 760 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 4680 720 0 0 {name=M_sense_replica l=0.13u w=16u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 4680 720 0 0 {name=M_sense_replica l=1u w=16u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 4700 690 0 1 {name=l137 lab=replica_drain}
 C {lab_pin.sym} 4660 720 0 0 {name=l138 lab=sense_gate}
 C {lab_pin.sym} 4700 750 0 1 {name=l139 lab=replica_sense}
@@ -107,11 +107,11 @@ C {lab_pin.sym} 5120 690 0 1 {name=l141 lab=replica_sense}
 C {lab_pin.sym} 5080 720 0 0 {name=l142 lab=replica_sense}
 C {lab_pin.sym} 5120 750 0 1 {name=l143 lab=vss}
 C {lab_pin.sym} 5120 720 0 1 {name=l144 lab=vss}
-C {sg13g2_pr/rppd.sym} 3000 900 0 0 {name=R_reference w=2e-6 l=3.87e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 3000 900 0 0 {name=R_reference w=2e-6 l=3.72e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 3000 870 0 0 {name=l145 lab=vdd}
 C {lab_pin.sym} 3000 930 0 0 {name=l146 lab=reference_drain}
-T {538 Ohm at typical, twice the 269 Ohm that each load is held at} 3040 940 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 3420 900 0 0 {name=M_sense_reference l=0.13u w=16u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {519 Ohm at typical, twice the 259 Ohm that each load is held at} 3040 940 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 3420 900 0 0 {name=M_sense_reference l=1u w=16u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 3440 870 0 1 {name=l147 lab=reference_drain}
 C {lab_pin.sym} 3400 900 0 0 {name=l148 lab=sense_gate}
 C {lab_pin.sym} 3440 930 0 1 {name=l149 lab=error}

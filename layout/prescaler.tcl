@@ -373,10 +373,10 @@ set biasy [expr {$biasy + 0.3}]
 set wellbottom [expr {$biasy + 0.18 - 0.5}]
 stack p 0.5 2.0 DS {D {level_mirror level_mirror} S {level_mirror level}} vdd 1 2
 stack p 0.13 3.35 R {R {load_gate replica_drain}} vdd 1 1
-stack p 0.13 4.0 SS {S {sense_gate sense_gate}} sense_top 1 2
-stack p 0.13 4.0 RR {R {sense_gate replica_sense}} replica_drain 1 2
-set last [stack p 0.13 4.0 FF {F {sense_gate error}} reference_drain 1 2]
-rect nwell [expr {$biasx - 0.5}] $wellbottom [expr {$biasx + 4.88}] [expr {$last + 4.5}]
+stack p 1.0 4.0 SS {S {sense_gate sense_gate}} sense_top 1 2
+stack p 1.0 4.0 RR {R {sense_gate replica_sense}} replica_drain 1 2
+set last [stack p 1.0 4.0 FF {F {sense_gate error}} reference_drain 1 2]
+rect nwell [expr {$biasx - 0.5}] $wellbottom [expr {$biasx + 6.32}] [expr {$last + 4.5}]
 
 # Resistor heads and capacitor plates rise to metal4 lines
 proc head {x y} {
@@ -437,10 +437,10 @@ reachline load_gate $xpull $pully
 reachline vdd $xpull [expr {$pully + 2 * $rpull}]
 
 # R_sense and R_reference, stacked in one column
-set rshort 2.215
+set rshort 2.14
 set xshort -26.0
 foreach {name net y} {R_sense sense_top 7.0 R_reference reference_drain 14.0} {
-    passive rppd $name $xshort [expr {$y + $rshort}] w 2 l 3.87 bar 0
+    passive rppd $name $xshort [expr {$y + $rshort}] w 2 l 3.72 bar 0
     head $xshort $y
     head $xshort [expr {$y + 2 * $rshort}]
     reachline $net $xshort $y
