@@ -77,15 +77,24 @@ TANK_CELL = "xvco"
 COIL_CELL = "xcoil"
 BIAS_CELL = "xbias"
 
-# Paths from the shared bias cell into the tank. Each is sensed at the node that its pushing is read
+# Paths from the shared bias cell into the tank. Each is sensed at the nodes that its pushing is read
 # on: the tail gate, and the prescaler's and buffer's bias nodes, with each load's instance and pin.
 PATHS = ("gate", "prescaler", "buffer")
 LOADS = {"prescaler": ("xprescaler", "prescaler", "ibias"), "buffer": ("xbuffer", "outbuf", "ibias")}
 
+# The prescaler's own bias sets two more nodes beside its pin: level, which biases the clock gates
+# through the gate resistors, and the PMOS loads' gate. The oscillator bench's pushing runs step
+# neither, so this bench's own kicked run takes a DC step into each, about 11 and 10 mV at tt.
+INNER_STEPS = {"prescaler_level": ("prescaler", "xprescaler.level", 1e-6),
+               "prescaler_loads": ("prescaler", "xprescaler.load_gate", 5e-6)}
+STEPS = {**osc.PUSH_STEPS, **INNER_STEPS}
+SENSED = {path: (*osc.PUSH_NODES[path], *(node for owner, node, _ in INNER_STEPS.values() if owner == path))
+          for path in PATHS}
+
 # Input gates of each load, beyond its bias path. The load's other devices are bounded on them as
 # if their voltage came from the sensed node named, at that node's pushing per volt over the gates'
 # own move per volt of it, each gate taking half, and left out.
-BOUNDS = {"prescaler": (("inputs", ("xprescaler.gate_p", "xprescaler.gate_n"), "ibias_prescaler"),),
+BOUNDS = {"prescaler": (("inputs", ("xprescaler.gate_p", "xprescaler.gate_n"), "xprescaler.level"),),
           "buffer": (("inputs", ("xbuffer.gp", "xbuffer.gn"), "xbuffer.cm"),)}
 SUPPLIES = {"vdd", "vss", "0"}
 
@@ -515,9 +524,12 @@ def bias_path(netlist, cell, pin, sensed):
 
     These are the devices on a DC path from the pin or a sensed node to a
     supply, through drains, sources and resistors, and in turn those on such
-    a path from each net that gates one of them: the load's diode, the
+    a path from each net that gates one of them: the load's mirror input, the
     devices between the pin and its sensed nodes, and the chain that biases
-    them. A device must conduct from each sensed node.
+    them. A gating net is followed only while nothing off the path hangs on
+    it but capacitors, because a chain that also biases other gates, through
+    a resistor or directly, reaches the tank without passing a sensed node.
+    A device must conduct from each sensed node.
     """
     devices = subcircuit_devices(netlist, cell)
     ends = {name: conducting_ends(item) for name, item in devices.items()}
@@ -529,6 +541,17 @@ def bias_path(netlist, cell, pin, sensed):
         nets |= reached
         start = {devices[name]["nets"][1] for name in kept
                  if "mos" in devices[name]["model"]} - nets - SUPPLIES
+
+        # Drop the gating nets that bias something beyond the path, until the rest stand. An extracted
+        # cell hangs parasitic C elements on every net, and those are capacitors too.
+        while start:
+            chain, _ = dc_paths(ends, start)
+            hanging = {net for net in start for name, item in devices.items()
+                       if net in item["nets"] and name not in found | chain
+                       and not (name.startswith("c") or item["model"].startswith("cap"))}
+            if not hanging:
+                break
+            start -= hanging
     missing = [node for node in sensed if not any(node in ends[name] for name in found)]
     if missing:
         raise ngspice.SimulationError(f"no device of the {cell} cell conducts from {', '.join(missing)}")
@@ -545,7 +568,7 @@ def carried_devices(netlist):
     path, _ = tank_groups(netlist)
     carried = {BIAS_CELL: None, TANK_CELL: path - {tail_device(devices)[1]}}
     for load, (instance, cell, pin) in LOADS.items():
-        inside = [node[len(instance) + 1:] for node in osc.PUSH_NODES[load] if node.startswith(f"{instance}.")]
+        inside = [node[len(instance) + 1:] for node in SENSED[load] if node.startswith(f"{instance}.")]
         carried[instance] = bias_path(netlist, cell, pin, inside)
     return carried
 
@@ -754,7 +777,7 @@ def bias_paths_deck(ctx, cells, band, vctrl, gains):
              f"vhold_n outn 0 dc {ctx.vdd}"]
     previous, names = "0", {}
     for path in PATHS:
-        for index, node in enumerate(osc.PUSH_NODES[path]):
+        for index, node in enumerate(SENSED[path]):
             names[path, node] = f"esense_{path}{index}"
             lines.append(f"{names[path, node]} sense_{path}{index} {previous} {node} 0 {gains[path][node]:.6e}")
             previous = f"sense_{path}{index}"
@@ -779,24 +802,131 @@ def bias_paths_deck(ctx, cells, band, vctrl, gains):
     return "\n".join(lines)
 
 
+def moved_nodes():
+    """Nodes whose DC moves the steps are read on: every sensed node and every bounded one."""
+    nodes = [node for path in PATHS for node in SENSED[path]]
+    nodes += [node for groups in BOUNDS.values() for _, members, _ in groups for node in members]
+    return list(dict.fromkeys(nodes))
+
+
+def inner_deck(ctx, cells, band, vctrl, names):
+    """The pushing runs' kicked deck with a DC step into each inner node, one case for each name.
+
+    names maps each case's file to the inner step it takes, or to None for
+    the baseline. Operating points before the cases give the volts that
+    every step of STEPS moves each node of moved_nodes. The pushing runs save
+    no inner node, so these points stand in for their steps' moves as well.
+    """
+    includes = [ctx.header_path.resolve(), ctx.netlist_path.resolve()]
+    setups = [[f"alter idc_{step} dc={size if step == stepped else 0:.4e}"
+               for step, (_, _, size) in INNER_STEPS.items()] for stepped in names.values()]
+    lines = osc.deck(includes, cells, [(band, vctrl, name) for name in names], ctx.vdd, True, 1.0,
+                     osc.PUSH_SETTLE + osc.PUSH_MEASURE, setups=setups).splitlines()
+    if ".control" not in lines:
+        raise ngspice.SimulationError("the oscillator deck has no control block")
+
+    # Step each node at DC in the cases' band, the baseline last so that no step is left on
+    nodes = moved_nodes()
+    ops = [f"alter vband{bit} dc={ctx.vdd * ((band >> bit) & 1):.4f}" for bit in range(4)]
+    for case, stepped in enumerate([*STEPS, None]):
+        ops += [f"alter idc_{step} dc={size if step == stepped else 0:.4e}" for step, (_, _, size) in STEPS.items()]
+        ops.append("op")
+        for index, node in enumerate(nodes):
+            ops += [f"let dc_{case}_{index} = v({node})", f"print dc_{case}_{index}"]
+    ops.append("destroy all")
+    control = lines.index(".control")
+    sources = [f"idc_{step} 0 {node} dc 0" for step, (_, node, _) in STEPS.items()]
+    saves = [".save " + " ".join(f"v({node})" for node in nodes)]
+    lines = lines[:control] + sources + saves + lines[control:control + 1] + ops + lines[control + 1:]
+    return "\n".join(lines) + "\n"
+
+
+def dc_moves(log_text):
+    """Volts that each step of STEPS moved each node of moved_nodes against the baseline, by step and node."""
+    nodes = moved_nodes()
+    cases = [[tail.logged_value(log_text, f"dc_{case}_{index}") for index in range(len(nodes))]
+             for case in range(len(STEPS) + 1)]
+    return {step: {node: value - base for node, value, base in zip(nodes, values, cases[-1])}
+            for step, values in zip(STEPS, cases)}
+
+
+def inner_pushing(ctx, cells, band, vctrl, folder, push):
+    """Tank frequency per volt on each sensed node of the paths with inner steps, the others held.
+
+    The pushing runs (push) give the change of the tank for their own steps,
+    and a kicked run of this bench for each inner step against a baseline of
+    its own, read as the pushing runs read theirs. The same deck's operating
+    points give the volts that every step moves each node (moved_v).
+    """
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    names = {"baseline.txt": None, **{f"{step}.txt": step for step in INNER_STEPS}}
+    for name in names:
+        (folder / name).unlink(missing_ok=True)
+    log_text = ngspice.run(inner_deck(ctx, cells, band, vctrl, names), folder, "inner")
+    points = tail.gate_points(log_text)
+    if len(points) != len(names):
+        raise ngspice.SimulationError(f"the inner deck printed {len(points)} gate operating points for "
+                                      f"{len(names)} cases")
+    moved = dc_moves(log_text)
+
+    # Read each inner step's change against the baseline
+    reads = {}
+    for (name, stepped), point in zip(names.items(), points):
+        osc.measure(folder / name, point, osc.PUSH_SETTLE)
+        reads[stepped] = osc.fitted_frequency(folder / name, osc.PUSH_SETTLE)
+    base, base_error = reads[None]
+    changes = dict(push.get("changes_hz", {}))
+    for step in INNER_STEPS:
+        frequency, error = reads[step]
+        change = frequency - base
+        resolution = osc.PUSH_SIGMAS * np.hypot(error, base_error)
+        if not np.isfinite(change) or abs(change) <= resolution:
+            raise MeasurementError(f"a {STEPS[step][2] * 1e6:.1f} uA step into {STEPS[step][1]} moved the tank "
+                                   f"by {change / 1e3:+.1f} kHz, within the read's {resolution / 1e3:.1f} kHz")
+        changes[step] = change
+
+    # Solve each such path's pushing per volt on its sensed nodes from all of its steps
+    slopes = {}
+    for path in dict.fromkeys(owner for owner, _, _ in INNER_STEPS.values()):
+        steps = [step for step, (owner, _, _) in STEPS.items() if owner == path]
+        missing = [step for step in steps if step not in changes]
+        if missing:
+            raise MeasurementError(f"the pushing runs gave no change for {', '.join(missing)}")
+        matrix = np.array([[moved[step][node] for node in SENSED[path]] for step in steps])
+        if matrix.shape[0] != matrix.shape[1] or np.max(np.abs(matrix)) < 1e-5 \
+                or np.linalg.cond(matrix) > osc.PUSH_CONDITION:
+            raise MeasurementError(f"the {path} path's steps moved {', '.join(SENSED[path])} by "
+                                   f"{np.array2string(matrix * 1e3, precision=4)} mV, which cannot tell the "
+                                   "nodes apart")
+        solved = np.linalg.solve(matrix, np.array([changes[step] for step in steps]))
+        slopes.update({node: float(slope) for node, slope in zip(SENSED[path], solved)})
+    return {"hz_per_v": slopes, "changes_hz": {step: float(changes[step]) for step in INNER_STEPS},
+            "moved_v": moved, "frequency_hz": float(base)}
+
+
 def bias_paths(ctx, cells, band, vctrl, folder):
     """Drift-rate density (1/Hz) that the bias paths bring to the tank, together and each alone.
 
-    Only the carried devices count here, and the held-tank run drops them,
-    so no device is counted twice. The loads' generators that no path
-    carries are bounded from their noise on the input gates and tails,
-    each node of a group at its share of the pushing per volt that a step
-    moving the whole group gives, and left out of the estimate.
+    Each path is sensed on its nodes in SENSED, each at the tank's pushing
+    per volt on it with the path's other nodes held, which inner_pushing
+    gives for the prescaler. Only the carried devices count here, and the
+    held-tank run drops them, so no device is counted twice. The loads'
+    generators that no path carries are bounded from their noise on the
+    input gates and tails, each node of a group at its share of the pushing
+    per volt that a step moving the whole group gives, and left out of the
+    estimate. bounded names what each bound reads.
     """
     folder.mkdir(parents=True, exist_ok=True)
     includes = [ctx.header_path.resolve(), ctx.netlist_path.resolve()]
     push = osc.pushing(includes, cells, ctx.vdd, band, vctrl, folder / "push")
-    slopes = push.get("hz_per_v", {})
-    missing = [node for path in PATHS for node in osc.PUSH_NODES[path]
+    inner = inner_pushing(ctx, cells, band, vctrl, folder / "inner", push)
+    slopes = {**push.get("hz_per_v", {}), **inner["hz_per_v"]}
+    missing = [node for path in PATHS for node in SENSED[path]
                if not (np.isfinite(slopes.get(node, np.nan)) and slopes[node] != 0)]
     if missing:
         raise MeasurementError(f"the pushing runs gave no figure on {', '.join(missing)}")
-    gains = {path: {node: slopes[node] / CARRIER for node in osc.PUSH_NODES[path]} for path in PATHS}
+    gains = {path: {node: slopes[node] / CARRIER for node in SENSED[path]} for path in PATHS}
     carried = carried_devices(ctx.netlist)
     for stale in folder.glob("*.raw"):
         stale.unlink()
@@ -822,13 +952,14 @@ def bias_paths(ctx, cells, band, vctrl, folder):
     if not np.all(levels["paths"] > 0):
         raise MeasurementError("the bias paths' noise came out at zero")
 
-    # Bound what the loads' input gates and tails take from their other devices
-    bounds = {}
-    for load, groups in BOUNDS.items():
-        instance = LOADS[load][0]
-        bounds[load] = {}
-        for group, nodes, through in groups:
-            gain = slopes[through] / follows(push, load, nodes[0], through) / CARRIER
+    # Bound what each load's input gates and tails take from its other devices
+    moved = inner["moved_v"]
+    bounds, bounded = {}, {}
+    for load, (instance, cell, pin) in LOADS.items():
+        bounds[load], bounded[load] = {}, {}
+        for group, nodes, through in BOUNDS.get(load, ()):
+            ratio = follows(moved, load, nodes[0], through)
+            gain = slopes[through] / ratio / CARRIER
             sides = []
             for index in range(len(nodes)):
                 frequency, every, _ = device_noise(*read_raw(folder / f"{load}_{group}{index}.raw"))
@@ -836,56 +967,67 @@ def bias_paths(ctx, cells, band, vctrl, folder):
                 sides.append(every)
             own = {device for every in sides for device in every
                    if in_cell(device, instance) and not is_carried(device, carried)}
-            bounds[load][group] = gain ** 2 * np.sum(
-                [(sum(np.sqrt(every.get(device, empty)) for every in sides) / len(nodes)) ** 2 for device in own]
-                + [empty], axis=0)
+            shares = {device: gain ** 2 * (sum(np.sqrt(every.get(device, empty)) for every in sides) / len(nodes)) ** 2
+                      for device in own}
+            bounds[load][group] = np.sum(list(shares.values()) + [empty], axis=0)
+            total = bounds[load][group][at]
+            top = sorted((device for device in shares if shares[device][at] > 0),
+                         key=lambda device: shares[device][at], reverse=True)[:3]
+            bounded[load][group] = {"nodes": list(nodes), "through": through, "moves_v_per_v": ratio,
+                                    "devices": len(own),
+                                    "leaders_at_100khz": {device: float(shares[device][at] / total) for device in top}}
 
-    # Take the tails' own noise from their diode's share, by the mirror ratio
-    for load, (instance, cell, pin) in LOADS.items():
-        diode, tails = mirror_of(ctx.netlist, cell, pin, carried[instance])
-        share = [density for device, density in alone[load].items() if in_cell(device, instance, {diode})]
+        # Take the tails' own noise from their mirror input's share, by the mirror ratio
+        mirror, tails = mirror_of(ctx.netlist, cell, pin, carried[instance])
+        share = [density for device, density in alone[load].items() if in_cell(device, instance, {mirror})]
         if not share:
-            raise MeasurementError(f"the {load} run holds no generator of its diode {diode}")
+            raise MeasurementError(f"the {load} run holds no generator of its mirror input {mirror}")
         bounds[load]["tails"] = np.sum(share, axis=0) / sum(tails.values())
+        bounded[load]["tails"] = {"input": mirror, "tails": sorted(tails), "ratio": sum(tails.values())}
     return {"levels": levels, "flicker": flicker, "outside": outside, "leaders": leaders, "bounds": bounds,
-            "pushing": push, "carried": carried}
+            "bounded": bounded, "pushing": push, "inner": inner, "carried": carried,
+            "hz_per_v": {node: float(slopes[node]) for path in PATHS for node in SENSED[path]}}
 
 
 def mirror_of(netlist, cell, pin, chain):
-    """The diode on a load's bias pin and the tails that mirror it, each with its W/L over the diode's.
+    """The input device of a load's bias mirror and the tails that mirror it, each with its W/L over the input's.
 
-    The tails' own noise is about their diode's share over the sum of these
-    ratios: a tail's noise current grows as its width at the diode's current
-    density, the diode's mirrored noise as the square of the ratio, and the
-    diode's share is taken as the tails' alone.
+    The input is the device on the pin's DC path whose gate lies on that path
+    and whose source is a supply: a diode, or the lower device of a cascoded
+    input. The tails' own noise is about the input's share over the sum of
+    these ratios: a tail's noise current grows as its width at the input's
+    current density, the input's mirrored noise as the square of the ratio,
+    and the input's share is taken as the tails' alone.
     """
     devices = subcircuit_devices(netlist, cell)
     ends = {name: conducting_ends(item) for name, item in devices.items()}
     kept, nets = dc_paths({name: pair for name, pair in ends.items() if pair and pair[0] != pair[1]}, {pin})
-    diodes = [name for name in kept if "mos" in devices[name]["model"]
-              and devices[name]["nets"][0] == devices[name]["nets"][1]]
-    if len(diodes) != 1 or not devices[diodes[0]]["ratio"]:
-        raise ngspice.SimulationError(f"the {cell} cell has {len(diodes)} sized diodes on its bias pin")
-    diode = devices[diodes[0]]
-    tails = {name: item["ratio"] / diode["ratio"] for name, item in devices.items()
-             if name not in chain and item["model"] == diode["model"] and item["nets"][1] in nets - SUPPLIES}
+    inputs = [name for name in kept if "mos" in devices[name]["model"]
+              and devices[name]["nets"][1] in nets and devices[name]["nets"][2] in SUPPLIES]
+    if len(inputs) != 1 or not devices[inputs[0]]["ratio"]:
+        raise ngspice.SimulationError(f"the {cell} cell has {len(inputs)} sized mirror inputs on its bias pin")
+    mirror = devices[inputs[0]]
+    tails = {name: item["ratio"] / mirror["ratio"] for name, item in devices.items()
+             if name not in chain and item["model"] == mirror["model"] and item["nets"][1] in nets - SUPPLIES}
     if not tails or not all(ratio and ratio > 0 for ratio in tails.values()):
-        raise ngspice.SimulationError(f"no sized device of the {cell} cell mirrors its diode {diodes[0]}")
-    return diodes[0], tails
+        raise ngspice.SimulationError(f"no sized device of the {cell} cell mirrors its input {inputs[0]}")
+    return inputs[0], tails
 
 
-def follows(push, path, node, sensed):
-    """Volts that a node moves per volt of one of its path's sensed nodes, the others held, from the path's steps."""
-    steps = [step for step, (owner, _, _) in osc.PUSH_STEPS.items() if owner == path]
-    moved = push.get("moved_v", {})
+def follows(moved, path, node, sensed):
+    """Volts that a node moves per volt of one of its path's sensed nodes, the others held, from the path's steps.
+
+    moved holds the volts that each step moved each node, by step and node.
+    """
+    steps = [step for step, (owner, _, _) in STEPS.items() if owner == path]
     try:
-        matrix = np.array([[moved[step][each] for each in osc.PUSH_NODES[path]] for step in steps])
+        matrix = np.array([[moved[step][each] for each in SENSED[path]] for step in steps])
         moves = np.array([moved[step][node] for step in steps])
     except KeyError as error:
-        raise MeasurementError(f"the pushing runs gave no move of {error} for the {path} path") from None
+        raise MeasurementError(f"the DC steps gave no move of {error} for the {path} path") from None
     if matrix.shape[0] != matrix.shape[1] or not (np.all(np.isfinite(matrix)) and np.all(np.isfinite(moves))):
         raise MeasurementError(f"the {path} path's steps do not give {node}'s move per volt")
-    ratio = dict(zip(osc.PUSH_NODES[path], np.linalg.solve(matrix, moves)))[sensed]
+    ratio = dict(zip(SENSED[path], np.linalg.solve(matrix, moves)))[sensed]
     if not abs(ratio) > 1e-3:
         raise MeasurementError(f"{node} moves {ratio:.2e} V per volt of {sensed}, too little to bound on")
     return float(ratio)
@@ -1073,13 +1215,21 @@ def estimate(ctx, params, band, trim, vctrl, folder):
     log(f"jitter: below the carrier {len(tank['left_out'])} devices of the coil and the bank are left out, "
         f"because the held nodes make up their noise there, and {tank['carried_out']} devices that the bias "
         "paths carry are taken from the held tank")
+    carried = paths["carried"]
+    instances = {"gate": TANK_CELL, **{load: instance for load, (instance, _, _) in LOADS.items()}}
+    log("jitter: the bias paths count every device of the bias cell and, by the nodes they are sensed on, "
+        + "; ".join(f"{', '.join(SENSED[path])} for {instances[path]}'s "
+                    f"{', '.join(sorted(carried[instances[path]]))}" for path in PATHS))
     pushing_isf = tank["pushing_isf"]
     push = paths["pushing"]
+    slopes = paths["hz_per_v"]
     log(f"jitter: tail pushing {measured['pushing'] / 1e9:+.1f} MHz/mA in the kicked run"
         + ("" if pushing_isf is None else f", {pushing_isf / 1e9:.1f} MHz/mA in size through the ISF"))
     log(f"jitter: pushing {push['gate_hz_per_v'] / 1e9:+.3f} MHz/mV on the tail gate, "
         f"{push['prescaler_hz_per_a'] / 1e12:+.3f} MHz/uA into the prescaler's bias pin "
-        f"({push['prescaler_hz_per_v'] / 1e6:+.1f} MHz/V, {push['prescaler_ohm'] / 1e3:.2f} kOhm), "
+        f"({push['prescaler_hz_per_v'] / 1e6:+.1f} MHz/V, {push['prescaler_ohm'] / 1e3:.2f} kOhm; with the "
+        "other sensed nodes held "
+        + ", ".join(f"{slopes[node] / 1e6:+.1f} MHz/V on {node}" for node in SENSED["prescaler"]) + "), "
         f"{push['buffer_hz_per_a'] / 1e12:+.3f} MHz/uA into the buffer's "
         f"({push['buffer_hz_per_v'] / 1e6:+.1f} MHz/V on its tail gate, {push['buffer_ohm'] / 1e3:.2f} kOhm, and "
         f"{push['hz_per_v']['xbuffer.cm'] / 1e6:+.1f} MHz/V on its input common mode); "
@@ -1110,10 +1260,22 @@ def estimate(ctx, params, band, trim, vctrl, folder):
         f"{jitter['pump'] * 1e12:.4f} ps, filter and idle loads {jitter['filter'] * 1e12:.4f} ps "
         f"(filter alone {jitter['filter_alone'] * 1e12:.4f} ps)")
     log(f"jitter: the held tank reads {jitter['tail_isf'] * 1e12:.4f} ps for the bias cell and the tail path "
-        f"through the ISF and {jitter['carried_isf'] * 1e12:.4f} ps for every carried device; left out, the loads' "
-        "other generators give at most "
-        + ", ".join(f"{jitter[f'left_out_{load}_{group}'] * 1e12:.4f} ps on the {load}'s {group}"
-                    for load, groups in paths["bounds"].items() for group in groups))
+        f"through the ISF and {jitter['carried_isf'] * 1e12:.4f} ps for every carried device")
+    for load, groups in paths["bounded"].items():
+        pieces = []
+        for group, item in groups.items():
+            bound = jitter[f"left_out_{load}_{group}"] * 1e12
+            if group == "tails":
+                pieces.append(f"{bound:.4f} ps from the tails' own noise ({', '.join(item['tails'])} at "
+                              f"{item['ratio']:.1f} times {item['input']})")
+            else:
+                leaders = ", ".join(f"{name} ({share:.0%})" for name, share in item["leaders_at_100khz"].items())
+                pieces.append(f"{bound:.4f} ps on its {group} ({', '.join(item['nodes'])} at "
+                              f"{item['moves_v_per_v']:+.3f} V per volt of {item['through']}"
+                              + (f", led by {leaders}" if leaders else "") + ")")
+        log(f"jitter: left out of the {load}, at most {jitter[f'left_out_{load}'] * 1e12:.4f} ps in all: "
+            + ", ".join(pieces) + ". No sensed node carries these generators, so each group is bounded "
+            "and not counted")
 
     figures = {"jitter_ps": jitter["total"] * 1e12,
                "jitter_osc_ps": jitter["oscillator"] * 1e12,
@@ -1126,6 +1288,8 @@ def estimate(ctx, params, band, trim, vctrl, folder):
                "jitter_tail_isf_ps": jitter["tail_isf"] * 1e12,
                "jitter_left_out_prescaler_ps": jitter["left_out_prescaler"] * 1e12,
                "jitter_left_out_buffer_ps": jitter["left_out_buffer"] * 1e12,
+               **{f"jitter_left_out_{load}_{group}_ps": jitter[f"left_out_{load}_{group}"] * 1e12
+                  for load, groups in paths["bounds"].items() for group in groups},
                "jitter_free_running_ps": noise.integrated_jitter(OFFSETS, free_running, CARRIER, *BAND) * 1e12,
                "tank_ghz": measured["frequency"] / 1e9,
                "isf_linearity": measured["linearity"],
@@ -1134,7 +1298,9 @@ def estimate(ctx, params, band, trim, vctrl, folder):
                "pump_overlap_ps": params.pfd_reset_s * 1e12,
                "pushing_gate_mhz_mv": push["gate_hz_per_v"] / 1e9,
                "pushing_prescaler_mhz_ua": push["prescaler_hz_per_a"] / 1e12,
-               "pushing_buffer_mhz_ua": push["buffer_hz_per_a"] / 1e12}
+               "pushing_buffer_mhz_ua": push["buffer_hz_per_a"] / 1e12,
+               "pushing_prescaler_level_mhz_mv": slopes["xprescaler.level"] / 1e9,
+               "pushing_prescaler_loads_mhz_mv": slopes["xprescaler.load_gate"] / 1e9}
     record = {"label": LABEL,
               "corner": ctx.corner or "unknown",
               "run": str(folder),
@@ -1150,9 +1316,12 @@ def estimate(ctx, params, band, trim, vctrl, folder):
               "dbc_hz_parts": {name: noise.dbc(value).tolist() for name, value in parts.items()},
               "left_out_below_carrier": tank["left_out"],
               "bias_paths": {"pushing": push,
+                             "inner_pushing": paths["inner"],
+                             "hz_per_v": slopes,
                              "carried": {instance: None if names is None else sorted(names)
                                          for instance, names in paths["carried"].items()},
                              "leaders_at_100khz": paths["leaders"],
+                             "bounded": paths["bounded"],
                              "left_out_bound_ps": {load: {group: jitter[f"left_out_{load}_{group}"] * 1e12
                                                           for group in groups}
                                                    for load, groups in paths["bounds"].items()}},

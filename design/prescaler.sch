@@ -13,6 +13,7 @@ C {ipin.sym} -400 -320 0 0 {name=p4 lab=clkn}
 C {opin.sym} -400 -300 0 0 {name=p5 lab=outp}
 C {opin.sym} -400 -280 0 0 {name=p6 lab=outn}
 T {CML divide-by-two prescaler} -400 -480 0 0 0.5 0.5 {}
+T {Operating figures in the comments: make prescaler-window on the extracted cell, clocks balanced at the supply} -400 -420 0 0 0.25 0.25 {}
 T {Clock coupling and clock bias} 0 -60 0 0 0.4 0.4 {}
 C {sg13g2_pr/cap_cmim.sym} 0 0 0 0 {name=C_couple_p model=cap_cmim w=10e-6 l=10e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 0 -30 0 0 {name=l1 lab=gate_p}
@@ -40,7 +41,7 @@ C {lab_pin.sym} 3020 230 0 1 {name=l21 lab=replica_tail}
 C {lab_pin.sym} 2980 260 0 0 {name=l22 lab=ibias}
 C {lab_pin.sym} 3020 290 0 1 {name=l23 lab=vss}
 C {lab_pin.sym} 3020 260 0 1 {name=l24 lab=vss}
-T {two of the tails' 1 um fingers, the middle unit of the tail array: tails at 23.5x to 24.2x, 20.8x and 21.4x at slow and ff hot where the clock pairs hold the tails' drains 60 mV lower} 3040 300 0 0 0.2 0.2 {}
+T {two of the tails' 1 um fingers, the middle unit of the tail array: tails at 23.5x to 24.2x, 20.9x and 21.4x at slow and ff hot where the clock pairs hold the tails' drains 60 mV lower} 3040 300 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 3420 260 0 0 {name=M_mirror_cascode l=0.13u w=2u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 3440 230 0 1 {name=l17 lab=ibias}
 C {lab_pin.sym} 3400 260 0 0 {name=l18 lab=level}
@@ -141,13 +142,13 @@ C {lab_pin.sym} 20 610 0 1 {name=l25 lab=master_q}
 C {lab_pin.sym} -20 580 0 0 {name=l26 lab=load_gate}
 C {lab_pin.sym} 20 550 0 1 {name=l27 lab=vdd}
 C {lab_pin.sym} 20 580 0 1 {name=l28 lab=vdd}
-T {four 3.35 um fingers in ABBA order, gate from the replica loop at 0.20 to 0.46 V over the corners and crossings} 40 620 0 0 0.2 0.2 {}
+T {four 3.35 um fingers in ABBA order, gate from the replica loop at 0.19 to 0.46 V over the corners and crossings} 40 620 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 420 580 0 0 {name=Mmaster_load_n l=0.13u w=13.4u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 440 610 0 1 {name=l29 lab=master_qb}
 C {lab_pin.sym} 400 580 0 0 {name=l30 lab=load_gate}
 C {lab_pin.sym} 440 550 0 1 {name=l31 lab=vdd}
 C {lab_pin.sym} 440 580 0 1 {name=l32 lab=vdd}
-T {four 3.35 um fingers in ABBA order, gate from the replica loop at 0.20 to 0.46 V over the corners and crossings} 460 620 0 0 0.2 0.2 {}
+T {four 3.35 um fingers in ABBA order, gate from the replica loop at 0.19 to 0.46 V over the corners and crossings} 460 620 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 840 580 0 0 {name=Mmaster_sample_p l=0.13u w=24u ng=12 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 860 550 0 1 {name=l33 lab=master_qb}
 C {lab_pin.sym} 820 580 0 0 {name=l34 lab=outn}
@@ -196,13 +197,13 @@ C {lab_pin.sym} 20 1450 0 1 {name=l69 lab=outp}
 C {lab_pin.sym} -20 1420 0 0 {name=l70 lab=load_gate}
 C {lab_pin.sym} 20 1390 0 1 {name=l71 lab=vdd}
 C {lab_pin.sym} 20 1420 0 1 {name=l72 lab=vdd}
-T {four 3.35 um fingers in ABBA order, gate from the replica loop at 0.20 to 0.46 V over the corners and crossings} 40 1460 0 0 0.2 0.2 {}
+T {four 3.35 um fingers in ABBA order, gate from the replica loop at 0.19 to 0.46 V over the corners and crossings} 40 1460 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 420 1420 0 0 {name=Mslave_load_n l=0.13u w=13.4u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 440 1450 0 1 {name=l73 lab=outn}
 C {lab_pin.sym} 400 1420 0 0 {name=l74 lab=load_gate}
 C {lab_pin.sym} 440 1390 0 1 {name=l75 lab=vdd}
 C {lab_pin.sym} 440 1420 0 1 {name=l76 lab=vdd}
-T {four 3.35 um fingers in ABBA order, gate from the replica loop at 0.20 to 0.46 V over the corners and crossings} 460 1460 0 0 0.2 0.2 {}
+T {four 3.35 um fingers in ABBA order, gate from the replica loop at 0.19 to 0.46 V over the corners and crossings} 460 1460 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 840 1420 0 0 {name=Mslave_sample_p l=0.13u w=24u ng=12 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 860 1390 0 1 {name=l77 lab=outn}
 C {lab_pin.sym} 820 1420 0 0 {name=l78 lab=master_q}

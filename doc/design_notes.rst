@@ -1308,6 +1308,273 @@ The pump bench's divider phase under new mismatch draws
   slow sample 12: 22.045 ps), and the nominal tt run read 16.938 ps against
   17.123 ps in that CI run.
 
+Prescaler window and margin
+---------------------------
+
+The prescaler's loads are now held at a resistance rather than left with
+their gates at vss. A replica loop compares half a load (M_replica, one unit
+of the loads' 3.35 um fingers) with R_reference, an rppd of 519 Ohm at
+typical, at the same small current from the bias pin. Source followers on
+one sense gate (M_sense_diode, M_sense_replica, M_sense_reference) put the
+replica's drain and R_reference's foot at the drop across R_sense, an NMOS
+mirror (M_replica_diode, M_replica_copy) compares the two currents on
+``error``, which C_error integrates, and M_pull against R_pull sets
+``load_gate`` for the replica and all four loads. Each load is then held at
+259 Ohm at typical and follows rppd's sheet resistance, not the tail current
+or the PMOS corner. The bias pin now drives the tails' gates itself, M_mirror
+(two of the tails' 1 um fingers, the middle unit of the tail array) sinks it
+under a low-voltage cascode, and a branch at half the pin's current sets the
+clock bias ``level`` 12.5 kOhm above a tail finger's gate.
+
+Bias current at the bias cell's headroom
+  The old mirror input sat at 0.99 V at slow, where the bias cell's output
+  device leaves saturation, so the prescaler took 44.2 uA where the bias
+  bench reads 61.13 uA into a diode. The pin now sits at 0.53 to 0.72 V over
+  the corners and crossings (``make prescaler-window`` on commit d91a662).
+  ``benches/bias_delivery.py`` solves the top level's operating point with the
+  pump idle and the filter forced to mid and compares each bias output's
+  current into its block's pin with the same output into the bias bench's
+  diode load. By hand on the working tree before commit d298c6a, the largest
+  deviation was 0.610% at tt, 1.082% at slow and 0.470% at fast, and the
+  prescaler's -0.397%, -1.004% and -0.317% (4, 14 and 6 s of CPU, source
+  stepping finds the top level's operating point). The row ``bias_delivery``
+  holds every output within 5% at every corner.
+
+Replica that held the swing
+  The first replica amplifier on the load gates pushed the loads towards
+  saturation, and the latches stopped regenerating (Replica-biased loads,
+  above). A replica that holds only the swing would also leave the loads'
+  resistance moving with the tail current. The present loop holds
+  the resistance of a replica biased at the sense drop (26 mV at tt), and
+  ``load_gate`` stays at 0.19 to 0.46 V over the corners and crossings,
+  which keeps the loads in triode at the full swing.
+
+Sense followers with a systematic offset
+  With the sense followers 0.13 um long, their different drain voltages
+  (the sense gate, the mirror's diode and ``error``) gave an offset that held
+  the loads 2 to 9% away from R_reference's value, by a different amount at
+  each corner: lengthening the three to 1 um moved the latch's balanced
+  common mode by -13 mV at tt, -6 at slow and -15 at fast (operating points
+  of the chain on the extraction of commit d298c6a with the three lengths
+  edited, by hand). Under mismatch the same devices moved the window by more
+  than the row's width. At ss, 1.14 V, -40 C and 6.8 GHz, ten samples with
+  seeds 1 to 10 from 284.4 mV on commit d298c6a (``benches/prescaler_mismatch.py``
+  by hand, five steps, 991 s of CPU) read 8.9 to 133.3 mV where the nominal
+  cell's whole-row search needs 88.9 mV (``make crossings`` on that commit,
+  stopped before its end), and sample 9's transient found no initial point (timestep
+  too small at ``replica_tail``), so the run failed there. The followers are
+  now 1 um long, and R_reference and R_sense went from 3.87 to 3.72 um to put
+  the window back in the row's middle (exploration runs of the chain's
+  sensitivity at 5.5, 6.15 and 6.8 GHz on the edited extraction, 3.65 um
+  leaving tt at 38, 15 and 15 mV and slow at 90, 22 and 45 mV).
+
+Tails short of their ratio at the hot corners
+  The tails run at 23.5 to 24.2 times M_mirror but at slow and at ff, 1.14 V,
+  125 C, where they run at 20.9 and 21.4 times it. There the clock pairs at
+  the clock bias leave the tails' drains 60 mV under M_mirror's, which the
+  cascode holds at a clock finger's gate drop under ``level``. The sizing
+  comments give the measured ratio, and the lower tail current there is part
+  of what the window run below measures.
+
+Window that rppd's spread moves
+  ``make prescaler-window`` runs the extracted cell's sensitivity at five
+  points of the row, each bisected from 480 mV a side to 7.5 mV, at every
+  corner and crossing. Its target is the least sensitivity at one of the
+  three inner points, 5.825 to 6.475 GHz, so that the window's centre lies
+  inside the row with at most 0.65 GHz between the corners. On commit
+  d91a662 (2,621 s of CPU, three at a time):
+
+  .. list-table::
+     :header-rows: 1
+
+     * - Condition
+       - 5.5 GHz (mV)
+       - 5.825
+       - 6.15
+       - 6.475
+       - 6.8
+       - Least at (GHz)
+     * - tt
+       - 22.5
+       - 15.0
+       - 7.5
+       - 22.5
+       - 37.5
+       - 6.15
+     * - slow
+       - 75.0
+       - 45.0
+       - 22.5
+       - 30.0
+       - 67.5
+       - 6.15
+     * - fast
+       - 22.5
+       - 15.0
+       - 7.5
+       - 15.0
+       - 22.5
+       - 6.15
+     * - ss, 1.14 V, -40 C
+       - 37.5
+       - 30.0
+       - 15.0
+       - 7.5
+       - 30.0
+       - 6.475
+     * - ff, 1.14 V, 125 C
+       - over 480
+       - 480.0
+       - 420.0
+       - 367.5
+       - 315.0
+       - 6.8 or beyond
+     * - tt, slow passives
+       - 15.0
+       - 37.5
+       - 52.5
+       - 67.5
+       - 97.5
+       - 5.5 or below
+     * - tt, fast passives
+       - 75.0
+       - 67.5
+       - 52.5
+       - 37.5
+       - 22.5
+       - 6.8 or beyond
+
+  The target holds at every corner and at ss, 1.14 V, -40 C. It misses with
+  slow passives, whose window lies low, and with fast passives and at ff,
+  1.14 V, 125 C, whose windows lie high, so it stays in ``signoff/pending``.
+  Every point but those at ff, 1.14 V, 125 C needs less than 100 mV. There the bias cell gives 84.5 uA
+  against 60.3 uA at slow and 31.2 uA at ss, 1.14 V, -40 C, and the held
+  loads follow rppd's fast corner (234 against 286 Ohm/sq at its slow one).
+  Three attempts with R_reference and R_sense drawn longer, on the extraction
+  of commit d298c6a with their lengths edited (sensitivity at 5.5, 6.15 and
+  6.8 GHz by hand, each bisected from 480 mV in six steps):
+
+  .. list-table::
+     :header-rows: 1
+
+     * - R_reference at typical
+       - ff, 1.14 V, 125 C (mV)
+       - slow (mV)
+     * - 538 Ohm (3.87 um, commit d298c6a)
+       - over 480, 442, 337
+       - 68, 8, 82
+     * - 585 Ohm (4.23 um)
+       - 248, 180, 105
+       - 45, 128, 232
+     * - 633 Ohm (4.6 um)
+       - 143, 8, 120
+       - 172, 262, 420
+
+  A held resistance 6% higher moves the window by more than the row's
+  width, so slow wants about 11% less drawn resistance than ff, 1.14 V,
+  125 C, where rppd alone moves 20% between them in the other direction. A
+  reference with half rppd's spread, or a tail current that falls with the
+  faster transistors, would be needed. Neither is built, so
+  ``prescaler_margin_ff_hot`` stays in ``signoff/pending`` with 545.7 mV
+  against 141.7 mV (``make crossings`` on commit d91a662). At that crossing
+  the tank swings 671.7 mV, so the cell still divides at its own drive, with
+  1.8 dB of margin.
+
+Margin rows and the crossings
+  ``make crossings`` on commit d91a662 (3,395 s of CPU over 48 bench
+  runs, three at a time beside the window run) found the smallest tank swing
+  at 283.4 mV a side at ss, 1.14 V, -40 C (394.3 mV with slow passives, 544.8
+  mV with fast ones, 671.7 mV at ff, 1.14 V, 125 C). The project row
+  ``prescaler_margin`` holds the sensitivity at half of it, 141.7 mV, at every
+  corner, and ``prescaler_margin_ff_hot`` at ff, 1.14 V, 125 C through the
+  row's ``corners`` and ``at`` keys. The sensitivity read 35.4 mV at ss,
+  1.14 V, -40 C, 98.6 and 102.2 mV with slow and fast passives, and 545.7 mV
+  at ff, 1.14 V, 125 C. Every other row held at every crossing but, at ff,
+  1.14 V, 125 C, the second divider's count (6 of 8 points, its bench drives
+  the prescaler at 350 mV, under that sensitivity) and the oscillator's
+  range rows, which its gate check stopped as before (+0.185 mV against
+  0.15 mV). ``bias_delivery`` read 0.672, 1.137, 0.574 and 0.661% at the four
+  crossings. ``make loop-crossing`` was not run on the new prescaler.
+
+Mismatch at the point of least margin
+  ``make prescaler-mismatch`` runs the sensitivity over ten samples, seeds 1
+  to 10, at ff, 1.14 V, 125 C and 5.5 GHz, searched down from that
+  crossing's 671.7 mV in four steps. On commit d91a662 (with ``JOBS=2``) every
+  sample divided from 671.7 mV and the sensitivity read 293.9 to 629.7 mV,
+  mean 520.6 mV with a standard deviation of 93.2 mV, against 545.7 mV
+  nominal in the crossing's own bench. Each sample runs its own operating
+  point first and the bench stops unless every draw moves it. The run took
+  627 s of CPU.
+
+CPU of the new runs
+  In CI, ``bias_delivery`` adds one operating point a corner (4, 14 and 6 s
+  of CPU at tt, slow and fast by hand, 3 to 7 s at the crossings) and
+  ``prescaler_margin_ff_hot`` one run of the sensitivity bench at ff, 1.14 V,
+  125 C (229 s in ``make crossings`` on commit d91a662). The jitter bench's
+  steps on ``level`` and ``load_gate`` add one run of about 38 s at each corner
+  on the extracted cell. Outside CI, ``make prescaler-window`` took 2,621 s,
+  ``make crossings`` 3,395 s and ``make prescaler-mismatch`` 627 s on commit
+  d91a662.
+
+Jitter from the replica loop
+  The replica loop's noise now leads the jitter estimate. The model bench by
+  hand at tt on the working tree of commit d91a662 read 1.0563 ps (675 s of
+  CPU), with 0.9873 ps from the prescaler's bias path alone, against 0.3918
+  and 0.1127 ps in the clean-clone CI run of commit 4e81036. At 100 kHz
+  the mirror of the replica loop leads it (M_replica_copy 20%, M_replica_diode
+  18%), then M_sense_reference (11%). The jitter bench now senses the
+  prescaler's path on its pin, on ``level`` and on ``load_gate`` (-298.3,
+  -68.7 and -186.5 MHz/V with the other two held) and counts the 18 devices
+  of the mirror input, the clock bias branch and the replica loop, and bounds
+  the gate resistors and the tails' own noise, 0.0236 ps together. The
+  estimate is under the 1.5 ps row and the 1.2 ps stretch at tt. A larger
+  sense drop or an RC on the loads' gates under the loop's bandwidth would
+  cut it, and neither is built.
+
+Pairs drawn alike
+  The first draw of the new floorplan gave master_q and master_qb 23.99 and
+  27.06 fF of wiring capacitance, and outp and outn 27.22 and 24.36 fF, with
+  couplings to the other latch of 2.82 against 3.86 fF, because in every row
+  the same net of a pair took the rail next to the ground tap and the
+  cross-coupling tracks gave one net two neighbours of the other latch. The
+  sample rows now run their rails in the hold rows' order reversed, and the
+  two latches' pairs take the middle tracks (``python3 layout/net_caps.py
+  build/layout/prescaler_magic.spice`` on commit d91a662):
+
+  .. list-table::
+     :header-rows: 1
+
+     * - Net
+       - Wiring (fF)
+       - To the other latch (fF)
+     * - master_q, master_qb
+       - 26.56, 26.52
+       - 2.75, 3.11
+     * - outp, outn
+       - 25.10, 25.31
+       - 3.12, 2.74
+     * - gate_p, gate_n
+       - 15.95, 14.20
+       - 2.44, 2.32
+
+  The clock rails still differ by 11%, because they run straight across both
+  latches and swapping them in one latch would need a crossing, and the hold
+  pairs remain interdigitated (three units each, which one row cannot put on
+  one centroid). The loads are in ABBA order. The cell grew to 79.52 by
+  80.21 um, 6,378 um2, from 2,591 um2, with the bias devices in a column left
+  of the latches and the passives left of that.
+
+Slave loads' gate rail open
+  The first draw joined the two load rows' gate rails only up to each latch's
+  edge, because a rail reaches out only to its net's trunks, so the slave
+  loads' gates floated (``merge_fingers.py`` found no extracted load at
+  ``outp``). The join now spans from the master row's rail to the slave's.
+
+Ground vias under the capacitors
+  The via stacks from C_level's and C_error's bottom plates down to the
+  ground bus left metal2 under its minimum area (M2.d). Each now has a metal2
+  pad.
+
 Model and logic
 ---------------
 

@@ -263,10 +263,23 @@ run on a clean clone. Only V15 is closed so far. Each open item stands in ``sign
        it needs 549.9 mV against a 676.8 mV tank swing. The tails run at 24 to 27 times the diode,
        not 32, and the drawn differential nets differ by 10 to 13% in capacitance.
      - high
-     - Open. Loads that hold their resistance over corners, the mirror drawn as the tails, the
-       differential nets and pairs drawn in common centroid.
-     - Open: drive over sensitivity of at least 6 dB at every corner and crossing, and the
-       crossings run again on the new extraction.
+     - A replica loop holds each PMOS load at half an rppd reference (259 Ohm at typical). The
+       bias pin drives the tails' gates through a low-voltage cascode, at 0.53 to 0.72 V, and
+       M_mirror is two of the tails' 1 um fingers in the middle of the tail array, so the tails
+       run at 23.5 to 24.2 times it, 20.9 and 21.4 at the hot corners. The latch pairs are drawn
+       to within 0.8% in wiring capacitance (12% in coupling to the other latch), the loads in
+       ABBA order. The clock rails (11%) and the hold pairs' centroid are left as drawn. At
+       ff, 1.14 V, 125 C the window still lies above the row, because the held loads follow
+       rppd's spread, after three recorded attempts (design notes, Window that rppd's spread
+       moves).
+     - Project rows ``prescaler_margin`` at every corner and ``prescaler_margin_ff_hot`` at ff,
+       1.14 V, 125 C hold the sensitivity at half the smallest tank swing, 141.7 mV (283.4 mV
+       at ss, 1.14 V, -40 C in ``make crossings`` on commit d91a662, which reran every crossing
+       on the new extraction); ``bias_delivery`` holds every block's bias current within 5% of
+       the bias bench's. ``make prescaler-window`` and ``make prescaler-mismatch`` record the
+       window and ten mismatch samples at the point of least margin. Met at every corner and
+       crossing but ff, 1.14 V, 125 C (545.7 mV), which stays in ``signoff/pending`` with the
+       window target.
    * - V10
      - The prescaler's analog configuration reports its row as not measured, because the bench
        holds undrawn source and load cells, as signoff's help says it will.

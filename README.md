@@ -195,6 +195,7 @@ match. `make lint` runs Verilator with `-Wall`.
 | `prescaler` | in `signoff/clockgen.toml`, sweeps the prescaler from 5.5 to 6.8 GHz at the smallest tank swing of band 0 at the corner, with the second divider, converter and TSPC stage as its load, and prints `miscounts` |
 | `prescaler` (drawn alone) | in `signoff/prescaler.toml`, `benches/prescaler_alone.py` sweeps the same 14 points with the extracted prescaler as the deck's only cell: driven at 282.9 mV a side, the smallest tank swing found at any corner or crossing (ss, 1.14 V, -40 C in `make crossings` on commit 3c8273d), through 200 Ohm rppd resistors, and fed and loaded by the bias cell's and the second divider's devices written flat into the deck from their netlists; prints `miscounts` |
 | `sensitivity` | the same script with `--sensitivity-only`: the smallest drive at which all 14 points divide, from a four-step bisection on the row's ends confirmed at every point |
+| `bias_delivery` | the top level's operating point with the pump idle and the filter forced to mid, against the bias cell into the bias bench's diode loads: each bias output's current into its block's `ibias` pin and its deviation, and `delivery_error_pct`, the largest |
 | `osc`, `pump`, `spur` and the block benches | as in `signoff/benches/` |
 
 A command bench also runs by hand, for example `python3 benches/model.py
@@ -318,7 +319,7 @@ prescaler --out doc/prescaler_layout.png`.
 
 | Cell | Width | Height | Area |
 |---|---|---|---|
-| prescaler | 49.02 um | 52.85 um | 2,591 um2 |
+| prescaler | 79.52 um | 80.21 um | 6,378 um2 |
 
 ![Prescaler layout](doc/prescaler_layout.png)
 
@@ -332,6 +333,8 @@ prescaler --out doc/prescaler_layout.png`.
 | `make crossings` | runs each block's shortest bench at the crossings with the extracted prescaler (outside CI) |
 | `make loop-crossing` | runs the loop bench at ff, 1.14 V, 125 C with a 196.6 MHz reference (outside CI) |
 | `make prescaler-range` | walks the prescaler's range beyond its row and checks the lowest band's tank swing against every band, at each corner (outside CI) |
+| `make prescaler-window` | runs the drawn prescaler's operating point (tail ratio, drains, clock bias, load gate) and its sensitivity at five points from 5.5 to 6.8 GHz, each bisected from 480 mV to 7.5 mV, at every corner and crossing, and prints the frequency of least sensitivity (outside CI) |
+| `make prescaler-mismatch` | runs the drawn prescaler's sensitivity over ten mismatch samples with seeds 1 to 10 at the point of least margin, ff, 1.14 V, 125 C at 5.5 GHz from that crossing's tank swing; `CONDITION`, `FREQUENCIES`, `SAMPLES` and `START_MV` move it (outside CI) |
 | `make band-check` | runs every band of the model's table against the bank's terms that fill it, at each corner (outside CI) |
 | `make tspc-beyond` | clocks a TSPC stage up to 5 GHz at each corner (outside CI) |
 | `make range-half-step` | runs the oscillator bench at its 2.94 ps step and at half of it at each corner, one deck at a time, prints the range rows at both steps with their difference, and judges them at half the step against the locked limits (outside CI) |
