@@ -10,6 +10,9 @@
 # is written in the schematic's order, which the benches instantiate by. Nets
 # that only capacitors reach (dummy poly, resistor bodies) get 1e15 Ohm to
 # vss, because ngspice finds no operating point with them floating.
+# Capacitors under 0.01 fF are dropped: they are a third of Magic's lines,
+# most on resistor bodies and dummy poly, and dropping them cut a prescaler
+# chain transient by a quarter of its CPU with outputs within 0.1 mV.
 
 import argparse
 import re
@@ -145,6 +148,25 @@ def follow_schematic(lines, schematic):
     return others[:start + 1] + ordered + others[start + 1:]
 
 
+SMALLEST = 0.01e-15
+
+
+def drop_small(lines, smallest=SMALLEST):
+    """Drop capacitors under smallest, and return the lines, the count and the most that one net lost."""
+    kept, dropped, lost = [], 0, {}
+    for line in lines:
+        fields = line.split()
+        if fields and fields[0][:1].upper() == "C" and len(fields) >= 4:
+            capacitance = value(fields[3])
+            if capacitance < smallest:
+                dropped += 1
+                for net in fields[1:3]:
+                    lost[net] = lost.get(net, 0.0) + capacitance
+                continue
+        kept.append(line)
+    return kept, dropped, max(lost.values(), default=0.0)
+
+
 def tie_floating(lines, ground="vss"):
     """Add a 1e15 Ohm resistor to ground on every net that only capacitors reach."""
     ports, reached, capacitive = [], set(), []
@@ -186,6 +208,7 @@ def main():
         schematic = args.schematic.read_text().splitlines()
         merged = reorder_ports(merged, schematic)
         merged = follow_schematic(merged, schematic)
+        merged, dropped, lost = drop_small(merged)
         merged, floating = tie_floating(merged)
     except (OSError, NetlistError) as error:
         print(f"merge_fingers: {error}", file=sys.stderr)
@@ -195,9 +218,12 @@ def main():
         return 1
 
     header = [f"* Written by layout/merge_fingers.py from {args.netlist.name}: "
-              f"{fingers} fingers merged into {devices} devices, {floating} floating nets tied"]
+              f"{fingers} fingers merged into {devices} devices, {dropped} capacitors under "
+              f"{SMALLEST * 1e15:g} fF dropped, {floating} floating nets tied"]
     args.output.write_text("\n".join(header + merged) + "\n")
-    print(f"merge_fingers: {fingers} fingers into {devices} devices, {floating} floating nets tied, {args.output}")
+    print(f"merge_fingers: {fingers} fingers into {devices} devices, {dropped} capacitors under "
+          f"{SMALLEST * 1e15:g} fF dropped (at most {lost * 1e15:.3f} fF from one net), {floating} floating nets "
+          f"tied, {args.output}")
     return 0
 
 

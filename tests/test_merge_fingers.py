@@ -79,3 +79,11 @@ def test_a_device_missing_from_the_schematic_fails():
     lines, _, _ = merge_fingers.merge(EXTRACTED.splitlines())
     with pytest.raises(merge_fingers.NetlistError):
         merge_fingers.follow_schematic(lines, [".subckt cell out in vss vdd", ".ends"])
+
+
+def test_drop_small_keeps_capacitors_from_a_hundredth_of_a_femtofarad():
+    lines = [".subckt cell a b vss", "C1 a b 0", "C2 a vss 0.00348f", "C3 a b 0.01f", "C4 b vss 2.5f", ".ends"]
+    kept, dropped, lost = merge_fingers.drop_small(lines)
+    assert kept == [".subckt cell a b vss", "C3 a b 0.01f", "C4 b vss 2.5f", ".ends"]
+    assert dropped == 2
+    assert lost == pytest.approx(0.00348e-15)
