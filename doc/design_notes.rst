@@ -1516,6 +1516,30 @@ CPU of the new runs
   ``make crossings`` 3,395 s and ``make prescaler-mismatch`` 627 s on commit
   d91a662.
 
+CI over its ceiling with the new extraction
+  The clean-clone CI run of commit 8d47aed took 192.0 CPU minutes (190 min
+  20.6 s user, 1 min 39.0 s system) and 50.2 minutes on 8 cores, over the 170
+  minutes allowed. Every deck that holds the extracted prescaler had slowed
+  with its new devices and nets: the model bench took 694 to 710 s a corner
+  against 423 to 440 s in the run of commit 4e81036, its fault's rerun as
+  much again, and the sensitivity bench 235 to 254 s against 161 to 168 s.
+  A third of Magic's capacitor lines were under 0.01 fF, most on resistor
+  bodies and dummy poly. ``layout/merge_fingers.py`` now drops them, at most
+  0.082 fF from any one net. By hand on that run's decks, the model bench's
+  settled tank run at tt took 41.7 s instead of 56.1 s and moved the tank by
+  100 kHz, and a prescaler chain transient at 6.15 GHz took 8.4 s instead of
+  11.5 s with its outputs within 0.1 mV.
+
+  The same run stopped the loop bench at slow on its own agreement check:
+  the tank frequency that the run measured over its first window after the
+  release differed by 11.8 kHz from the waveform's, over the 10 kHz that the
+  bench allows, while every later window and two-window reading agreed
+  within 1.5 kHz (read again from that run's waveform and log). The
+  clean-clone CI run of commit db6e839 stopped there on the same check
+  (0.011 MHz), while tt and fast met every loop row in both runs. The check
+  is kept as it stands, and the loop rows at slow are listed in
+  ``signoff/pending`` as not measured.
+
 Jitter from the replica loop
   The replica loop's noise now leads the jitter estimate. The model bench by
   hand at tt on the working tree of commit d91a662 read 1.0563 ps (675 s of
@@ -2744,7 +2768,12 @@ host's load leaves out, they took 3.3, 4.6 and 2.9 times against 3.1, 3.0
 and 3.7 times, where slow now runs fourteen windows. The table below comes
 from that run.
 
-Made by ``doc/plots/cpu_table.py`` from signoff run signoff/clockgen.toml, in .ci/run on a clean clone of commit 4e81036. Each cell is the ``cpu_s`` that
+The clean-clone CI run of commit db6e839, with the extracted prescaler's
+capacitors under 0.01 fF dropped, took 157.5 CPU minutes (155 min 50.4 s
+user, 1 min 40.4 s system) and 41.8 minutes on 8 cores, alone on the host.
+The table below comes from that run.
+
+Made by ``doc/plots/cpu_table.py`` from signoff run signoff/clockgen.toml, in .ci/run on a clean clone of commit db6e839. Each cell is the ``cpu_s`` that
 the bench printed (user and system time of the bench and its simulations, in s).
 
 .. list-table::
@@ -2755,94 +2784,102 @@ the bench printed (user and system time of the bench and its simulations, in s).
      - slow
      - fast
    * - clockgen: bias
+     - 4
+     - 4
+     - 4
+   * - clockgen: bias_delivery
+     - 3
      - 5
      - 4
-     - 4
    * - clockgen: cml_divider
-     - 57
-     - 75
-     - 76
+     - 69
+     - 81
+     - 68
    * - clockgen: cml_to_cmos
      - 21
-     - 21
-     - 21
+     - 20
+     - 20
    * - clockgen: flow
-     - 637
+     - 515
      -
      -
    * - clockgen: logic
-     - 151
+     - 124
      -
      -
    * - clockgen: loop
-     - 891
-     - 1,293
-     - 849
+     - 787
+     - 1,223
+     - 755
    * - clockgen: loopfilter
      - 2
      - 2
      - 2
    * - clockgen: model
-     - 423
-     - 440
-     - 421
+     - 473
+     - 486
+     - 480
    * - clockgen: osc
-     - 132
-     - 135
-     - 133
+     - 152
+     - 160
+     - 155
    * - clockgen: outbuf
-     - 11
-     - 13
      - 10
+     - 9
+     - 8
    * - clockgen: prescaler
      -
-     - 121
+     - 134
      -
    * - clockgen: pump
-     - 21
-     - 20
-     - 21
+     - 19
+     - 19
+     - 22
    * - clockgen: pump, 12 mismatch samples (sum)
-     - 303
-     - 265
-     - 281
+     - 268
+     - 285
+     - 306
    * - clockgen: sensitivity
-     - 161
-     - 168
-     - 161
+     - 184
+     - 179
+     - 193
+   * - clockgen: sensitivity (1.14 V, 125 C)
+     -
+     -
+     - 160
    * - clockgen: spur
-     - 51
      - 53
-     - 56
+     - 59
+     - 57
    * - clockgen: tail_start (1.14 V, 125 C)
      -
      -
-     - 44
+     - 37
    * - clockgen: tail_start (1.14 V, -40 C)
      -
-     - 29
+     - 34
      -
    * - clockgen: tspc_divider
-     - 31
-     - 31
-     - 27
+     - 19
+     - 21
+     - 22
    * - clockgen: vforce
-     - 10
      - 8
+     - 9
      - 8
    * - clockgen: fault pump_trim_bits_swapped, model
-     - 484
-     - 525
-     - 462
+     - 507
+     - 511
+     - 467
    * - clockgen: fault logic_coarse_select, its command
-     - 15
+     - 13
      -
      -
    * - prescaler: prescaler
      -
-     - 74
+     - 96
      -
    * - all bench runs above
-     - 9,259 in all
+     - 9,336 in all
      -
      -

@@ -55,41 +55,41 @@ and the project's own follow from bias_start. The crossings are in the design
 notes, each with the run that made it. The datasheet (`doc/datasheet.rst`)
 gives the same rows with their limits, power by block and area.
 
-Made by `doc/plots/results_table.py` from `signoff run signoff/clockgen.toml, in .ci/run on a clean clone of commit 4e81036`. A range is the least and greatest of the mismatch samples, a blank cell is a corner that the row does not cover, and "not given" is a corner where the bench withheld the figure.
+Made by `doc/plots/results_table.py` from `signoff run signoff/clockgen.toml, in .ci/run on a clean clone of commit db6e839`. A range is the least and greatest of the mismatch samples, a blank cell is a corner that the row does not cover, and "not given" is a corner where the bench withheld the figure.
 
 | Row | tt | slow | fast | Unit | Source |
 |---|---|---|---|---|---|
-| range_low | 5.6415 | 5.4633 | 5.813 | GHz | schematic, extracted prescaler |
-| range_high | 6.6675 | 6.4733 | 6.8377 | GHz | schematic, extracted prescaler |
-| band_overlap | 0.591 | 0.501 | 0.676 | band | schematic, extracted prescaler |
+| range_low | 5.6412 | 5.4658 | 5.8112 | GHz | schematic, extracted prescaler |
+| range_high | 6.669 | 6.4756 | 6.8317 | GHz | schematic, extracted prescaler |
+| band_overlap | 0.59 | 0.502 | 0.674 | band | schematic, extracted prescaler |
 | prescaler_range |  | 0 |  | points | schematic, extracted prescaler |
-| jitter | 0.3918 | 0.4299 | 0.3217 | ps | model, estimate |
-| jitter_stretch (stretch: met, gates nothing) | 0.3918 | 0.4299 | 0.3217 | ps | model, estimate |
-| bandwidth | 2.481 to 3.058 | 2.4141 to 2.8925 | 2.6529 to 3.1148 | MHz | model |
-| phase_margin | 58.55 to 60.26 | 57.75 to 59.68 | 59.25 to 60.01 | deg | model |
-| lock_time | 10.855 to 11.397 | 10.855 to 11.119 | 10.53 to 11.397 | us | model |
-| ref_spur | -83.52 | -84.92 | -81.97 | dBc | schematic, extracted prescaler |
-| ref_spur_stretch (stretch: met, gates nothing) | -83.52 | -84.92 | -81.97 | dBc | schematic, extracted prescaler |
+| jitter | 1.0561 | 0.6132 | 0.8824 | ps | model, estimate |
+| jitter_stretch (stretch: met, gates nothing) | 1.0561 | 0.6132 | 0.8824 | ps | model, estimate |
+| bandwidth | 2.4941 to 3.0622 | 2.4356 to 2.8986 | 2.5485 to 2.9959 | MHz | model |
+| phase_margin | 58.54 to 60.23 | 57.72 to 59.6 | 59.5 to 60.13 | deg | model |
+| lock_time | 10.53 to 11.397 | 10.53 to 11.397 | 10.855 to 11.397 | us | model |
+| ref_spur | -83.51 | -84.91 | -82.04 | dBc | schematic, extracted prescaler |
+| ref_spur_stretch (stretch: met, gates nothing) | -83.51 | -84.91 | -82.04 | dBc | schematic, extracted prescaler |
 | static_error | 16.938 | 16.651 | 14.206 | ps | schematic |
 | static_error_mismatch | 12.036 to 31.988 | 12.765 to 32.213 | 8.895 to 26.569 | ps | schematic |
-| power | 13.463 |  |  | mW | schematic, extracted prescaler (transistor run) |
-| lock_typical | 2.21 |  |  | ps | schematic, extracted prescaler (transistor run) |
-| settle_typical | 1.44 |  |  | ps | schematic, extracted prescaler (transistor run) |
-| lock_corners | 2.21 | 6.42 | 2.86 | ps | schematic, extracted prescaler (transistor run) |
-| settle_corners | 1.44 | 1.74 | 1.44 | ps | schematic, extracted prescaler (transistor run) |
-| model_agreement | 7.58 | 7 | 11.13 | % | model against both loop runs |
+| power | 13.595 |  |  | mW | schematic, extracted prescaler (transistor run) |
+| lock_typical | 2.13 |  |  | ps | schematic, extracted prescaler (transistor run) |
+| settle_typical | 1.48 |  |  | ps | schematic, extracted prescaler (transistor run) |
+| lock_corners | 2.13 | not given | 3.72 | ps | schematic, extracted prescaler (transistor run) |
+| settle_corners | 1.48 | not given | 1.44 | ps | schematic, extracted prescaler (transistor run) |
+| model_agreement | 7.59 | not given | 11.15 | % | model against both loop runs |
 | logic_bench | 0 |  |  | tests | RTL |
 | logic_reset | 0 |  |  | outputs | RTL |
 | flow_setup | 0.06 |  |  | ns | routed logic |
 | flow_hold | 0.1 |  |  | ns | routed logic |
 | flow_drc | 0 |  |  | violations | routed logic |
 | bias_start | 310.5 | 362.5 | 254.5 | ns | schematic |
-| startup_tank_error | 0.1767 | 0.1206 | 0.2147 | MHz | schematic, extracted prescaler (start-up runs) |
-| startup_tank_drift | 0.1471 | 0.097 | 0.1924 | MHz | schematic, extracted prescaler (start-up runs) |
-| startup_tank_error_ff_hot (at 1.14 V, 125 C) |  |  | 0.5479 | MHz | schematic, extracted prescaler (start-up runs) |
-| startup_tank_drift_ff_hot (at 1.14 V, 125 C) |  |  | 0.5272 | MHz | schematic, extracted prescaler (start-up runs) |
-| startup_tank_error_ss_cold (at 1.14 V, -40 C) |  | 0.0847 |  | MHz | schematic, extracted prescaler (start-up runs) |
-| startup_tank_drift_ss_cold (at 1.14 V, -40 C) |  | 0.0565 |  | MHz | schematic, extracted prescaler (start-up runs) |
+| startup_tank_error | 0.1643 | 0.1196 | 0.1882 | MHz | schematic, extracted prescaler (start-up runs) |
+| startup_tank_drift | 0.1368 | 0.0962 | 0.1688 | MHz | schematic, extracted prescaler (start-up runs) |
+| startup_tank_error_ff_hot (at 1.14 V, 125 C) |  |  | 0.5437 | MHz | schematic, extracted prescaler (start-up runs) |
+| startup_tank_drift_ff_hot (at 1.14 V, 125 C) |  |  | 0.5232 | MHz | schematic, extracted prescaler (start-up runs) |
+| startup_tank_error_ss_cold (at 1.14 V, -40 C) |  | 0.0748 |  | MHz | schematic, extracted prescaler (start-up runs) |
+| startup_tank_drift_ss_cold (at 1.14 V, -40 C) |  | 0.05 |  | MHz | schematic, extracted prescaler (start-up runs) |
 | vforce_settle | 34.94 | 38.91 | 49.19 | ns | schematic |
 | divider_count | 0 | 0 | 0 | points | schematic, extracted prescaler |
 | converter_duty | 49.99 | 49.47 | 50.07 | % | schematic |
@@ -99,18 +99,25 @@ Made by `doc/plots/results_table.py` from `signoff run signoff/clockgen.toml, in
 | filter_c1 | 35.0671 | 38.5806 | 31.5605 | pF | schematic |
 | pump_node | 1.0376 | 1.0763 | 1.0055 | pF | schematic |
 | control_node | 1.1091 | 1.2123 | 1.0096 | pF | schematic |
-| lock_drift | 0.79 | 0.75 | 0.61 | ps | schematic, behavioural oscillator and dividers (settling run) |
-| offset_vs_pump | 7.45 | 8.32 | 4.9 | ps | schematic, behavioural oscillator and dividers (settling run) |
-| vctrl_ripple | 11.86 | 9.6 | 14.79 | mV | schematic, extracted prescaler (transistor run) |
-| loop_spur | -82.38 | -82.86 | -81.03 | dBc | schematic, extracted prescaler (transistor run) |
-| transistor_count | 0 | 0 | 0 | periods | schematic, extracted prescaler (transistor run) |
-| transistor_correction | 28.4 | 23.8 | 38.8 | % | schematic, extracted prescaler (transistor run) |
-| prescaler_sensitivity | 143.8 | 212.3 | 260.3 | mV | schematic, extracted prescaler |
+| lock_drift | 0.79 | not given | 0.65 | ps | schematic, behavioural oscillator and dividers (settling run) |
+| offset_vs_pump | 7.21 | not given | 5.09 | ps | schematic, behavioural oscillator and dividers (settling run) |
+| vctrl_ripple | 12.14 | not given | 15.15 | mV | schematic, extracted prescaler (transistor run) |
+| loop_spur | -82.36 | not given | -81.85 | dBc | schematic, extracted prescaler (transistor run) |
+| transistor_count | 0 | not given | 0 | periods | schematic, extracted prescaler (transistor run) |
+| transistor_correction | 28.5 | not given | 38.2 | % | schematic, extracted prescaler (transistor run) |
+| prescaler_sensitivity | 57.7 | 90.5 | 29.2 | mV | schematic, extracted prescaler |
+| prescaler_margin | 57.7 | 90.5 | 29.2 | mV | schematic, extracted prescaler |
+| prescaler_margin_ff_hot (at 1.14 V, 125 C) |  |  | 545.8 | mV | schematic, extracted prescaler |
+| bias_delivery | 0.61 | 1.082 | 0.47 | % | schematic, extracted prescaler |
 | bringup | 0 | 0 | 0 | runs | model |
 
-In that run the whole transistor loop settled after six, fourteen and five
-windows at tt, slow and fast, started by initial conditions alone with no
-bench switch, source or capacitor on any node of the loop, with the
+In that run the whole transistor loop settled after six and five windows at
+tt and fast, started by initial conditions alone with no bench switch, source
+or capacitor on any node of the loop. At slow the loop bench stopped on its
+own agreement check after the transistor run (the first window's tank read
+11 kHz apart between the run and its waveform, against 10 kHz), so the loop
+rows are not given there and stand in `signoff/pending` (design notes). The
+loop ran with the
 oscillator's tail gate filtered below the loop and free of any bench store,
 and the prescaler's and buffer's bias filtered too (design review, V18 and
 V26 to V28). The start-up rows hold the tank within a quarter count
@@ -214,31 +221,32 @@ the kit's KLayout deck, LVS, extraction and the locked row of
 its bench holds. Both configurations simulate the extracted prescaler in every
 bench that uses it.
 
-The design is not released. `signoff run --release` on the clean clone of
-commit 1925c1d, after its CI run, ended as follows (the same as on that of
-commit bebce4a). It was not run again on commits 2d9419c, 2efe063, e3d6eed, 98db06e or 4e81036.
-In the CI run of e3d6eed, with the oscillator's tail gate filtered below the
-loop, the same single row stands open (spec 41 of 42, `prescaler_sensitivity`
-at 212.2 mV at slow and 260.3 mV at fast), as in that of 4e81036 (spec 45 of
-46, 212.3 and 260.3 mV against 200). A release allows nothing open, so
-the clock synthesiser's configuration fails on the one row that the CI run of
-1925c1d left open:
-
-| Configuration | Verdict | What stands open |
-|---|---|---|
-| `signoff/clockgen.toml` | SIGNOFF FAIL (spec 39 of 40, lock and faults passed) | `prescaler_sensitivity` (219.0 mV at slow and 265.6 mV at fast against 205) |
-| `signoff/prescaler.toml` | SIGNOFF PASS (lock, extraction, LVS, DRC, spec and faults passed) | nothing |
+The design is not released. `signoff run --release` was last run on the clean
+clone of commit 1925c1d and not again since. In the clean-clone CI run of
+commit db6e839 `signoff/clockgen.toml` ended SIGNOFF OPEN: its listed rows
+are `prescaler_margin_ff_hot` (545.8 mV at ff, 1.14 V, 125 C against 141.7)
+and the loop rows at slow, which the loop bench did not give, and a release,
+which allows nothing open, would fail on them. `signoff/prescaler.toml` ended
+SIGNOFF PASS.
 
 Beside those rows, `signoff/pending` holds the project's own open items: the
-logic bench's listed miss band_shift, the misses at the fast hot crossing,
-and review items V8, V9,
-V12, V13 and V21 to V24. No row has yet been
-shown out of reach by analysis and three recorded attempts, so none carries
-`out_of_reach`.
+logic bench's listed miss band_shift, the prescaler's window target, the
+misses at the fast hot crossing, and review items V8, V12, V13 and V21 to
+V24. No row carries `out_of_reach`: the prescaler's margin at ff, 1.14 V,
+125 C has three recorded attempts, but the analysis in the design notes
+points at fixes that are not built (a reference with less spread than rppd,
+or a tail current that falls with faster transistors).
 
 CI has 120 minutes of wall time and must fit a two-core machine, which gives
 at most 240 CPU minutes in them; the ceiling for the whole `.ci/run` is 170
-CPU minutes. A clean-clone `time bash .ci/run` of commit 22ed362, which keeps
+CPU minutes. A clean-clone `time bash .ci/run` of commit db6e839, with the
+redrawn prescaler, took 157.5 CPU minutes (155 min 50.4 s user, 1 min 40.4 s
+system) and 41.8 minutes of wall time on 8 cores, alone on the host; the
+results table, the datasheet, the plots and the design notes' CPU table come
+from it. Its code is that of the final commit, whose clean-clone run is
+recorded below. The run of commit 8d47aed, before the extracted prescaler's
+smallest capacitors were dropped, took 192.0 CPU minutes (190 min 20.6 s user,
+1 min 39.0 s system), over the ceiling (design notes). A clean-clone `time bash .ci/run` of commit 22ed362, which keeps
 the code of 4e81036 and adds its documents, took 127.2 CPU minutes (125 min
 53.0 s user, 1 min 19.6 s system) and 35.4 minutes of wall time on 8 cores,
 alone on the host, and ended with the same verdicts and loop figures as the
