@@ -1504,7 +1504,10 @@ Mismatch at the point of least margin
   mean 520.6 mV with a standard deviation of 93.2 mV, against 545.7 mV
   nominal in the crossing's own bench. Each sample runs its own operating
   point first and the bench stops unless every draw moves it. The run took
-  627 s of CPU.
+  627 s of CPU. Note that the kit's resistor mismatch draws its number of standard
+  deviations with ``gauss(1, 1, ...)``, whose mean is 1, not 0: over 40 seeds
+  the bench's 2 um source rppd moved by +0.77 sigma on average (+0.66%), and
+  sign-off's own mismatch samples carry the same bias.
 
 CPU of the new runs
   In CI, ``bias_delivery`` adds one operating point a corner (4, 14 and 6 s
