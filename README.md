@@ -243,8 +243,12 @@ CPU minutes. A clean-clone `time bash .ci/run` of commit db6e839, with the
 redrawn prescaler, took 157.5 CPU minutes (155 min 50.4 s user, 1 min 40.4 s
 system) and 41.8 minutes of wall time on 8 cores, alone on the host; the
 results table, the datasheet, the plots and the design notes' CPU table come
-from it. Its code is that of the final commit, whose clean-clone run is
-recorded below. The run of commit 8d47aed, before the extracted prescaler's
+from it. A clean-clone `time bash .ci/run` of commit 964b2ac, which keeps that
+code and adds the documents and two of the project's own pending rows, took
+149.6 CPU minutes (148 min 0.8 s user, 1 min 33.3 s system) and 40.3 minutes
+of wall time on 8 cores, alone on the host, and ended SIGNOFF OPEN for
+`signoff/clockgen.toml` on the same listed rows and SIGNOFF PASS for
+`signoff/prescaler.toml`, with exit status 0. The run of commit 8d47aed, before the extracted prescaler's
 smallest capacitors were dropped, took 192.0 CPU minutes (190 min 20.6 s user,
 1 min 39.0 s system), over the ceiling (design notes). A clean-clone `time bash .ci/run` of commit 22ed362, which keeps
 the code of 4e81036 and adds its documents, took 127.2 CPU minutes (125 min
