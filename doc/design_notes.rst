@@ -1340,7 +1340,7 @@ Bias current at the bias cell's headroom
   stepping finds the top level's operating point). The row ``bias_delivery``
   holds every output within 5% at every corner.
 
-Replica that held the swing
+Earlier replica on the load gates
   The first replica amplifier on the load gates pushed the loads towards
   saturation, and the latches stopped regenerating (Replica-biased loads,
   above). A replica that holds only the swing would also leave the loads'
@@ -1505,8 +1505,10 @@ Mismatch at the point of least margin
   nominal in the crossing's own bench. Each sample runs its own operating
   point first and the bench stops unless every draw moves it. The run took
   627 s of CPU. Note that the kit's resistor mismatch draws its number of standard
-  deviations with ``gauss(1, 1, ...)``, whose mean is 1, not 0: over 40 seeds
-  the bench's 2 um source rppd moved by +0.77 sigma on average (+0.66%), and
+  deviations with ``gauss(1, 1, ...)``, whose mean is 1, not 0: over seeds 1
+  to 40 (operating points of the source resistor alone with the kit's mismatch
+  sections, by hand while ``benches/prescaler_mismatch.py`` was written) the
+  bench's 2 um source rppd moved by +0.77 sigma on average (+0.66%), and
   sign-off's own mismatch samples carry the same bias.
 
 CPU of the new runs

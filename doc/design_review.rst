@@ -266,9 +266,10 @@ run on a clean clone. Only V15 is closed so far. Each open item stands in ``sign
      - A replica loop holds each PMOS load at half an rppd reference (259 Ohm at typical). The
        bias pin drives the tails' gates through a low-voltage cascode, at 0.53 to 0.72 V, and
        M_mirror is two of the tails' 1 um fingers in the middle of the tail array, so the tails
-       run at 23.5 to 24.2 times it, 20.9 and 21.4 at the hot corners. The latch pairs are drawn
-       to within 0.8% in wiring capacitance (12% in coupling to the other latch), the loads in
-       ABBA order. The clock rails (11%) and the hold pairs' centroid are left as drawn. At
+       run at 23.5 to 24.2 times it, 20.9 and 21.4 at the hot corners (``make prescaler-window``
+       on commit d91a662). The latch pairs are drawn to within 0.8% in wiring capacitance (12% in
+       coupling to the other latch, ``layout/net_caps.py`` on the extraction of d91a662), the
+       loads in ABBA order. The clock rails (11%) and the hold pairs' centroid are left as drawn. At
        ff, 1.14 V, 125 C the window still lies above the row, because the held loads follow
        rppd's spread, after three recorded attempts (design notes, Window that rppd's spread
        moves).
