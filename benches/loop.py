@@ -102,6 +102,12 @@ DRIFT_WINDOW = 5e-9
 DRIFT_BOUND = 0.25e-3 / 1e-6
 DEFAULT_OPTIONS = "method=trap"
 
+# The logic's loads on div8 and div16, each the routed wire's capacitance from the flow's SPEF and
+# the Liberty pin capacitance of the cell it reaches, at the largest of the typical, slow and fast
+# libraries (make flow on commit 7160842): div8 reaches a sg13g2_buf_16 at the root of its clock
+# tree (7.29 + 18.41 fF), and div16 a sg13g2_dlygate4sd1_1 hold buffer (2.28 + 1.60 fF)
+LOGIC_LOADS = {"div8": 25.70e-15, "div16": 3.88e-15}
+
 # Detector and pump balance, driven as in the loop
 STATIC_SETTLE = 2
 STATIC_OFFSETS = (-30e-12, -10e-12, 10e-12, 30e-12)
@@ -606,6 +612,12 @@ def settling_deck(ctx, setup, table, varactor_f, preset, fb_late, cycles):
     return "\n".join(lines), stop
 
 
+def logic_load_lines():
+    """The logic's input loads on div8 and div16, as in its routed netlist."""
+    return ["* Logic inputs on div8 and div16, routed wire and first cell's pin"] + [
+        f"cload_{net} {net} 0 {farads * 1e15:.2f}f" for net, farads in LOGIC_LOADS.items()]
+
+
 def metered_top(folder):
     """The top level with each block's supply through its own 0 V meter, written into folder."""
     text = (BENCHES.parent / "design" / "clockgen.spice").read_text()
@@ -709,7 +721,8 @@ def transistor_deck(ctx, setup, preset, fb_late, cycles=TRANSISTOR_CYCLES):
         "* Top level, coil and converter clock input",
         "xtop vdd 0 ref enable_bias enable_vco enable_pfd enable_buf band0 band1 band2 band3",
         "+ trim0 trim1 trim2 trim3 force_low force_mid force_high tankp tankn clkoutp clkoutn",
-        "+ pump vctrl fb fcount lclk clockgen",
+        "+ pump vctrl div8 div16 fb fcount lclk clockgen",
+        *logic_load_lines(),
         "vmeter_coil vdd vdd_coil 0",
         "xcoil tankp tankn vdd_coil 0 coil",
         "xload_p clkoutp 0 cap_cmim w=8.13u l=8.13u",

@@ -3,7 +3,7 @@
 * includes it connects a coil between tankp, tankn and vdd.
 .subckt clockgen vdd vss ref enable_bias enable_vco enable_pfd enable_buf
 + band0 band1 band2 band3 trim0 trim1 trim2 trim3 force_low force_mid force_high
-+ tankp tankn clkoutp clkoutn pump vctrl fb fcount lclk
++ tankp tankn clkoutp clkoutn pump vctrl div8 div16 fb fcount lclk
 
 * Bias
 xbias vdd vss enable_bias ibias_vco ibias_prescaler ibias_divider ibias_converter

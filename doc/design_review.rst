@@ -593,3 +593,21 @@ Review of the tail gate's filter
        corners and crossings; the note names the tail gate filter's 600 kOhm.
      - The model bench prints ``tail_pole_khz`` and ``startup_release_us`` at every corner and
        both crossings: 16.0 to 46.6 kHz and 0.87 to 1.33 us over tt, slow, fast and the two crossings, in the clean-clone CI run of commit 98db06e.
+
+Review of the top level's ports
+-------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - Item
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - T1
+     - The analog top level lacked div8 and div16 ports, which the logic takes.
+     - high
+     - Both are ports of clockgen, loaded in the loop bench as the routed logic loads them.
+     - ``tests/test_top_ports.py`` (``make test``), loop bench (``signoff run``).

@@ -1,9 +1,12 @@
 # Loop bench preset, search and alignment
 
+import re
+
 import numpy as np
 import pytest
 
 import loop
+from bias_delivery import TOP, top_level
 from benchtools import edges, ngspice
 from benchtools.edges import MeasurementError
 from benchtools.ngspice import SimulationError
@@ -422,3 +425,20 @@ def test_transistor_deck_starts_the_preset_nets_by_initial_conditions_alone(tmp_
     for net in setup.nets():
         touching = [words[0] for words in elements if net in words[1:] and words[0] != "xtop"]
         assert touching == [], net
+
+
+def test_transistor_deck_wires_every_top_level_port_and_loads_the_logic_clocks(tmp_path):
+    setup = loop.Setup(195.3125e6, 9, 4, "xtop.xfilter.zero", ("xtop.xvco.well",))
+    preset = {net: 0.55 for net in setup.nets()}
+    text, _ = loop.transistor_deck(DeckContext(tmp_path), setup, preset, 3e-12)
+    joined = re.sub(r"\n\+", " ", text.split(".control")[0]).lower()
+    top = next(line.split() for line in joined.splitlines() if line.startswith("xtop "))
+    ports, _ = top_level(TOP.read_text())
+    assert top[-1] == "clockgen"
+    assert top[1:-1] == ["0" if port == "vss" else port for port in ports]
+
+    # The logic's loads, with no other element on div8 and div16
+    for net in ("div8", "div16"):
+        touching = [line.split()[0] for line in joined.splitlines()
+                    if line[:1].isalpha() and net in line.split()[1:] and not line.startswith("xtop ")]
+        assert touching == [f"cload_{net}"]

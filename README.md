@@ -196,7 +196,7 @@ match. `make lint` runs Verilator with `-Wall`.
 |---|---|
 | `model` | measures every block at the corner (band table of seven bands with the rest from the bank's terms, pump currents against output voltage and trim code, leakage, detector overlap, divider delay and ripple, filter, forcing cell, start-up), fits the model, and prints the start-up's figures: the bias cell starts from its enable 32 reference periods before the oscillator's, and the oscillator's tail gate and the prescaler's and buffer's filtered bias currents run through both start-up bypasses' releases for three of each filter's time constants with the tank held still; the tank's frequency per unit on the gate and on each load's pin comes from kicked runs with small DC steps (`osc.pushing`), and the sum of each path's offset times its pushing gives `startup_error_mhz` (the tank's error at the first search window, with each path's share in `startup_gate_mhz`, `startup_prescaler_mhz` and `startup_buffer_mhz`), `startup_drift_mhz` (its change over the search and gain windows), `startup_release_us`, `load_release_us`, `tail_pole_khz`, `load_pole_khz` and `kicked_gate_offset_mv` (the gate's offset over those runs' reads); it then locks it from reset under the logic in Icarus and cocotb at 187.5, 192.1875 and 196.875 MHz; prints `bw_mhz`, `pm_deg` and `lock_us` for each reference; runs the C bring-up on the controller model at those references and at references 3% beyond the band range, where it must end in the search-failed code, and prints `bringup_failures`; locks at 195.3125 MHz and prints the random jitter estimate at 6.25 GHz, `jitter_ps`, with the share of the oscillator (`jitter_osc_ps`), of the bias paths into the tank within it, each generator of the bias chain and of each load's bias carried through the tail gate, the prescaler's bias and the buffer's bias with its sign before squaring (`jitter_bias_paths_ps`, and each path alone in `jitter_tail_ps`, `jitter_prescaler_bias_ps` and `jitter_buffer_bias_ps`), of the pump and of the filter with its idle loads |
 | `tail_start` | the model bench's start-up alone on band 10 at 0.6 V, with no fit (`benches/model.py --startup-only`), which holds the start-up rows at ff, 1.14 V, 125 C and at ss, 1.14 V, -40 C |
-| `loop` | the same fit over the two bands around 6.25 GHz, with the table moved onto a settled tank run of the chosen band at the model's lock point, then two runs. The settling run keeps the bias, detector, pump, filter, forcing cell and last TSPC stages on transistors with a behavioural oscillator and dividers fitted to the settled tank, and runs from the model's settled state after a 75 ps phase error until the model says the offset has settled. The whole loop on transistors follows with no bench element on any node of the loop: it starts C1, the pump node, vctrl and the varactor wells at the settling run's control voltage by initial conditions and the oscillator's tail gate by one below its operating point by the step that a short run of the same deck finds, parks the detector while the tank starts, places the reference on the pump's balance, runs windows until it has settled (at most twenty), then takes the same 75 ps error for ten cycles. Prints the settling run's offset, spread and drift and the pump's own balance (settling run), `settled_windows`, `transistor_settled`, the last window's offset, and, once settled, the lock offset and spread, the power, power by block, control-node ripple and reference spur of the last eight cycles, the tank cycles per fb period and the share of the error corrected after the step (transistor run), the tail gate's largest window offset from its DC operating point (`transistor_gate_offset_mv`, at most 0.15 mV), and the largest cycle-by-cycle difference from the model over both. At slow it first runs a kicked tank at the transistor run's step for 45 ns with the tank runs' solver options and with ngspice's defaults, and stops unless the released gate drifts within 0.25 mV/us with the first and not with the second (`gate_drift_mv_us`, `gate_drift_default_mv_us`) |
+| `loop` | the same fit over the two bands around 6.25 GHz, with the table moved onto a settled tank run of the chosen band at the model's lock point, then two runs. The settling run keeps the bias, detector, pump, filter, forcing cell and last TSPC stages on transistors with a behavioural oscillator and dividers fitted to the settled tank, and runs from the model's settled state after a 75 ps phase error until the model says the offset has settled. The whole loop on transistors follows with no bench element on any node of the loop, and with the routed logic's input loads on div8 and div16: it starts C1, the pump node, vctrl and the varactor wells at the settling run's control voltage by initial conditions and the oscillator's tail gate by one below its operating point by the step that a short run of the same deck finds, parks the detector while the tank starts, places the reference on the pump's balance, runs windows until it has settled (at most twenty), then takes the same 75 ps error for ten cycles. Prints the settling run's offset, spread and drift and the pump's own balance (settling run), `settled_windows`, `transistor_settled`, the last window's offset, and, once settled, the lock offset and spread, the power, power by block, control-node ripple and reference spur of the last eight cycles, the tank cycles per fb period and the share of the error corrected after the step (transistor run), the tail gate's largest window offset from its DC operating point (`transistor_gate_offset_mv`, at most 0.15 mV), and the largest cycle-by-cycle difference from the model over both. At slow it first runs a kicked tank at the transistor run's step for 45 ns with the tank runs' solver options and with ngspice's defaults, and stops unless the released gate drifts within 0.25 mV/us with the first and not with the second (`gate_drift_mv_us`, `gate_drift_default_mv_us`) |
 | `logic` | the cocotb cases that close the logic around the model on committed test parameter sets in `tests/cases/`, among them the C bring-up driving the register bus cycle by cycle (a normal bring-up, a reference beyond the range and refused writes), the loss of lock for each reason and the flags after an automatic relock, and the Icarus reset test; prints `failures` over the cases that `signoff/pending` does not list as misses (rows `logic_case_NAME`), `listed_misses` and `reset_unknowns` |
 | `flow` | runs the logic through the kit's stock OpenROAD flow (`flow/run.sh`) and prints `setup_slack_ns`, `hold_slack_ns`, `route_violations` and `area_um2` from the flow's own reports |
 | `prescaler` | in `signoff/clockgen.toml`, sweeps the prescaler from 5.5 to 6.8 GHz at the smallest tank swing of band 0 at the corner, with the second divider, converter and TSPC stage as its load, and prints `miscounts` |
