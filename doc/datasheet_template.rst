@@ -42,7 +42,7 @@ typical, half an rppd reference, so that its window does not follow the bias
 current, and the bias pin drives the tails' gates through a low-voltage cascode
 that keeps the bias cell's output in saturation. A second CML divider, a CML-to-CMOS
 converter and three TSPC stages complete the divide-by-32 into a tri-state
-phase-frequency detector. The pump steers a current of 10 uA times (4 + trim)
+phase-frequency detector. The pump steers a current of nominally 10 uA times (4 + trim)
 into a third-order filter of rppd resistors and MIM capacitors. During
 calibration the forcing cell holds the pump node at 0.30, 0.60 or 0.85 V.
 
@@ -57,7 +57,9 @@ forced low and high levels, and sets the pump trim from that gain, which
 holds the loop bandwidth and phase margin across bands and corners. It then releases the filter, enables the
 detector and asserts ``locked`` when the count error stays within two
 sixteenths over four windows. A slip of eight sixteenths clears ``locked``.
-With ``auto_relock`` set the search starts again.
+With ``auto_relock`` set the search starts again. A band chosen near -40 C does
+not hold lock near 125 C, so after such a rise the loop loses lock and searches
+again only when auto_relock is set.
 
 The C bring-up routine in ``sw/`` runs this sequence from software: it resets
 and enables the logic, starts the search, waits for the band and the trim,
@@ -79,7 +81,10 @@ Ports
      - 1.2 V within 5%, ground
    * - ref
      - input
-     - reference clock, 187.5 to 196.875 MHz, CMOS levels
+     - reference clock, 187.5 to 196.875 MHz, CMOS levels. The static phase error rows
+       hold for reference edges of 30 ps through 100 Ohm, as the pump bench drives ref. A
+       slower edge adds to the static phase error, and an edge of about 300 ps fails the
+       limit at the slow corner.
    * - clkoutp, clkoutn
      - output
      - differential clock to the converter's clock input (100 fF a side, 2 kOhm across)
@@ -140,7 +145,16 @@ the tail gate and through the prescaler's and buffer's input capacitance. Each
 is carried through every such path by the tank's measured pushing per volt on
 the path's sensed nodes, with its sign, before squaring.
 
+``bandwidth`` is the closed-loop -3 dB frequency, and ``phase_margin`` is read at
+the open-loop unity-gain crossover.
+
 {{spec_rows}}
+
+The static phase error rows (``static_error`` and ``static_error_mismatch``) hold
+for reference edges of 30 ps through 100 Ohm, as the pump bench drives ref. A
+slower edge adds to the static phase error, and an edge of about 300 ps fails the
+limit at the slow corner (98.5 ps at 0.85 V on the control node, from a hand run of
+the pump bench on commit 9000392, design notes).
 
 Stretch goals, read met or missed against their own limits, which gate nothing:
 

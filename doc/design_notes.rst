@@ -308,6 +308,20 @@ Error rising with the output level
   short loads fixed it, and the static phase error is now 17.7, 27.0 and
   19.7 ps at tt, slow and fast (``signoff sim signoff/clockgen.toml pump``).
 
+Static phase error with a slow reference edge
+  The pump bench drives ref with 30 ps edges through 100 Ohm. A hand run of
+  the bench at slow on commit 9000392, with each reference edge slowed to
+  500 ps from rail to rail (300 ps from 20 to 80 %) and centred where the
+  30 ps edge crosses half the supply, read 78.3, 96.2 and 98.5 ps at 0.30,
+  0.575 and 0.85 V on the control node, against 16.65 ps worst in the same
+  run with 30 ps edges (25 and 28 s of CPU). A hand run of the detector
+  alone at slow shows why: its inner reference clock (ref_clk, after the two
+  input inverters) crosses half the supply 150 ps after the edge's midpoint
+  with the 500 ps edge and 62 ps after it with the 30 ps edge. The slow edge
+  delays the reference inside the detector by about 88 ps, and the pump's
+  balance moves by as much. The rows hold for the bench's edges only, and a
+  reference input that sharpens the edge is not built (``signoff/pending``).
+
 Symbol and schematic pin kinds
   xschem stopped with code 10 because the output was an inout pin in the
   schematic and an output in the symbol. The schematic now uses an output pin.

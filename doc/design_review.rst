@@ -594,8 +594,8 @@ Review of the tail gate's filter
      - The model bench prints ``tail_pole_khz`` and ``startup_release_us`` at every corner and
        both crossings: 16.0 to 46.6 kHz and 0.87 to 1.33 us over tt, slow, fast and the two crossings, in the clean-clone CI run of commit 98db06e.
 
-Review of the top level's ports
--------------------------------
+Review of the top level's ports and reference
+---------------------------------------------
 
 .. list-table::
    :header-rows: 1
@@ -611,3 +611,8 @@ Review of the top level's ports
      - high
      - Both are ports of clockgen, loaded in the loop bench as the routed logic loads them.
      - ``tests/test_top_ports.py`` (``make test``), loop bench (``signoff run``).
+   * - T2
+     - Reference edges of 300 ps (20 to 80 %) put the static phase error at 98.5 ps at slow.
+     - medium
+     - Open. The datasheet states the 30 ps edges that the rows hold for.
+     - Pump bench by hand at slow (design notes).

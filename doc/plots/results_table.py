@@ -201,7 +201,8 @@ def main():
 
     print(f"Made by `doc/plots/results_table.py` from `{options.run}`. A range is the least and greatest "
           "of the mismatch samples, a blank cell is a corner that the row does not cover, and \"not given\" is a "
-          "corner where the bench withheld the figure.")
+          "corner where the bench withheld the figure. bandwidth is the closed-loop -3 dB frequency, and "
+          "phase_margin is read at the open-loop unity-gain crossover.")
     print()
     print("\n".join(lines))
     return 0

@@ -55,7 +55,7 @@ and the project's own follow from bias_start. The crossings are in the design
 notes, each with the run that made it. The datasheet (`doc/datasheet.rst`)
 gives the same rows with their limits, power by block and area.
 
-Made by `doc/plots/results_table.py` from `signoff run signoff/clockgen.toml, in .ci/run on a clean clone of commit db6e839`. A range is the least and greatest of the mismatch samples, a blank cell is a corner that the row does not cover, and "not given" is a corner where the bench withheld the figure.
+Made by `doc/plots/results_table.py` from `signoff run signoff/clockgen.toml, in .ci/run on a clean clone of commit db6e839`. A range is the least and greatest of the mismatch samples, a blank cell is a corner that the row does not cover, and "not given" is a corner where the bench withheld the figure. bandwidth is the closed-loop -3 dB frequency, and phase_margin is read at the open-loop unity-gain crossover.
 
 | Row | tt | slow | fast | Unit | Source |
 |---|---|---|---|---|---|
@@ -110,6 +110,10 @@ Made by `doc/plots/results_table.py` from `signoff run signoff/clockgen.toml, in
 | prescaler_margin_ff_hot (at 1.14 V, 125 C) |  |  | 545.8 | mV | schematic, extracted prescaler |
 | bias_delivery | 0.61 | 1.082 | 0.47 | % | schematic, extracted prescaler |
 | bringup | 0 | 0 | 0 | runs | model |
+
+The static phase error rows hold for reference edges of 30 ps through 100 Ohm,
+as the pump bench drives ref. A slower edge adds to the static phase error, and
+an edge of about 300 ps fails the limit at the slow corner (design notes).
 
 In that run the whole transistor loop settled after six and five windows at
 tt and fast, started by initial conditions alone with no bench switch, source
