@@ -120,8 +120,10 @@ tt and fast, started by initial conditions alone with no bench switch, source
 or capacitor on any node of the loop. At slow the loop bench stopped on its
 own agreement check after the transistor run (the first window's tank read
 11 kHz apart between the run and its waveform, against 10 kHz), so the loop
-rows are not given there and stand in `signoff/pending` (design notes). The
-loop ran with the
+rows are not given there (design notes). In the clean-clone CI run of commit
+f4c1307, with the logic's loads on div8 and div16, the slow run settled after
+14 windows and met every loop row (lock 6.67 ps, spread 1.74 ps), and
+`signoff/pending` keeps the check's history. The loop ran with the
 oscillator's tail gate filtered below the loop and free of any bench store,
 and the prescaler's and buffer's bias filtered too (design review, V18 and
 V26 to V28). The start-up rows hold the tank within a quarter count
@@ -235,8 +237,11 @@ SIGNOFF PASS.
 
 Beside those rows, `signoff/pending` holds the project's own open items: the
 logic bench's listed miss band_shift, the prescaler's window target, the
-misses at the fast hot crossing, and review items V8, V12, V13 and V21 to
-V24. No row carries `out_of_reach`: the prescaler's margin at ff, 1.14 V,
+misses at the fast hot crossing, review items V8, V12, V13 and V21 to V24,
+the crossings' nominal seed, the prescaler's inner nodes in the start-up
+estimate, the logic's loads that fb, fcount and lclk lack in the loop bench,
+the static phase error with a slow reference edge, and the history of the
+loop bench's tank agreement check at slow. No row carries `out_of_reach`: the prescaler's margin at ff, 1.14 V,
 125 C has three recorded attempts, but the analysis in the design notes
 points at fixes that are not built (a reference with less spread than rppd,
 or a tail current that falls with faster transistors).
