@@ -2789,10 +2789,24 @@ from that run.
 
 The clean-clone CI run of commit db6e839, with the extracted prescaler's
 capacitors under 0.01 fF dropped, took 157.5 CPU minutes (155 min 50.4 s
-user, 1 min 40.4 s system) and 41.8 minutes on 8 cores, alone on the host.
-The table below comes from that run.
+user, 1 min 40.4 s system) and 41.8 minutes on 8 cores, alone on the host,
+and its benches 9,336 s.
 
-Made by ``doc/plots/cpu_table.py`` from signoff run signoff/clockgen.toml, in .ci/run on a clean clone of commit db6e839. Each cell is the ``cpu_s`` that
+The clean-clone CI run of commit 3a6545b, with div8 and div16 on the top
+level's ports and the logic's loads on them in the loop bench, took 171.0
+CPU minutes (169 min 21.3 s user, 1 min 40.2 s system) and 44.3 minutes on
+8 cores, alone on the host, over the 170-minute ceiling, and its benches
+10,132 s. That of commit f4c1307, with the same code, took 171.1 CPU minutes.
+The change adds two capacitors to one deck. Benches that it does not touch
+took 0.85 to 1.29 times their CPU in the run of db6e839, most of them over
+1.1 (the model bench 555 to 566 s against 473 to 486 s, the oscillator bench
+195 to 206 s against 152 to 160 s, the drawn prescaler alone 122 s against
+96 s), while the loop bench took 853, 1,292 and 811 s against 787, 1,223
+and 755 s (1.07 times). No cheaper run has made room yet, and the ceiling
+stands in ``signoff/pending``. The table below
+comes from the run of 3a6545b.
+
+Made by ``doc/plots/cpu_table.py`` from signoff run signoff/clockgen.toml, in .ci/run on a clean clone of commit 3a6545b. Each cell is the ``cpu_s`` that
 the bench printed (user and system time of the bench and its simulations, in s).
 
 .. list-table::
@@ -2804,101 +2818,101 @@ the bench printed (user and system time of the bench and its simulations, in s).
      - fast
    * - clockgen: bias
      - 4
-     - 4
+     - 3
      - 4
    * - clockgen: bias_delivery
      - 3
      - 5
      - 4
    * - clockgen: cml_divider
-     - 69
-     - 81
-     - 68
+     - 78
+     - 79
+     - 99
    * - clockgen: cml_to_cmos
      - 21
-     - 20
+     - 25
      - 20
    * - clockgen: flow
-     - 515
+     - 532
      -
      -
    * - clockgen: logic
-     - 124
+     - 130
      -
      -
    * - clockgen: loop
-     - 787
-     - 1,223
-     - 755
+     - 853
+     - 1,292
+     - 811
    * - clockgen: loopfilter
      - 2
-     - 2
-     - 2
+     - 1
+     - 1
    * - clockgen: model
-     - 473
-     - 486
-     - 480
+     - 555
+     - 560
+     - 566
    * - clockgen: osc
-     - 152
-     - 160
-     - 155
+     - 195
+     - 206
+     - 202
    * - clockgen: outbuf
-     - 10
-     - 9
-     - 8
+     - 7
+     - 7
+     - 7
    * - clockgen: prescaler
      -
-     - 134
+     - 168
      -
    * - clockgen: pump
-     - 19
-     - 19
+     - 21
      - 22
+     - 25
    * - clockgen: pump, 12 mismatch samples (sum)
-     - 268
-     - 285
-     - 306
+     - 328
+     - 370
+     - 311
    * - clockgen: sensitivity
-     - 184
-     - 179
-     - 193
+     - 180
+     - 175
+     - 185
    * - clockgen: sensitivity (1.14 V, 125 C)
      -
      -
-     - 160
+     - 192
    * - clockgen: spur
-     - 53
-     - 59
      - 57
+     - 70
+     - 68
    * - clockgen: tail_start (1.14 V, 125 C)
      -
      -
-     - 37
+     - 35
    * - clockgen: tail_start (1.14 V, -40 C)
      -
-     - 34
+     - 31
      -
    * - clockgen: tspc_divider
-     - 19
-     - 21
-     - 22
+     - 18
+     - 17
+     - 18
    * - clockgen: vforce
      - 8
-     - 9
-     - 8
+     - 7
+     - 10
    * - clockgen: fault pump_trim_bits_swapped, model
-     - 507
-     - 511
-     - 467
+     - 479
+     - 488
+     - 442
    * - clockgen: fault logic_coarse_select, its command
      - 13
      -
      -
    * - prescaler: prescaler
      -
-     - 96
+     - 122
      -
    * - all bench runs above
-     - 9,336 in all
+     - 10,132 in all
      -
      -

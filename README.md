@@ -55,41 +55,41 @@ and the project's own follow from bias_start. The crossings are in the design
 notes, each with the run that made it. The datasheet (`doc/datasheet.rst`)
 gives the same rows with their limits, power by block and area.
 
-Made by `doc/plots/results_table.py` from `signoff run signoff/clockgen.toml, in .ci/run on a clean clone of commit db6e839`. A range is the least and greatest of the mismatch samples, a blank cell is a corner that the row does not cover, and "not given" is a corner where the bench withheld the figure. bandwidth is the closed-loop -3 dB frequency, and phase_margin is read at the open-loop unity-gain crossover.
+Made by `doc/plots/results_table.py` from `signoff run signoff/clockgen.toml, in .ci/run on a clean clone of commit 3a6545b`. A range is the least and greatest of the mismatch samples, a blank cell is a corner that the row does not cover, and "not given" is a corner where the bench withheld the figure. bandwidth is the closed-loop -3 dB frequency, and phase_margin is read at the open-loop unity-gain crossover.
 
 | Row | tt | slow | fast | Unit | Source |
 |---|---|---|---|---|---|
-| range_low | 5.6412 | 5.4658 | 5.8112 | GHz | schematic, extracted prescaler |
+| range_low | 5.6412 | 5.4657 | 5.8112 | GHz | schematic, extracted prescaler |
 | range_high | 6.669 | 6.4756 | 6.8317 | GHz | schematic, extracted prescaler |
 | band_overlap | 0.59 | 0.502 | 0.674 | band | schematic, extracted prescaler |
 | prescaler_range |  | 0 |  | points | schematic, extracted prescaler |
-| jitter | 1.0561 | 0.6132 | 0.8824 | ps | model, estimate |
-| jitter_stretch (stretch: met, gates nothing) | 1.0561 | 0.6132 | 0.8824 | ps | model, estimate |
-| bandwidth | 2.4941 to 3.0622 | 2.4356 to 2.8986 | 2.5485 to 2.9959 | MHz | model |
+| jitter | 1.0551 | 0.6133 | 0.885 | ps | model, estimate |
+| jitter_stretch (stretch: met, gates nothing) | 1.0551 | 0.6133 | 0.885 | ps | model, estimate |
+| bandwidth | 2.4941 to 3.0622 | 2.4356 to 2.8986 | 2.5484 to 2.9959 | MHz | model |
 | phase_margin | 58.54 to 60.23 | 57.72 to 59.6 | 59.5 to 60.13 | deg | model |
 | lock_time | 10.53 to 11.397 | 10.53 to 11.397 | 10.855 to 11.397 | us | model |
 | ref_spur | -83.51 | -84.91 | -82.04 | dBc | schematic, extracted prescaler |
 | ref_spur_stretch (stretch: met, gates nothing) | -83.51 | -84.91 | -82.04 | dBc | schematic, extracted prescaler |
 | static_error | 16.938 | 16.651 | 14.206 | ps | schematic |
 | static_error_mismatch | 12.036 to 31.988 | 12.765 to 32.213 | 8.895 to 26.569 | ps | schematic |
-| power | 13.595 |  |  | mW | schematic, extracted prescaler (transistor run) |
-| lock_typical | 2.13 |  |  | ps | schematic, extracted prescaler (transistor run) |
-| settle_typical | 1.48 |  |  | ps | schematic, extracted prescaler (transistor run) |
-| lock_corners | 2.13 | not given | 3.72 | ps | schematic, extracted prescaler (transistor run) |
-| settle_corners | 1.48 | not given | 1.44 | ps | schematic, extracted prescaler (transistor run) |
-| model_agreement | 7.59 | not given | 11.15 | % | model against both loop runs |
+| power | 13.626 |  |  | mW | schematic, extracted prescaler (transistor run) |
+| lock_typical | 2.07 |  |  | ps | schematic, extracted prescaler (transistor run) |
+| settle_typical | 1.49 |  |  | ps | schematic, extracted prescaler (transistor run) |
+| lock_corners | 2.07 | 6.67 | 3.69 | ps | schematic, extracted prescaler (transistor run) |
+| settle_corners | 1.49 | 1.74 | 1.42 | ps | schematic, extracted prescaler (transistor run) |
+| model_agreement | 7.59 | 6.63 | 11.15 | % | model against both loop runs |
 | logic_bench | 0 |  |  | tests | RTL |
 | logic_reset | 0 |  |  | outputs | RTL |
 | flow_setup | 0.06 |  |  | ns | routed logic |
 | flow_hold | 0.1 |  |  | ns | routed logic |
 | flow_drc | 0 |  |  | violations | routed logic |
 | bias_start | 310.5 | 362.5 | 254.5 | ns | schematic |
-| startup_tank_error | 0.1643 | 0.1196 | 0.1882 | MHz | schematic, extracted prescaler (start-up runs) |
-| startup_tank_drift | 0.1368 | 0.0962 | 0.1688 | MHz | schematic, extracted prescaler (start-up runs) |
+| startup_tank_error | 0.1642 | 0.1196 | 0.1883 | MHz | schematic, extracted prescaler (start-up runs) |
+| startup_tank_drift | 0.1366 | 0.0962 | 0.1688 | MHz | schematic, extracted prescaler (start-up runs) |
 | startup_tank_error_ff_hot (at 1.14 V, 125 C) |  |  | 0.5437 | MHz | schematic, extracted prescaler (start-up runs) |
 | startup_tank_drift_ff_hot (at 1.14 V, 125 C) |  |  | 0.5232 | MHz | schematic, extracted prescaler (start-up runs) |
-| startup_tank_error_ss_cold (at 1.14 V, -40 C) |  | 0.0748 |  | MHz | schematic, extracted prescaler (start-up runs) |
-| startup_tank_drift_ss_cold (at 1.14 V, -40 C) |  | 0.05 |  | MHz | schematic, extracted prescaler (start-up runs) |
+| startup_tank_error_ss_cold (at 1.14 V, -40 C) |  | 0.0749 |  | MHz | schematic, extracted prescaler (start-up runs) |
+| startup_tank_drift_ss_cold (at 1.14 V, -40 C) |  | 0.0501 |  | MHz | schematic, extracted prescaler (start-up runs) |
 | vforce_settle | 34.94 | 38.91 | 49.19 | ns | schematic |
 | divider_count | 0 | 0 | 0 | points | schematic, extracted prescaler |
 | converter_duty | 49.99 | 49.47 | 50.07 | % | schematic |
@@ -99,12 +99,12 @@ Made by `doc/plots/results_table.py` from `signoff run signoff/clockgen.toml, in
 | filter_c1 | 35.0671 | 38.5806 | 31.5605 | pF | schematic |
 | pump_node | 1.0376 | 1.0763 | 1.0055 | pF | schematic |
 | control_node | 1.1091 | 1.2123 | 1.0096 | pF | schematic |
-| lock_drift | 0.79 | not given | 0.65 | ps | schematic, behavioural oscillator and dividers (settling run) |
-| offset_vs_pump | 7.21 | not given | 5.09 | ps | schematic, behavioural oscillator and dividers (settling run) |
-| vctrl_ripple | 12.14 | not given | 15.15 | mV | schematic, extracted prescaler (transistor run) |
-| loop_spur | -82.36 | not given | -81.85 | dBc | schematic, extracted prescaler (transistor run) |
-| transistor_count | 0 | not given | 0 | periods | schematic, extracted prescaler (transistor run) |
-| transistor_correction | 28.5 | not given | 38.2 | % | schematic, extracted prescaler (transistor run) |
+| lock_drift | 0.79 | 0.75 | 0.65 | ps | schematic, behavioural oscillator and dividers (settling run) |
+| offset_vs_pump | 7.21 | 8.29 | 5.09 | ps | schematic, behavioural oscillator and dividers (settling run) |
+| vctrl_ripple | 12.13 | 9.5 | 15.11 | mV | schematic, extracted prescaler (transistor run) |
+| loop_spur | -82.38 | -82.79 | -81.82 | dBc | schematic, extracted prescaler (transistor run) |
+| transistor_count | 0 | 0 | 0 | periods | schematic, extracted prescaler (transistor run) |
+| transistor_correction | 28.3 | 23.9 | 38.1 | % | schematic, extracted prescaler (transistor run) |
 | prescaler_sensitivity | 57.7 | 90.5 | 29.2 | mV | schematic, extracted prescaler |
 | prescaler_margin | 57.7 | 90.5 | 29.2 | mV | schematic, extracted prescaler |
 | prescaler_margin_ff_hot (at 1.14 V, 125 C) |  |  | 545.8 | mV | schematic, extracted prescaler |
@@ -115,15 +115,10 @@ The static phase error rows hold for reference edges of 30 ps through 100 Ohm,
 as the pump bench drives ref. A slower edge adds to the static phase error, and
 an edge of about 300 ps fails the limit at the slow corner (design notes).
 
-In that run the whole transistor loop settled after six and five windows at
-tt and fast, started by initial conditions alone with no bench switch, source
-or capacitor on any node of the loop. At slow the loop bench stopped on its
-own agreement check after the transistor run (the first window's tank read
-11 kHz apart between the run and its waveform, against 10 kHz), so the loop
-rows are not given there (design notes). In the clean-clone CI run of commit
-f4c1307, with the logic's loads on div8 and div16, the slow run settled after
-14 windows and met every loop row (lock 6.67 ps, spread 1.74 ps), and
-`signoff/pending` keeps the check's history. The loop ran with the
+In that run the whole transistor loop settled after six, fourteen and five
+windows at tt, slow and fast, started by initial conditions alone with no
+bench switch, source or capacitor on any node of the loop, and with the
+routed logic's input loads on div8 and div16. The loop ran with the
 oscillator's tail gate filtered below the loop and free of any bench store,
 and the prescaler's and buffer's bias filtered too (design review, V18 and
 V26 to V28). The start-up rows hold the tank within a quarter count
@@ -229,30 +224,39 @@ bench that uses it.
 
 The design is not released. `signoff run --release` was last run on the clean
 clone of commit 1925c1d and not again since. In the clean-clone CI run of
-commit db6e839 `signoff/clockgen.toml` ended SIGNOFF OPEN: its listed rows
-are `prescaler_margin_ff_hot` (545.8 mV at ff, 1.14 V, 125 C against 141.7)
-and the loop rows at slow, which the loop bench did not give, and a release,
-which allows nothing open, would fail on them. `signoff/prescaler.toml` ended
-SIGNOFF PASS.
+commit 3a6545b `signoff/clockgen.toml` ended SIGNOFF OPEN: its one listed row
+is `prescaler_margin_ff_hot` (545.8 mV at ff, 1.14 V, 125 C against 141.7),
+and a release, which allows nothing open, would fail on it.
+`signoff/prescaler.toml` ended SIGNOFF PASS.
 
 Beside those rows, `signoff/pending` holds the project's own open items: the
 logic bench's listed miss band_shift, the prescaler's window target, the
 misses at the fast hot crossing, review items V8, V12, V13 and V21 to V24,
 the crossings' nominal seed, the prescaler's inner nodes in the start-up
 estimate, the logic's loads that fb, fcount and lclk lack in the loop bench,
-the static phase error with a slow reference edge, and the history of the
-loop bench's tank agreement check at slow. No row carries `out_of_reach`: the prescaler's margin at ff, 1.14 V,
+the static phase error with a slow reference edge, the history of the loop
+bench's tank agreement check at slow, and the CI's CPU time over its
+ceiling. No row carries `out_of_reach`: the prescaler's margin at ff, 1.14 V,
 125 C has three recorded attempts, but the analysis in the design notes
 points at fixes that are not built (a reference with less spread than rppd,
 or a tail current that falls with faster transistors).
 
 CI has 120 minutes of wall time and must fit a two-core machine, which gives
 at most 240 CPU minutes in them; the ceiling for the whole `.ci/run` is 170
-CPU minutes. A clean-clone `time bash .ci/run` of commit db6e839, with the
+CPU minutes. A clean-clone `time bash .ci/run` of commit 3a6545b, with div8
+and div16 on the top level's ports, took 171.0 CPU minutes (169 min 21.3 s
+user, 1 min 40.2 s system) and 44.3 minutes of wall time on 8 cores, alone on
+the host, over the ceiling, and ended SIGNOFF OPEN for `signoff/clockgen.toml`
+on its listed row and SIGNOFF PASS for `signoff/prescaler.toml`, with exit
+status 0; the results table, the datasheet, the plots and the design notes'
+CPU table come from it. The run of commit f4c1307, with the same code, took
+171.1 CPU minutes and ended SIGNOFF FAIL only on the nine pending rows of the
+loop rows at slow, which it measured and met. Benches that the change does not
+touch ran slower than in the run of db6e839, and the ceiling stands in
+`signoff/pending` (design notes). A clean-clone `time bash .ci/run` of commit db6e839, with the
 redrawn prescaler, took 157.5 CPU minutes (155 min 50.4 s user, 1 min 40.4 s
-system) and 41.8 minutes of wall time on 8 cores, alone on the host; the
-results table, the datasheet, the plots and the design notes' CPU table come
-from it. A clean-clone `time bash .ci/run` of commit 964b2ac, which keeps that
+system) and 41.8 minutes of wall time on 8 cores, alone on the host. A
+clean-clone `time bash .ci/run` of commit 964b2ac, which keeps that
 code and adds the documents and two of the project's own pending rows, took
 149.6 CPU minutes (148 min 0.8 s user, 1 min 33.3 s system) and 40.3 minutes
 of wall time on 8 cores, alone on the host, and ended SIGNOFF OPEN for
