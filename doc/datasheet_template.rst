@@ -84,7 +84,7 @@ Ports
      - reference clock, 187.5 to 196.875 MHz, CMOS levels. The static phase error rows
        hold for reference edges of 30 ps through 100 Ohm, as the pump bench drives ref. A
        slower edge adds to the static phase error, and an edge of about 300 ps fails the
-       limit at the slow corner.
+       limit at the slow corner (Performance).
    * - clkoutp, clkoutn
      - output
      - differential clock to the converter's clock input (100 fF a side, 2 kOhm across)
